@@ -1,26 +1,25 @@
-* dco bench: tuning table of the transistor DCO (dco_dac + dco_ring through spice/dco.sp)
+* dco bench: tuning table and the 4 GHz point, transistors
+* ----------------------------------------------------------------------------------------------
+* dco.sp  DCO tuning table and real-load point
+* ----------------------------------------------------------------------------------------------
+* Frequency is read on the ring node n1 over three periods from 1.3 ns plus one period, where n1
+* has settled (period to period within 0.05%). ckv is not used for the table: it comes through
+* the AC-coupled restorer, whose delay moves while its self-bias settles.
 *
-* Every band at fine code 0 and 1023, then band 0 at 80% code (818), band 63 at 20% code (205) and
-* code 512 of bands 0, 32 and 63, each a short transient: supply ramped in 20 ps, en ramped from 50 to 250 ps, the DAC starts the
-* ring. Frequency is read on the ring node n1 (crossing vr/2) over three periods, from 1.3 ns plus
-* one period on; n1 has settled by then (period to period within 0.05%). ckv is not used for the
-* table: it comes through the AC-coupled restorer, whose delay moves while its self-bias settles.
-* Points print as plain lines "tab BAND CODE FREQ_GHZ"; benches/dco_post.py reads them for the band
-* overlap. Band and fine inputs are static: each is tied to vdd or vss through 1 kohm (the output
-* resistance of a kit x2 buffer) and 1 fF of wire; a point changes them with alter, no reset.
+* The ring does not see ckv's load (the restorer lies between), so the table loads ckv with 2 fF
+* and its wire. The point nearest 4 GHz is run again, 6 ns long, with the real next stages on their
+* own supply: two DFFHQNx1 clock pins (calibration mux), a 4P/4N inverter (the divider's first
+* cell clocks 8 one-fin gates) and a 2P/2N inverter (the output buffer's first stage).
 *
-* ckv load. The ring's frequency does not see ckv's load (the restorer lies between), so the sweep
-* loads ckv with 2 fF plus its 1 fF of wire. The point nearest 4 GHz is then run again, 6 ns long,
-* with the real next stages: two kit flip-flop clock pins (DFFHQNx1, the calibration mux), an
-* inverter of 4P/4N fins (the divider's first TSPC cell clocks 8 one-fin gates), an inverter of
-* 2P/2N fins standing for the output buffer's first stage, and 1 fF of wire; the loads have their
-* own supply. That run gives the power (the DCO's own vdd pin: DAC, ring, restorer), ckv's duty and
-* swing, and load_shift_pct, its frequency against the table's.
+* Band and fine bits are tied to vdd or vss through 1 kohm (a kit x2 buffer's output resistance)
+* and 1 fF of wire, and changed between points with alter, no reset.
 *
-* Steps: 40 a period, at most 8 ps in the sweep and 6 ps in the real-load run: the restorer's vdd
-* edges are a few ps, and longer steps stall the kit models (doc/failures/dco-static-gate-stall.md).
-* A point whose measure fails prints "tab BAND CODE nan" and no figure is printed, so the run fails
-* rather than passes on old values.
+* Step: 40 a period, at most 8 ps in the table and 6 ps in the real-load run. The restorer's edges
+* are a few ps, and longer steps stall the kit models (doc/failures/dco-static-gate-stall.md).
+*
+* A point that fails to measure prints "tab BAND CODE nan" and no figure is printed. cpu_s is this
+* ngspice process's CPU time from /proc, printed by benches/dco_post.py from the "ngspice cpu"
+* line; this ngspice's rusage reports elapsed time only.
 
 .include $ROOT/spice/dco.sp
 
@@ -28,8 +27,8 @@
 
 Vdd vdd 0 pwl(0 0 20p {vdd})
 Vddl vddl 0 pwl(0 0 20p {vdd})
-* en rises after the supply is up, from 50 to 250 ps, straight from its source: a fast enable
-* edge wakes the DAC's bias nodes faster than the sweep's step follows (doc/failures/dco-*.md).
+* en: from 50 to 250 ps, straight from its source. A faster edge wakes the DAC's bias nodes faster
+* than the table's step follows (doc/failures/dco-static-gate-stall.md).
 Ven en 0 pwl(0 0 50p 0 250p {vdd})
 Cen en 0 '1f*wire*cscale'
 
@@ -51,7 +50,7 @@ Cbv bv 0 '1f*wire*cscale'
 Ceq ckv 0 '2f*cscale'
 .endif
 
-* band and fine drive: rbd/rfd to vss, rbu/rfu to vdd; 1k is the driven side, 1e9 the other.
+* band and fine drive: 1k on the driven side, 1e9 on the other
 Rbd0 b0 0 1k
 Rbu0 b0 vdd 1e9
 Cb0 b0 0 '1f*wire*cscale'
@@ -103,7 +102,7 @@ Cf9 f9 0 '1f*wire*cscale'
 
 .control
 set noaskquit
-* f0t/f1t: frequency (GHz) at code 0 and 1023 for each band; -1 until measured
+* table: GHz at code 0 and 1023 of each band, -1 until measured
 let f0t = vector(64)*0 - 1
 let f1t = vector(64)*0 - 1
 let nbad = 0
@@ -113,9 +112,9 @@ let fb6320 = -1
 let fpt = -1
 let vrmax = 0
 
-* ---- the points: ipt = -1 is a pilot at band 0, code 0 that only sets the period guess; then
-* band b code 0 and 1023 for ipt = 2b and 2b+1, then band 0 at code 818, band 63 at code 205,
-* and mid-code (512) of bands 0, 32 and 63 for the table's shape.
+* ---- points
+* ipt = -1 is a pilot (band 0, code 0) for the period guess only; then codes 0 and 1023 of band b
+* at ipt = 2b and 2b+1; then band 0 code 818, band 63 code 205, and code 512 of bands 0, 32, 63.
 let npt = 64*2 + 5
 let ipt = -1
 while ipt < npt
@@ -169,8 +168,7 @@ while ipt < npt
     end
     let k = k + 1
   end
-  * 40 steps a period, 8 ps at most (the restorer's edges are a few ps; longer steps stall the
-  * models), start-up 1.3 ns + 1 period, then 3 periods (period to period within 0.05%).
+  * step and window
   let fpt = -1
   let tstep = tguess/40
   if tstep > 8e-12
@@ -259,7 +257,7 @@ while bb < 64
 end
 let topstep = 100*(f0t[0] - f0t[1])/f0t[0]
 
-* ---- the point nearest 4 GHz, again with the real ckv load
+* ---- point nearest 4 GHz with the real ckv load
 let bbest = 0
 let cbest = 0
 let dbest = 1e9
@@ -300,8 +298,7 @@ while k < 10
   end
   let k = k + 1
 end
-* longer than a sweep point, so that the restorer's self-bias has settled: duty, power and
-* frequency are read over the last 4 periods of 6 ns
+* 6 ns, so that the restorer's self-bias has settled; read over the last 4 periods
 let tguess = 1e-9/ftab
 let tstep = tguess/40
 if tstep > 6e-12
@@ -367,5 +364,6 @@ else
   echo "vr_max_v = $&vrmax"
   echo "dac_headroom_mv = $&headroom"
 end
+shell python3 $ROOT/benches/dco_post.py cpu
 .endc
 .end

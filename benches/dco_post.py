@@ -1,27 +1,27 @@
-"""Band overlap of the DCO tuning table.
+# ----------------------------------------------------------------------------------------------
+# dco_post.py  dco bench: band overlap and CPU time
+# ----------------------------------------------------------------------------------------------
+"""Reads the "tab BAND CODE FREQ_GHZ" lines and the "ngspice cpu" line that benches/dco.sp prints
+into $SIGNOFF_DIR/run.log, and prints overlap_min_pct and cpu_s. overlap_min_pct is the least, over
+adjacent bands (b, b+1), of f(b+1, 1023) - f(b, 0) in % of the wider of the two fine spans: band
+b+1 has more capacitance than band b, so its top must reach above band b's bottom.
 
-Reads the "tab BAND CODE FREQ_GHZ" lines that benches/dco.sp prints into $SIGNOFF_DIR/run.log
-and prints overlap_min_pct: the least, over adjacent bands (b, b+1), of
-
-    f(b+1, code 1023) - f(b, code 0)
-
-in % of the wider of the two bands' spans (f(b, 1023) - f(b, 0)). Band b+1 has more capacitance
-than band b, so its top must reach above band b's bottom for the fine DAC to cover the gap.
-
-Exits non-zero, printing no figure, when the table is missing or garbled: a band or a code-0 /
-code-1023 point absent, a "tab" line that does not parse, a value that is not a finite number,
-or a band whose span is not positive.
+`dco_post.py cpu` is run by the deck itself at the end of its control block and prints the
+"ngspice cpu" line. Nothing is printed, and the exit is non-zero, when the table or that line is
+missing or garbled.
 """
 import math
 import os
+import re
 import sys
 
 BANDS = 64
 CODE_MAX = 1023
+CPU_LINE = re.compile(r"^ngspice cpu: (\S+) s, process (\d+)$")
 
 
 class TableError(ValueError):
-    """The tuning table is missing, incomplete or garbled."""
+    """The tuning table or the CPU line is missing, incomplete or garbled."""
 
 
 def parse_table(text):
@@ -75,7 +75,61 @@ def band_overlap_min_pct(table, bands=BANDS):
     return worst
 
 
-def main():
+def parse_stat(text):
+    """(command, parent pid, CPU seconds user plus system) from a /proc/PID/stat line."""
+    try:
+        head, rest = text.rsplit(")", 1)
+        comm = head.split("(", 1)[1]
+        fields = rest.split()
+        ppid, utime, stime = int(fields[1]), int(fields[11]), int(fields[12])
+    except (ValueError, IndexError):
+        raise TableError(f"unreadable process status {text[:60]!r}") from None
+    return comm, ppid, (utime + stime) / os.sysconf("SC_CLK_TCK")
+
+
+def ngspice_cpu(pid=None, proc="/proc"):
+    """(pid, CPU seconds so far) of the nearest ngspice process above this one. This ngspice's
+    rusage reports elapsed time only, so the CPU time comes from /proc."""
+    pid = os.getppid() if pid is None else pid
+    for _ in range(8):
+        try:
+            with open(os.path.join(proc, str(pid), "stat")) as fh:
+                comm, ppid, cpu = parse_stat(fh.read())
+        except OSError:
+            raise TableError(f"no status for process {pid}") from None
+        if comm == "ngspice":
+            return pid, cpu
+        if ppid <= 1:
+            break
+        pid = ppid
+    raise TableError("no ngspice process above this script")
+
+
+def parse_cpu(text):
+    """CPU seconds from the one "ngspice cpu" line of a bench log."""
+    lines = [l for l in text.splitlines() if l.startswith("ngspice cpu")]
+    if len(lines) != 1:
+        raise TableError(f"{len(lines)} ngspice cpu lines in the log, not one")
+    m = CPU_LINE.match(lines[0].strip())
+    try:
+        cpu = float(m.group(1)) if m else math.nan
+    except ValueError:
+        cpu = math.nan
+    if not math.isfinite(cpu) or cpu <= 0:
+        raise TableError(f"unparsed ngspice cpu line: {lines[0]!r}")
+    return cpu
+
+
+def main(argv=None):
+    argv = sys.argv if argv is None else argv
+    if argv[1:] == ["cpu"]:
+        try:
+            pid, cpu = ngspice_cpu()
+        except TableError as err:
+            print(f"dco_post: {err}")
+            return 1
+        print(f"ngspice cpu: {cpu:.2f} s, process {pid}")
+        return 0
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("dco_post: SIGNOFF_DIR is not set", file=sys.stderr)
@@ -85,10 +139,12 @@ def main():
         with open(path, encoding="utf-8", errors="replace") as fh:
             text = fh.read()
         overlap = band_overlap_min_pct(parse_table(text))
+        cpu = parse_cpu(text)
     except (OSError, TableError) as err:
         print(f"dco_post: {err}", file=sys.stderr)
         return 1
     print(f"overlap_min_pct = {overlap:.3f}")
+    print(f"cpu_s = {cpu:.1f}")
     return 0
 
 

@@ -1,45 +1,51 @@
-* div bench: the divider (spice/divider.sp), its input from a real driver, its output into the
-* front end's kit buffer and a PFD flip-flop clock pin. A sweep of the input frequency at n = 16
-* and n = 10, each run from a reset, and the power at 4.0 GHz, n = 16.
-* Figures (printed by benches/div_post.py, which this deck calls between and after the runs):
-*   fmax_ghz      highest swept input frequency at which, and at every lower swept one, both n
-*                 divide right (restart count, then one more division period, each n input
-*                 cycles, the period within 1 % of n input periods)
-*   fmax_n10_ghz, fmax_n16_ghz  the same for each n alone
-*   power_4g_mw   the divider's supply over one division period at 4.0 GHz, n = 16
-*   restart_ok    1 if, at 4.0 GHz, the first div edge after rst falls comes on the n-th ckv
-*                 rising edge, at n = 16 and at n = 10
-* Sweep (in div_post.py): 4.0, 7.0, 10.0 GHz, n = 16 then n = 10; after the first failure, one
-* bisection. The list is short because a transistor run of this bench costs about 4.5 s of CPU per
-* simulated ns (about 190 BSIM-CMG instances at a 2 ps step); the sweep is held near 3 minutes of
-* CPU a corner. The DCO's range below 4 GHz is not swept here.
-* Step: at most 2 ps. With the kit's OSDI BSIM-CMG, ngspice takes no truncation-error step control
-* from the devices, and steps of 3 ps and more have hit NaN in the device model on a clock edge
-* and stopped the run ("timestep too small").
+* div bench: divider fmax, restart and power, transistors
+* ----------------------------------------------------------------------------------------------
+* div.sp  divider fmax search, restart and power at 4 GHz
+* ----------------------------------------------------------------------------------------------
+* A division is right when the restart count and the next division period are each n input cycles,
+* the period within 1% of n input periods. No fmax_ghz is printed when nothing fails up to 40 GHz,
+* or when ckv itself is no longer a full-swing clock, which is the input driver's limit and not
+* the divider's; a plain line in the log says which.
+*
+* Step: 2 ps at most (1.5 ps above 0.72 V, at ff), and 1/25 of the input period above 20 GHz.
+* Steps of 3 ps and more stop the kit models on a clock edge (doc/failures/div-osdi-step.md), and
+* at ff 2 ps stopped every search within its first five runs (doc/failures/div-bench-cost.md).
+* Against single 0.5 ps runs (n = 10): ckv to div 0.13 ps longer at 4 GHz (tt, 53.99 ps) and 0.08 ps
+* (ff, 36.85 ps), the divider's power within 0.05%, the same verdicts at tt at 15.0 and 15.25 GHz.
+* At ff 22 GHz failed at 1.5 ps and divided right at 0.5 ps, so fmax at ff may read 0.25 GHz low.
+*
+* Cost: the PFD flip-flop's clock pin is stood in for by its kit input capacitance, behind the
+* buffer that isolates the divider, since the kit flip-flop's 34 devices and 600 parasitic nodes
+* cost a third of the run. The input source is smooth, with no breakpoints, since a pulse source's
+* corners take a third more time points at 15 GHz (doc/failures/div-bench-cost.md).
+*
+* cpu_s is this ngspice process's own CPU time (user plus system, from /proc), read by
+* div_post.py at the end of the search; this ngspice's rusage reports elapsed time only.
 
 .include $ROOT/spice/divider.sp
 
 .param fin=4g nb4=1 nb3=0 nb2=0 nb1=0 nb0=0
-* supplies: the divider on its own source, for its power; the bench cells on vdd
+
+* supplies: the divider's own, for its power; vsup tells div_post.py the corner's supply
 Vdd vdd 0 pwl 0 0 20p {vdd}
 Vdiv vdiv 0 pwl 0 0 20p {vdd}
+Vsup vsup 0 {vdd}
 
-* input: a pulse source through two kit inverters, so that ckv has the edge of a real driver
-* (the DCO's output restorer), and 1 fF of wire between the blocks
-Vsrc src 0 pulse 0 {vdd} 0 20p 20p '0.5/fin-20p' '1/fin'
+* input: kit inverters give ckv a real driver's edge (the DCO's output restorer)
+Bsrc src 0 v = 'vdd*0.5*(1 + tanh(4*sin(2*pi*fin*time)))'
 Xi1 0 vdd src s1 INVx2_ASAP7_75t_R
+Cs1 s1 0 '0.15f*wire*cscale'
 Xi2 0 vdd s1 ckv INVx3_ASAP7_75t_R
 Cck ckv 0 '1f*wire*cscale'
 
-* n[4:0] from the rails (static during a run): n = 16 is 10000, n = 10 is 01010
+* ratio: n = 16 is 10000, n = 10 is 01010
 Vn4 n4 0 '{nb4*vdd}'
 Vn3 n3 0 '{nb3*vdd}'
 Vn2 n2 0 '{nb2*vdd}'
 Vn1 n1 0 '{nb1*vdd}'
 Vn0 n0 0 '{nb0*vdd}'
 
-* rst from a kit inverter: high from the start, falling 1.5 input periods in (between two ckv
-* rising edges; div_post.py reads the fall from the waveform)
+* rst: falls 1.5 input periods in, between two ckv rising edges
 Vrsn rsn 0 pwl 0 0 '1.5/fin' 0 '1.5/fin+10p' {vdd}
 Xri 0 vdd rsn rst INVx1_ASAP7_75t_R
 Crst rst 0 '1f*wire*cscale'
@@ -47,18 +53,22 @@ Crst rst 0 '1f*wire*cscale'
 Xdut ckv n4 n3 n2 n1 n0 rst dv vdiv 0 divider
 Cdv dv 0 '1f*wire*cscale'
 
-* load: the front end's kit buffer into a kit DFFASRHQNx1 clock pin (the PFD's) and 1 fF of wire
+* load: front end's kit buffer into the PFD's clock pin
+* Cff is DFFASRHQNx1's CLK capacitance from the kit Liberty at tt (0.43 ss, 0.50 ff). ckv to div
+* came within 0.5 ps of the flip-flop's own at 4 GHz, tt.
 Xbuf 0 vdd dv div BUFx2_ASAP7_75t_R
 Cdiv div 0 '1f*wire*cscale'
-Xff 0 vdd div d0 vdd vdd qn DFFASRHQNx1_ASAP7_75t_R
-Vd0 d0 0 0
+Cff div 0 '0.46f*cscale'
 
 .control
 set num_threads=1
-shell rm -f div_plan.json div_steer.raw div_run_*.txt
+shell rm -f div_plan.json div_steer.raw div_run_*.txt div_supply.txt
+print @vsup[dc] > div_supply.txt
 let nrun = 0
-* at most 12 runs: 4 coarse points and 2 bisections, two n each
-while nrun < 12
+
+* search by div_post.py: 4.0 GHz, doubled up to the first failure, then bisection
+* to 0.25 GHz, n = 10 and 16 at each frequency; at most 40 runs
+while nrun < 40
   shell rm -f div_steer.raw
   shell python3 $ROOT/benches/div_post.py steer
   load div_steer.raw
@@ -66,10 +76,12 @@ while nrun < 12
   let sf = next_ghz
   let sn = next_n
   let st = next_tstop
+  let sd = next_tstep
   set kk = "$&sk"
   set ff = "$&sf"
   set nn = "$&sn"
   set ts = "$&st"
+  set td = "$&sd"
   destroy all
   if $ff = 0
     break
@@ -86,12 +98,12 @@ while nrun < 12
   end
   reset
   save v(ckv) v(div) v(rst) i(vdiv) v(vdd)
-  tran 2p $ts 0 2p
+  tran $td $ts 0 $td
   wrdata div_run_{$kk}.txt v(ckv) v(div) v(rst) i(vdiv) v(vdd)
   destroy all
   let nrun = nrun + 1
 end
-rusage time
+
 shell python3 $ROOT/benches/div_post.py report
 .endc
 .end

@@ -1,24 +1,11 @@
 #!/usr/bin/env python3
-"""Arithmetic of the div bench (benches/div.sp): the sweep plan, the edge counts and the figures.
-
-The deck runs one transient at a time and calls this script between runs, in the run folder:
-
-  div_post.py steer   reads the runs so far (div_plan.json and the waveform files div_run_K.txt),
-                      judges the last one, and writes div_steer.raw (an ngspice ASCII raw file with
-                      next_k, next_ghz, next_n, next_tstop; next_ghz = 0 ends the sweep) for the
-                      deck to load.
-  div_post.py report  prints the figures as `name = value` lines, or exits non-zero without them
-                      when a run is missing, cut short or unreadable, or when nothing divides right.
-
-Each run starts with rst high, releases it (rst falls between two ckv rising edges) and runs on
-until two division cycles have passed. A run divides right when
-  - the first div rising edge after rst falls comes on the n-th ckv rising edge after it (restart),
-  - the next one comes on the n-th ckv rising edge after that, and no other div edge lies between,
-  - and that output period equals n measured input periods within 1 %.
-The sweep: the coarse points below, in order, n = 16 first and n = 10 only if n = 16 divided right;
-after the first frequency that fails, one bisection between it and the highest frequency that
-passed (on a 0.25 GHz grid). fmax is the highest swept frequency at which, and at every lower
-swept frequency, both n divide right.
+# ----------------------------------------------------------------------------------------------
+# div_post.py  div bench: frequency search, edge counts and figures
+# ----------------------------------------------------------------------------------------------
+"""The deck (benches/div.sp) runs one transient at a time and calls this script between runs, in
+the run folder. `steer` judges the last run and writes div_steer.raw (next_k, next_ghz, next_n,
+next_tstop, next_tstep; next_ghz = 0 ends the search) for the deck to load. `report` prints the
+figures, or exits non-zero without them.
 """
 from __future__ import annotations
 
@@ -27,25 +14,32 @@ import math
 import os
 import sys
 
-COARSE_GHZ = (4.0, 7.0, 10.0)
-# a characterisation run may set its own coarse list, e.g. DIV_COARSE_GHZ="2.0,4.0" (the sign-off
-# run leaves it unset)
-if os.environ.get("DIV_COARSE_GHZ"):
-    COARSE_GHZ = tuple(float(x) for x in os.environ["DIV_COARSE_GHZ"].split(","))
-NS = (16, 10)
-POWER_GHZ = 4.0          # power and restart are read at this point
-BISECTIONS = 1
-GRID_GHZ = 0.25
+NS = (10, 16)            # n = 10 first: the shorter run; n = 16 after it, and at the first
+                         # failure of the climb whatever n = 10 did, so each n meets a limit
+POWER_GHZ = 4.0          # power and restart are read here, and the search starts here
+RAISE = 2.0              # the search doubles the frequency until a division fails
+BOUND_GHZ = 40.0         # nothing above this is tried: far beyond the divider's first cell
+RESOLUTION_GHZ = 0.25    # bisection ends when last pass and first failure are this close
 PERIOD_TOL = 0.01
+STEP_MAX = 2e-12         # 3 ps and more stop the kit models (doc/failures/div-osdi-step.md)
+STEP_MAX_FAST = 1.5e-12  # above FAST_VDD (ff) 2 ps stopped every search (div-bench-cost.md)
+FAST_VDD = 0.72
+STEPS_A_PERIOD = 25      # above 20 GHz the step shrinks with the period
+SWING_MIN = 0.9          # ckv must reach 10% and 90% of vdd in every input period
 PLAN = "div_plan.json"
 STEER = "div_steer.raw"
+SUPPLY = "div_supply.txt"
+
+PASS, FAIL, DRIVE = "pass", "fail", "drive"
 
 
 class BenchError(Exception):
     """A run is missing, cut short or unreadable: the bench can't judge it."""
 
 
-# ---------------------------------------------------------------- waveforms and edges
+# ----------------------------------------------------------------------------------------------
+# Waveforms and edges
+# ----------------------------------------------------------------------------------------------
 def read_wave(path: str) -> dict:
     """A wrdata file of v(ckv) v(div) v(rst) i(vdiv) v(vdd): columns (time, value) per vector."""
     if not os.path.exists(path):
@@ -82,8 +76,32 @@ def crossings(t: list, v: list, th: float, rising: bool) -> list:
     return out
 
 
-def judge_run(w: dict, n: int, tstop: float) -> dict:
-    """Counts and period of one run; raises BenchError if the run did not reach tstop."""
+def full_swing(t: list, v: list, edges: list, vdd: float, f_ghz: float) -> bool:
+    """ckv is a real clock at f: its rising edges 1/f apart within 5%, and between every two of
+    them it reaches below 10% and above 90% of vdd."""
+    period = 1e-9 / f_ghz
+    if len(edges) < 3:
+        return False
+    if any(abs((b - a) / period - 1) > 0.05 for a, b in zip(edges, edges[1:])):
+        return False
+    k = 0
+    for a, b in zip(edges, edges[1:]):
+        lo, hi = math.inf, -math.inf
+        while k < len(t) and t[k] < a:
+            k += 1
+        j = k
+        while j < len(t) and t[j] <= b:
+            lo, hi = min(lo, v[j]), max(hi, v[j])
+            j += 1
+        if lo > (1 - SWING_MIN) * vdd or hi < SWING_MIN * vdd:
+            return False
+    return True
+
+
+def judge_run(w: dict, n: int, f_ghz: float, tstop: float) -> dict:
+    """Counts and period of one run, and its verdict: pass, fail, or drive when ckv itself is not
+    a full-swing clock at f (not the divider's failure). Raises BenchError if the run did not
+    reach tstop."""
     t = w["t"]
     if t[-1] < tstop * (1 - 1e-3):
         raise BenchError(f"run ends at {t[-1]:.4g} s before its stop time {tstop:.4g} s")
@@ -99,9 +117,11 @@ def judge_run(w: dict, n: int, tstop: float) -> dict:
     dv = [x for x in crossings(t, w["div"], th, True) if x > tr]
     res = {"n": n, "edges": len(dv), "restart_count": None, "period_count": None,
            "period_err": None, "ok": False, "t_edges": dv[:2]}
-    if len(ck) < 2:
+    # input period from the edges after rst falls: the first ones come while the supply ramps
+    ckr = [x for x in ck if x > tr]
+    if len(ckr) < 2:
         raise BenchError("no input clock")
-    tin = (ck[-1] - ck[0]) / (len(ck) - 1)
+    tin = (ckr[-1] - ckr[0]) / (len(ckr) - 1)
     if dv:
         res["restart_count"] = sum(1 for x in ck if tr < x <= dv[0])
     if len(dv) >= 2:
@@ -109,6 +129,10 @@ def judge_run(w: dict, n: int, tstop: float) -> dict:
         res["period_err"] = (dv[1] - dv[0]) / (n * tin) - 1
     res["ok"] = (len(dv) == 2 and res["restart_count"] == n and res["period_count"] == n
                  and abs(res["period_err"]) <= PERIOD_TOL)
+    res["drive_ok"] = full_swing(t, w["ckv"], [x for x in ck if x > tr], vdd, f_ghz)
+    res["verdict"] = PASS if res["ok"] else FAIL
+    if not res["drive_ok"]:
+        res["verdict"] = DRIVE
     return res
 
 
@@ -128,68 +152,168 @@ def supply_power(w: dict, t0: float, t1: float) -> float:
     return e / (t1 - t0)
 
 
-# ---------------------------------------------------------------- sweep rules
-def fmax(results: dict, ns=NS):
-    """results: {f_ghz: {n: ok}}. The highest swept f at which, and at every lower swept f, every n
-    in ns divides right; None if the lowest swept f fails. A frequency counts as failed if any n in
-    ns failed there, and is skipped for that n if it was not run (the rule is then worst-of)."""
-    best = None
-    for f in sorted(results):
-        runs = results[f]
-        if any(runs.get(n) is False for n in ns):
-            break
-        if all(runs.get(n) is True for n in ns):
-            best = f
-        elif not any(n in runs for n in ns):
-            continue
-        else:
-            # some n passed and the others were not run at f: it can't count as right for all
-            break
-    return best
-
-
-def fmax_one(results: dict, n: int):
-    """Highest f for one n alone, over the frequencies where that n was run."""
-    return fmax({f: {n: r[n]} for f, r in results.items() if n in r}, ns=(n,))
-
-
+# ----------------------------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------------------------
 def results_by_freq(runs: list) -> dict:
+    """{f_ghz: {n: verdict}} over the judged runs."""
     out: dict = {}
     for r in runs:
-        if "ok" not in r:
+        if "verdict" not in r:
             raise BenchError(f"run {r.get('k')} was not judged")
-        out.setdefault(r["f"], {})[r["n"]] = r["ok"]
+        out.setdefault(r["f"], {})[r["n"]] = r["verdict"]
     return out
 
 
+def freq_state(runs_at_f: dict, ns=NS) -> str:
+    """pass when every n passed, fail when one failed, drive when ckv was not a clock there, and
+    open while an n is still to run."""
+    if any(v == DRIVE for v in runs_at_f.values()):
+        return DRIVE
+    if any(v == FAIL for v in runs_at_f.values()):
+        return FAIL
+    if all(runs_at_f.get(n) == PASS for n in ns):
+        return PASS
+    return "open"
+
+
+def search_state(res: dict):
+    """(lo, hi, stop): the highest frequency passed with every lower one passed, the lowest one
+    that failed above it, and why the search has ended (None while it goes on)."""
+    lo = hi = None
+    for f in sorted(res):
+        state = freq_state(res[f])
+        if state == PASS:
+            lo = f
+        elif state == FAIL:
+            hi = f
+            break
+        elif state == DRIVE:
+            return lo, None, "drive"
+        else:
+            return lo, None, None
+    if hi is None and lo is not None and lo >= BOUND_GHZ:
+        return lo, None, "bound"
+    return lo, hi, None
+
+
+def on_ladder(f_ghz: float) -> bool:
+    steps = math.log(f_ghz / POWER_GHZ) / math.log(RAISE)
+    return abs(steps - round(steps)) < 1e-9 or f_ghz == BOUND_GHZ
+
+
 def next_point(runs: list):
-    """The next (f_ghz, n) to run, or None when the sweep is done."""
+    """The next (f_ghz, n) to run, or None when the search has ended."""
     res = results_by_freq(runs)
-    # finish the frequency in hand: n = 10 after a passing n = 16
-    for f, r in res.items():
-        if r.get(16) is True and 10 not in r:
-            return f, 10
-    failed = sorted(f for f, r in res.items() if any(v is False for v in r.values()))
-    if not failed:
-        for f in COARSE_GHZ:
-            if f not in res:
-                return f, 16
+    for f in sorted(res):
+        state = freq_state(res[f])
+        if state == "open" or (state == FAIL and on_ladder(f) and len(res[f]) < len(NS)):
+            return f, next(n for n in NS if n not in res[f])
+    if not res:
+        return POWER_GHZ, NS[0]
+    if freq_state(res[POWER_GHZ]) != PASS:
         return None
-    hi = failed[0]
-    passed = [f for f, r in res.items() if f < hi and all(r.get(n) is True for n in NS)]
-    if not passed:
+    lo, hi, stop = search_state(res)
+    if stop:
         return None
-    lo = max(passed)
-    bisections = sum(1 for f in res if f not in COARSE_GHZ)
-    if bisections >= BISECTIONS:
+    if hi is None:
+        return min(lo * RAISE, BOUND_GHZ), NS[0]
+    if lo is None or hi - lo <= RESOLUTION_GHZ + 1e-9:
         return None
-    mid = round((lo + hi) / 2 / GRID_GHZ) * GRID_GHZ
-    if mid <= lo or mid >= hi:
-        return None
-    return mid, 16
+    return round((lo + hi) / 2 / (RESOLUTION_GHZ / 2)) * (RESOLUTION_GHZ / 2), NS[0]
 
 
-# ---------------------------------------------------------------- files
+def fmax(res: dict):
+    """(figure, why): the highest tried frequency at which, and at every lower tried one, every n
+    divides right, once a higher one has failed and the bisection has closed. figure is None, with
+    the reason, when no divider failure bounds it."""
+    lo, hi, stop = search_state(res)
+    if lo is None:
+        return None, "nothing divides right at the lowest tried frequency"
+    if stop == "drive":
+        f = min(f for f in res if freq_state(res[f]) == DRIVE)
+        return None, (f"ckv is no longer a full-swing clock at {f:g} GHz, below any division "
+                      f"failure: that is the bench's input driver, not the divider")
+    if stop == "bound" or hi is None:
+        return None, f"every tried frequency up to the {BOUND_GHZ:g} GHz bound divides right"
+    if hi - lo > RESOLUTION_GHZ + 1e-9:
+        return None, f"the bisection stopped with {lo:g} to {hi:g} GHz open"
+    return lo, f"divides right up to {lo:g} GHz and fails at {hi:g} GHz"
+
+
+def fmax_one(res: dict, n: int):
+    """Highest tried frequency for one n alone below its first failure; None if it never failed
+    (a bound, not a limit) or failed at the lowest."""
+    best = None
+    for f in sorted(res):
+        v = res[f].get(n)
+        if v is None:
+            continue
+        if v != PASS:
+            return best if v == FAIL else None
+        best = f
+    return None
+
+
+def step_for(f_ghz: float, vdd: float) -> float:
+    return min(STEP_MAX_FAST if vdd > FAST_VDD else STEP_MAX, 1e-9 / f_ghz / STEPS_A_PERIOD)
+
+
+def read_supply(path: str = SUPPLY) -> float:
+    """The corner's supply, from the deck's `print @vsup[dc]` line."""
+    try:
+        with open(path) as fh:
+            words = fh.read().split()
+        vdd = float(words[-1]) if len(words) == 3 and words[1] == "=" else math.nan
+    except (OSError, ValueError) as exc:
+        raise BenchError(f"{path}: no supply") from exc
+    if not 0.5 < vdd < 0.9:
+        raise BenchError(f"{path}: no corner's supply")
+    return vdd
+
+
+def stop_time(f_ghz: float, n: int) -> float:
+    """rst falls 1.5 input periods in (the deck's rst source); the run ends 2n + 1 periods later,
+    which leaves one period after the second div edge for its delay."""
+    return (1.5 + 2 * n + 1) / (f_ghz * 1e9)
+
+
+# ----------------------------------------------------------------------------------------------
+# CPU time of the ngspice process
+# ----------------------------------------------------------------------------------------------
+def parse_stat(text: str) -> tuple:
+    """(command, parent pid, CPU seconds user plus system) from a /proc/PID/stat line."""
+    try:
+        head, rest = text.rsplit(")", 1)
+        comm = head.split("(", 1)[1]
+        fields = rest.split()
+        ppid, utime, stime = int(fields[1]), int(fields[11]), int(fields[12])
+    except (ValueError, IndexError) as exc:
+        raise BenchError(f"unreadable process status {text[:60]!r}") from exc
+    return comm, ppid, (utime + stime) / os.sysconf("SC_CLK_TCK")
+
+
+def ngspice_cpu_s(pid: int | None = None, proc: str = "/proc") -> float:
+    """CPU seconds so far of the nearest ngspice process above this one (the deck's shell
+    command runs under it)."""
+    pid = os.getppid() if pid is None else pid
+    for _ in range(8):
+        try:
+            with open(os.path.join(proc, str(pid), "stat")) as fh:
+                comm, ppid, cpu = parse_stat(fh.read())
+        except OSError as exc:
+            raise BenchError(f"no status for process {pid}") from exc
+        if comm == "ngspice":
+            return cpu
+        if ppid <= 1:
+            break
+        pid = ppid
+    raise BenchError("no ngspice process above this script")
+
+
+# ----------------------------------------------------------------------------------------------
+# Files
+# ----------------------------------------------------------------------------------------------
 def load_plan() -> dict:
     if not os.path.exists(PLAN):
         return {"runs": []}
@@ -205,33 +329,32 @@ def save_plan(plan: dict) -> None:
         json.dump(plan, fh, indent=1)
 
 
-def write_steer(k: int, f_ghz: float, n: int) -> None:
-    """next_ghz = 0 ends the sweep. The deck takes the stop time from here."""
+def write_steer(k: int, f_ghz: float, n: int, vdd: float = 0.0) -> None:
+    """next_ghz = 0 ends the search. The deck takes the stop time and step from here."""
     tstop = stop_time(f_ghz, n) if f_ghz > 0 else 0.0
+    tstep = step_for(f_ghz, vdd) if f_ghz > 0 else 0.0
     with open(STEER, "w") as fh:
-        fh.write("Title: div bench sweep\nDate: -\nPlotname: steer\nFlags: real\n"
-                 "No. Variables: 4\nNo. Points: 1\nVariables:\n"
+        fh.write("Title: div bench search\nDate: -\nPlotname: steer\nFlags: real\n"
+                 "No. Variables: 5\nNo. Points: 1\nVariables:\n"
                  "\t0\tnext_k\tnotype\n\t1\tnext_ghz\tnotype\n\t2\tnext_n\tnotype\n"
-                 "\t3\tnext_tstop\tnotype\n"
-                 f"Values:\n 0\t{k:.1f}\n\t{f_ghz:.4f}\n\t{n:.1f}\n\t{tstop:.6e}\n")
-
-
-def stop_time(f_ghz: float, n: int) -> float:
-    """rst falls 1.5 input periods in (the deck's rst source); the run ends 2n + 1 periods later,
-    which leaves one period after the second div edge for its delay."""
-    return (1.5 + 2 * n + 1) / (f_ghz * 1e9)
+                 "\t3\tnext_tstop\tnotype\n\t4\tnext_tstep\tnotype\n"
+                 f"Values:\n 0\t{k:.1f}\n\t{f_ghz:.4f}\n\t{n:.1f}\n\t{tstop:.6e}\n"
+                 f"\t{tstep:.6e}\n")
 
 
 def steer() -> None:
+    vdd = read_supply()
     plan = load_plan()
     runs = plan["runs"]
-    if runs and "ok" not in runs[-1]:
+    if runs and "verdict" not in runs[-1]:
         last = runs[-1]
         w = read_wave(last["file"])
-        last.update(judge_run(w, last["n"], stop_time(last["f"], last["n"])))
-        print(f"div run {last['k']}: {last['f']:g} GHz, n {last['n']}: "
-              f"{'divides right' if last['ok'] else 'wrong'} (div edges {last['edges']}, "
-              f"restart count {last['restart_count']}, period count {last['period_count']})")
+        last.update(judge_run(w, last["n"], last["f"], stop_time(last["f"], last["n"])))
+        words = {PASS: "divides right", FAIL: "wrong", DRIVE: "ckv not a full-swing clock"}
+        print(f"div run {last['k']}: {last['f']:g} GHz, n {last['n']}, step "
+              f"{step_for(last['f'], vdd) * 1e12:.2f} ps: {words[last['verdict']]} (div edges "
+              f"{last['edges']}, restart count {last['restart_count']}, period count "
+              f"{last['period_count']})")
     nxt = next_point(runs)
     if nxt is None:
         save_plan(plan)
@@ -241,40 +364,44 @@ def steer() -> None:
     k = len(runs)
     runs.append({"k": k, "f": f, "n": n, "file": f"div_run_{k}.txt"})
     save_plan(plan)
-    write_steer(k, f, n)
+    write_steer(k, f, n, vdd)
 
 
 def report() -> int:
+    cpu = ngspice_cpu_s()
     plan = load_plan()
     runs = plan["runs"]
-    if not runs or any("ok" not in r for r in runs):
+    if not runs or any("verdict" not in r for r in runs):
         raise BenchError("a run was not judged")
     res = results_by_freq(runs)
-    fm = fmax(res)
-    if fm is None:
-        raise BenchError("nothing divides right at the lowest swept frequency")
     p = [r for r in runs if r["f"] == POWER_GHZ and r["n"] == 16]
     q = [r for r in runs if r["f"] == POWER_GHZ and r["n"] == 10]
     if not p or not q:
-        raise BenchError(f"no runs at {POWER_GHZ} GHz for both n")
+        raise BenchError(f"no runs at {POWER_GHZ:g} GHz for both n")
     p, q = p[0], q[0]
-    if not p["ok"]:
-        raise BenchError(f"n = 16 does not divide right at {POWER_GHZ} GHz: no power to read")
+    if p["verdict"] != PASS or q["verdict"] != PASS:
+        raise BenchError(f"a division is wrong at {POWER_GHZ:g} GHz")
     w = read_wave(p["file"])
     t0, t1 = p["t_edges"]
     pw = supply_power(w, t0, t1)
-    f10, f16 = fmax_one(res, 10), fmax_one(res, 16)
-    if f10 is None or f16 is None:
-        raise BenchError("one n divides right at no swept frequency")
-    top = max(res)
-    print(f"div sweep: {', '.join(f'{f:g}' for f in sorted(res))} GHz; "
-          + ("every swept frequency divides right, so fmax is a lower bound" if fm == top else
-             "fmax is the highest swept frequency below the first failure"))
-    print(f"fmax_ghz = {fm:.3f}")
-    print(f"fmax_n10_ghz = {f10:.3f}")
-    print(f"fmax_n16_ghz = {f16:.3f}")
+    figure, why = fmax(res)
+    print(f"div search: {', '.join(f'{f:g}' for f in sorted(res))} GHz; {why}")
+    if figure is None:
+        print("div search: no fmax_ghz figure")
+    else:
+        print(f"fmax_ghz = {figure:.3f}")
+    for n in sorted(NS):
+        fn = fmax_one(res, n)
+        if fn is None:
+            print(f"div search: n = {n} never failed at a tried frequency; no fmax_n{n}_ghz figure")
+        else:
+            wrong = min(f for f in res if res[f].get(n) == FAIL)
+            print(f"div search: n = {n} right up to {fn:g} GHz where tried, first wrong at "
+                  f"{wrong:g} GHz")
+            print(f"fmax_n{n}_ghz = {fn:.3f}")
     print(f"power_4g_mw = {pw * 1e3:.5f}")
     print(f"restart_ok = {1 if (p['restart_count'] == 16 and q['restart_count'] == 10) else 0}")
+    print(f"cpu_s = {cpu:.1f}")
     return 0
 
 
@@ -290,7 +417,7 @@ def main(argv: list) -> int:
     except (BenchError, OSError, ValueError, KeyError, TypeError) as exc:
         print(f"div_post: error: {exc}")
         if argv[1] == "steer":
-            # end the sweep; the report then finds the unjudged run and fails
+            # end the search; the report then finds the unjudged run and fails
             write_steer(-1, 0.0, 0)
         return 1
 

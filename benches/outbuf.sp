@@ -1,31 +1,27 @@
-* outbuf bench: the output buffer (xschem/outbuf.sch) into the 40 fF root-driver input, at 4.0 GHz.
+* outbuf bench: output buffer into the 40 fF root-driver input, transistors
+* ----------------------------------------------------------------------------------------------
+* outbuf.sp  output buffer at 4.0 GHz, enable and disable
+* ----------------------------------------------------------------------------------------------
+* ckv comes from the transistor DCO near 4.0 GHz, so its swing (0..vr at the ring) and edges are
+* the real ones. oe comes through a kit BUFx2 and is asynchronous to ckv (the DCO's phase is its
+* own), so enable and disable fall anywhere in a ckv cycle. The buffer has its own supply (vdo), so
+* power_mw is its own, load charging included.
 *
-* Clock. ckv comes from the transistor DCO (spice/dco.sp: dco_dac and dco_ring) set to about
-* 4.0 GHz, with 1 fF of wire. Enable. oe comes from a pulse through 200 ohm and a kit BUFx2 (the
-* reference-clock logic's drive) and 1 fF of wire: low, high from 2.33 ns (the DCO has started by
-* 1.1 ns), low again from 5.41 ns; the DCO's phase is its own, so both edges fall anywhere in a
-* ckv cycle, as an asynchronous oe does. Load. clk_out carries 40 fF (the root driver's input)
-* and 1 fF of wire, both times cscale. The buffer has its own supply (vdo), so power_mw is the
-* buffer's own, load charging included; the DCO runs from vdd.
+* Windows: oe high from 2.33 ns (the DCO has started by 1.1 ns) to 5.41 ns. duty_pct, slew_ps
+* (20-80% rise) and f_clk_ghz over four cycles from 3.6 ns, power_mw over eight cycles from
+* 3.35 ns. benches/outbuf_post.py reads outbuf_wave.txt for edges_off and runt.
 *
-* Figures printed here: duty_pct (four cycles from 3.6 ns, oe high since 2.33 ns), slew_ps (20-80%
-* rise at clk_out, in the same window), power_mw (average over 3.35..5.35 ns, eight cycles, oe
-* high), f_clk_ghz (the clock it ran at, from the same four cycles). The deck writes the waveforms
-* to outbuf_wave.txt; benches/outbuf_post.py reads them for edges_off (rising edges at clk_out
-* while oe has been low for more than two ckv cycles) and runt (1 if any whole clk_out pulse from
-* two cycles before enable on is shorter than 40% of a ckv period, else 0).
-* A measure that fails voids the run: no figure stands on an old value. Step: 2 ps at most.
-
+* Step: 2 ps at most. A measure that fails voids the run, so no figure stands on an old value.
+* cpu_s is this ngspice process's CPU time from /proc, printed by outbuf_post.py from the
+* "ngspice cpu" line; this ngspice's rusage reports elapsed time only.
 
 Vdd vdd 0 pwl(0 0 20p {vdd})
 Vdo vdo 0 pwl(0 0 20p {vdd})
 
-* clock: the transistor DCO (spice/dco.sp) at about 4.0 GHz. Band and fine code for each corner come
-* from the DCO bench's tuning table (nearest 4.0 GHz by linear interpolation of the fine code):
-* tt band 8 code 37, ss band 2 code 99, ff band 19 code 50. The deck tells the corner by its supply
-* (0.665 / 0.70 / 0.735 V). Each bit is tied to vdd or vss through 1 kohm (a kit x2 buffer's output
-* resistance) with 1 fF of wire. f_clk_ghz is printed; outside 3.9..4.1 GHz no figure is printed and
-* the run fails.
+* clock: the DCO near 4.0 GHz
+* Band and fine code come from the DCO bench's tuning table, nearest 4.0 GHz: tt band 8 code 37,
+* ss band 2 code 99, ff band 19 code 50, told apart by the supply. Outside 3.9..4.1 GHz no figure
+* is printed. Each bit is tied through 1 kohm (a kit x2 buffer's output resistance) and 1 fF.
 .include $ROOT/spice/dco.sp
 .param bsel = {vdd < 0.68 ? 2 : (vdd > 0.72 ? 19 : 8)}
 .param fsel = {vdd < 0.68 ? 99 : (vdd > 0.72 ? 50 : 37)}
@@ -83,7 +79,7 @@ Rfu9 f9 vdd {bitof(fsel,9) > 0.5 ? 1k : 1e9}
 Rfd9 f9 0 {bitof(fsel,9) > 0.5 ? 1e9 : 1k}
 Cf9 f9 0 '1f*wire*cscale'
 
-* oe: low, high, low; through a kit buffer
+* oe: low, high, low, through a kit buffer
 Voe oes0 0 pwl(0 0 2.33n 0 2.345n {vdd} 5.41n {vdd} 5.425n 0)
 Roe oes0 oes 200
 Coes oes 0 '0.15f*wire*cscale'
@@ -126,5 +122,6 @@ if (fck > 3.9) & (fck < 4.1)
 else
   echo "outbuf bench: the DCO ran at $&fck GHz, not 4.0 +- 0.1 GHz; its band and fine codes need updating"
 end
+shell python3 $ROOT/benches/outbuf_post.py cpu
 .endc
 .end

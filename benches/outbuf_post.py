@@ -1,21 +1,28 @@
-"""outbuf bench, post-processing: edges_off and runt from the waveforms the deck wrote.
+# ----------------------------------------------------------------------------------------------
+# outbuf_post.py  outbuf bench: gating edges, runts and CPU time
+# ----------------------------------------------------------------------------------------------
+"""The deck (benches/outbuf.sp) writes outbuf_wave.txt in the run folder: a header line, then
+columns time, v(clk_out), v(oe), v(ckv). Crossings are taken at half the supply, linearly
+interpolated.
 
-The deck (benches/outbuf.sp) writes outbuf_wave.txt in the run folder: a header line, then columns
-time, v(clk_out), v(oe), v(ckv). Crossings are taken at half the supply, linearly interpolated.
+edges_off  rising edges of clk_out while oe has been low for more than two ckv periods (from two
+           periods after oe fell, or after the first ckv rising edge for the span at the start of
+           the record, to the end of the span)
+runt       1 if any whole clk_out pulse (high or low, between two crossings) that starts two ckv
+           periods before oe first rises, or later, is shorter than 40% of the ckv period. Pulses
+           during power-up are not judged: the retiming flop starts in either state, and the
+           clock may still be starting.
+cpu_s      from the "ngspice cpu" line of run.log, which `outbuf_post.py cpu` prints when the deck
+           runs it at the end of its control block
 
-edges_off: rising edges of clk_out inside any span where oe has been low for more than two ckv
-           periods (from two periods after oe fell, or after the first ckv rising edge for the span
-           at the start of the record, to the end of the span).
-runt:      1 if any whole clk_out pulse (high or low, between two crossings) that starts two ckv
-           periods before oe first rises, or later, is shorter than 40% of the ckv period, else 0.
-           So every pulse around enable and disable is judged; power-up (the retiming flop starts
-           in either state, and the clock may still be starting) is not.
-
-Anything missing or garbled (no file, too few columns, no oe rise and fall, no clock) exits non-zero,
-so the run fails rather than printing a figure.
+Anything missing or garbled exits non-zero, so the run fails rather than printing a figure.
 """
+import math
 import os
+import re
 import sys
+
+CPU_LINE = re.compile(r"^ngspice cpu: (\S+) s, process (\d+)$")
 
 
 class PostError(Exception):
@@ -124,7 +131,61 @@ def evaluate(t, clk, oe, ckv, vdd):
     }
 
 
-def main():
+def parse_stat(text):
+    """(command, parent pid, CPU seconds user plus system) from a /proc/PID/stat line."""
+    try:
+        head, rest = text.rsplit(")", 1)
+        comm = head.split("(", 1)[1]
+        fields = rest.split()
+        ppid, utime, stime = int(fields[1]), int(fields[11]), int(fields[12])
+    except (ValueError, IndexError):
+        raise PostError("unreadable process status %r" % text[:60])
+    return comm, ppid, (utime + stime) / os.sysconf("SC_CLK_TCK")
+
+
+def ngspice_cpu(pid=None, proc="/proc"):
+    """(pid, CPU seconds so far) of the nearest ngspice process above this one. This ngspice's
+    rusage reports elapsed time only, so the CPU time comes from /proc."""
+    pid = os.getppid() if pid is None else pid
+    for _ in range(8):
+        try:
+            with open(os.path.join(proc, str(pid), "stat")) as f:
+                comm, ppid, cpu = parse_stat(f.read())
+        except OSError:
+            raise PostError("no status for process %s" % pid)
+        if comm == "ngspice":
+            return pid, cpu
+        if ppid <= 1:
+            break
+        pid = ppid
+    raise PostError("no ngspice process above this script")
+
+
+def parse_cpu(text):
+    """CPU seconds from the one "ngspice cpu" line of a bench log."""
+    lines = [l for l in text.splitlines() if l.startswith("ngspice cpu")]
+    if len(lines) != 1:
+        raise PostError("%d ngspice cpu lines in the log, not one" % len(lines))
+    m = CPU_LINE.match(lines[0].strip())
+    try:
+        cpu = float(m.group(1)) if m else math.nan
+    except ValueError:
+        cpu = math.nan
+    if not math.isfinite(cpu) or cpu <= 0:
+        raise PostError("unparsed ngspice cpu line: %r" % lines[0])
+    return cpu
+
+
+def main(argv=None):
+    argv = sys.argv if argv is None else argv
+    if argv[1:] == ["cpu"]:
+        try:
+            pid, cpu = ngspice_cpu()
+        except PostError as exc:
+            print("outbuf_post: %s" % exc)
+            return 1
+        print("ngspice cpu: %.2f s, process %d" % (cpu, pid))
+        return 0
     run = os.environ.get("SIGNOFF_DIR")
     vdd = os.environ.get("SIGNOFF_VDD")
     if not run or not vdd:
@@ -132,12 +193,18 @@ def main():
         return 2
     try:
         res = evaluate(*read_wave(os.path.join(run, "outbuf_wave.txt")), vdd=float(vdd))
+        try:
+            with open(os.path.join(run, "run.log"), encoding="utf-8", errors="replace") as f:
+                cpu = parse_cpu(f.read())
+        except OSError as exc:
+            raise PostError("cannot read run.log: %s" % exc)
     except (PostError, ValueError) as exc:
         print("outbuf_post: %s" % exc, file=sys.stderr)
         return 1
     print("edges_off = %d" % res["edges_off"])
     print("runt = %d" % res["runt"])
     print("pulse_min_pct = %.2f" % res["pulse_min_pct"])
+    print("cpu_s = %.1f" % cpu)
     return 0
 
 

@@ -1,10 +1,13 @@
-"""Tests of the DCO bench's band-overlap arithmetic (benches/dco_post.py) on made-up tables."""
+"""Tests of the DCO bench's band overlap and CPU time (benches/dco_post.py) on made-up tables."""
 import importlib.util
+import os
 import pathlib
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+TAIL = (CASES / "dco_post" / "run_tail.log").read_text()
 spec = importlib.util.spec_from_file_location("dco_post", ROOT / "benches" / "dco_post.py")
 dp = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(dp)
@@ -21,10 +24,10 @@ def grid(bands=64, top=6.0, step=0.04, span=0.08):
     return table
 
 
-def as_log(table, extra=""):
+def as_log(table, extra="", tail=TAIL):
     lines = ["Circuit: dco bench", "No. of Data Rows : 123"]
     lines += [f"tab {b} {c} {f:.6f}" for (b, c), f in sorted(table.items())]
-    return "\n".join(lines) + "\n" + extra
+    return "\n".join(lines) + "\n" + extra + tail
 
 
 def test_known_answer():
@@ -100,11 +103,47 @@ def test_empty_log_raises():
 def test_main_exit_codes(tmp_path, monkeypatch, capsys):
     (tmp_path / "run.log").write_text(as_log(grid()))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert dp.main() == 0
-    name, value = capsys.readouterr().out.strip().split(" = ")
-    assert name == "overlap_min_pct" and float(value) == pytest.approx(46.0, abs=0.01)
+    assert dp.main(["dco_post.py"]) == 0
+    figs = dict(l.split(" = ") for l in capsys.readouterr().out.strip().splitlines())
+    assert float(figs["overlap_min_pct"]) == pytest.approx(46.0, abs=0.01)
+    assert float(figs["cpu_s"]) == 118.0               # the known log's line
     (tmp_path / "run.log").write_text(as_log(grid(), extra="tab 3 1023 nan\n"))
-    assert dp.main() != 0
+    assert dp.main(["dco_post.py"]) != 0
     assert "overlap_min_pct" not in capsys.readouterr().out
     (tmp_path / "run.log").unlink()
-    assert dp.main() != 0
+    assert dp.main(["dco_post.py"]) != 0
+
+
+def test_cpu_known_log():
+    assert dp.parse_cpu(TAIL) == 118.0
+    assert dp.parse_cpu("x\nngspice cpu: 7.25 s, process 12\ny\n") == 7.25
+
+
+@pytest.mark.parametrize("bad", ["", "ngspice cpu: nan s, process 12",
+                                 "ngspice cpu: 7.25, process 12", "ngspice cpu: seven s, process 12",
+                                 "ngspice cpu: 0.00 s, process 12", "ngspice cpu: -3.00 s, process 12",
+                                 "ngspice cpu: 7.25 s, process 12\nngspice cpu: 7.25 s, process 12"])
+def test_missing_or_garbled_cpu_line_fails(tmp_path, monkeypatch, capsys, bad):
+    with pytest.raises(dp.TableError):
+        dp.parse_cpu(bad)
+    tail = TAIL.replace("ngspice cpu: 118.00 s, process 11334", bad)
+    (tmp_path / "run.log").write_text(as_log(grid(), tail=tail))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert dp.main(["dco_post.py"]) != 0
+    assert "cpu_s" not in capsys.readouterr().out
+
+
+def test_ngspice_cpu_from_process_status():
+    proc = str(CASES / "bench_cpu" / "proc")
+    tck = os.sysconf("SC_CLK_TCK")
+    assert dp.ngspice_cpu(4300, proc=proc) == (4100, pytest.approx((12345 + 55) / tck))
+    for pid in (5100, 4999):                            # no ngspice above; no such process
+        with pytest.raises(dp.TableError):
+            dp.ngspice_cpu(pid, proc=proc)
+    with pytest.raises(dp.TableError):
+        dp.parse_stat("4100 ngspice S 1 4100")
+
+
+def test_cpu_mode_fails_outside_ngspice(capsys):
+    assert dp.main(["dco_post.py", "cpu"]) != 0
+    assert "ngspice cpu:" not in capsys.readouterr().out

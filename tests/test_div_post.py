@@ -1,12 +1,12 @@
-"""Tests of the div bench's arithmetic (benches/div_post.py) on made-up waveforms."""
+"""Tests of the div bench's arithmetic (benches/div_post.py) on made-up waveforms and searches."""
 import importlib.util
-import json
 import os
 import pathlib
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+PROC = ROOT / "tests" / "cases" / "bench_cpu" / "proc"
 spec = importlib.util.spec_from_file_location("div_post", ROOT / "benches" / "div_post.py")
 dp = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(dp)
@@ -15,7 +15,7 @@ VDD = 0.7
 
 
 def wave(f_ghz, n, period_cycles=None, restart_cycles=None, extra_edge=False, cut=0.0,
-         i_amp=-1e-3, dt_frac=0.01):
+         i_amp=-1e-3, dt_frac=0.01, ckv_low=0.0, ckv_high=VDD, late_start=0.0):
     """A run as the deck writes it: ckv square wave, rst falling 1.5 periods in, div rising on the
     restart_cycles-th ckv rising edge after rst falls, then period_cycles later."""
     T = 1e-9 / f_ghz
@@ -35,7 +35,9 @@ def wave(f_ghz, n, period_cycles=None, restart_cycles=None, extra_edge=False, cu
     while k * dt <= tstop + 1e-18:
         t = k * dt
         ph = (t % T) / T
-        ckv = VDD if 0.0 < ph < 0.5 else 0.0
+        ckv = ckv_high if 0.0 < ph < 0.5 else ckv_low
+        if t < T and ph < late_start:
+            ckv = ckv_low                               # the first edge late, as on the ramp
         rst = VDD if t < t_rst else 0.0
         div = VDD if (t < t_rst + 0.6 * T) or any(e <= t < e + T for e in edges) else 0.0
         rows.append((t, ckv, div, rst, i_amp, VDD))
@@ -58,7 +60,7 @@ def test_right_division_known_answer(tmp_path):
     for f, n in ((4.0, 16), (6.0, 10)):
         text, _ = wave(f, n)
         w = dp.read_wave(write(tmp_path, f"w{n}.txt", text))
-        r = dp.judge_run(w, n, dp.stop_time(f, n))
+        r = dp.judge_run(w, n, f, dp.stop_time(f, n))
         assert r["ok"], r
         assert r["restart_count"] == n and r["period_count"] == n
         assert abs(r["period_err"]) < 1e-3
@@ -70,20 +72,20 @@ def test_right_division_known_answer(tmp_path):
 def test_wrong_ratio_or_restart_fails(tmp_path, period, restart):
     text, _ = wave(5.0, 10, period_cycles=period, restart_cycles=restart)
     w = dp.read_wave(write(tmp_path, "w.txt", text))
-    r = dp.judge_run(w, 10, dp.stop_time(5.0, 10))
+    r = dp.judge_run(w, 10, 5.0, dp.stop_time(5.0, 10))
     assert not r["ok"], r
 
 
 def test_extra_edge_fails(tmp_path):
     text, _ = wave(5.0, 16, extra_edge=True)
     w = dp.read_wave(write(tmp_path, "w.txt", text))
-    assert not dp.judge_run(w, 16, dp.stop_time(5.0, 16))["ok"]
+    assert not dp.judge_run(w, 16, 5.0, dp.stop_time(5.0, 16))["ok"]
 
 
 def test_period_known_answer(tmp_path):
     text, _ = wave(5.0, 16)
     w = dp.read_wave(write(tmp_path, "w.txt", text))
-    r = dp.judge_run(w, 16, dp.stop_time(5.0, 16))
+    r = dp.judge_run(w, 16, 5.0, dp.stop_time(5.0, 16))
     t0, t1 = r["t_edges"]
     assert abs((t1 - t0) - 16 / 5e9) < 1e-13          # 3.2 ns, not 1.6 or 6.4
 
@@ -92,7 +94,7 @@ def test_cut_short_run_is_an_error(tmp_path):
     text, _ = wave(5.0, 10, cut=0.2)
     w = dp.read_wave(write(tmp_path, "w.txt", text))
     with pytest.raises(dp.BenchError):
-        dp.judge_run(w, 10, dp.stop_time(5.0, 10))
+        dp.judge_run(w, 10, 5.0, dp.stop_time(5.0, 10))
 
 
 def test_missing_and_garbled_files_are_errors(tmp_path):
@@ -117,93 +119,253 @@ def test_power_known_answer(tmp_path):
     assert p == pytest.approx(0.7e-3, rel=1e-6)        # 1 mA from 0.7 V
 
 
-def test_fmax_worst_of_in_both_orders():
-    a = {4.0: {16: True, 10: True}, 6.0: {16: True, 10: False}, 8.5: {16: True, 10: True}}
-    b = {4.0: {16: True, 10: True}, 6.0: {16: False}, 8.5: {16: True, 10: True}}
-    c = {8.5: {10: True, 16: True}, 6.0: {10: True, 16: False}, 4.0: {10: True, 16: True}}
-    for res in (a, b, c):
-        assert dp.fmax(res) == 4.0
-    assert dp.fmax({4.0: {16: True, 10: True}, 6.0: {16: True, 10: True}}) == 6.0
-    assert dp.fmax({4.0: {16: False}}) is None
-    assert dp.fmax({4.0: {16: True, 10: False}}) is None
-    # per n
-    assert dp.fmax_one(a, 16) == 8.5 and dp.fmax_one(a, 10) == 4.0
-    assert dp.fmax_one(b, 16) == 4.0
+def test_late_first_edge_does_not_bias_the_period(tmp_path):
+    # the first ckv edge 0.3 periods late, before rst falls: 0.3/22.5 = 1.3% on a mean period
+    # taken over the whole run, which would fail a right division
+    text, _ = wave(20.0, 10, late_start=0.3)
+    w = dp.read_wave(write(tmp_path, "w.txt", text))
+    r = dp.judge_run(w, 10, 20.0, dp.stop_time(20.0, 10))
+    assert r["ok"] and abs(r["period_err"]) < 1e-3, r
 
 
-def test_sweep_plan():
+def test_verdicts_right_wrong_and_driver(tmp_path):
+    text, _ = wave(5.0, 10)
+    r = dp.judge_run(dp.read_wave(write(tmp_path, "a.txt", text)), 10, 5.0, dp.stop_time(5.0, 10))
+    assert r["verdict"] == dp.PASS and r["drive_ok"]
+    text, _ = wave(5.0, 10, period_cycles=11)
+    r = dp.judge_run(dp.read_wave(write(tmp_path, "b.txt", text)), 10, 5.0, dp.stop_time(5.0, 10))
+    assert r["verdict"] == dp.FAIL
+    # ckv from 0.2 to 0.6 V: crosses half the supply, but is no full-swing clock
+    text, _ = wave(5.0, 10, ckv_low=0.2, ckv_high=0.6)
+    r = dp.judge_run(dp.read_wave(write(tmp_path, "c.txt", text)), 10, 5.0, dp.stop_time(5.0, 10))
+    assert r["verdict"] == dp.DRIVE
+    # a clock at half the asked frequency is the driver's failure too
+    text, _ = wave(2.5, 10)
+    w = dp.read_wave(write(tmp_path, "d.txt", text))
+    assert not dp.full_swing(w["t"], w["ckv"], dp.crossings(w["t"], w["ckv"], VDD / 2, True),
+                             VDD, 5.0)
+
+
+def search(oracle, limit=60):
+    """Runs the search against oracle(f, n) -> verdict; returns the runs in order."""
     runs = []
+    while len(runs) < limit:
+        nxt = dp.next_point(runs)
+        if nxt is None:
+            return runs
+        f, n = nxt
+        runs.append({"k": len(runs), "f": f, "n": n, "verdict": oracle(f, n)})
+    raise AssertionError("the search did not end")
 
-    def run(f, n, ok):
-        runs.append({"k": len(runs), "f": f, "n": n, "ok": ok})
 
-    assert dp.COARSE_GHZ == (4.0, 7.0, 10.0) and dp.BISECTIONS == 1
-    assert dp.next_point(runs) == (4.0, 16)
-    run(4.0, 16, True)
-    assert dp.next_point(runs) == (4.0, 10)
-    run(4.0, 10, True)
-    assert dp.next_point(runs) == (7.0, 16)
-    run(7.0, 16, True)
-    run(7.0, 10, True)
-    assert dp.next_point(runs) == (10.0, 16)
-    run(10.0, 16, False)                                  # n = 10 is skipped after a failure
-    assert dp.next_point(runs) == (8.5, 16)               # the bisection
-    run(8.5, 16, True)
-    assert dp.next_point(runs) == (8.5, 10)
-    run(8.5, 10, False)
-    assert dp.next_point(runs) is None                    # the bisection is spent
+def below(limit10, limit16=None):
+    limit16 = limit10 if limit16 is None else limit16
+    return lambda f, n: dp.PASS if f <= (limit10 if n == 10 else limit16) else dp.FAIL
+
+
+def test_search_known_answer():
+    assert (dp.POWER_GHZ, dp.RAISE, dp.BOUND_GHZ, dp.RESOLUTION_GHZ) == (4.0, 2.0, 40.0, 0.25)
+    runs = search(below(15.3, 15.9))
+    # n = 16 also at the climb's first failure (16 GHz), not at a failing bisection point
+    pairs = [(f, n) for f in (4.0, 8.0, 16.0, 12.0, 14.0, 15.0) for n in (10, 16)]
+    pairs += [(15.5, 10), (15.25, 10), (15.25, 16)]
+    assert [(r["f"], r["n"]) for r in runs] == pairs
     res = dp.results_by_freq(runs)
-    assert dp.fmax(res) == 7.0
-    assert dp.fmax_one(res, 16) == 8.5 and dp.fmax_one(res, 10) == 7.0
+    assert dp.fmax(res)[0] == 15.25
+    assert dp.fmax_one(res, 10) == 15.25
+    assert dp.fmax_one(res, 16) == 15.25               # its own failure at 16 GHz
+    assert res[16.0] == {10: dp.FAIL, 16: dp.FAIL}
+    res = dp.results_by_freq(search(below(15.3, 99.0)))
+    assert dp.fmax_one(res, 16) is None                # n = 16 never failed: a bound only
 
 
-def test_sweep_plan_all_right_and_lowest_wrong():
-    runs = [{"k": i, "f": f, "n": n, "ok": True} for i, (f, n) in
-            enumerate((f, n) for f in dp.COARSE_GHZ for n in (16, 10))]
-    assert dp.next_point(runs) is None
-    assert dp.fmax(dp.results_by_freq(runs)) == max(dp.COARSE_GHZ)
-    runs = [{"k": 0, "f": 4.0, "n": 16, "ok": False}]
-    assert dp.next_point(runs) is None                    # nothing below to bisect towards
-    assert dp.fmax(dp.results_by_freq(runs)) is None
+@pytest.mark.parametrize("limit", [4.0, 5.9, 8.0, 9.99, 13.6, 27.1, 39.8])
+def test_search_lands_within_resolution(limit):
+    res = dp.results_by_freq(search(below(limit)))
+    figure, why = dp.fmax(res)
+    assert limit - dp.RESOLUTION_GHZ < figure <= limit, why
+    assert all(freq_ok for f, freq_ok in ((f, dp.freq_state(res[f]) == dp.PASS) for f in res)
+               if f <= figure)
+
+
+def test_worst_n_sets_the_figure_in_both_orders():
+    a = dp.results_by_freq(search(below(17.3, 11.1)))
+    b = dp.results_by_freq(search(below(11.1, 17.3)))
+    for res in (a, b):
+        assert 10.85 < dp.fmax(res)[0] <= 11.1
+    assert 10.85 < dp.fmax_one(b, 10) <= 11.1
+    assert 10.85 < dp.fmax_one(a, 16) <= 11.1
+
+
+def test_never_failing_search_gives_no_figure():
+    runs = search(lambda f, n: dp.PASS)
+    assert max(r["f"] for r in runs) == dp.BOUND_GHZ
+    figure, why = dp.fmax(dp.results_by_freq(runs))
+    assert figure is None and "bound" in why
+
+
+def test_driver_limit_gives_no_figure():
+    oracle = lambda f, n: dp.DRIVE if f >= 24.0 else dp.PASS
+    runs = search(oracle)
+    assert runs[-1]["f"] == 32.0 and runs[-1]["verdict"] == dp.DRIVE
+    figure, why = dp.fmax(dp.results_by_freq(runs))
+    assert figure is None and "driver" in why
+    # a driver limit above a divider failure is never reached
+    oracle = lambda f, n: dp.DRIVE if f >= 33.0 else (dp.PASS if f <= 18.6 else dp.FAIL)
+    runs = search(oracle)
+    assert dp.fmax(dp.results_by_freq(runs))[0] == 18.5
+    assert all(r["verdict"] != dp.DRIVE for r in runs)
+
+
+def test_failure_at_the_lowest_frequency_ends_the_search():
+    runs = search(lambda f, n: dp.FAIL)
+    assert [(r["f"], r["n"]) for r in runs] == [(4.0, 10), (4.0, 16)]
+    assert dp.fmax(dp.results_by_freq(runs))[0] is None
+
+
+def test_unjudged_run_is_an_error():
+    with pytest.raises(dp.BenchError):
+        dp.results_by_freq([{"k": 0, "f": 4.0, "n": 10}])
+
+
+def test_step_scales_with_frequency_and_supply():
+    assert dp.step_for(4.0, 0.70) == 2e-12 and dp.step_for(20.0, 0.665) == 2e-12
+    assert dp.step_for(40.0, 0.70) == pytest.approx(1e-12)
+    assert dp.step_for(4.0, 0.735) == 1.5e-12              # ff
+    assert dp.step_for(40.0, 0.735) == pytest.approx(1e-12)
+
+
+def test_supply_file(tmp_path):
+    p = tmp_path / "s.txt"
+    p.write_text("@vsup[dc] = 7.3500000000e-01\n")
+    assert dp.read_supply(str(p)) == 0.735
+    for bad in ("", "@vsup[dc] = \n", "@vsup[dc] = seven\n", "@vsup[dc] = 7.35e+00\n",
+                "@vsup[dc] 7.35e-01\n"):
+        p.write_text(bad)
+        with pytest.raises(dp.BenchError):
+            dp.read_supply(str(p))
+    with pytest.raises(dp.BenchError):
+        dp.read_supply(str(tmp_path / "none.txt"))
+
+
+def test_stat_known_answer():
+    tck = os.sysconf("SC_CLK_TCK")
+    comm, ppid, cpu = dp.parse_stat((PROC / "4100" / "stat").read_text())
+    assert (comm, ppid) == ("ngspice", 1)
+    assert cpu == pytest.approx((12345 + 55) / tck)    # user plus system, not user alone
+    comm, ppid, cpu = dp.parse_stat((PROC / "5100" / "stat").read_text())
+    assert (comm, ppid, cpu) == ("odd) name", 1, pytest.approx(400 / tck))
+
+
+def test_ngspice_found_above_the_shell():
+    tck = os.sysconf("SC_CLK_TCK")
+    assert dp.ngspice_cpu_s(4300, proc=str(PROC)) == pytest.approx(12400 / tck)
+    with pytest.raises(dp.BenchError):
+        dp.ngspice_cpu_s(5100, proc=str(PROC))         # no ngspice above
+    with pytest.raises(dp.BenchError):
+        dp.ngspice_cpu_s(4999, proc=str(PROC))         # no such process
+
+
+@pytest.mark.parametrize("bad", ["", "4100 ngspice S 1 4100", "4100 (ngspice) S 1 2 3",
+                                 "4100 (ngspice) S x 1 1 0 -1 0 0 0 0 0 1 1 0 0"])
+def test_garbled_stat_is_an_error(bad):
+    with pytest.raises(dp.BenchError):
+        dp.parse_stat(bad)
+
+
+def steer_loop(tmp_path, limit10, limit16, vdd=0.7):
+    (tmp_path / dp.SUPPLY).write_text(f"@vsup[dc] = {vdd:.10e}\n")
+    seen = []
+    for _ in range(60):
+        assert dp.main(["div_post.py", "steer"]) == 0
+        txt = (tmp_path / dp.STEER).read_text().split("Values:")[1].split()
+        k, f, n = int(float(txt[1])), float(txt[2]), int(float(txt[3]))
+        if f == 0:
+            return seen
+        assert float(txt[5]) == pytest.approx(dp.step_for(f, vdd))
+        seen.append((f, n))
+        right = f <= (limit10 if n == 10 else limit16)
+        text, _ = wave(f, n, period_cycles=n if right else n + 1)
+        (tmp_path / f"div_run_{k}.txt").write_text(text)
+    raise AssertionError("the search did not end")
+
+
+def figures(out):
+    return dict(l.split(" = ") for l in out.splitlines() if " = " in l)
+
+
+def test_report_end_to_end(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(dp, "ngspice_cpu_s", lambda: 87.25)
+    seen = steer_loop(tmp_path, 9.2, 10.6)
+    assert seen[:4] == [(4.0, 10), (4.0, 16), (8.0, 10), (8.0, 16)]
+    assert dp.main(["div_post.py", "report"]) == 0
+    figs = figures(capsys.readouterr().out)
+    assert float(figs["fmax_ghz"]) == 9.0
+    assert float(figs["fmax_n10_ghz"]) == 9.0
+    assert float(figs["fmax_n16_ghz"]) == 9.0          # tried at 9 and 12, not at 10
+    assert float(figs["power_4g_mw"]) == pytest.approx(0.7, rel=1e-3)
+    assert figs["restart_ok"] == "1"
+    assert float(figs["cpu_s"]) == 87.2 or float(figs["cpu_s"]) == 87.3
+
+
+def test_report_without_a_failure_of_one_n(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(dp, "ngspice_cpu_s", lambda: 50.0)
+    steer_loop(tmp_path, 99.0, 9.2)
+    assert dp.main(["div_post.py", "report"]) == 0
+    out = capsys.readouterr().out
+    figs = figures(out)
+    assert float(figs["fmax_ghz"]) == 9.0 and float(figs["fmax_n16_ghz"]) == 9.0
+    assert "fmax_n10_ghz" not in figs and "n = 10 never failed" in out
+
+
+def test_report_without_a_failure_prints_no_fmax(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(dp, "ngspice_cpu_s", lambda: 50.0)
+    monkeypatch.setattr(dp, "BOUND_GHZ", 12.0)
+    steer_loop(tmp_path, 99.0, 99.0)
+    assert dp.main(["div_post.py", "report"]) == 0
+    out = capsys.readouterr().out
+    assert "fmax_ghz" not in figures(out) and "12 GHz bound" in out
+    assert figures(out)["cpu_s"] == "50.0"
+
+
+def test_report_fails_without_cpu(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    steer_loop(tmp_path, 9.2, 9.2)
+    # run here, this script has no ngspice above it
+    assert dp.main(["div_post.py", "report"]) == 1
+    out = capsys.readouterr().out
+    assert not figures(out) and "error" in out
 
 
 def test_report_fails_without_figures_when_nothing_divides(tmp_path, capsys, monkeypatch):
     monkeypatch.chdir(tmp_path)
-    plan = {"runs": [{"k": 0, "f": 4.0, "n": 16, "file": "div_run_0.txt", "ok": False,
-                      "restart_count": 3, "period_count": None, "t_edges": []}]}
-    (tmp_path / dp.PLAN).write_text(json.dumps(plan))
+    monkeypatch.setattr(dp, "ngspice_cpu_s", lambda: 50.0)
+    steer_loop(tmp_path, 3.0, 3.0)
     assert dp.main(["div_post.py", "report"]) == 1
     out = capsys.readouterr().out
     assert "fmax_ghz =" not in out and "error" in out
 
 
-def test_report_and_steer_end_to_end(tmp_path, capsys, monkeypatch):
+def test_steer_at_ff_takes_the_finer_step(tmp_path, capsys, monkeypatch):
     monkeypatch.chdir(tmp_path)
-    seen = []
-    for _ in range(12):
-        assert dp.main(["div_post.py", "steer"]) == 0
-        txt = (tmp_path / dp.STEER).read_text().split("Values:")[1].split()
-        k, f, n = int(float(txt[1])), float(txt[2]), int(float(txt[3]))
-        if f == 0:
-            break
-        seen.append((f, n))
-        # the divider is right up to 7 GHz, wrong above
-        text, _ = wave(f, n, period_cycles=n if f <= 7.0 else n + 1)
-        (tmp_path / f"div_run_{k}.txt").write_text(text)
-    assert seen == [(4.0, 16), (4.0, 10), (7.0, 16), (7.0, 10), (10.0, 16), (8.5, 16)]
-    assert dp.main(["div_post.py", "report"]) == 0
-    out = capsys.readouterr().out
-    figs = dict(l.split(" = ") for l in out.splitlines() if " = " in l)
-    # 4 and 7 right; 10 wrong; 8.5 (the bisection) wrong
-    assert float(figs["fmax_ghz"]) == 7.0
-    assert float(figs["fmax_n16_ghz"]) == 7.0
-    assert float(figs["fmax_n10_ghz"]) == 7.0
-    assert float(figs["power_4g_mw"]) == pytest.approx(0.7, rel=1e-3)
-    assert figs["restart_ok"] == "1"
+    steer_loop(tmp_path, 9.2, 9.2, vdd=0.735)
+    assert "div run 0: 4 GHz, n 10, step 1.50 ps" in capsys.readouterr().out
 
 
-def test_steer_error_ends_sweep_and_report_fails(tmp_path, capsys, monkeypatch):
+def test_steer_without_supply_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
+    assert dp.main(["div_post.py", "steer"]) == 1
+    txt = (tmp_path / dp.STEER).read_text().split("Values:")[1].split()
+    assert float(txt[2]) == 0.0
+
+
+def test_steer_error_ends_search_and_report_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(dp, "ngspice_cpu_s", lambda: 50.0)
+    (tmp_path / dp.SUPPLY).write_text("@vsup[dc] = 7.0000000000e-01\n")
     assert dp.main(["div_post.py", "steer"]) == 0
     # the deck's run file never appears
     assert dp.main(["div_post.py", "steer"]) == 1

@@ -1,4 +1,4 @@
-"""Tests of benches/outbuf_post.py: edges_off and runt from synthetic waveforms with known answers."""
+"""Tests of benches/outbuf_post.py: edges_off, runt and cpu_s from inputs with known answers."""
 import os
 import subprocess
 import sys
@@ -6,6 +6,9 @@ import sys
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+with open(os.path.join(CASES, "outbuf_post", "run_tail.log")) as _f:
+    TAIL = _f.read()
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import outbuf_post as op  # noqa: E402
 
@@ -131,7 +134,9 @@ def write_wave(path, cols, header=True):
             f.write(" ".join("%.6e" % x for x in row) + "\n")
 
 
-def run_main(tmp_path, vdd="0.7"):
+def run_main(tmp_path, vdd="0.7", log=TAIL):
+    if log is not None:
+        (tmp_path / "run.log").write_text(log)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     if vdd is None:
         env.pop("SIGNOFF_VDD", None)
@@ -146,6 +151,7 @@ def test_main_prints_figures(tmp_path):
     p = run_main(tmp_path)
     assert p.returncode == 0, p.stderr
     assert "edges_off = 0" in p.stdout and "runt = 0" in p.stdout
+    assert "cpu_s = 24.7\n" in p.stdout               # the known log's 24.73 s
 
 
 def test_missing_file_fails(tmp_path):
@@ -205,3 +211,44 @@ def test_repeated_last_time_point_is_accepted_but_time_going_back_fails(tmp_path
     cols = (ts + [ts[-1] - 5e-12], clk + [clk[-1]], oe + [oe[-1]], ckv + [ckv[-1]])
     write_wave(tmp_path / "outbuf_wave.txt", cols)
     assert run_main(tmp_path).returncode != 0
+
+
+def test_cpu_known_log():
+    assert op.parse_cpu(TAIL) == 24.73
+    assert op.parse_cpu("x\nngspice cpu: 7.25 s, process 12\ny\n") == 7.25
+
+
+@pytest.mark.parametrize("bad", ["", "ngspice cpu: nan s, process 12",
+                                 "ngspice cpu: 7.25, process 12", "ngspice cpu: seven s, process 12",
+                                 "ngspice cpu: 0.00 s, process 12",
+                                 "ngspice cpu: 7.25 s, process 12\nngspice cpu: 8.25 s, process 12"])
+def test_missing_or_garbled_cpu_line_fails(tmp_path, bad):
+    with pytest.raises(op.PostError):
+        op.parse_cpu(bad)
+    write_wave(tmp_path / "outbuf_wave.txt", wave(gated()))
+    p = run_main(tmp_path, log=TAIL.replace("ngspice cpu: 24.73 s, process 9411", bad))
+    assert p.returncode != 0 and "cpu_s" not in p.stdout and "edges_off" not in p.stdout
+
+
+def test_missing_run_log_fails(tmp_path):
+    write_wave(tmp_path / "outbuf_wave.txt", wave(gated()))
+    p = run_main(tmp_path, log=None)
+    assert p.returncode != 0 and "edges_off" not in p.stdout
+
+
+def test_ngspice_cpu_from_process_status():
+    proc = os.path.join(CASES, "bench_cpu", "proc")
+    tck = os.sysconf("SC_CLK_TCK")
+    pid, cpu = op.ngspice_cpu(4300, proc=proc)
+    assert pid == 4100 and cpu == pytest.approx((12345 + 55) / tck)
+    for pid in (5100, 4999):
+        with pytest.raises(op.PostError):
+            op.ngspice_cpu(pid, proc=proc)
+    with pytest.raises(op.PostError):
+        op.parse_stat("4100 (ngspice) S 1 2 3")
+
+
+def test_cpu_mode_fails_outside_ngspice():
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "outbuf_post.py"), "cpu"],
+                       capture_output=True, text=True)
+    assert p.returncode != 0 and "ngspice cpu:" not in p.stdout
