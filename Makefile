@@ -1,13 +1,18 @@
-# angletick: build, netlist and test. `make setup` installs and builds; `make test` runs the tests
-# and the sign-off.
+# ============================================================================================
+# Makefile: angletick set-up, netlists, tests and sign-off
+# ============================================================================================
 CELLS := pfd cal_mux tdc_coarse tdc_sel tdc_vernier dco_ring dco_dac div23 outbuf
 PY ?= python3
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set lvs_netlist 1'
 
 RTL := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/loop_core.sv
 
-.PHONY: setup netlist cosim cosim-demo synth-check test unit signoff clean
-setup: netlist cosim
+.PHONY: setup python netlist cosim cosim-demo synth-check test unit signoff clean
+setup: python netlist cosim
+
+# the project's package and every package its tests and benches import
+python:
+	$(PY) -m pip install -q --disable-pip-version-check -e '.[test]'
 
 # The loop's logic for ngspice's d_cosim (Icarus); the loop bench compiles its own copy a corner.
 cosim: build/cosim/loop_cosim.vvp
@@ -25,7 +30,7 @@ synth-check:
 netlist: $(CELLS:%=build/netlist/%.spice)
 
 # xschem can exit 0 with a cut or empty netlist: the file must hold the cell's .subckt and its .ends.
-build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*/*.sym)
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym xschem/*/*.sym)
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) -o build/netlist $< > build/netlist/$*.log 2>&1 || (cat build/netlist/$*.log; exit 1)
 	@grep -qi '^\.subckt $* ' $@ && grep -qi '^\.ends' $@ || (echo "netlist of $* is incomplete"; cat build/netlist/$*.log; exit 1)
