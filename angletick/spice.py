@@ -1,11 +1,6 @@
-"""Running ngspice from the project's command benches, and reading what it prints.
-
-The loop bench writes its own decks (calibration, run (a), run (b)) around the netlists that the
-sign-off tool hands it ($SIGNOFF_HEADER, $SIGNOFF_NETLIST). These helpers run one deck in its own
-folder on one thread, fail on any sign that the simulation did not finish, pick the `name = value`
-lines a deck echoes, and copy the kit's standard cells that a deck names but the hand-over netlist
-lacks (renaming their M devices to N, as BSIM-CMG by OSDI wants).
-"""
+# ============================================================================================
+# spice.py: ngspice runs for the command benches
+# ============================================================================================
 from __future__ import annotations
 
 import os
@@ -13,6 +8,8 @@ import re
 import subprocess
 import time
 from pathlib import Path
+
+import numpy as np
 
 KIT_NETLIST = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_R.sp"
 
@@ -111,3 +108,47 @@ def kit_cells(names, have: str = "") -> str:
             b = re.sub(r"\sW=\S+", "", b)
             out.append(b)
     return "\n".join(out) + "\n"
+
+
+# --------------------------------------------------------------------------------------------
+# saved states
+# --------------------------------------------------------------------------------------------
+def last_point(raw) -> dict[str, float]:
+    """Node voltages at the last point of an ngspice binary raw file (`set filetype=binary`,
+    `write`), by node name. A run saved with tstart near its end keeps the file small."""
+    data = Path(raw).read_bytes()
+    cut = data.find(b"Binary:\n")
+    if cut < 0:
+        raise SpiceError(f"{raw}: not a binary raw file")
+    head = data[:cut].decode("latin-1")
+    try:
+        nvar = int(re.search(r"^No\. Variables:\s*(\d+)", head, re.M).group(1))
+        npts = int(re.search(r"^No\. Points:\s*(\d+)", head, re.M).group(1))
+        rows = head.split("Variables:\n", 1)[1].splitlines()[:nvar]
+        names = [r.split()[1] for r in rows]
+        kinds = [r.split()[2] for r in rows]
+    except (AttributeError, IndexError, ValueError):
+        raise SpiceError(f"{raw}: raw header not understood") from None
+    if "complex" in head.split("Flags:", 1)[-1].splitlines()[0]:
+        raise SpiceError(f"{raw}: complex data, not a transient")
+    if len(names) != nvar or names[0] != "time" or npts < 1:
+        raise SpiceError(f"{raw}: raw header not understood")
+    body = data[cut + 8:]
+    if len(body) < 8 * nvar * npts:
+        raise SpiceError(f"{raw}: {len(body)} bytes of data where {8 * nvar * npts} are due")
+    last = np.frombuffer(body, dtype="<f8", count=nvar * npts).reshape(npts, nvar)[-1]
+    if not np.all(np.isfinite(last)):
+        raise SpiceError(f"{raw}: the last point holds a value that is not finite")
+    out = {"time": float(last[0])}
+    for name, kind, v in zip(names[1:], kinds[1:], last[1:]):
+        if kind == "voltage":
+            out[name[2:-1] if name.startswith("v(") else name] = float(v)
+    return out
+
+
+def ic_lines(volts: dict[str, float], prefix: str = "") -> str:
+    """`.ic` lines for a saved state, every node name under `prefix` (an instance path such as
+    "xtop.", for a state saved around the block alone). Device-internal nodes (name#node) are
+    left out: ngspice takes no .ic on them and starts them from the node voltages around."""
+    return "".join(f".ic v({prefix}{name})={v:.6g}\n" for name, v in sorted(volts.items())
+                   if name != "time" and "#" not in name)

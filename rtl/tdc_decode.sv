@@ -1,30 +1,25 @@
-// tdc_decode: TDC thermometer codes to the signed phase error e in fine LSBs.
-//
-//   e = (lead ? +1 : -1) * (j * R + f - 3)
-//
-//   j    number of ones in the coarse thermometer q_c (0..40)
-//   f    number of ones in the fine (Vernier) thermometer q_f (0..24)
-//   R    coarse/fine weight measured at calibration: r_cf, unsigned UQ5.8
-//        (13 bits, LSB 1/256; 4..16 in use, 31.996 at most)
-//   3    fine LSBs of bias that the Vernier carries by design (zero error reads j = 0, f = 3)
-//
-// Counts are population counts, not the position of the first zero: a bubble in a
-// thermometer then moves e by the bubble's own weight instead of cutting the code.
-// e is signed SQ12.8 (20 bits: sign, 11 integer, 8 fractional; LSB 1/256 fine LSB,
-// range +-2048); the largest magnitude, 40 * 31.996 + 24 - 3 = 1301, fits with margin.
-// Purely combinational.
+// ============================================================================================
+// tdc_decode.sv: TDC thermometers to the signed phase error
+// ============================================================================================
+// e = (lead ? +1 : -1) * (j * R + f - 3) - offset, in fine LSBs.
+// 3 is the Vernier's own bias. offset is the front end's reading with ref and div coincident at
+// the PFD's inputs: the PFD's fixed div delay keeps the interval one-signed in lock, and its code
+// is measured in calibration and removed here, so the loop nulls the phase at the PFD's inputs.
+// Counts are population counts, so a bubble moves e by its own weight instead of cutting the code.
 `timescale 1ps/1ps
 module tdc_decode (
-    input  logic               lead,   // 1: ref edge came first, e > 0 (DCO slow)
-    input  logic [39:0]        q_c,    // coarse thermometer
-    input  logic [23:0]        q_f,    // fine thermometer
-    input  logic [12:0]        r_cf,   // UQ5.8 coarse/fine weight
-    output logic signed [19:0] e,      // SQ12.8 phase error in fine LSBs
-    output logic [5:0]         j,      // coarse count
-    output logic [4:0]         f       // fine count
+    input  logic               lead,     // ref edge first at the PFD's flip-flops
+    input  logic [39:0]        q_c,
+    input  logic [23:0]        q_f,
+    input  logic [12:0]        r_cf,     // UQ5.8
+    input  logic signed [19:0] offset,   // SQ12.8
+    output logic signed [19:0] e,        // SQ12.8
+    output logic [5:0]         j,
+    output logic [4:0]         f
 );
     localparam int BIAS = 3;
 
+    // counts
     always_comb begin
         j = '0;
         for (int i = 0; i < 40; i++) j = j + 6'(q_c[i]);
@@ -32,9 +27,10 @@ module tdc_decode (
         for (int i = 0; i < 24; i++) f = f + 5'(q_f[i]);
     end
 
-    logic        [18:0] jr;   // UQ11.8: j * R, at most 40 * 8191 / 256
-    logic signed [19:0] mag;  // SQ12.8: j * R + f - BIAS
+    // weighted, signed, offset removed
+    logic        [18:0] jr;
+    logic signed [19:0] mag;
     assign jr  = 19'(j) * 19'(r_cf);
     assign mag = $signed({1'b0, jr}) + $signed({7'd0, f, 8'd0}) - 20'(BIAS * 256);
-    assign e   = lead ? mag : -mag;
+    assign e   = (lead ? mag : -mag) - offset;
 endmodule

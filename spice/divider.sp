@@ -11,14 +11,10 @@
 * the PFD in reset while rst is high (div rises when rst rises).
 * Nets inside the divider are local: 0.15 fF of wire each. The 1 fF wires on ckv and div, which
 * cross blocks, are the top level's.
-* Size: 142 transistors (four div23 of 34, and 6 in the two kit cells). From the div bench on the
-* schematic (runs tt, ss, ff of benches/div.sp): divides right at n = 10 and 16 up to 10 GHz at
-* every corner (the top of its sweep), and at 2 GHz at tt and ss (the same bench run with
-* DIV_COARSE_GHZ=2.0,4.0); at n = 8, 13, 15 and 31 once, at 4 GHz, tt; other n have had no
-* transistor run. 5.3 to 6.4 uW from its supply at 4.0 GHz, n = 16 (charging ckv's gates is drawn
-* by the DCO's output driver and is not counted here). ckv rising edge to div rising edge, read
-* after the front end's kit BUFx2: 54 ps at tt, 79 ps at ss, 37 ps at ff. Simulation cost: about
-* 78 s of CPU for 40 ns at 4 GHz with a 2 ps maximum step (the divider alone, tt).
+* Size: 142 transistors (four div23 of 34, and 6 in the two kit cells). The div bench (schematic,
+* fmax found by raising the input until a division fails) reads 15.0 GHz at tt, 10.25 at ss and
+* 21.75 at ff at n = 10 and 16. ckv rising edge to div rising edge after the front end's kit BUFx2:
+* 54 ps at tt, 79 ps at ss, 37 ps at ff.
 .subckt divider ckv n[4] n[3] n[2] n[1] n[0] rst div vdd vss
 * cell 0 runs at ckv (up to 1.1x the DCO's top); cells 1..3 at ckv/2, /4, /8 or slower
 X0 ckv n[0] mi0 rst f0 div vdd vss div23

@@ -1,8 +1,9 @@
 """Tests of angletick.spice: reading a deck's figures, spotting a run that did not finish, and
 copying kit cells for BSIM-CMG."""
+import numpy as np
 import pytest
 
-from angletick.spice import SpiceError, check_log, figures, kit_cells
+from angletick.spice import SpiceError, check_log, figures, ic_lines, kit_cells, last_point
 
 
 def test_figures_known_values():
@@ -48,3 +49,49 @@ def test_kit_cells_leaves_out_cells_already_there():
 def test_kit_cells_unknown_cell_fails():
     with pytest.raises(SpiceError):
         kit_cells(["nokit_INVx1"])
+
+
+# saved states
+def write_raw(path, names, kinds, rows, points=None, flags="real", cut=0):
+    head = ("Title: * state\nDate: x\nPlotname: Transient Analysis\nFlags: %s\n"
+            "No. Variables: %d\nNo. Points: %d\nVariables:\n" % (flags, len(names),
+                                                                 len(rows) if points is None else points))
+    head += "".join(f"\t{i}\t{n}\t{k}\n" for i, (n, k) in enumerate(zip(names, kinds)))
+    body = np.array(rows, dtype="<f8").tobytes()
+    path.write_bytes(head.encode() + b"Binary:\n" + body[:len(body) - cut])
+    return path
+
+
+def test_last_point_known_values(tmp_path):
+    raw = write_raw(tmp_path / "s.raw", ["time", "v(a)", "x1.b", "n.x1.nm0#di", "i(vdd)"],
+                    ["time", "voltage", "voltage", "voltage", "current"],
+                    [[1e-9, 0.1, 0.2, 0.3, 1e-3], [2e-9, 0.7, 0.05, 0.6, 2e-3]])
+    v = last_point(raw)
+    assert v["time"] == 2e-9
+    assert v["a"] == 0.7 and v["x1.b"] == 0.05        # the last row, not the first
+    assert "i(vdd)" not in v
+    text = ic_lines(v, "xtop.")
+    assert ".ic v(xtop.a)=0.7\n" in text and ".ic v(xtop.x1.b)=0.05\n" in text
+    assert "#" not in text and "time" not in text
+
+
+@pytest.mark.parametrize("kw", [dict(cut=8), dict(points=3), dict(flags="complex")])
+def test_last_point_garbled_fails(tmp_path, kw):
+    raw = write_raw(tmp_path / "s.raw", ["time", "v(a)"], ["time", "voltage"],
+                    [[1e-9, 0.1], [2e-9, 0.7]], **kw)
+    with pytest.raises(SpiceError):
+        last_point(raw)
+
+
+def test_last_point_not_raw_fails(tmp_path):
+    p = tmp_path / "s.raw"
+    p.write_text("Title: x\nNo. Variables: 2\n")
+    with pytest.raises(SpiceError):
+        last_point(p)
+
+
+def test_last_point_nan_fails(tmp_path):
+    raw = write_raw(tmp_path / "s.raw", ["time", "v(a)"], ["time", "voltage"],
+                    [[1e-9, 0.1], [2e-9, float("nan")]])
+    with pytest.raises(SpiceError):
+        last_point(raw)

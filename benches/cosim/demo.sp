@@ -12,7 +12,7 @@
 *   cycle 4       lead = 0, q_c[0] = 1:                j = 1, f = 3, e = -(8.25 + 3 - 3)   = -8.25
 * Settings: R = 8.25, beta = 2 codes/LSB, alpha = 0.25 codes/LSB (large, to show both terms
 * in a few cycles), preset 300 loaded at the first rising edge after reset.
-* Expected fine code by cycle (reset value 512 before cycle 0):
+* Expected fine code by cycle (the preset, 300, while the logic is in reset):
 *   c0 300  c1 300  c2 337 (300 + 2*18.5)  c3 305 (I = 304.625)  c4 305
 *   c5 288 (304.625 - 2*8.25, rounded)     c6 303 (I = 302.5625) c7 303
 * The figures: code_reset, code_c0..code_c7 (the code read from the kit buffers' outputs in
@@ -23,7 +23,7 @@
 .include loop_cosim.inc
 .param loop_vvp="../../loop_cosim.vvp"
 .param loop_r_cf="+r_cf=8.25" loop_beta="+beta=2.0" loop_alpha="+alpha=0.25"
-.param loop_preset="+preset=300" loop_log="+log=./demo_cycles.log"
+.param loop_preset="+preset=300" loop_offset="+offset=0" loop_log="+log=./demo_cycles.log"
 
 * the supply ramps up in 20 ps: the transient then starts from the all-zero operating point
 * (the kit buffers' operating point does not converge at ff, -40 C, from a full supply)

@@ -7,7 +7,7 @@
 * The deck that includes this file gives, as string parameters (no spaces in them):
 *   .param loop_vvp="<path of loop_cosim.vvp, from the folder ngspice runs in>"
 *   .param loop_r_cf="+r_cf=8.25"  loop_beta="+beta=0.125"  loop_alpha="+alpha=0.001953125"
-*   .param loop_preset="+preset=512"  loop_log="+log=./loop_cycles.log"
+*   .param loop_preset="+preset=512"  loop_offset="+offset=0"  loop_log="+log=./loop_cycles.log"
 * and the numbers vdd, wire, cscale. A missing one stops ngspice. Write each plusarg whole
 * (braces inside quotes are not substituted) and start a file name with ./ (after an = in
 * a quoted .param, text that starts with a letter is parsed as an expression and fails).
@@ -38,7 +38,7 @@
 .model loop_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
 .model loop_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=20p t_fall=20p
 .model loop_sim d_cosim simulation="ivlng" delay=20p queue_size=1024
-+ sim_args=[{loop_vvp} {loop_r_cf} {loop_beta} {loop_alpha} {loop_preset} {loop_log}]
++ sim_args=[{loop_vvp} {loop_r_cf} {loop_beta} {loop_alpha} {loop_preset} {loop_offset} {loop_log}]
 * analog in -> digital: {ref rst_n lead} q_c[39:0] q_f[23:0], MSB first
 aadc [ref rst_n lead
 + qc39 qc38 qc37 qc36 qc35 qc34 qc33 qc32 qc31 qc30

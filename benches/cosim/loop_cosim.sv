@@ -16,6 +16,8 @@
 //   +beta=<beta>     proportional gain, codes per fine LSB, 0 <= beta < 16       (UQ4.20)
 //   +alpha=<alpha>   integral gain, codes per fine LSB, 0 <= alpha < 16          (UQ4.20)
 //   +preset=<D0>     code loaded into the integrator and the fine register, 0..1023
+//   +offset=<LSB>    the front end's zero-code in fine LSBs, signed, |offset| < 512 (SQ12.8);
+//                    default 0
 //   +load_cycles=<n> rising edges after reset release at which load is high (default 1)
 //   +log=<file>      per-cycle log (required; no spaces in the name)
 //   +cfg=<file>      optional file of "name value" lines with the same names (r_cf, beta,
@@ -42,11 +44,12 @@ module loop_cosim (
     assign {clk_ref, rst_n, lead} = ctl;
 
     // settings
-    real         r_cf_r, beta_r, alpha_r;
+    real         r_cf_r, beta_r, alpha_r, offset_r;
     integer      preset_i, load_cycles_i;
     logic [12:0] r_cf;
     logic [23:0] beta, alpha;
     logic [9:0]  preset;
+    logic signed [19:0] offset;
     logic        cfg_ok;
     string       log_name, cfg_name, key;
     integer      fd_log, fd_cfg, nread;
@@ -67,7 +70,7 @@ module loop_cosim (
         fd_log = 0;
         got_r = 0; got_b = 0; got_a = 0; got_p = 0;
         load_cycles_i = 1;
-        r_cf_r = 0.0; beta_r = 0.0; alpha_r = 0.0; preset_i = 0;
+        r_cf_r = 0.0; beta_r = 0.0; alpha_r = 0.0; preset_i = 0; offset_r = 0.0;
         if (!$value$plusargs("log=%s", log_name)) log_name = "";
         if (log_name != "") fd_log = $fopen(log_name, "w");
         if (log_name == "") fail("no +log=<file>");
@@ -85,6 +88,7 @@ module loop_cosim (
                         else if (key == "alpha")       begin alpha_r = val; got_a = 1; end
                         else if (key == "preset")      begin preset_i = $rtoi(val); got_p = 1; end
                         else if (key == "load_cycles") load_cycles_i = $rtoi(val);
+                        else if (key == "offset")      offset_r = val;
                         else                           fail({"unknown cfg name ", key});
                     end else if (nread > 0) fail({"bad cfg line at ", key});
                     else break;
@@ -97,6 +101,7 @@ module loop_cosim (
         if ($value$plusargs("alpha=%f", alpha_r))      got_a = 1;
         if ($value$plusargs("preset=%d", preset_i))    got_p = 1;
         void'($value$plusargs("load_cycles=%d", load_cycles_i));
+        void'($value$plusargs("offset=%f", offset_r));
 
         if (!got_r) fail("r_cf not given");
         if (!got_b) fail("beta not given");
@@ -107,14 +112,16 @@ module loop_cosim (
         if (!(alpha_r >= 0.0 && alpha_r * 1048576.0 + 0.5 < 16777216.0)) fail("alpha out of range");
         if (preset_i < 0 || preset_i > 1023) fail("preset out of range");
         if (load_cycles_i < 0) fail("load_cycles negative");
+        if (!(offset_r > -512.0 && offset_r < 512.0)) fail("offset out of range");
 
         r_cf   = 13'($rtoi(r_cf_r * 256.0 + 0.5));
         beta   = 24'($rtoi(beta_r * 1048576.0 + 0.5));
         alpha  = 24'($rtoi(alpha_r * 1048576.0 + 0.5));
         preset = 10'(preset_i);
+        offset = 20'($rtoi(offset_r * 256.0 + (offset_r < 0.0 ? -0.5 : 0.5)));
         if (cfg_ok) begin
-            $fdisplay(fd_log, "# loop_cosim r_cf=%.6f (%0d/256) beta=%.9f (%0d/2^20) alpha=%.9f (%0d/2^20) preset=%0d load_cycles=%0d",
-                      r_cf_r, r_cf, beta_r, beta, alpha_r, alpha, preset_i, load_cycles_i);
+            $fdisplay(fd_log, "# loop_cosim r_cf=%.6f (%0d/256) beta=%.9f (%0d/2^20) alpha=%.9f (%0d/2^20) preset=%0d load_cycles=%0d offset=%.4f (%0d/256)",
+                      r_cf_r, r_cf, beta_r, beta, alpha_r, alpha, preset_i, load_cycles_i, offset_r, offset);
             $fdisplay(fd_log, "# cycle time_ps lead j f e code");
             $fflush(fd_log);
             $display("loop_cosim: r_cf=%0d/256 beta=%0d/2^20 alpha=%0d/2^20 preset=%0d log=%s",
@@ -141,10 +148,11 @@ module loop_cosim (
     loop_core u_core (
         .clk_ref (clk_ref), .rst_n (rst_n), .lead (lead),
         .q_c ({qc_hi, qc_lo}), .q_f (qf),
-        .r_cf (r_cf), .beta (beta), .alpha (alpha), .preset (preset), .load (load),
+        .r_cf (r_cf), .offset (offset), .beta (beta), .alpha (alpha), .preset (preset), .load (load),
         .fine (fine_core)
     );
-    assign fine = cfg_ok ? fine_core : 10'bx;
+    // in reset the wrapper drives the preset, as the sequencer hands the DCO over to the loop
+    assign fine = !cfg_ok ? 10'bx : (rst_n ? fine_core : preset);
 
     // written 1 ps after the falling edge, when the register and the decode have settled
     always @(negedge clk_ref) begin

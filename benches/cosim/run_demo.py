@@ -23,7 +23,7 @@ KIT_CELLS = ["BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"]
 # the project's locked corners: models, vdd, temperature, cscale = rscale
 CORNERS = {"tt": ("TT", 0.70, 25, 1.00), "ss": ("SS", 0.665, 125, 1.15),
            "ff": ("FF", 0.735, -40, 0.85)}
-EXPECT = {"code_reset": 512, "code_c0": 300, "code_c1": 300, "code_c2": 337, "code_c3": 305,
+EXPECT = {"code_reset": 300, "code_c0": 300, "code_c1": 300, "code_c2": 337, "code_c3": 305,
           "code_c4": 305, "code_c5": 288, "code_c6": 303, "code_c7": 303, "latency": 1}
 
 

@@ -1,17 +1,19 @@
-// tb_decode: tdc_decode against e = (lead ? +1 : -1) * (j * R + f - 3) with known codes
-// (both signs, several R), random thermometer codes, and bubbles in both thermometers.
+// ============================================================================================
+// tb_decode.sv: tdc_decode against its equation
+// ============================================================================================
 `timescale 1ps/1ps
 module tb_decode;
     logic               lead;
     logic [39:0]        q_c;
     logic [23:0]        q_f;
     logic [12:0]        r_cf;
+    logic signed [19:0] offset = '0;
     logic signed [19:0] e;
     logic [5:0]         j;
     logic [4:0]         f;
     integer             errors = 0;
 
-    tdc_decode dut (.lead, .q_c, .q_f, .r_cf, .e, .j, .f);
+    tdc_decode dut (.lead, .q_c, .q_f, .r_cf, .offset, .e, .j, .f);
 
     function automatic logic [39:0] therm40(input integer n);
         therm40 = (n >= 40) ? '1 : ((40'd1 << n) - 40'd1);
@@ -53,6 +55,15 @@ module tb_decode;
         check(1, therm40(5) & ~40'b100, therm24(3), 8.0, 4, 3, 32.0, "coarse bubble low");
         check(0, therm40(4), 24'b1101_1111, 10.0, 4, 7, -44.0, "fine bubble");
         check(1, therm40(12) ^ 40'h400, therm24(9) ^ 24'h40, 6.5, 11, 8, 11.0 * 6.5 + 5.0, "both bubbles");
+        // zero-code offset, both signs and both leads
+        offset = 20'sd2432;   // 9.5 LSB
+        check(1, therm40(1), therm24(9), 8.0, 1, 9, 4.5, "offset 9.5, lead 1");
+        check(0, therm40(1), therm24(9), 8.0, 1, 9, -23.5, "offset 9.5, lead 0");
+        offset = -20'sd768;   // -3 LSB
+        check(1, therm40(2), therm24(5), 8.25, 2, 5, 21.5, "offset -3, lead 1");
+        check(0, therm40(2), therm24(5), 8.25, 2, 5, -15.5, "offset -3, lead 0");
+        offset = '0;
+
         // random codes against the equation
         for (int n = 0; n < 2000; n++) begin
             integer jr, fr, rf;

@@ -13,8 +13,8 @@ module tb_latency;
     integer      errors = 0;
     integer      cyc = -1;
 
-    loop_core dut (.clk_ref, .rst_n, .lead, .q_c, .q_f, .r_cf, .beta, .alpha, .preset,
-                   .load, .fine);
+    loop_core dut (.clk_ref, .rst_n, .lead, .q_c, .q_f, .r_cf, .offset (20'sd0), .beta,
+                   .alpha, .preset, .load, .fine);
 
     // ref rises at 4 ns * n
     always begin

@@ -11,8 +11,8 @@ module tb_reset;
     logic [9:0]  preset, fine;
     integer      errors = 0;
 
-    loop_core dut (.clk_ref, .rst_n, .lead, .q_c, .q_f, .r_cf, .beta, .alpha, .preset,
-                   .load, .fine);
+    loop_core dut (.clk_ref, .rst_n, .lead, .q_c, .q_f, .r_cf, .offset (20'sd0), .beta,
+                   .alpha, .preset, .load, .fine);
 
     task automatic known(input string when_);
         if ((^fine) === 1'bx) begin
