@@ -6,28 +6,6 @@
 * band, n, en, oe, cal, arm, tap_prev, div_rst through kit buffers. Every net between blocks carries
 * 1 fF of wire times {wire}*{cscale}.
 
-* TDC clear: a pulse from about 200 ps to about 470 ps after ref falls (tt; 270..640 ps at ss).
-* It starts past the hold time of the logic's TDC register (clocked on ref falling) and ends long
-* before the next div edge can arrive (about 2 ns later in lock). Kit hold buffers HB4xp67 give
-* about 47 ps a stage at tt (68 ps at ss). clr = !d4 & d10: high between the fall of d4 and the
-* fall of d10; low around the rising edge, when d4 is already high or d10 still low.
-.subckt tdc_clr_gen ref clr vdd vss
-Xd1 vss vdd ref d1 HB4xp67_ASAP7_75t_R
-Xd2 vss vdd d1 d2 HB4xp67_ASAP7_75t_R
-Xd3 vss vdd d2 d3 HB4xp67_ASAP7_75t_R
-Xd4 vss vdd d3 d4 HB4xp67_ASAP7_75t_R
-Xd5 vss vdd d4 d5 HB4xp67_ASAP7_75t_R
-Xd6 vss vdd d5 d6 HB4xp67_ASAP7_75t_R
-Xd7 vss vdd d6 d7 HB4xp67_ASAP7_75t_R
-Xd8 vss vdd d7 d8 HB4xp67_ASAP7_75t_R
-Xd9 vss vdd d8 d9 HB4xp67_ASAP7_75t_R
-Xd10 vss vdd d9 d10 HB4xp67_ASAP7_75t_R
-Xi10 vss vdd d10 d10b INVx1_ASAP7_75t_R
-* clr = NOR(d4, !d10); a x2 buffer drives the PFD's and TDC's clear inputs
-Xnor vss vdd d4 d10b clr_n NOR2x1_ASAP7_75t_R
-Xbuf vss vdd clr_n clr BUFx4_ASAP7_75t_R
-.ends tdc_clr_gen
-
 .subckt pll_front ref_in div_in ckv arm cal tap_prev ref lead clr q_c[39] q_c[38] q_c[37]
 + q_c[36] q_c[35] q_c[34] q_c[33] q_c[32] q_c[31] q_c[30] q_c[29] q_c[28] q_c[27] q_c[26]
 + q_c[25] q_c[24] q_c[23] q_c[22] q_c[21] q_c[20] q_c[19] q_c[18] q_c[17] q_c[16] q_c[15]

@@ -4,41 +4,42 @@ K {}
 V {}
 S {}
 E {}
-T {tdc_coarse_cell: one coarse delay cell, two inverters, tau_c about 20 ps at tt; clr pulls out low, so the whole line clears at once} -400 -600 0 0 0.3 0.3 {}
+T {tdc_coarse_cell: coarse delay cell, clear and segment footer} -400 -600 0 0 0.3 0.3 {}
 C {ipin.sym} -300 -470 0 0 {name=p1 lab=in}
 C {opin.sym} -300 -440 0 0 {name=p2 lab=out}
 C {ipin.sym} -300 -410 0 0 {name=p3 lab=clr}
-C {iopin.sym} -300 -380 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -300 -350 0 0 {name=p5 lab=vss}
+C {iopin.sym} -300 -380 0 0 {name=p4 lab=foot}
+C {iopin.sym} -300 -350 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -300 -320 0 0 {name=p6 lab=vss}
 C {pfet.sym} 0 0 0 0 {name=N1p model=pmos_slvt l=40n nfin=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=mid}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {slvt, l=40n: the lowest-Vt, 2x-length device spreads least over the corners (tau_c ss/ff about 1.9 against 2.2 for rvt) and keeps flicker down} 60 40 0 0 0.15 0.15 {}
+T {slvt at 2x length: the least corner spread of the kit's devices (ss/ff about 1.9, rvt 2.2)} 60 40 0 0 0.15 0.15 {}
 C {nfet.sym} 400 0 0 0 {name=N1n model=nmos_slvt l=40n nfin=1}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=mid}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=in}
-C {lab_pin.sym} 420 30 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 420 30 0 0 {name=l7 lab=foot}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
-T {1 fin: the first inverter only drives the second; a small gate keeps the tap load low} 460 40 0 0 0.15 0.15 {}
+T {source on the segment footer: with the footer off a rising edge can no longer pull mid low, and a cell already passed keeps its state} 460 40 0 0 0.15 0.15 {}
 C {pfet.sym} 800 0 0 0 {name=N2p model=pmos_slvt l=40n nfin=3}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=out}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=mid}
 C {lab_pin.sym} 820 30 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 820 0 0 0 {name=l12 lab=vdd}
-T {3 fins: the tap carries 1 fF of wire to the selector, a latch and a mux input} 860 40 0 0 0.15 0.15 {}
+T {3 fins: the tap carries 1 fF to the selector, a latch, the mux stack and the next cell} 860 40 0 0 0.15 0.15 {}
 C {nfet.sym} 1200 0 0 0 {name=N2n model=nmos_slvt l=40n nfin=3}
 C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=out}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=mid}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=vss}
-T {3 fins: equal to the P, ASAP7 N and P fins are about equally strong} 1260 40 0 0 0.15 0.15 {}
+T {as the P} 1260 40 0 0 0.15 0.15 {}
 C {nfet.sym} 1600 0 0 0 {name=Nrn model=nmos_slvt l=20n nfin=3}
 C {lab_pin.sym} 1620 -30 0 0 {name=l17 lab=out}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=clr}
 C {lab_pin.sym} 1620 30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 lab=vss}
-T {clear: 3 fins pull out low, overriding the 3-fin 2x-length P; the next cell's first inverter then restores its mid, so one device a cell clears the line at once} 1660 40 0 0 0.15 0.15 {}
+T {clear: pulls out low over the 2x-length P, so the line clears at once} 1660 40 0 0 0.15 0.15 {}
 C {wload.sym} 2000 0 0 0 {name=C1 c=0.15f}
 C {lab_pin.sym} 2000 0 0 0 {name=l21 lab=mid}

@@ -10,9 +10,9 @@ E {}
 
 
 L 4 -40 -50 40 -50 {}
-L 4 -40 90 40 90 {}
-L 4 -40 -50 -40 90 {}
-L 4 40 -50 40 90 {}
+L 4 -40 70 40 70 {}
+L 4 -40 -50 -40 70 {}
+L 4 40 -50 40 70 {}
 L 4 -60 -40 -40 -40 {}
 B 5 -62.5 -42.5 -57.5 -37.5 {name=d dir=in}
 T {d} -35 -46 0 0 0.15 0.15 {}
@@ -31,5 +31,5 @@ T {vdd} -35 34 0 0 0.15 0.15 {}
 L 4 -60 60 -40 60 {}
 B 5 -62.5 57.5 -57.5 62.5 {name=vss dir=inout}
 T {vss} -35 54 0 0 0.15 0.15 {}
-T {@symname} -35 95 0 0 0.15 0.15 {}
+T {@symname} -35 75 0 0 0.15 0.15 {}
 T {@name} -35 -65 0 0 0.15 0.15 {}
