@@ -58,7 +58,7 @@ def check_log(text: str) -> None:
             raise SpiceError(f"ngspice: {line.strip()}")
 
 
-def run(deck: str, folder: Path, name: str, need: tuple[str, ...] = (), timeout_s: float = 3600):
+def run(deck: str, folder: Path, name: str, need: tuple[str, ...] = ()):
     """Write `deck` to folder/name.sp, run ngspice -b on one thread, return (figures, cpu seconds).
 
     `need` lists figures the deck must print; a missing one is an error, never a zero.
@@ -67,13 +67,18 @@ def run(deck: str, folder: Path, name: str, need: tuple[str, ...] = (), timeout_
     sp = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     sp.write_text(deck)
-    t0 = os.times()
     w0 = time.time()
+    # this run's own CPU from wait4: runs started in parallel threads share os.times()
     with open(log, "w") as fh:
-        proc = subprocess.run(["ngspice", "-b", sp.name], cwd=folder, stdout=fh,
-                              stderr=subprocess.STDOUT, timeout=timeout_s)
-    t1 = os.times()
-    cpu = (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system)
+        proc = subprocess.Popen(["ngspice", "-b", sp.name], cwd=folder, stdout=fh,
+                                stderr=subprocess.STDOUT)
+        try:
+            _, status, usage = os.wait4(proc.pid, 0)
+        except BaseException:
+            proc.kill()
+            raise
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
     try:
         check_log(text)

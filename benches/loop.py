@@ -1,23 +1,7 @@
 #!/usr/bin/env python3
-"""Closed-loop bench (command bench `loop`): the self-normalised loop on transistors.
-
-At the corner that the sign-off tool sets, in $SIGNOFF_DIR:
-  (i)  calibration on transistors (pll_top: DCO, divider, output buffer, PFD, mux, TDC):
-       the band for 4.0 GHz at N = 16 (a bisection standing in for the logic's band search, which
-       is not built yet), the DCO fine gain g = (df/dcode)/f and the code D0 for 4.0 GHz, the
-       divider's delay and restart latency; then, through the calibration mux, the TDC codes in one
-       DCO period (r, in fine LSBs) and the coarse/fine weight R, read against tap j+m and tap
-       j+m-1 at several fine codes so that the residue sweeps a whole coarse step; then
-       beta = K/(N*g*r) and alpha = beta/64 with K = 0.165;
-  (a)  the settling run: behavioural DCO and divider (XSPICE d_osc and d_fdiv, fitted in (i) at
-       this corner), transistor PFD, mux, TDC and clear pulse, the logic (SystemVerilog by
-       d_cosim), from the preset code with a phase error, to lock;
-  (b)  every analog block on transistors with the logic, started in lock at N = 16 with a
-       reference phase step: count, correction sign, static phase error, reference spur.
-Figures are printed as `name = value`, each prefixed by its run (cal_, a_, b_); `locked` is 1 only
-if both runs show lock. Any simulation that fails, or a figure that can't be read, ends the bench
-with a non-zero exit.
-"""
+# =============================================================================================
+# loop.py: closed-loop bench, block measurements and transistor runs
+# =============================================================================================
 from __future__ import annotations
 
 import math
@@ -34,25 +18,46 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from angletick import loop_measure as lm  # noqa: E402
 from angletick import measure  # noqa: E402
-from angletick.spice import SpiceError, kit_cells  # noqa: E402
-from angletick.spice import run as run_once  # noqa: E402
+from angletick.spice import SpiceError, ic_lines, kit_cells, last_point  # noqa: E402
+from angletick.spice import run as run_deck  # noqa: E402
 
+# ---------------------------------------------------------------------------------------------
+# loop and runs
+# ---------------------------------------------------------------------------------------------
 N_DIV = 16
 F_TARGET = 4.0e9
 T_REF = 4e-9
-K_LOOP = 0.165          # normalised loop gain N*g*r*beta (10 MHz, about 0.65 dB peaking)
+K_LOOP = 0.165
 ALPHA_OVER_BETA = 1 / 64
-LOCK_LSB = 8            # lock: |e| <= 8 LSB for 16 cycles
+LOCK_LSB = 8
 LOCK_CYCLES = 16
-BIAS_LSB = 3            # the Vernier's built-in bias
+HELD_CYCLES = 10
+BIAS_LSB = 3
+A_CYCLES = 32
+A_START_LSB = 9.0
+B_CYCLES = 11
+B_STEP_PS = 20.0
+B_STEP_CYCLE = 4
 KIT = ["BUFx2_ASAP7_75t_R"]
+
+# ---------------------------------------------------------------------------------------------
+# simulator settings
+# ---------------------------------------------------------------------------------------------
+# The front end's kit flip-flops stop the step ("timestep too small") at chgtol 3e-17 and above,
+# so every run that carries them holds 1e-17 while they switch (doc/failures/loop-step-control.md).
+FRONT_CHGTOL = "1e-17"
+FRONT_TMAX = "20p"
+RING_TMAX = "2p"
+RING_CHGTOL = "1e-17"
+STARTUP_NS = 1.2
+
 
 
 def env(name):
-    v = os.environ.get(name)
-    if v is None or v == "":
+    value = os.environ.get(name)
+    if not value:
         raise SystemExit(f"loop bench: ${name} is not set (run it through signoff)")
-    return v
+    return value
 
 
 SD = Path(env("SIGNOFF_DIR"))
@@ -62,143 +67,163 @@ VDD = float(env("SIGNOFF_VDD"))
 CORNER = env("SIGNOFF_CORNER")
 
 
-# Maximum time steps tried in turn: a run that ends in NaN ("timestep too small", see
-# doc/failures/loop-step-control.md) is run again with the next, shorter one.
-TMAX_DCO = ("5p", "2p", "1p")
-TMAX_TDC = ("1p",)
-
-
-def run(deck, folder, name, need=(), steps=TMAX_TDC):
-    """Run a deck whose .tran line holds @TMAX@, retrying a NaN stop with shorter steps.
-    Returns the figures, the CPU seconds of every attempt, and the wall seconds."""
-    cpu_all, wall_all = 0.0, 0.0
-    for k, tmax in enumerate(steps):
-        try:
-            figs, cpu, wall = run_once(deck.replace("@TMAX@", tmax), folder, name, need=need)
-            return figs, cpu_all + cpu, wall_all + wall
-        except SpiceError as exc:
-            cpu_all += exc.cpu
-            if "timestep too small" not in str(exc).lower() or k == len(steps) - 1:
-                raise
-            print(f"note: {name} stopped on a NaN at a {tmax} maximum step; again at {steps[k + 1]}",
-                  file=sys.stderr)
-            (folder / f"{name}.log").rename(folder / f"{name}.tmax{tmax}.log")
-    raise AssertionError("unreachable")
-
-
+# ---------------------------------------------------------------------------------------------
+# deck pieces
+# ---------------------------------------------------------------------------------------------
 def bus(name, hi):
     return " ".join(f"{name}{i}" for i in range(hi, -1, -1))
 
 
-def prelude(title, chgtol=None):
-    """The deck's head. chgtol: for the DCO decks, 1e-18 (the default 1e-14 C is far above a
-    FinFET node's charge, so the truncation-error control would not limit the step, and a 5 ps
-    maximum step then fails on the ring's fast edges); the TDC decks run at a fixed 1 ps step,
-    which cost less than 1e-18 with a longer step (doc/failures/loop-step-control.md)."""
-    opt = "" if chgtol is None else f" chgtol={chgtol}"
+def kit_file():
     kit = SD / "kitcells.sp"
     if not kit.exists():
-        # the kit cells that this bench's decks and the SPICE levels name, less those already
-        # handed over with the leaf cells
         named = set(KIT)
         for f in list((ROOT / "spice").glob("*.sp")) + [ROOT / "benches" / "cosim" / "loop_cosim.inc"]:
             named |= set(re.findall(r"\b(\w+_ASAP7_75t_R)\b", f.read_text()))
-        kit.write_text("* kit cells the loop's decks name (written by benches/loop.py)\n"
+        kit.write_text("* kit cells that the loop's decks name (written by benches/loop.py)\n"
                        + kit_cells(sorted(named), NETLIST.read_text()))
-    inc = "\n".join(f".include {ROOT}/spice/{f}" for f in ("tdc.sp", "dco.sp", "divider.sp", "pll_top.sp"))
+    return kit
+
+
+def prelude(title, options, ramp=False):
+    levels = "\n".join(f".include {ROOT}/spice/{f}" for f in ("tdc.sp", "dco.sp", "divider.sp", "pll_top.sp"))
+    supply = "Vdd vdd 0 pwl 0 0 50p {vdd}" if ramp else "Vdd vdd 0 {vdd}"
     return f"""* {title} (corner {CORNER}; written by benches/loop.py)
 .include {HEADER}
 .include {NETLIST}
-.include {kit}
-{inc}
-* kit cells' parasitic networks stall the transient at the default abstol of 1 pA
-.option abstol=1e-10{opt}
+.include {kit_file()}
+{levels}
+.option {options}
 Vss vss 0 0
-* the supply ramps up from 0 with uic: rings and latches have no DC operating point
-Vdd vdd 0 pwl 0 0 50p {{vdd}}
+{supply}
 """
 
 
 def tie(node, high):
-    """A static logic level, from a rail through 1 kOhm onto the net's 1 fF wire (a kit tie cell or
-    a rail-fed kit buffer here stalls the transient: see doc/failures/loop-tie-cells.md)."""
+    """Static level through 1 kOhm onto the net's wire (kit tie cells stall the transient,
+    doc/failures/loop-tie-cells.md)."""
     return (f"Rt_{node} {'vdd' if high else 'vss'} {node} 1k\n"
             f"Ct_{node} {node} 0 '1f*wire*cscale'\n")
 
 
-def source(node, pwl_pairs, rs=100):
-    """A logic-level waveform through a real source impedance and a kit buffer. Its corners are
-    moved 0.37 ps off the picosecond grid: a source corner on a whole picosecond stalls the step
-    control with these models."""
-    pts = " ".join(f"{t + (0.37e-12 if t > 0 else 0):.9g} {v:.6g}" for t, v in pwl_pairs)
+def source(node, pairs, rs=100):
+    """Logic waveform through a source impedance and a kit buffer. Corners sit 0.37 ps off the
+    picosecond grid: a breakpoint on a whole picosecond stalls these models."""
+    pts = " ".join(f"{t + (0.37e-12 if t > 0 else 0):.9g} {v:.6g}" for t, v in pairs)
     return (f"Vs_{node} s_{node} 0 pwl {pts}\nRs_{node} s_{node} r_{node} {rs}\n"
             f"Xb_{node} vss vdd r_{node} {node} BUFx2_ASAP7_75t_R\n")
 
 
-def edges_pwl(times_rise, times_fall, tr=20e-12, t_end=None):
-    """PWL pairs of a clock with the given rising and falling edge times (20 ps ramps)."""
-    ev = sorted([(t, 1) for t in times_rise] + [(t, 0) for t in times_fall])
-    pts = [(0.0, 0.0)]
-    level = 0
-    for t, lv in ev:
-        if lv == level:
-            continue
-        pts.append((t, level * VDD))
-        pts.append((t + tr, lv * VDD))
-        level = lv
-    if t_end:
-        pts.append((t_end, level * VDD))
+def levels_pwl(changes, t_end, tr=20e-12):
+    """PWL pairs of a logic level: changes = [(t, 0 or 1), ...], first at t = 0."""
+    pts = [(0.0, changes[0][1] * VDD)]
+    level = changes[0][1]
+    for t, lv in changes[1:]:
+        if lv != level:
+            pts += [(t, level * VDD), (t + tr, lv * VDD)]
+            level = lv
+    pts.append((t_end, level * VDD))
     return pts
 
 
-def top_instance(band, code_nodes, n=N_DIV, oe=1, cal=0, arm_node=None, tap_node=None, rst_node=None,
-                 ref_node="ref_in"):
-    """pll_top with its logic inputs: static ones from kit tie cells, dynamic ones given."""
+def clock_pwl(rises, t_end, high=T_REF / 2):
+    ch = [(0.0, 0)]
+    for t in rises:
+        ch += [(t, 1), (t + high, 0)]
+    return levels_pwl(ch, t_end)
+
+
+def loads_q():
+    return "".join(f"Cqc{i} qc{i} 0 '1f*wire*cscale'\n" for i in range(40)) + \
+        "".join(f"Cqf{i} qf{i} 0 '1f*wire*cscale'\n" for i in range(24))
+
+
+def front(div_node="divb", ckv_node="ckv"):
+    return (f"Xfront ref_in {div_node} {ckv_node} arm cal tap_prev ref lead clr {bus('qc', 39)} "
+            f"{bus('qf', 23)} vdd vss pll_front\n") + loads_q()
+
+
+def dco_code(f_lo, f_hi, c_lo, c_hi):
+    """Linear f(code) through two measured points, as the d_osc-free behavioural DCO uses it."""
+    slope = (f_hi - f_lo) / (c_hi - c_lo)
+    return f_lo - slope * c_lo, slope
+
+
+def phase_dco(code_expr, f0, slope, node, phase0=0.0):
+    """Behavioural DCO: its phase in cycles integrated on a 1 F node from f(code), and a smooth
+    square wave of it. No event queue, so no time point is forced at every DCO edge."""
+    return f"""Bcode_{node} code_{node} 0 V = {code_expr}
+Bph_{node} 0 ph_{node} I = {f0:.9e} + {slope:.9e}*v(code_{node})
+Cph_{node} ph_{node} 0 1
+.ic v(ph_{node})={phase0:.9f}
+"""
+
+
+def cycles_meas(prefix, times):
+    """meas lines reading every q_c, q_f and lead at each time."""
+    s = ""
+    for k, t in enumerate(times):
+        s += "".join(f"meas tran {prefix}{k}c{i} find v(qc{i}) at={t:.6e}\n" for i in range(40))
+        s += "".join(f"meas tran {prefix}{k}f{i} find v(qf{i}) at={t:.6e}\n" for i in range(24))
+        s += f"meas tran {prefix}{k}l find v(lead) at={t:.6e}\n"
+    return s
+
+
+def read_codes(figs, prefix, count):
+    out = []
+    for k in range(count):
+        j = sum(figs[f"{prefix}{k}c{i}"] > VDD / 2 for i in range(40))
+        f = sum(figs[f"{prefix}{k}f{i}"] > VDD / 2 for i in range(24))
+        out.append((int(figs[f"{prefix}{k}l"] > VDD / 2), j, f))
+    return out
+
+
+def code_names(prefix, count):
+    return tuple(f"{prefix}{k}{x}" for k in range(count)
+                 for x in [f"c{i}" for i in range(40)] + [f"f{i}" for i in range(24)] + ["l"])
+
+
+# The front end's runs stop now and then on "Timestep too small" at chgtol 1e-17; such a run is
+# made again with a tighter charge tolerance, then with a fixed 1 ps step, and counted.
+RETRIES = {"count": 0}
+
+
+def run(deck, folder, name, need=()):
+    cpu_all = 0.0
+    ladder = [deck]
+    if f"chgtol={FRONT_CHGTOL}" in deck and f" 0 {FRONT_TMAX} uic" in deck:
+        ladder.append(deck.replace(f"chgtol={FRONT_CHGTOL}", "chgtol=3e-18"))
+        ladder.append(deck.replace(f"chgtol={FRONT_CHGTOL}", "chgtol=1e-14").replace(f" 0 {FRONT_TMAX} uic", " 0 1p uic"))
+    elif f"chgtol={RING_CHGTOL}" in deck and f" 0 {RING_TMAX} uic" in deck:
+        ladder.append(deck.replace(f"chgtol={RING_CHGTOL}", "chgtol=3e-18"))
+    for k, text in enumerate(ladder):
+        try:
+            figs, cpu, _ = run_deck(text, folder, name if k == 0 else f"{name}.retry{k}", need=need)
+            return figs, cpu_all + cpu
+        except SpiceError as exc:
+            cpu_all += exc.cpu
+            if "timestep too small" not in str(exc).lower() or k == len(ladder) - 1:
+                exc.cpu = cpu_all
+                raise
+            RETRIES["count"] += 1
+            print(f"note: {name} stopped on a time step; again with setting {k + 1}", file=sys.stderr)
+    raise AssertionError("unreachable")
+
+
+# ---------------------------------------------------------------------------------------------
+# block measurements
+# ---------------------------------------------------------------------------------------------
+def ring_receivers(band, rst):
+    """The DCO with every receiver of ckv as in pll_top: divider, output buffer, calibration
+    mux, and the front end's buffer on div."""
     s = ""
     for i in range(6):
         s += tie(f"band{i}", (band >> i) & 1)
     for i in range(5):
-        s += tie(f"n{i}", (n >> i) & 1)
-    s += tie("en", 1) + tie("oe", oe) + tie("cal", cal)
-    if arm_node is None:
-        s += tie("arm", 0)
-    if tap_node is None:
-        s += tie("tap_prev", 0)
-    if rst_node is None:
-        s += tie("div_rst", 0)
-    s += (f"Xtop {ref_node} en oe cal {arm_node or 'arm'} {tap_node or 'tap_prev'} {rst_node or 'div_rst'} "
-          f"{code_nodes} {bus('band', 5)} {bus('n', 4)} clk_out ref lead clr div "
-          f"{bus('qc', 39)} {bus('qf', 23)} vdd vss pll_top\n")
-    s += "Cload clk_out 0 '40f*cscale'\n"
-    for i in range(40):
-        s += f"Cqc{i} qc{i} 0 '1f*wire*cscale'\n"
-    for i in range(24):
-        s += f"Cqf{i} qf{i} 0 '1f*wire*cscale'\n"
-    return s
-
-
-def static_code(code):
-    return "".join(tie(f"fine{i}", (code >> i) & 1) for i in range(10))
-
-
-# ---------------------------------------------------------------------------------------------
-# (i) calibration on transistors
-# ---------------------------------------------------------------------------------------------
-def dco_deck(band, code, t_end, title, rst_fall=None):
-    """The DCO with the receivers of ckv as in pll_top (divider, output buffer, calibration mux),
-    without the PFD and TDC, which do not load ckv: short runs for frequency and divider timing."""
-    body = prelude(title, chgtol="1e-18")
-    body += static_code(code)
-    for i in range(6):
-        body += tie(f"band{i}", (band >> i) & 1)
-    for i in range(5):
-        body += tie(f"n{i}", (N_DIV >> i) & 1)
-    body += tie("en", 1) + tie("oe", 0) + tie("cal", 0) + tie("arm", 0) + tie("sp", 0) + tie("so", 0)
-    if rst_fall is None:
-        body += tie("div_rst", 1)
-    else:
-        body += source("div_rst", [(0, VDD), (rst_fall, VDD), (rst_fall + 20e-12, 0), (t_end, 0)])
-    body += f"""Xdco {bus('fine', 9)} {bus('band', 5)} en ckv vdd vss dco
+        s += tie(f"n{i}", (N_DIV >> i) & 1)
+    s += tie("en", 1) + tie("oe", 0) + tie("cal", 0) + tie("arm", 0) + tie("sp", 0) + tie("so", 0)
+    s += rst
+    s += f"""Xdco {bus('fine', 9)} {bus('band', 5)} en ckv vdd vss dco
 Cckv ckv 0 '1f*wire*cscale'
 Xdiv ckv {bus('n', 4)} div_rst div vdd vss divider
 Cdivo div 0 '1f*wire*cscale'
@@ -210,17 +235,30 @@ Xmux sp so ckv arm cal st sto vdd vss cal_mux
 Cst st 0 '1f*wire*cscale'
 Csto sto 0 '1f*wire*cscale'
 """
-    return body
+    return s
 
 
-def dco_freq(band, code, tag, f_est=1.3e9):
-    """DCO frequency at (band, code), from three periods after the DCO has started, read where
-    two ring nodes cross (the restorer's self-bias is still settling on ckv then). f_est, a
-    frequency no higher than the one expected, sets the run's length."""
-    t_end = min(1.2e-9 + 5.5 / f_est, 5.5e-9)
-    body = dco_deck(band, code, t_end, f"DCO point band {band} code {code}")
+def fine_levels(code, buffered):
+    """Static fine code: tied, or through kit buffers as the logic's outputs drive the DAC."""
+    if not buffered:
+        return "".join(tie(f"fine{i}", (code >> i) & 1) for i in range(10))
+    s = ""
+    for i in range(10):
+        lv = (code >> i) & 1
+        s += (f"Vfd{i} fd{i} 0 {'{vdd}' if lv else 0}\n"
+              f"Xfb{i} vss vdd fd{i} fine{i} BUFx2_ASAP7_75t_R\nCfb{i} fine{i} 0 '1f*wire*cscale'\n")
+    return s
+
+
+def dco_point(band, code, tag, f_low=3.0e9):
+    """DCO frequency at (band, code) with its receivers, over three periods after it settles,
+    read where two ring nodes cross (the restorer's self-bias still settles on ckv then).
+    f_low, no higher than the frequency due, sets the run's length."""
+    t_end = 1.2e-9 + 5.5 / f_low
+    body = prelude(f"DCO point band {band} code {code}", f"abstol=1e-10 chgtol={RING_CHGTOL}", ramp=True)
+    body += fine_levels(code, False) + ring_receivers(band, tie("div_rst", 1))
     body += f"""
-.tran 1p {t_end:.4e} 0 @TMAX@ uic
+.tran 1p {t_end:.4e} 0 {RING_TMAX} uic
 .control
 set num_threads=1
 run
@@ -231,176 +269,240 @@ echo "f_hz = $&f"
 .endc
 .end
 """
-    figs, cpu, _ = run(body, SD / "cal", tag, need=("f_hz",), steps=TMAX_DCO)
+    figs, cpu = run(body, SD / "blocks", tag, need=("f_hz",))
     return figs["f_hz"], cpu
 
 
-def div_timing(band, code, f_est):
-    """The divider's delay from its triggering ckv edge and its restart latency, at N = 16."""
-    t_rst = 1.03e-9
-    t_end = t_rst + 1.1 * N_DIV / f_est + 0.3e-9
-    body = dco_deck(band, code, t_end, f"divider timing band {band} code {code}", rst_fall=t_rst)
+def dco_tuning():
+    """Band for 4.0 GHz and two fine codes in it. 1/f is linear in the band (binary caps on a
+    fixed load), so bands 0 and 32 at mid code give the band; a target outside 10..90% of the
+    band's fine range moves the band once by the extrapolated count. This stands in for the
+    logic's band search until the model runs it."""
+    cpu = 0.0
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        (f0, c0), (f32, c32) = ex.map(lambda b: dco_point(b, 512, f"band{b}", 3.0e9 if b == 0 else 1.2e9), (0, 32))
+    cpu += c0 + c32
+    if not f0 > F_TARGET > f32 * 0.5:
+        raise SpiceError(f"4.0 GHz is not within bands 0..63: f(0) = {f0:.4g}, f(32) = {f32:.4g}")
+    per_band = (1 / f32 - 1 / f0) / 32
+    band = min(max(int(round((1 / F_TARGET - 1 / f0) / per_band)), 0), 63)
+    codes = (256, 768)
+    for attempt in range(2):
+        with ThreadPoolExecutor(max_workers=2) as ex:
+            (fa, ca), (fb, cb) = ex.map(lambda c: dco_point(band, c, f"b{band}c{c}"), codes)
+        cpu += ca + cb
+        fzero, slope = dco_code(fa, fb, *codes)
+        if slope <= 0:
+            raise SpiceError(f"fine gain not positive at band {band}: {slope:.4g} Hz a code")
+        d0 = (F_TARGET - fzero) / slope
+        if 102 <= d0 <= 921 or attempt == 1:
+            break
+        # a band step is about the fine span over its overlap; move by the target's distance
+        span = slope * 1023
+        f_mid = fzero + slope * 512
+        step = int(round((f_mid - F_TARGET) / (span / 1.5)))
+        band = min(max(band + (step if step else (1 if f_mid > F_TARGET else -1)), 0), 63)
+    if not 0 <= d0 <= 1023:
+        raise SpiceError(f"4.0 GHz lies outside band {band}'s fine range (D0 = {d0:.0f})")
+    return dict(band=band, d0=d0, f_lo=fa, f_hi=fb, codes=codes, fzero=fzero, slope=slope,
+                g=slope / F_TARGET, f_band0=f0, f_band32=f32, cpu=cpu)
+
+
+def front_state():
+    """The front end's node voltages after a supply ramp and one clear pulse, for every later
+    front-end run to start from: a ramp costs more than a conversion."""
+    t_end = STARTUP_NS * 1e-9
+    body = prelude("front-end start-up", "abstol=1e-10", ramp=True)
+    body += tie("arm", 0) + tie("cal", 0) + tie("tap_prev", 0) + tie("ckv", 0)
+    body += source("ref_in", levels_pwl([(0, 0), (0.1e-9, 1), (0.3e-9, 0)], t_end))
+    body += source("divb", levels_pwl([(0, 0)], t_end))
+    body += front()
     body += f"""
-.tran 1p {t_end:.4e} 0 @TMAX@ uic
+.tran 1p {t_end:.4e} {t_end - 5e-12:.4e} 1p uic
+.control
+set num_threads=1
+set filetype=binary
+run
+write front_state.raw
+echo "done = 1"
+.endc
+.end
+"""
+    _, cpu = run(body, SD / "blocks", "front_state", need=("done",))
+    volts = last_point(SD / "blocks" / "front_state.raw")
+    return volts, cpu
+
+
+def front_ic(volts, inside=""):
+    """.ic lines of the front-end state; inside: the path of pll_front's parent ('xtop.' in
+    run (b)), whose port nets then carry pll_top's names."""
+    if not inside:
+        return ic_lines(volts)
+    rename = {"divb": "div", "ckv": "xtop.ckv"}
+    out = {}
+    for name, v in volts.items():
+        if name.startswith("xfront."):
+            out[inside + name] = v
+        elif name in rename:
+            out[rename[name]] = v
+        elif re.fullmatch(r"(ref|lead|clr|qc\d+|qf\d+)", name):
+            out[name] = v
+    return ic_lines(out)
+
+
+def cal_reading(state, tune, code, tap, tag):
+    """One DCO period through the calibration mux from the cleared state: cal high, tap_prev
+    as given, arm rising at 0.5 ns; ckv from the behavioural DCO at the transistor DCO's f(code),
+    held low outside a window around arm."""
+    t_arm = 0.5e-9
+    t_end = t_arm + 1.3e-9
+    gain = 2.2 / (15e-12 * 2 * math.pi * F_TARGET)
+    body = prelude(f"TDC reading {tag}", f"abstol=1e-10 chgtol={FRONT_CHGTOL}")
+    body += front_ic(state)
+    body += tie("cal", 1) + tie("tap_prev", tap)
+    body += source("ref_in", levels_pwl([(0, 0)], t_end)) + source("divb", levels_pwl([(0, 0)], t_end))
+    body += source("arm", levels_pwl([(0, 0), (t_arm, 1)], t_end))
+    body += front()
+    body += f"""Vcode code 0 {code}
+Vwin win 0 pwl 0 0 {t_arm - 0.3e-9:.4e} 0 {t_arm - 0.25e-9:.4e} 1 {t_end:.4e} 1
+{phase_dco('v(code)', tune['fzero'], tune['slope'], 'ck')}Bck cks 0 V = {VDD / 2}*(1 + tanh({gain:.4f}*(sin(6.283185307*v(ph_ck)) - 2*(1 - v(win)))))
+Rck cks ckr 100
+Xckb vss vdd ckr ckv BUFx2_ASAP7_75t_R
+Cckv ckv 0 '1f*wire*cscale'
+.tran 1p {t_end:.4e} 0 {FRONT_TMAX} uic
+.control
+set num_threads=1
+run
+{cycles_meas('q', [t_end - 10e-12])}.endc
+.end
+"""
+    figs, cpu = run(body, SD / "blocks", tag, need=code_names("q", 1))
+    lead, j, f = read_codes(figs, "q", 1)[0]
+    return (j, f), cpu
+
+
+def tdc_readings(tune, state):
+    """The zero reading (ref and div together at the front end's inputs, cal low), then one DCO
+    period through the calibration mux at two fine codes, each at tap j+m and with tap_prev; every
+    reading from the cleared state, in parallel workers. R is the mean difference of the two taps'
+    fine counts, r the period in fine LSBs at D0."""
+    d0 = int(round(tune["d0"]))
+    c1, c2 = max(d0 - 300, 0), min(d0 + 300, 1023)
+    plan = [(c1, 0), (c1, 1), (c2, 0), (c2, 1)]
+    with ThreadPoolExecutor(max_workers=3) as ex:
+        fz = ex.submit(lambda: conversion(state, 0.0, "zero", SD / "blocks"))
+        fc = [ex.submit(cal_reading, state, tune, c, tap, f"cal_c{c}_p{tap}") for c, tap in plan]
+        (zero, dt_zero, cpu_z), cals = fz.result(), [x.result() for x in fc]
+    cpu = cpu_z + sum(c for _, c in cals)
+    cal = {plan[k]: cals[k][0] for k in range(len(plan))}
+    diffs = []
+    for c in (c1, c2):
+        (j0, q0), (j1, q1) = cal[(c, 0)], cal[(c, 1)]
+        if j0 != j1:
+            raise SpiceError(f"coarse count moved between the two taps at code {c}: {j0} -> {j1}")
+        if min(q0, q1) == 0 or max(q0, q1) >= 24:
+            raise SpiceError(f"Vernier clipped at code {c}: {q0}, {q1}")
+        diffs.append(q1 - q0)
+    r_cf = float(np.mean(diffs))
+    if r_cf <= 0:
+        raise SpiceError(f"coarse/fine weight R = {r_cf} is not positive")
+    f0, slope = tune["fzero"], tune["slope"]
+    per = [cal[(c, 0)][0] * r_cf + cal[(c, 0)][1] - BIAS_LSB for c in (c1, c2)]
+    period = [1 / (f0 + slope * c) for c in (c1, c2)]
+    # r at D0, linear in the period between the two readings
+    t_d0 = 1 / F_TARGET
+    r = per[0] + (per[1] - per[0]) * (t_d0 - period[0]) / (period[1] - period[0])
+    lead0, bits_c, bits_f = zero
+    j0, q0 = bin(bits_c).count("1"), bin(bits_f).count("1")
+    offset = (1 if lead0 else -1) * (j0 * r_cf + q0 - BIAS_LSB)
+    return dict(r_cf=r_cf, r=r, offset=offset, zero=(lead0, j0, q0), zero_dt_ps=dt_zero * 1e12,
+                cal=cal, codes=(c1, c2), diffs=diffs, t_res=t_d0 / r, cpu=cpu,
+                cpu_per_conversion=cpu / (1 + len(plan)))
+
+
+def ring_state(tune):
+    """The DCO, divider, output buffer and mux running at (band, D0) with the divider held in
+    reset, saved 3 ns in: run (b) starts from it."""
+    t_end = 3.0e-9
+    code = int(round(tune["d0"]))
+    body = prelude("DCO running state", f"abstol=1e-10 chgtol={RING_CHGTOL}", ramp=True)
+    body += fine_levels(code, True) + ring_receivers(tune["band"], tie("div_rst", 1))
+    body += f"""
+.tran 1p {t_end:.4e} {t_end - 5e-12:.4e} {RING_TMAX} uic
+.control
+set num_threads=1
+set filetype=binary
+run
+write ring_state.raw
+echo "done = 1"
+.endc
+.end
+"""
+    _, cpu = run(body, SD / "blocks", "ring_state", need=("done",))
+    return last_point(SD / "blocks" / "ring_state.raw"), cpu
+
+
+def ring_ic(volts, inside):
+    rename = {"ckv": inside + "ckv", "div": "div", "clk_out": "clk_out"}
+    out = {}
+    for name, v in volts.items():
+        for p in ("xdco.", "xdiv.", "xob."):
+            if name.startswith(p):
+                out[inside + name] = v
+        if name in rename:
+            out[rename[name]] = v
+        elif re.fullmatch(r"(fine|band|n)\d+|en", name):
+            out[name] = v
+    return ic_lines(out)
+
+
+def div_restart(tune, ring):
+    """From the saved ring state, release the divider's reset: the time of its first edge at the
+    front end's buffer (restart latency), the delay from the DCO edge that triggers it, and the
+    DCO's frequency at D0 from ckv."""
+    t_rel = 0.5e-9
+    t_end = t_rel + 2.2 * N_DIV / F_TARGET
+    code = int(round(tune["d0"]))
+    body = prelude("divider restart from the running ring", f"abstol=1e-10 chgtol={RING_CHGTOL}")
+    body += ring_ic(ring, "")
+    rst = source("div_rst", levels_pwl([(0, 1), (t_rel, 0)], t_end))
+    body += fine_levels(code, True) + ring_receivers(tune["band"], rst)
+    body += f"""
+.tran 1p {t_end:.4e} 0 {RING_TMAX} uic
 .control
 set num_threads=1
 set wr_vecnames
 run
-meas tran td when v(divb)={VDD / 2} rise=1 from={t_rst + 0.2e-9:.4e}
-echo "tdiv1 = $&td"
+meas tran rel when v(div_rst)={VDD / 2} fall=1
+meas tran tdiv1 when v(divb)={VDD / 2} rise=1 from={t_rel:.4e}
+meas tran tdiv2 when v(divb)={VDD / 2} rise=2 from={t_rel:.4e}
 linearize v(ckv) v(divb)
-wrdata div_timing.txt v(ckv) v(divb)
+wrdata div_restart.txt v(ckv) v(divb)
 .endc
 .end
 """
-    figs, cpu, _ = run(body, SD / "cal", "div_timing", need=("tdiv1",), steps=TMAX_DCO)
-    w = measure.read_wrdata(SD / "cal" / "div_timing.txt", ["v(ckv)", "v(divb)"])
+    figs, cpu = run(body, SD / "blocks", "div_restart", need=("tdiv1", "tdiv2", "rel"))
+    w = measure.read_wrdata(SD / "blocks" / "div_restart.txt", ["v(ckv)", "v(divb)"])
     tt, vv = w["v(ckv)"]
     ck = measure.crossings(tt, vv, VDD / 2, "rise")
-    prev = ck[ck < figs["tdiv1"]]
-    if len(prev) == 0:
-        raise SpiceError("no DCO edge before the first divider edge")
-    return figs["tdiv1"] - prev[-1], figs["tdiv1"] - t_rst, cpu
-
-
-def calibrate():
-    cpu = 0.0
-    # band: 1/f is linear in the band code (binary-weighted caps on a fixed load), so two points
-    # give the band for 4.0 GHz at mid code, and neighbours are tried until the nearest is
-    # bracketed; it stands in for the logic's band search, which is not built yet
-    fmap = {}
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        for b, (f, c) in zip((0, 32), ex.map(lambda b: dco_freq(b, 512, f"band{b}", 3e9 if b == 0 else 1.3e9),
-                                             (0, 32))):
-            fmap[b] = f
-            cpu += c
-    if not fmap[0] > F_TARGET > fmap[32] * 0.5:
-        raise SpiceError(f"4.0 GHz is not within bands 0..63: f(0) = {fmap[0]:.4g}, f(32) = {fmap[32]:.4g}")
-    slope_b = (1 / fmap[32] - 1 / fmap[0]) / 32
-    guess = int(round((1 / F_TARGET - 1 / fmap[0]) / slope_b))
-    band = min(max(guess, 0), 63)
-    def f_model(b):
-        return 0.9 / (1 / fmap[0] + slope_b * b)
-
-    for _ in range(6):
-        if band not in fmap:
-            fmap[band], c = dco_freq(band, 512, f"band{band}", f_model(band))
-            cpu += c
-        step = 1 if fmap[band] > F_TARGET else -1
-        nb = band + step
-        if not 0 <= nb <= 63:
-            break
-        if nb not in fmap:
-            fmap[nb], c = dco_freq(nb, 512, f"band{nb}", f_model(nb))
-            cpu += c
-        if (fmap[nb] > F_TARGET) != (fmap[band] > F_TARGET):
-            break
-        band = nb
-    band = min(fmap, key=lambda b: abs(fmap[b] - F_TARGET))
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        r_lo = ex.submit(dco_freq, band, 256, "fine256", 0.9 * fmap[band])
-        r_hi = ex.submit(dco_freq, band, 768, "fine768", 0.9 * fmap[band])
-        (f_lo, c1), (f_hi, c2) = r_lo.result(), r_hi.result()
-    cpu += c1 + c2
-    slope = (f_hi - f_lo) / 512.0
-    if slope <= 0:
-        raise SpiceError(f"DCO fine gain is not positive at band {band}: {slope} Hz/code")
-    d0 = 256 + (F_TARGET - f_lo) / slope
-    if not 0 <= d0 <= 1023:
-        raise SpiceError(f"4.0 GHz lies outside band {band}'s fine range (D0 = {d0:.0f})")
-    d0c = int(round(d0))
-    div_delay, restart, c3 = div_timing(band, d0c, F_TARGET)
-    cpu += c3
-    return dict(band=band, d0=d0, d0c=d0c, g=slope / F_TARGET, slope=slope, f_lo=f_lo, f_hi=f_hi,
-                f_d0=f_lo + slope * (d0c - 256), div_delay=div_delay, restart=restart, cpu=cpu,
-                fmap=fmap)
-
-
-def tdc_conversion(cal, code, tap_prev, tag):
-    """One reading of one DCO period through the calibration mux: PFD, mux, TDC and clear pulse on
-    transistors (pll_front); the DCO edges from XSPICE d_osc at the period that the transistor DCO
-    showed at this code and corner in calibrate() (linear between codes 256 and 768). A transistor
-    DCO here would set the step density of the whole run and cost about ten times more (see
-    doc/failures/loop-sim-cost.md). ref gives one falling edge early, so the clear pulse sets the
-    PFD and TDC before arm rises."""
-    t_arm = 1.0e-9
-    t_end = t_arm + 2.2e-9
-    f0 = cal["f_lo"] - cal["slope"] * 256
-    f1 = f0 + cal["slope"] * 1023
-    body = prelude(f"TDC reading of one DCO period, code {code}, tap_prev {tap_prev}")
-    body += tie("cal", 1) + tie("tap_prev", tap_prev)
-    body += (f"Xfront ref_in divb ckv arm cal tap_prev ref lead clr {bus('qc', 39)} {bus('qf', 23)} "
-             "vdd vss pll_front\n")
-    for i in range(40):
-        body += f"Cqc{i} qc{i} 0 '1f*wire*cscale'\n"
-    for i in range(24):
-        body += f"Cqf{i} qf{i} 0 '1f*wire*cscale'\n"
-    body += tie("divb", 0)
-    body += source("ref_in", [(0, 0), (0.1e-9, 0), (0.12e-9, VDD), (0.3e-9, VDD), (0.32e-9, 0), (t_end, 0)])
-    body += source("arm", [(0, 0), (t_arm, 0), (t_arm + 20e-12, VDD), (t_end, VDD)])
-    body += f"""Vcode code 0 {code}
-a_osc code dck dco_b
-.model dco_b d_osc(cntl_array=[0 1023] freq_array=[{f0:.6e} {f1:.6e}] duty_cycle=0.5 init_phase=0
-+ rise_delay=1e-13 fall_delay=1e-13)
-a_br [dck] [ckv] br_a
-.model br_a dac_bridge(out_low=0 out_high={VDD} t_rise=15p t_fall=15p)
-Cckv ckv 0 '1f*wire*cscale'
-"""
-    body += f"""
-.tran 1p {t_end:.4e} 0 @TMAX@ uic
-.control
-set num_threads=1
-run
-"""
-    for i in range(40):
-        body += f"meas tran c{i} find v(qc{i}) at={t_end - 20e-12:.4e}\n"
-    for i in range(24):
-        body += f"meas tran f{i} find v(qf{i}) at={t_end - 20e-12:.4e}\n"
-    body += ".endc\n.end\n"
-    need = tuple(f"c{i}" for i in range(40)) + tuple(f"f{i}" for i in range(24))
-    figs, cpu, _ = run(body, SD / "cal", tag, need=need)
-    bits_c = [figs[f"c{i}"] > VDD / 2 for i in range(40)]
-    bits_f = [figs[f"f{i}"] > VDD / 2 for i in range(24)]
-    return sum(bits_c), sum(bits_f), cpu
-
-
-def normalise(cal):
-    """r and R through the calibration mux at three fine codes spread over the band (so that the
-    DCO period, and with it the residue, sweeps about a coarse step), each read at tap j+m and
-    at tap j+m-1; then beta = K/(N*g*r), alpha = beta/64."""
-    codes = [int(round(c)) for c in np.linspace(max(cal["d0c"] - 400, 0), min(cal["d0c"] + 400, 1023), 3)]
-    jobs = [(c, tp) for c in codes for tp in (0, 1)]
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        res = list(ex.map(lambda a: tdc_conversion(cal, a[0], a[1], f"tdc_c{a[0]}_p{a[1]}"), jobs))
-    cpu = sum(r[2] for r in res)
-    diffs, pts = [], []
-    for k, code in enumerate(codes):
-        j0, f0, _ = res[2 * k]
-        j1, f1, _ = res[2 * k + 1]
-        if j1 != j0:
-            raise SpiceError(f"coarse count moved between the two taps at code {code}: {j0} -> {j1}")
-        if min(f0, f1) == 0 or max(f0, f1) >= 24:
-            raise SpiceError(f"Vernier clipped at code {code}: {f0}, {f1}")
-        diffs.append(f1 - f0)
-        pts.append((code, j0, f0))
-    r_cf = float(np.mean(diffs))
-    if r_cf <= 0:
-        raise SpiceError(f"coarse/fine weight R = {r_cf} is not positive")
-    cs = np.array([p[0] for p in pts], float)
-    rs = np.array([p[1] * r_cf + p[2] - BIAS_LSB for p in pts], float)
-    a, b = np.polyfit(cs, rs, 1)
-    r_d0 = a * cal["d0"] + b
-    beta = K_LOOP / (N_DIV * cal["g"] * r_d0)
-    return dict(r_cf=r_cf, r=r_d0, beta=beta, alpha=beta * ALPHA_OVER_BETA, codes=codes,
-                readings=[(p[0], p[1], p[2]) for p in pts], diffs=diffs, cpu=cpu,
-                t_res=1.0 / (cal["f_d0"] * r_d0))
+    before = ck[ck < figs["tdiv2"]]
+    if len(before) < N_DIV + 1:
+        raise SpiceError("too few DCO edges before the second divider edge")
+    f_ckv = N_DIV / (figs["tdiv2"] - figs["tdiv1"])
+    return dict(t_first=figs["tdiv1"], t_rel_meas=figs["rel"], delay=figs["tdiv2"] - before[-1],
+                f_ckv=f_ckv, cpu=cpu)
 
 
 # ---------------------------------------------------------------------------------------------
-# (a) and (b)
+# presets
 # ---------------------------------------------------------------------------------------------
+def presets(tune, tdc):
+    beta = K_LOOP / (N_DIV * tune["g"] * tdc["r"])
+    return dict(beta=beta, alpha=beta * ALPHA_OVER_BETA, preset=int(round(tune["d0"])),
+                k=N_DIV * tune["g"] * tdc["r"] * beta)
+
+
 def logic_vvp():
-    """The loop's logic compiled by Icarus for d_cosim, once a corner, in $SIGNOFF_DIR."""
     vvp = SD / "loop_cosim.vvp"
     if not vvp.exists():
         src = [ROOT / "rtl" / f for f in ("tdc_decode.sv", "loop_filter.sv", "loop_core.sv")]
@@ -410,161 +512,278 @@ def logic_vvp():
     return vvp
 
 
-def logic_lines(nrm, preset, log_name, t_rst):
-    """The logic by d_cosim: reset released at t_rst, gains and preset from the calibration."""
+def register_inputs(rises):
+    """The logic's TDC register inputs: q_c, q_f and lead as the register sees them, tracked in a
+    window before each falling ref edge and held after it. The bridges into the logic then switch
+    at most once a cycle: bridged straight from the TDC, every toggle of a conversion and of its
+    clear became an event that forced the step down, and doubled the run's time points."""
+    win = [(0.0, 0.0)]
+    for t in rises:
+        win += [(t + 1.55e-9, 0.0), (t + 1.57e-9, 1.0), (t + 1.88e-9, 1.0), (t + 1.9e-9, 0.0)]
+    s = "Vreg reg_win 0 pwl " + " ".join(f"{t:.6e} {v}" for t, v in win) + "\n"
+    for node in [f"qc{i}" for i in range(40)] + [f"qf{i}" for i in range(24)] + ["lead"]:
+        s += (f"Breg_{node} h{node} 0 I = 1e-3*v(reg_win)*(v(h{node}) - v({node}))\n"
+              f"Creg_{node} h{node} 0 2f\n")
+    return s
+
+
+def logic_lines(tdc, pre, log_name, t_rst, rises):
     vvp = logic_vvp()
-    return f"""
+    return register_inputs(rises) + f"""
 .param loop_vvp="{vvp}"
-.param loop_r_cf="+r_cf={nrm['r_cf']:.6f}" loop_beta="+beta={nrm['beta']:.9f}"
-.param loop_alpha="+alpha={nrm['alpha']:.9f}" loop_preset="+preset={preset}" loop_log="+log=./{log_name}"
+.param loop_r_cf="+r_cf={tdc['r_cf']:.6f}" loop_beta="+beta={pre['beta']:.9f}"
+.param loop_alpha="+alpha={pre['alpha']:.9f}" loop_preset="+preset={pre['preset']}"
+.param loop_offset="+offset={tdc['offset']:.4f}" loop_log="+log=./{log_name}"
 .include {ROOT}/benches/cosim/loop_cosim.inc
-{source("rst_n", [(0, 0), (t_rst, 0), (t_rst + 20e-12, VDD)])}Xlogic vss vdd ref rst_n lead {bus('qc', 39)} {bus('qf', 23)} {bus('fine', 9)} loop_logic
+{source("rst_n", levels_pwl([(0, 0), (t_rst, 1)], t_rst + 1e-9))}Xlogic vss vdd ref rst_n hlead {bus('hqc', 39)} {bus('hqf', 23)} {bus('fine', 9)} loop_logic
 """
 
 
-def run_a(cal, nrm, cycles=20, phase_ps=40.0):
-    """Settling run: behavioural DCO and divider fitted in (i), transistor front end, logic."""
-    t0 = 4e-9
-    t_end = t0 + T_REF * cycles
-    f0 = cal["f_lo"] - cal["slope"] * 256
-    f1 = f0 + cal["slope"] * 1023
-    # the behavioural divider's first rising edge: d_fdiv rises after N input periods
-    t_div1 = N_DIV / cal["f_d0"] + cal["div_delay"]
-    ref_first = t_div1 - phase_ps * 1e-12
-    k0 = math.ceil((t0 - ref_first) / T_REF)
-    ref_r = [ref_first + k * T_REF for k in range(k0, cycles + k0 + 1)]
-    ref_f = [t + T_REF / 2 for t in ref_r]
-    body = prelude("Loop run (a): settling, behavioural DCO and divider")
-    body += source("ref_in", edges_pwl(ref_r, ref_f, t_end=t_end))
-    body += tie("arm", 0) + tie("cal", 0) + tie("tap_prev", 0)
-    body += (f"Xfront ref_in divb ckv arm cal tap_prev ref lead clr {bus('qc', 39)} {bus('qf', 23)} "
-             "vdd vss pll_front\n")
-    for i in range(40):
-        body += f"Cqc{i} qc{i} 0 '1f*wire*cscale'\n"
-    for i in range(24):
-        body += f"Cqf{i} qf{i} 0 '1f*wire*cscale'\n"
-    body += logic_lines(nrm, int(round(cal["d0"])), "a_logic.log", t_rst=ref_r[0] - 1e-9)
-    # behavioural DCO: frequency linear in the code read back from the buffered fine bits
-    code_expr = " + ".join(f"{1 << i}*v(fine{i})" for i in range(10))
-    body += f"""Bcode code 0 V = ({code_expr})/{VDD}
-a_osc code dck dco_b
-.model dco_b d_osc(cntl_array=[0 1023] freq_array=[{f0:.6e} {f1:.6e}] duty_cycle=0.5 init_phase=0
-+ rise_delay=1e-13 fall_delay=1e-13)
-a_div dck ddiv div_b
-.model div_b d_fdiv(div_factor={N_DIV} high_cycles={N_DIV // 2} i_count=0
-+ rise_delay={cal['div_delay']:.4e} fall_delay={cal['div_delay']:.4e})
-a_br [dck ddiv] [ckv divb] br_a
-.model br_a dac_bridge(out_low=0 out_high={VDD} t_rise=15p t_fall=15p)
-.tran 1p {t_end} 0 @TMAX@ uic
-.control
-set num_threads=1
-set wr_vecnames
-run
-wrdata a_edges.txt v(xfront.ref) v(xfront.div)
-echo "done = 1"
-.endc
-.end
-"""
-    _, cpu, wall = run(body, SD / "a", "run_a", need=("done",))
-    log = lm.read_cycle_log(SD / "a" / "a_logic.log")
-    w = measure.read_wrdata(SD / "a" / "a_edges.txt", ["v(xfront.ref)", "v(xfront.div)"])
-    return log, w, cpu, wall
+def fine_code_expr():
+    return "(" + " + ".join(f"{1 << i}*v(fine{i})" for i in range(10)) + f")/{VDD}"
 
 
-def run_b(cal, nrm, cycles=11, step_ps=20.0, step_cycle=4):
-    """Every analog block on transistors, started in lock at N = 16, a reference phase step."""
-    t_rst = 2.0e-9
-    t_div1 = t_rst + cal["restart"]
-    ref_r = [t_div1 + k * T_REF + (step_ps * 1e-12 if k >= step_cycle else 0.0) for k in range(cycles + 1)]
-    ref_r = [t - 0.0 for t in ref_r]
-    # one reference edge before the divider starts, so the logic's registers have run once
-    ref_r = [ref_r[0] - T_REF] + ref_r
-    ref_f = [t + T_REF / 2 for t in ref_r]
-    t_end = ref_r[-1] + 0.5e-9
-    body = prelude("Loop run (b): every block on transistors")
-    body += top_instance(cal["band"], bus("fine", 9), oe=1, rst_node="div_rst")
-    body += source("div_rst", [(0, VDD), (t_rst, VDD), (t_rst + 20e-12, 0), (t_end, 0)])
-    body += source("ref_in", edges_pwl(ref_r, ref_f, t_end=t_end))
-    body += logic_lines(nrm, int(round(cal["d0"])), "b_logic.log", t_rst=0.5e-9)
+# ---------------------------------------------------------------------------------------------
+# run (a): transistor front end and logic, behavioural DCO and divider
+# ---------------------------------------------------------------------------------------------
+# Run (a) steps the loop one reference cycle at a time. Each cycle's conversion runs on the
+# transistor front end from the cleared state that the clear pulse restores (the saved state,
+# taken after a clear), with ref and div at the front end's inputs as the behavioural DCO and
+# divider place them; loop_core (Icarus) takes every reading so far and sets the next code; the
+# DCO's phase then runs on at f(code) to the next divider edge. Simulating each clear and the
+# quiet time between conversions cost more than half of a continuous run's time points and
+# change nothing in the settling, and the logic's bridges doubled the rest.
+CONV_T0 = 0.3e-9
+CONV_READ = 1.0e-9
+CODE_DELAY = 20e-12
+
+
+def conversion(state, dt, tag, folder=None):
+    """One conversion from the cleared state: ref at the front end's input at CONV_T0, div dt
+    later (positive: div late), both through the same source path. Returns the reading, the
+    interval at the PFD's inputs and the CPU seconds."""
+    t_ref = CONV_T0
+    t_div = CONV_T0 + dt
+    t_end = max(t_ref, t_div) + CONV_READ
+    body = prelude(f"Run (a) conversion {tag}", f"abstol=1e-10 chgtol={FRONT_CHGTOL}")
+    body += front_ic(state)
+    body += tie("arm", 0) + tie("cal", 0) + tie("tap_prev", 0) + tie("ckv", 0)
+    body += source("ref_in", levels_pwl([(0, 0), (t_ref, 1)], t_end))
+    body += source("divb", levels_pwl([(0, 0), (t_div, 1)], t_end))
+    body += front()
     body += f"""
-.tran 1p {t_end} 0 @TMAX@ uic
+.tran 1p {t_end:.4e} 0 {FRONT_TMAX} uic
+.control
+set num_threads=1
+run
+meas tran t_ref when v(ref)={VDD / 2} rise=1
+meas tran t_div when v(xfront.div)={VDD / 2} rise=1
+{cycles_meas('q', [t_end - 10e-12])}.endc
+.end
+"""
+    figs, cpu = run(body, folder or SD / "a", tag, need=code_names("q", 1) + ("t_ref", "t_div"))
+    bits_c = sum(int(figs[f"q0c{i}"] > VDD / 2) << i for i in range(40))
+    bits_f = sum(int(figs[f"q0f{i}"] > VDD / 2) << i for i in range(24))
+    lead = int(figs["q0l"] > VDD / 2)
+    return (lead, bits_c, bits_f), figs["t_div"] - figs["t_ref"], cpu
+
+
+def steps_vvp():
+    vvp = SD / "loop_steps.vvp"
+    if not vvp.exists():
+        src = [ROOT / "rtl" / f for f in ("tdc_decode.sv", "loop_filter.sv", "loop_core.sv")]
+        src.append(ROOT / "benches" / "cosim" / "loop_steps.sv")
+        subprocess.run(["iverilog", "-g2012", "-s", "loop_steps", "-o", str(vvp)] + [str(p) for p in src],
+                       check=True)
+    return vvp
+
+
+def logic_steps(tdc, pre, readings):
+    """loop_core over the readings so far: e of each and the code the last one sets."""
+    folder = SD / "a"
+    inp, out = folder / "readings.txt", folder / "steps.txt"
+    inp.write_text("".join(f"{l} {c:010x} {f:06x}\n" for l, c, f in readings))
+    args = [f"+r_cf={tdc['r_cf']:.6f}", f"+beta={pre['beta']:.9f}", f"+alpha={pre['alpha']:.9f}",
+            f"+preset={pre['preset']}", f"+offset={tdc['offset']:.4f}", f"+readings={inp}", f"+out={out}"]
+    subprocess.run(["vvp", "-n", str(steps_vvp())] + args, check=True, capture_output=True, text=True)
+    lines = out.read_text().splitlines()
+    if any(l.startswith("# ERROR") for l in lines) or not lines or not lines[-1].startswith("code "):
+        raise SpiceError(f"loop_steps: {' '.join(lines[-2:])}")
+    e = [float(l.split()[1]) for l in lines[:-1]]
+    if len(e) != len(readings):
+        raise SpiceError(f"loop_steps logged {len(e)} cycles for {len(readings)} readings")
+    return e, int(lines[-1].split()[1])
+
+
+def dco_advance(t0, cycles, codes, f0, slope):
+    """Time at which the behavioural DCO, at t0, has run `cycles` more periods; code k applies from
+    ref edge k plus CODE_DELAY to the next (ref edge k at k * T_REF)."""
+    t, need = t0, float(cycles)
+    k = math.floor((t0 - CODE_DELAY) / T_REF)
+    while True:
+        f = f0 + slope * codes[max(k, 0)]
+        seg_end = (k + 1) * T_REF + CODE_DELAY
+        if f * (seg_end - t) >= need:
+            return t + need / f
+        need -= f * (seg_end - t)
+        t, k = seg_end, k + 1
+
+
+def run_a(tune, tdc, pre, state, cycles=A_CYCLES, start_lsb=A_START_LSB):
+    """Settling run in normal gear from start_lsb fine LSBs of phase error (DCO slow)."""
+    f0, slope = tune["fzero"], tune["slope"]
+    codes = [pre["preset"]]
+    t_div = start_lsb * tdc["t_res"]
+    readings, log, cpu = [], [], 0.0
+    for k in range(cycles):
+        reading, dt_node, c = conversion(state, t_div - k * T_REF, f"conv{k:02d}")
+        cpu += c
+        readings.append(reading)
+        e, code = logic_steps(tdc, pre, readings)
+        codes.append(code)
+        log.append(dict(cycle=k, dt_ps=dt_node * 1e12, lead=reading[0], j=bin(reading[1]).count("1"),
+                        f=bin(reading[2]).count("1"), e=e[-1], code=code,
+                        period_ps=1e12 / (f0 + slope * codes[k])))
+        t_div = dco_advance(t_div, N_DIV, codes, f0, slope)
+    with open(SD / "a" / "a_cycles.txt", "w") as fh:
+        fh.write("# cycle dt_ps lead j f e code_next period_ps (written by benches/loop.py)\n")
+        for r in log:
+            fh.write(f"{r['cycle']} {r['dt_ps']:.3f} {r['lead']} {r['j']} {r['f']} {r['e']:.4f} {r['code']} "
+                     f"{r['period_ps']:.4f}\n")
+    return log, cpu
+
+
+# ---------------------------------------------------------------------------------------------
+# run (b): every block on transistors
+# ---------------------------------------------------------------------------------------------
+def run_b(tune, tdc, pre, div, state, ring, cycles=B_CYCLES):
+    """Started in lock at N = 16 from the saved front-end and ring states: the divider's reset
+    is released at the time the restart measurement used, so its first edge reaches the front
+    end with the reference edge, and the reference steps later by B_STEP_PS at B_STEP_CYCLE.
+    The ring runs at a 2 ps maximum step and chgtol 1e-17: 3 and 5 ps end in NaN on a kit buffer."""
+    t_rel = 0.5e-9
+    t_div1 = div["t_first"]
+    rises = [t_div1 + k * T_REF + (B_STEP_PS * 1e-12 if k >= B_STEP_CYCLE else 0.0) for k in range(cycles + 1)]
+    # one reference edge before the divider starts, so the logic's registers have run once
+    rises = [rises[0] - T_REF] + rises
+    t_end = rises[-1] + 2.6e-9
+    code = pre["preset"]
+    body = prelude("Loop run (b): every block on transistors", f"abstol=1e-10 chgtol={RING_CHGTOL}")
+    body += front_ic(state, "xtop.") + ring_ic(ring, "xtop.")
+    for i in range(6):
+        body += tie(f"band{i}", (tune["band"] >> i) & 1)
+    for i in range(5):
+        body += tie(f"n{i}", (N_DIV >> i) & 1)
+    body += tie("en", 1) + tie("oe", 1) + tie("cal", 0) + tie("arm", 0) + tie("tap_prev", 0)
+    body += source("div_rst", levels_pwl([(0, 1), (t_rel, 0)], t_end))
+    body += source("ref_in", clock_pwl([t for t in rises if t > 0.2e-9], t_end))
+    body += (f"Xtop ref_in en oe cal arm tap_prev div_rst {bus('fine', 9)} {bus('band', 5)} {bus('n', 4)} "
+             f"clk_out ref lead clr div {bus('qc', 39)} {bus('qf', 23)} vdd vss pll_top\n")
+    body += "Cload clk_out 0 '40f*cscale'\n" + loads_q()
+    body += logic_lines(tdc, pre, "b_logic.log", rises[0] + T_REF / 2 + 1.0e-9, rises)
+    body += f"""
+.tran 1p {t_end:.4e} 0 {RING_TMAX} uic
 .control
 set num_threads=1
 set wr_vecnames
 run
-wrdata b_edges.txt v(xtop.xfront.ref) v(xtop.xfront.div) v(xtop.ckv) v(clk_out)
+rusage all
+linearize v(ref) v(xtop.xfront.div) v(xtop.ckv) v(clk_out)
+wrdata b_edges.txt v(ref) v(xtop.xfront.div) v(xtop.ckv) v(clk_out)
 echo "done = 1"
 .endc
 .end
 """
-    _, cpu, wall = run(body, SD / "b", "run_b", need=("done",))
+    _, cpu = run(body, SD / "b", "run_b", need=("done",))
     log = lm.read_cycle_log(SD / "b" / "b_logic.log")
-    w = measure.read_wrdata(SD / "b" / "b_edges.txt", ["v(xtop.xfront.ref)", "v(xtop.xfront.div)", "v(xtop.ckv)", "v(clk_out)"])
-    return log, w, cpu, wall, step_cycle + 1   # the log counts the extra first edge
+    w = measure.read_wrdata(SD / "b" / "b_edges.txt",
+                            ["v(ref)", "v(xtop.xfront.div)", "v(xtop.ckv)", "v(clk_out)"])
+    return log, w, cpu, B_STEP_CYCLE
 
 
+# ---------------------------------------------------------------------------------------------
+# figures
+# ---------------------------------------------------------------------------------------------
 def emit(figs):
     for k, v in figs.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}", flush=True)
 
 
-def main():
-    out = {}
-    cal = calibrate()
-    nrm = normalise(cal)
-    out.update(cal_band=cal["band"], cal_d0=cal["d0"], cal_f_d0_ghz=cal["f_d0"] / 1e9,
-               cal_g_ppm=cal["g"] * 1e6, cal_div_delay_ps=cal["div_delay"] * 1e12,
-               cal_restart_ns=cal["restart"] * 1e9, cal_r_lsb=nrm["r"], cal_r_cf=nrm["r_cf"],
-               cal_t_res_ps=nrm["t_res"] * 1e12, cal_beta=nrm["beta"], cal_alpha=nrm["alpha"],
-               cal_k=N_DIV * cal["g"] * nrm["r"] * nrm["beta"], cal_cpu_s=cal["cpu"] + nrm["cpu"])
-    emit(out)       # the calibration's figures stand on their own, before the long runs
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        fa = ex.submit(run_a, cal, nrm)
-        fb = ex.submit(run_b, cal, nrm)
-        a_log, a_w, a_cpu, a_wall = fa.result()
-        b_log, b_w, b_cpu, b_wall, step_cycle = fb.result()
-    # (a): lock from the logic's own per-cycle error, static phase error at the PFD inputs
-    e_a = np.array([r["e"] for r in a_log])
-    k_lock = measure.settled(e_a, LOCK_LSB, LOCK_CYCLES)
-    a_locked = k_lock is not None
-    tr, vr = a_w["v(xfront.ref)"]
-    td, vd = a_w["v(xfront.div)"]
-    ref_e = measure.crossings(tr, vr, VDD / 2, "rise")
-    div_e = measure.crossings(td, vd, VDD / 2, "rise")
-    n_last = LOCK_CYCLES
-    a_spe = measure.static_phase_error_ps(ref_e[-n_last:], div_e[-n_last - 1:]) if a_locked else float("nan")
-    out.update(a_locked=int(a_locked), a_lock_cycle=(k_lock if a_locked else -1),
-               a_e0_lsb=float(e_a[1]) if len(e_a) > 1 else float("nan"),
-               a_spe_ps=a_spe, a_cycles=len(e_a), a_cpu_s=a_cpu, a_wall_s=a_wall)
-    # (b): count, sign of the correction, static phase error, spur
-    tr, vr = b_w["v(xtop.xfront.ref)"]
-    td, vd = b_w["v(xtop.xfront.div)"]
-    tc, vc = b_w["v(xtop.ckv)"]
-    to, vo = b_w["v(clk_out)"]
+def judge_a(log):
+    e = np.array([r["e"] for r in log])
+    k_lock = measure.settled(e, LOCK_LSB, LOCK_CYCLES)
+    locked = k_lock is not None and len(e) >= k_lock + LOCK_CYCLES + HELD_CYCLES \
+        and lm.held(e[k_lock:], LOCK_LSB)
+    dt = np.array([r["dt_ps"] for r in log])
+    spe = float(np.mean(dt[-HELD_CYCLES:])) if locked else float("nan")
+    return dict(a_locked=int(locked), a_lock_cycle=(k_lock + LOCK_CYCLES if k_lock is not None else -1),
+                a_e0_lsb=float(e[0]), a_e_last_lsb=float(e[-1]),
+                a_e_tail_mean_lsb=float(np.mean(e[-HELD_CYCLES:])), a_spe_ps=spe, a_cycles=len(e))
+
+
+def judge_b(log, w, step_cycle):
+    tr, vr = w["v(ref)"]
+    td, vd = w["v(xtop.xfront.div)"]
+    tc, vc = w["v(xtop.ckv)"]
+    to, vo = w["v(clk_out)"]
     ref_e = measure.crossings(tr, vr, VDD / 2, "rise")
     div_e = measure.crossings(td, vd, VDD / 2, "rise")
     ck_e = measure.crossings(tc, vc, VDD / 2, "rise")
     counts = lm.cycle_counts(div_e, ck_e)
-    count_ok = len(counts) >= 10 and all(c == N_DIV for c in counts)
-    sign_ok = lm.correction_sign_ok(b_log, step_cycle, ck_e, T_REF)
-    e_tail = [r["e"] for r in b_log][-6:]
-    b_locked = bool(count_ok and sign_ok and len(e_tail) == 6 and lm.held(e_tail, LOCK_LSB))
-    # before the step: reference edges 1 .. step_cycle-1 (edge 0 comes before the divider starts)
-    b_spe = measure.static_phase_error_ps(ref_e[1:step_cycle], div_e[:step_cycle])
+    count_ok = len(counts) >= B_CYCLES - 1 and all(c == N_DIV for c in counts)
+    sign_ok = lm.correction_sign_ok(log, step_cycle, ck_e, T_REF)
+    e_tail = [r["e"] for r in log][-6:]
+    locked = bool(count_ok and sign_ok and len(e_tail) == 6 and lm.held(e_tail, LOCK_LSB))
+    spe = measure.static_phase_error_ps(ref_e[1:1 + step_cycle], div_e[:step_cycle + 1])
     clk_e = measure.crossings(to, vo, VDD / 2, "rise")
     clk_e = clk_e[clk_e > ref_e[-1] - 8 * T_REF]
     spur = measure.ref_spur_dbc(clk_e, 1 / T_REF)
-    out.update(b_locked=int(b_locked), b_count_ok=int(count_ok), b_sign_ok=int(sign_ok),
-               b_counts_min=min(counts) if counts else -1, b_counts_max=max(counts) if counts else -1,
-               b_spe_ps=b_spe, b_spur_dbc=spur, b_cycles=len(counts), b_cpu_s=b_cpu, b_wall_s=b_wall)
-    out["locked"] = int(a_locked and b_locked)
-    spe = [abs(x) for x in (a_spe, b_spe) if not math.isnan(x)]
-    out["static_phase_error_ps"] = max(spe) if spe else float("nan")
-    out["ref_spur_dbc"] = spur
+    return dict(b_locked=int(locked), b_count_ok=int(count_ok), b_sign_ok=int(sign_ok),
+                b_counts_min=min(counts), b_counts_max=max(counts), b_cycles=len(counts),
+                b_spe_ps=spe, b_spur_dbc=spur)
+
+
+def main():
+    out = {}
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        f_tune = ex.submit(dco_tuning)
+        f_state = ex.submit(front_state)
+        tune = f_tune.result()
+        state, cpu_state = f_state.result()
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        f_tdc = ex.submit(tdc_readings, tune, state)
+        f_ring = ex.submit(ring_state, tune)
+        ring, cpu_ring = f_ring.result()
+        div = div_restart(tune, ring)
+        tdc = f_tdc.result()
+    pre = presets(tune, tdc)
+    cpu_blocks = tune["cpu"] + cpu_state + tdc["cpu"] + cpu_ring + div["cpu"]
+    out.update(cal_band=tune["band"], cal_d0=tune["d0"], cal_g_ppm=tune["g"] * 1e6,
+               cal_f_d0_ghz=div["f_ckv"] / 1e9, cal_div_delay_ps=div["delay"] * 1e12,
+               cal_restart_ns=(div["t_first"] - div["t_rel_meas"]) * 1e9,
+               cal_r_lsb=tdc["r"], cal_r_cf=tdc["r_cf"], cal_t_res_ps=tdc["t_res"] * 1e12,
+               cal_offset_lsb=tdc["offset"], cal_zero_j=tdc["zero"][1], cal_zero_f=tdc["zero"][2],
+               cal_zero_lead=tdc["zero"][0], cal_beta=pre["beta"], cal_alpha=pre["alpha"],
+               cal_k=pre["k"], cpu_s_conversion=tdc["cpu_per_conversion"], cpu_s_blocks=cpu_blocks)
+    emit(out)
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        fa = ex.submit(run_a, tune, tdc, pre, state)
+        fb = ex.submit(run_b, tune, tdc, pre, div, state, ring)
+        a_log, a_cpu = fa.result()
+        b_log, b_w, b_cpu, step_cycle = fb.result()
+    out.update(judge_a(a_log))
+    out.update(a_cpu_s=a_cpu, a_cpu_s_per_cycle=a_cpu / max(len(a_log), 1))
+    out.update(judge_b(b_log, b_w, step_cycle))
+    out.update(b_cpu_s=b_cpu)
+    out["locked"] = int(out["a_locked"] and out["b_locked"])
+    # run (b) starts from the preset alignment, so the settled figure is run (a)'s
+    out["static_phase_error_ps"] = out["a_spe_ps"]
+    out["ref_spur_dbc"] = out["b_spur_dbc"]
+    out["cpu_s"] = cpu_blocks + a_cpu + b_cpu
+    out["step_retries"] = RETRIES["count"]
     emit({k: v for k, v in out.items() if not k.startswith("cal_")})
-    bad = [k for k in ("static_phase_error_ps", "ref_spur_dbc") if math.isnan(out[k])]
-    if bad:
-        raise SystemExit(f"loop bench: no value for {', '.join(bad)} (run (a) did not lock)")
+    if math.isnan(out["static_phase_error_ps"]):
+        raise SystemExit("loop bench: no static phase error (run (a) did not lock)")
 
 
 if __name__ == "__main__":

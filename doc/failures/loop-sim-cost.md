@@ -1,28 +1,42 @@
 # Loop bench: the transistor runs cost ten times the plan's estimate
 
-**Seen.** The plan (design review R5b) costed a whole-transistor loop at 15..30 CPU-s a reference
-cycle and gave the two-run loop bench 20 minutes a corner. Measured here in development runs of the loop bench's decks (schematic netlists, not CI), at
-tt, with ngspice 45
-and the kit's BSIM-CMG by OSDI, on the 8-core machine shared with other runs (load 3..15):
-- PFD, mux, TDC and clear pulse (`pll_front`, 2,169 transistors and about 8,000 parasitic R and C
-  of the kit cells): one conversion, 1.15 ns, 1,177 time points at a 1 ps step, 95..117 s of CPU,
-  of which 79..81 s is device evaluation: 3.1 Newton iterations a point, about 10 us a BSIM-CMG
-  evaluation. KLU saved 20% of the total (matrix factoring), not the evaluation.
-- Run (a)'s deck (the same front end, behavioural DCO and divider by XSPICE, the logic by d_cosim):
-  the first nanosecond, where every node starts from 0 V, took 3,375 time points (chgtol 1e-18)
-  and about 5 minutes; no cycle had been logged after 13 CPU-minutes.
-- Run (b)'s deck (`pll_top`, 2,458 transistors, the DCO running at 4 GHz throughout): it had not
-  reached its first reference falling edge, at 4.06 ns, after 13 CPU-minutes.
-- A DCO frequency point (DCO, divider, output buffer and mux, about 500 transistors): 60..120 s for
-  3..4.6 ns.
+**Seen.** The first cut's loop bench calibrated on transistors for 4,505 CPU-s at tt, and its runs
+(a) and (b) gave no reference cycle in 13 CPU-min each, so `lock_typical` could not be met in CI.
+A front-end conversion (pfd, cal_mux, tdc, 2,169 transistors, a supply ramp per conversion, a fixed
+1 ps step) cost 95..117 CPU-s. Figures from development runs on the schematic, tt.
 
-**Cause.** Device evaluation dominates, and every device is evaluated at every time point: the
-TDC's 1,809 transistors are evaluated at the DCO's 4 GHz step density in run (b), and the fast
-edges of the TDC need sub-picosecond steps in both runs. The estimate assumed about 1,500 devices at
-5 ms a point.
+**Cause.** Every BSIM-CMG instance is evaluated at every time point (about 9 us an evaluation and
+3.2 Newton iterations a point, so the front end costs about 85 ms a point). Development runs here
+(schematic, tt, a shared 8-core machine) located the points:
 
-**Fix.** Not found yet. The runs are count-limited (run (a) 20 reference cycles from a 40 ps phase
-error, run (b) 11 cycles) and the bench's time limit bounds CI; while a run can't finish within it,
-the rows it feeds stay in `signoff/pending`. Ways that remain: fewer devices in the TDC (a lean
-selector and latches; the coarse line need not run to its end once stop has sampled it), a TDC that
-is quiet between conversions, and the model-fitted behavioural DCO in a shorter run (b).
+| what | time points | note |
+|---|---|---|
+| supply ramp, first 1.2 ns | 1,228 at a fixed 1 ps step | 106 CPU-s; now paid once a corner |
+| quiet front end, 2 ns | 137 | chgtol 1e-17, 20 ps ceiling |
+| one conversion and its clear, first cut | 2,329 (673 rejected) | 225 CPU-s for a 4.6 ns cycle |
+| the same with the logic by d_cosim | 5,664 (1,728 rejected) | 474 CPU-s; holding the logic's inputs between samples did not help |
+| one conversion after the lean front end | about 1,940 (1,380 accepted) | 141 CPU-s; Vernier about 440 points at 0.4 ps steps, clear about 600 |
+
+The step cannot simply grow. With the kit's flip-flops in the front end, chgtol 3e-17 and above
+ends in "Timestep too small" on the first conversion or the clear, with trap and with gear; with
+the ring running, a maximum step of 3 or 5 ps ends in NaN on a kit buffer.
+
+**Fix.** Several changes, each measured:
+
+- A saved state. The front end is ramped once a corner and its node voltages after one clear
+  start every later front-end run with `.ic` (device-internal nodes are left to settle); run (b)
+  starts from the same state and a running ring's voltages, not from 0 V.
+- Leaner and quieter blocks: the coarse line stops past the last tap that can be selected, the
+  clear generator is 28 own transistors instead of ten kit hold buffers, the Vernier lost its
+  three prefix stages (460 transistors, was 564).
+- Block measurements in parallel workers instead of the 75-minute calibration: four DCO points,
+  the front-end state, five TDC readings from the cleared state, the ring state and the divider's
+  restart.
+- Run (a) steps one reference cycle at a time. Each conversion runs on transistors from the
+  cleared state that the clear pulse restores, and loop_core (Icarus) takes every reading so far
+  and sets the next code. The clear and the quiet time, more than half of a continuous cycle's
+  points, are not simulated again each cycle, and the logic's bridges are gone from the run.
+
+**Still over budget.** See `signoff/pending` for the figures of the clean-clone CI run; the
+conversion (budget 15 CPU-s at tt) and runs (a) and (b) (20 CPU-min each) remain above their
+budgets, mostly in the Vernier's conversion and in the ring's 2 ps step.

@@ -9,13 +9,11 @@ charge a 7 nm FinFET node swings (about 1e-17 C), so the truncation-error estima
 step and the step is set by the maximum step alone. A long step across a fast edge then sends the
 OSDI model to NaN.
 
-**Fix.** The loop bench's decks set `.option chgtol=1e-17`. In exploratory decks (schematic: the kit cells' netlists), on a kit HB4xp67/BUFx2 chain at tt,
-with a 20 ps maximum step, the step count fell from 2,026 (1 ps fixed) to 200 with 1e-17 (284 with
-1e-18) and the delays moved by 0.5% (47.27 -> 47.51 ps; 1e-18: 47.35 ps). With 1e-18 the first
-nanosecond of the settling run, where every node starts from 0 V, took 3,375 time points; with
-1e-16, 1,366 over two nanoseconds; 1e-17 is the compromise. With the DCO running, a 10 ps maximum
-step still ended in NaN at band 15 (trouble with a kit buffer's internal node) while 5 ps ran and
-agreed with 2 ps within 0.02% in frequency (3.45395 against 3.45474 GHz). So the loop bench uses a
-5 ps maximum step and, when a run still ends in NaN, runs it again at 2 ps and then 1 ps, and says
-so on its standard error. The block benches keep their own fixed steps; moving them to the same
-setting is open.
+**Fix.** The loop bench's front-end runs set `.option chgtol=1e-17` with a 20 ps ceiling. In
+development decks (schematic, tt, from a saved state), 3e-17, 1e-16 and 1e-15 all stopped on the
+first conversion's edges or on the clear, with trap and with gear, and reltol 2e-3 stopped too;
+1e-17 ran. It still stops now and then (one conversion in 30 at tt), so a front-end run that
+stops is made again at chgtol 3e-18, then at a fixed 1 ps step, and the bench counts such
+retries. The ring's runs (DCO points, the saved ring, the divider's restart, run (b)) take
+chgtol 1e-17 with a 2 ps ceiling: 3 ps and 5 ps stopped on a kit buffer that drives a fine bit,
+and 2 ps read the DCO within 0.014% of a 1e-18, 5 ps run (5.40265 against 5.40188 GHz, band 0).
