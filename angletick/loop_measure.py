@@ -97,3 +97,23 @@ def held(values, tol):
     if v.size == 0 or not np.all(np.isfinite(v)):
         raise MeasureError("no finite values to judge")
     return bool(np.all(np.abs(v) <= tol))
+
+
+def dco_advance(t0, cycles, codes, f0, slope, t_ref, code_delay):
+    """Time at which a DCO at f0 + slope * code, at time t0, has run `cycles` more periods, where
+    code k applies from k * t_ref + code_delay to (k + 1) * t_ref + code_delay (code 0 before)."""
+    if not (cycles > 0 and t_ref > 0 and len(codes) > 0):
+        raise MeasureError("dco_advance needs cycles > 0, t_ref > 0 and at least one code")
+    t, need = float(t0), float(cycles)
+    k = int(np.floor((t0 - code_delay) / t_ref))
+    while True:
+        if k >= len(codes):
+            raise MeasureError(f"no code for reference cycle {k}")
+        f = f0 + slope * codes[max(k, 0)]
+        if not f > 0:
+            raise MeasureError(f"DCO frequency {f} is not positive")
+        seg_end = (k + 1) * t_ref + code_delay
+        if f * (seg_end - t) >= need:
+            return t + need / f
+        need -= f * (seg_end - t)
+        t, k = seg_end, k + 1

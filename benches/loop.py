@@ -615,20 +615,6 @@ def logic_steps(tdc, pre, readings):
     return e, int(lines[-1].split()[1])
 
 
-def dco_advance(t0, cycles, codes, f0, slope):
-    """Time at which the behavioural DCO, at t0, has run `cycles` more periods; code k applies from
-    ref edge k plus CODE_DELAY to the next (ref edge k at k * T_REF)."""
-    t, need = t0, float(cycles)
-    k = math.floor((t0 - CODE_DELAY) / T_REF)
-    while True:
-        f = f0 + slope * codes[max(k, 0)]
-        seg_end = (k + 1) * T_REF + CODE_DELAY
-        if f * (seg_end - t) >= need:
-            return t + need / f
-        need -= f * (seg_end - t)
-        t, k = seg_end, k + 1
-
-
 def run_a(tune, tdc, pre, state, cycles=A_CYCLES, start_lsb=A_START_LSB):
     """Settling run in normal gear from start_lsb fine LSBs of phase error (DCO slow)."""
     f0, slope = tune["fzero"], tune["slope"]
@@ -644,7 +630,7 @@ def run_a(tune, tdc, pre, state, cycles=A_CYCLES, start_lsb=A_START_LSB):
         log.append(dict(cycle=k, dt_ps=dt_node * 1e12, lead=reading[0], j=bin(reading[1]).count("1"),
                         f=bin(reading[2]).count("1"), e=e[-1], code=code,
                         period_ps=1e12 / (f0 + slope * codes[k])))
-        t_div = dco_advance(t_div, N_DIV, codes, f0, slope)
+        t_div = lm.dco_advance(t_div, N_DIV, codes, f0, slope, T_REF, CODE_DELAY)
     with open(SD / "a" / "a_cycles.txt", "w") as fh:
         fh.write("# cycle dt_ps lead j f e code_next period_ps (written by benches/loop.py)\n")
         for r in log:

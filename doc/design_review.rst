@@ -1,10 +1,11 @@
 Design review
 =============
 
-Two reviews of the plan broke it with worked cases before and during the design; this table keeps
+Reviews of the plan broke it with worked cases before and during the design; this table keeps
 what they found, what changed, and which test or run covers each finding now. "Not yet run" names
 the part that will run it; such a finding also stands in ``signoff/pending`` until it is covered.
-Rows R1..R16 come from the first review, rows S1..S4 from the second.
+Rows R1..R16 come from the first review, S1..S4 from the second, and R17..R23 and V1..V5 from the
+review of the first transistor loop and of the revised budgets.
 
 .. list-table::
    :header-rows: 1
@@ -29,11 +30,12 @@ Rows R1..R16 come from the first review, rows S1..S4 from the second.
      - The 40:1 mux delay sits in res_a only, so the Vernier reads 0 for small residues: a dead
        zone wider than the static phase error row.
      - serious
-     - Identical dummy mux in the res_b path; Vernier biased by 3 LSB, removed in decode.
-     - ``tdc`` bench, figure ``r2_flat_max_lsb`` (|dt| <= 10 ps in 2 ps steps through the PFD,
-       both signs): 1.57 LSB at tt and 1.81 at ff in the clean-clone CI run, over the 1.5 LSB
-       asked (the PFD compresses delays of a few ps), so this finding is still open;
-       ``static_phase_error`` row of the ``loop`` bench (not yet finishing, see R5b).
+     - Identical dummy mux in the res_b path; Vernier biased by 3 LSB (a head stage on the fast
+       line), removed in decode. Near-coincident edges are kept from the TDC altogether by the
+       pfd's fixed div delay (R18).
+     - ``tdc`` bench figures ``flat_max_lsb`` and ``gain_zero_ratio`` from crossing times around
+       the operating point (R18, V4); ``loop`` run (a), figure ``a_spe_ps`` and the
+       ``static_phase_error`` row.
    * - R3
      - TDC cleared at ref falling but read at the next ref rising; registering at 4 ns makes the
        loop latency 2 cycles, which fails bandwidth and peaking.
@@ -63,10 +65,9 @@ Rows R1..R16 come from the first review, rows S1..S4 from the second.
      - serious
      - The two-run form: (a) settling with behavioural DCO and divider, (b) ten or more cycles on
        transistors; DNL from crossing times.
-     - ``loop`` bench runs (a) and (b); CI wall time printed by ``.ci/run``. Measured: the
-       estimate is about ten times too low (``doc/failures/loop-sim-cost.md``); runs (a) and (b)
-       do not yet finish within the bench's 30-minute limit, so this finding is still open.
-       ``tdc_mc``: not yet built.
+     - ``loop`` bench runs (a) and (b) at every corner, with their ``cpu_s`` figures; the CI wall
+       and CPU time printed by ``.ci/run``. The estimate proved about ten times too low (R17,
+       ``doc/failures/loop-sim-cost.md``). ``tdc_mc``: not yet built.
    * - R6
      - Band search: a 16-cycle count resolves 6.25%, so the search ends bands off and calibration
        fails on a legal N.
@@ -166,3 +167,87 @@ Rows R1..R16 come from the first review, rows S1..S4 from the second.
        about a coarse step and the residues spread.
      - ``loop`` step (i): figure ``cal_r_cf`` (the mean of six differences). The model check of K
        over many residues: not yet run (model not built).
+   * - R17
+     - Simulation cost: a front-end conversion costs 95..117 CPU-s, the loop bench's transistor
+       calibration 4,505 CPU-s, and runs (a) and (b) give no cycle in 13 CPU-min, so
+       ``lock_typical`` can't be met in CI.
+     - serious
+     - Front end quiet between conversions and leaner; benches built around the simulation
+       budget (conversions at the reference rate in one transient, saved start states, a stated
+       time step).
+     - Every bench prints ``cpu_s``; the ``loop`` bench prints ``cpu_s_conversion``,
+       ``cpu_s_blocks``, ``a_cpu_s``, ``a_cpu_s_per_cycle`` and ``b_cpu_s``. Figures and the
+       budgets still missed: ``doc/failures/loop-sim-cost.md`` and ``signoff/pending``.
+   * - R18
+     - The PFD compresses coincident edges: the gain through zero is 70% of the normalised gain
+       and a flat step of 1.57 LSB sits at zero.
+     - serious
+     - A fixed delay on the PFD's div input keeps the interval one-signed in lock; its code (the
+       zero reading) is measured in calibration and removed in decode (``tdc_decode`` input
+       ``offset``).
+     - ``tdc`` bench figures ``gain_zero_ratio``, ``flat_max_lsb``, ``fine_step_ps``;
+       ``tests/rtl`` decode tests with an offset of both signs; ``loop`` figure
+       ``cal_offset_lsb``. Model bandwidth row: not yet run (model not built).
+   * - R19
+     - The Vernier step is about 5 ps at ss against the 4 ps row, and the ``tdc`` bench gave no
+       range figure at ss.
+     - serious
+     - Vernier resized for t_res about 2.3 ps at tt and at most 3.5 ps at ss.
+     - ``tdc`` bench row ``tdc_fine_step`` at tt, ss and ff; its ``cpu_s``.
+   * - R20
+     - A fresh machine following the README stops at a missing Python package.
+     - serious
+     - ``make setup`` installs the project with its test extras (``pip install -e '.[test]'``);
+       ``.ci/run`` calls it.
+     - ``.ci/run`` on a clean clone with an empty HOME, which runs only the README's two
+       commands after its apt installs.
+   * - R21
+     - The ``loop`` bench calibrates on transistors for 75 CPU-min at every corner.
+     - serious
+     - Brief block measurements in parallel workers, preset codes computed from them with the
+       normalisation's equations until the model exists.
+     - ``loop`` figures ``cal_*`` and ``cpu_s_blocks``.
+   * - R22
+     - ``div`` prints the top of its sweep as fmax.
+     - minor
+     - Raise the input until a division fails, then bisect; no figure when nothing fails.
+     - ``div`` bench ``fmax_ghz`` and its post-script tests (a sweep that never fails prints no
+       figure).
+   * - R23
+     - At ss the ``loop`` bench's TDC readings came out short: ``arm`` rose while the clear pulse
+       was still high.
+     - minor
+     - ``arm`` rises 1 ns after ref falls, past the clear pulse at every corner, and falls
+       between the next fall and the clear.
+     - ``loop`` figures ``cal_r_lsb`` and ``cal_r_cf`` at ss.
+   * - V1
+     - The simulation budget did not add up: one corner at tt prices already costs 73 CPU-min.
+     - serious
+     - Every budget at the slowest corner; CI at most 240 CPU-min.
+     - Each bench's ``cpu_s`` at every corner; ``.ci/run`` prints the CI wall time and its CPU
+       time.
+   * - V2
+     - K's tolerances did not stack, and a bandwidth from L(z) never sees the gain near zero.
+     - serious
+     - Gain through zero within +-4%; the model's bandwidth from its own edge-by-edge response.
+     - ``tdc`` bench ``gain_zero_ratio``. Model rows: not yet run (model not built).
+   * - V3
+     - Run (a) was shorter than the acquisition gear, so the normal loop never ran on
+       transistors.
+     - serious
+     - Run (a) starts in normal gear from 8..10 LSB; static phase error is the mean of the last
+       10 cycles.
+     - ``loop`` figures ``a_locked``, ``a_lock_cycle``, ``a_e0_lsb``, ``a_spe_ps`` and the row
+       ``static_phase_error``.
+   * - V4
+     - Integer codes at 1 ps steps cannot judge a flat step near zero.
+     - serious
+     - Judge from crossing times: the interval reaching the Vernier against dt and the Vernier's
+       stage delays.
+     - ``tdc`` bench ``gain_zero_ratio`` and ``flat_max_lsb`` (``angletick/tdc_transfer.py`` and
+       its tests).
+   * - V5
+     - Measuring R with the second tap needs 2R + 3 stages.
+     - minor
+     - Stages >= 2R + 3 + 1 at every corner.
+     - ``tdc`` bench ``ratio_r`` and its largest tap_prev code at every corner.

@@ -7,6 +7,7 @@ import pytest
 
 from angletick.loop_measure import (correction_sign_ok, cycle_counts, held, mean_period,
                                     read_cycle_log)
+from angletick import loop_measure as lm
 from angletick.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases" / "loop_measure"
@@ -218,3 +219,33 @@ def test_held(values, want):
 def test_held_rejects_nothing_to_judge(values):
     with pytest.raises(MeasureError):
         held(values, 2.0)
+
+
+# behavioural DCO phase
+def test_dco_advance_constant_code():
+    # 16 periods at 4 GHz from 21 ps: 4.021 ns
+    t = lm.dco_advance(21e-12, 16, [100, 100], 3.9e9, 1e6, 4e-9, 20e-12)
+    assert t == pytest.approx(21e-12 + 16 / 4.0e9, abs=1e-16)
+
+
+def test_dco_advance_code_change_counts_from_its_cycle():
+    # code 0 until 4.02 ns, code 200 (4.1 GHz) after: a change only moves the part after 4.02 ns
+    f_lo, f_hi = 3.9e9, 4.1e9
+    t = lm.dco_advance(0.5e-9, 16, [0, 200], f_lo, 1e6, 4e-9, 20e-12)
+    done = f_lo * (4.02e-9 - 0.5e-9)
+    assert t == pytest.approx(4.02e-9 + (16 - done) / f_hi, abs=1e-16)
+    # a faster code after the change brings the edge earlier, never later
+    t_slow = lm.dco_advance(0.5e-9, 16, [0, 0], f_lo, 1e6, 4e-9, 20e-12)
+    assert t < t_slow
+
+
+def test_dco_advance_missing_code_fails():
+    with pytest.raises(MeasureError):
+        lm.dco_advance(0.5e-9, 16, [0], 3.9e9, 1e6, 4e-9, 20e-12)
+
+
+@pytest.mark.parametrize("args", [(0, [1], 3.9e9), (16, [], 3.9e9), (16, [1], -5e9)])
+def test_dco_advance_garbled_fails(args):
+    cycles, codes, f0 = args
+    with pytest.raises(MeasureError):
+        lm.dco_advance(0.5e-9, cycles, codes, f0, 1e6, 4e-9, 20e-12)

@@ -142,3 +142,34 @@ def test_cosim_demo_ngspice():
     p = subprocess.run([sys.executable, "benches/cosim/run_demo.py", "tt"], cwd=ROOT,
                        capture_output=True, text=True, timeout=900)
     assert p.returncode == 0 and "[tt] run_demo: PASS" in p.stdout, p.stdout + p.stderr
+
+
+# loop_steps: the logic replayed over a run's readings (loop bench, run (a))
+STEPS = RTL + ["benches/cosim/loop_steps.sv"]
+STEP_ARGS = ["+r_cf=8.0", "+beta=1.5", "+alpha=0.02", "+preset=390", "+offset=-1.0"]
+
+
+def test_loop_steps_known_codes(tmp_path):
+    vvp_file = build(tmp_path, "loop_steps", STEPS)
+    (tmp_path / "r.txt").write_text("1 0000000001 00001ff\n1 0000000001 000007f\n")
+    rc, out = run_vvp(vvp_file, STEP_ARGS + ["+readings=r.txt", "+out=o.txt"], cwd=tmp_path)
+    assert rc == 0, out
+    # j = 1, f = 9 then 7, R = 8: e = 8 + f - 3 + 1; code = round(390 + 0.02 * 15 + 1.5 * 13)
+    assert (tmp_path / "o.txt").read_text().split("\n")[:3] == ["0 15.000000", "1 13.000000", "code 410"]
+
+
+def test_loop_steps_lead_sign(tmp_path):
+    vvp_file = build(tmp_path, "loop_steps", STEPS)
+    (tmp_path / "r.txt").write_text("0 0000000001 00001ff\n")
+    rc, out = run_vvp(vvp_file, STEP_ARGS + ["+readings=r.txt", "+out=o.txt"], cwd=tmp_path)
+    assert rc == 0, out
+    # div first: e = -(14) - (-1) = -13; code = round(390 + 1.5 * -13), half up
+    assert (tmp_path / "o.txt").read_text().split("\n")[:2] == ["0 -13.000000", "code 371"]
+
+
+@pytest.mark.parametrize("text", ["", "1 zz 00001ff\n", "1 0000000001\n"])
+def test_loop_steps_garbled_readings_fail(tmp_path, text):
+    vvp_file = build(tmp_path, "loop_steps", STEPS)
+    (tmp_path / "r.txt").write_text(text)
+    run_vvp(vvp_file, STEP_ARGS + ["+readings=r.txt", "+out=o.txt"], cwd=tmp_path)
+    assert "# ERROR" in (tmp_path / "o.txt").read_text()

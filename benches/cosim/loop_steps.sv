@@ -63,6 +63,8 @@ module loop_steps;
         while (!$feof(fd_in) && n < 256) begin
             nread = $fscanf(fd_in, "%d %h %h\n", lead_i, rd_c[n], rd_f[n]);
             if (nread == 3) begin
+                if ($isunknown({rd_c[n], rd_f[n]}) || lead_i < 0 || lead_i > 1)
+                    fail($sformatf("reading %0d not understood", n));
                 rd_l[n] = lead_i[0];
                 n++;
             end else if (nread > 0) fail($sformatf("reading %0d not understood", n));
