@@ -1,7 +1,8 @@
-"""angletick: a core-clock all-digital PLL on ASAP7; Python side of its benches."""
-
+# ============================================================================================
+# __init__.py: angletick measurement and simulation helpers
+# ============================================================================================
 from angletick.measure import (MeasureError, crossings, duty, frequency, read_wrdata,
-                               ref_spur_dbc, settled, static_phase_error_ps, tdc_transfer)
+                               ref_spur_dbc, settled, static_phase_error_ps)
 
 __all__ = ["MeasureError", "crossings", "duty", "frequency", "read_wrdata", "ref_spur_dbc",
-           "settled", "static_phase_error_ps", "tdc_transfer"]
+           "settled", "static_phase_error_ps"]

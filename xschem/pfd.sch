@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {pfd: phase-frequency detector for the coarse/fine TDC. Two kit flops with asynchronous reset mark the ref and div rising edges (QN falls); each QN is inverted once (xa, xb); start = not NOR(xa,xb) rises at the first edge, stop = not NAND(xa,xb) at the second, through equal drivers. lead = 1 when ref came first (e = t_div - t_ref > 0, DCO slow), from a symmetric NAND mutex. clr (active high, asynchronous) resets all three through a five-inverter chain of >= 30 ps.} -200 -400 0 0 0.3 0.3 {}
+T {pfd: phase-frequency detector for the coarse/fine TDC. Two kit flops with asynchronous reset mark the ref and div rising edges (QN falls); each QN is inverted once (xa, xb); start = not NOR(xa,xb) rises at the first edge, stop = not NAND(xa,xb) at the second, through equal drivers. lead = 1 when ref came first at the flops, from a symmetric NAND mutex. div reaches its flop through a fixed delay (divd), so in lock ref always comes first and the TDC never sees coincident edges. clr (active high, asynchronous) resets all three through a five-inverter chain of >= 30 ps.} -200 -400 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -260 0 0 {name=p1 lab=ref}
 C {ipin.sym} -400 -220 0 0 {name=p2 lab=div}
 C {ipin.sym} -400 -180 0 0 {name=p3 lab=clr}
@@ -34,12 +34,12 @@ T {ref-side flop: QN falls at the ref rising edge and holds until clr} 1280 0 0 
 C {kit/DFFASRHQNx1_ASAP7_75t_R.sym} 1800 0 0 0 {name=X4}
 C {lab_pin.sym} 1760 0 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 1760 20 0 0 {name=l15 lab=vdd}
-C {lab_pin.sym} 1760 40 0 0 {name=l16 lab=div}
+C {lab_pin.sym} 1760 40 0 0 {name=l16 lab=divd}
 C {lab_pin.sym} 1760 60 0 0 {name=l17 lab=hib}
 C {lab_pin.sym} 1760 80 0 0 {name=l18 lab=rstn}
 C {lab_pin.sym} 1760 100 0 0 {name=l19 lab=hib}
 C {lab_pin.sym} 1760 120 0 0 {name=l20 lab=qnb}
-T {div-side flop: same cell, same loads, so both edges see one delay} 1880 0 0 0 0.2 0.2 {}
+T {div-side flop: same cell and loads as the ref side, clocked by the delayed div} 1880 0 0 0 0.2 0.2 {}
 C {pfet.sym} 2400 0 0 0 {name=N1 model=pmos_rvt l=20n nfin=3}
 C {lab_pin.sym} 2420 -30 0 0 {name=l21 lab=xa}
 C {lab_pin.sym} 2380 0 0 0 {name=l22 lab=qna}
@@ -308,3 +308,53 @@ C {wload.sym} 0 3300 0 0 {name=C21 c=0.15f}
 C {lab_pin.sym} 0 3300 0 0 {name=l209 lab=r4}
 C {wload.sym} 600 3300 0 0 {name=C22 c=0.15f}
 C {lab_pin.sym} 600 3300 0 0 {name=l210 lab=rstn}
+C {pfet.sym} 0 3600 0 0 {name=N43 model=pmos_rvt l=40n nfin=1}
+C {lab_pin.sym} 20 3570 0 0 {name=l211 lab=dl1}
+C {lab_pin.sym} -20 3600 0 0 {name=l212 lab=div}
+C {lab_pin.sym} 20 3630 0 0 {name=l213 lab=vdd}
+C {lab_pin.sym} 20 3600 0 0 {name=l214 lab=vdd}
+C {nfet.sym} 600 3600 0 0 {name=N44 model=nmos_rvt l=40n nfin=1}
+C {lab_pin.sym} 620 3570 0 0 {name=l215 lab=dl1}
+C {lab_pin.sym} 580 3600 0 0 {name=l216 lab=div}
+C {lab_pin.sym} 620 3630 0 0 {name=l217 lab=vss}
+C {lab_pin.sym} 620 3600 0 0 {name=l218 lab=vss}
+T {div delay D, four inverters: stop - start at the TDC with ref and div together is 34 ps at tt and 52 ps at ss (1.7 coarse steps), over the 8-LSB lock window (20 ps tt, 28 ss, 16 ff) with room for the flops' own compression, so ref reaches its flop first throughout lock. 1-fin 2x-length stages as in the reset chain, so D tracks tau_c over the corners} 1340 3580 0 0 0.2 0.2 {}
+C {pfet.sym} 1200 3600 0 0 {name=N45 model=pmos_rvt l=40n nfin=1}
+C {lab_pin.sym} 1220 3570 0 0 {name=l219 lab=dl2}
+C {lab_pin.sym} 1180 3600 0 0 {name=l220 lab=dl1}
+C {lab_pin.sym} 1220 3630 0 0 {name=l221 lab=vdd}
+C {lab_pin.sym} 1220 3600 0 0 {name=l222 lab=vdd}
+C {nfet.sym} 1800 3600 0 0 {name=N46 model=nmos_rvt l=40n nfin=1}
+C {lab_pin.sym} 1820 3570 0 0 {name=l223 lab=dl2}
+C {lab_pin.sym} 1780 3600 0 0 {name=l224 lab=dl1}
+C {lab_pin.sym} 1820 3630 0 0 {name=l225 lab=vss}
+C {lab_pin.sym} 1820 3600 0 0 {name=l226 lab=vss}
+C {pfet.sym} 2400 3600 0 0 {name=N47 model=pmos_rvt l=40n nfin=1}
+C {lab_pin.sym} 2420 3570 0 0 {name=l227 lab=dl3}
+C {lab_pin.sym} 2380 3600 0 0 {name=l228 lab=dl2}
+C {lab_pin.sym} 2420 3630 0 0 {name=l229 lab=vdd}
+C {lab_pin.sym} 2420 3600 0 0 {name=l230 lab=vdd}
+C {nfet.sym} 3000 3600 0 0 {name=N48 model=nmos_rvt l=40n nfin=1}
+C {lab_pin.sym} 3020 3570 0 0 {name=l231 lab=dl3}
+C {lab_pin.sym} 2980 3600 0 0 {name=l232 lab=dl2}
+C {lab_pin.sym} 3020 3630 0 0 {name=l233 lab=vss}
+C {lab_pin.sym} 3020 3600 0 0 {name=l234 lab=vss}
+C {pfet.sym} 0 3900 0 0 {name=N49 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 20 3870 0 0 {name=l235 lab=divd}
+C {lab_pin.sym} -20 3900 0 0 {name=l236 lab=dl3}
+C {lab_pin.sym} 20 3930 0 0 {name=l237 lab=vdd}
+C {lab_pin.sym} 20 3900 0 0 {name=l238 lab=vdd}
+C {nfet.sym} 600 3900 0 0 {name=N50 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 620 3870 0 0 {name=l239 lab=divd}
+C {lab_pin.sym} 580 3900 0 0 {name=l240 lab=dl3}
+C {lab_pin.sym} 620 3930 0 0 {name=l241 lab=vss}
+C {lab_pin.sym} 620 3900 0 0 {name=l242 lab=vss}
+T {last stage 2/2 fins at min length: the flop's clock pin gets an edge as sharp as ref's} 1340 3880 0 0 0.2 0.2 {}
+C {wload.sym} 1200 4200 0 0 {name=C23 c=0.15f}
+C {lab_pin.sym} 1200 4200 0 0 {name=l243 lab=dl1}
+C {wload.sym} 1800 4200 0 0 {name=C24 c=0.15f}
+C {lab_pin.sym} 1800 4200 0 0 {name=l244 lab=dl2}
+C {wload.sym} 2400 4200 0 0 {name=C25 c=0.15f}
+C {lab_pin.sym} 2400 4200 0 0 {name=l245 lab=dl3}
+C {wload.sym} 3000 4200 0 0 {name=C26 c=0.15f}
+C {lab_pin.sym} 3000 4200 0 0 {name=l246 lab=divd}
