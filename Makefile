@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 RTL := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/loop_core.sv
 
-.PHONY: setup python netlist cosim cosim-demo synth-check test unit signoff clean
+.PHONY: setup python netlist cosim cosim-demo synth-check test unit signoff lock-plot clean
 setup: python netlist cosim
 
 # the project's package and every package its tests and benches import
@@ -42,6 +42,12 @@ signoff: netlist
 	signoff run signoff/pll.toml
 
 test: unit signoff
+
+# run (a)'s lock transient from the last `signoff run` at tt
+LOCK_RUN ?= build/signoff/pll/spec/loop/tt/a/a_cycles.txt
+lock-plot:
+	$(PY) -m pip install -q --disable-pip-version-check -e '.[plot]'
+	$(PY) benches/plot_loop.py $(LOCK_RUN) doc/img/loop_a_lock.png "$(LOCK_CAPTION)"
 
 clean:
 	rm -rf build

@@ -122,7 +122,7 @@ def last_point(raw) -> dict[str, float]:
     """Node voltages at the last point of an ngspice binary raw file (`set filetype=binary`,
     `write`), by node name. A run saved with tstart near its end keeps the file small."""
     data = Path(raw).read_bytes()
-    cut = data.find(b"Binary:\n")
+    cut = data.find(b"Binary:\n", 0, 1 << 22)
     if cut < 0:
         raise SpiceError(f"{raw}: not a binary raw file")
     head = data[:cut].decode("latin-1")
@@ -138,10 +138,10 @@ def last_point(raw) -> dict[str, float]:
         raise SpiceError(f"{raw}: complex data, not a transient")
     if len(names) != nvar or names[0] != "time" or npts < 1:
         raise SpiceError(f"{raw}: raw header not understood")
-    body = data[cut + 8:]
-    if len(body) < 8 * nvar * npts:
-        raise SpiceError(f"{raw}: {len(body)} bytes of data where {8 * nvar * npts} are due")
-    last = np.frombuffer(body, dtype="<f8", count=nvar * npts).reshape(npts, nvar)[-1]
+    body_len = len(data) - (cut + 8)
+    if body_len < 8 * nvar * npts:
+        raise SpiceError(f"{raw}: {body_len} bytes of data where {8 * nvar * npts} are due")
+    last = np.frombuffer(data, dtype="<f8", count=nvar, offset=cut + 8 + 8 * nvar * (npts - 1))
     if not np.all(np.isfinite(last)):
         raise SpiceError(f"{raw}: the last point holds a value that is not finite")
     out = {"time": float(last[0])}

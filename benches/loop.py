@@ -392,7 +392,7 @@ def tdc_readings(tune, state):
     with ThreadPoolExecutor(max_workers=3) as ex:
         fz = ex.submit(lambda: conversion(state, 0.0, "zero", SD / "blocks"))
         fc = [ex.submit(cal_reading, state, tune, c, tap, f"cal_c{c}_p{tap}") for c, tap in plan]
-        (zero, dt_zero, cpu_z), cals = fz.result(), [x.result() for x in fc]
+        (zero, dt_zero, cpu_z, ref_delay), cals = fz.result(), [x.result() for x in fc]
     cpu = cpu_z + sum(c for _, c in cals)
     cal = {plan[k]: cals[k][0] for k in range(len(plan))}
     diffs = []
@@ -416,6 +416,7 @@ def tdc_readings(tune, state):
     j0, q0 = bin(bits_c).count("1"), bin(bits_f).count("1")
     offset = (1 if lead0 else -1) * (j0 * r_cf + q0 - BIAS_LSB)
     return dict(r_cf=r_cf, r=r, offset=offset, zero=(lead0, j0, q0), zero_dt_ps=dt_zero * 1e12,
+                ref_delay=ref_delay,
                 cal=cal, codes=(c1, c2), diffs=diffs, t_res=t_d0 / r, cpu=cpu,
                 cpu_per_conversion=cpu / (1 + len(plan)))
 
@@ -585,7 +586,7 @@ meas tran t_div when v(xfront.div)={VDD / 2} rise=1
     bits_c = sum(int(figs[f"q0c{i}"] > VDD / 2) << i for i in range(40))
     bits_f = sum(int(figs[f"q0f{i}"] > VDD / 2) << i for i in range(24))
     lead = int(figs["q0l"] > VDD / 2)
-    return (lead, bits_c, bits_f), figs["t_div"] - figs["t_ref"], cpu
+    return (lead, bits_c, bits_f), figs["t_div"] - figs["t_ref"], cpu, figs["t_ref"] - t_ref - 0.37e-12
 
 
 def steps_vvp():
@@ -598,9 +599,8 @@ def steps_vvp():
     return vvp
 
 
-def logic_steps(tdc, pre, readings):
+def logic_steps(tdc, pre, readings, folder):
     """loop_core over the readings so far: e of each and the code the last one sets."""
-    folder = SD / "a"
     inp, out = folder / "readings.txt", folder / "steps.txt"
     inp.write_text("".join(f"{l} {c:010x} {f:06x}\n" for l, c, f in readings))
     args = [f"+r_cf={tdc['r_cf']:.6f}", f"+beta={pre['beta']:.9f}", f"+alpha={pre['alpha']:.9f}",
@@ -622,10 +622,10 @@ def run_a(tune, tdc, pre, state, cycles=A_CYCLES, start_lsb=A_START_LSB):
     t_div = start_lsb * tdc["t_res"]
     readings, log, cpu = [], [], 0.0
     for k in range(cycles):
-        reading, dt_node, c = conversion(state, t_div - k * T_REF, f"conv{k:02d}")
+        reading, dt_node, c, _ = conversion(state, t_div - k * T_REF, f"conv{k:02d}")
         cpu += c
         readings.append(reading)
-        e, code = logic_steps(tdc, pre, readings)
+        e, code = logic_steps(tdc, pre, readings, SD / "a")
         codes.append(code)
         log.append(dict(cycle=k, dt_ps=dt_node * 1e12, lead=reading[0], j=bin(reading[1]).count("1"),
                         f=bin(reading[2]).count("1"), e=e[-1], code=code,
@@ -642,48 +642,102 @@ def run_a(tune, tdc, pre, state, cycles=A_CYCLES, start_lsb=A_START_LSB):
 # ---------------------------------------------------------------------------------------------
 # run (b): every block on transistors
 # ---------------------------------------------------------------------------------------------
-def run_b(tune, tdc, pre, div, state, ring, cycles=B_CYCLES):
-    """Started in lock at N = 16 from the saved front-end and ring states: the divider's reset
-    is released at the time the restart measurement used, so its first edge reaches the front
-    end with the reference edge, and the reference steps later by B_STEP_PS at B_STEP_CYCLE.
-    The ring runs at a 2 ps maximum step and chgtol 1e-17: 3 and 5 ps end in NaN on a kit buffer."""
-    t_rel = 0.5e-9
-    t_div1 = div["t_first"]
-    rises = [t_div1 + k * T_REF + (B_STEP_PS * 1e-12 if k >= B_STEP_CYCLE else 0.0) for k in range(cycles + 1)]
-    # one reference edge before the divider starts, so the logic's registers have run once
-    rises = [rises[0] - T_REF] + rises
-    t_end = rises[-1] + 2.6e-9
-    code = pre["preset"]
-    body = prelude("Loop run (b): every block on transistors", f"abstol=1e-10 chgtol={RING_CHGTOL}")
-    body += front_ic(state, "xtop.") + ring_ic(ring, "xtop.")
+# Run (b) is cut into reference cycles too, each segment starting from the whole circuit's state
+# at the end of the one before (every node voltage; the ring runs on without a break) 1 ns after
+# ref falls, when the front end has cleared and is quiet. The fine code comes from loop_core
+# (Icarus) over the readings so far, through kit buffers as the logic drives the DAC, and changes
+# 20 ps after ref rises. The logic's bridges into a continuous run doubled its time points.
+SEG_AFTER_FALL = 1.0e-9
+
+
+def b_segment(k, t0, t1, ic, tune, rises, codes, t_rel, folder):
+    """Segment k of run (b) from t0 to t1 (global), its node voltages at t0 from `ic`."""
+    local = lambda t: t - t0
+    body = prelude(f"Loop run (b) segment {k}", f"abstol=1e-10 chgtol={RING_CHGTOL}")
+    body += ic
     for i in range(6):
         body += tie(f"band{i}", (tune["band"] >> i) & 1)
     for i in range(5):
         body += tie(f"n{i}", (N_DIV >> i) & 1)
     body += tie("en", 1) + tie("oe", 1) + tie("cal", 0) + tie("arm", 0) + tie("tap_prev", 0)
-    body += source("div_rst", levels_pwl([(0, 1), (t_rel, 0)], t_end))
-    body += source("ref_in", clock_pwl([t for t in rises if t > 0.2e-9], t_end))
+    dur = t1 - t0
+    if k == 0:
+        body += source("div_rst", levels_pwl([(0, 1), (t_rel, 0)], dur))
+    else:
+        body += source("div_rst", levels_pwl([(0, 0)], dur))
+    ref_ch = [(0, 0)]
+    # one reference edge before the divider's first: its clear empties the front end, which the
+    # divider's reset level upset at the start
+    for r in [rises[0] - T_REF] + rises:
+        for t, lv in ((r, 1), (r + T_REF / 2, 0)):
+            if 0 < local(t) < dur:
+                ref_ch.append((local(t), lv))
+    body += source("ref_in", levels_pwl(ref_ch, dur))
+    # fine code: the one before until 20 ps after this segment's ref edge, then this cycle's
+    r_k = rises[k]
+    for i in range(10):
+        lv = [(0, (codes[k - 1 if k else 0] >> i) & 1), (local(r_k) + CODE_DELAY - 10e-12, (codes[k] >> i) & 1)]
+        body += source(f"fine{i}", levels_pwl(lv, dur))
     body += (f"Xtop ref_in en oe cal arm tap_prev div_rst {bus('fine', 9)} {bus('band', 5)} {bus('n', 4)} "
              f"clk_out ref lead clr div {bus('qc', 39)} {bus('qf', 23)} vdd vss pll_top\n")
     body += "Cload clk_out 0 '40f*cscale'\n" + loads_q()
-    body += logic_lines(tdc, pre, "b_logic.log", rises[0] + T_REF / 2 + 1.0e-9, rises)
     body += f"""
-.tran 1p {t_end:.4e} 0 {RING_TMAX} uic
+.tran 1p {dur:.6e} 0 {RING_TMAX} uic
 .control
 set num_threads=1
+set filetype=binary
 set wr_vecnames
 run
-rusage all
-linearize v(ref) v(xtop.xfront.div) v(xtop.ckv) v(clk_out)
-wrdata b_edges.txt v(ref) v(xtop.xfront.div) v(xtop.ckv) v(clk_out)
+{cycles_meas('q', [local(r_k) + T_REF / 2 - 10e-12])}wrdata seg{k:02d}.txt v(ref) v(xtop.xfront.div) v(xtop.ckv) v(clk_out)
+write seg{k:02d}.raw
 echo "done = 1"
 .endc
 .end
 """
-    _, cpu = run(body, SD / "b", "run_b", need=("done",))
-    log = lm.read_cycle_log(SD / "b" / "b_logic.log")
-    w = measure.read_wrdata(SD / "b" / "b_edges.txt",
-                            ["v(ref)", "v(xtop.xfront.div)", "v(xtop.ckv)", "v(clk_out)"])
+    figs, cpu = run(body, folder, f"seg{k:02d}", need=code_names("q", 1) + ("done",))
+    bits_c = sum(int(figs[f"q0c{i}"] > VDD / 2) << i for i in range(40))
+    bits_f = sum(int(figs[f"q0f{i}"] > VDD / 2) << i for i in range(24))
+    reading = (int(figs["q0l"] > VDD / 2), bits_c, bits_f)
+    state = last_point(folder / f"seg{k:02d}.raw")
+    (folder / f"seg{k:02d}.raw").unlink()
+    w = measure.read_wrdata(folder / f"seg{k:02d}.txt", ["v(ref)", "v(xtop.xfront.div)", "v(xtop.ckv)", "v(clk_out)"])
+    return reading, state, {n: (t + t0, v) for n, (t, v) in w.items()}, cpu
+
+
+def run_b(tune, tdc, pre, div, state, ring, cycles=B_CYCLES):
+    """Started in lock at N = 16 from the saved front-end and ring states: the divider's reset is
+    released as in the restart measurement, ref reaches the pfd as the zero reading had it against
+    div, and the reference steps by B_STEP_PS at B_STEP_CYCLE."""
+    folder = SD / "b"
+    t_rel = 0.5e-9
+    # ref's source corner so that ref and div reach the pfd as in the zero reading
+    r0 = div["t_first"] - tdc["ref_delay"] - tdc["zero_dt_ps"] * 1e-12
+    rises = [r0 + k * T_REF + (B_STEP_PS * 1e-12 if k >= B_STEP_CYCLE else 0.0) for k in range(cycles + 1)]
+    codes = [pre["preset"]]
+    ic = front_ic(state, "xtop.") + ring_ic(ring, "xtop.")
+    t0, cpu, readings, log = 0.0, 0.0, [], []
+    waves = {n: ([], []) for n in ("v(ref)", "v(xtop.xfront.div)", "v(xtop.ckv)", "v(clk_out)")}
+    for k in range(cycles):
+        t1 = rises[k] + T_REF / 2 + SEG_AFTER_FALL
+        reading, volts, w, c = b_segment(k, t0, t1, ic, tune, rises, codes, t_rel, folder)
+        cpu += c
+        readings.append(reading)
+        e, code = logic_steps(tdc, pre, readings, folder)
+        codes.append(code)
+        log.append(dict(cycle=k, t=rises[k] + T_REF / 2, e=e[-1], code=code))
+        for n, (t, v) in w.items():
+            if waves[n][0]:
+                keep = t > waves[n][0][-1][-1]
+                t, v = t[keep], v[keep]
+            waves[n][0].append(t)
+            waves[n][1].append(v)
+        ic = ic_lines(volts)
+        t0 = t1
+    w = {n: (np.concatenate(ts), np.concatenate(vs)) for n, (ts, vs) in waves.items()}
+    with open(folder / "b_cycles.txt", "w") as fh:
+        fh.write("# cycle t_fall_ns e code_next (written by benches/loop.py)\n")
+        for r in log:
+            fh.write(f"{r['cycle']} {r['t'] * 1e9:.4f} {r['e']:.4f} {r['code']}\n")
     return log, w, cpu, B_STEP_CYCLE
 
 
@@ -714,6 +768,9 @@ def judge_b(log, w, step_cycle):
     to, vo = w["v(clk_out)"]
     ref_e = measure.crossings(tr, vr, VDD / 2, "rise")
     div_e = measure.crossings(td, vd, VDD / 2, "rise")
+    # the divider's reset level reaches the pfd as an edge at the start; count from the first
+    # edge after release, which comes with cycle 0's reference edge
+    div_e = div_e[div_e > log[0]["t"] - T_REF / 2 - 1e-9]
     ck_e = measure.crossings(tc, vc, VDD / 2, "rise")
     counts = lm.cycle_counts(div_e, ck_e)
     count_ok = len(counts) >= B_CYCLES - 1 and all(c == N_DIV for c in counts)

@@ -16,12 +16,14 @@ item listed in `signoff/pending`.
 
 ## Set-up and test
 
-    make setup     # netlists the xschem leaf cells into build/netlist/, compiles the loop logic
+    make setup     # installs the Python package and its test extras, netlists the leaf cells,
+                   # compiles the loop logic
     make test      # unit tests (pytest), then `signoff run signoff/pll.toml`, whole
 
-`.ci/run` installs what these use (apt and pip), then runs `make setup` and `make test`, prints
-`signoff/pending` and the CI wall time. Other targets: `make cosim-demo` (the logic inside ngspice
-at tt, ss and ff), `make synth-check` (Yosys on the loop logic).
+The tools themselves (ngspice, xschem, Icarus Verilog, Yosys, signoff) come with the design
+machine. `.ci/run` installs the apt packages it uses, runs the two commands above with an empty
+HOME, prints `signoff/pending`, the CI wall time and its CPU time. Other targets: `make cosim-demo`
+(the logic inside ngspice at tt, ss and ff) and `make synth-check` (Yosys on the loop logic).
 
 ## Block diagram
 
@@ -108,37 +110,35 @@ Other figures of the same run (schematic):
 
 `benches/loop.py` (bench `loop`, every leaf cell) runs at each corner:
 
-1. **Calibration on transistors.** The DCO with its real receivers (divider, output buffer, mux):
-   the band for 4.0 GHz at N = 16 (two points and the linear 1/f-against-band law, then
-   neighbours; it stands in for the logic's band search, not built yet), the fine gain
-   g = (df/dcode)/f from codes 256 and 768, the code D0 for 4.0 GHz, and the divider's delay and
-   restart latency. Then the PFD, mux, TDC and clear pulse on transistors read one DCO period
-   through the calibration mux at three fine codes spread over the band, each at tap j+m and at
-   tap j+m−1: R is the mean difference of the two readings, r the period in fine LSBs at D0. The
-   DCO edges into the mux there come from XSPICE d_osc at the transistor DCO's measured period
-   (a transistor DCO would set the step density of the whole run). Then beta = K/(N·g·r),
-   alpha = beta/64, K = 0.165. Figures `cal_*`.
-2. **Run (a)**, settling: the same transistor front end with a behavioural DCO and divider
-   (XSPICE d_osc and d_fdiv, fitted in step 1 at that corner) and the logic by d_cosim, from D0
-   with a 40 ps phase error, 20 reference cycles; lock = |e| ≤ 8 LSB for 16 cycles.
-3. **Run (b)**, every block on transistors (`pll_top`) with the logic, started in lock at N = 16,
-   a 20 ps reference phase step at the fourth cycle, 11 cycles: the DCO count per divider period,
-   the sign of the correction in the next cycle (code and DCO period), static phase error and the
-   reference spur at `clk_out`.
+1. **Block measurements**, in parallel workers. Four DCO points with every receiver of ckv on
+   transistors give the band for 4.0 GHz at N = 16 (from bands 0 and 32, since 1/f is linear in
+   the band), the fine gain g and the code D0. The front end is ramped once and its state after a
+   clear is saved. From that state five conversions run on transistors: the zero reading (ref and
+   div together at the front end's inputs: the offset that decode removes) and one DCO period
+   through the calibration mux at two fine codes, each at tap j+m and with tap_prev (R is the mean
+   difference, r the period in fine LSBs at D0). A running ring is saved with the divider in
+   reset, and the divider's restart from it gives the divider's delay and the first edge's time.
+   Then beta = K/(N·g·r), alpha = beta/64, K = 0.165. Figures `cal_*` and `cpu_s_blocks`. These
+   stand in for the model's calibration until the model exists.
+2. **Run (a)**, settling, in normal gear from 9 LSB of phase error, 32 reference cycles (settling,
+   16 to lock, 10 held). Each cycle's conversion runs on the transistor front end (pfd, cal_mux,
+   tdc, clear generator) from the cleared state, loop_core (the RTL, in Icarus) takes every reading
+   so far and sets the next code, and the behavioural DCO and divider (f(code) and the delay
+   fitted above) carry the phase to the next divider edge. Lock is |e| <= 8 LSB for 16 cycles, then
+   held; the static phase error is the mean of the last 10 cycles' div - ref at the pfd's inputs.
+3. **Run (b)**, beside run (a): every block on transistors (`pll_top`) with the logic by d_cosim,
+   started in lock at N = 16 from the saved states, 11 cycles with a 20 ps reference phase step at
+   the fourth: the DCO count per divider period, the sign of the correction in the next cycle,
+   the reference spur at `clk_out`.
 
-CPU time of the runs, measured in development runs here (tt, schematic, the 8-core machine shared
-with other runs, not in CI): the front end costs about 2 CPU-minutes a simulated nanosecond while
-it converts (device evaluation of about 10 µs a BSIM-CMG instance, 3 Newton iterations a time
-point); run (a) had logged no reference cycle after 13 CPU-minutes, and run (b), with the DCO
-running at 4 GHz through the whole `pll_top`, had not reached its first reference falling edge
-(4.06 ns) after 13 CPU-minutes. Neither fits the bench's 30-minute limit yet (set so that CI, three corners with eight runs at a time, stays within its two hours), so `lock_typical`, `lock`,
-`static_phase_error` and `ref_spur` stand in `signoff/pending`; `doc/failures/loop-sim-cost.md`
-has the measurements and the ways left.
+`locked` is 1 only if both runs show lock. Every run that stops on a time step is made again with a
+tighter setting and counted (`step_retries`). The time steps, and where the CPU goes, are in
+`doc/failures/loop-sim-cost.md` and `doc/failures/loop-step-control.md`.
 
 ## What is not done
 
-Every row of the specification not yet met and every part not yet built stands in
-`signoff/pending`, with its reason; CI prints that list. Not run at all so far: the mismatch
-bench (`tdc_mc`), the model, the power bench, the logic's sequencer, band search, normalisation,
-lock detection and registers, the OpenROAD flow, the faults, the crossings runs and the
-doubled-wire report (other than the TDC's stretch row).
+Every row of the specification not yet met, every part not yet built and every simulation budget
+still missed stands in `signoff/pending`, with its reason and best figure; CI prints that list.
+Not run at all so far: the mismatch bench (`tdc_mc`), the model, the power bench, the logic's
+sequencer, band search, normalisation, lock detection and registers, the OpenROAD flow, the
+faults, the crossings runs and the doubled-wire report (other than the TDC's stretch row).
