@@ -787,6 +787,10 @@ def judge_b(log, w, step_cycle):
 
 
 def main():
+    # lock_typical needs the typical corner's runs within the bench's time limit, so the other
+    # corners, which run beside them in CI, give way on a loaded machine
+    if CORNER != "tt":
+        os.nice(10)
     out = {}
     with ThreadPoolExecutor(max_workers=2) as ex:
         f_tune = ex.submit(dco_tuning)
