@@ -35,9 +35,10 @@ HELD_CYCLES = 10
 BIAS_LSB = 3
 A_CYCLES = 32
 A_START_LSB = 9.0
-B_CYCLES = 11
-B_STEP_PS = 20.0
-B_STEP_CYCLE = 4
+B_CYCLES = 3
+B_STEP_PS = 10.0
+B_STEP_CYCLE = 1
+B_CYCLES_ASKED = 10
 KIT = ["BUFx2_ASAP7_75t_R"]
 
 # ---------------------------------------------------------------------------------------------
@@ -513,30 +514,15 @@ def logic_vvp():
     return vvp
 
 
-def register_inputs(rises):
-    """The logic's TDC register inputs: q_c, q_f and lead as the register sees them, tracked in a
-    window before each falling ref edge and held after it. The bridges into the logic then switch
-    at most once a cycle: bridged straight from the TDC, every toggle of a conversion and of its
-    clear became an event that forced the step down, and doubled the run's time points."""
-    win = [(0.0, 0.0)]
-    for t in rises:
-        win += [(t + 1.55e-9, 0.0), (t + 1.57e-9, 1.0), (t + 1.88e-9, 1.0), (t + 1.9e-9, 0.0)]
-    s = "Vreg reg_win 0 pwl " + " ".join(f"{t:.6e} {v}" for t, v in win) + "\n"
-    for node in [f"qc{i}" for i in range(40)] + [f"qf{i}" for i in range(24)] + ["lead"]:
-        s += (f"Breg_{node} h{node} 0 I = 1e-3*v(reg_win)*(v(h{node}) - v({node}))\n"
-              f"Creg_{node} h{node} 0 2f\n")
-    return s
-
-
-def logic_lines(tdc, pre, log_name, t_rst, rises):
+def logic_lines(tdc, pre, log_name, t_rst):
     vvp = logic_vvp()
-    return register_inputs(rises) + f"""
+    return f"""
 .param loop_vvp="{vvp}"
 .param loop_r_cf="+r_cf={tdc['r_cf']:.6f}" loop_beta="+beta={pre['beta']:.9f}"
 .param loop_alpha="+alpha={pre['alpha']:.9f}" loop_preset="+preset={pre['preset']}"
 .param loop_offset="+offset={tdc['offset']:.4f}" loop_log="+log=./{log_name}"
 .include {ROOT}/benches/cosim/loop_cosim.inc
-{source("rst_n", levels_pwl([(0, 0), (t_rst, 1)], t_rst + 1e-9))}Xlogic vss vdd ref rst_n hlead {bus('hqc', 39)} {bus('hqf', 23)} {bus('fine', 9)} loop_logic
+{source("rst_n", levels_pwl([(0, 0), (t_rst, 1)], t_rst + 1e-9))}Xlogic vss vdd ref rst_n lead {bus('qc', 39)} {bus('qf', 23)} {bus('fine', 9)} loop_logic
 """
 
 
@@ -642,102 +628,53 @@ def run_a(tune, tdc, pre, state, cycles=A_CYCLES, start_lsb=A_START_LSB):
 # ---------------------------------------------------------------------------------------------
 # run (b): every block on transistors
 # ---------------------------------------------------------------------------------------------
-# Run (b) is cut into reference cycles too, each segment starting from the whole circuit's state
-# at the end of the one before (every node voltage; the ring runs on without a break) 1 ns after
-# ref falls, when the front end has cleared and is quiet. The fine code comes from loop_core
-# (Icarus) over the readings so far, through kit buffers as the logic drives the DAC, and changes
-# 20 ps after ref rises. The logic's bridges into a continuous run doubled its time points.
-SEG_AFTER_FALL = 1.0e-9
-
-
-def b_segment(k, t0, t1, ic, tune, rises, codes, t_rel, folder):
-    """Segment k of run (b) from t0 to t1 (global), its node voltages at t0 from `ic`."""
-    local = lambda t: t - t0
-    body = prelude(f"Loop run (b) segment {k}", f"abstol=1e-10 chgtol={RING_CHGTOL}")
-    body += ic
+# Run (b) is one continuous transient: a run cut into reference cycles, each started from the
+# saved node voltages of the one before, lost about 1.4 DCO periods at every restart, because the
+# devices' internal nodes take no .ic and start from 0 V. With the logic by d_cosim the run costs
+# about 130 CPU-s a simulated ns (2.4 times the same run without the logic's bridges), so it runs
+# B_CYCLES cycles, short of the ten that lock_typical asks (doc/failures/loop-sim-cost.md).
+def run_b(tune, tdc, pre, div, state, ring, cycles=B_CYCLES):
+    """Started in lock at N = 16 from the saved front-end and ring states: the divider's reset is
+    released as in the restart measurement, ref reaches the pfd as the zero reading had it against
+    div, and the reference steps by B_STEP_PS at B_STEP_CYCLE. The ring runs at a 2 ps maximum
+    step and chgtol 1e-17: 3 and 5 ps end in NaN on a kit buffer."""
+    t_rel = 0.5e-9
+    r0 = div["t_first"] - tdc["ref_delay"] - tdc["zero_dt_ps"] * 1e-12
+    rises = [r0 + k * T_REF + (B_STEP_PS * 1e-12 if k >= B_STEP_CYCLE else 0.0) for k in range(cycles + 1)]
+    # one reference edge before the divider's first: its clear empties the front end, which the
+    # divider's reset level upset at the start
+    rises = [rises[0] - T_REF] + rises
+    t_end = rises[-1] + 2.6e-9
+    body = prelude("Loop run (b): every block on transistors", f"abstol=1e-10 chgtol={RING_CHGTOL}")
+    body += front_ic(state, "xtop.") + ring_ic(ring, "xtop.")
     for i in range(6):
         body += tie(f"band{i}", (tune["band"] >> i) & 1)
     for i in range(5):
         body += tie(f"n{i}", (N_DIV >> i) & 1)
     body += tie("en", 1) + tie("oe", 1) + tie("cal", 0) + tie("arm", 0) + tie("tap_prev", 0)
-    dur = t1 - t0
-    if k == 0:
-        body += source("div_rst", levels_pwl([(0, 1), (t_rel, 0)], dur))
-    else:
-        body += source("div_rst", levels_pwl([(0, 0)], dur))
-    ref_ch = [(0, 0)]
-    # one reference edge before the divider's first: its clear empties the front end, which the
-    # divider's reset level upset at the start
-    for r in [rises[0] - T_REF] + rises:
-        for t, lv in ((r, 1), (r + T_REF / 2, 0)):
-            if 0 < local(t) < dur:
-                ref_ch.append((local(t), lv))
-    body += source("ref_in", levels_pwl(ref_ch, dur))
-    # fine code: the one before until 20 ps after this segment's ref edge, then this cycle's
-    r_k = rises[k]
-    for i in range(10):
-        lv = [(0, (codes[k - 1 if k else 0] >> i) & 1), (local(r_k) + CODE_DELAY - 10e-12, (codes[k] >> i) & 1)]
-        body += source(f"fine{i}", levels_pwl(lv, dur))
+    body += source("div_rst", levels_pwl([(0, 1), (t_rel, 0)], t_end))
+    body += source("ref_in", clock_pwl([t for t in rises if t > 0.2e-9], t_end))
     body += (f"Xtop ref_in en oe cal arm tap_prev div_rst {bus('fine', 9)} {bus('band', 5)} {bus('n', 4)} "
              f"clk_out ref lead clr div {bus('qc', 39)} {bus('qf', 23)} vdd vss pll_top\n")
     body += "Cload clk_out 0 '40f*cscale'\n" + loads_q()
+    body += logic_lines(tdc, pre, "b_logic.log", rises[0] + T_REF / 2 + 1.0e-9)
     body += f"""
-.tran 1p {dur:.6e} 0 {RING_TMAX} uic
+.tran 1p {t_end:.4e} 0 {RING_TMAX} uic
 .control
 set num_threads=1
-set filetype=binary
 set wr_vecnames
 run
-{cycles_meas('q', [local(r_k) + T_REF / 2 - 10e-12])}wrdata seg{k:02d}.txt v(ref) v(xtop.xfront.div) v(xtop.ckv) v(clk_out)
-write seg{k:02d}.raw
+rusage all
+linearize v(ref) v(xtop.xfront.div) v(xtop.ckv) v(clk_out)
+wrdata b_edges.txt v(ref) v(xtop.xfront.div) v(xtop.ckv) v(clk_out)
 echo "done = 1"
 .endc
 .end
 """
-    figs, cpu = run(body, folder, f"seg{k:02d}", need=code_names("q", 1) + ("done",))
-    bits_c = sum(int(figs[f"q0c{i}"] > VDD / 2) << i for i in range(40))
-    bits_f = sum(int(figs[f"q0f{i}"] > VDD / 2) << i for i in range(24))
-    reading = (int(figs["q0l"] > VDD / 2), bits_c, bits_f)
-    state = last_point(folder / f"seg{k:02d}.raw")
-    (folder / f"seg{k:02d}.raw").unlink()
-    w = measure.read_wrdata(folder / f"seg{k:02d}.txt", ["v(ref)", "v(xtop.xfront.div)", "v(xtop.ckv)", "v(clk_out)"])
-    return reading, state, {n: (t + t0, v) for n, (t, v) in w.items()}, cpu
-
-
-def run_b(tune, tdc, pre, div, state, ring, cycles=B_CYCLES):
-    """Started in lock at N = 16 from the saved front-end and ring states: the divider's reset is
-    released as in the restart measurement, ref reaches the pfd as the zero reading had it against
-    div, and the reference steps by B_STEP_PS at B_STEP_CYCLE."""
-    folder = SD / "b"
-    t_rel = 0.5e-9
-    # ref's source corner so that ref and div reach the pfd as in the zero reading
-    r0 = div["t_first"] - tdc["ref_delay"] - tdc["zero_dt_ps"] * 1e-12
-    rises = [r0 + k * T_REF + (B_STEP_PS * 1e-12 if k >= B_STEP_CYCLE else 0.0) for k in range(cycles + 1)]
-    codes = [pre["preset"]]
-    ic = front_ic(state, "xtop.") + ring_ic(ring, "xtop.")
-    t0, cpu, readings, log = 0.0, 0.0, [], []
-    waves = {n: ([], []) for n in ("v(ref)", "v(xtop.xfront.div)", "v(xtop.ckv)", "v(clk_out)")}
-    for k in range(cycles):
-        t1 = rises[k] + T_REF / 2 + SEG_AFTER_FALL
-        reading, volts, w, c = b_segment(k, t0, t1, ic, tune, rises, codes, t_rel, folder)
-        cpu += c
-        readings.append(reading)
-        e, code = logic_steps(tdc, pre, readings, folder)
-        codes.append(code)
-        log.append(dict(cycle=k, t=rises[k] + T_REF / 2, e=e[-1], code=code))
-        for n, (t, v) in w.items():
-            if waves[n][0]:
-                keep = t > waves[n][0][-1][-1]
-                t, v = t[keep], v[keep]
-            waves[n][0].append(t)
-            waves[n][1].append(v)
-        ic = ic_lines(volts)
-        t0 = t1
-    w = {n: (np.concatenate(ts), np.concatenate(vs)) for n, (ts, vs) in waves.items()}
-    with open(folder / "b_cycles.txt", "w") as fh:
-        fh.write("# cycle t_fall_ns e code_next (written by benches/loop.py)\n")
-        for r in log:
-            fh.write(f"{r['cycle']} {r['t'] * 1e9:.4f} {r['e']:.4f} {r['code']}\n")
+    _, cpu = run(body, SD / "b", "run_b", need=("done",))
+    log = lm.read_cycle_log(SD / "b" / "b_logic.log")
+    w = measure.read_wrdata(SD / "b" / "b_edges.txt",
+                            ["v(ref)", "v(xtop.xfront.div)", "v(xtop.ckv)", "v(clk_out)"])
     return log, w, cpu, B_STEP_CYCLE
 
 
@@ -773,15 +710,17 @@ def judge_b(log, w, step_cycle):
     div_e = div_e[div_e > log[0]["t"] - T_REF / 2 - 1e-9]
     ck_e = measure.crossings(tc, vc, VDD / 2, "rise")
     counts = lm.cycle_counts(div_e, ck_e)
-    count_ok = len(counts) >= B_CYCLES - 1 and all(c == N_DIV for c in counts)
+    count_ok = len(counts) >= B_CYCLES and all(c == N_DIV for c in counts)
     sign_ok = lm.correction_sign_ok(log, step_cycle, ck_e, T_REF)
-    e_tail = [r["e"] for r in log][-6:]
-    locked = bool(count_ok and sign_ok and len(e_tail) == 6 and lm.held(e_tail, LOCK_LSB))
-    spe = measure.static_phase_error_ps(ref_e[1:1 + step_cycle], div_e[:step_cycle + 1])
+    held = lm.held([r["e"] for r in log], LOCK_LSB)
+    # lock on transistors needs ten cycles; a shorter run shows count and sign only
+    locked = bool(count_ok and sign_ok and held and len(log) >= B_CYCLES_ASKED)
+    spe = measure.static_phase_error_ps(ref_e[1:1 + B_CYCLES], div_e[:B_CYCLES + 1])
+    # spur over the output's edges from the settled ring until the step's correction applies
     clk_e = measure.crossings(to, vo, VDD / 2, "rise")
-    clk_e = clk_e[clk_e > ref_e[-1] - 8 * T_REF]
+    clk_e = clk_e[(clk_e > ref_e[1] - 1e-9) & (clk_e < ref_e[2 + step_cycle])]
     spur = measure.ref_spur_dbc(clk_e, 1 / T_REF)
-    return dict(b_locked=int(locked), b_count_ok=int(count_ok), b_sign_ok=int(sign_ok),
+    return dict(b_locked=int(locked), b_count_ok=int(count_ok), b_sign_ok=int(sign_ok), b_held=int(held),
                 b_counts_min=min(counts), b_counts_max=max(counts), b_cycles=len(counts),
                 b_spe_ps=spe, b_spur_dbc=spur)
 

@@ -37,6 +37,13 @@ the ring running, a maximum step of 3 or 5 ps ends in NaN on a kit buffer.
   and sets the next code. The clear and the quiet time, more than half of a continuous cycle's
   points, are not simulated again each cycle, and the logic's bridges are gone from the run.
 
+- Run (b) was also cut into reference cycles, each segment started from every node voltage
+  of the segment before. It failed: the devices' internal nodes take no `.ic` and restart from
+  0 V, and the ring lost about 1.4 DCO periods at each restart (e = 147 LSB one cycle after a
+  restart that started at e = 0). Run (b) is one continuous run again, with the logic by
+  d_cosim, at about 130 CPU-s a simulated ns (a 2 ns slice: 1,781 time points and 131 CPU-s
+  without the logic's bridges, more than twice that with them), so it runs 3 reference cycles.
+
 **Still over budget.** See `signoff/pending` for the figures of the clean-clone CI run; the
 conversion (budget 15 CPU-s at tt) and runs (a) and (b) (20 CPU-min each) remain above their
 budgets, mostly in the Vernier's conversion and in the ring's 2 ps step.
