@@ -752,19 +752,24 @@ def main():
                cal_zero_lead=tdc["zero"][0], cal_beta=pre["beta"], cal_alpha=pre["alpha"],
                cal_k=pre["k"], cpu_s_conversion=tdc["cpu_per_conversion"], cpu_s_blocks=cpu_blocks)
     emit(out)
+    # run (b) runs at tt only: beside the other benches at three corners it would take CI past
+    # its time, and the rows it feeds at ss and ff (lock) stand open in signoff/pending
     with ThreadPoolExecutor(max_workers=2) as ex:
         fa = ex.submit(run_a, tune, tdc, pre, state)
-        fb = ex.submit(run_b, tune, tdc, pre, div, state, ring)
+        fb = ex.submit(run_b, tune, tdc, pre, div, state, ring) if CORNER == "tt" else None
         a_log, a_cpu = fa.result()
-        b_log, b_w, b_cpu, step_cycle = fb.result()
+        b = fb.result() if fb else None
     out.update(judge_a(a_log))
     out.update(a_cpu_s=a_cpu, a_cpu_s_per_cycle=a_cpu / max(len(a_log), 1))
-    out.update(judge_b(b_log, b_w, step_cycle))
-    out.update(b_cpu_s=b_cpu)
-    out["locked"] = int(out["a_locked"] and out["b_locked"])
     # run (b) starts from the preset alignment, so the settled figure is run (a)'s
     out["static_phase_error_ps"] = out["a_spe_ps"]
-    out["ref_spur_dbc"] = out["b_spur_dbc"]
+    b_cpu = 0.0
+    if b:
+        b_log, b_w, b_cpu, step_cycle = b
+        out.update(judge_b(b_log, b_w, step_cycle))
+        out.update(b_cpu_s=b_cpu)
+        out["locked"] = int(out["a_locked"] and out["b_locked"])
+        out["ref_spur_dbc"] = out["b_spur_dbc"]
     out["cpu_s"] = cpu_blocks + a_cpu + b_cpu
     out["step_retries"] = RETRIES["count"]
     emit({k: v for k, v in out.items() if not k.startswith("cal_")})

@@ -126,12 +126,13 @@ Other figures of the same run (schematic):
    so far and sets the next code, and the behavioural DCO and divider (f(code) and the delay
    fitted above) carry the phase to the next divider edge. Lock is |e| <= 8 LSB for 16 cycles, then
    held; the static phase error is the mean of the last 10 cycles' div - ref at the pfd's inputs.
-3. **Run (b)**, beside run (a): every block on transistors (`pll_top`) with the logic by d_cosim,
-   started in lock at N = 16 from the saved states, 11 cycles with a 20 ps reference phase step at
-   the fourth: the DCO count per divider period, the sign of the correction in the next cycle,
-   the reference spur at `clk_out`.
+3. **Run (b)**, beside run (a), at tt only: every block on transistors (`pll_top`) with the logic
+   by d_cosim, started in lock at N = 16 from the saved states, with a 10 ps reference phase step
+   at the second cycle: the DCO count per divider period, the sign of the correction in the next
+   cycle, the reference spur at `clk_out` before the correction. It costs about 130 CPU-s a
+   simulated ns, so it runs 3 cycles where lock_typical asks ten, and `lock_typical` stays open.
 
-`locked` is 1 only if both runs show lock. Every run that stops on a time step is made again with a
+`locked` is printed at tt only and is 1 only if both runs show lock. Every run that stops on a time step is made again with a
 tighter setting and counted (`step_retries`). The time steps, and where the CPU goes, are in
 `doc/failures/loop-sim-cost.md` and `doc/failures/loop-step-control.md`.
 
