@@ -38,8 +38,11 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym xschem/
 unit:
 	$(PY) -m pytest -q tests
 
+# a few runs more than cores: signoff starts the deck benches first, and the loop bench, the long
+# pole, would otherwise wait for a free slot behind the tdc bench's six runs
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 4 )))
 signoff: netlist
-	signoff run signoff/pll.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/pll.toml
 
 test: unit signoff
 

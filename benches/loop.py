@@ -762,7 +762,7 @@ def main():
     out.update(judge_a(a_log))
     out.update(a_cpu_s=a_cpu, a_cpu_s_per_cycle=a_cpu / max(len(a_log), 1))
     # run (b) starts from the preset alignment, so the settled figure is run (a)'s
-    out["static_phase_error_ps"] = out["a_spe_ps"]
+    out["static_phase_error_ps"] = abs(out["a_spe_ps"])
     b_cpu = 0.0
     if b:
         b_log, b_w, b_cpu, step_cycle = b
