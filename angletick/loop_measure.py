@@ -1,10 +1,6 @@
-"""Measurements of the closed loop's runs: the logic's per-cycle log, the divider's count, and
-the sign and timing of the loop's correction.
-
-The loop bench (benches/loop.py) reads with these what its ngspice runs wrote: the log that the
-logic (benches/cosim/loop_cosim.sv) keeps, one line a reference cycle, and edge times taken with
-angletick.measure.crossings. Each raises MeasureError on an input it can't judge.
-"""
+# ============================================================================================
+# loop_measure.py: closed-loop run measurements
+# ============================================================================================
 from __future__ import annotations
 
 from pathlib import Path

@@ -504,18 +504,18 @@ def presets(tune, tdc):
                 k=N_DIV * tune["g"] * tdc["r"] * beta)
 
 
-def logic_vvp():
-    vvp = SD / "loop_cosim.vvp"
+def logic_vvp(top):
+    """loop_core under a bench wrapper (benches/cosim/TOP.sv), compiled by Icarus once a corner."""
+    vvp = SD / f"{top}.vvp"
     if not vvp.exists():
         src = [ROOT / "rtl" / f for f in ("tdc_decode.sv", "loop_filter.sv", "loop_core.sv")]
-        src.append(ROOT / "benches" / "cosim" / "loop_cosim.sv")
-        subprocess.run(["iverilog", "-g2012", "-s", "loop_cosim", "-o", str(vvp)] + [str(p) for p in src],
-                       check=True)
+        src.append(ROOT / "benches" / "cosim" / f"{top}.sv")
+        subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(vvp)] + [str(p) for p in src], check=True)
     return vvp
 
 
 def logic_lines(tdc, pre, log_name, t_rst):
-    vvp = logic_vvp()
+    vvp = logic_vvp("loop_cosim")
     return f"""
 .param loop_vvp="{vvp}"
 .param loop_r_cf="+r_cf={tdc['r_cf']:.6f}" loop_beta="+beta={pre['beta']:.9f}"
@@ -575,23 +575,13 @@ meas tran t_div when v(xfront.div)={VDD / 2} rise=1
     return (lead, bits_c, bits_f), figs["t_div"] - figs["t_ref"], cpu, figs["t_ref"] - t_ref - 0.37e-12
 
 
-def steps_vvp():
-    vvp = SD / "loop_steps.vvp"
-    if not vvp.exists():
-        src = [ROOT / "rtl" / f for f in ("tdc_decode.sv", "loop_filter.sv", "loop_core.sv")]
-        src.append(ROOT / "benches" / "cosim" / "loop_steps.sv")
-        subprocess.run(["iverilog", "-g2012", "-s", "loop_steps", "-o", str(vvp)] + [str(p) for p in src],
-                       check=True)
-    return vvp
-
-
 def logic_steps(tdc, pre, readings, folder):
     """loop_core over the readings so far: e of each and the code the last one sets."""
     inp, out = folder / "readings.txt", folder / "steps.txt"
     inp.write_text("".join(f"{l} {c:010x} {f:06x}\n" for l, c, f in readings))
     args = [f"+r_cf={tdc['r_cf']:.6f}", f"+beta={pre['beta']:.9f}", f"+alpha={pre['alpha']:.9f}",
             f"+preset={pre['preset']}", f"+offset={tdc['offset']:.4f}", f"+readings={inp}", f"+out={out}"]
-    subprocess.run(["vvp", "-n", str(steps_vvp())] + args, check=True, capture_output=True, text=True)
+    subprocess.run(["vvp", "-n", str(logic_vvp("loop_steps"))] + args, check=True, capture_output=True, text=True)
     lines = out.read_text().splitlines()
     if any(l.startswith("# ERROR") for l in lines) or not lines or not lines[-1].startswith("code "):
         raise SpiceError(f"loop_steps: {' '.join(lines[-2:])}")

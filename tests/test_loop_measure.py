@@ -1,4 +1,6 @@
-"""Tests of angletick.loop_measure on synthetic edge trains and small logs with known answers."""
+# ============================================================================================
+# test_loop_measure.py: loop measurements on known answers
+# ============================================================================================
 
 from pathlib import Path
 

@@ -1,8 +1,6 @@
-"""The loop's logic (rtl/): Icarus Verilog benches in tests/rtl/, Verilator lint, Yosys
-synthesis, and the d_cosim entry into ngspice (benches/cosim/run_demo.py, tt corner).
-
-Every test needs its tool on PATH and fails, not skips, when it is missing.
-"""
+# ============================================================================================
+# test_rtl.py: loop logic in Icarus, Yosys and ngspice
+# ============================================================================================
 import os
 import shutil
 import subprocess
@@ -15,6 +13,7 @@ RTL = ["rtl/tdc_decode.sv", "rtl/loop_filter.sv", "rtl/loop_core.sv"]
 WRAP = "benches/cosim/loop_cosim.sv"
 
 
+# a missing tool fails the test, never skips it
 def tool(name):
     path = shutil.which(name)
     if path is None:

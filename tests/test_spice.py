@@ -1,5 +1,6 @@
-"""Tests of angletick.spice: reading a deck's figures, spotting a run that did not finish, and
-copying kit cells for BSIM-CMG."""
+# ============================================================================================
+# test_spice.py: ngspice run helpers and saved states
+# ============================================================================================
 import numpy as np
 import pytest
 

@@ -53,11 +53,11 @@ measurements in `angletick/`; tests in `tests/`; the design review table in
 
 ## Results
 
-From the clean-clone run of `.ci/run` on commit b43bf0d (2026-12-20, CI wall time 68 min 38 s,
-verdict SIGNOFF OPEN, exit 0). Every figure is from the schematic (pre-layout netlists with
-estimated wire loads); none is from the model or an extracted layout. The table is the one
-`signoff run` wrote (build/signoff/pll/spec/table.md); rows "not measured" are open and listed in
-`signoff/pending`.
+From the clean-clone run of `.ci/run` on commit 46f6db8 (2026-12-20, HOME empty, CI wall time
+83 min 49 s, CI CPU time 372 CPU-min, verdict SIGNOFF OPEN, exit 0). Every figure is from the schematic
+(pre-layout netlists with estimated wire loads); none is from the model or an extracted layout.
+The table is the one `signoff run` wrote (build/signoff/pll/spec/table.md); rows not met are open
+and listed, with their reasons, in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -67,12 +67,12 @@ estimated wire loads); none is from the model or an extracted layout. The table 
 | fine Vernier step (transistors) | at most 4 |  | ps |  |  |  | not measured |
 | worst TDC DNL over the mismatch seeds (transistors) | at most 0.5 |  | LSB |  |  |  | not measured |
 | fine Vernier step with every wire load doubled (transistors, report) | at most 4 |  | ps |  |  |  | not measured (stretch) |
-| highest input frequency divided right at N = 10 and N = 16 (transistors) | at least 5 | 10 | GHz | tt | 10 | 10 | met on the schematic |
+| highest input frequency divided right at N = 10 and N = 16 (transistors) | at least 5 | 10.25 | GHz | ss | 10.25 | 21.75 | met on the schematic |
 | clock duty cycle at the 40 fF root-driver input, 4.0 GHz (transistors) | at least 45, at most 55 | 50.923 | % | tt | 50.735 | 50.923 | met on the schematic (stretch) |
-| closed loop reaches and holds lock (transistors) | at least 1 |  |  |  |  |  | not measured |
+| closed loop reaches and holds lock (transistors) | at least 1 | 0 |  | tt | 0 | 0 | missed on the schematic |
 | closed loop reaches and holds lock at every corner (transistors) | at least 1 |  |  |  |  |  | not measured |
 | static phase error at the PFD inputs, no trim (closed loop, transistors) | at most 15 |  | ps |  |  |  | not measured |
-| reference spur at the clock output (closed loop, transistors) | at most -30 |  | dBc |  |  |  | not measured |
+| reference spur at the clock output (closed loop, transistors) | at most -30 | -32.943 | dBc | tt | -32.943 | -32.943 | met on the schematic |
 | model against transistors on the loop's phase-step response | at most 20 |  | % |  |  |  | not measured |
 | closed-loop -3 dB bandwidth after normalisation (model) | at least 8, at most 12 |  | MHz |  |  |  | not measured |
 | jitter-transfer peaking after normalisation (model) | at most 1.5 |  | dB |  |  |  | not measured |
@@ -90,21 +90,31 @@ estimated wire loads); none is from the model or an extracted layout. The table 
 | worst hold slack, slow and fast corners, 5% derate (stock OpenROAD flow) | at least 0 |  | ns |  |  |  | not measured |
 | violations left after detailed routing (stock OpenROAD flow) | at most 0 |  |  |  |  |  | not measured |
 
-Other figures of the same run (schematic):
-- `dco` bench: f(band 0, 80% code) = 5.53 / 4.52 / 7.05 GHz at tt / ss / ff (the plan wants
-  >= 4.0 at ss); f(band 63, 20% code) = 1.51 / 1.19 / 2.08 GHz (<= 2.5 at ff wanted); fine span
-  8.15 / 7.40 / 8.37% of frequency; top band step 3.47 / 3.55 / 3.15%.
-- `tdc` bench, tt / ff: Vernier step through the PFD 3.83 / 2.21 ps, Vernier LSB 2.62 / 2.01 ps,
-  coarse step 20.5 / 14.8 ps (30.1 ps at ss), ratio R 7.81 / 7.37, offset -2.5 / -1.2 ps,
-  `lead_ok` 1 / 1, `r_prev_ok` 1 / 1, widest flat step near zero 1.57 / 1.81 LSB. At ss and with
-  doubled wire loads the bench's range conversion gave no edge, so its post script failed and
-  the row is open.
-- `loop` bench, calibration at tt on transistors: band 9, D0 = 394, f(D0) = 4.000 GHz,
-  g = 80.6 ppm a code, divider delay 53.7 ps and restart latency 4.059 ns, R = 7.33 (mean of
-  three readings at codes 0, 397 and 794), r = 92.0 LSB (t_res 2.72 ps), beta = 1.391,
-  alpha = 0.0217, K = 0.165; 4,505 CPU-s. At ss the TDC readings came out short (a clear pulse
-  still high when arm rose), so ss's r (32.4) is wrong. Runs (a) and (b) were stopped by the
-  bench's time limit at every corner.
+The loop bench in the same run (schematic):
+
+| figure | tt | ss |
+|---|---|---|
+| band, D0, g (ppm a code) | 9, 390.4, 80.6 | 3, 564.3, 71.7 |
+| r (LSB), R, t_res (ps) | 105.5, 9, 2.37 | 72, 9, 3.47 |
+| zero-code offset (LSB) | 12 | 13 |
+| beta, alpha, K | 1.213, 0.0190, 0.165 | 1.999, 0.0312, 0.165 |
+| run (a): start error, lock cycle, static phase error | 9 LSB, 18, 7.3 ps | 10 LSB, 18, 9.8 ps |
+| run (b): DCO count, correction sign, reference spur | 16 in every period, right, -32.9 dBc | not run |
+| CPU: blocks, one conversion, run (a), run (b) | 757 s, 89 s, 1,931 s, 2,898 s | 716 s, 73 s, 1,539 s, not run |
+
+At ff the loop bench ran past its 80-minute limit: its conversions stopped on time steps and were
+made again at finer settings. The static phase error row therefore shows no value, although run (a)
+gave 7.3 ps at tt and 9.8 ps at ss; `lock_typical` reads 0 because run (b) ran 3 cycles where ten
+are asked. Run (a)'s lock transient at tt is in `doc/img/loop_a_lock.png`
+(made by `make lock-plot` from that run's `a_cycles.txt`).
+
+Other figures of the same run (schematic), each bench's `cpu_s` against its budget (architecture
+section 6.1, in CPU-s): `dco` 112 / 117 / 109 at tt / ss / ff (180), `div` 80 / 82 / 125 (120),
+`outbuf` 24 / 29 / 16 (60), `tdc` 2,085 at tt (360). The `div` bench's fmax, found by raising the
+input until a division fails, is 15.0 / 10.25 / 21.75 GHz. The `tdc` bench at tt reads a fine
+step of 2.36 ps through the operating point, 2.35 ps at large residues, a gain through zero of
+0.994 of the normalised gain and a widest step of 1.02 LSB; at ss its range conversion lost an
+edge and at ff it stopped on a time step, so those corners give no fine step yet.
 
 ## The loop bench and its cost
 
