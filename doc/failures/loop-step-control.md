@@ -12,7 +12,8 @@ OSDI model to NaN.
 **Fix.** The loop bench's front-end runs set `.option chgtol=1e-17` with a 20 ps ceiling. In
 development decks (schematic, tt, from a saved state), 3e-17, 1e-16 and 1e-15 all stopped on the
 first conversion's edges or on the clear, with trap and with gear, and reltol 2e-3 stopped too;
-1e-17 ran. It still stops now and then (one conversion in 30 at tt), so a front-end run that
+1e-17 ran. It still stops now and then (one of 37 front-end runs at tt in the clean-clone CI run,
+none at ss, most conversions at ff), so a front-end run that
 stops is made again at chgtol 3e-18, then at a fixed 1 ps step, and the bench counts such
 retries. The ring's runs (DCO points, the saved ring, the divider's restart, run (b)) take
 chgtol 1e-17 with a 2 ps ceiling: 3 ps and 5 ps stopped on a kit buffer that drives a fine bit,
