@@ -12,15 +12,16 @@ missing or garbled.
 """
 import math
 import os
-import re
 import sys
 
 BANDS = 64
 CODE_MAX = 1023
-CPU_LINE = re.compile(r"^ngspice cpu: (\S+) s, process (\d+)$")
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from angletick.bench_cpu import CpuError, ngspice_cpu, parse_cpu, parse_stat  # noqa: E402,F401
 
 
-class TableError(ValueError):
+class TableError(CpuError):
     """The tuning table or the CPU line is missing, incomplete or garbled."""
 
 
@@ -75,57 +76,12 @@ def band_overlap_min_pct(table, bands=BANDS):
     return worst
 
 
-def parse_stat(text):
-    """(command, parent pid, CPU seconds user plus system) from a /proc/PID/stat line."""
-    try:
-        head, rest = text.rsplit(")", 1)
-        comm = head.split("(", 1)[1]
-        fields = rest.split()
-        ppid, utime, stime = int(fields[1]), int(fields[11]), int(fields[12])
-    except (ValueError, IndexError):
-        raise TableError(f"unreadable process status {text[:60]!r}") from None
-    return comm, ppid, (utime + stime) / os.sysconf("SC_CLK_TCK")
-
-
-def ngspice_cpu(pid=None, proc="/proc"):
-    """(pid, CPU seconds so far) of the nearest ngspice process above this one. This ngspice's
-    rusage reports elapsed time only, so the CPU time comes from /proc."""
-    pid = os.getppid() if pid is None else pid
-    for _ in range(8):
-        try:
-            with open(os.path.join(proc, str(pid), "stat")) as fh:
-                comm, ppid, cpu = parse_stat(fh.read())
-        except OSError:
-            raise TableError(f"no status for process {pid}") from None
-        if comm == "ngspice":
-            return pid, cpu
-        if ppid <= 1:
-            break
-        pid = ppid
-    raise TableError("no ngspice process above this script")
-
-
-def parse_cpu(text):
-    """CPU seconds from the one "ngspice cpu" line of a bench log."""
-    lines = [l for l in text.splitlines() if l.startswith("ngspice cpu")]
-    if len(lines) != 1:
-        raise TableError(f"{len(lines)} ngspice cpu lines in the log, not one")
-    m = CPU_LINE.match(lines[0].strip())
-    try:
-        cpu = float(m.group(1)) if m else math.nan
-    except ValueError:
-        cpu = math.nan
-    if not math.isfinite(cpu) or cpu <= 0:
-        raise TableError(f"unparsed ngspice cpu line: {lines[0]!r}")
-    return cpu
-
-
 def main(argv=None):
     argv = sys.argv if argv is None else argv
     if argv[1:] == ["cpu"]:
         try:
             pid, cpu = ngspice_cpu()
-        except TableError as err:
+        except CpuError as err:
             print(f"dco_post: {err}")
             return 1
         print(f"ngspice cpu: {cpu:.2f} s, process {pid}")
@@ -140,7 +96,7 @@ def main(argv=None):
             text = fh.read()
         overlap = band_overlap_min_pct(parse_table(text))
         cpu = parse_cpu(text)
-    except (OSError, TableError) as err:
+    except (OSError, CpuError) as err:
         print(f"dco_post: {err}", file=sys.stderr)
         return 1
     print(f"overlap_min_pct = {overlap:.3f}")

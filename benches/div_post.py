@@ -30,10 +30,13 @@ PLAN = "div_plan.json"
 STEER = "div_steer.raw"
 SUPPLY = "div_supply.txt"
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from angletick.bench_cpu import CpuError, ngspice_cpu, parse_cpu, parse_stat  # noqa: E402,F401
+
 PASS, FAIL, DRIVE = "pass", "fail", "drive"
 
 
-class BenchError(Exception):
+class BenchError(CpuError):
     """A run is missing, cut short or unreadable: the bench can't judge it."""
 
 
@@ -281,34 +284,10 @@ def stop_time(f_ghz: float, n: int) -> float:
 # ----------------------------------------------------------------------------------------------
 # CPU time of the ngspice process
 # ----------------------------------------------------------------------------------------------
-def parse_stat(text: str) -> tuple:
-    """(command, parent pid, CPU seconds user plus system) from a /proc/PID/stat line."""
-    try:
-        head, rest = text.rsplit(")", 1)
-        comm = head.split("(", 1)[1]
-        fields = rest.split()
-        ppid, utime, stime = int(fields[1]), int(fields[11]), int(fields[12])
-    except (ValueError, IndexError) as exc:
-        raise BenchError(f"unreadable process status {text[:60]!r}") from exc
-    return comm, ppid, (utime + stime) / os.sysconf("SC_CLK_TCK")
-
-
 def ngspice_cpu_s(pid: int | None = None, proc: str = "/proc") -> float:
     """CPU seconds so far of the nearest ngspice process above this one (the deck's shell
     command runs under it)."""
-    pid = os.getppid() if pid is None else pid
-    for _ in range(8):
-        try:
-            with open(os.path.join(proc, str(pid), "stat")) as fh:
-                comm, ppid, cpu = parse_stat(fh.read())
-        except OSError as exc:
-            raise BenchError(f"no status for process {pid}") from exc
-        if comm == "ngspice":
-            return cpu
-        if ppid <= 1:
-            break
-        pid = ppid
-    raise BenchError("no ngspice process above this script")
+    return ngspice_cpu(pid, proc)[1]
 
 
 # ----------------------------------------------------------------------------------------------

@@ -334,21 +334,26 @@ echo "done = 1"
     return volts, cpu
 
 
-def front_ic(volts, inside=""):
-    """.ic lines of the front-end state; inside: the path of pll_front's parent ('xtop.' in
-    run (b)), whose port nets then carry pll_top's names."""
-    if not inside:
-        return ic_lines(volts)
-    rename = {"divb": "div", "ckv": "xtop.ckv"}
+def moved_ic(volts, inside, blocks, rename, keep):
+    """.ic lines of a saved state in a deck where its blocks sit under `inside` ('xtop.' in run
+    (b)): nodes of the blocks move with them, port nets take their new names, `keep` stays."""
     out = {}
     for name, v in volts.items():
-        if name.startswith("xfront."):
+        if name.startswith(blocks):
             out[inside + name] = v
         elif name in rename:
             out[rename[name]] = v
-        elif re.fullmatch(r"(ref|lead|clr|qc\d+|qf\d+)", name):
+        elif re.fullmatch(keep, name):
             out[name] = v
     return ic_lines(out)
+
+
+def front_ic(volts, inside=""):
+    """.ic lines of the front-end state, in its own kind of deck or under pll_top."""
+    if not inside:
+        return ic_lines(volts)
+    return moved_ic(volts, inside, ("xfront.",), {"divb": "div", "ckv": "xtop.ckv"},
+                    r"(ref|lead|clr|qc\d+|qf\d+)")
 
 
 def cal_reading(state, tune, code, tap, tag):
@@ -445,17 +450,8 @@ echo "done = 1"
 
 
 def ring_ic(volts, inside):
-    rename = {"ckv": inside + "ckv", "div": "div", "clk_out": "clk_out"}
-    out = {}
-    for name, v in volts.items():
-        for p in ("xdco.", "xdiv.", "xob."):
-            if name.startswith(p):
-                out[inside + name] = v
-        if name in rename:
-            out[rename[name]] = v
-        elif re.fullmatch(r"(fine|band|n)\d+|en", name):
-            out[name] = v
-    return ic_lines(out)
+    return moved_ic(volts, inside, ("xdco.", "xdiv.", "xob."),
+                    {"ckv": inside + "ckv", "div": "div", "clk_out": "clk_out"}, r"(fine|band|n)\d+|en")
 
 
 def div_restart(tune, ring):

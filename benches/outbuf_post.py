@@ -19,13 +19,14 @@ Anything missing or garbled exits non-zero, so the run fails rather than printin
 """
 import math
 import os
-import re
 import sys
 
-CPU_LINE = re.compile(r"^ngspice cpu: (\S+) s, process (\d+)$")
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from angletick.bench_cpu import CpuError, ngspice_cpu, parse_cpu, parse_stat  # noqa: E402,F401
 
 
-class PostError(Exception):
+class PostError(CpuError):
     pass
 
 
@@ -131,57 +132,12 @@ def evaluate(t, clk, oe, ckv, vdd):
     }
 
 
-def parse_stat(text):
-    """(command, parent pid, CPU seconds user plus system) from a /proc/PID/stat line."""
-    try:
-        head, rest = text.rsplit(")", 1)
-        comm = head.split("(", 1)[1]
-        fields = rest.split()
-        ppid, utime, stime = int(fields[1]), int(fields[11]), int(fields[12])
-    except (ValueError, IndexError):
-        raise PostError("unreadable process status %r" % text[:60])
-    return comm, ppid, (utime + stime) / os.sysconf("SC_CLK_TCK")
-
-
-def ngspice_cpu(pid=None, proc="/proc"):
-    """(pid, CPU seconds so far) of the nearest ngspice process above this one. This ngspice's
-    rusage reports elapsed time only, so the CPU time comes from /proc."""
-    pid = os.getppid() if pid is None else pid
-    for _ in range(8):
-        try:
-            with open(os.path.join(proc, str(pid), "stat")) as f:
-                comm, ppid, cpu = parse_stat(f.read())
-        except OSError:
-            raise PostError("no status for process %s" % pid)
-        if comm == "ngspice":
-            return pid, cpu
-        if ppid <= 1:
-            break
-        pid = ppid
-    raise PostError("no ngspice process above this script")
-
-
-def parse_cpu(text):
-    """CPU seconds from the one "ngspice cpu" line of a bench log."""
-    lines = [l for l in text.splitlines() if l.startswith("ngspice cpu")]
-    if len(lines) != 1:
-        raise PostError("%d ngspice cpu lines in the log, not one" % len(lines))
-    m = CPU_LINE.match(lines[0].strip())
-    try:
-        cpu = float(m.group(1)) if m else math.nan
-    except ValueError:
-        cpu = math.nan
-    if not math.isfinite(cpu) or cpu <= 0:
-        raise PostError("unparsed ngspice cpu line: %r" % lines[0])
-    return cpu
-
-
 def main(argv=None):
     argv = sys.argv if argv is None else argv
     if argv[1:] == ["cpu"]:
         try:
             pid, cpu = ngspice_cpu()
-        except PostError as exc:
+        except CpuError as exc:
             print("outbuf_post: %s" % exc)
             return 1
         print("ngspice cpu: %.2f s, process %d" % (cpu, pid))

@@ -5,6 +5,8 @@ import pathlib
 
 import pytest
 
+from angletick.bench_cpu import CpuError
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 TAIL = (CASES / "dco_post" / "run_tail.log").read_text()
@@ -124,7 +126,7 @@ def test_cpu_known_log():
                                  "ngspice cpu: 0.00 s, process 12", "ngspice cpu: -3.00 s, process 12",
                                  "ngspice cpu: 7.25 s, process 12\nngspice cpu: 7.25 s, process 12"])
 def test_missing_or_garbled_cpu_line_fails(tmp_path, monkeypatch, capsys, bad):
-    with pytest.raises(dp.TableError):
+    with pytest.raises(CpuError):
         dp.parse_cpu(bad)
     tail = TAIL.replace("ngspice cpu: 118.00 s, process 11334", bad)
     (tmp_path / "run.log").write_text(as_log(grid(), tail=tail))
@@ -138,9 +140,9 @@ def test_ngspice_cpu_from_process_status():
     tck = os.sysconf("SC_CLK_TCK")
     assert dp.ngspice_cpu(4300, proc=proc) == (4100, pytest.approx((12345 + 55) / tck))
     for pid in (5100, 4999):                            # no ngspice above; no such process
-        with pytest.raises(dp.TableError):
+        with pytest.raises(CpuError):
             dp.ngspice_cpu(pid, proc=proc)
-    with pytest.raises(dp.TableError):
+    with pytest.raises(CpuError):
         dp.parse_stat("4100 ngspice S 1 4100")
 
 

@@ -5,6 +5,8 @@ import pathlib
 
 import pytest
 
+from angletick.bench_cpu import CpuError
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PROC = ROOT / "tests" / "cases" / "bench_cpu" / "proc"
 spec = importlib.util.spec_from_file_location("div_post", ROOT / "benches" / "div_post.py")
@@ -260,16 +262,16 @@ def test_stat_known_answer():
 def test_ngspice_found_above_the_shell():
     tck = os.sysconf("SC_CLK_TCK")
     assert dp.ngspice_cpu_s(4300, proc=str(PROC)) == pytest.approx(12400 / tck)
-    with pytest.raises(dp.BenchError):
+    with pytest.raises(CpuError):
         dp.ngspice_cpu_s(5100, proc=str(PROC))         # no ngspice above
-    with pytest.raises(dp.BenchError):
+    with pytest.raises(CpuError):
         dp.ngspice_cpu_s(4999, proc=str(PROC))         # no such process
 
 
 @pytest.mark.parametrize("bad", ["", "4100 ngspice S 1 4100", "4100 (ngspice) S 1 2 3",
                                  "4100 (ngspice) S x 1 1 0 -1 0 0 0 0 0 1 1 0 0"])
 def test_garbled_stat_is_an_error(bad):
-    with pytest.raises(dp.BenchError):
+    with pytest.raises(CpuError):
         dp.parse_stat(bad)
 
 

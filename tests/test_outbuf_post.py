@@ -5,6 +5,8 @@ import sys
 
 import pytest
 
+from angletick.bench_cpu import CpuError
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 with open(os.path.join(CASES, "outbuf_post", "run_tail.log")) as _f:
@@ -223,7 +225,7 @@ def test_cpu_known_log():
                                  "ngspice cpu: 0.00 s, process 12",
                                  "ngspice cpu: 7.25 s, process 12\nngspice cpu: 8.25 s, process 12"])
 def test_missing_or_garbled_cpu_line_fails(tmp_path, bad):
-    with pytest.raises(op.PostError):
+    with pytest.raises(CpuError):
         op.parse_cpu(bad)
     write_wave(tmp_path / "outbuf_wave.txt", wave(gated()))
     p = run_main(tmp_path, log=TAIL.replace("ngspice cpu: 24.73 s, process 9411", bad))
@@ -242,9 +244,9 @@ def test_ngspice_cpu_from_process_status():
     pid, cpu = op.ngspice_cpu(4300, proc=proc)
     assert pid == 4100 and cpu == pytest.approx((12345 + 55) / tck)
     for pid in (5100, 4999):
-        with pytest.raises(op.PostError):
+        with pytest.raises(CpuError):
             op.ngspice_cpu(pid, proc=proc)
-    with pytest.raises(op.PostError):
+    with pytest.raises(CpuError):
         op.parse_stat("4100 (ngspice) S 1 2 3")
 
 
