@@ -4,8 +4,10 @@
 from __future__ import annotations
 
 import os
+import queue
 import re
 import subprocess
+import threading
 import time
 from pathlib import Path
 
@@ -92,6 +94,133 @@ def run(deck: str, folder: Path, name: str, need: tuple[str, ...] = ()):
         exc.cpu = cpu
         raise
     return figs, cpu, time.time() - w0
+
+
+# --------------------------------------------------------------------------------------------
+# stepped runs
+# --------------------------------------------------------------------------------------------
+class Session:
+    """ngspice in pipe mode on one deck, for a transient that the caller stops, reads, alters
+    and resumes. Every line ngspice prints goes to `log`; close() returns the run's CPU seconds.
+
+    The deck holds no .control section. A command that does not come back within `timeout`
+    seconds, or output with one of ngspice's words for a run that did not finish, raises
+    SpiceError with the CPU time so far."""
+
+    SYNC = "__angletick_sync__"
+
+    def __init__(self, deck: str, folder: Path, name: str, timeout: float = 7200.0):
+        folder.mkdir(parents=True, exist_ok=True)
+        self.sp = folder / f"{name}.sp"
+        self.sp.write_text(deck)
+        self.log = open(folder / f"{name}.log", "w")
+        self.timeout = timeout
+        self.started = False
+        self.proc = subprocess.Popen(["ngspice", "-p", self.sp.name], cwd=folder, stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, bufsize=0)
+        self.chunks: queue.Queue = queue.Queue()
+        self.buf = ""
+        threading.Thread(target=self._read, daemon=True).start()
+        self.cmd("set num_threads=1")
+
+    def _read(self):
+        while True:
+            b = os.read(self.proc.stdout.fileno(), 1 << 16)
+            self.chunks.put(b.decode(errors="replace") if b else None)
+            if not b:
+                return
+
+    def cmd(self, line: str) -> str:
+        """Send one command and return what ngspice printed for it."""
+        try:
+            self.proc.stdin.write(f"{line}\necho {self.SYNC}\n".encode())
+            self.proc.stdin.flush()
+        except BrokenPipeError:
+            self._fail(f"ngspice ended before '{line}'")
+        t_end = time.time() + self.timeout
+        mark = f"\n{self.SYNC}\n"
+        while mark not in self.buf.replace(f"echo {self.SYNC}", ""):
+            try:
+                chunk = self.chunks.get(timeout=max(0.1, t_end - time.time()))
+            except queue.Empty:
+                self._fail(f"no answer to '{line}' within {self.timeout:.0f} s")
+            if chunk is None:
+                self._fail(f"ngspice ended during '{line}'")
+            self.buf += chunk
+            self.log.write(chunk)
+            self.log.flush()
+        text = self.buf.replace(f"echo {self.SYNC}", "")
+        cut = text.index(mark)
+        out, self.buf = text[:cut], text[cut + len(mark):]
+        try:
+            check_log(out)
+        except SpiceError as exc:
+            self._fail(str(exc))
+        return out
+
+    def run_to(self, t: float) -> None:
+        """Go on with the transient until time t, where it stops."""
+        self.cmd("delete all")
+        self.cmd(f"stop when time={t:.6e}")
+        out = self.cmd("resume" if self.started else "run")
+        self.started = True
+        if "condition met" not in out:
+            self._fail(f"the transient did not stop at {t:.4e} s")
+
+    def finish(self) -> None:
+        """Run the transient to its end."""
+        self.cmd("delete all")
+        self.cmd("resume" if self.started else "run")
+        self.started = True
+
+    def values(self, names) -> dict[str, float]:
+        """Values of vectors at the last time point, e.g. values(["v(out)"])."""
+        names = list(names)
+        out = self.cmd("print " + " ".join(f"{n}[length(time)-1]" for n in names))
+        got = {}
+        for line in out.splitlines():
+            m = re.fullmatch(r"\s*(\S+)\[length\(time\)-1\]\s*=\s*(\S+)\s*", line)
+            if m:
+                try:
+                    got[m.group(1).lower()] = float(m.group(2))
+                except ValueError:
+                    pass
+        missing = [n for n in names if n.lower() not in got]
+        if missing:
+            self._fail(f"no value for {', '.join(missing[:4])}")
+        return {n: got[n.lower()] for n in names}
+
+    def close(self) -> float:
+        try:
+            self.proc.stdin.write(b"quit\n")
+            self.proc.stdin.close()
+        except BrokenPipeError:
+            pass
+        return self._wait()
+
+    def _wait(self) -> float:
+        _, status, usage = os.wait4(self.proc.pid, 0)
+        self.proc.returncode = os.waitstatus_to_exitcode(status)
+        while True:
+            try:
+                chunk = self.chunks.get(timeout=5)
+            except queue.Empty:
+                break
+            if chunk is None:
+                break
+            self.log.write(chunk)
+        self.log.close()
+        return usage.ru_utime + usage.ru_stime
+
+    def _fail(self, msg: str):
+        # os.kill, not Popen.kill: Popen reaps the process first, and wait4 then has no child
+        try:
+            os.kill(self.proc.pid, 9)
+        except ProcessLookupError:
+            pass
+        exc = SpiceError(f"{self.sp.name}: {msg}")
+        exc.cpu = self._wait() if not self.log.closed else 0.0
+        raise exc
 
 
 def kit_cells(names, have: str = "") -> str:

@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from angletick import loop_measure as lm  # noqa: E402
 from angletick import measure  # noqa: E402
-from angletick.spice import SpiceError, ic_lines, kit_cells, last_point  # noqa: E402
+from angletick.spice import Session, SpiceError, ic_lines, kit_cells, last_point  # noqa: E402
 from angletick.spice import run as run_deck  # noqa: E402
 
 # ---------------------------------------------------------------------------------------------
@@ -35,10 +35,9 @@ HELD_CYCLES = 10
 BIAS_LSB = 3
 A_CYCLES = 32
 A_START_LSB = 9.0
-B_CYCLES = 3
+B_CYCLES = 10
 B_STEP_PS = 10.0
 B_STEP_CYCLE = 1
-B_CYCLES_ASKED = 10
 KIT = ["BUFx2_ASAP7_75t_R"]
 
 # ---------------------------------------------------------------------------------------------
@@ -46,8 +45,10 @@ KIT = ["BUFx2_ASAP7_75t_R"]
 # ---------------------------------------------------------------------------------------------
 # The front end's kit flip-flops stop the step ("timestep too small") at chgtol 3e-17 and above,
 # so every run that carries them holds 1e-17 while they switch (doc/failures/loop-step-control.md).
+# A 20 ps ceiling let the step grow over the stopped coarse line's slow sag and then stop on its
+# fall, mostly at ff; 5 ps runs through it (doc/failures/tdc-coarse-stopped-line-sag.md).
 FRONT_CHGTOL = "1e-17"
-FRONT_TMAX = "20p"
+FRONT_TMAX = "5p"
 RING_TMAX = "2p"
 RING_CHGTOL = "1e-17"
 STARTUP_NS = 1.2
@@ -79,7 +80,7 @@ def kit_file():
     kit = SD / "kitcells.sp"
     if not kit.exists():
         named = set(KIT)
-        for f in list((ROOT / "spice").glob("*.sp")) + [ROOT / "benches" / "cosim" / "loop_cosim.inc"]:
+        for f in (ROOT / "spice").glob("*.sp"):
             named |= set(re.findall(r"\b(\w+_ASAP7_75t_R)\b", f.read_text()))
         kit.write_text("* kit cells that the loop's decks name (written by benches/loop.py)\n"
                        + kit_cells(sorted(named), NETLIST.read_text()))
@@ -510,22 +511,6 @@ def logic_vvp(top):
     return vvp
 
 
-def logic_lines(tdc, pre, log_name, t_rst):
-    vvp = logic_vvp("loop_cosim")
-    return f"""
-.param loop_vvp="{vvp}"
-.param loop_r_cf="+r_cf={tdc['r_cf']:.6f}" loop_beta="+beta={pre['beta']:.9f}"
-.param loop_alpha="+alpha={pre['alpha']:.9f}" loop_preset="+preset={pre['preset']}"
-.param loop_offset="+offset={tdc['offset']:.4f}" loop_log="+log=./{log_name}"
-.include {ROOT}/benches/cosim/loop_cosim.inc
-{source("rst_n", levels_pwl([(0, 0), (t_rst, 1)], t_rst + 1e-9))}Xlogic vss vdd ref rst_n lead {bus('qc', 39)} {bus('qf', 23)} {bus('fine', 9)} loop_logic
-"""
-
-
-def fine_code_expr():
-    return "(" + " + ".join(f"{1 << i}*v(fine{i})" for i in range(10)) + f")/{VDD}"
-
-
 # ---------------------------------------------------------------------------------------------
 # run (a): transistor front end and logic, behavioural DCO and divider
 # ---------------------------------------------------------------------------------------------
@@ -614,12 +599,32 @@ def run_a(tune, tdc, pre, state, cycles=A_CYCLES, start_lsb=A_START_LSB):
 # ---------------------------------------------------------------------------------------------
 # run (b): every block on transistors
 # ---------------------------------------------------------------------------------------------
-# Run (b) is one continuous transient: a run cut into reference cycles, each started from the
-# saved node voltages of the one before, lost about 1.4 DCO periods at every restart, because the
-# devices' internal nodes take no .ic and start from 0 V. With the logic by d_cosim the run costs
-# about 130 CPU-s a simulated ns (2.4 times the same run without the logic's bridges), so it runs
-# B_CYCLES cycles, short of the ten that lock_typical asks (doc/failures/loop-sim-cost.md).
-def run_b(tune, tdc, pre, div, state, ring, cycles=B_CYCLES):
+# Run (b) is one continuous transient that the bench steps. ngspice runs in pipe mode and stops
+# at each TDC register instant (ref falling at the pfd, plus 50 ps), where the bench reads lead,
+# q_c and q_f and loop_core (Icarus) takes every reading so far; at the next rising ref edge
+# plus the fine register's 20 ps the run stops again and the new code goes onto the fine
+# register's outputs, which reach the DAC through kit buffers. With the logic by d_cosim the
+# same transient took 2.5 times the time points, the logic's inputs and outputs disconnected
+# alike (doc/failures/loop-sim-cost.md), and a run cut into separate reference cycles lost
+# about 1.4 DCO periods at every restart, because the devices' internal nodes take no .ic.
+B_SAMPLE = 50e-12
+B_EDGE_R = "1k"
+B_EDGE_C = "10f"
+
+
+def fine_register(code):
+    """The fine register's outputs: a source a bit, altered by the bench, a 1 kOhm / 10 fF
+    edge (about 22 ps, 10 to 90%), and kit buffers into the DAC as the logic drives them."""
+    s = ""
+    for i in range(10):
+        lv = (code >> i) & 1
+        s += (f"Vfr{i} fs{i} 0 dc {VDD if lv else 0}\nRfr{i} fs{i} fd{i} {B_EDGE_R}\n"
+              f"Cfr{i} fd{i} 0 {B_EDGE_C}\nXfb{i} vss vdd fd{i} fine{i} BUFx2_ASAP7_75t_R\n"
+              f"Cfb{i} fine{i} 0 '1f*wire*cscale'\n")
+    return s
+
+
+def run_b(tune, tdc, pre, div, state, ring, cycles=B_CYCLES, chgtol=RING_CHGTOL):
     """Started in lock at N = 16 from the saved front-end and ring states: the divider's reset is
     released as in the restart measurement, ref reaches the pfd as the zero reading had it against
     div, and the reference steps by B_STEP_PS at B_STEP_CYCLE. The ring runs at a 2 ps maximum
@@ -630,8 +635,8 @@ def run_b(tune, tdc, pre, div, state, ring, cycles=B_CYCLES):
     # one reference edge before the divider's first: its clear empties the front end, which the
     # divider's reset level upset at the start
     rises = [rises[0] - T_REF] + rises
-    t_end = rises[-1] + 2.6e-9
-    body = prelude("Loop run (b): every block on transistors", f"abstol=1e-10 chgtol={RING_CHGTOL}")
+    t_end = rises[-1] + tdc["ref_delay"] + T_REF / 2 + 2 * B_SAMPLE
+    body = prelude("Loop run (b): every block on transistors", f"abstol=1e-10 chgtol={chgtol}")
     body += front_ic(state, "xtop.") + ring_ic(ring, "xtop.")
     for i in range(6):
         body += tie(f"band{i}", (tune["band"] >> i) & 1)
@@ -642,24 +647,54 @@ def run_b(tune, tdc, pre, div, state, ring, cycles=B_CYCLES):
     body += source("ref_in", clock_pwl([t for t in rises if t > 0.2e-9], t_end))
     body += (f"Xtop ref_in en oe cal arm tap_prev div_rst {bus('fine', 9)} {bus('band', 5)} {bus('n', 4)} "
              f"clk_out ref lead clr div {bus('qc', 39)} {bus('qf', 23)} vdd vss pll_top\n")
-    body += "Cload clk_out 0 '40f*cscale'\n" + loads_q()
-    body += logic_lines(tdc, pre, "b_logic.log", rises[0] + T_REF / 2 + 1.0e-9)
-    body += f"""
-.tran 1p {t_end:.4e} 0 {RING_TMAX} uic
-.control
-set num_threads=1
-set wr_vecnames
-run
-rusage all
-linearize v(ref) v(xtop.xfront.div) v(xtop.ckv) v(clk_out)
-wrdata b_edges.txt v(ref) v(xtop.xfront.div) v(xtop.ckv) v(clk_out)
-echo "done = 1"
-.endc
-.end
-"""
-    _, cpu = run(body, SD / "b", "run_b", need=("done",))
-    log = lm.read_cycle_log(SD / "b" / "b_logic.log")
-    w = measure.read_wrdata(SD / "b" / "b_edges.txt",
+    body += "Cload clk_out 0 '40f*cscale'\n" + loads_q() + fine_register(pre["preset"])
+    body += f".tran 1p {t_end:.4e} 0 {RING_TMAX} uic\n.end\n"
+
+    # cycle k reads the edge rises[k + 1]; its code applies from rises[k + 2]
+    plan = []
+    for k in range(cycles + 1):
+        plan.append((rises[k + 1] + tdc["ref_delay"] + T_REF / 2 + B_SAMPLE, "read", k))
+        if k + 2 < len(rises):
+            plan.append((rises[k + 2] + tdc["ref_delay"] + CODE_DELAY, "apply", k))
+    plan.sort()
+    names = ["v(lead)"] + [f"v(qc{i})" for i in range(40)] + [f"v(qf{i})" for i in range(24)]
+    folder = SD / "b"
+    sess = Session(body, folder, "run_b")
+    readings, log, codes = [], [], {}
+    try:
+        for t, kind, k in plan:
+            sess.run_to(t)
+            if kind == "read":
+                v = sess.values(names)
+                bits_c = sum(int(v[f"v(qc{i})"] > VDD / 2) << i for i in range(40))
+                bits_f = sum(int(v[f"v(qf{i})"] > VDD / 2) << i for i in range(24))
+                readings.append((int(v["v(lead)"] > VDD / 2), bits_c, bits_f))
+                e, codes[k] = logic_steps(tdc, pre, readings, folder)
+                log.append(dict(cycle=k, t=t - B_SAMPLE, lead=readings[-1][0], j=bin(bits_c).count("1"),
+                                f=bin(bits_f).count("1"), e=e[-1], code=codes[k]))
+            else:
+                for i in range(10):
+                    sess.cmd(f"alter vfr{i} dc={VDD if (codes[k] >> i) & 1 else 0}")
+        sess.finish()
+        sess.cmd("set wr_vecnames")
+        sess.cmd("rusage all")
+        sess.cmd("linearize v(ref) v(xtop.xfront.div) v(xtop.ckv) v(clk_out)")
+        sess.cmd("wrdata b_edges.txt v(ref) v(xtop.xfront.div) v(xtop.ckv) v(clk_out)")
+    except SpiceError as exc:
+        sess_cpu = getattr(exc, "cpu", 0.0)
+        if "timestep too small" in str(exc).lower() and chgtol == RING_CHGTOL:
+            RETRIES["count"] += 1
+            print("note: run_b stopped on a time step; again with chgtol 3e-18", file=sys.stderr)
+            out = run_b(tune, tdc, pre, div, state, ring, cycles, chgtol="3e-18")
+            return out[0], out[1], out[2] + sess_cpu, out[3]
+        raise
+    cpu = sess.close()
+    with open(folder / "b_cycles.txt", "w") as fh:
+        fh.write("# cycle time_ps lead j f e code (written by benches/loop.py)\n")
+        for r in log:
+            fh.write(f"{r['cycle']} {round(r['t'] * 1e12)} {r['lead']} {r['j']} {r['f']} {r['e']:.4f} {r['code']}\n")
+    log = lm.read_cycle_log(folder / "b_cycles.txt")
+    w = measure.read_wrdata(folder / "b_edges.txt",
                             ["v(ref)", "v(xtop.xfront.div)", "v(xtop.ckv)", "v(clk_out)"])
     return log, w, cpu, B_STEP_CYCLE
 
@@ -699,8 +734,7 @@ def judge_b(log, w, step_cycle):
     count_ok = len(counts) >= B_CYCLES and all(c == N_DIV for c in counts)
     sign_ok = lm.correction_sign_ok(log, step_cycle, ck_e, T_REF)
     held = lm.held([r["e"] for r in log], LOCK_LSB)
-    # lock on transistors needs ten cycles; a shorter run shows count and sign only
-    locked = bool(count_ok and sign_ok and held and len(log) >= B_CYCLES_ASKED)
+    locked = bool(count_ok and sign_ok and held and len(log) >= B_CYCLES + 1)
     spe = measure.static_phase_error_ps(ref_e[1:1 + B_CYCLES], div_e[:B_CYCLES + 1])
     # spur over the output's edges from the settled ring until the step's correction applies
     clk_e = measure.crossings(to, vo, VDD / 2, "rise")

@@ -43,30 +43,32 @@ review of the first transistor loop and of the revised budgets.
      - TDC register on ref falling, clear 200 ps later, decode and PI combinational, fine-code
        register on ref rising (latency 1).
      - ``tests/rtl`` latency test (a step of e at cycle k moves the code at k+1) and the d_cosim
-       demonstration (``make cosim-demo``, tt, ss, ff); ``loop`` run (b), figure ``b_sign_ok``
-       (correction in the next cycle), written but not yet finishing (see R5b). Flow slack: not
-       yet run (flow bench).
+       demonstration (``make cosim-demo``, tt, ss, ff); ``loop`` run (b) at tt, figure
+       ``b_sign_ok`` (correction in the next cycle, every block on transistors, the logic stepped
+       by the bench at its register instants). Flow slack: not yet run (flow bench).
    * - R4
      - The coarse/fine weight R is never measured; at ss it moves 8 -> 7 and the bandwidth falls
        below 8 MHz.
      - serious
      - R measured through the calibration mux (see S1 for the tap); decode e = q_c·R + q_f.
-     - ``loop`` bench step (i), figure ``cal_r_cf`` at every corner; ``tdc`` bench ``ratio_r``.
-       Model bandwidth row: not yet run (model bench).
+     - ``loop`` bench step (i), figure ``cal_r_cf`` at every corner; ``tdc`` bench ``ratio_r``;
+       ``logic`` bench cases ``ratio_6`` and ``ratio_10`` and the ``tb_tdc_norm`` unit test
+       (``tests/test_rtl_ctrl.py``). Model bandwidth row: not yet run (model bench).
    * - R5
      - DCO normalisation's open-loop phase slopes start from a random phase and leave the TDC
        range.
      - serious
      - Restart the divider on a ref edge at each code; fit only while |e| < 0.8 range.
-     - Not yet run: the normalisation logic and the model's ``lock_time`` row (not built).
+     - ``logic`` bench cases ``dco_plus_8`` and ``dco_minus_8`` (the DCO 8% off after the search)
+       and ``restart_phase``. The model's ``lock_time`` row: not yet run (model bench).
    * - R5b
      - A whole-transistor settling loop takes 54..108 min a corner; the mismatch ramp takes
        6..12 min a seed.
      - serious
      - The two-run form: (a) settling with behavioural DCO and divider, (b) ten or more cycles on
        transistors; DNL from crossing times.
-     - ``loop`` bench runs (a) and (b) at every corner, with their ``cpu_s`` figures; the CI wall
-       and CPU time printed by ``.ci/run``. The estimate proved about ten times too low (R17,
+     - ``loop`` bench run (a) at every corner and run (b) at tt, with their ``cpu_s`` figures; the
+       CI wall and CPU time printed by ``.ci/run``. The estimate proved about ten times too low (R17,
        ``doc/failures/loop-sim-cost.md``). ``tdc_mc``: not yet built.
    * - R6
      - Band search: a 16-cycle count resolves 6.25%, so the search ends bands off and calibration
@@ -74,7 +76,9 @@ review of the first transistor loop and of the revised budgets.
      - serious
      - Counts decide only at |count - W| >= 2; otherwise the TDC decides; band jump with one
        confirmation.
-     - Not yet run: band search logic and the logic bench (not built).
+     - ``tb_band_step`` unit test (counts 14 and 18 decide alone, 15..17 defer to the TDC);
+       ``logic`` bench case ``ff_n14_count_low`` (a count that reads one low) and ``dco_minus_8``
+       (the band jump and its confirmation).
    * - R7
      - DCO range misses 4.0 GHz at ss and 2.5 GHz at ff; overlap 8% at ss.
      - serious
@@ -92,20 +96,21 @@ review of the first transistor loop and of the revised budgets.
      - The output is never gated: during a relock the CPU sees up to 48% over its setting.
      - serious
      - ``oe`` from the sequencer through a glitch-free kit clock gate retimed in the ckv domain.
-     - ``outbuf`` bench figures ``edges_off`` and ``runt``. The sequencer's ``oe`` assertions:
-       not yet run (logic bench).
+     - ``outbuf`` bench figures ``edges_off`` and ``runt``; every ``logic`` bench case checks
+       that ``oe`` is high only in LOCKED.
    * - R10
      - ALIGN starts the divider up to a DCO period late; the acquisition kick clips and winds up
        the integrator.
      - serious
      - Divide by N-1 once if the first e > r/2; integrator holds while the code is clamped.
-     - ``tests/rtl`` clamp-and-hold test of the PI filter. The ALIGN step: not yet run (sequencer
-       not built).
+     - ``tests/rtl`` clamp-and-hold test of the PI filter; ``logic`` bench cases ``d0_90_n10``
+       and ``d0_90_n10_from_lock`` (D0 at 90% with N = 10: clamped, integrator held).
    * - R11
      - Re-search from the current band cannot reach 4.0 -> 2.5 GHz.
      - minor
      - Every N write runs the full search from band 32.
-     - Not yet run: model ``relock_time`` row (model not built).
+     - ``logic`` bench cases ``n_change`` (16 -> 10 -> 16, relock each way) and ``registers``
+       (an N write during the search restarts it). Model ``relock_time`` row: not yet run.
    * - R12
      - L(z) gives 10.0 MHz at K = 0.165 and the K budget left 3%.
      - minor
@@ -150,23 +155,24 @@ review of the first transistor loop and of the revised budgets.
      - serious
      - For the logic: after each restart, shift by whole DCO periods so e drifts through zero;
        take two unsaturated samples; use a saturated reading's sign only.
-     - Not yet run: the sequencer, band search and normalisation logic (not built); the logic
-       bench will sweep the restart phase.
+     - ``logic`` bench case ``restart_phase`` (the DCO's phase at the divider's release swept
+       in eighths of a period).
    * - S3
      - An accepted N write starts the band search with ``oe`` high: the CPU sees clocks well above
        4 GHz during the search.
      - serious
      - For the logic: on an accepted N write, lower ``oe``, wait until the gate has closed, then
        change n, band or code.
-     - Not yet run: the sequencer (not built); the logic bench will check the order.
+     - ``tb_ctrl_n`` unit test (``oe`` low at least 2 cycles before n, band or code move) and
+       ``logic`` bench case ``n_change``.
    * - S4
      - Repeated readings of one DCO period give the same residue, so R comes out a whole number
        (8 for a true 8.9): K up to 16% high.
      - serious
      - R is averaged over readings at six fine codes spread over the band, so the period sweeps
        about a coarse step and the residues spread.
-     - ``loop`` step (i): figure ``cal_r_cf`` (the mean of six differences). The model check of K
-       over many residues: not yet run (model not built).
+     - ``loop`` step (i): figure ``cal_r_cf`` (the mean of the differences); ``logic`` bench case
+       ``gain_spread`` (K over R = 6..10 and DCO speeds 0.985..1.015, around the model).
    * - R17
      - Simulation cost: a front-end conversion costs 95..117 CPU-s, the loop bench's transistor
        calibration 4,505 CPU-s, and runs (a) and (b) give no cycle in 13 CPU-min, so

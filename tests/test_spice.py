@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from angletick.spice import SpiceError, check_log, figures, ic_lines, kit_cells, last_point
+from angletick.spice import Session, SpiceError, check_log, figures, ic_lines, kit_cells, last_point
 
 
 def test_figures_known_values():
@@ -96,3 +96,42 @@ def test_last_point_nan_fails(tmp_path):
                     [[1e-9, 0.1], [2e-9, float("nan")]])
     with pytest.raises(SpiceError):
         last_point(raw)
+
+
+# ---------------------------------------------------------------------------------------------
+# stepped runs
+# ---------------------------------------------------------------------------------------------
+RC_DECK = """* rc step
+Vs s 0 dc 0
+R1 s a 1k
+C1 a 0 100f
+.tran 1p 1.5n 0 2p
+.end
+"""
+
+
+def test_session_stop_alter_resume(tmp_path):
+    s = Session(RC_DECK, tmp_path, "rc")
+    s.run_to(0.5e-9)
+    assert s.values(["v(a)", "time"]) == pytest.approx({"v(a)": 0.0, "time": 0.5e-9}, abs=1e-15)
+    s.cmd("alter vs dc=0.7")
+    s.run_to(1.0e-9)
+    v = s.values(["v(a)"])["v(a)"]
+    # five time constants after the step, not one (a stop in the wrong place) nor none
+    assert v == pytest.approx(0.7 * (1 - np.exp(-5)), rel=0.01)
+    s.finish()
+    assert s.values(["time"])["time"] == pytest.approx(1.5e-9)
+    assert s.close() > 0
+
+
+def test_session_unknown_vector_fails(tmp_path):
+    s = Session(RC_DECK, tmp_path, "rc")
+    s.run_to(0.2e-9)
+    with pytest.raises(SpiceError, match="no value"):
+        s.values(["v(nosuch)"])
+
+
+def test_session_missing_circuit_fails(tmp_path):
+    s = Session("* empty deck\n.end\n", tmp_path, "empty")
+    with pytest.raises(SpiceError):
+        s.run_to(1e-9)

@@ -14,7 +14,7 @@ A front-end conversion (pfd, cal_mux, tdc, 2,169 transistors, a supply ramp per 
 | supply ramp, first 1.2 ns | 1,228 at a fixed 1 ps step | 106 CPU-s; now paid once a corner |
 | quiet front end, 2 ns | 137 | chgtol 1e-17, 20 ps ceiling |
 | one conversion and its clear, first cut | 2,329 (673 rejected) | 225 CPU-s for a 4.6 ns cycle |
-| the same with the logic by d_cosim | 5,664 (1,728 rejected) | 474 CPU-s; holding the logic's inputs between samples did not help |
+| the same with the logic by d_cosim | 5,664 (1,728 rejected) | 474 CPU-s; any XSPICE instance costs this, see below |
 | one conversion after the lean front end | about 1,940 (1,380 accepted) | 141 CPU-s; Vernier about 440 points at 0.4 ps steps, clear about 600 |
 
 The step cannot simply grow. With the kit's flip-flops in the front end, chgtol 3e-17 and above
@@ -40,9 +40,18 @@ the ring running, a maximum step of 3 or 5 ps ends in NaN on a kit buffer.
 - Run (b) was also cut into reference cycles, each segment started from every node voltage
   of the segment before. It failed: the devices' internal nodes take no `.ic` and restart from
   0 V, and the ring lost about 1.4 DCO periods at each restart (e = 147 LSB one cycle after a
-  restart that started at e = 0). Run (b) is one continuous run again, with the logic by
-  d_cosim, at about 130 CPU-s a simulated ns (a 2 ns slice: 1,781 time points and 131 CPU-s
-  without the logic's bridges, more than twice that with them), so it runs 3 reference cycles.
+  restart that started at e = 0).
+- Run (b) with the logic by d_cosim took 8,088 time points (2,493 rejected, 541 CPU-s) for its
+  first 3.5 ns, against 3,294 (669 rejected, 231 CPU-s) with the fine code held by sources. The
+  count stayed the same with the logic's 65 inputs tied low (8,088), with its outputs left
+  unconnected (8,057), and with d_cosim gone and a single adc_bridge on ref driving a
+  d_inverter (7,982), or an adc_bridge on a constant node driving a dac_bridge (8,000): any
+  XSPICE event-driven instance in the deck costs the run about 2.5 times its points, whatever
+  it does. Run (b) now holds none. It is one continuous transient that the bench steps through
+  ngspice's pipe mode: the run stops at each TDC register instant, where the bench reads the
+  TDC and runs loop_core in Icarus over every reading so far, as run (a) does, and at each fine
+  register instant, where it alters the sources of the fine register's outputs. The stops add
+  two time points a cycle.
 
 **Still over budget.** See `signoff/pending` for the figures of the clean-clone CI run; the
 conversion (budget 15 CPU-s at tt) and runs (a) and (b) (20 CPU-min each) remain above their
