@@ -16,7 +16,8 @@ ARBITERS = 24       # q_f width; the last ARBITERS lag nodes are the arbiters' i
 TOP_COUNT = 34      # largest count(q_c) with a residue tap
 SWEEP_PS = 10.0     # the sweep around the operating point spans |dt| <= SWEEP_PS
 SWEEP_MIN = 5       # conversions the sweep needs
-ABSURD_PS = 1000.0  # a missing edge reads further off than this
+ABSURD_PS = 2000.0  # half the reference period: a real interval or lag is shorter, a missing edge
+                    # reads the preset 1 s or a crossing of another conversion, about 4 ns off
 EARLY_PS = 100.0    # a lag this large after the crossing is a node still settling from a clear
 
 # Conversion roles, by index in the deck
@@ -253,8 +254,8 @@ def flat_max(convs, tau, lsb):
 
 
 def code(c, ratio):
-    """The logic's reading, signed by lead."""
-    mag = c.nc * ratio + c.nf - BIAS
+    """The logic's reading at ref falling, signed by lead."""
+    mag = c.nc2 * ratio + c.nf2 - BIAS
     return mag if c.lead else -mag
 
 
@@ -267,7 +268,7 @@ def nonmono(convs, ratio):
 def slip(convs, tau):
     """Largest departure, in coarse steps, of stop - start - count*tau - residue from its median:
     a residue taken from the wrong tap departs by about one."""
-    offs = sorted(c.din - (c.nc - c.prev) * tau - c.res for c in convs.values())
+    offs = sorted(c.din - (c.nc2 - c.prev) * tau - c.res for c in convs.values())
     mid = offs[len(offs) // 2]
     return max(abs(x - mid) for x in offs) / tau
 
@@ -308,7 +309,7 @@ def figures(text, undecided=None):
     put(("lead_ok",), lambda: (lead_ok(convs),))
     f["prev_code_max"] = convs[7].nf
     put(("position_mismatch",),
-        lambda: (max(abs(math.floor(position(c)) - c.nf) for c in convs.values()),))
+        lambda: (max(abs(math.floor(position(c)) - c.nf2) for c in convs.values()),))
 
     low, high = sorted((convs[5], convs[6]), key=lambda c: c.nc)
     f["r1_boundaries_met"] = int(high.nc == low.nc + 1)
@@ -318,12 +319,15 @@ def figures(text, undecided=None):
         f["r1_nonmono"] = nonmono(convs, ratio)
     f["r1_slip_steps"] = slip(convs, tau)
 
+    # The range conversion is judged as the TDC register reads it on ref falling: at the top count
+    # the interval alone is over 1 ns at ss, so its code may settle after the 1.5 ns reading.
     def top():
         r = convs[8]
-        if r.nc != TOP_COUNT or r.lead != 1 or not 0 < r.nf < ARBITERS:
-            raise TransferError(f"the range conversion read count {r.nc}, code {r.nf}, not the top count")
-        return (r.dt,)
-    put(("range_ps",), top)
+        if r.nc2 != TOP_COUNT or r.lead != 1 or not 0 < r.nf2 < ARBITERS:
+            raise TransferError(f"the range conversion read count {r.nc2}, code {r.nf2} at ref "
+                                "falling, not the top count with a residue")
+        return (r.dt, int(r.nc == r.nc2 and r.nf == r.nf2))
+    put(("range_ps", "range_settled"), top)
     f["settled"] = int(all(c.nc == c.nc2 and c.nf == c.nf2 for c in convs.values() if c.role != "range"))
     f["cpu_s"] = cpu
     return f

@@ -147,9 +147,15 @@ Xlf23 0 vdd qf23 lf23 INVx1_ASAP7_75t_R
 set num_threads=1
 
 * ---- simulator ----------------------------------------------------------------------------------
-* A 20 ps ceiling with chgtol 1e-17 through the conversions. The ramp and the first clear, where
-* every node starts from 0 V, run at 1e-18, the setting known to start cleanly.
-set tmax = 20p
+* chgtol 1e-17 through the conversions, 1e-18 through the ramp and the first clear, where every
+* node starts from 0 V. The ceiling is 5 ps, not 20: at ff the cells of the stopped coarse line
+* sag together and then fall within one 20 ps step, and the transient stopped there on "Timestep
+* too small" (conversion 3, 12.86 ns). With 5 ps it runs on, for about 12% more time points.
+* Against a 1 ps ceiling at 1e-18 the 20 ps ceiling read stop - start 0.04 ps long, the residue
+* 0.003 ps short and the Vernier's stage steps within 0.01 ps (tt, dt = -10 ps). Going from 20 to
+* 5 ps moved fine_step_ps by under 0.2% and flat_max_lsb by under 0.01 LSB (tt, ss, and tt with
+* doubled wires).
+set tmax = 5p
 option chgtol=1e-18
 
 * ---- conversions --------------------------------------------------------------------------------
@@ -290,6 +296,10 @@ resume
 * and the lag f[n] - s[n] of the Vernier's two lines at every node, launch to last arbiter, in ps:
 *   tdclag K L0 .. L24
 * tra and trb are preset before every search, so a missing edge reads far off, not stale.
+* The range conversion is judged on the 1.95 ns counts, the last before the TDC register samples
+* on ref falling: its interval alone is over 1 ns at ss, so its fine code can come after 1.5 ns. The
+* coarse line's stop does not cut it short, because the line runs until the replica line started
+* by stop has run its length, so tap 39 (the residue tap of count 34) still rises.
 foreach k 0 1 2 3 4 5 6 7 8 9
   let ta = tref[$k]
   let t1 = tref[$k] + 1.5e-9
@@ -343,6 +353,19 @@ meas tran tp4 when v(xtdc.tap[4])=$&vh rise=1 td=$&ta
 meas tran tp30 when v(xtdc.tap[30])=$&vh rise=1 td=$&ta
 let tau = (tp30 - tp4)/26*1e12
 echo "coarse_step_ps = $&tau"
+
+* ---- time points --------------------------------------------------------------------------------
+* Accepted points of the ramp and of each conversion, from its ref edge to the next
+let inw = time lt tref[0]
+let np = mean(inw)*length(inw)
+echo "tdcpoints ramp $&np"
+foreach k 0 1 2 3 4 5 6 7 8 9
+  let ta = tref[$k]
+  let tb = ta + 4e-9
+  let inw = (time ge ta) and (time lt tb)
+  let np = mean(inw)*length(inw)
+  echo "tdcpoints $k $&np"
+end
 rusage all
 .endc
 .end

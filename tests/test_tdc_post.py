@@ -89,3 +89,29 @@ def test_ss_run(capsys):
     assert f["fine_step_ps"] == pytest.approx(3.52, abs=0.01)
     assert f["r1_slip_steps"] == pytest.approx(0.81, abs=0.01)
     assert "range_ps" not in f and "range_ps" in out.err
+
+
+def test_ss_range_over_a_nanosecond(capsys):
+    # the deck's lines of a run at ss (lean front end): the range conversion's interval is
+    # 1,060 ps and its fine code came between the 1.5 ns reading and ref falling
+    assert tdc_post.main(["tdc_post.py", str(CASES / "ss_range_late.log")]) == 0
+    f = printed(capsys)
+    assert f["range_ps"] == pytest.approx(1007.46)
+    assert f["range_settled"] == 0
+    assert f["settled"] == 1
+    assert f["fine_step_ps"] == pytest.approx(3.19, abs=0.01)
+    assert f["r1_slip_steps"] == pytest.approx(0.06, abs=0.01)
+
+
+def test_ss_wire2_range_not_read_by_ref_falling(capsys):
+    # with doubled wires at ss the top count's stop comes 1.57 ns after start, and the fine code
+    # is still 0 when ref falls: the range is not met, the other figures are printed
+    assert tdc_post.main(["tdc_post.py", str(CASES / "ss_wire2_range_unread.log")]) == 1
+    out = capsys.readouterr()
+    f = {}
+    for line in out.out.splitlines():
+        name, _, value = line.split()
+        f[name] = float(value)
+    assert "range_ps" not in f and "range_ps" in out.err
+    assert f["fine_step_ps"] == pytest.approx(3.53, abs=0.01)
+    assert f["r1_slip_steps"] < 0.1

@@ -35,29 +35,34 @@ def lags(res, steps, head=4):
     return out
 
 
-def conversion(k, dt, prev=0, gain=1.0, steps=None, lead_flip=False, head=4):
+def conversion(k, dt, prev=0, gain=1.0, steps=None, lead_flip=False, head=4, tau=TAU, early=None):
+    """The deck's two lines for one conversion; `early` (count, code) is the reading 1.5 ns after
+    ref where it differs from the one at ref falling."""
     steps = steps or [LSB] * transfer.ARBITERS
     i = ideal_interval(dt, gain)
     mag = abs(i)
-    nc = int(mag // TAU)
-    res = mag - nc * TAU + prev * TAU
+    nc = int(mag // tau)
+    res = mag - nc * tau + prev * tau
     lg = lags(res, steps, head)
     nf = sum(1 for x in lg[-transfer.ARBITERS:] if x > 0)
     lead = int(i > 0) ^ int(lead_flip)
-    run = f"tdcrun {k} {dt} {prev} {nc} {nf} {nc} {nf} {lead} {mag:.4f} {res:.4f}"
+    nc1, nf1 = early or (nc, nf)
+    run = f"tdcrun {k} {dt} {prev} {nc1} {nf1} {nc} {nf} {lead} {mag:.4f} {res:.4f}"
     lag = f"tdclag {k} " + " ".join(f"{x:.4f}" for x in lg)
     return run, lag
 
 
-def deck_log(gain=1.0, steps=None, lead_flip_at=None, drop=None, extra="", head=4):
+def deck_log(gain=1.0, steps=None, lead_flip_at=None, drop=None, extra="", head=4, tau=TAU,
+             range_early=None):
     """The deck's lines for an ideal TDC behind a delay D (pfd gain `gain` near dt = 0)."""
-    pair = dt_for(4 * TAU, gain)            # the count 3|4 boundary
-    dts = list(SWEEP) + [pair + 0.05 * TAU, pair - 0.05 * TAU, pair - 0.05 * TAU,
-                         dt_for(34.5 * TAU, gain), -D - 1.5 * TAU]
-    lines = ["Circuit: * run at tt", "coarse_step_ps = %g" % TAU]
+    pair = dt_for(4 * tau, gain)            # the count 3|4 boundary
+    dts = list(SWEEP) + [pair + 0.05 * tau, pair - 0.05 * tau, pair - 0.05 * tau,
+                         dt_for(34.5 * tau, gain), -D - 1.5 * tau]
+    lines = ["Circuit: * run at tt", "coarse_step_ps = %g" % tau]
     for k, dt in enumerate(dts):
         run, lag = conversion(k, dt, prev=int(k == 7), gain=gain, steps=steps,
-                              lead_flip=(k == lead_flip_at), head=head)
+                              lead_flip=(k == lead_flip_at), head=head, tau=tau,
+                              early=range_early if k == 8 else None)
         lines += [run, lag]
     lines.append("Total analysis time (seconds) = 123.4")
     if drop:
@@ -195,3 +200,53 @@ def test_early_edge_after_the_crossing_is_left_out():
     undecided = []
     figs = transfer.figures(text.replace(line, " ".join(f)), undecided)
     assert "gain_zero_ratio" not in figs and undecided
+
+
+SS_TAU, SS_STEPS = 31.0, [3.2] * transfer.ARBITERS    # a coarse step and a Vernier as at ss
+
+
+def test_range_over_a_nanosecond_is_read():
+    # at ss the top count spans about 1.06 ns: a long interval, not a missing edge
+    f = transfer.figures(deck_log(tau=SS_TAU, steps=SS_STEPS))
+    assert f["fine_step_ps"] == pytest.approx(SS_STEPS[0], rel=1e-3)
+    assert f["range_ps"] == pytest.approx(34.5 * SS_TAU - D)
+    assert f["range_settled"] == 1
+    assert f["r1_slip_steps"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_stale_start_or_stop_fails(sign):
+    # a missing stop keeps the last conversion's crossing (about 4 ns earlier), a missing start
+    # the same on the other side
+    text = deck_log(tau=SS_TAU, steps=SS_STEPS)
+    line = [l for l in text.splitlines() if l.startswith("tdcrun 8 ")][0]
+    f = line.split()
+    f[9] = f"{sign * 3950.0:.4f}"
+    with pytest.raises(transfer.TransferError, match="edge is missing"):
+        transfer.figures(text.replace(line, " ".join(f)))
+
+
+def test_range_read_at_ref_falling():
+    # the top count's Vernier had not decided 1.5 ns after ref, and had by ref falling
+    f = transfer.figures(deck_log(tau=SS_TAU, steps=SS_STEPS, range_early=(34, 0)))
+    assert f["range_ps"] == pytest.approx(34.5 * SS_TAU - D)
+    assert f["range_settled"] == 0
+    assert f["settled"] == 1
+
+
+def test_range_count_late_is_judged_at_ref_falling():
+    # a short early count (the coarse line still running at 1.5 ns) is no coarse slip
+    f = transfer.figures(deck_log(tau=SS_TAU, steps=SS_STEPS, range_early=(25, 0)))
+    assert f["r1_slip_steps"] == pytest.approx(0.0, abs=1e-3)
+    assert f["range_settled"] == 0
+
+
+def test_range_not_read_by_ref_falling_is_undecided():
+    text = deck_log(tau=SS_TAU, steps=SS_STEPS)
+    line = [l for l in text.splitlines() if l.startswith("tdcrun 8 ")][0]
+    f = line.split()
+    f[7] = "0"                                     # fine code 0 at ref falling
+    undecided = []
+    figs = transfer.figures(text.replace(line, " ".join(f)), undecided)
+    assert "range_ps" not in figs and "fine_step_ps" in figs
+    assert any(u.startswith("range_ps") for u in undecided)

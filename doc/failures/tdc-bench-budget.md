@@ -51,7 +51,10 @@ It was checked against a run of the first two conversions at chgtol 1e-18 with a
 | Vernier position (codes) | 4.9859 | 4.9882 | +0.0023 |
 | stage steps, arbiters 0 to 3 (ps) | 2.542 to 2.551 | 2.541 to 2.552 | under 0.01 |
 
-The stage steps agree within 0.4%, well inside the 4% that gain_zero_ratio is judged to.
+The stage steps agree within 0.4%, well inside the 4% that gain_zero_ratio is judged to. The
+ceiling is now 5 ps (doc/failures/tdc-coarse-stopped-line-sag.md). Against the 20 ps runs of the
+clean-clone CI run it moved fine_step_ps by under 0.2%, gain_zero_ratio by under 0.001 and
+flat_max_lsb by under 0.01 LSB (tt, ss, and tt with doubled wires), for about 12% more time points.
 
 **Cost.** Not met. The runs below are `signoff sim signoff/pll.toml tdc --corner tt,ss --at
 wire=1.0` (schematic, the front end as of that run), on the shared machine.
@@ -80,11 +83,45 @@ edge lies ahead of the stop allows 5 ps (it fired at tt with the edge 20 ps ahea
 crossing is searched from the conversion's ref edge, because at ss the Vernier's last nodes were
 still settling from the first clear 0.12 ns before it.
 
-**Open.** At ff the bench stops at 12.859 ns, 0.56 ns into conversion 3 (dt = 5 ps), on
-"Timestep too small". It did so in the run `--corner ff --at wire=1.0` with chgtol 1e-17 and in a
-scratch run with 1e-18 throughout, at the same instant, so the step setting is not the cause (not
-traced further; both runs had the Vernier with its new head stage). A tt run on the next front end
-read no tap 14 in conversion 0, because the coarse line now stops once stop has sampled it. The
-deck now takes the step it places with from the replica cells (sdly[0] to sdly[6]) and times the
-range conversion's stop from tap 0. That reads 15.3 ps at ff in the scratch run, but no run with
-these changes has yet reached its figures.
+**Since then.** The stop at ff came from the stopped coarse line (doc/failures/tdc-coarse-stopped-line-sag.md)
+and is avoided by the 5 ps ceiling. The post script's missing-edge bound took the range
+conversion at ss for a missing edge (doc/failures/tdc-bench-range-edge.md).
+
+**Where the points go.** A scratch run of the deck at tt (20 ps ceiling, the clean-clone CI
+netlists) wrote every node of conversion 1 (dt = -10 ps). Its 2,120 accepted points are split as
+in the table below. Over the whole scratch run, 27% of all points were rejected.
+
+| after the ref edge (ns) | activity | accepted points | mean step (ps) |
+|---|---|---|---|
+| 0 to 0.3 | input buffers, pfd, coarse line and selector until res_a | 301 | 1.0 |
+| 0.3 to 0.7 | Vernier conversion | 772 | 0.52 |
+| 0.7 to 1.95 | quiet | 63 | 19.8 |
+| 1.95 to 2.2 | ref and div fall through the input buffers and the pfd | 110 | 2.3 |
+| 2.2 to 2.6 | clear, the Vernier's lines reset | 791 | 0.51 |
+| 2.6 to 4.0 | quiet | 83 | 16.9 |
+
+The Vernier's conversion and reset take 1,563 of the 2,120 points. Every conversion serves a
+figure (table above), and the rest of a cycle is already at the ceiling, so no cut of the bench
+alone comes near 6 CPU-minutes. That needs the front end's own conversion near its budget of
+15 CPU-s, about 250 points, which is a change of the circuit (chiefly the Vernier's conversion
+and clear), not of the bench.
+
+**Runs with the 5 ps ceiling.** The runs below are `signoff sim signoff/pll.toml tdc --corner C
+--at wire=W` (schematic, the front end of the clean-clone CI run), beside the 20 ps runs of that
+CI run. CPU seconds depend on the load of the shared machine, so the time points are the better
+measure of cost.
+
+| corner | CPU-s, 20 ps | points, 20 ps | CPU-s, 5 ps | points, 5 ps (accepted) | fine_step_ps | range_ps |
+|---|---|---|---|---|---|---|
+| tt | 2,085 | 30,596 | 1,921 | 34,437 (26,079) | 2.36 | 690 |
+| ss | 1,769 | 25,836 | 1,720 | 29,098 (22,580) | 3.19 | 1,007 |
+| ff | stopped at 12.86 ns | 12,861 | 2,161 | 37,243 (28,174) | 1.79 | 504 |
+| tt, wire 2 | 2,000 | 29,662 | 1,928 | 33,185 (25,313) | 2.53 | 972 |
+| ss, wire 2 | 1,711 | 24,909 | 1,502 | 27,533 (21,416) | 3.54 | not read |
+| ff, wire 2 | 2,190 | 33,183 | 2,118 | 37,297 (27,987) | 1.88 | 664 |
+
+The deck now prints the accepted points of each conversion (tdcpoints). With the 5 ps ceiling a
+conversion takes 2,540 to 2,630 accepted points at tt, 2,220 to 2,330 at ss and 2,720 to 2,820
+at ff, and the range conversion 15 to 20% more. A scratch run at ff with a 10 ps ceiling also ran
+past the fall of conversion 3 (13,409 points to 13.6 ns against 14,398 at 5 ps), but it was not
+run through all ten conversions or at the other corners.
