@@ -18,7 +18,10 @@ module loop_core (
     input  logic        [23:0] alpha,    // UQ4.20 codes per fine LSB
     input  logic         [9:0] preset,   // D0
     input  logic               load,
-    output logic         [9:0] fine
+    output logic         [9:0] fine,
+    output logic signed [19:0] e,        // SQ12.8, the reading of the cycle just ended
+    output logic         [5:0] j,
+    output logic         [4:0] f
 );
     logic        lead_r;
     logic [39:0] qc_r;
@@ -35,12 +38,6 @@ module loop_core (
             qf_r   <= q_f;
         end
     end
-
-    logic signed [19:0] e;
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic [5:0]         j;   // counts, read by benches and logs only
-    logic [4:0]         f;
-    /* verilator lint_on UNUSEDSIGNAL */
 
     tdc_decode u_dec (
         .lead (lead_r), .q_c (qc_r), .q_f (qf_r), .r_cf (r_cf), .offset (offset),

@@ -1,38 +1,15 @@
 # ============================================================================================
 # test_rtl.py: loop logic in Icarus, Yosys and ngspice
 # ============================================================================================
-import os
-import shutil
 import subprocess
 import sys
 
 import pytest
 
-ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+from tests.rtl_tools import ROOT, build, run_vvp, tool
+
 RTL = ["rtl/tdc_decode.sv", "rtl/loop_filter.sv", "rtl/loop_core.sv"]
 WRAP = "benches/cosim/loop_cosim.sv"
-
-
-# a missing tool fails the test, never skips it
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH: the check cannot run")
-    return path
-
-
-def build(tmp_path, top, sources):
-    out = str(tmp_path / f"{top}.vvp")
-    p = subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-s", top, "-o", out] + sources,
-                       cwd=ROOT, capture_output=True, text=True)
-    assert p.returncode == 0, p.stdout + p.stderr
-    return out
-
-
-def run_vvp(vvp_file, args=(), cwd=None):
-    p = subprocess.run([tool("vvp"), "-n", vvp_file] + list(args), cwd=cwd,
-                       capture_output=True, text=True, timeout=300)
-    return p.returncode, p.stdout + p.stderr
 
 
 def expect_pass(name, rc, out):

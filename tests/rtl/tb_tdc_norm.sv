@@ -1,0 +1,61 @@
+// ============================================================================================
+// tb_tdc_norm.sv: TDC_NORM of normalise, R and r
+// ============================================================================================
+// The TDC has coarse/fine weight +rcf=R and the DCO a period of +r=P fine LSBs at mid code,
+// 10 % longer at code 0 than at code 1023. The readings are ideal, j = floor(P / R) and
+// f = floor(P - j R) + 3, and with tap_prev the residue is one coarse step longer. Prints r and
+// R. fail must be set exactly when P is outside 40..400 (+expect_fail=0|1), and R and r must
+// read within 0.25 LSB and 2 %.
+`timescale 1ps/1ps
+module tb_tdc_norm;
+    logic               clk = 0, rst_n = 0, start = 0;
+    logic signed [19:0] e = '0;
+    logic [5:0]         j = '0;
+    logic [4:0]         f = '0;
+    logic [9:0]         code, d0;
+    logic               cal, arm_cycle, tap_prev, div_rst, shorten, lengthen, done, fail;
+    logic [12:0]        r_cf;
+    logic [19:0]        r_tdc;
+    logic signed [6:0]  jump;
+    logic [23:0]        beta, alpha;
+    logic [31:0]        g;
+    real                rcf, period, p, res, r_read, rcf_read, p_mean;
+    integer             expect_fail, jj;
+
+    normalise dut (.clk, .rst_n, .start_tdc (start), .start_dco (1'b0), .start_gains (1'b0),
+                   .abort (1'b0), .n_div (5'd16), .e, .j, .f, .code, .cal, .arm_cycle, .tap_prev,
+                   .div_rst, .shorten, .lengthen, .done, .fail, .r_cf, .r_tdc, .d0, .jump, .beta,
+                   .alpha, .g);
+
+`include "unit_harness.svh"
+
+    // the reading of the cycle that ends at this edge, for the code and tap of that cycle
+    always @(posedge clk) begin
+        p = period * (1.0 - 0.1 * ($itor(code) - 512.0) / 1024.0);
+        if (tap_prev) p = p + rcf;
+        jj = $rtoi(period * (1.0 - 0.1 * ($itor(code) - 512.0) / 1024.0) / rcf);
+        res = p - jj * rcf;
+        #100;
+        j = (jj > 40) ? 6'd40 : 6'(jj);
+        f = (res + 3.0 >= 24.0) ? 5'd24 : 5'($rtoi(res + 3.0));
+    end
+
+    initial begin
+        need_plusargs($value$plusargs("rcf=%f", rcf) && $value$plusargs("r=%f", period) &&
+                      $value$plusargs("expect_fail=%d", expect_fail));
+        release_and_start();
+        wait_done(60);
+        check(done === 1'b1, "no done within 60 cycles");
+        #10;
+        r_read = r_tdc / 256.0;
+        rcf_read = r_cf / 256.0;
+        // mean period over the eight codes read, 64 + 128 k
+        p_mean = 0.0;
+        for (int k = 0; k < 8; k++) p_mean += period * (1.0 - 0.1 * (64.0 + 128.0 * k - 512.0) / 1024.0) / 8.0;
+        $display("r %0.3f R %0.3f (expected %0.3f, %0.3f) fail %b", r_read, rcf_read, p_mean, rcf, fail);
+        check(fail === 1'(expect_fail), $sformatf("fail = %b, expected %0d", fail, expect_fail));
+        check(expect_fail || !(rcf_read < rcf - 0.25 || rcf_read > rcf + 0.25 ||
+                               r_read < 0.98 * p_mean || r_read > 1.02 * p_mean), "r or R off");
+        report("tb_tdc_norm");
+    end
+endmodule
