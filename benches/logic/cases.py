@@ -1,0 +1,476 @@
+# ============================================================================================
+# cases.py: cases of the logic bench (cocotb)
+# ============================================================================================
+import re
+from dataclasses import replace
+
+import cocotb
+
+import plants
+from harness import (A_ALPHA, A_BAND, A_BETA, A_CTRL, A_FINE, A_G_DCO, A_LOCK_TIME, A_N,
+                     A_OFFSET, A_OVR, A_OVR_ALPHA, A_OVR_BETA, A_OVR_R, A_OVR_R_CF, A_R_CF,
+                     A_R_TDC, A_STATUS, E_LOCK, E_LOST, LOCK_BUDGET, STATES, Loop, Record)
+
+LOCKED = STATES.index("LOCKED")
+FAIL = STATES.index("FAIL")
+HOLD = 64
+TIMEOUT_US = 100
+
+
+def is_locked(row):
+    return row["lock"] == 1
+
+
+# --------------------------------------------------------------------------------------------
+# shared steps
+# --------------------------------------------------------------------------------------------
+async def reach_lock(loop, rec, budget=LOCK_BUDGET, label="lock", since=None):
+    """Run from reset release (or cycle `since`) to LOCKED and check the lock; returns the lock
+    cycle or None."""
+    start = loop.release if since is None else since
+    row = await loop.run(budget + 50 - (loop.k - start), until=is_locked)
+    if row is None:
+        last = loop.rows[-1]
+        rec.check(False, f"{label} within {budget} cycles",
+                  f"no lock by cycle {last['k'] - start}: state {loop.state_name(last)} "
+                  f"band {last['band']} fine {last['fine']}")
+        return None
+    cycles = row["k"] - start
+    rec.check(cycles <= budget, f"{label} within {budget} cycles", f"{cycles} cycles")
+    held, window = loop.lock_window_held(row["k"])
+    rec.check(held, f"{label}: |e| <= 8 LSB over the 16 readings behind it",
+              " ".join(f"{e:.1f}" for e in window))
+    return row["k"]
+
+
+async def hold_lock(loop, rec, n, cycles=HOLD, label="lock"):
+    """Lock, oe and |e| held for `cycles` cycles, at n times the reference."""
+    rows = [await loop.cycle() for _ in range(cycles)]
+    dropped = [r["k"] for r in rows if not r["lock"] or not r["oe"]]
+    rec.check(not dropped, f"{label}: lock and oe held {cycles} cycles",
+              f"dropped at {dropped[0]}" if dropped else "")
+    worst = max(abs(r["e"]) for r in rows)
+    rec.check(worst <= E_LOCK, f"{label}: |e| <= 8 LSB while held", f"worst {worst:.2f} LSB")
+    ratio = sum(r["f_mean"] for r in rows) * loop.p.t_ref / len(rows)
+    rec.check(abs(ratio / n - 1) < 1e-3, f"{label}: DCO at {n} times the reference",
+              f"{ratio:.4f}")
+    return rows
+
+
+async def check_gain(loop, rec, n, label="K"):
+    """K = N g r beta from the plant's own figures at the locked band and code, and R."""
+    beta = await loop.read(A_BETA) / 2**20
+    r_cf = await loop.read(A_R_CF) / 256
+    row = loop.rows[-1]
+    k = plants.loop_gain(loop.p, n, row["band"], row["fine"], beta)
+    rec.figure(re.sub(r"\W+", "_", label.lower()), round(k, 4))
+    rec.check(abs(k / plants.K_LOOP - 1) <= 0.08, f"{label}: K within 8% of 0.165",
+              f"K {k:.4f} at band {row['band']} code {row['fine']}, beta {beta:.4f}")
+    rec.check(abs(r_cf / loop.p.ratio_r - 1) <= 0.01, f"{label}: R_CF within 1% of R",
+              f"R_CF {r_cf:.3f}, R {loop.p.ratio_r}")
+    return k
+
+
+async def bring_up(dut, params, case, log):
+    rec = Record(case, log)
+    loop = Loop(dut, params, rec)
+    await loop.start()
+    await loop.set_offset()
+    return loop, rec
+
+
+def finish(loop, rec):
+    loop.dump(rec.case)
+    loop.check_oe()
+    rec.end()
+    assert rec.misses == 0, f"{rec.misses} checks missed"
+
+
+def fail_state_held(loop, rec, rows, label):
+    bad = [r["k"] for r in rows if not (r["state"] == FAIL and r["cal_fail"] and not r["lock"]
+                                       and not r["oe"] and r["band"] == 32 and r["fine"] == 512)]
+    rec.check(not bad, f"{label}: FAIL held with cal_fail, band 32, code 512, oe and lock low",
+              f"first bad cycle {bad[0]}: {rows[[r['k'] for r in rows].index(bad[0])]}"
+              if bad else f"{len(rows)} cycles")
+
+
+# --------------------------------------------------------------------------------------------
+# cases
+# --------------------------------------------------------------------------------------------
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def cold_lock(dut):
+    """Reset release to LOCKED at N = 16 with band search and normalisation."""
+    loop, rec = await bring_up(dut, plants.TT, "cold_lock", dut._log)
+    k = await reach_lock(loop, rec)
+    if k is not None:
+        rec.figure("lock_cycles", k - loop.release)
+        rec.figure("lock_time_us", (k - loop.release) * 4e-3)
+        await hold_lock(loop, rec, 16)
+        await check_gain(loop, rec, 16)
+        counted = await loop.read(A_LOCK_TIME)
+        rec.check(0 < counted <= k - loop.release, "LOCK_TIME counts the lock's cycles",
+                  f"LOCK_TIME {counted}, bench {k - loop.release}")
+    finish(loop, rec)
+
+
+async def write_n(loop, rec, value, label):
+    """An accepted N write; oe must fall before n or band move and before the sequencer sets a
+    code of its own [S3]. Returns the cycle whose rising edge takes the write."""
+    err = await loop.write(A_N, value)
+    rec.check(err == 0, f"{label}: N = {value} accepted without pslverr", f"pslverr {err}")
+    taken = loop.k
+    before = loop.rows[-1]
+    rows = [await loop.cycle() for _ in range(8)]
+    oe_low = next((r["k"] for r in rows if not r["oe"]), None)
+    previous = [before] + rows[:-1]
+    moved = next((r["k"] for r, p in zip(rows, previous)
+                  if (r["n"], r["band"]) != (before["n"], before["band"])
+                  or (r["drive"] and r["fine"] != p["fine"])), None)
+    rec.check(oe_low is not None and (moved is None or oe_low < moved),
+              f"{label}: oe low before n, band or a sequencer code move",
+              f"oe low at {oe_low}, first move at {moved}, write taken at {taken}")
+    rec.check(rows[-1]["n"] == value, f"{label}: n = {value} in force", f"n {rows[-1]['n']}")
+    return taken
+
+
+def in_window(params, n, band):
+    code = plants.target_code(params, n, band)
+    return code is not None and 102 <= code <= 921
+
+
+def check_window(loop, rec, params, n):
+    band = loop.rows[-1]["band"]
+    rec.check(in_window(params, n, band), "locked in a band whose D0 is within 10..90%",
+              f"band {band}, target code {plants.target_code(params, n, band)}")
+
+
+async def lock_and_hold(loop, rec, n, label="lock", since=None):
+    k = await reach_lock(loop, rec, label=label, since=since)
+    if k is None:
+        return None
+    await hold_lock(loop, rec, n, label=label)
+    return k
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def n_change(dut):
+    """N 16 -> 10 -> 16 from lock: relock each way, oe gated ahead of every change."""
+    loop, rec = await bring_up(dut, plants.TT, "n_change", dut._log)
+    if await lock_and_hold(loop, rec, 16) is not None:
+        for value, name in ((10, "relock_time_us_down"), (16, "relock_time_us_up")):
+            taken = await write_n(loop, rec, value, f"N {value}")
+            k = await lock_and_hold(loop, rec, value, label=f"relock N {value}", since=taken)
+            if k is None:
+                break
+            rec.figure(name, (k - taken) * 4e-3)
+            await check_gain(loop, rec, value, label=f"K N {value}")
+    finish(loop, rec)
+
+
+async def reach_fail(loop, rec, label):
+    row = await loop.run(LOCK_BUDGET, until=lambda r: r["state"] == FAIL)
+    if row is None:
+        last = loop.rows[-1]
+        rec.check(False, f"{label}: FAIL within {LOCK_BUDGET} cycles",
+                  f"state {loop.state_name(last)} at cycle {last['k'] - loop.release}")
+        return
+    rec.check(True, f"{label}: FAIL within {LOCK_BUDGET} cycles", f"{row['k'] - loop.release}")
+    await loop.cycle()
+    rows = [await loop.cycle() for _ in range(HOLD)]
+    fail_state_held(loop, rec, rows, label)
+    status = await loop.read(A_STATUS)
+    rec.check(status & 0xF == FAIL and status >> 6 & 1 and not status >> 4 & 1
+              and not status >> 7 & 1, f"{label}: STATUS reads FAIL, cal_fail, no lock, no oe",
+              f"STATUS {status:#x}")
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def cal_range_miss(dut):
+    """A DCO at half speed (every band below 4 GHz): the search rails and ends in FAIL."""
+    loop, rec = await bring_up(dut, plants.scaled_dco(plants.TT, 0.5), "cal_range_miss",
+                               dut._log)
+    await reach_fail(loop, rec, "range miss")
+    finish(loop, rec)
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def cal_r_low(dut):
+    """A 6.5 ps Vernier LSB with R = 4 (typical set so changed): r near 38, under 40, FAIL."""
+    t_res = 6.5e-12
+    params = replace(plants.TT, t_res=t_res, ratio_r=4,
+                     front_skew=12.5 * t_res - plants.TT.pfd_div_delay)
+    loop, rec = await bring_up(dut, params, "cal_r_low", dut._log)
+    await reach_fail(loop, rec, "r below 40")
+    r_tdc = await loop.read(A_R_TDC) / 256
+    rec.check(30 < r_tdc < 40, "r below 40 as measured", f"R_TDC {r_tdc:.1f}")
+    finish(loop, rec)
+
+
+async def disturb(loop, rec, label, n=16):
+    """Loss of lock within 8 cycles with oe low, then relock and hold."""
+    start = loop.k
+    row = await loop.run(8, until=lambda r: not r["lock"])
+    rec.check(row is not None and not row["oe"], f"{label}: lock and oe fall within 8 cycles",
+              f"at cycle {row['k'] - start}" if row else "lock held")
+    before = [r for r in loop.rows if start <= r["k"] < (row["k"] if row else loop.k)]
+    far = sum(1 for r in before if abs(r["e"]) > E_LOST)
+    rails = sum(1 for r in before if r["fine"] in (0, 1023))
+    rec.check(far >= 4 or rails, f"{label}: lock lost only after 4 readings over 32 LSB or a rail",
+              f"{far} readings over 32 LSB, {rails} cycles on a rail")
+    status = await loop.read(A_STATUS)
+    rec.check(status >> 5 & 1, f"{label}: STATUS.lol set", f"STATUS {status:#x}")
+    await loop.write(A_STATUS, 1 << 5)
+    k = await lock_and_hold(loop, rec, n, label=f"{label} relock", since=start)
+    if k is not None:
+        rec.figure(f"{label.replace(' ', '_')}_relock_us", (k - start) * 4e-3)
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def lock_loss(dut):
+    """A 1 ns reference phase step, then a +6% DCO step: loss of lock, recovery each time."""
+    loop, rec = await bring_up(dut, plants.TT, "lock_loss", dut._log)
+    if await lock_and_hold(loop, rec, 16) is not None:
+        loop.ref_delay = 1e-9
+        await disturb(loop, rec, "phase step")
+        faster = plants.scaled_dco(plants.TT, 1.06)
+        loop.plant.p = loop.p = faster
+        await disturb(loop, rec, "frequency step")
+    finish(loop, rec)
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def registers(dut):
+    """Reset values, read-back, refused N (9, 17), unmapped addresses, then lock at N = 12."""
+    loop, rec = await bring_up(dut, plants.TT, "registers", dut._log)
+    resets = ((A_CTRL, 0x1), (A_N, 16), (A_OVR, 0x02002000), (A_OVR_R_CF, 2048),
+              (A_OVR_BETA, 0x100000), (A_OVR_ALPHA, 0x4000), (A_OVR_R, 0x6E00),
+              (A_OFFSET, loop.offset & 0xFFFFF))
+    for addr, value in resets:
+        got = await loop.read(addr)
+        rec.check(got == value, f"register {addr:#04x} reads {value:#x} after reset", f"{got:#x}")
+    for addr, value in ((A_OVR_BETA, 0xA5A5A5), (A_OVR_ALPHA, 0x5A5A5A), (A_OVR_R, 0xC3C3C),
+                        (A_OVR_R_CF, 0x1234)):
+        await loop.write(addr, value)
+        got = await loop.read(addr)
+        rec.check(got == value, f"register {addr:#04x} reads back {value:#x}", f"{got:#x}")
+
+    for bad in (9, 17):
+        err = await loop.write(A_N, bad)
+        rec.check(err == 1, f"N = {bad} refused with pslverr", f"pslverr {err}")
+        got = await loop.read(A_N)
+        status = await loop.read(A_STATUS)
+        rec.check(got == 16 and loop.rows[-1]["n"] == 16 and status >> 8 & 1,
+                  f"N = {bad}: N stays 16, STATUS.refused set",
+                  f"N {got}, n {loop.rows[-1]['n']}, STATUS {status:#x}")
+        await loop.write(A_STATUS, 1 << 8)
+        status = await loop.read(A_STATUS)
+        rec.check(not status >> 8 & 1, f"N = {bad}: STATUS.refused clears", f"{status:#x}")
+
+    for addr in (0x48, 0x02, 0xFC):
+        _, err = await loop.apb(False, addr)
+        rec.check(err == 1, f"unmapped address {addr:#04x} ends with pslverr", f"pslverr {err}")
+    _, err = await loop.apb(False, A_STATUS)
+    rec.check(err == 0, "a mapped read has no pslverr", f"pslverr {err}")
+
+    taken = await write_n(loop, rec, 12, "N 12")
+    k = await lock_and_hold(loop, rec, 12, since=taken)
+    if k is not None:
+        status = await loop.read(A_STATUS)
+        rec.check(status & 0xF == LOCKED and status >> 4 & 1 and status >> 7 & 1
+                  and not status >> 6 & 1, "STATUS reads LOCKED, lock, oe", f"{status:#x}")
+        for addr, name in ((A_BAND, "band"), (A_FINE, "fine")):
+            got = await loop.read(addr)
+            rec.check(abs(got - loop.rows[-1][name]) <= (0 if name == "band" else 8),
+                      f"{name.upper()} reads the {name} in use",
+                      f"{got} against {loop.rows[-1][name]}")
+        g = await loop.read(A_G_DCO) / 2**32
+        row = loop.rows[-1]
+        f = loop.p.dco_frequency(row["band"], row["fine"])
+        g_true = (loop.p.dco_frequency(row["band"], 768) - loop.p.dco_frequency(row["band"], 256)
+                  ) / 512 / f
+        rec.check(abs(g / g_true - 1) <= 0.04, "G_DCO within 4% of the plant's g",
+                  f"G_DCO {g:.3e}, plant {g_true:.3e}")
+        alpha = await loop.read(A_ALPHA)
+        beta = await loop.read(A_BETA)
+        rec.check(alpha == beta >> 6, "ALPHA is BETA / 64 in lock", f"{alpha} {beta}")
+    finish(loop, rec)
+
+
+async def lock_at_16(dut, params, case, moved=None):
+    """Cold lock, hold and gains at N = 16. With `moved` the plant changes to it when the band
+    search ends, and the band it locks in must place D0 within 10..90%."""
+    loop, rec = await bring_up(dut, params, case, dut._log)
+    if moved is not None:
+        row = await loop.run(300, until=lambda r: r["state"] == STATES.index("TDC_NORM"))
+        rec.check(row is not None, "search ends", "")
+        loop.plant.p = loop.p = moved
+    if await lock_and_hold(loop, rec, 16) is not None:
+        if moved is not None:
+            check_window(loop, rec, moved, 16)
+        await check_gain(loop, rec, 16)
+    finish(loop, rec)
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def ratio_6(dut):
+    """R = 6 at the typical coarse step (Vernier LSB 3.55 ps) [R4]."""
+    await lock_at_16(dut, plants.with_ratio(plants.TT, 6), "ratio_6")
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def ratio_10(dut):
+    """R = 10 at the typical coarse step (Vernier LSB 2.13 ps) [R4]."""
+    await lock_at_16(dut, plants.with_ratio(plants.TT, 10), "ratio_10")
+
+
+def d0_90_plant():
+    """The typical DCO scaled so that band 30 reaches 2.5 GHz at code 921 (90%)."""
+    band, d0 = 30, 921
+    params = plants.scaled_dco(plants.TT, 2.5e9 / plants.TT.dco_frequency(band, d0))
+    return params, band, d0
+
+
+async def preset_d0_90(loop, rec, params, band, d0):
+    """Band, D0, R, r and gains through the override registers, then N = 10."""
+    f = params.dco_frequency(band, d0)
+    r = 1 / (f * params.t_res)
+    g = (params.dco_frequency(band, 768) - params.dco_frequency(band, 256)) / 512 / f
+    beta = plants.K_LOOP / (10 * g * r)
+    for addr, value in ((A_OVR_R_CF, round(params.ratio_r * 256)), (A_OVR_R, round(r * 256)),
+                        (A_OVR_BETA, round(beta * 2**20)), (A_OVR_ALPHA, round(beta * 2**14)),
+                        (A_OVR, 1 | band << 8 | d0 << 16)):
+        await loop.write(addr, value)
+    return await write_n(loop, rec, 10, "N 10")
+
+
+async def align_from_d0_90(loop, rec, taken):
+    """ALIGN and ACQUIRE from the preset: lock within their budgets, no rail, no restart."""
+    budget = 20 + 120 + 16
+    k = await reach_lock(loop, rec, budget=budget, since=taken)
+    rows = [r for r in loop.rows if r["k"] >= taken]
+    # a clamped code is allowed in ACQUIRE, an integrator that winds up against it is not
+    # (the code and the integrator in a row are both set by that row's edge)
+    wound = [q["k"] for r, q in zip(rows, rows[1:]) if q["state"] == STATES.index("ACQUIRE")
+             and ((q["fine"] == 1023 and q["integ"] > r["integ"])
+                  or (q["fine"] == 0 and q["integ"] < r["integ"]))]
+    clamped = sum(1 for r in rows if r["state"] == STATES.index("ACQUIRE")
+                  and r["fine"] in (0, 1023))
+    rec.check(not wound, "integrator held while the code is clamped in ACQUIRE",
+              f"wound at {wound[0]}" if wound else f"{clamped} cycles clamped")
+    restarts = [r["k"] for r in rows[8:] if r["state"] in (0, 1)]
+    rec.check(not restarts, "no return to START or BAND", f"at {restarts[0]}" if restarts else "")
+    if k is not None:
+        await hold_lock(loop, rec, 10)
+        await check_gain(loop, rec, 10)
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def d0_90_n10(dut):
+    """D0 at 90% with N = 10 [R10], preset right after reset while the band search runs. The
+    search places a target below mid, so band, D0 and gains come through the override
+    registers and the run starts at ALIGN."""
+    params, band, d0 = d0_90_plant()
+    loop, rec = await bring_up(dut, params, "d0_90_n10", dut._log)
+    taken = await preset_d0_90(loop, rec, params, band, d0)
+    await align_from_d0_90(loop, rec, taken)
+    finish(loop, rec)
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def d0_90_n10_from_lock(dut):
+    """As d0_90_n10, preset from lock at N = 16, when no calibration engine is running."""
+    params, band, d0 = d0_90_plant()
+    loop, rec = await bring_up(dut, params, "d0_90_n10_from_lock", dut._log)
+    if await reach_lock(loop, rec) is not None:
+        taken = await preset_d0_90(loop, rec, params, band, d0)
+        await align_from_d0_90(loop, rec, taken)
+    finish(loop, rec)
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def ff_n14_count_low(dut):
+    """An ff-like plant (typical set 10.2% faster, delays 10.2% shorter, so band 16 runs 5.4%
+    over 3.5 GHz at mid code) with N = 14, and one divider edge dropped in the band-16 window
+    of the search, so that its count reads one low [R6]."""
+    params = plants.fast_corner(plants.TT, 3.5e9 * 1.054 / plants.TT.dco_frequency(16, 512))
+    loop, rec = await bring_up(dut, params, "ff_n14_count_low", dut._log)
+    dropped = []
+
+    def drop_one(lp, t):
+        row = lp.rows[-1]
+        at_16 = [r for r in lp.rows[-4:] if r["band"] == 16 and r["state"] == 1]
+        if not dropped and len(at_16) == 4:
+            dropped.append(row["k"])
+            return False
+        return True
+
+    loop.edge_filter = drop_one
+    taken = await write_n(loop, rec, 14, "N 14")
+    k = await reach_lock(loop, rec, since=taken)
+    rec.check(dropped, "a divider edge was dropped at band 16", f"cycle {dropped}")
+    if k is not None:
+        await hold_lock(loop, rec, 14)
+        check_window(loop, rec, params, 14)
+        await check_gain(loop, rec, 14)
+    finish(loop, rec)
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def dco_plus_8(dut):
+    """The DCO 8% fast from the end of the band search on [R5]."""
+    await lock_at_16(dut, plants.TT, "dco_plus_8", plants.scaled_dco(plants.TT, 1.08))
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def dco_minus_8(dut):
+    """The DCO 8% slow from the end of the band search on [R5]."""
+    await lock_at_16(dut, plants.TT, "dco_minus_8", plants.scaled_dco(plants.TT, 0.92))
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def restart_phase(dut):
+    """Cold locks with the DCO's phase at reset release swept over a period in eighths, so
+    every divider restart lands at another phase [S2]."""
+    rec = Record("restart_phase", dut._log)
+    worst = 0
+    for step in range(8):
+        loop = Loop(dut, plants.TT, rec)
+        await loop.start()
+        loop.plant.phase = step / 8
+        await loop.set_offset()
+        label = f"phase {step}/8"
+        k = await reach_lock(loop, rec, label=label)
+        if k is None:
+            continue
+        worst = max(worst, k - loop.release)
+        await hold_lock(loop, rec, 16, cycles=32, label=label)
+        await check_gain(loop, rec, 16, label=f"K {label}")
+        loop.check_oe()
+    rec.figure("worst_lock_cycles", worst)
+    rec.end()
+    assert rec.misses == 0, f"{rec.misses} checks missed"
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def gain_spread(dut):
+    """K over R = 6..10 and three DCO speeds (0.985, 1, 1.015 of the typical set), so the
+    calibration's residues fall differently each time [S4]."""
+    rec = Record("gain_spread", dut._log)
+    gains = []
+    for ratio in (6, 7, 8, 9, 10):
+        for speed in (0.985, 1.0, 1.015):
+            params = plants.scaled_dco(plants.with_ratio(plants.TT, ratio), speed)
+            loop = Loop(dut, params, rec)
+            await loop.start()
+            await loop.set_offset()
+            label = f"R {ratio} speed {speed}"
+            if await reach_lock(loop, rec, label=label) is None:
+                continue
+            await loop.run(8)
+            gains.append(await check_gain(loop, rec, 16, label=f"K {label}"))
+            loop.check_oe()
+    if gains:
+        rec.figure("k_min", round(min(gains), 4))
+        rec.figure("k_max", round(max(gains), 4))
+    rec.end()
+    assert rec.misses == 0, f"{rec.misses} checks missed"
