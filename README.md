@@ -23,7 +23,10 @@ item listed in `signoff/pending`.
 The tools themselves (ngspice, xschem, Icarus Verilog, Yosys, signoff) come with the design
 machine. `.ci/run` installs the apt packages it uses, runs the two commands above with an empty
 HOME, prints `signoff/pending`, the CI wall time and its CPU time. Other targets: `make cosim-demo`
-(the logic inside ngspice at tt, ss and ff) and `make synth-check` (Yosys on the loop logic).
+(the loop logic inside ngspice by d_cosim at tt, ss and ff), `make synth-check` and
+`make synth-ctrl` (Yosys on the loop logic and on the whole control logic), and `make regs-gen`
+(the C header `include/adpll_regs.h` and the register table `doc/regs.md` from
+`rtl/adpll_regs.rdl` by PeakRDL, which `pip install -e '.[regs]'` installs).
 
 ## Block diagram
 
@@ -35,6 +38,7 @@ HOME, prints `signoff/pending`, the CI wall time and its CPU time. Other targets
                  │  clr (ref fall + 200 ps) ───┼───►│ edges)  │            └────────────────────────┘────┤
                  │  ┌──────────────── logic (SystemVerilog, clocked by ref) ◄─────────────────────────┘
                  └─►│ TDC register (ref falling) ─► e = ±(q_c·R + q_f − 3) ─► PI ─► fine code (ref rising)
+                    │ sequencer · band search · normalisation (r, R, g, D0) · lock detect · APB registers
                     └────────┬───────────────────────────────────────────────────────────────
                      fine[9:0], band[5:0]                                      n[4:0], div_rst, oe
                              ▼                                                     ▼
@@ -47,9 +51,12 @@ HOME, prints `signoff/pending`, the CI wall time and its CPU time. Other targets
 Leaf cells are xschem schematics in `xschem/` (`pfd`, `cal_mux`, `tdc_coarse`, `tdc_sel`,
 `tdc_vernier`, `dco_ring`, `dco_dac`, `div23`, `outbuf`); the levels above them (`tdc`, `dco`,
 `divider`, `pll_front`, `pll_top`) are hand-written SPICE in `spice/`; block benches and the loop
-bench in `benches/`; the loop logic in `rtl/` and its d_cosim wrapper in `benches/cosim/`;
-measurements in `angletick/`; tests in `tests/`; the design review table in
-`doc/design_review.rst`; design failures met on the way in `doc/failures/`.
+bench in `benches/`; the control logic in `rtl/` (`adpll_ctrl` and its parts, the register
+source `adpll_regs.rdl`), the loop logic's d_cosim wrapper and Icarus benches in
+`benches/cosim/`, and the logic's self-checking bench (cocotb around the model) in
+`benches/logic/`; the edge-by-edge model `angletick/model.py` beside the measurements in
+`angletick/`; tests in `tests/`; the design review table in `doc/design_review.rst`; design
+failures met on the way in `doc/failures/`.
 
 ## Results
 
@@ -136,20 +143,51 @@ edge and at ff it stopped on a time step, so those corners give no fine step yet
    so far and sets the next code, and the behavioural DCO and divider (f(code) and the delay
    fitted above) carry the phase to the next divider edge. Lock is |e| <= 8 LSB for 16 cycles, then
    held; the static phase error is the mean of the last 10 cycles' div - ref at the pfd's inputs.
-3. **Run (b)**, beside run (a), at tt only: every block on transistors (`pll_top`) with the logic
-   by d_cosim, started in lock at N = 16 from the saved states, with a 10 ps reference phase step
-   at the second cycle: the DCO count per divider period, the sign of the correction in the next
-   cycle, the reference spur at `clk_out` before the correction. It costs about 130 CPU-s a
-   simulated ns, so it runs 3 cycles where lock_typical asks ten, and `lock_typical` stays open.
+3. **Run (b)**, beside run (a), at tt only: every block on transistors (`pll_top`), started in
+   lock at N = 16 from the saved states, with a 10 ps reference phase step at the second cycle,
+   for eleven reference cycles (ten divider periods counted): the DCO count per divider period,
+   the sign of the correction in the next cycle, |e| within 8 LSB throughout, and the reference
+   spur at `clk_out` before the correction. The logic acts through the bench, not d_cosim: ngspice
+   runs in pipe mode and stops at each TDC register instant, where the bench reads the TDC and
+   loop_core (Icarus) takes every reading so far, and at each fine register instant, where the
+   new code goes onto the sources of the fine register's outputs, which drive the DAC through kit
+   buffers. Any XSPICE instance in the deck cost the run 2.5 times its time points
+   (`doc/failures/loop-sim-cost.md`). The d_cosim wrapper (`benches/cosim/`, `make cosim-demo`)
+   stays as the logic's entry into a deck.
 
 `locked` is printed at tt only and is 1 only if both runs show lock. Every run that stops on a time step is made again with a
 tighter setting and counted (`step_retries`). The time steps, and where the CPU goes, are in
 `doc/failures/loop-sim-cost.md` and `doc/failures/loop-step-control.md`.
 
+## The control logic and its bench
+
+`rtl/adpll_ctrl.sv` is the loop's logic, clocked by ref: the TDC register, decode and PI filter
+of `loop_core`, and around them the sequencer (START, BAND, TDC_NORM, DCO_NORM, ALIGN, ACQUIRE,
+LOCKED, FAIL), the band search, the normalisation of r, R, g and D0 that sets beta and alpha,
+lock detection, the divider-domain counter (Gray code and two flops) and the APB3 register
+block. The registers come from one SystemRDL source, `rtl/adpll_regs.rdl`; the C header
+`include/adpll_regs.h` and the register table `doc/regs.md` are generated from it by PeakRDL
+(`make regs-gen`), while `rtl/regs.sv` is written by hand against it, because PeakRDL-regblock's
+output does not compile in Icarus (`doc/regs_block.md`). Icarus unit tests are in `tests/rtl/`
+(run by `tests/test_rtl.py` and `tests/test_rtl_ctrl.py`); Yosys synthesises the top with
+`make synth-ctrl`.
+
+The `logic` bench (`benches/logic/`, no corners) drives `adpll_ctrl` in Icarus with cocotb,
+closing the loop cycle by cycle around the edge-by-edge model `angletick/model.py` at its
+typical parameter set, scaled where a case needs another plant (each case says how). It prints
+`failures`, `cases`, `reset_unknowns` (from the Icarus reset test), `lock_time_us`,
+`relock_time_us` and `case_<name>` for each case. Its cases are cold lock; N written 16 -> 10 ->
+16; calibrations that cannot succeed (DCO range, r below 40); loss of lock and recovery;
+registers with refused N = 9 and 17; R = 6 and 10; D0 at 90% with N = 10 (from the search and
+from lock); a fast plant with N = 14 and a count one low; the DCO 8% fast and 8% slow after the
+search; the divider's restart phase swept; K over R = 6..10 and DCO speeds 0.985..1.015. Every
+case also checks that `oe` is high only in LOCKED. These are model runs, not transistor runs.
+
 ## What is not done
 
 Every row of the specification not yet met, every part not yet built and every simulation budget
 still missed stands in `signoff/pending`, with its reason and best figure; CI prints that list.
-Not run at all so far: the mismatch bench (`tdc_mc`), the model, the power bench, the logic's
-sequencer, band search, normalisation, lock detection and registers, the OpenROAD flow, the
-faults, the crossings runs and the doubled-wire report (other than the TDC's stretch row).
+Not run at all so far: the mismatch bench (`tdc_mc`), the model's own bench (its rows at every
+corner, fitted to block measurements, and the jitter estimate), the power bench, the OpenROAD
+flow, the faults, the crossings runs and the doubled-wire report (other than the TDC's stretch
+row).
