@@ -60,26 +60,28 @@ failures met on the way in `doc/failures/`.
 
 ## Results
 
-From the clean-clone run of `.ci/run` on commit 46f6db8 (2026-12-20, HOME empty, CI wall time
-83 min 49 s, CI CPU time 372 CPU-min, verdict SIGNOFF OPEN, exit 0). Every figure is from the schematic
-(pre-layout netlists with estimated wire loads); none is from the model or an extracted layout.
-The table is the one `signoff run` wrote (build/signoff/pll/spec/table.md); rows not met are open
-and listed, with their reasons, in `signoff/pending`.
+From the clean-clone run of `.ci/run` on commit c3286b6 (2026-12-20, HOME empty, CI wall time
+62 min 58 s, CI CPU time 329 CPU-min 40 s, 401 unit tests passed, verdict SIGNOFF OPEN, exit 0).
+The figures of the analog rows are from the schematic (pre-layout netlists with estimated wire
+loads), none from an extracted layout; the three logic rows are from the logic bench, the RTL in
+Icarus around the model. The table is the one `signoff run` wrote
+(build/signoff/pll/spec/table.md); rows not met are open and listed, with their reasons, in
+`signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | DCO lowest frequency, lowest band and fine code (transistors) | at most 2.5 | 2.0376 | GHz | ff | 1.17 | 2.0376 | met on the schematic |
 | DCO highest frequency, highest band and fine code (transistors) | at least 4 | 4.5842 | GHz | ss | 4.5842 | 7.1612 | met on the schematic |
 | least overlap of adjacent bands, in % of a band's span (transistors) | at least 10 | 49.189 | % | ss | 49.189 | 59.685 | met on the schematic |
-| fine Vernier step (transistors) | at most 4 |  | ps |  |  |  | not measured |
+| fine Vernier step (transistors) | at most 4 | 3.1942 | ps | ss | 1.7942 | 3.1942 | met on the schematic |
 | worst TDC DNL over the mismatch seeds (transistors) | at most 0.5 |  | LSB |  |  |  | not measured |
 | fine Vernier step with every wire load doubled (transistors, report) | at most 4 |  | ps |  |  |  | not measured (stretch) |
 | highest input frequency divided right at N = 10 and N = 16 (transistors) | at least 5 | 10.25 | GHz | ss | 10.25 | 21.75 | met on the schematic |
 | clock duty cycle at the 40 fF root-driver input, 4.0 GHz (transistors) | at least 45, at most 55 | 50.923 | % | tt | 50.735 | 50.923 | met on the schematic (stretch) |
-| closed loop reaches and holds lock (transistors) | at least 1 | 0 |  | tt | 0 | 0 | missed on the schematic |
+| closed loop reaches and holds lock (transistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | closed loop reaches and holds lock at every corner (transistors) | at least 1 |  |  |  |  |  | not measured |
-| static phase error at the PFD inputs, no trim (closed loop, transistors) | at most 15 |  | ps |  |  |  | not measured |
-| reference spur at the clock output (closed loop, transistors) | at most -30 | -32.943 | dBc | tt | -32.943 | -32.943 | met on the schematic |
+| static phase error at the PFD inputs, no trim (closed loop, transistors) | at most 15 | 9.805 | ps | ss | 7.3432 | 9.805 | met on the schematic |
+| reference spur at the clock output (closed loop, transistors) | at most -30 | -68.472 | dBc | tt | -68.472 | -68.472 | met on the schematic |
 | model against transistors on the loop's phase-step response | at most 20 |  | % |  |  |  | not measured |
 | closed-loop -3 dB bandwidth after normalisation (model) | at least 8, at most 12 |  | MHz |  |  |  | not measured |
 | jitter-transfer peaking after normalisation (model) | at most 1.5 |  | dB |  |  |  | not measured |
@@ -90,38 +92,41 @@ and listed, with their reasons, in `signoff/pending`.
 | integrated jitter, stretch (model) | at most 4 |  | ps |  |  |  | not measured (stretch) |
 | whole-loop power at 4.0 GHz (transistors and synthesised logic) | at most 32 |  | mW |  |  |  | not measured |
 | whole-loop power, stretch | at most 20 |  | mW |  |  |  | not measured (stretch) |
-| failed checks of the logic's self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
-| cases run: cold lock, frequency change, calibration that can't succeed, loss of lock, registers | at least 5 |  |  |  |  |  | not measured |
-| output bits still unknown after reset (Icarus) | at most 0 |  |  |  |  |  | not measured |
+| failed checks of the logic's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| cases run: cold lock, frequency change, calibration that can't succeed, loss of lock, registers | at least 5 | 15 |  | tt | 15 | 15 | met |
+| output bits still unknown after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack, slow and fast corners, 5% derate (stock OpenROAD flow) | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, slow and fast corners, 5% derate (stock OpenROAD flow) | at least 0 |  | ns |  |  |  | not measured |
 | violations left after detailed routing (stock OpenROAD flow) | at most 0 |  |  |  |  |  | not measured |
 
-The loop bench in the same run (schematic):
+The loop bench in the same run (schematic; run (b) runs at tt only):
 
-| figure | tt | ss |
-|---|---|---|
-| band, D0, g (ppm a code) | 9, 390.4, 80.6 | 3, 564.3, 71.7 |
-| r (LSB), R, t_res (ps) | 105.5, 9, 2.37 | 72, 9, 3.47 |
-| zero-code offset (LSB) | 12 | 13 |
-| beta, alpha, K | 1.213, 0.0190, 0.165 | 1.999, 0.0312, 0.165 |
-| run (a): start error, lock cycle, static phase error | 9 LSB, 18, 7.3 ps | 10 LSB, 18, 9.8 ps |
-| run (b): DCO count, correction sign, reference spur | 16 in every period, right, -32.9 dBc | not run |
-| CPU: blocks, one conversion, run (a), run (b) | 757 s, 89 s, 1,931 s, 2,898 s | 716 s, 73 s, 1,539 s, not run |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| band, D0, g (ppm a code) | 9, 390.4, 80.6 | 3, 564.3, 71.7 | 21, 537.6, 83.1 |
+| r (LSB), R, t_res (ps) | 105.5, 9, 2.37 | 72, 9, 3.47 | 137.7, 8.5, 1.82 |
+| zero-code offset (LSB) | 12 | 13 | 9.5 |
+| beta, alpha, K | 1.213, 0.0190, 0.165 | 1.999, 0.0312, 0.165 | 0.901, 0.0141, 0.165 |
+| run (a): start error, lock cycle, static phase error | 9 LSB, 18, 7.37 ps | 9 LSB, 18, 9.80 ps | 9.5 LSB, 18, 7.34 ps |
+| run (b): DCO count, correction sign, held, reference spur | 16 in all 10 periods, right, yes, -68.5 dBc | not run | not run |
+| CPU: blocks, one conversion, run (a), run (b) | 549 s, 67 s, 1,696 s, 2,641 s | 636 s, 67 s, 1,318 s | 845 s, 100 s, 1,725 s |
 
-At ff the loop bench ran past its 80-minute limit: its conversions stopped on time steps and were
-made again at finer settings. The static phase error row therefore shows no value, although run (a)
-gave 7.3 ps at tt and 9.8 ps at ss; `lock_typical` reads 0 because run (b) ran 3 cycles where ten
-are asked. Run (a)'s lock transient at tt is in `doc/img/loop_a_lock.png`
-(made by `make lock-plot` from that run's `a_cycles.txt`).
+Run (b) at tt read e = 0 at cycle 0, -4 LSB after the 10 ps reference step at cycle 1, and came
+back through -2, -1 and 0 to +1 LSB by cycle 10, the DCO's period rising from 250.05 to
+250.15 ps in the cycle after the step (this run's `b_cycles.txt` and `b_edges.txt`). No run
+of the loop bench stopped on a time step (`step_retries = 0` at every corner). The reference spur is read from the output's edges over the two reference cycles before the step's correction applies (about 9 ns); with the logic by d_cosim the same window held the logic's start-up transient and read -32.9 dBc (commit 46f6db8). Run (a)'s lock
+transient at tt is in `doc/img/loop_a_lock.png` (made by `make lock-plot` from the clean-clone
+run of commit 46f6db8, schematic; the same settling, lock at cycle 18, as in this run).
 
-Other figures of the same run (schematic), each bench's `cpu_s` against its budget (architecture
-section 6.1, in CPU-s): `dco` 112 / 117 / 109 at tt / ss / ff (180), `div` 80 / 82 / 125 (120),
-`outbuf` 24 / 29 / 16 (60), `tdc` 2,085 at tt (360). The `div` bench's fmax, found by raising the
-input until a division fails, is 15.0 / 10.25 / 21.75 GHz. The `tdc` bench at tt reads a fine
-step of 2.36 ps through the operating point, 2.35 ps at large residues, a gain through zero of
-0.994 of the normalised gain and a widest step of 1.02 LSB; at ss its range conversion lost an
-edge and at ff it stopped on a time step, so those corners give no fine step yet.
+Other figures of the same run, each bench's `cpu_s` against its budget (architecture section
+6.1, in CPU-s): `dco` 88 / 92 / 86 at tt / ss / ff (180), `div` 63 / 64 / 97 (120), `outbuf`
+21 / 24 / 13 (60), `tdc` 1,938 / 1,641 / 2,065 (360), `logic` 7 (180). The `div` bench's fmax
+is 15.0 / 10.25 / 21.75 GHz. The `tdc` bench reads a fine step of 2.36 / 3.19 / 1.79 ps through
+the operating point, a gain through zero of 0.995 / 1.010 / 0.996 of the normalised gain and a
+widest step of 1.02 / 1.14 / 1.04 LSB; with every wire load doubled the fine step is 2.53 / 3.54 /
+1.88 ps, but at ss the top count cannot be read within the reference cycle, so that run gives no
+figure to the stretch row. The `logic` bench reads lock 1.036 us after reset release and relock
+1.000 us each way for N = 16 -> 10 -> 16 (model).
 
 ## The loop bench and its cost
 
