@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 RTL := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/loop_core.sv
 
-.PHONY: setup python netlist cosim cosim-demo synth-check test unit signoff lock-plot clean regs-gen synth-ctrl
+.PHONY: setup python netlist cosim cosim-demo synth-check test unit signoff lock-plot model-plots clean regs-gen synth-ctrl
 setup: python netlist cosim
 
 # the project's package and every package its tests and benches import
@@ -70,6 +70,11 @@ LOCK_RUN ?= build/signoff/pll/spec/loop/tt/a/a_cycles.txt
 lock-plot:
 	$(PY) -m pip install -q --disable-pip-version-check -e '.[plot]'
 	$(PY) benches/plot_loop.py $(LOCK_RUN) doc/img/loop_a_lock.png "$(LOCK_CAPTION)"
+
+# tuning curves and phase noise of a model run: make model-plots MODEL_RUN=folder MODEL_CAPTION="..."
+model-plots:
+	$(PY) -m pip install -q --disable-pip-version-check -e '.[plot]'
+	$(PY) benches/plot_model.py $(MODEL_RUN) doc/img/dco_tuning.png doc/img/phase_noise.png "$(MODEL_CAPTION)"
 
 clean:
 	rm -rf build

@@ -113,3 +113,30 @@ def dco_advance(t0, cycles, codes, f0, slope, t_ref, code_delay):
             return t + need / f
         need -= f * (seg_end - t)
         t, k = seg_end, k + 1
+
+
+def response_error_pct(model, transistors, scale):
+    """rms of model minus transistors over a response, in % of `scale` (the step or start error
+    that the response answers). Both series cycle for cycle, the same length, 3 or more."""
+    a = np.asarray(model, float)
+    b = np.asarray(transistors, float)
+    if a.ndim != 1 or a.shape != b.shape or len(a) < 3:
+        raise MeasureError(f"responses of {a.shape} and {b.shape} cycles: not comparable")
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise MeasureError("a response holds a value that is not finite")
+    if not (np.isfinite(scale) and scale > 0):
+        raise MeasureError(f"scale {scale!r} is not a positive step")
+    return float(100 * np.sqrt(np.mean((a - b) ** 2)) / scale)
+
+
+def edge_intervals(ref_edges, div_edges, count):
+    """div - ref of the first `count` divider edges, each against its nearest reference edge."""
+    r = np.asarray(ref_edges, float)
+    d = np.asarray(div_edges, float)
+    if len(d) < count or len(r) == 0:
+        raise MeasureError(f"{len(d)} divider edges and {len(r)} reference edges for {count} cycles")
+    out = []
+    for t in d[:count]:
+        k = int(np.argmin(np.abs(r - t)))
+        out.append(t - r[k])
+    return out

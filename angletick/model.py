@@ -66,7 +66,7 @@ class Params:
     front_skew:     float                  # interval at the TDC less the one at the pfd flops
     clr_delay:      float                  # TDC clear after the ref falling edge
     t_res:          float                  # Vernier LSB
-    ratio_r:        int                    # fine codes a coarse step
+    ratio_r:        float                  # fine codes a coarse step
     vernier_stages: int
     bias:           int                    # Vernier codes at a zero residue
     coarse_taps:    int
@@ -115,7 +115,7 @@ class Params:
         for name in ("code_delay", "pfd_div_delay", "clr_delay", "bias", "select_offset"):
             if getattr(self, name) < 0:
                 raise ModelError(f"{name} = {getattr(self, name)!r} must not be negative")
-        for name in ("ratio_r", "vernier_stages", "bias", "coarse_taps", "select_offset"):
+        for name in ("vernier_stages", "bias", "coarse_taps", "select_offset"):
             if int(getattr(self, name)) != getattr(self, name):
                 raise ModelError(f"{name} = {getattr(self, name)!r} must be an integer")
         if self.top_count < 1:
@@ -262,9 +262,8 @@ def tdc_convert(params, interval, tap_next=False):
     if magnitude >= p.range_s:
         return lead, thermometer(p.coarse_taps), thermometer(p.vernier_stages), True
 
-    # floor in LSBs with a small guard, so an interval of exactly k LSBs reads k
-    lsb = math.floor(magnitude / p.t_res + 1e-9)
-    count = lsb // p.ratio_r
+    # floors with a small guard, so an interval of exactly k steps reads k
+    count = math.floor(magnitude / p.tau_c + 1e-9)
     residue_lsb = magnitude / p.t_res - count * p.ratio_r + (p.ratio_r if tap_next else 0)
     fine = int(np.clip(math.floor(residue_lsb + 1e-9) + p.bias, 0, p.vernier_stages))
     return lead, thermometer(count), thermometer(fine), False
@@ -578,12 +577,54 @@ def bandwidth(make_loop, amplitude, f_low=1e6, f_high=40e6, points=20):
         raise ModelError(f"gain {gains[0]:.3f} at {freqs[0] / 1e6:.2f} MHz: "
                          f"the loop does not track")
 
+    f3, peaking = corner(freqs, gains, f"the gain never falls 3 dB below {freqs[-1] / 1e6:.1f} MHz")
+    return f3, peaking, freqs, gains
+
+
+def corner(freqs, gains, never):
+    """(-3 dB frequency, peaking in dB) of a gain curve: the first fall through -3 dB after its
+    top, interpolated in dB against log f. `never` is the error's text when it never falls."""
     top = int(np.argmax(gains))
     below = np.flatnonzero(gains[top:] < 1 / math.sqrt(2))
     if below.size == 0:
-        raise ModelError(f"the gain never falls 3 dB below {freqs[-1] / 1e6:.1f} MHz")
+        raise ModelError(never)
     i = top + int(below[0])
     db = 20 * np.log10(gains[i - 1:i + 1])
     x = np.log(freqs[i - 1:i + 1])
     f3 = math.exp(x[0] + (x[1] - x[0]) * (-3.0103 - db[0]) / (db[1] - db[0]))
-    return f3, float(20 * np.log10(max(gains[top], 1.0))), freqs, gains
+    return f3, float(20 * np.log10(max(gains[top], 1.0)))
+
+
+# --------------------------------------------------------------------------------------------
+# linear loop L(z), the cross-check
+# --------------------------------------------------------------------------------------------
+def lz_closed(k, alpha_over_beta, f, t_ref):
+    """Closed-loop phase transfer H = L / (1 + L) at f of the linear loop
+    L(z) = K (1 + (alpha/beta) / (1 - z^-1)) z^-1 / (z - 1)."""
+    z = np.exp(2j * np.pi * np.asarray(f, dtype=float) * t_ref)
+    loop = k * (1 + alpha_over_beta / (1 - 1 / z)) / z / (z - 1)
+    return loop / (1 + loop)
+
+
+def lz_bandwidth(k, alpha_over_beta, t_ref, points=2000):
+    """(-3 dB bandwidth in Hz, peaking in dB) of L(z); raises when it never falls 3 dB below
+    half the reference rate."""
+    if not (k > 0 and alpha_over_beta >= 0 and t_ref > 0):
+        raise ModelError(f"L(z) needs K > 0, alpha/beta >= 0 and t_ref > 0 "
+                         f"(got {k!r}, {alpha_over_beta!r}, {t_ref!r})")
+    f = np.geomspace(1e-4 / t_ref, 0.5 / t_ref, points)
+    return corner(f, np.abs(lz_closed(k, alpha_over_beta, f, t_ref)), f"L(z) at K = {k} never falls 3 dB")
+
+
+def lz_gain_for(bw, alpha_over_beta, t_ref):
+    """K at which L(z) has the -3 dB bandwidth `bw`, by bisection over 0.005..1.5."""
+    lo, hi = 0.005, 1.5
+    if not lz_bandwidth(lo, alpha_over_beta, t_ref)[0] < bw < lz_bandwidth(hi, alpha_over_beta, t_ref)[0]:
+        raise ModelError(f"no K in {lo}..{hi} gives {bw / 1e6:.3f} MHz")
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        if lz_bandwidth(mid, alpha_over_beta, t_ref)[0] < bw:
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)

@@ -53,14 +53,16 @@ review of the first transistor loop and of the revised budgets.
      - R measured through the calibration mux (see S1 for the tap); decode e = q_c·R + q_f.
      - ``loop`` bench step (i), figure ``cal_r_cf`` at every corner; ``tdc`` bench ``ratio_r``;
        ``logic`` bench cases ``ratio_6`` and ``ratio_10`` and the ``tb_tdc_norm`` unit test
-       (``tests/test_rtl_ctrl.py``). Model bandwidth row: not yet run (model bench).
+       (``tests/test_rtl_ctrl.py``); the ``model`` bench's ``bandwidth`` row at every corner, with R
+       as the logic measures it on the fitted model (``cal_r_cf``).
    * - R5
      - DCO normalisation's open-loop phase slopes start from a random phase and leave the TDC
        range.
      - serious
      - Restart the divider on a ref edge at each code; fit only while |e| < 0.8 range.
      - ``logic`` bench cases ``dco_plus_8`` and ``dco_minus_8`` (the DCO 8% off after the search)
-       and ``restart_phase``. The model's ``lock_time`` row: not yet run (model bench).
+       and ``restart_phase``; the ``model`` bench's ``lock_time`` row at every corner (the RTL
+       around the model fitted at that corner).
    * - R5b
      - A whole-transistor settling loop takes 54..108 min a corner; the mismatch ramp takes
        6..12 min a seed.
@@ -110,13 +112,15 @@ review of the first transistor loop and of the revised budgets.
      - minor
      - Every N write runs the full search from band 32.
      - ``logic`` bench cases ``n_change`` (16 -> 10 -> 16, relock each way) and ``registers``
-       (an N write during the search restarts it). Model ``relock_time`` row: not yet run.
+       (an N write during the search restarts it); the ``model`` bench's ``relock_time`` row
+       (16 -> 10 -> 16, the slower way) at every corner.
    * - R12
      - L(z) gives 10.0 MHz at K = 0.165 and the K budget left 3%.
      - minor
      - K = 0.165; normalisation error budget +-8% with R measured.
-     - ``loop`` bench figure ``cal_k`` (the loop gain the calibration set). Model rows: not yet
-       run.
+     - ``model`` bench rows ``bandwidth`` and ``peaking`` at every corner, from the model's own
+       response; its figures ``k_rtl`` (K from the registers the logic set) and ``bw_lz_mhz``
+       (L(z) at that K, the cross-check); ``loop`` figure ``cal_k``.
    * - R13
      - K_T < 0 for this DAC, so "g <= 0 -> FAIL" fires on every healthy band.
      - minor
@@ -135,7 +139,11 @@ review of the first transistor loop and of the revised budgets.
      - DCO noise is rejected only below the crossover; the stretch jitter row is missed at ss.
      - minor
      - L(1 MHz) <= -84 dBc/Hz at tt; 1/f^3 corner <= 1 MHz.
-     - Not yet run: ``jitter`` row (model not built).
+     - ``model`` bench rows ``jitter`` and ``jitter_stretch`` at every corner (an estimate from the
+       ring's ISF and ``.noise``), with ``dco_l_1mhz_dbc`` and ``dco_corner_khz``. The DCO's
+       budget is not met: the DAC's reference branch sets L(1 MHz) near -77 dBc/Hz, the ring's
+       own devices about -94 (``doc/failures/dco_dac-reference-noise.md``); listed in
+       ``signoff/pending`` as ``dco_noise``.
    * - R16
      - Band search at mid code lands 0..1 band off; stage counts disagreed.
      - minor
@@ -193,7 +201,8 @@ review of the first transistor loop and of the revised budgets.
        ``offset``).
      - ``tdc`` bench figures ``gain_zero_ratio``, ``flat_max_lsb``, ``fine_step_ps``;
        ``tests/rtl`` decode tests with an offset of both signs; ``loop`` figure
-       ``cal_offset_lsb``. Model bandwidth row: not yet run (model not built).
+       ``cal_offset_lsb``; the ``model`` bench's ``bandwidth`` row, whose model holds the transfer
+       through zero as measured (``fit_gain_zero``, ``fit_step_zero_ps``).
    * - R19
      - The Vernier step is about 5 ps at ss against the 4 ps row, and the ``tdc`` bench gave no
        range figure at ss.
@@ -210,9 +219,10 @@ review of the first transistor loop and of the revised budgets.
    * - R21
      - The ``loop`` bench calibrates on transistors for 75 CPU-min at every corner.
      - serious
-     - Brief block measurements in parallel workers, preset codes computed from them with the
-       normalisation's equations until the model exists.
-     - ``loop`` figures ``cal_*`` and ``cpu_s_blocks``.
+     - Brief block measurements in parallel workers; the model is fitted to them and the control
+       logic (RTL, cocotb) calibrates it; the transistor runs start from its preset codes.
+     - ``loop`` figures ``cal_*`` (band, preset code, R, beta, alpha and offset as the logic set
+       them on the model), ``cpu_s_blocks`` and ``model_error_pct``.
    * - R22
      - ``div`` prints the top of its sweep as fmax.
      - minor
@@ -236,7 +246,10 @@ review of the first transistor loop and of the revised budgets.
      - K's tolerances did not stack, and a bandwidth from L(z) never sees the gain near zero.
      - serious
      - Gain through zero within +-4%; the model's bandwidth from its own edge-by-edge response.
-     - ``tdc`` bench ``gain_zero_ratio``. Model rows: not yet run (model not built).
+     - ``tdc`` bench ``gain_zero_ratio``; the ``model`` bench's ``bandwidth`` and ``peaking``
+       rows at every corner from the model's own edge-by-edge response, which holds the measured
+       transfer through zero; ``tests/test_model.py`` case with the first cut's transfer (3.83 ps
+       a code against a 2.62 ps LSB), which reads below 8 MHz.
    * - V3
      - Run (a) was shorter than the acquisition gear, so the normal loop never ran on
        transistors.

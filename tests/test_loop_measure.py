@@ -251,3 +251,37 @@ def test_dco_advance_garbled_fails(args):
     cycles, codes, f0 = args
     with pytest.raises(MeasureError):
         lm.dco_advance(0.5e-9, cycles, codes, f0, 1e6, 4e-9, 20e-12)
+
+
+# ---------------------------------------------------------------- model against transistors
+
+def test_response_error_known_answer_and_scale():
+    from angletick.loop_measure import response_error_pct
+    trans = [10.0, 6.0, 3.0, 1.0]
+    model = [10.0, 7.0, 2.0, 1.0]            # rms of (0, 1, -1, 0) = sqrt(0.5)
+    assert response_error_pct(model, trans, 10.0) == pytest.approx(100 * 0.5 ** 0.5 / 10)
+    assert response_error_pct(trans, model, 10.0) == pytest.approx(100 * 0.5 ** 0.5 / 10)
+    assert response_error_pct(model, trans, 5.0) == pytest.approx(2 * 100 * 0.5 ** 0.5 / 10)
+    assert response_error_pct(trans, trans, 10.0) == 0.0
+
+
+@pytest.mark.parametrize("model, trans, scale", [
+    ([1.0, 2.0], [1.0, 2.0], 1.0),
+    ([1.0, 2.0, 3.0], [1.0, 2.0], 1.0),
+    ([1.0, float("nan"), 3.0], [1.0, 2.0, 3.0], 1.0),
+    ([1.0, 2.0, 3.0], [1.0, 2.0, 3.0], 0.0),
+    ([1.0, 2.0, 3.0], [1.0, 2.0, 3.0], float("nan")),
+])
+def test_response_error_refuses_what_it_cannot_compare(model, trans, scale):
+    from angletick.loop_measure import response_error_pct
+    with pytest.raises(MeasureError):
+        response_error_pct(model, trans, scale)
+
+
+def test_edge_intervals_pair_each_divider_edge_with_its_reference_edge():
+    from angletick.loop_measure import edge_intervals
+    ref = [0.0, 4e-9, 8e-9, 12e-9]
+    div = [4e-9 + 3e-12, 8e-9 - 2e-12, 12e-9]
+    assert edge_intervals(ref, div, 3) == pytest.approx([3e-12, -2e-12, 0.0])
+    with pytest.raises(MeasureError):
+        edge_intervals(ref, div, 4)

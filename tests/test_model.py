@@ -165,6 +165,16 @@ def test_tdc_thermometers_bias_and_saturation():
     assert sat and lead == 0 and q_c == (1 << 40) - 1 and q_f == (1 << 24) - 1
 
 
+def test_tdc_with_a_coarse_step_of_a_fraction_of_lsbs():
+    # R = 8.5: count 3 starts at 25.5 LSB, where the residue restarts at the bias
+    half = replace(TT, ratio_r=8.5)
+    _, q_c, q_f, _ = tdc_convert(half, 25.4 * TT.t_res)
+    assert count(q_c) == 2 and count(q_f) == 8 + TT.bias
+    _, q_c, q_f, _ = tdc_convert(half, 25.6 * TT.t_res)
+    assert count(q_c) == 3 and count(q_f) == TT.bias
+    assert magnitude(tdc_convert(half, 40.2 * TT.t_res), r=8.5) == pytest.approx(40, abs=0.5)
+
+
 @pytest.mark.parametrize("k", [-6, -1, 0, 1, 6])
 def test_pfd_reads_the_zero_code_offset_plus_the_divider_lateness(k):
     r = running(k * TT.t_res).step(Ctrl(band=9, fine=D0))
@@ -399,7 +409,8 @@ def test_bandwidth_undecided_or_garbled_raises():
     dict(t_res=-2.37e-12),
     dict(t_res=0.0),
     dict(t_res=float("nan")),
-    dict(ratio_r=9.5),
+    dict(ratio_r=0.0),
+    dict(ratio_r=float("inf")),
     dict(dco_table=()),
     dict(dco_table=((4e9,),) * 64),
     dict(dco_table=((4e9, -1.0),)),

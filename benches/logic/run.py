@@ -15,11 +15,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT))
 
 from report import BenchError, figures, misses, reset_unknowns  # noqa: E402
-
-CTRL_RTL = ["rtl/tdc_decode.sv", "rtl/loop_filter.sv", "rtl/loop_core.sv", "rtl/divider.sv",
-            "rtl/div_counter.sv", "rtl/lock_detect.sv", "rtl/band_search.sv",
-            "rtl/normalise.sv", "rtl/sequencer.sv", "rtl/regs.sv", "rtl/adpll_ctrl.sv"]
-
+from runner import CTRL_RTL, run_module  # noqa: E402
 
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -51,22 +47,8 @@ def run_reset_test(work):
 
 def run_cases(work, testcase=None, plant=None):
     tool("iverilog")
-    from cocotb_tools.runner import get_runner
-
-    results = work / "logic_checks.jsonl"
-    results.unlink(missing_ok=True)
-    xml = work / "results.xml"
-    xml.unlink(missing_ok=True)
-    runner = get_runner("icarus")
-    runner.build(sources=[ROOT / s for s in CTRL_RTL], hdl_toplevel="adpll_ctrl",
-                 build_dir=work / "sim_build", timescale=("1ps", "1ps"), always=True,
-                 log_file=work / "build.log")
-    pythonpath = os.pathsep.join([str(HERE), str(ROOT), os.environ.get("PYTHONPATH", "")])
-    runner.test(test_module="cases", hdl_toplevel="adpll_ctrl", test_dir=work,
-                build_dir=work / "sim_build", results_xml=str(xml), testcase=testcase,
-                extra_env={"LOGIC_RESULTS": str(results), "PYTHONPATH": pythonpath,
-                           "LOGIC_PLANT": plant or os.environ.get("LOGIC_PLANT", "")},
-                log_file=work / "cases.log")
+    results, xml = run_module(work, "cases", work / "logic_checks.jsonl", [HERE],
+                              {"LOGIC_PLANT": plant or os.environ.get("LOGIC_PLANT", "")}, testcase)
     return xml, results
 
 

@@ -132,24 +132,21 @@ figure to the stretch row. The `logic` bench reads lock 1.036 us after reset rel
 
 `benches/loop.py` (bench `loop`, every leaf cell) runs at each corner:
 
-1. **Block measurements**, in parallel workers. Four DCO points with every receiver of ckv on
-   transistors give the band for 4.0 GHz at N = 16 (from bands 0 and 32, since 1/f is linear in
-   the band), the fine gain g and the code D0. The front end is ramped once and its state after a
-   clear is saved. From that state five conversions run on transistors: the zero reading (ref and
-   div together at the front end's inputs: the offset that decode removes) and one DCO period
-   through the calibration mux at two fine codes, each at tap j+m and with tap_prev (R is the mean
-   difference, r the period in fine LSBs at D0). A running ring is saved with the divider in
-   reset, and the divider's restart from it gives the divider's delay and the first edge's time.
-   Then beta = K/(N·g·r), alpha = beta/64, K = 0.165. Figures `cal_*` and `cpu_s_blocks`. These
-   stand in for the model's calibration until the model exists.
+1. **Block measurements and calibration.** The bench makes the model bench's block
+   measurements itself (below) and fits the model to them; the control logic (the RTL in Icarus,
+   driven by cocotb) then calibrates the model from reset release to lock at N = 16. Its band,
+   the mean fine code it held in lock, R, beta, alpha and the offset are the transistor runs'
+   preset codes. A running ring at that band and code is saved with the divider in reset, and
+   the divider's restart from it places run (b)'s reference. Figures `cal_*` and `cpu_s_blocks`.
 2. **Run (a)**, settling, in normal gear from 9 LSB of phase error, 32 reference cycles (settling,
    16 to lock, 10 held). Each cycle's conversion runs on the transistor front end (pfd, cal_mux,
    tdc, clear generator) from the cleared state, loop_core (the RTL, in Icarus) takes every reading
-   so far and sets the next code, and the behavioural DCO and divider (f(code) and the delay
-   fitted above) carry the phase to the next divider edge. Lock is |e| <= 8 LSB for 16 cycles, then
+   so far and sets the next code, and the behavioural DCO and divider (the model's f(code) in the
+   preset band and the delay fitted above) carry the phase to the next divider edge. Lock is |e| <= 8 LSB for 16 cycles, then
    held; the static phase error is the mean of the last 10 cycles' div - ref at the pfd's inputs.
 3. **Run (b)**, beside run (a), at tt only: every block on transistors (`pll_top`), started in
-   lock at N = 16 from the saved states, with a 10 ps reference phase step at the second cycle,
+   lock at N = 16 from the saved states (ref and div together at the pfd's inputs), with a 10 ps
+   reference phase step at the second cycle,
    for eleven reference cycles (ten divider periods counted): the DCO count per divider period,
    the sign of the correction in the next cycle, |e| within 8 LSB throughout, and the reference
    spur at `clk_out` before the correction. The logic acts through the bench, not d_cosim: ngspice
@@ -160,9 +157,45 @@ figure to the stretch row. The `logic` bench reads lock 1.036 us after reset rel
    (`doc/failures/loop-sim-cost.md`). The d_cosim wrapper (`benches/cosim/`, `make cosim-demo`)
    stays as the logic's entry into a deck.
 
+4. **The model beside them.** The fitted model runs as runs (a) and (b) ran, from the same
+   start, with the same preset codes, and `model_error_pct` is the larger of the rms differences
+   of div - ref a cycle: run (a)'s over its settling in % of its start error, run (b)'s over its
+   step response in % of the step (`a_model_error_pct`, `b_model_error_pct`; the traces in
+   `a/a_model.txt` and `b/b_model.txt`).
+
 `locked` is printed at tt only and is 1 only if both runs show lock. Every run that stops on a time step is made again with a
 tighter setting and counted (`step_retries`). The time steps, and where the CPU goes, are in
 `doc/failures/loop-sim-cost.md` and `doc/failures/loop-step-control.md`.
+
+## The model and its bench
+
+`angletick/model.py` is the edge-by-edge model of the loop's analog side: the DCO as a table
+f(band, code), the divider with its delay, restart and highest input, the pfd and TDC with the
+transfer near zero as measured, and the loop's arithmetic bit for bit with the RTL. The `model`
+bench (`benches/model/run.py`, every leaf cell, each corner) fits it from its own block
+measurements, which use the block benches' circuits and share no result with another bench:
+
+| measurement | transistor runs | model parameter |
+|---|---|---|
+| DCO with every receiver of ckv | band 0 at codes 512 and 1023, bands 32 and 63 at 512, the 4 GHz band at 256 and 768 | table f(band, code), 1/f piecewise linear in band through the measured bands; f_max |
+| front end from its cleared state | five conversions through the pfd at dt = -10, -5, 0, 5, 10 ps, read from crossing times | the transfer near zero (the Vernier code made continuous by its lags) |
+| one DCO period through the calibration mux | at D0, with tap_prev low and high | Vernier LSB t_res and the coarse weight R |
+| the `div` bench's deck | its fmax search | divider f_max, delay and restart from its 4 GHz, N = 16 run |
+
+The control logic then calibrates the fitted model (cocotb, `benches/model/model_cases.py`):
+from reset release to LOCKED at N = 16 (`lock_time_us`), then N 16 -> 10 -> 16 with the relock
+each way (`relock_time_us`, the slower way). With the registers it set, the model's own response
+to a 10 ps reference phase modulation gives `bw_mhz` and `peaking_db` [V2]; L(z) with the K that
+the registers give is the cross-check (`bw_lz_mhz`, `k_rtl`). `div_headroom` is the divider's
+fmax over the DCO's highest frequency at the same corner. `jitter_ps` is an estimate: the ring's
+impulse sensitivity function from 40 charge kicks in one transient, the devices' noise from
+`.noise` at the kicks' phases (`benches/model/ring_noise.py`), the DAC's noise on vr, DCO and TDC
+quantisation and a reference floor of -150 dBc/Hz at 250 MHz (an assumption), integrated from
+10 kHz to 125 MHz through L(z) at the gain that reproduces the model's own bandwidth
+(`angletick/jitter.py`). ngspice's devices are silent in transient, so no figure here is a
+simulated random jitter. `make model-plots MODEL_RUN=<run folder>` draws the tuning curves and
+the phase noise by source (`doc/img/dco_tuning.png` and `doc/img/phase_noise.png`, both from a
+development run of the model bench at tt on the schematic).
 
 ## The control logic and its bench
 
@@ -192,7 +225,6 @@ case also checks that `oe` is high only in LOCKED. These are model runs, not tra
 
 Every row of the specification not yet met, every part not yet built and every simulation budget
 still missed stands in `signoff/pending`, with its reason and best figure; CI prints that list.
-Not run at all so far: the mismatch bench (`tdc_mc`), the model's own bench (its rows at every
-corner, fitted to block measurements, and the jitter estimate), the power bench, the OpenROAD
-flow, the faults, the crossings runs and the doubled-wire report (other than the TDC's stretch
-row).
+Not run at all so far: the mismatch bench (`tdc_mc`), the power bench, the OpenROAD flow, the
+faults, the crossings runs and the doubled-wire report (other than the TDC's stretch row). Run
+(b) runs at tt only.
