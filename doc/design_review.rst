@@ -71,7 +71,8 @@ review of the first transistor loop and of the revised budgets.
        transistors; DNL from crossing times.
      - ``loop`` bench run (a) at every corner and run (b) at tt, with their ``cpu_s`` figures; the
        CI wall and CPU time printed by ``.ci/run``. The estimate proved about ten times too low (R17,
-       ``doc/failures/loop-sim-cost.md``). ``tdc_mc``: not yet built.
+       ``doc/failures/loop-sim-cost.md``). ``tdc_mc``: DNL from stage crossing times and a
+       bisection of each arbiter's threshold, its ``cpu_s`` over 12 seeds.
    * - R6
      - Band search: a 16-cycle count resolves 6.25%, so the search ends bands off and calibration
        fails on a legal N.
@@ -93,7 +94,8 @@ review of the first transistor loop and of the revised budgets.
      - t_res about 2.5 ps at tt by fin ratio, no ideal C in the lines; >= 24 fins; arbiter offset
        sigma <= 0.1 LSB.
      - ``tdc`` bench row ``tdc_fine_step`` at every corner (tt included) and the doubled-wire
-       stretch row. ``tdc_dnl``: not yet run (``tdc_mc`` not built).
+       stretch row; ``tdc_mc`` bench row ``tdc_dnl`` at tt over 12 fixed seeds (delvtrand on
+       every Vernier device), with ``inl_max_lsb`` and the arbiters' and stages' share.
    * - R9
      - The output is never gated: during a relock the CPU sees up to 48% over its setting.
      - serious

@@ -7,21 +7,20 @@ from __future__ import annotations
 import os
 import resource
 import sys
+from pathlib import Path
 
 import numpy as np
-from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
-import calibration as cal_  # noqa: E402
 import blocks  # noqa: E402
-from calibration import BenchError, calibrate, fit, fitted, measure  # noqa: E402
-from angletick import jitter  # noqa: E402
+import calibration  # noqa: E402
+from angletick import fit, jitter  # noqa: E402
 from angletick.model import (Ctrl, LoopLogic, ModelError, Plant, bandwidth,  # noqa: E402
                              lz_bandwidth, lz_closed, lz_gain_for)
-from ring_noise import RingNoiseError, ring_noise  # noqa: E402
 from angletick.spice import SpiceError  # noqa: E402
+from ring_noise import RingNoiseError, ring_noise  # noqa: E402
 
 N_HIGH = 16
 F_OUT = 4.0e9
@@ -65,8 +64,10 @@ def main():
     os.nice(10)
     work = blocks.SD
     out = {}
-    m = measure()
-    params, tdc_fit = fitted(m)
+
+    # block measurements and the fit
+    m = calibration.measure()
+    params, tdc_fit = calibration.fitted(m)
     (work / "params.json").write_text(fit.dump(params))
     tune, div = m["tune"], m["div"]
     with open(work / "dco_points.txt", "w") as fh:
@@ -83,16 +84,18 @@ def main():
                cpu_s_blocks=m["cpu"], cpu_s_conversion=m["tdc"]["cpu_per_conversion"])
     emit(out)
 
+    # the logic's calibration, lock and relock
     cpu0 = cpu_now()
-    cal, missed, ended = calibrate(params, work / "logic")
-    lacking = [n for n in cal_.NEED if n not in cal]
+    cal, missed, ended = calibration.calibrate(params, work / "logic")
+    lacking = [n for n in calibration.NEED if n not in cal]
     cal_figs = {f"cal_{k}": float(v) for k, v in cal.items()}
     emit(cal_figs)
     if lacking or not ended:
-        raise BenchError(f"the calibration gave no {', '.join(lacking) or 'end'}")
+        raise calibration.BenchError(f"the calibration gave no {', '.join(lacking) or 'end'}")
     out.update(cal_misses=len(missed), lock_time_us=cal["lock_time_us"],
                relock_time_us=max(cal["relock_time_us_down"], cal["relock_time_us_up"]))
 
+    # own response, L(z) beside it
     f3, peak, freqs, gains = response(params, cal)
     k_rtl = N_HIGH * cal["g_dco"] * cal["r_tdc"] * cal["beta"]
     bw_lz, peak_lz = lz_bandwidth(k_rtl, cal["alpha"] / cal["beta"], params.t_ref)
@@ -134,7 +137,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SpiceError, fit.FitError, ModelError, BenchError, RingNoiseError,
+    except (SpiceError, fit.FitError, ModelError, calibration.BenchError, RingNoiseError,
             jitter.JitterError) as exc:
         print(f"model bench failed: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,298 @@
+#!/usr/bin/env python3
+# ============================================================================================
+# run.py: Vernier DNL and INL over fixed mismatch seeds
+# ============================================================================================
+from __future__ import annotations
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from angletick import mismatch  # noqa: E402
+from angletick.mismatch import MismatchError  # noqa: E402
+from angletick.spice import SpiceError, ic_lines, kit_cells, last_point  # noqa: E402
+from angletick.spice import run as run_deck  # noqa: E402
+
+SEEDS = range(1, 13)
+WORKERS = 3
+STAGES = 24                    # stages ahead of the arbiters, one arbiter each
+KIT = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
+
+# The conversion's residue: 24 codes of about 2.4 ps plus a margin of about 5 codes, so the slow
+# line still leads at the last arbiter and every node's lag is read with the slow edge first.
+RESIDUE_PS = 60.0
+T_EDGE = 60.37e-12             # res_a's source edge; off the picosecond grid (benches/blocks.py)
+T_CONVERSION = 240e-12         # the last fast node crosses about 175 ps after res_b at tt
+
+# Bisection of each arbiter's threshold, in source lag (fast input's edge after the slow one's):
+# every arbiter of a seed shares a run, and nine runs halve a 16 ps bracket to 0.03 ps.
+BRACKET_PS = (-8.0, 8.0)
+BISECTIONS = 9
+T_ARB_EDGE = 20.37e-12
+T_ARB = 130e-12
+
+# The tdc bench's step control. Against chgtol 1e-18 with a 0.5 ps ceiling it moved no code's DNL
+# by more than 0.03 LSB (seed 2, tt), at half the CPU.
+OPTIONS = "chgtol=1e-17"
+TMAX = "5p"
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"tdc_mc: ${name} is not set (run it through signoff)")
+    return value
+
+
+# --------------------------------------------------------------------------------------------
+# deck pieces
+# --------------------------------------------------------------------------------------------
+def bus(name, hi):
+    return " ".join(f"{name}{i}" for i in range(hi, -1, -1))
+
+
+def driver(node, t_rise, vdd, high_first=False):
+    """A logic edge through 200 ohm and two kit inverters onto 1 fF of wire, as the tdc bench
+    drives its inputs."""
+    lo, hi = (vdd, 0.0) if high_first else (0.0, vdd)
+    return (f"V{node} src_{node} 0 pwl 0 {lo} {t_rise:.6e} {lo} {t_rise + 20e-12:.6e} {hi}\n"
+            f"R{node} src_{node} in_{node} '200*rscale'\n"
+            f"Cin_{node} in_{node} 0 '1f*wire*cscale'\n"
+            f"X{node}1 vss vdd in_{node} mid_{node} INVx1_ASAP7_75t_R\n"
+            f"X{node}2 vss vdd mid_{node} {node} INVx2_ASAP7_75t_R\n"
+            f"Cw_{node} {node} 0 '1f*wire*cscale'\n")
+
+
+def register_load(node):
+    """A q_f output's load: 1 fF of wire to the logic and a kit INVx1, whose 3 + 3 gate fins
+    equal those on the D pin of the kit's DFFHQNx1."""
+    return (f"Cw_{node} {node} 0 '1f*wire*cscale'\n"
+            f"Xl_{node} vss vdd {node} lq_{node} INVx1_ASAP7_75t_R\n")
+
+
+def deck_head(title, paths, corner):
+    return (f"tdc_mc: {title} (corner {corner})\n"
+            f".include {paths['header']}\n.include {paths['netlist']}\n.include {paths['kit']}\n")
+
+
+# --------------------------------------------------------------------------------------------
+# conversion: stage steps from crossing times
+# --------------------------------------------------------------------------------------------
+def vernier_circuit(paths, corner, vdd, flat_cell, tag):
+    s = deck_head(f"Vernier conversion, {tag}", paths, corner) + flat_cell
+    s += f".option {OPTIONS}\nVdd vdd 0 {{vdd}}\nVss vss 0 0\n\n"
+    s += "* launch cleared at the operating point, then the pair\n"
+    s += driver("clr", 20.37e-12, vdd, high_first=True)
+    s += driver("res_a", T_EDGE, vdd)
+    s += driver("res_b", T_EDGE + RESIDUE_PS * 1e-12, vdd)
+    s += f"\nXv res_a res_b clr {bus('qf', STAGES - 1)} vdd vss tdc_vernier_mc\n"
+    return s + "".join(register_load(f"qf{k}") for k in range(STAGES))
+
+
+def conversion(paths, corner, vdd, flat_cell, nodeset, folder, tag):
+    """Lag f - s at every node (ps), the code read, and the run's CPU seconds."""
+    vh = vdd / 2
+    t_stop = T_EDGE + RESIDUE_PS * 1e-12 + T_CONVERSION
+    s = vernier_circuit(paths, corner, vdd, flat_cell, tag) + nodeset
+    s += f"\n.tran 1p {t_stop:.6e} 0 {TMAX}\n.control\nset num_threads=1\nrun\n"
+    for n in range(STAGES + 1):
+        s += f"meas tran ts{n} when v(xv.s[{n}])={vh} rise=1\n"
+        s += f"meas tran tf{n} when v(xv.f[{n}])={vh} rise=1\n"
+    for k in range(STAGES):
+        s += f"meas tran q{k} find v(qf{k}) at={t_stop - 2e-12:.6e}\n"
+    s += ".endc\n.end\n"
+    need = tuple(f"t{x}{n}" for n in range(STAGES + 1) for x in "sf")
+    figs, cpu, _ = run_deck(s, folder, "vernier", need=need + tuple(f"q{k}" for k in range(STAGES)))
+    lags = [(figs[f"tf{n}"] - figs[f"ts{n}"]) * 1e12 for n in range(STAGES + 1)]
+    code = [int(figs[f"q{k}"] > vh) for k in range(STAGES)]
+    return lags, code, cpu
+
+
+# --------------------------------------------------------------------------------------------
+# arbiters: thresholds by bisection
+# --------------------------------------------------------------------------------------------
+def arbiter_cell(elements, delvtrand):
+    """Every arbiter of the Vernier with its own draw, its inputs and output brought out."""
+    ports, rename = [], {}
+    for k in range(STAGES):
+        rename.update({f"s[{k + 1}]": f"a{k}", f"f[{k + 1}]": f"b{k}", f"q_f[{k}]": f"q{k}"})
+        ports += [f"a{k}", f"b{k}", f"q{k}"]
+    keep = [e for e in elements if e.path.startswith("xa[")]
+    if len({e.path for e in keep}) != STAGES:
+        raise MismatchError(f"{len({e.path for e in keep})} arbiters in the Vernier, not {STAGES}")
+    moved = [mismatch.Element(e.kind, e.name, [rename.get(n, n) for n in e.nodes], e.model,
+                              e.params, e.path) for e in keep]
+    return mismatch.subckt_text("tdc_arbs_mc", ports + ["vdd", "vss"], moved, delvtrand)
+
+
+def arbiter_circuit(paths, corner, vdd, arb_cell, lags_ps, tag):
+    """Each arbiter between a slow and a fast stage of the schematic, both without mismatch and
+    each loaded by the next stage of its line, as in the Vernier; the fast stage's source edge
+    comes lags_ps[k] after the slow one's."""
+    s = deck_head(f"arbiter thresholds, {tag}", paths, corner) + arb_cell
+    s += f".option {OPTIONS}\nVdd vdd 0 {{vdd}}\nVss vss 0 0\n"
+    nodes = []
+    for k, lag in enumerate(lags_ps):
+        nodes += [f"a{k}", f"b{k}", f"q{k}"]
+        for side, cell, t in (("a", "sst", T_ARB_EDGE), ("b", "fst", T_ARB_EDGE + lag * 1e-12)):
+            s += (f"V{side}{k} p{side}{k} 0 pwl 0 0 {t:.6e} 0 {t + 10e-12:.6e} {vdd}\n"
+                  f"Xd{side}{k} p{side}{k} {side}{k} vdd vss tdc_vernier_{cell}\n"
+                  f"Xn{side}{k} {side}{k} n{side}{k} vdd vss tdc_vernier_{cell}\n"
+                  f"Cw{side}{k} {side}{k} 0 '0.15f*wire*cscale'\n"
+                  f"Cn{side}{k} n{side}{k} 0 '0.15f*wire*cscale'\n")
+        s += register_load(f"q{k}")
+    return s + f"Xa {' '.join(nodes)} vdd vss tdc_arbs_mc\n"
+
+
+def arbiter_run(paths, corner, vdd, arb_cell, lags_ps, nodeset, folder, name, tag):
+    """Input lag (ps, fast crossing after slow) and outcome (1: slow first) of every arbiter."""
+    vh = vdd / 2
+    s = arbiter_circuit(paths, corner, vdd, arb_cell, lags_ps, tag) + nodeset
+    s += f"\n.tran 1p {T_ARB:.6e} 0 {TMAX}\n.control\nset num_threads=1\nrun\n"
+    for k in range(len(lags_ps)):
+        s += f"meas tran ta{k} when v(a{k})={vh} rise=1\n"
+        s += f"meas tran tb{k} when v(b{k})={vh} rise=1\n"
+        s += f"meas tran qa{k} find v(xa.xa[{k}].qa) at={T_ARB - 1e-12:.6e}\n"
+        s += f"meas tran qb{k} find v(xa.xa[{k}].qb) at={T_ARB - 1e-12:.6e}\n"
+    s += ".endc\n.end\n"
+    need = tuple(f"{x}{k}" for k in range(len(lags_ps)) for x in ("ta", "tb", "qa", "qb"))
+    figs, cpu, _ = run_deck(s, folder, name, need=need)
+    lags = [(figs[f"tb{k}"] - figs[f"ta{k}"]) * 1e12 for k in range(len(lags_ps))]
+    # the latch's own leaning decides, so a run that ends still metastable reads too
+    first_a = [int(figs[f"qb{k}"] > figs[f"qa{k}"]) for k in range(len(lags_ps))]
+    return lags, first_a, cpu
+
+
+def thresholds(paths, corner, vdd, arb_cell, nodeset, folder, tag):
+    """Every arbiter's threshold in the lag between its inputs' crossings (ps), the widest
+    bracket left, and the runs' CPU seconds."""
+    lo = np.full(STAGES, BRACKET_PS[0])
+    hi = np.full(STAGES, BRACKET_PS[1])
+    seen = [([], []) for _ in range(STAGES)]
+    cpu = 0.0
+    for step in range(BISECTIONS):
+        mid = 0.5 * (lo + hi)
+        lags, first_a, c = arbiter_run(paths, corner, vdd, arb_cell, mid, nodeset, folder,
+                                       f"arb{step}", f"{tag}, step {step}")
+        cpu += c
+        for k in range(STAGES):
+            seen[k][0].append(lags[k])
+            seen[k][1].append(first_a[k])
+            if first_a[k]:
+                hi[k] = mid[k]
+            else:
+                lo[k] = mid[k]
+    out, width = [], 0.0
+    for k in range(STAGES):
+        try:
+            th, w = mismatch.threshold(*seen[k])
+        except MismatchError as exc:
+            raise MismatchError(f"arbiter {k}, {tag}: {exc}") from None
+        out.append(th)
+        width = max(width, w)
+    return np.array(out), width, cpu
+
+
+def operating_point(circuit, folder, name):
+    """.nodeset lines from the operating point of a circuit without mismatch. The latches stall
+    Newton's method from zero (over 3,000 iterations and gmin stepping for the conversion's
+    circuit), so every later run starts its own operating point from these."""
+    s = circuit + ("\n.tran 1p 1p\n.control\nset num_threads=1\nset filetype=binary\nrun\n"
+                   "write op.raw\necho \"done = 1\"\n.endc\n.end\n")
+    _, cpu, _ = run_deck(s, folder, name, need=("done",))
+    volts = last_point(folder / "op.raw")
+    return ic_lines(volts).replace(".ic ", ".nodeset "), cpu
+
+
+# --------------------------------------------------------------------------------------------
+# one draw
+# --------------------------------------------------------------------------------------------
+def measure(paths, corner, vdd, sigma, elements, ports, nodesets, seed, folder):
+    tag = "no mismatch" if seed is None else f"seed {seed}"
+    draw = mismatch.draw(elements, sigma, seed)
+    flat = mismatch.subckt_text("tdc_vernier_mc", ports, elements, draw)
+    lags, code, cpu_conversion = conversion(paths, corner, vdd, flat, nodesets[0], folder, tag)
+    if not all(code) or min(lags[1:]) <= 0:
+        raise MismatchError(f"{tag}: the slow line does not lead at every arbiter "
+                            f"(code {sum(code)}, least lag {min(lags[1:]):.3f} ps)")
+    offsets, bracket, cpu_arbiters = thresholds(paths, corner, vdd, arbiter_cell(elements, draw),
+                                                nodesets[1], folder, tag)
+    steps = mismatch.stage_steps(lags)[:STAGES]
+    widths = mismatch.code_widths(steps, offsets)
+    dnl, inl = mismatch.dnl_inl(widths)
+    return dict(seed=seed, lags=lags, steps=steps, thresholds=offsets, widths=widths, dnl=dnl,
+                inl=inl, bracket=bracket, cpu=cpu_conversion + cpu_arbiters)
+
+
+def record(result):
+    """Per-code table of one draw, codes 1 .. 23."""
+    lsb = float(np.mean(result["widths"]))
+    rows = ["code  step_ps  threshold_ps  width_ps    dnl_lsb    inl_lsb"]
+    for i, (w, d, n) in enumerate(zip(result["widths"], result["dnl"], result["inl"]), start=1):
+        rows.append(f"{i:4d} {result['steps'][i]:8.4f} {result['thresholds'][i]:13.4f} "
+                    f"{w:9.4f} {d:10.4f} {n:10.4f}")
+    rows.append(f"lsb_ps {lsb:.4f}  threshold 0 {result['thresholds'][0]:.4f} ps  "
+                f"cpu_s {result['cpu']:.1f}")
+    return "\n".join(rows) + "\n"
+
+
+def main():
+    sd = Path(env("SIGNOFF_DIR"))
+    corner = env("SIGNOFF_CORNER")
+    vdd = float(env("SIGNOFF_VDD"))
+    sigma = float(env("SIGNOFF_VT_SIGMA_1FIN"))
+    netlist = Path(env("SIGNOFF_NETLIST"))
+    paths = {"header": Path(env("SIGNOFF_HEADER")), "netlist": netlist, "kit": sd / "kitcells.sp"}
+    text = netlist.read_text()
+    sd.mkdir(parents=True, exist_ok=True)
+    paths["kit"].write_text("* kit cells of the tdc_mc decks\n" + kit_cells(KIT, text))
+    elements = mismatch.flatten(text, "tdc_vernier")
+    ports = mismatch.subckts(text)["tdc_vernier"].ports
+
+    none = mismatch.draw(elements, sigma, None)
+    circuits = (
+        vernier_circuit(paths, corner, vdd,
+                        mismatch.subckt_text("tdc_vernier_mc", ports, elements, none), "start"),
+        arbiter_circuit(paths, corner, vdd, arbiter_cell(elements, none), [0.0] * STAGES,
+                        "start"))
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        got = list(ex.map(lambda i: operating_point(circuits[i], sd / f"op{i}", "op"), (0, 1)))
+    nodesets = [g[0] for g in got]
+    cpu_op = sum(g[1] for g in got)
+
+    def job(seed):
+        folder = sd / ("nominal" if seed is None else f"seed{seed:02d}")
+        return measure(paths, corner, vdd, sigma, elements, ports, nodesets, seed, folder)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as ex:
+        results = list(ex.map(job, [None, *SEEDS]))
+    nominal, runs = results[0], results[1:]
+    for r in results:
+        name = "nominal" if r["seed"] is None else f"seed{r['seed']:02d}"
+        (sd / name / "codes.txt").write_text(record(r))
+
+    figs = mismatch.summary((r["seed"], r["steps"], r["thresholds"]) for r in runs)
+    unmatched = mismatch.summary([(None, nominal["steps"], nominal["thresholds"])])
+    figs.update({
+        "seeds": len(runs),
+        "sigma_1fin_v": sigma,
+        "dnl_nominal_lsb": unmatched["dnl_max_lsb"],
+        "bracket_max_ps": max(r["bracket"] for r in results),
+        "cpu_s_seed_max": max(r["cpu"] for r in runs),
+        "cpu_s": cpu_op + sum(r["cpu"] for r in results),
+    })
+    for name, value in figs.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SpiceError, MismatchError) as exc:
+        print(f"tdc_mc: {exc}", file=sys.stderr)
+        sys.exit(1)

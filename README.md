@@ -197,6 +197,16 @@ simulated random jitter. `make model-plots MODEL_RUN=<run folder>` draws the tun
 the phase noise by source (`doc/img/dco_tuning.png` and `doc/img/phase_noise.png`, both from a
 development run of the model bench at tt on the schematic).
 
+## The mismatch bench
+
+`tdc_mc` (`benches/tdc_mc/run.py`, tt) gives every device of the Vernier its own threshold offset,
+BSIM-CMG's `delvtrand` = vt_sigma_1fin/sqrt(fins) times a normal draw, over 12 fixed seeds
+(`angletick/mismatch.py` flattens the Vernier from its schematic netlist and draws the offsets).
+For each seed one transient gives every stage's delay difference from crossing times, and nine
+bisection runs give every arbiter's threshold; a code's width is its stage's step plus the
+difference of its two arbiters' thresholds. It prints `dnl_max_lsb` and `inl_max_lsb` over codes 1
+to 23, the sigma used and `dnl_nominal_lsb` (no mismatch).
+
 ## The control logic and its bench
 
 `rtl/adpll_ctrl.sv` is the loop's logic, clocked by ref: the TDC register, decode and PI filter
@@ -225,6 +235,5 @@ case also checks that `oe` is high only in LOCKED. These are model runs, not tra
 
 Every row of the specification not yet met, every part not yet built and every simulation budget
 still missed stands in `signoff/pending`, with its reason and best figure; CI prints that list.
-Not run at all so far: the mismatch bench (`tdc_mc`), the power bench, the OpenROAD flow, the
-faults, the crossings runs and the doubled-wire report (other than the TDC's stretch row). Run
-(b) runs at tt only.
+Not run at all so far: the power bench, the OpenROAD flow, the faults and the doubled-wire report
+(other than the TDC's stretch row). Run (b) runs at tt only in CI.
