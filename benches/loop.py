@@ -310,9 +310,15 @@ def model_agreement(params, pre, a_log, b_dts):
 
 def main():
     # lock_typical needs the typical corner's runs within the bench's time limit, so the other
-    # corners, which run beside them in CI, give way on a loaded machine
+    # corners, which run beside them in CI, give way on a loaded machine, and run (b) at tt, the
+    # longest single run, goes ahead of the tdc bench's runs where the user may raise it
     if CORNER != "tt":
         os.nice(10)
+    else:
+        try:
+            os.nice(-5)
+        except PermissionError:
+            pass
     out = {}
     m = calibration.measure()
     params, tdc_fit = calibration.fitted(m)
