@@ -128,22 +128,21 @@ widest step of 1.02 / 1.14 / 1.04 LSB; with every wire load doubled the fine ste
 figure to the stretch row. The `logic` bench reads lock 1.036 us after reset release and relock
 1.000 us each way for N = 16 -> 10 -> 16 (model).
 
-The model bench and the loop bench as they now stand have not yet been through a clean-clone CI
-run to its end (see `signoff/pending`). Their development runs (`signoff sim`, model fitted to
-the schematic, 2026-12-21) read as below; the ss column comes from a run whose DCO points were
-read earlier in the ring's start-up and at two fine codes (before `doc/failures/dco-point-settling.md`),
-the tt and ff columns from the code of commit 0801a2a.
+The model bench's figures below come from the clean-clone run of `.ci/run` on commit 9c1f6d1
+(2026-12-21, HOME empty), in which the model bench finished at every corner; that CI run as a
+whole had not finished when this was written, so its verdict is not given here (model fitted to
+the schematic).
 
 | model bench figure | tt | ss | ff |
 |---|---|---|---|
-| band, code held in lock (fit's D0 in the measured band) | 9, 392.8 (392.8) | 3, 564.3 (564.3) | 20, 296.7 (band 21: 537.2) |
-| bandwidth, peaking (own response) | 9.99 MHz, 0.41 dB | 9.42 MHz, 0.44 dB | 10.26 MHz, 0.62 dB |
+| band, code held in lock (fit's D0 in the measured band) | 9, 392.8 (392.8) | 3, 567.3 (567.0) | 20, 296.7 (band 21: 537.2) |
+| bandwidth, peaking (own response) | 9.99 MHz, 0.41 dB | 9.69 MHz, 0.56 dB | 10.26 MHz, 0.62 dB |
 | L(z) at the K of the registers | 10.05 MHz | 10.05 MHz | 10.05 MHz |
-| lock, relock (us) | 1.000, 1.100 | 1.096, 1.188 | 1.004, 1.016 |
-| divider headroom | 2.67 | 2.23 | 3.04 |
-| jitter, an estimate (ps rms) | 4.26 | 4.08 | 4.08 |
+| lock, relock (us) | 1.000, 1.100 | 1.180, 1.120 | 1.004, 1.016 |
+| divider headroom | 2.67 | 2.24 | 3.04 |
+| jitter, an estimate (ps rms) | 4.26 | 4.04 | 4.08 |
 | DCO L(1 MHz), an estimate (dBc/Hz) | -77.2 | -77.7 | -77.5 |
-| CPU-s of the block measurements, in all | 970, 1,020 | 782, 839 | 1,153, 1,202 |
+| CPU-s: block measurements, in all | 1,121, 1,164 | 1,009, 1,051 | 1,234, 1,281 |
 
 In a development run of the loop bench at tt (the code of commit 0801a2a but for its DCO points,
 which were then read at two codes from 1.2 ns) the logic's calibration set band 9, preset 390,
