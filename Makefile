@@ -10,7 +10,7 @@ RTL := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/loop_core.sv
 .PHONY: setup python netlist cosim cosim-demo synth-check test unit signoff lock-plot model-plots clean regs-gen synth-ctrl
 setup: python netlist cosim
 
-# the project's package and every package its tests and benches import
+# the project's package and every package its tests, benches and plots import
 python:
 	$(PY) -m pip install -q --disable-pip-version-check -e '.[test]'
 
