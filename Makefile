@@ -57,13 +57,17 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym xschem/
 unit:
 	$(PY) -m pytest -q tests
 
-# a few runs more than cores: signoff starts the deck benches first, and the loop bench, the long
-# pole, would otherwise wait for a free slot behind the tdc bench's six runs
-SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 4 )))
+# Every run starts at once. signoff starts runs in the order of the specification's rows, which
+# puts the loop bench, the long pole, behind the deck benches; the benches set their own
+# priority instead (the loop bench above the rest), so no run waits for a slot.
+SIGNOFF_JOBS ?= 32
 signoff: netlist
 	signoff run -j $(SIGNOFF_JOBS) signoff/pll.toml
 
-test: unit signoff
+# the unit tests beside the sign-off run, since their Yosys and d_cosim cases take minutes of
+# one core; either failing fails the target
+test:
+	$(MAKE) --no-print-directory -j2 unit signoff
 
 # run (a)'s lock transient from the last `signoff run` at tt
 LOCK_RUN ?= build/signoff/pll/spec/loop/tt/a/a_cycles.txt
