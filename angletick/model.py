@@ -410,10 +410,11 @@ class Plant:
 # --------------------------------------------------------------------------------------------
 # loop logic, bit for bit
 # --------------------------------------------------------------------------------------------
-E_FRAC    = 8       # e, offset and r_cf
-GAIN_FRAC = 20      # beta, alpha and the integrator
-DECODE_BIAS = 3
-CODE_MID    = 512
+E_FRAC       = 8              # e, offset and r_cf
+GAIN_FRAC    = 20             # beta, alpha and the integrator
+DECODE_BIAS  = 3
+CODE_MID     = 512
+OFFSET_RESET = 12 << E_FRAC   # OFFSET after reset, the front end's design zero code
 
 
 def wrap(value, bits):

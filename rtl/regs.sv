@@ -67,6 +67,12 @@ module regs (
                            A_OVR_ALPHA = 8'h40,
                            A_OVR_R     = 8'h44;
 
+    // OFFSET resets to a design constant, 12.0 LSB, because a chip can't know its corner. The
+    // pfd's fixed div delay reads 12 Vernier LSBs at tt (28 ps over 2.37 ps) and tracks the LSB to
+    // 13 at ss and 9.5 at ff, so the lock point stays within 5 ps of coincidence at the pfd's
+    // inputs. A write overrides it for bring-up.
+    localparam logic signed [19:0] OFFSET_RESET = 20'sd3072;      // SQ12.8
+
     logic access, wr, mapped, n_legal;
     logic lol, refused;
 
@@ -80,7 +86,7 @@ module regs (
     // ---- writes ---------------------------------------------------------------------------
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            enable <= 1'b1; soft_reset <= 1'b0; n <= 5'd16; n_write <= 1'b0; offset <= '0;
+            enable <= 1'b1; soft_reset <= 1'b0; n <= 5'd16; n_write <= 1'b0; offset <= OFFSET_RESET;
             cal_skip <= 1'b0; gear_off <= 1'b0; ovr_band <= 6'd32; ovr_d0 <= 10'd512;
             ovr_r_cf <= 13'd2048; ovr_beta <= 24'h100000; ovr_alpha <= 24'h004000;
             ovr_r <= 20'h06E00; lol <= 1'b0; refused <= 1'b0;

@@ -2,9 +2,10 @@
 // tdc_decode.sv: TDC thermometers to the signed phase error
 // ============================================================================================
 // e = (lead ? +1 : -1) * (j * R + f - 3) - offset, in fine LSBs.
-// 3 is the Vernier's own bias. offset is the front end's reading with ref and div coincident at
-// the PFD's inputs: the PFD's fixed div delay keeps the interval one-signed in lock, and its code
-// is measured in calibration and removed here, so the loop nulls the phase at the PFD's inputs.
+// 3 is the Vernier's own bias. offset is the OFFSET register, whose reset value is the front end's
+// design zero code: the PFD's fixed div delay keeps the interval one-signed in lock, and removing
+// its code here makes the loop null the phase at the PFD's inputs. The delay in LSBs moves with
+// the corner (12 at tt, 13 at ss, 9.5 at ff), and that spread is the static phase error.
 // Counts are population counts, so a bubble moves e by its own weight instead of cutting the code.
 `timescale 1ps/1ps
 module tdc_decode (

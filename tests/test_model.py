@@ -9,9 +9,9 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from angletick.model import (Ctrl, LoopFilter, LoopLogic, ModelError, Params, Plant, bandwidth,
-                             close_loop, decode, lock_cycle, phase_response, static_phase_error,
-                             tdc_convert)
+from angletick.model import (OFFSET_RESET, Ctrl, LoopFilter, LoopLogic, ModelError, Params,
+                             Plant, bandwidth, close_loop, decode, lock_cycle, phase_response,
+                             static_phase_error, tdc_convert)
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 PS = 1e-12
@@ -181,6 +181,13 @@ def test_pfd_reads_the_zero_code_offset_plus_the_divider_lateness(k):
     assert r.dt == pytest.approx(k * TT.t_res, abs=1e-16)
     assert r.lead == 1
     assert magnitude((r.lead, r.q_c, r.q_f)) == 12 + k
+
+
+@pytest.mark.parametrize("k", [-3, 0, 2])
+def test_reset_offset_removes_the_typical_zero_code(k):
+    assert OFFSET_RESET == 12 << 8
+    r = running(k * TT.t_res).step(Ctrl(band=9, fine=D0))
+    assert decode(r.lead, r.q_c, r.q_f, 9 << 8, OFFSET_RESET) == k << 8
 
 
 def test_ref_delay_moves_the_ref_edge_only():

@@ -6,6 +6,7 @@ import subprocess
 
 import pytest
 
+from angletick.model import OFFSET_RESET
 from tests.rtl_tools import ROOT, build, run_vvp, tool
 
 CORE = ["rtl/tdc_decode.sv", "rtl/loop_filter.sv", "rtl/loop_core.sv"]
@@ -36,6 +37,19 @@ def test_reset_bench_sees_unknowns(tmp_path):
     rc, out = run_vvp(bench(tmp_path, "tb_ctrl_reset", CTRL), ["+plant"])
     found = re.findall(r"^unknown_bits (\d+)$", out, re.M)
     assert found and int(found[0]) >= 1 and not passed("tb_ctrl_reset", rc, out), out
+
+
+# ---- OFFSET: reset value, read-back, decode -------------------------------------------------
+def test_offset_reset_value(tmp_path):
+    rc, out = run_vvp(bench(tmp_path, "tb_ctrl_offset", CTRL), [f"+expect={OFFSET_RESET}"])
+    assert OFFSET_RESET == 12 * 256
+    assert passed("tb_ctrl_offset", rc, out), out
+
+
+# the old reset value and the value of the wrong sign must fail, and so must no value
+@pytest.mark.parametrize("args", [["+expect=0"], [f"+expect={-OFFSET_RESET}"], []])
+def test_offset_reset_planted(tmp_path, args):
+    assert not passed("tb_ctrl_offset", *run_vvp(bench(tmp_path, "tb_ctrl_offset", CTRL), args))
 
 
 # ---- N writes -------------------------------------------------------------------------------

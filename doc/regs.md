@@ -244,12 +244,13 @@ An accepted write lowers oe and runs the full band search.</p>
 
 |Bits|Identifier|Access|Reset|Name|
 |----|----------|------|-----|----|
-|19:0|  offset  |  rw  | 0x0 |  — |
+|19:0|  offset  |  rw  |0xC00|  — |
 
 #### offset field
 
-<p>Decoded error with ref and div coincident at the PFD inputs, SQ12.8 LSBs.
-Removed from every error by the decode.</p>
+<p>Code removed from every decoded error, SQ12.8 LSBs. Resets to the front
+end's design zero code, 12.0 LSB (the PFD's fixed div delay in Vernier
+LSBs), the same at every corner. Writable for bring-up.</p>
 
 ### OVR register
 
