@@ -51,7 +51,8 @@ KIT = ["BUFx2_ASAP7_75t_R"]
 # ---------------------------------------------------------------------------------------------
 def presets(params, cal, skew):
     """The transistor runs' settings from the logic's calibration of the fitted model: its band,
-    the code its integrator held in lock, its R, gains and offset. The behavioural DCO of run (a)
+    the code its integrator held in lock, its R and gains, and OFFSET as read back (the reset
+    value, the same at every corner). The behavioural DCO of run (a)
     is the model's line for that band through the preset. `skew` is dt at the pfd's inputs when ref and div leave
     their sources together."""
     band, preset = int(cal["band"]), int(round(cal["code_locked"]))
@@ -337,7 +338,8 @@ def main():
     cpu_blocks = m["cpu"] + cpu_ring + div["cpu"]
     out.update(cal_band=pre["band"], cal_preset=pre["preset"], cal_d0_register=cal["d0"],
                cal_g_ppm=cal["g_dco"] * 1e6, cal_r_lsb=cal["r_tdc"], cal_r_cf=cal["r_cf"],
-               cal_offset_lsb=cal["offset"], cal_beta=pre["beta"], cal_alpha=pre["alpha"],
+               cal_offset_lsb=cal["offset"], cal_zero_code_lsb=m["tdc"]["offset"],
+               cal_beta=pre["beta"], cal_alpha=pre["alpha"],
                cal_k=pre["k"], cal_t_res_ps=params.t_res * 1e12,
                cal_f_preset_ghz=div["f_ckv"] / 1e9, cal_div_delay_ps=div["delay"] * 1e12,
                cal_restart_ns=(div["t_first"] - div["t_rel_meas"]) * 1e9,

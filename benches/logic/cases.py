@@ -7,6 +7,7 @@ from dataclasses import replace
 import cocotb
 
 import plants
+from angletick.model import OFFSET_RESET
 from harness import (A_ALPHA, A_BAND, A_BETA, A_CTRL, A_FINE, A_G_DCO, A_LOCK_TIME, A_N,
                      A_OFFSET, A_OVR, A_OVR_ALPHA, A_OVR_BETA, A_OVR_R, A_OVR_R_CF, A_R_CF,
                      A_R_TDC, A_STATUS, E_LOCK, E_LOST, LOCK_BUDGET, STATES, Loop, Record)
@@ -75,7 +76,7 @@ async def bring_up(dut, params, case, log):
     rec = Record(case, log)
     loop = Loop(dut, params, rec)
     await loop.start()
-    await loop.set_offset()
+    await loop.read_offset()
     return loop, rec
 
 
@@ -244,7 +245,7 @@ async def registers(dut):
     loop, rec = await bring_up(dut, plants.TT, "registers", dut._log)
     resets = ((A_CTRL, 0x1), (A_N, 16), (A_OVR, 0x02002000), (A_OVR_R_CF, 2048),
               (A_OVR_BETA, 0x100000), (A_OVR_ALPHA, 0x4000), (A_OVR_R, 0x6E00),
-              (A_OFFSET, loop.offset & 0xFFFFF))
+              (A_OFFSET, OFFSET_RESET & 0xFFFFF))
     for addr, value in resets:
         got = await loop.read(addr)
         rec.check(got == value, f"register {addr:#04x} reads {value:#x} after reset", f"{got:#x}")
@@ -437,7 +438,7 @@ async def restart_phase(dut):
         loop = Loop(dut, plants.TT, rec)
         await loop.start()
         loop.plant.phase = step / 8
-        await loop.set_offset()
+        await loop.read_offset()
         label = f"phase {step}/8"
         k = await reach_lock(loop, rec, label=label)
         if k is None:
@@ -462,7 +463,7 @@ async def gain_spread(dut):
             params = plants.scaled_dco(plants.with_ratio(plants.TT, ratio), speed)
             loop = Loop(dut, params, rec)
             await loop.start()
-            await loop.set_offset()
+            await loop.read_offset()
             label = f"R {ratio} speed {speed}"
             if await reach_lock(loop, rec, label=label) is None:
                 continue

@@ -7,8 +7,7 @@ import os
 import cocotb
 from cocotb.triggers import ReadOnly, Timer
 
-from angletick.model import Ctrl, Plant, decode
-from plants import offset_register
+from angletick.model import OFFSET_RESET, Ctrl, Plant, decode, wrap
 
 T_REF_PS    = 4000
 APB_AT_PS   = 100      # APB inputs change after the rising edge
@@ -81,7 +80,7 @@ class Loop:
         self.edge_filter = None       # drops divider edges: f(loop, edge_s) -> keep
         self.oe_bad = []
         self.r_cf = round(params.ratio_r * 256)
-        self.offset = 0
+        self.offset = OFFSET_RESET
 
     # ---- set-up ----------------------------------------------------------------------------
     async def start(self, reset_cycles=4):
@@ -197,9 +196,13 @@ class Loop:
     async def read(self, addr):
         return (await self.apb(False, addr))[0]
 
-    async def set_offset(self):
-        self.offset = offset_register(self.p)
-        return await self.write(A_OFFSET, self.offset & 0xFFFFF)
+    async def read_offset(self):
+        """OFFSET as the decode uses it, checked against its reset value."""
+        got = await self.read(A_OFFSET)
+        self.rec.check(got == OFFSET_RESET & 0xFFFFF, "OFFSET reads its reset value",
+                       f"{got:#x}, reset {OFFSET_RESET:#x}")
+        self.offset = wrap(got, 20)
+        return self.offset
 
     # ---- measurements -----------------------------------------------------------------------
     def first(self, since, test):

@@ -35,12 +35,12 @@ def fast_corner(params, speed):
                    clr_delay=p.clr_delay / speed, t_res=p.t_res / speed)
 
 
-def offset_register(params):
-    """OFFSET (SQ12.8) that removes the reading of coincident edges at the pfd's inputs."""
+def zero_code(params):
+    """The decoded reading (LSB) of ref and div coincident at the pfd's inputs, before OFFSET."""
     lead, q_c, q_f, saturated = tdc_convert(params, params.front_transfer(params.pfd_div_delay))
     if saturated:
         raise ValueError("the zero-error reading is saturated")
-    return decode(lead, q_c, q_f, round(params.ratio_r * 256), 0)
+    return decode(lead, q_c, q_f, round(params.ratio_r * 256), 0) / 256
 
 
 def loop_gain(params, n, band, code, beta):

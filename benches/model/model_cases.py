@@ -11,8 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "logic"))
 
 from angletick.fit import load  # noqa: E402
 from cases import TIMEOUT_US, finish, hold_lock, reach_lock, write_n  # noqa: E402
-from harness import (A_ALPHA, A_BAND, A_BETA, A_D0, A_FINE, A_G_DCO, A_OFFSET, A_R_CF,  # noqa: E402
-                     A_R_TDC, Loop, Record)
+from harness import (A_ALPHA, A_BAND, A_BETA, A_D0, A_FINE, A_G_DCO, A_R_CF, A_R_TDC,  # noqa: E402
+                     Loop, Record)
+from plants import zero_code  # noqa: E402
 
 REGISTERS = (("band", A_BAND, 1), ("fine", A_FINE, 1), ("d0", A_D0, 1),
              ("r_tdc", A_R_TDC, 256), ("r_cf", A_R_CF, 256), ("g_dco", A_G_DCO, 2**32),
@@ -34,8 +35,8 @@ async def calibrate(dut):
     rec = Record("calibrate", dut._log)
     loop = Loop(dut, params, rec)
     await loop.start()
-    await loop.set_offset()
-    rec.figure("offset", loop.offset / 256)
+    rec.figure("offset", await loop.read_offset() / 256)
+    rec.figure("zero_code", zero_code(params))
 
     k = await reach_lock(loop, rec)
     if k is not None:
@@ -45,8 +46,6 @@ async def calibrate(dut):
         rec.figure("code_locked", sum(r["fine"] for r in rows) / len(rows))
         for name, addr, scale in REGISTERS:
             rec.figure(name, await loop.read(addr) / scale)
-        offset = await loop.read(A_OFFSET)
-        rec.check(offset == loop.offset & 0xFFFFF, "OFFSET reads what was written", f"{offset:#x}")
 
         for value, name in ((10, "relock_time_us_down"), (16, "relock_time_us_up")):
             taken = await write_n(loop, rec, value, f"N {value}")
