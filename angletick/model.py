@@ -414,7 +414,7 @@ E_FRAC       = 8              # e, offset and r_cf
 GAIN_FRAC    = 20             # beta, alpha and the integrator
 DECODE_BIAS  = 3
 CODE_MID     = 512
-OFFSET_RESET = 12 << E_FRAC   # OFFSET after reset, the front end's design zero code
+OFFSET_RESET = 15 << E_FRAC   # OFFSET after reset, the front end's design zero code
 
 
 def wrap(value, bits):

@@ -98,7 +98,7 @@ extern "C" {
 #define ADPLL_REGS__OFFSET__OFFSET_bm 0xfffff
 #define ADPLL_REGS__OFFSET__OFFSET_bp 0
 #define ADPLL_REGS__OFFSET__OFFSET_bw 20
-#define ADPLL_REGS__OFFSET__OFFSET_reset 0xc00
+#define ADPLL_REGS__OFFSET__OFFSET_reset 0xf00
 
 // reg - adpll_regs::OVR
 #define ADPLL_REGS__OVR__CAL_SKIP_bm 0x1

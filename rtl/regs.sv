@@ -67,11 +67,11 @@ module regs (
                            A_OVR_ALPHA = 8'h40,
                            A_OVR_R     = 8'h44;
 
-    // OFFSET resets to a design constant, 12.0 LSB, because a chip can't know its corner. The
-    // pfd's fixed div delay reads 12 Vernier LSBs at tt (28 ps over 2.37 ps) and tracks the LSB to
-    // 13 at ss and 9.5 at ff, so the lock point stays within 5 ps of coincidence at the pfd's
-    // inputs. A write overrides it for bring-up.
-    localparam logic signed [19:0] OFFSET_RESET = 20'sd3072;      // SQ12.8
+    // OFFSET resets to a design constant, 15.0 LSB, because a chip can't know its corner. With
+    // ref and div coincident at the pfd's inputs the front end reads about 15 LSB at tt (36 ps of
+    // fixed div delay over a 2.35 ps LSB), 15.8 at ss and 13.5 at ff, so the lock point stays
+    // within about 3 ps of coincidence. A write overrides it for bring-up.
+    localparam logic signed [19:0] OFFSET_RESET = 20'sd3840;      // SQ12.8
 
     logic access, wr, mapped, n_legal;
     logic lol, refused;

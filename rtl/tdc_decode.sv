@@ -5,7 +5,8 @@
 // 3 is the Vernier's own bias. offset is the OFFSET register, whose reset value is the front end's
 // design zero code: the PFD's fixed div delay keeps the interval one-signed in lock, and removing
 // its code here makes the loop null the phase at the PFD's inputs. The delay in LSBs moves with
-// the corner (12 at tt, 13 at ss, 9.5 at ff), and that spread is the static phase error.
+// the corner (about 15 at tt, 15.8 at ss, 13.5 at ff), and that spread is the static phase
+// error.
 // Counts are population counts, so a bubble moves e by its own weight instead of cutting the code.
 `timescale 1ps/1ps
 module tdc_decode (

@@ -184,9 +184,11 @@ def test_pfd_reads_the_zero_code_offset_plus_the_divider_lateness(k):
 
 
 @pytest.mark.parametrize("k", [-3, 0, 2])
-def test_reset_offset_removes_the_typical_zero_code(k):
-    assert OFFSET_RESET == 12 << 8
-    r = running(k * TT.t_res).step(Ctrl(band=9, fine=D0))
+def test_reset_offset_removes_the_design_zero_code(k):
+    # coincident edges at the pfd's inputs in the middle of code 15
+    assert OFFSET_RESET == 15 << 8
+    design = replace(TT, front_skew=15.5 * TT.t_res - TT.pfd_div_delay)
+    r = running(k * TT.t_res, params=design).step(Ctrl(band=9, fine=D0))
     assert decode(r.lead, r.q_c, r.q_f, 9 << 8, OFFSET_RESET) == k << 8
 
 

@@ -32,7 +32,7 @@ def test_calibration_of_the_typical_model(tt_calibration):
     # the typical table runs 4.0 GHz at code 390.4 in band 9
     assert figs["code_locked"] == pytest.approx(390.4, abs=1.5)
     assert figs["r_cf"] == pytest.approx(9.0, abs=0.01)
-    assert figs["offset"] == 12.0 and figs["zero_code"] == 12.0
+    assert figs["offset"] == 15.0 and figs["zero_code"] == 12.0
     assert 0.9 < figs["lock_time_us"] <= 2.0
     assert 0.0 < figs["relock_time_us_down"] <= 2.0 and 0.0 < figs["relock_time_us_up"] <= 2.0
     k = 16 * figs["g_dco"] * figs["r_tdc"] * figs["beta"]
@@ -42,13 +42,13 @@ def test_calibration_of_the_typical_model(tt_calibration):
 
 def test_calibration_follows_a_faster_tdc(tmp_path):
     import calibration
-    # the pfd's delay reads 10 LSB, as at ff, and OFFSET keeps its reset value
+    # the pfd's delay reads 10 LSB and OFFSET keeps its reset value
     fast = replace(TT, t_res=TT.t_res * 0.8, front_skew=10.5 * TT.t_res * 0.8 - TT.pfd_div_delay)
     figs, missed, ended = calibration.calibrate(fast, tmp_path)
     assert ended and missed == []
     # r grows by 1/0.8, so beta falls by 0.8 for the same K
     assert figs["r_tdc"] == pytest.approx(105.5 / 0.8, rel=0.02)
-    assert figs["offset"] == 12.0 and figs["zero_code"] == 10.0
+    assert figs["offset"] == 15.0 and figs["zero_code"] == 10.0
 
 
 def test_lz_at_the_architecture_gain():

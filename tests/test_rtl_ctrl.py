@@ -42,7 +42,7 @@ def test_reset_bench_sees_unknowns(tmp_path):
 # ---- OFFSET: reset value, read-back, decode -------------------------------------------------
 def test_offset_reset_value(tmp_path):
     rc, out = run_vvp(bench(tmp_path, "tb_ctrl_offset", CTRL), [f"+expect={OFFSET_RESET}"])
-    assert OFFSET_RESET == 12 * 256
+    assert OFFSET_RESET == 15 * 256
     assert passed("tb_ctrl_offset", rc, out), out
 
 

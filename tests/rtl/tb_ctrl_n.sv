@@ -3,7 +3,7 @@
 // ============================================================================================
 // +case=refused: writes of 9, 17 and 31 end with pslverr, leave N and n at 16 and set
 // STATUS.refused. A write of 12 is then accepted. +case=order: the loop is brought to LOCKED
-// with the override codes and a zero-error TDC reading (lead, j 1, f 7: 12 LSB with R 8, the
+// with the override codes and a zero-error TDC reading (lead, j 1, f 10: 15 LSB with R 8, the
 // reset value of OFFSET), then N = 12 is written. oe must be low
 // for at least two cycles before n, band or fine move. +plant expects the wrong answer (a
 // refused write accepted, or n moving while oe is high) and must fail.
@@ -37,7 +37,7 @@ module tb_ctrl_n;
             repeat (6) @(posedge clk_ref);
             check(n === 5'd12, $sformatf("n = %0d after writing 12", n));
         end else if (which == "order") begin
-            lead = 1; q_c = 40'h1; q_f = 24'h7F;
+            lead = 1; q_c = 40'h1; q_f = 24'h3FF;
             write_overrides();
             apb(1, 8'h00, 32'h3, rd, err);            // soft reset: start again with overrides
             fork

@@ -244,12 +244,12 @@ An accepted write lowers oe and runs the full band search.</p>
 
 |Bits|Identifier|Access|Reset|Name|
 |----|----------|------|-----|----|
-|19:0|  offset  |  rw  |0xC00|  — |
+|19:0|  offset  |  rw  |0xF00|  — |
 
 #### offset field
 
 <p>Code removed from every decoded error, SQ12.8 LSBs. Resets to the front
-end's design zero code, 12.0 LSB (the PFD's fixed div delay in Vernier
+end's design zero code, 15.0 LSB (the PFD's fixed div delay in Vernier
 LSBs), the same at every corner. Writable for bring-up.</p>
 
 ### OVR register

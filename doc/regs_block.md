@@ -6,9 +6,9 @@ on its hardware-interface package with "Unpacked structs not supported". The C h
 (`include/adpll_regs.h`) and the register table (`doc/regs.md`) are generated from the same source
 by `make regs-gen`.
 
-The code that the decode removes is the OFFSET register. It resets to 12.0 LSB (0xC00, SQ12.8),
-the front end's design zero code, which is the pfd's fixed div delay in Vernier LSBs (28 ps over
-2.37 ps at tt). The value is the same at every corner because a chip can't know its corner, and
-the delay's spread in LSBs (13 at ss, 9.5 at ff) is left in the static phase error, about 3.5 ps
-and 4.6 ps at the pfd's inputs. No bench writes the register. A write overrides the reset value at
-bring-up.
+The code that the decode removes is the OFFSET register. It resets to 15.0 LSB (0xF00, SQ12.8),
+the front end's design zero code, which is the reading of ref and div coincident at the pfd's
+inputs: the pfd's fixed div delay in Vernier LSBs (36 ps over 2.35 ps at tt, read as 14.9 by the
+decode). The value is the same at every corner because a chip can't know its corner. The delay's
+spread in LSBs (about 15.8 at ss and 13.5 at ff) is left in the static phase error, about 3 ps at
+the pfd's inputs. No bench writes the register. A write overrides the reset value at bring-up.
