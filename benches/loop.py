@@ -338,7 +338,7 @@ def main():
     cpu_blocks = m["cpu"] + cpu_ring + div["cpu"]
     out.update(cal_band=pre["band"], cal_preset=pre["preset"], cal_d0_register=cal["d0"],
                cal_g_ppm=cal["g_dco"] * 1e6, cal_r_lsb=cal["r_tdc"], cal_r_cf=cal["r_cf"],
-               cal_offset_lsb=cal["offset"], cal_zero_code_lsb=m["tdc"]["offset"],
+               cal_offset_lsb=cal["offset"], cal_zero_code_lsb=cal["zero_code"],
                cal_beta=pre["beta"], cal_alpha=pre["alpha"],
                cal_k=pre["k"], cal_t_res_ps=params.t_res * 1e12,
                cal_f_preset_ghz=div["f_ckv"] / 1e9, cal_div_delay_ps=div["delay"] * 1e12,

@@ -16,7 +16,7 @@ for path in (ROOT, ROOT / "benches", ROOT / "benches" / "logic"):
 from angletick import fit  # noqa: E402
 
 NEED = ("lock_time_us", "relock_time_us_down", "relock_time_us_up", "band", "d0", "r_cf",
-        "r_tdc", "g_dco", "beta", "alpha", "offset", "code_locked")
+        "r_tdc", "g_dco", "beta", "alpha", "offset", "zero_code", "code_locked")
 
 
 class BenchError(RuntimeError):

@@ -13,8 +13,9 @@ and (b).
 **Fix.** OFFSET resets to a design constant, 15.0 LSB (0xF00, SQ12.8), in `rtl/regs.sv` and
 `rtl/adpll_regs.rdl`, and no bench writes it. The logic bench checks the reset value in every
 case, the model bench's `cal_offset` is the value read back, and the loop bench passes that
-value to loop_core and prints its corner's zero reading beside it (`cal_zero_code_lsb`, at the
-sources, and `cal_zero_dt_ps`).
+value to loop_core and prints beside it the fitted front end's reading of edges coincident at
+the pfd's inputs at its corner (`cal_zero_code_lsb`, and `cal_zero_dt_ps`, dt at the pfd's inputs
+with the edges together at their sources).
 
 The constant is the reading of ref and div coincident at the pfd's inputs. In the model bench's
 development run at tt (schematic, this change) the fitted front end puts 36.1 ps at the TDC for
