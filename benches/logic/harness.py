@@ -79,7 +79,6 @@ class Loop:
         self.ref_delay = 0.0
         self.edge_filter = None       # drops divider edges: f(loop, edge_s) -> keep
         self.oe_bad = []
-        self.r_cf = round(params.ratio_r * 256)
         self.offset = OFFSET_RESET
 
     # ---- set-up ----------------------------------------------------------------------------
@@ -110,7 +109,9 @@ class Loop:
                     tap_next=row["tap_prev"] ^ (PLANT == "tap_swapped"))
         reading = self.plant.step(ctrl, self.ref_delay)
         row["reading"] = reading
-        row["e"] = decode(reading.lead, reading.q_c, reading.q_f, self.r_cf, self.offset) / 256
+        # the bench's own decode with the R and OFFSET that the logic holds, so that a plant
+        # whose R the normalisation reads 1% off is judged on the logic's lock window
+        row["e"] = decode(reading.lead, reading.q_c, reading.q_f, row["r_cf"], self.offset) / 256
         row["dt"] = reading.dt
         row["f_mean"] = reading.f_mean
         self.rows.append(row)
@@ -164,6 +165,7 @@ class Loop:
         row["band_step"] = int(seq.u_band.step.value)
         row["norm_step"] = int(seq.u_norm.step.value)
         row["rtl_e"] = d.u_core.e.value.to_signed() / 256
+        row["r_cf"] = int(d.u_core.r_cf.value)
         return row
 
     def monitor(self, row):
