@@ -27,3 +27,10 @@ from coincidence at the pfd. A constant of 12.0 chosen from them would leave run
 and 7.3 ps early at tt, ss and ff, so the readings at the pfd's inputs are about 15.1, 15.8 and
 13.5 LSB. With 15.0 the lock point is expected within about 3 ps at every corner (ss -2.8 ps,
 ff +2.7 ps), where 12.0 would give about -13 ps at ss.
+
+The model bench's development run at ff with 15.0 (schematic) then missed two of its own checks,
+the |e| <= 8 LSB window behind the relocks (8.1 LSB). The bench decoded each reading with the
+fitted R (8.576) while the logic used the R that its normalisation measured (8.5), so a reading
+of two coarse codes differed by 0.15 LSB and the logic's lock decision at exactly 8.0 was judged
+outside. The bench's decode now takes the R that the logic holds (R_CF is still checked against
+the plant's R within 1%), and the calibration of the same fit has no miss.
