@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------------------------
 # tdc_transfer.py  TDC transfer near the operating point, from crossing times
 # ----------------------------------------------------------------------------------------------
-"""Figures of the tdc bench from the conversions that benches/tdc.sp prints.
+"""Figures of the tdc bench from the conversions that benches/tdc.sp prints, and the widest
+code of the model bench's sweep through zero.
 
 Every function raises ``TransferError`` (a ``ValueError``) when its input is missing, garbled or
 does not decide the figure; none returns 0 or NaN for "could not tell".
@@ -14,15 +15,13 @@ from dataclasses import dataclass
 BIAS = 3            # Vernier codes built in below a zero residue
 ARBITERS = 24       # q_f width; the last ARBITERS lag nodes are the arbiters' inputs
 TOP_COUNT = 34      # largest count(q_c) with a residue tap
-SWEEP_PS = 10.0     # the sweep around the operating point spans |dt| <= SWEEP_PS
-SWEEP_MIN = 5       # conversions the sweep needs
 ABSURD_PS = 2000.0  # half the reference period: a real interval or lag is shorter, a missing edge
                     # reads the preset 1 s or a crossing of another conversion, about 4 ns off
 EARLY_PS = 100.0    # a lag this large after the crossing is a node still settling from a clear
 
 # Conversion roles, by index in the deck
-ROLES = {0: "sweep", 1: "sweep", 2: "sweep", 3: "sweep", 4: "sweep",
-         5: "pair", 6: "pair", 7: "prev", 8: "range", 9: "lead"}
+ROLES = {0: "zero", 1: "pair", 2: "pair", 3: "prev", 4: "range", 5: "lead"}
+ZERO, PREV, RANGE = 0, 3, 4
 
 
 class TransferError(ValueError):
@@ -68,7 +67,7 @@ def parse(text):
 
     The deck prints, for each conversion K,
         tdcrun K DT_PS TAP_PREV NC NF NC2 NF2 LEAD DIN_PS RES_PS
-        tdclag K L0 .. L27
+        tdclag K L0 .. L24
     then ``coarse_step_ps = X``, and ngspice's ``rusage all`` gives the CPU time.
     """
     runs, lags, tau, cpu = {}, {}, None, None
@@ -128,8 +127,8 @@ def parse(text):
         if any(abs(x) > ABSURD_PS for x in c.lags):
             raise TransferError(f"conversion {k}: a Vernier line stopped")
         convs[k] = c
-    if convs[7].prev != 1 or any(c.prev for k, c in convs.items() if k != 7):
-        raise TransferError("tap_prev must be high in conversion 7 alone")
+    if convs[PREV].prev != 1 or any(c.prev for k, c in convs.items() if k != PREV):
+        raise TransferError(f"tap_prev must be high in conversion {PREV} alone")
     return convs, tau, cpu
 
 
@@ -159,53 +158,32 @@ def position(c, res=None):
     return n + a[n - 1] / (a[n - 1] - a[n])
 
 
-def stage_steps(convs):
-    """Mean delay difference of every stage (ps), index i for code i + 1, over the conversions
-    whose lags fall through that stage; index -1 (last item) is the stage before arbiter 0.
-    A node whose edge came early (a line still settling from the clear) is left out."""
-    sums, counts = [0.0] * ARBITERS, [0] * ARBITERS
-    for c in convs:
-        a = arbiter_lags(c)
-        pairs = [(a[i], a[i + 1]) for i in range(ARBITERS - 1)] + [(c.lags[-ARBITERS - 1], a[0])]
-        for i, (x, y) in enumerate(pairs):
-            if 0 < x - y < EARLY_PS:
-                sums[i] += x - y
-                counts[i] += 1
-    if not all(counts):
-        raise TransferError("a Vernier stage has no reading")
-    return [s / n for s, n in zip(sums, counts)]
-
-
-# ---- fits -------------------------------------------------------------------------------------
-
-def fit_line(xs, ys):
-    """Least squares y = a + b x; three points or more, with a spread in x."""
-    n = len(xs)
-    if n < 3 or n != len(ys):
-        raise TransferError(f"a fit needs 3 or more points, got {n}")
-    mx, my = sum(xs) / n, sum(ys) / n
-    sxx = sum((x - mx) ** 2 for x in xs)
-    if sxx <= 0:
-        raise TransferError("no spread in x")
-    b = sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sxx
-    return my - b * mx, b
+def vernier_step(c):
+    """The Vernier's LSB (ps) from one conversion: the mean delay difference of the stages between
+    arbiter 0 and the last arbiter. Every stage must read a step, so a line that was still
+    settling from the clear, or a swapped pair of lines, leaves it undecided."""
+    a = arbiter_lags(c)
+    steps = [x - y for x, y in zip(a, a[1:])]
+    bad = [i + 1 for i, d in enumerate(steps) if not 0 < d < EARLY_PS]
+    if bad:
+        raise TransferError(f"conversion {c.k}: no stage step read at arbiters {bad}")
+    return sum(steps) / len(steps)
 
 
 # ---- figures ----------------------------------------------------------------------------------
 
-def coarse_weight(convs, tau):
+def coarse_weight(convs):
     """R and the Vernier step at large residues, from tap_prev: the replica cell that tap_prev
-    adds to the residue, in ps at the Vernier's inputs and in codes. The tap_prev-low residue at
-    the same dt comes from the nearest conversion with the same count, moved by the sweep's
-    slope, so a misread conversion at that dt does not decide it."""
-    p = convs[7]
-    same = [c for c in convs.values() if not c.prev and c.nc == p.nc and c.role != "range"]
+    adds to the residue, in ps at the Vernier's inputs and in codes. The tap_prev-low residue is
+    taken from the pair's conversion with the same count, moved by the difference of stop - start
+    at the TDC, since within one count the residue follows the interval one for one. So a pair
+    member that read its count one short does not decide R."""
+    p = convs[PREV]
+    same = [c for c in convs.values() if c.role == "pair" and c.nc == p.nc]
     if not same:
         raise TransferError("no tap_prev-low conversion with the tap_prev conversion's count")
     n = min(same, key=lambda c: abs(c.dt - p.dt))
-    s = sweep(convs)
-    _, slope = fit_line([c.dt for c in s], [c.res + c.nc * tau for c in s])
-    base = n.res + slope * (p.dt - n.dt)
+    base = n.res + (p.din - n.din)
     added = p.res - base
     codes = position(p) - position(p, base)
     if codes <= 0 or added <= 0:
@@ -213,43 +191,20 @@ def coarse_weight(convs, tau):
     return codes, added / codes, p.nf - n.nf
 
 
-def sweep(convs):
-    """The operating-point conversions, ordered by dt: both signs, SWEEP_MIN or more."""
-    s = sorted((c for c in convs.values() if c.role == "sweep"), key=lambda c: c.dt)
-    if len(s) < SWEEP_MIN or s[0].dt >= 0 or s[-1].dt <= 0:
-        raise TransferError(f"the sweep needs {SWEEP_MIN} conversions of both signs")
-    if any(abs(c.dt) > SWEEP_PS for c in s):
-        raise TransferError("a sweep conversion lies outside the sweep")
-    if any(c.lead != 1 for c in s):
-        raise TransferError("lead fell in the sweep: the delay in div does not cover it")
-    return s
-
-
-def gain(convs, ratio):
-    """Codes per ps of dt through the operating point and the code at dt = 0 (bias included)."""
-    s = sweep(convs)
-    a, b = fit_line([c.dt for c in s], [c.nc * ratio + position(c) for c in s])
-    if b <= 0:
-        raise TransferError(f"the code does not grow with dt (slope {b})")
-    return b, a
-
-
-def flat_max(convs, tau, lsb):
-    """Widest code near the operating point, in LSB: the stage step of every code that the sweep
-    passes through, over the residue's local slope against dt between neighbouring conversions.
-    Across a coarse boundary only the two conversions' own codes are taken, because the count's
-    step there is judged by R and the R1 pair."""
-    s = sweep(convs)
-    steps = stage_steps(list(convs.values()))
+def widest_code(points, lsb):
+    """Widest code of a sweep through zero, in LSB: over neighbouring conversions, the span of dt
+    that one code of the continuous reading takes. points: (dt, reading in codes) pairs, five or
+    more and both signs of dt; lsb in the unit of dt."""
+    pts = sorted(points)
+    if len(pts) < 5 or not pts[0][0] < 0 < pts[-1][0]:
+        raise TransferError("the sweep needs 5 conversions or more, of both signs")
+    if not all(math.isfinite(v) for p in pts for v in p) or not lsb > 0:
+        raise TransferError("a sweep reading or the LSB is not a positive finite number")
     worst = 0.0
-    for c0, c1 in zip(s, s[1:]):
-        slope = ((c1.res + c1.nc * tau) - (c0.res + c0.nc * tau)) / (c1.dt - c0.dt)
-        if slope <= 0:
-            raise TransferError(f"the residue does not grow between {c0.dt} and {c1.dt} ps")
-        lo, hi = math.floor(position(c0)), math.floor(position(c1))
-        codes = range(lo, hi + 1) if c0.nc == c1.nc else (lo, hi)
-        for n in codes:
-            worst = max(worst, steps[n - 1] / slope / lsb)
+    for (x0, y0), (x1, y1) in zip(pts, pts[1:]):
+        if not (x1 > x0 and y1 > y0):
+            raise TransferError(f"the reading does not grow from dt {x0:g} to {x1:g}")
+        worst = max(worst, (x1 - x0) / (y1 - y0) / lsb)
     return worst
 
 
@@ -275,7 +230,7 @@ def slip(convs, tau):
 
 def lead_ok(convs):
     """lead is 1 where ref reached the flops first (dt + D > 0) and 0 where div did."""
-    d = convs[0].din
+    d = convs[ZERO].din
     first_ref = [c for c in convs.values() if c.dt + d > 5.0]
     first_div = [c for c in convs.values() if c.dt + d < -5.0]
     if not first_ref or not first_div:
@@ -298,20 +253,24 @@ def figures(text, undecided=None):
             return
         f.update(zip(names, values))
 
-    put(("ratio_r", "lsb_ps", "prev_codes"), lambda: coarse_weight(convs, tau))
+    zero = convs[ZERO]
+    put(("fine_step_ps",), lambda: (vernier_step(zero),))
+    put(("ratio_r", "lsb_ps", "prev_codes"), lambda: coarse_weight(convs))
     ratio, lsb = f.get("ratio_r"), f.get("lsb_ps")
     if ratio is not None:
-        def zero():
-            g, at_zero = gain(convs, ratio)
-            return 1.0 / g, g * lsb, flat_max(convs, tau, lsb), at_zero - BIAS, (at_zero - BIAS) * lsb
-        put(("fine_step_ps", "gain_zero_ratio", "flat_max_lsb", "offset_code", "offset_ps"), zero)
-    f["pfd_delay_ps"] = convs[0].din
+        def offset():
+            if zero.lead != 1:
+                raise TransferError("lead low at dt = 0: the delay in div does not cover it")
+            at_zero = zero.nc * ratio + position(zero) - BIAS
+            return at_zero, at_zero * lsb
+        put(("offset_code", "offset_ps"), offset)
+    f["pfd_delay_ps"] = zero.din
     put(("lead_ok",), lambda: (lead_ok(convs),))
-    f["prev_code_max"] = convs[7].nf
+    f["prev_code_max"] = convs[PREV].nf
     put(("position_mismatch",),
         lambda: (max(abs(math.floor(position(c)) - c.nf2) for c in convs.values()),))
 
-    low, high = sorted((convs[5], convs[6]), key=lambda c: c.nc)
+    low, high = sorted((c for c in convs.values() if c.role == "pair"), key=lambda c: c.nc)
     f["r1_boundaries_met"] = int(high.nc == low.nc + 1)
     f["r1_res_high_frac"] = low.res / tau
     f["r1_res_low_frac"] = high.res / tau
@@ -322,7 +281,7 @@ def figures(text, undecided=None):
     # The range conversion is judged as the TDC register reads it on ref falling: at the top count
     # the interval alone is over 1 ns at ss, so its code may settle after the 1.5 ns reading.
     def top():
-        r = convs[8]
+        r = convs[RANGE]
         if r.nc2 != TOP_COUNT or r.lead != 1 or not 0 < r.nf2 < ARBITERS:
             raise TransferError(f"the range conversion read count {r.nc2}, code {r.nf2} at ref "
                                 "falling, not the top count with a residue")

@@ -9,9 +9,9 @@ Vdd vdd 0 pwl(0 0 40.37p {vdd})
 
 * ---- ref and div: sources, 200 ohm, two kit inverters each --------------------------------------
 * Conversion k has ref rising at 300.37 ps + k * 4 ns and div at dt later. The control block moves
-* the div edges of conversions 5 to 9 while the transient is stopped, so those dt are placeholders.
-* Conversion 8's placeholder must come after the stop at which it is placed, at every corner.
-.param dt0=0 dt1=-10 dt2=-5 dt3=5 dt4=10 dt5=20 dt6=18 dt7=18 dt8=1500 dt9=-70
+* the div edges of conversions 1 to 5 while the transient is stopped, so those dt are placeholders.
+* Conversion 4's placeholder must come after the stop at which it is placed, at every corner.
+.param dt0=0 dt1=20 dt2=18 dt3=18 dt4=1500 dt5=-70
 Vref refs0 0 pulse(0 {vdd} 300.37p 20p 20p 1980p 4n)
 Rref refs0 refs '200*rscale'
 Crefs refs 0 '1f*wire*cscale'
@@ -24,11 +24,7 @@ Vdiv divs0 0 pwl(0 0
 + {8300.37p+dt2*1p} 0 {8320.37p+dt2*1p} {vdd} {10300.37p+dt2*1p} {vdd} {10320.37p+dt2*1p} 0
 + {12300.37p+dt3*1p} 0 {12320.37p+dt3*1p} {vdd} {14300.37p+dt3*1p} {vdd} {14320.37p+dt3*1p} 0
 + {16300.37p+dt4*1p} 0 {16320.37p+dt4*1p} {vdd} {18300.37p+dt4*1p} {vdd} {18320.37p+dt4*1p} 0
-+ {20300.37p+dt5*1p} 0 {20320.37p+dt5*1p} {vdd} {22300.37p+dt5*1p} {vdd} {22320.37p+dt5*1p} 0
-+ {24300.37p+dt6*1p} 0 {24320.37p+dt6*1p} {vdd} {26300.37p+dt6*1p} {vdd} {26320.37p+dt6*1p} 0
-+ {28300.37p+dt7*1p} 0 {28320.37p+dt7*1p} {vdd} {30300.37p+dt7*1p} {vdd} {30320.37p+dt7*1p} 0
-+ {32300.37p+dt8*1p} 0 {32320.37p+dt8*1p} {vdd} {34300.37p+dt8*1p} {vdd} {34320.37p+dt8*1p} 0
-+ {36300.37p+dt9*1p} 0 {36320.37p+dt9*1p} {vdd} {38300.37p+dt9*1p} {vdd} {38320.37p+dt9*1p} 0)
++ {20300.37p+dt5*1p} 0 {20320.37p+dt5*1p} {vdd} {22300.37p+dt5*1p} {vdd} {22320.37p+dt5*1p} 0)
 Rdiv divs0 divs '200*rscale'
 Cdivs divs 0 '1f*wire*cscale'
 Xd1 0 vdd divs divb INVx1_ASAP7_75t_R
@@ -37,13 +33,12 @@ Cdiv div 0 '1f*wire*cscale'
 
 * ---- clear pulse --------------------------------------------------------------------------------
 * One clear after the ramp, then one 2.2 to 2.5 ns after each ref edge, 200 ps after ref falls
-Vclr clrs0 0 pwl(0 0 50.37p 0 65.37p {vdd} 135.37p {vdd} 150.37p 0 2500.37p 0 2515.37p {vdd}
-+ 2785.37p {vdd} 2800.37p 0 6500.37p 0 6515.37p {vdd} 6785.37p {vdd} 6800.37p 0 10500.37p 0
-+ 10515.37p {vdd} 10785.37p {vdd} 10800.37p 0 14500.37p 0 14515.37p {vdd} 14785.37p {vdd}
-+ 14800.37p 0 18500.37p 0 18515.37p {vdd} 18785.37p {vdd} 18800.37p 0 22500.37p 0 22515.37p {vdd}
-+ 22785.37p {vdd} 22800.37p 0 26500.37p 0 26515.37p {vdd} 26785.37p {vdd} 26800.37p 0 30500.37p 0
-+ 30515.37p {vdd} 30785.37p {vdd} 30800.37p 0 34500.37p 0 34515.37p {vdd} 34785.37p {vdd}
-+ 34800.37p 0)
+Vclr clrs0 0 pwl(0 0 50.37p 0 65.37p {vdd} 135.37p {vdd} 150.37p 0
++ 2500.37p 0 2515.37p {vdd} 2785.37p {vdd} 2800.37p 0
++ 6500.37p 0 6515.37p {vdd} 6785.37p {vdd} 6800.37p 0
++ 10500.37p 0 10515.37p {vdd} 10785.37p {vdd} 10800.37p 0
++ 14500.37p 0 14515.37p {vdd} 14785.37p {vdd} 14800.37p 0
++ 18500.37p 0 18515.37p {vdd} 18785.37p {vdd} 18800.37p 0)
 Rclr clrs0 clrs '200*rscale'
 Cclrs clrs 0 '1f*wire*cscale'
 Xc1 0 vdd clrs clrb INVx1_ASAP7_75t_R
@@ -51,10 +46,10 @@ Xc2 0 vdd clrb clr INVx2_ASAP7_75t_R
 Cclr clr 0 '1f*wire*cscale'
 
 * ---- static controls ----------------------------------------------------------------------------
-* cal, arm and ckv low, so the cal_mux passes start_p and stop_p; tap_prev high for conversion 7
+* cal, arm and ckv low, so the cal_mux passes start_p and stop_p; tap_prev high for conversion 3
 Xt1 0 vdd vdd ctl_lo INVx1_ASAP7_75t_R
 Cctl ctl_lo 0 '1f*wire*cscale'
-Vtp tps0 0 pwl(0 0 40.37p {vdd} 27300.37p {vdd} 27320.37p 0 30400.37p 0 30420.37p {vdd})
+Vtp tps0 0 pwl(0 0 40.37p {vdd} 11300.37p {vdd} 11320.37p 0 14400.37p 0 14420.37p {vdd})
 Rtp tps0 tps '200*rscale'
 Ctps tps 0 '1f*wire*cscale'
 Xt2 0 vdd tps tp INVx1_ASAP7_75t_R
@@ -159,27 +154,23 @@ set tmax = 5p
 option chgtol=1e-18
 
 * ---- conversions --------------------------------------------------------------------------------
-* 0..4  dt = 0, -10, -5, 5, 10 ps: transfer through the operating point
-* 5, 6  either side of the coarse boundary one count above dt = 0 (residue near 0.05 and 0.95)
-* 7     tap_prev high at the dt of the pair's lower count
-* 8     count 34, the top of the range, residue near half a coarse step
-* 9     div first by 1.5 coarse steps at the flops, for lead
-let tref = 300.37e-12 + 4e-9*vector(10)
+* 0     dt = 0: the operating point, and the Vernier's stage steps
+* 1, 2  either side of the coarse boundary one count above dt = 0 (residue near 0.05 and 0.95)
+* 3     tap_prev high at the dt of the pair's lower count
+* 4     count 34, the top of the range, residue near half a coarse step
+* 5     div first by 1.5 coarse steps at the flops, for lead
+let tref = 300.37e-12 + 4e-9*vector(6)
 let d0 = 0
-let d1 = -10
-let d2 = -5
-let d3 = 5
-let d4 = 10
-let d5 = 20
-let d6 = 18
-let d7 = 18
-let d8 = 1500
-let d9 = -70
-let tend = tref[9] + 1.96e-9
+let d1 = 20
+let d2 = 18
+let d3 = 18
+let d4 = 1500
+let d5 = -70
+let tend = tref[5] + 1.96e-9
 
 * ---- stops --------------------------------------------------------------------------------------
-let ts1 = tref[5] - 0.5e-9
-let ts2 = tref[6] - 0.5e-9
+let ts1 = tref[1] - 0.5e-9
+let ts2 = tref[2] - 0.5e-9
 stop when time = 250p
 stop when time = $&ts1
 stop when time = $&ts2
@@ -213,13 +204,13 @@ let jm = j0 - 1
 meas tran tlast0 when v(xtdc.tap[$&jm])=$&vh rise=1 td=$&ta
 * stop + ds is the latches' sampling instant, taken as the instant a zero residue is read
 let ds = res0 + tlast0 - sto0
-let d5 = (2.05*tau0 - res0)*1e12
-let d6 = d5 - 0.15*tau0*1e12
-let d7 = d6
-let d9 = (-int0 - 1.5*tau0)*1e12
+let d1 = (2.05*tau0 - res0)*1e12
+let d2 = d1 - 0.15*tau0*1e12
+let d3 = d2
+let d5 = (-int0 - 1.5*tau0)*1e12
 echo "tdcplace 0 $&tau0 $&int0 $&res0 $&j0 $&ds"
 set dl = ""
-foreach k 0 1 2 3 4 5 6 7 8 9
+foreach k 0 1 2 3 4 5
   let tr = tref[$k] + d$k*1e-12
   let tq = tr + 20e-12
   let tg = tr + 2e-9
@@ -228,33 +219,33 @@ foreach k 0 1 2 3 4 5 6 7 8 9
 end
 alter @vdiv[pwl] = [ 0 0 $dl ]
 
-* ---- pair and tap_prev from conversion 5 --------------------------------------------------------
+* ---- pair and tap_prev from conversion 1 --------------------------------------------------------
 resume
-let ta = tref[5]
-meas tran sta5 when v(start)=$&vh rise=1 td=$&ta
-meas tran sto5 when v(stop)=$&vh rise=1 td=$&ta
-meas tran ra5 when v(xtdc.res_a)=$&vh rise=1 td=$&ta
-meas tran rb5 when v(xtdc.res_b)=$&vh rise=1 td=$&ta
-let tc = tref[5] + 1.95e-9
-let nc5 = 0
+let ta = tref[1]
+meas tran sta1 when v(start)=$&vh rise=1 td=$&ta
+meas tran sto1 when v(stop)=$&vh rise=1 td=$&ta
+meas tran ra1 when v(xtdc.res_a)=$&vh rise=1 td=$&ta
+meas tran rb1 when v(xtdc.res_b)=$&vh rise=1 td=$&ta
+let tc = tref[1] + 1.95e-9
+let j1 = 0
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39
   meas tran qv find v(qc$k) at=$&tc
-  let nc5 = nc5 + (qv gt vh)
+  let j1 = j1 + (qv gt vh)
 end
-let res5 = rb5 - ra5
-if nc5 > j0 + 1
-  let d6 = d5 - (res5 + 0.1*tau0)*1e12
-  let d7 = d6
+let res1 = rb1 - ra1
+if j1 > j0 + 1
+  let d2 = d1 - (res1 + 0.1*tau0)*1e12
+  let d3 = d2
 else
-  let d6 = d5 + 0.15*tau0*1e12
-  let d7 = d5
+  let d2 = d1 + 0.15*tau0*1e12
+  let d3 = d1
 end
-* conversion 8: the coarse line of conversion 8 is read while it runs, before stop, so its taps
+* conversion 4: the coarse line of conversion 4 is read while it runs, before stop, so its taps
 * carry the step of a transparent latch; tap 33 is extrapolated from taps 14 to 20
-let ts3 = tref[8] + (tp0 - tref[0]) + 21.5*tau0
-echo "tdcplace 5 $&nc5 $&res5 $&ts3"
+let ts3 = tref[4] + (tp0 - tref[0]) + 21.5*tau0
+echo "tdcplace 1 $&j1 $&res1 $&ts3"
 set dl = ""
-foreach k 0 1 2 3 4 5 6 7 8 9
+foreach k 0 1 2 3 4 5
   let tr = tref[$k] + d$k*1e-12
   let tq = tr + 20e-12
   let tg = tr + 2e-9
@@ -266,20 +257,20 @@ stop when time = $&ts3
 
 * ---- range conversion from its own line ---------------------------------------------------------
 resume
-let ta = tref[8]
-meas tran sta8 when v(start)=$&vh rise=1 td=$&ta
+let ta = tref[4]
+meas tran sta4 when v(start)=$&vh rise=1 td=$&ta
 meas tran tq14 when v(xtdc.tap[14])=$&vh rise=1 td=$&ta
 meas tran tq20 when v(xtdc.tap[20])=$&vh rise=1 td=$&ta
-let tau8 = (tq20 - tq14)/6
-let tst8 = tq20 + 13.5*tau8 - ds
-let d8 = (tst8 - sta8 - int0)*1e12
-echo "tdcplace 8 $&tau8 $&tst8"
-let tr8 = tref[8] + d8*1e-12
-if tr8 < ts3 + 5e-12
-  echo "tdcfail placement of conversion 8"
+let tau4 = (tq20 - tq14)/6
+let tst4 = tq20 + 13.5*tau4 - ds
+let d4 = (tst4 - sta4 - int0)*1e12
+echo "tdcplace 4 $&tau4 $&tst4"
+let tr4 = tref[4] + d4*1e-12
+if tr4 < ts3 + 5e-12
+  echo "tdcfail placement of conversion 4"
 end
 set dl = ""
-foreach k 0 1 2 3 4 5 6 7 8 9
+foreach k 0 1 2 3 4 5
   let tr = tref[$k] + d$k*1e-12
   let tq = tr + 20e-12
   let tg = tr + 2e-9
@@ -300,7 +291,7 @@ resume
 * on ref falling: its interval alone is over 1 ns at ss, so its fine code can come after 1.5 ns. The
 * coarse line's stop does not cut it short, because the line runs until the replica line started
 * by stop has run its length, so tap 39 (the residue tap of count 34) still rises.
-foreach k 0 1 2 3 4 5 6 7 8 9
+foreach k 0 1 2 3 4 5
   let ta = tref[$k]
   let t1 = tref[$k] + 1.5e-9
   let t2 = tref[$k] + 1.95e-9
@@ -332,7 +323,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9
   let ld = qa gt vh
   let dtk = d$k
   let kk = $k
-  let pv = kk eq 7
+  let pv = kk eq 3
   echo "tdcrun $k $&dtk $&pv $&nc1 $&nf1 $&nc2 $&nf2 $&ld $&din $&res"
   set lags = ""
   foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
@@ -348,7 +339,7 @@ end
 
 * ---- coarse step --------------------------------------------------------------------------------
 * From the range conversion, whose taps 4 to 30 all rise before stop, as the taps of a count do
-let ta = tref[8]
+let ta = tref[4]
 meas tran tp4 when v(xtdc.tap[4])=$&vh rise=1 td=$&ta
 meas tran tp30 when v(xtdc.tap[30])=$&vh rise=1 td=$&ta
 let tau = (tp30 - tp4)/26*1e12
@@ -359,7 +350,7 @@ echo "coarse_step_ps = $&tau"
 let inw = time lt tref[0]
 let np = mean(inw)*length(inw)
 echo "tdcpoints ramp $&np"
-foreach k 0 1 2 3 4 5 6 7 8 9
+foreach k 0 1 2 3 4 5
   let ta = tref[$k]
   let tb = ta + 4e-9
   let inw = (time ge ta) and (time lt tb)
