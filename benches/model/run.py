@@ -21,6 +21,7 @@ from angletick import fit, jitter  # noqa: E402
 from angletick.model import (Ctrl, LoopLogic, ModelError, Plant, bandwidth,  # noqa: E402
                              lz_bandwidth, lz_closed, lz_gain_for)
 from angletick.spice import SpiceError  # noqa: E402
+from angletick.tdc_transfer import TransferError, widest_code  # noqa: E402
 from ring_noise import RingNoiseError, ring_noise  # noqa: E402
 
 N_HIGH = 16
@@ -83,7 +84,11 @@ def main():
                fit_zero_f=m["tdc"]["zero"][2], fit_div_delay_ps=div["delay"] * 1e12,
                fit_div_restart_ns=div["restart"] * 1e9, fit_div_fmax_ghz=div["f_max"] / 1e9,
                cpu_s_blocks=m["cpu"], cpu_s_conversion=m["tdc"]["cpu_per_conversion"])
+    # the TDC through zero, from the five near-zero conversions
+    out.update(gain_zero_ratio=tdc_fit["gain_zero"],
+               flat_max_lsb=widest_code(m["tdc"]["sweep"], tdc_fit["t_res"]))
     emit(out)
+    shown = set(out)
 
     # the logic's calibration, lock and relock
     cpu0 = cpu_now()
@@ -131,7 +136,7 @@ def main():
     # the children's figure holds the ring's ngspice runs, which cpu_s_jitter counts
     out["cpu_s_model"] = cpu_now() - cpu0 - out["cpu_s_jitter"]
     out["cpu_s"] = m["cpu"] + out["cpu_s_model"] + out["cpu_s_jitter"]
-    emit({k: v for k, v in out.items() if not k.startswith(("fit_", "cpu_s_blocks", "cpu_s_conv"))})
+    emit({k: v for k, v in out.items() if k not in shown})
     return 0
 
 
@@ -139,6 +144,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (SpiceError, fit.FitError, ModelError, calibration.BenchError, RingNoiseError,
-            jitter.JitterError) as exc:
+            jitter.JitterError, TransferError) as exc:
         print(f"model bench failed: {exc}", file=sys.stderr)
         sys.exit(1)
