@@ -203,7 +203,7 @@ Ngp1   clrn an   vdd  vdd  pmos_rvt l=20n nfin=2
 Ngp2   clrn b    vdd  vdd  pmos_rvt l=20n nfin=2
 Ngn1   clrn an   gn   vss  nmos_rvt l=20n nfin=2
 Ngn2   gn   b    vss  vss  nmos_rvt l=20n nfin=2
-* 8 fins: 150 fins of line clear devices, the pfd and the Vernier
+* 8 fins: about 235 fins of clear gates (coarse line 153, Vernier 80) and the pfd's flip-flops
 Ndp    clr  clrn vdd  vdd  pmos_rvt l=20n nfin=8
 Ndn    clr  clrn vss  vss  nmos_rvt l=20n nfin=8
 
