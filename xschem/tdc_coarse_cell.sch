@@ -4,13 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {tdc_coarse_cell: coarse delay cell, clear and segment footer} -400 -600 0 0 0.3 0.3 {}
+T {tdc_coarse_cell: coarse delay cell with clear} -400 -600 0 0 0.3 0.3 {}
 C {ipin.sym} -300 -470 0 0 {name=p1 lab=in}
 C {opin.sym} -300 -440 0 0 {name=p2 lab=out}
 C {ipin.sym} -300 -410 0 0 {name=p3 lab=clr}
-C {iopin.sym} -300 -380 0 0 {name=p4 lab=foot}
-C {iopin.sym} -300 -350 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -300 -320 0 0 {name=p6 lab=vss}
+C {iopin.sym} -300 -380 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -300 -350 0 0 {name=p5 lab=vss}
 C {pfet.sym} 0 0 0 0 {name=N1p model=pmos_slvt l=40n nfin=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=mid}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
@@ -20,9 +19,9 @@ T {slvt at 2x length: the least corner spread of the kit's devices (ss/ff about 
 C {nfet.sym} 400 0 0 0 {name=N1n model=nmos_slvt l=40n nfin=1}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=mid}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=in}
-C {lab_pin.sym} 420 30 0 0 {name=l7 lab=foot}
+C {lab_pin.sym} 420 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
-T {source on the segment footer: with the footer off a rising edge can no longer pull mid low, and a cell already passed keeps its state} 460 40 0 0 0.15 0.15 {}
+T {as the P} 460 40 0 0 0.15 0.15 {}
 C {pfet.sym} 800 0 0 0 {name=N2p model=pmos_slvt l=40n nfin=3}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=out}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=mid}
