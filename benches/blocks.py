@@ -33,10 +33,11 @@ KIT = ["BUFx2_ASAP7_75t_R"]
 # ---------------------------------------------------------------------------------------------
 # The front end's kit flip-flops stop the step ("timestep too small") at chgtol 3e-17 and above,
 # so every run that carries them holds 1e-17 while they switch (doc/failures/loop-step-control.md).
-# A 20 ps ceiling let the step grow over the stopped coarse line's slow sag and then stop on its
-# fall, mostly at ff; 5 ps runs through it (doc/failures/tdc-coarse-stopped-line-sag.md).
+# The ceiling is 20 ps. Against a 1 ps ceiling at chgtol 1e-18 a conversion (dt = 5 ps) reads
+# stop - start 0.14 ps long at tt and 0.02 ps at ff, the residue 0.02 ps long, the Vernier's stage
+# steps within 0.04 ps and the same codes (doc/failures/tdc-coarse-stopped-line-sag.md).
 FRONT_CHGTOL = "1e-17"
-FRONT_TMAX = "5p"
+FRONT_TMAX = "20p"
 RING_TMAX = "2p"
 RING_CHGTOL = "1e-17"
 STARTUP_NS = 1.2

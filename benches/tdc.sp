@@ -148,14 +148,10 @@ set num_threads=1
 
 * ---- simulator ----------------------------------------------------------------------------------
 * chgtol 1e-17 through the conversions, 1e-18 through the ramp and the first clear, where every
-* node starts from 0 V. The ceiling is 5 ps, not 20: at ff the cells of the stopped coarse line
-* sag together and then fall within one 20 ps step, and the transient stopped there on "Timestep
-* too small" (conversion 3, 12.86 ns). With 5 ps it runs on, for about 12% more time points.
-* Against a 1 ps ceiling at 1e-18 the 20 ps ceiling read stop - start 0.04 ps long, the residue
-* 0.003 ps short and the Vernier's stage steps within 0.01 ps (tt, dt = -10 ps). Going from 20 to
-* 5 ps moved fine_step_ps by under 0.2% and flat_max_lsb by under 0.01 LSB (tt, ss, and tt with
-* doubled wires).
-set tmax = 5p
+* node starts from 0 V. The ceiling is 20 ps: against 1 ps at chgtol 1e-18, one conversion in loop
+* conditions (dt = 5 ps) read stop - start 0.14 ps long at tt and 0.02 ps at ff, the residue 0.02 ps
+* long, the Vernier's stage steps within 0.04 ps and the same codes.
+set tmax = 20p
 option chgtol=1e-18
 
 * ---- conversions --------------------------------------------------------------------------------
