@@ -80,9 +80,10 @@ for the fixed line at 10 and 20 ps, on the shared machine (CPU seconds inflate w
 
 At ff the fixed line at 20 ps takes 12% fewer time points and 11% fewer iterations than the old
 line at 5 ps. None of these runs stopped or was retried, and neither did conversions at dt = -10
-and 10 ps at tt (938 and 937 points) and at ss (830 and 821 points) with the 20 ps ceiling. The mean stage step of the Vernier read
-0.16% (ff) and 0.18% (tt) short of the 1 ps run, and the 1 ps runs took 2,509 points at ff and
-2,268 at tt. The 10 ps run read stop - start and the residue 0.05 ps long at ff, so it is neither
+and 10 ps at tt (938 and 937 points) and at ss (830 and 821 points) with the 20 ps ceiling. The
+mean stage step of the Vernier read 0.16% (ff) and 0.18% (tt) short of the 1 ps run, and the 1 ps
+runs took 2,509 points at ff and 2,268 at tt. The 10 ps run read stop - start and the residue 0.05
+ps long at ff, so it is neither
 closer to the 1 ps run nor cheaper than 20 ps.
 
 **tdc bench.** `signoff sim signoff/pll.toml tdc --corner ff --at wire=1.0` (schematic, the
