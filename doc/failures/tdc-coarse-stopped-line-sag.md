@@ -83,8 +83,7 @@ line at 5 ps. None of these runs stopped or was retried, and neither did convers
 and 10 ps at tt (938 and 937 points) and at ss (830 and 821 points) with the 20 ps ceiling. The
 mean stage step of the Vernier read 0.16% (ff) and 0.18% (tt) short of the 1 ps run, and the 1 ps
 runs took 2,509 points at ff and 2,268 at tt. The 10 ps run read stop - start and the residue 0.05
-ps long at ff, so it is neither
-closer to the 1 ps run nor cheaper than 20 ps.
+ps long at ff, so it is neither closer to the 1 ps run nor cheaper than 20 ps.
 
 **tdc bench.** `signoff sim signoff/pll.toml tdc --corner ff --at wire=1.0` (schematic, the
 fixed line, 20 ps ceiling) ran all ten conversions without a stop, on the shared machine at a load
