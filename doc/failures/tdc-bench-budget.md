@@ -14,7 +14,8 @@ Vernier's two lines at every node from the launch to the last arbiter, which giv
 step and a continuous Vernier position in every conversion. The arithmetic is in
 `angletick/tdc_transfer.py`.
 
-The conversions are listed in the table below.
+The ten conversions of that bench are listed in the table below. The bench now keeps six of
+them (see "Six conversions" below).
 
 | conversion | dt at the pfd's inputs | use |
 |---|---|---|
@@ -24,7 +25,7 @@ The conversions are listed in the table below.
 | 8 | count 34, residue near half a step | range_ps, coarse_step_ps (taps 4 to 30, all before stop) |
 | 9 | div first by 1.5 coarse steps at the flops | lead_ok (lead low) |
 
-The figures are defined as follows. lsb_ps is the replica cell that tap_prev adds, in ps at the
+The figures were defined as follows. lsb_ps is the replica cell that tap_prev adds, in ps at the
 Vernier's inputs over the codes it adds, so it is the Vernier's step at large residues, the one
 the normalisation sees. The tap_prev-low residue it is taken against comes from the nearest
 conversion with the same count, moved along the sweep's slope, so that one misread conversion
@@ -125,3 +126,45 @@ conversion takes 2,540 to 2,630 accepted points at tt, 2,220 to 2,330 at ss and 
 at ff, and the range conversion 15 to 20% more. A scratch run at ff with a 10 ps ceiling also ran
 past the fall of conversion 3 (13,409 points to 13.6 ns against 14,398 at 5 ps), but it was not
 run through all ten conversions or at the other corners.
+
+**Six conversions.** The bench runs six times in CI (tt, ss and ff, and again at each corner with
+wire = 2 for the stretch row), so it now keeps only the conversions its rows and margins read.
+The five near-zero conversions (dt = 0, -10, -5, 5 and 10 ps) are made in the model bench alone,
+which prints gain_zero_ratio (the slope of its sweep against the normalised LSB) and
+flat_max_lsb (the widest code between neighbouring conversions of its sweep, in that LSB). The
+deck's conversions are listed in the table below.
+
+| conversion | dt at the pfd's inputs | use |
+|---|---|---|
+| 0 | 0 | fine_step_ps, offset_code, pfd_delay_ps, placement of the others |
+| 1, 2 | either side of the boundary one count above dt = 0 | R1 pair |
+| 3 | as the pair's lower count, tap_prev high | ratio_r, lsb_ps, prev_code_max |
+| 4 | count 34, residue near half a step | range_ps, range_settled, coarse_step_ps |
+| 5 | div first by 1.5 coarse steps at the flops | lead_ok (lead low) |
+
+fine_step_ps is now the Vernier's LSB from conversion 0 alone, the mean delay difference of the
+23 stages between arbiter 0 and the last arbiter, as `tdc_mc` takes its LSB. On the log of the
+ten-conversion deck at tt it reads 2.358 ps against 2.359 ps as 1/slope through zero. The
+tap_prev-low residue behind R now comes from the pair's member with the tap_prev conversion's
+count, moved by the difference of stop - start at the TDC. With doubled wires the member at
+tap_prev's dt reads its count one short and its residue one step long (r1_res_high_frac 1.07),
+and R is still decided.
+
+The runs below are `signoff sim signoff/pll.toml tdc --corner C` (schematic, the front end of
+commit 7f9eda7), made on a machine loaded to about 13 on 8 cores, beside a run of the
+ten-conversion deck at tt under the same load (byte-identical deck and netlists). CPU seconds
+there were about twice those of the clean-clone CI run, so the accepted points are the measure
+of cost.
+
+| corner | deck | CPU-s | points (accepted) | iterations |
+|---|---|---|---|---|
+| tt | ten conversions, same load | 4,166 | 34,437 (26,079) | 100,811 |
+| tt | six conversions | 2,986 | 20,987 (15,827) | 61,839 |
+| tt, wire 2 | six conversions | 2,403 | 20,312 (15,373) | 59,346 |
+| ff | six conversions | 3,008 | 22,918 (17,225) | 67,508 |
+
+Against the 5 ps runs above the accepted points fall by 39% at tt (26,079 to 15,827), tt with
+doubled wires (25,313 to 15,373) and ff (28,174 to 17,225). A conversion still takes 2,580 to
+2,610 accepted points at tt and 2,720 to 2,820 at ff, the range conversion 3,080 and 3,330.
+The figures at tt moved by placement alone: conversion 2 lies 0.007 ps earlier than old
+conversion 6, and prev_code_max reads 19 for 20 (residue 39.43 ps for 39.50).
