@@ -162,9 +162,11 @@ of cost.
 | tt | six conversions | 2,986 | 20,987 (15,827) | 61,839 |
 | tt, wire 2 | six conversions | 2,403 | 20,312 (15,373) | 59,346 |
 | ff | six conversions | 3,008 | 22,918 (17,225) | 67,508 |
+| ff, wire 2 | six conversions | 2,501 | 22,859 (17,106) | 67,210 |
 
 Against the 5 ps runs above the accepted points fall by 39% at tt (26,079 to 15,827), tt with
-doubled wires (25,313 to 15,373) and ff (28,174 to 17,225). A conversion still takes 2,580 to
-2,610 accepted points at tt and 2,720 to 2,820 at ff, the range conversion 3,080 and 3,330.
+doubled wires (25,313 to 15,373), ff (28,174 to 17,225) and ff with doubled wires (27,987 to
+17,106). A conversion still takes 2,580 to 2,610 accepted points at tt and 2,720 to 2,820 at ff,
+the range conversion 3,080 and 3,330.
 The figures at tt moved by placement alone: conversion 2 lies 0.007 ps earlier than old
 conversion 6, and prev_code_max reads 19 for 20 (residue 39.43 ps for 39.50).
