@@ -39,6 +39,9 @@ FRONT_CHGTOL = "1e-17"
 FRONT_TMAX = "5p"
 RING_TMAX = "2p"
 RING_CHGTOL = "1e-17"
+# Run (b) drives the DAC's fine inputs without kit buffers, and its ring then runs at 3 ps at tt;
+# 5 ps still stops on a band input (doc/failures/loop-b-ring-step.md).
+B_TMAX = "3p"
 STARTUP_NS = 1.2
 
 

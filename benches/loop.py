@@ -22,7 +22,7 @@ from angletick import loop_measure as lm  # noqa: E402
 from angletick import measure  # noqa: E402
 from angletick.model import Ctrl, LoopLogic, ModelError, Plant, close_loop  # noqa: E402
 from angletick.spice import Session, SpiceError  # noqa: E402
-from blocks import (CODE_DELAY, CORNER, RETRIES, RING_CHGTOL, RING_TMAX, SD, VDD, bus,  # noqa: E402
+from blocks import (B_TMAX, CODE_DELAY, CORNER, RETRIES, RING_CHGTOL, RING_TMAX, SD, VDD, bus,  # noqa: E402
                     clock_pwl, conversion, div_restart, front_ic, levels_pwl, loads_q, prelude,
                     ring_ic, ring_state, source, tie)
 import calibration  # noqa: E402
@@ -134,32 +134,52 @@ def run_a(pre, state, cycles=A_CYCLES, start_lsb=A_START_LSB):
 # at each TDC register instant (ref falling at the pfd, plus 50 ps), where the bench reads lead,
 # q_c and q_f and loop_core (Icarus) takes every reading so far; at the next rising ref edge
 # plus the fine register's 20 ps the run stops again and the new code goes onto the fine
-# register's outputs, which reach the DAC through kit buffers. With the logic by d_cosim the
-# same transient took 2.5 times the time points, the logic's inputs and outputs disconnected
-# alike (doc/failures/loop-sim-cost.md), and a run cut into separate reference cycles lost
-# about 1.4 DCO periods at every restart, because the devices' internal nodes take no .ic.
+# register's outputs. With the logic by d_cosim the same transient took 2.5 times the time
+# points, the logic's inputs and outputs disconnected alike (doc/failures/loop-sim-cost.md),
+# and a run cut into separate reference cycles lost about 1.4 DCO periods at every restart,
+# because the devices' internal nodes take no .ic.
 B_SAMPLE = 50e-12
-B_EDGE_R = "1k"
+# the fine register's driver as the kit's BUFx2 into a fine input (tt): 1.8 kOhm out, an edge of
+# about 10 ps (10 to 90%) from a 330 Ohm / 10 fF source
+B_EDGE_R = "330"
 B_EDGE_C = "10f"
+B_DRIVE = "1.8k"
+# A run that stops on a time step is made again at the ring's 2 ps, then at the 1.5 ps that the
+# divider's own bench needs at ff (doc/failures/div-bench-cost.md).
+B_LADDER = ((B_TMAX, RING_CHGTOL), (RING_TMAX, RING_CHGTOL), ("1.5p", RING_CHGTOL))
 
 
 def fine_register(code):
-    """The fine register's outputs: a source a bit, altered by the bench, a 1 kOhm / 10 fF
-    edge (about 22 ps, 10 to 90%), and kit buffers into the DAC as the logic drives them."""
+    """The fine register's outputs as the DAC's inputs see them: a level a bit, altered by the
+    bench, with the edge and output resistance of the register's driver, into the fine net's
+    wire and the DAC's input inverter."""
     s = ""
     for i in range(10):
-        lv = (code >> i) & 1
-        s += (f"Vfr{i} fs{i} 0 dc {VDD if lv else 0}\nRfr{i} fs{i} fd{i} {B_EDGE_R}\n"
-              f"Cfr{i} fd{i} 0 {B_EDGE_C}\nXfb{i} vss vdd fd{i} fine{i} BUFx2_ASAP7_75t_R\n"
-              f"Cfb{i} fine{i} 0 '1f*wire*cscale'\n")
+        s += (f"Vfr{i} fs{i} 0 dc {VDD if (code >> i) & 1 else 0}\nRfe{i} fs{i} fe{i} {B_EDGE_R}\n"
+              f"Cfe{i} fe{i} 0 {B_EDGE_C}\nRfr{i} fe{i} fine{i} {B_DRIVE}\n"
+              f"Cfr{i} fine{i} 0 '1f*wire*cscale'\n")
     return s
 
 
-def run_b(pre, div, state, ring, cycles=B_CYCLES, chgtol=RING_CHGTOL):
+def b_points(text):
+    """Accepted and rejected time points and Newton iterations from ngspice's `rusage all`."""
+    got = {}
+    for key, pattern in (("points", r"^\s*accepted timepoints\s*=\s*(\d+)\s*$"),
+                         ("rejected", r"^\s*rejected timepoints\s*=\s*(\d+)\s*$"),
+                         ("iterations", r"^\s*transient iterations\s*=\s*(\d+)\s*$")):
+        m = re.search(pattern, text, re.I | re.M)
+        if not m:
+            raise SpiceError(f"run_b: rusage printed no {key}")
+        got[key] = int(m.group(1))
+    return got
+
+
+def run_b(pre, div, state, ring, cycles=B_CYCLES, rung=0):
     """Started in lock at N = 16 from the saved front-end and ring states: the divider's reset is
     released as in the restart measurement, ref reaches the pfd together with div, and the
-    reference steps by B_STEP_PS at B_STEP_CYCLE. The ring runs at a 2 ps maximum step and
-    chgtol 1e-17: 3 and 5 ps end in NaN on a kit buffer."""
+    reference steps by B_STEP_PS at B_STEP_CYCLE. Returns the cycle log, the edges, the CPU
+    seconds, the step cycle and the run's settings and time points."""
+    tmax, chgtol = B_LADDER[rung]
     t_rel = 0.5e-9
     r0 = div["t_first"] - pre["ref_delay"]
     rises = [r0 + k * T_REF + (B_STEP_PS * 1e-12 if k >= B_STEP_CYCLE else 0.0) for k in range(cycles + 1)]
@@ -179,7 +199,7 @@ def run_b(pre, div, state, ring, cycles=B_CYCLES, chgtol=RING_CHGTOL):
     body += (f"Xtop ref_in en oe cal arm tap_prev div_rst {bus('fine', 9)} {bus('band', 5)} {bus('n', 4)} "
              f"clk_out ref lead clr div {bus('qc', 39)} {bus('qf', 23)} vdd vss pll_top\n")
     body += "Cload clk_out 0 '40f*cscale'\n" + loads_q() + fine_register(pre["preset"])
-    body += f".tran 1p {t_end:.4e} 0 {RING_TMAX} uic\n.end\n"
+    body += f".tran 1p {t_end:.4e} 0 {tmax} uic\n.end\n"
 
     # cycle k reads the edge rises[k + 1]; its code applies from rises[k + 2]
     plan = []
@@ -190,7 +210,7 @@ def run_b(pre, div, state, ring, cycles=B_CYCLES, chgtol=RING_CHGTOL):
     plan.sort()
     names = ["v(lead)"] + [f"v(qc{i})" for i in range(40)] + [f"v(qf{i})" for i in range(24)]
     folder = SD / "b"
-    sess = Session(body, folder, "run_b")
+    sess = Session(body, folder, "run_b" if rung == 0 else f"run_b.retry{rung}")
     readings, log, codes = [], [], {}
     try:
         for t, kind, k in plan:
@@ -207,17 +227,17 @@ def run_b(pre, div, state, ring, cycles=B_CYCLES, chgtol=RING_CHGTOL):
                 for i in range(10):
                     sess.cmd(f"alter vfr{i} dc={VDD if (codes[k] >> i) & 1 else 0}")
         sess.finish()
+        points = b_points(sess.cmd("rusage all"))
         sess.cmd("set wr_vecnames")
-        sess.cmd("rusage all")
         sess.cmd("linearize v(ref) v(xtop.xfront.div) v(xtop.ckv) v(clk_out)")
         sess.cmd("wrdata b_edges.txt v(ref) v(xtop.xfront.div) v(xtop.ckv) v(clk_out)")
     except SpiceError as exc:
-        sess_cpu = getattr(exc, "cpu", 0.0)
-        if "timestep too small" in str(exc).lower() and chgtol == RING_CHGTOL:
+        if "timestep too small" in str(exc).lower() and rung + 1 < len(B_LADDER):
             RETRIES["count"] += 1
-            print("note: run_b stopped on a time step; again with chgtol 3e-18", file=sys.stderr)
-            out = run_b(pre, div, state, ring, cycles, chgtol="3e-18")
-            return out[0], out[1], out[2] + sess_cpu, out[3]
+            print(f"note: run_b stopped on a time step; again at {B_LADDER[rung + 1][0]}, chgtol "
+                  f"{B_LADDER[rung + 1][1]}", file=sys.stderr)
+            out = run_b(pre, div, state, ring, cycles, rung + 1)
+            return out[0], out[1], out[2] + exc.cpu, out[3], out[4]
         raise
     cpu = sess.close()
     with open(folder / "b_cycles.txt", "w") as fh:
@@ -227,7 +247,8 @@ def run_b(pre, div, state, ring, cycles=B_CYCLES, chgtol=RING_CHGTOL):
     log = lm.read_cycle_log(folder / "b_cycles.txt")
     w = measure.read_wrdata(folder / "b_edges.txt",
                             ["v(ref)", "v(xtop.xfront.div)", "v(xtop.ckv)", "v(clk_out)"])
-    return log, w, cpu, B_STEP_CYCLE
+    points.update(tmax_ps=float(tmax.rstrip("p")), rung=rung)
+    return log, w, cpu, B_STEP_CYCLE, points
 
 
 # ---------------------------------------------------------------------------------------------
@@ -310,8 +331,8 @@ def model_agreement(params, pre, a_log, b_dts):
 
 def main():
     # lock_typical needs the typical corner's runs within the bench's time limit, so the other
-    # corners, which run beside them in CI, give way on a loaded machine, and run (b) at tt, the
-    # longest single run, goes ahead of the tdc bench's runs where the user may raise it
+    # corners, which run beside them in CI, give way on a loaded machine, and the typical
+    # corner's runs go ahead of the tdc bench's runs where the user may raise them
     if CORNER != "tt":
         os.nice(10)
     else:
@@ -344,26 +365,22 @@ def main():
                cal_zero_dt_ps=m["tdc"]["zero_dt_ps"], cal_gain_zero=tdc_fit["gain_zero"],
                cpu_s_conversion=m["tdc"]["cpu_per_conversion"], cpu_s_blocks=cpu_blocks)
     emit(out)
-    # run (b) runs at tt only: beside the other benches at three corners it would take CI past
-    # its time, and the rows it feeds at ss and ff (lock) stand open in signoff/pending
     with ThreadPoolExecutor(max_workers=2) as ex:
         fa = ex.submit(run_a, pre, state)
-        fb = ex.submit(run_b, pre, div, state, ring) if CORNER == "tt" else None
+        fb = ex.submit(run_b, pre, div, state, ring)
         a_log, a_cpu = fa.result()
-        b = fb.result() if fb else None
+        b_log, b_w, b_cpu, step_cycle, b_run = fb.result()
     out.update(judge_a(a_log))
     out.update(a_cpu_s=a_cpu, a_cpu_s_per_cycle=a_cpu / max(len(a_log), 1))
     # run (b) starts from the preset alignment, so the settled figure is run (a)'s
     out["static_phase_error_ps"] = abs(out["a_spe_ps"])
-    b_cpu, b_dts = 0.0, None
-    if b:
-        b_log, b_w, b_cpu, step_cycle = b
-        judged = judge_b(b_log, b_w, step_cycle)
-        b_dts = judged.pop("dts")
-        out.update(judged)
-        out.update(b_cpu_s=b_cpu)
-        out["locked"] = int(out["a_locked"] and out["b_locked"])
-        out["ref_spur_dbc"] = out["b_spur_dbc"]
+    judged = judge_b(b_log, b_w, step_cycle)
+    b_dts = judged.pop("dts")
+    out.update(judged)
+    out.update(b_cpu_s=b_cpu, b_points=b_run["points"], b_rejected=b_run["rejected"],
+               b_iterations=b_run["iterations"], b_tmax_ps=b_run["tmax_ps"])
+    out["locked"] = int(out["a_locked"] and out["b_locked"])
+    out["ref_spur_dbc"] = out["b_spur_dbc"]
     out.update(model_agreement(params, pre, a_log, b_dts))
     out["cpu_s"] = cpu_blocks + a_cpu + b_cpu
     out["step_retries"] = RETRIES["count"]

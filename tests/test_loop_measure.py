@@ -2,6 +2,7 @@
 # test_loop_measure.py: loop measurements on known answers
 # ============================================================================================
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -285,3 +286,66 @@ def test_edge_intervals_pair_each_divider_edge_with_its_reference_edge():
     assert edge_intervals(ref, div, 3) == pytest.approx([3e-12, -2e-12, 0.0])
     with pytest.raises(MeasureError):
         edge_intervals(ref, div, 4)
+
+
+# ---------------------------------------------------------------- run (b) deck and cost
+
+@pytest.fixture(scope="module")
+def loop_bench(tmp_path_factory):
+    """benches/loop.py imported as a module, with the settings signoff would give it."""
+    import importlib.util
+    import sys
+
+    root = Path(__file__).resolve().parents[1]
+    folder = tmp_path_factory.mktemp("loop")
+    env = dict(SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
+               SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_VDD="0.7", SIGNOFF_CORNER="nokit")
+    before = set(sys.modules)
+    with pytest.MonkeyPatch.context() as mp:
+        for k, v in env.items():
+            mp.setenv(k, v)
+        mp.setattr(sys, "path", list(sys.path))
+        spec = importlib.util.spec_from_file_location("loop_bench", root / "benches" / "loop.py")
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+        yield module
+    for name in set(sys.modules) - before:
+        del sys.modules[name]
+
+
+RUSAGE = """Total elapsed time (seconds) = 812.020
+Total iterations = 61234
+Transient iterations = 61230
+Transient timepoints = 18211
+Accepted timepoints = 18211
+Rejected timepoints = 2417
+Transient iterations for the last time point = 3
+"""
+
+
+def test_b_points_reads_accepted_rejected_and_iterations(loop_bench):
+    assert loop_bench.b_points(RUSAGE) == dict(points=18211, rejected=2417, iterations=61230)
+
+
+@pytest.mark.parametrize("text", [
+    RUSAGE.replace("Rejected timepoints = 2417\n", ""),
+    RUSAGE.replace("Accepted timepoints = 18211", "Accepted timepoints = n/a"),
+    RUSAGE.replace("Transient iterations = 61230\n", ""),
+    "",
+])
+def test_b_points_fails_on_a_missing_or_garbled_line(loop_bench, text):
+    with pytest.raises(loop_bench.SpiceError):
+        loop_bench.b_points(text)
+
+
+def test_fine_register_drives_each_bit_in_order_without_kit_cells(loop_bench):
+    deck = loop_bench.fine_register(0b1000000011)
+    levels = dict(re.findall(r"^Vfr(\d) fs\d 0 dc (\S+)$", deck, re.M))
+    assert {int(k): float(v) for k, v in levels.items()} == \
+        {0: 0.7, 1: 0.7, 2: 0, 3: 0, 4: 0, 5: 0, 6: 0, 7: 0, 8: 0, 9: 0.7}
+    for i in range(10):
+        assert re.search(rf"^Rfe{i} fs{i} fe{i} {loop_bench.B_EDGE_R}$", deck, re.M)
+        assert re.search(rf"^Cfe{i} fe{i} 0 {loop_bench.B_EDGE_C}$", deck, re.M)
+        assert re.search(rf"^Rfr{i} fe{i} fine{i} {loop_bench.B_DRIVE}$", deck, re.M)
+        assert re.search(rf"^Cfr{i} fine{i} 0 '1f\*wire\*cscale'$", deck, re.M)
+    assert "ASAP7" not in deck
