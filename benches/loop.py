@@ -187,7 +187,8 @@ def run_b(pre, div, state, ring, cycles=B_CYCLES, rung=0):
     # divider's reset level upset at the start
     rises = [rises[0] - T_REF] + rises
     t_end = rises[-1] + pre["ref_delay"] + T_REF / 2 + 2 * B_SAMPLE
-    body = prelude("Loop run (b): every block on transistors", f"abstol=1e-10 chgtol={chgtol}")
+    # KLU: the sparse factor and solve took a quarter of the analysis with ngspice's own solver
+    body = prelude("Loop run (b): every block on transistors", f"abstol=1e-10 chgtol={chgtol} klu")
     body += front_ic(state, "xtop.") + ring_ic(ring, "xtop.")
     for i in range(6):
         body += tie(f"band{i}", (pre["band"] >> i) & 1)

@@ -56,3 +56,52 @@ the ring running, a maximum step of 3 or 5 ps ends in NaN on a kit buffer.
 **Still over budget.** See `signoff/pending` for the figures of the clean-clone CI run; the
 conversion (budget 15 CPU-s at tt) and runs (a) and (b) (20 CPU-min each) remain above their
 budgets, mostly in the Vernier's conversion and in the ring's 2 ps step.
+
+## Run (b), before and after
+
+Run (b) was measured on short pieces of itself: run_b called on the saved states, presets and
+divider restart of one set of the loop bench's block measurements (development runs, schematic,
+tt), with `rusage all` at each stop and every accepted time point sorted into three windows.
+The conversion window is ref rising at the pfd to 1.5 ns after, the clear window the 0.6 ns
+after ref falls, and the ring window the rest. The machine ran at a load of 12 to 14 on 8 cores,
+so CPU seconds read about twice those of a quiet machine. Points are the figure to compare.
+
+The first piece ran four reference cycles (18.55 ns, the step at cycle 1) at the 2 ps ceiling,
+with the fine register driven without kit buffers:
+
+| window | accepted points | simulated time | mean step |
+|---|---|---|---|
+| ring | 4,811 | 8.45 ns | 1.76 ps |
+| conversion | 5,960 | 7.60 ns | 1.28 ps |
+| clear | 2,637 | 2.50 ns | 0.95 ps |
+| all | 13,410 (3,346 rejected) | 18.55 ns | 1.38 ps |
+
+It took 55,494 Newton iterations. Of ngspice's 2,637 s in the analysis, the device load took
+1,873 s, the sparse factor 453 s and the solve 183 s. The conversions and clears hold about two
+thirds of the points, so the ring's ceiling alone cannot bring run (b) within 20 CPU-min: with
+no ring point at all the conversions would still cost about 1,700 CPU-s at the clean-clone CI
+run's rate.
+
+| setting (tt, first 6.54 ns: two conversions, a clear, the first reading) | accepted | rejected | result |
+|---|---|---|---|
+| 2 ps, chgtol 1e-17, trap | 4,683 | | runs |
+| 3 ps, chgtol 1e-17, trap | 4,202 | 1,528 | runs, 10% fewer points |
+| 5 ps, chgtol 1e-17, trap | | | stopped at 1.128 ns |
+| 5 ps, chgtol 3e-18, trap | | | no stop within 445 CPU-s |
+| 5 ps, chgtol 1e-17, gear | | | no stop within 845 CPU-s |
+| 3 ps, chgtol 1e-17, trap, KLU | 4,217 | 1,555 | runs, 555 CPU-s |
+
+Against the 2 ps run over the same 6.54 ns, the 3 ps run read the same e at cycle 0
+(-0.043 LSB), a DCO period 0.015 ps longer (249.956 against 249.941 ps, 60 ppm), and its first
+divider edge 0.26 ps later (0.1 LSB).
+
+The one further lever that `rusage` shows is the sparse solver. With `.option klu` the same
+3 ps piece spent 62 s in the factor and 16 s in the solve, against 174 s and 72 s, and 805 s
+in the analysis against 1,034 s (elapsed times, as this ngspice reports them; 22% less), with
+the same points within 0.4% and its DCO edges within 0.03 ps of the run without it. It cost
+555 CPU-s for its 6.54 ns.
+
+Run (b) now takes 3 ps and KLU, with 2 ps and then 1.5 ps as its retries
+(doc/failures/loop-b-ring-step.md), and runs at tt, ss and ff beside run (a). It prints its
+accepted and rejected points, iterations and ceiling (`b_points`, `b_rejected`,
+`b_iterations`, `b_tmax_ps`) beside `b_cpu_s`.

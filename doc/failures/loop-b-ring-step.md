@@ -1,0 +1,18 @@
+# Loop run (b): the ring does not run at a 5 ps step
+
+**Seen.** Run (b) was given a 5 ps maximum step (50 steps a DCO cycle) once the fine register's
+outputs reached the DAC without kit buffers. At tt (development run, schematic, saved states of
+one set of block measurements) the run stopped at 1.128 ns with "Timestep too small ... trouble
+with node band0", a band input held by its 1 kOhm tie, during the first conversion. The same
+run at chgtol 3e-18 ran on but had not reached its first stop (6.49 ns) after 445 CPU-s. With
+`method=gear` at 5 ps and chgtol 1e-17 it reached no stop within 845 CPU-s, where the 2 ps
+trap run had reached it after about 770 (both on a machine at a load of 12 to 14 on 8 cores).
+
+**Cause.** The kit's BSIM-CMG by OSDI has no voltage limiting, and a long step across a ring or
+divider edge sends a Newton iterate to NaN. The node ngspice names is where the step collapsed,
+not a kit cell: the fine register's kit buffers were one such place, and without them the band
+inputs and the divider's TSPC cells (doc/failures/div-osdi-step.md) remain.
+
+**Fix.** None at 5 ps. At 3 ps the same piece ran through its first 6.54 ns at tt with 10% fewer
+points than at 2 ps (doc/failures/loop-sim-cost.md), so run (b) takes 3 ps and is made again at
+2 ps, then at 1.5 ps, if it stops (the divider's own bench needs 1.5 ps at ff).
