@@ -39,9 +39,10 @@ FRONT_CHGTOL = "1e-17"
 FRONT_TMAX = "5p"
 RING_TMAX = "2p"
 RING_CHGTOL = "1e-17"
-# Run (b) drives the DAC's fine inputs without kit buffers, and its ring then runs at 3 ps at tt;
-# 5 ps still stops on a band input (doc/failures/loop-b-ring-step.md).
-B_TMAX = "3p"
+# Run (b) drives the DAC's fine inputs without kit buffers. It still runs at the ring's 2 ps:
+# 3 ps ran at tt with 10% fewer points and stopped at ff on a band input, as 5 ps did at tt
+# (doc/failures/loop-b-ring-step.md).
+B_TMAX = "2p"
 STARTUP_NS = 1.2
 
 

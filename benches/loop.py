@@ -22,7 +22,7 @@ from angletick import loop_measure as lm  # noqa: E402
 from angletick import measure  # noqa: E402
 from angletick.model import Ctrl, LoopLogic, ModelError, Plant, close_loop  # noqa: E402
 from angletick.spice import Session, SpiceError  # noqa: E402
-from blocks import (B_TMAX, CODE_DELAY, CORNER, RETRIES, RING_CHGTOL, RING_TMAX, SD, VDD, bus,  # noqa: E402
+from blocks import (B_TMAX, CODE_DELAY, CORNER, RETRIES, RING_CHGTOL, SD, VDD, bus,  # noqa: E402
                     clock_pwl, conversion, div_restart, front_ic, levels_pwl, loads_q, prelude,
                     ring_ic, ring_state, source, tie)
 import calibration  # noqa: E402
@@ -144,9 +144,9 @@ B_SAMPLE = 50e-12
 B_EDGE_R = "330"
 B_EDGE_C = "10f"
 B_DRIVE = "1.8k"
-# A run that stops on a time step is made again at the ring's 2 ps, then at the 1.5 ps that the
-# divider's own bench needs at ff (doc/failures/div-bench-cost.md).
-B_LADDER = ((B_TMAX, RING_CHGTOL), (RING_TMAX, RING_CHGTOL), ("1.5p", RING_CHGTOL))
+# A run that stops on a time step is made again at the 1.5 ps that the divider's own bench needs
+# at ff (doc/failures/div-bench-cost.md).
+B_LADDER = ((B_TMAX, RING_CHGTOL), ("1.5p", RING_CHGTOL))
 
 
 def fine_register(code):

@@ -13,6 +13,11 @@ divider edge sends a Newton iterate to NaN. The node ngspice names is where the 
 not a kit cell: the fine register's kit buffers were one such place, and without them the band
 inputs and the divider's TSPC cells (doc/failures/div-osdi-step.md) remain.
 
-**Fix.** None at 5 ps. At 3 ps the same piece ran through its first 6.54 ns at tt with 10% fewer
-points than at 2 ps (doc/failures/loop-sim-cost.md), so run (b) takes 3 ps and is made again at
-2 ps, then at 1.5 ps, if it stops (the divider's own bench needs 1.5 ps at ff).
+At 3 ps the same piece ran through its first 6.54 ns at tt with 10% fewer points than at 2 ps
+(doc/failures/loop-sim-cost.md), but at ff (development run, schematic, its own block
+measurements) it stopped at 1.730 ns on band0 in the same way. At ff the divider's restart
+measurement, whose fine inputs still come from kit buffers, stopped at 2 ps too, at 4.792 ns on
+the buffer of fine0 (xfb0.n_m0_s), and ran at chgtol 3e-18.
+
+**Fix.** None above 2 ps. Run (b) keeps the ring's 2 ps ceiling without the kit buffers on the
+fine inputs, and is made again at 1.5 ps if it stops (the divider's own bench needs 1.5 ps at ff).

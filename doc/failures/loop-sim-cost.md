@@ -101,7 +101,9 @@ in the analysis against 1,034 s (elapsed times, as this ngspice reports them; 22
 the same points within 0.4% and its DCO edges within 0.03 ps of the run without it. It cost
 555 CPU-s for its 6.54 ns.
 
-Run (b) now takes 3 ps and KLU, with 2 ps and then 1.5 ps as its retries
-(doc/failures/loop-b-ring-step.md), and runs at tt, ss and ff beside run (a). It prints its
-accepted and rejected points, iterations and ceiling (`b_points`, `b_rejected`,
-`b_iterations`, `b_tmax_ps`) beside `b_cpu_s`.
+Run (b) now takes KLU and keeps 2 ps, since 3 ps stopped at ff (doc/failures/loop-b-ring-step.md),
+with 1.5 ps as its retry, and runs at tt, ss and ff beside run (a). It prints its accepted and
+rejected points, iterations and ceiling (`b_points`, `b_rejected`, `b_iterations`,
+`b_tmax_ps`) beside `b_cpu_s`. At the clean-clone CI run's rate and KLU's 22%, run (b) at tt
+would cost about 2,100 CPU-s, still above its 1,200: most of it is now the conversions and
+clears, which the front end's own conversion budget governs.
