@@ -104,6 +104,7 @@ the same points within 0.4% and its DCO edges within 0.03 ps of the run without 
 Run (b) now takes KLU and keeps 2 ps, since 3 ps stopped at ff (doc/failures/loop-b-ring-step.md),
 with 1.5 ps as its retry, and runs at tt, ss and ff beside run (a). It prints its accepted and
 rejected points, iterations and ceiling (`b_points`, `b_rejected`, `b_iterations`,
-`b_tmax_ps`) beside `b_cpu_s`. At the clean-clone CI run's rate and KLU's 22%, run (b) at tt
-would cost about 2,100 CPU-s, still above its 1,200: most of it is now the conversions and
-clears, which the front end's own conversion budget governs.
+`b_tmax_ps`) beside `b_cpu_s`. The factor and solve were a quarter of the 2 ps piece's analysis
+and KLU cuts them by about two thirds, so at the clean-clone CI run's rate run (b) at tt would
+cost about 2,200 CPU-s, still above its 1,200. Most of the rest is the conversions and clears,
+which the front end's own conversion budget governs.
