@@ -95,6 +95,12 @@ Against the 2 ps run over the same 6.54 ns, the 3 ps run read the same e at cycl
 (-0.043 LSB), a DCO period 0.015 ps longer (249.956 against 249.941 ps, 60 ppm), and its first
 divider edge 0.26 ps later (0.1 LSB).
 
+At ff (its own block measurements, band 20, preset 297) the piece stopped at 3 ps and ran at
+2 ps with KLU: over its first 6.61 ns it took 5,570 accepted points (1,872 rejected, 24,657
+iterations), 19% more than tt at 2 ps over the same span. The ring window took 1,917 points
+at a mean step of 1.50 ps, the conversions 2,833 at 1.07 ps and the clear 818 at 0.86 ps.
+Both attempts together cost 825 CPU-s, on a machine at a load of about 5.
+
 The one further lever that `rusage` shows is the sparse solver. With `.option klu` the same
 3 ps piece spent 62 s in the factor and 16 s in the solve, against 174 s and 72 s, and 805 s
 in the analysis against 1,034 s (elapsed times, as this ngspice reports them; 22% less), with
