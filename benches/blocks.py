@@ -40,6 +40,10 @@ FRONT_CHGTOL = "1e-17"
 FRONT_TMAX = "20p"
 RING_TMAX = "2p"
 RING_CHGTOL = "1e-17"
+# Run (b) drives the DAC's fine inputs without kit buffers. It still runs at the ring's 2 ps:
+# 3 ps ran at tt with 10% fewer points and stopped at ff on a band input, as 5 ps did at tt
+# (doc/failures/loop-b-ring-step.md).
+B_TMAX = "2p"
 STARTUP_NS = 1.2
 
 
