@@ -78,6 +78,11 @@ fewer accepted points and 21% fewer iterations.
 | iterations | 100,811 | 79,861 |
 | cpu_s (machine loaded) | 4,166 | 3,456 |
 
+At ff, after the change only, the bench read a fine step of 1.838 ps, ratio_r 8.306, a gain through
+zero of 0.9977, a widest step of 1.040 LSB, a coarse step of 15.28 ps and a range of 504.3 ps,
+settled, in 23,326 accepted points and 90,015 iterations (3,316 CPU-s, loaded). The clean-clone CI
+run before the change had read 1.79 ps, 0.996 and 1.04 LSB at ff.
+
 The mismatch figures of the new Vernier come from the `tdc_mc` bench's own script at tt, run outside
 `signoff` with the two stage pins tied off in its arbiter circuit (section 5) and one worker: 12
 seeds, delvtrand of 0.020 V for one fin. A DNL of 0.265 LSB was quoted for the bench before the
@@ -108,4 +113,4 @@ The `tdc` bench and the model read the lags at every node, so that change needs 
 
 Schematic netlists of this branch and of the commit before the change, ngspice 45 on one thread,
 development runs on the shared 8-core machine at a load of 9 to 14. Scratch decks as above; the
-`tdc` bench by `signoff sim signoff/pll.toml tdc --corner tt`.
+`tdc` bench by `signoff sim signoff/pll.toml tdc --corner tt` and `--corner ff`.
