@@ -140,9 +140,10 @@ def arbiter_circuit(paths, corner, vdd, arb_cell, lags_ps, tag):
     for k, lag in enumerate(lags_ps):
         nodes += [f"a{k}", f"b{k}", f"q{k}"]
         for side, cell, t in (("a", "sst", T_ARB_EDGE), ("b", "fst", T_ARB_EDGE + lag * 1e-12)):
+            # stage pins: in clrb out foot, with clrb high and the footer at vss, as in a conversion
             s += (f"V{side}{k} p{side}{k} 0 pwl 0 0 {t:.6e} 0 {t + 10e-12:.6e} {vdd}\n"
-                  f"Xd{side}{k} p{side}{k} {side}{k} vdd vss tdc_vernier_{cell}\n"
-                  f"Xn{side}{k} {side}{k} n{side}{k} vdd vss tdc_vernier_{cell}\n"
+                  f"Xd{side}{k} p{side}{k} vdd {side}{k} vss vdd vss tdc_vernier_{cell}\n"
+                  f"Xn{side}{k} {side}{k} vdd n{side}{k} vss vdd vss tdc_vernier_{cell}\n"
                   f"Cw{side}{k} {side}{k} 0 '0.15f*wire*cscale'\n"
                   f"Cn{side}{k} n{side}{k} 0 '0.15f*wire*cscale'\n")
         s += register_load(f"q{k}")
