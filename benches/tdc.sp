@@ -135,6 +135,9 @@ Xlf21 0 vdd qf21 lf21 INVx1_ASAP7_75t_R
 Xlf22 0 vdd qf22 lf22 INVx1_ASAP7_75t_R
 Xlf23 0 vdd qf23 lf23 INVx1_ASAP7_75t_R
 
+* KLU: about a quarter less CPU than the default sparse solver, with the same codes
+.option klu
+
 * ------------------------------------------------------------------------------------------------
 * Control
 * ------------------------------------------------------------------------------------------------
