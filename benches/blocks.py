@@ -33,12 +33,17 @@ KIT = ["BUFx2_ASAP7_75t_R"]
 # ---------------------------------------------------------------------------------------------
 # The front end's kit flip-flops stop the step ("timestep too small") at chgtol 3e-17 and above,
 # so every run that carries them holds 1e-17 while they switch (doc/failures/loop-step-control.md).
-# A 20 ps ceiling let the step grow over the stopped coarse line's slow sag and then stop on its
-# fall, mostly at ff; 5 ps runs through it (doc/failures/tdc-coarse-stopped-line-sag.md).
+# The ceiling is 20 ps. Against a 1 ps ceiling at chgtol 1e-18 a conversion (dt = 5 ps) reads
+# stop - start 0.14 ps long at tt and 0.02 ps at ff, the residue 0.02 ps long, the Vernier's stage
+# steps within 0.04 ps and the same codes (doc/failures/tdc-coarse-stopped-line-sag.md).
 FRONT_CHGTOL = "1e-17"
-FRONT_TMAX = "5p"
+FRONT_TMAX = "20p"
 RING_TMAX = "2p"
 RING_CHGTOL = "1e-17"
+# Run (b) drives the DAC's fine inputs without kit buffers. It still runs at the ring's 2 ps:
+# 3 ps ran at tt with 10% fewer points and stopped at ff on a band input, as 5 ps did at tt
+# (doc/failures/loop-b-ring-step.md).
+B_TMAX = "2p"
 STARTUP_NS = 1.2
 
 
@@ -83,6 +88,10 @@ def kit_file():
 
 
 def prelude(title, options, ramp=False):
+    # KLU: about a quarter less CPU a front-end conversion than the default sparse solver
+    # (factor and solve), the same codes and crossings within 0.001 ps (tt, dt = 5 ps)
+    if "klu" not in options.split():
+        options += " klu"
     levels = "\n".join(f".include {ROOT}/spice/{f}" for f in ("tdc.sp", "dco.sp", "divider.sp", "pll_top.sp"))
     supply = "Vdd vdd 0 pwl 0 0 50p {vdd}" if ramp else "Vdd vdd 0 {vdd}"
     return f"""* {title} (corner {CORNER}; written by benches/loop.py)

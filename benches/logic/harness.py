@@ -7,8 +7,7 @@ import os
 import cocotb
 from cocotb.triggers import ReadOnly, Timer
 
-from angletick.model import Ctrl, Plant, decode
-from plants import offset_register
+from angletick.model import OFFSET_RESET, Ctrl, Plant, decode, wrap
 
 T_REF_PS    = 4000
 APB_AT_PS   = 100      # APB inputs change after the rising edge
@@ -80,8 +79,7 @@ class Loop:
         self.ref_delay = 0.0
         self.edge_filter = None       # drops divider edges: f(loop, edge_s) -> keep
         self.oe_bad = []
-        self.r_cf = round(params.ratio_r * 256)
-        self.offset = 0
+        self.offset = OFFSET_RESET
 
     # ---- set-up ----------------------------------------------------------------------------
     async def start(self, reset_cycles=4):
@@ -111,7 +109,9 @@ class Loop:
                     tap_next=row["tap_prev"] ^ (PLANT == "tap_swapped"))
         reading = self.plant.step(ctrl, self.ref_delay)
         row["reading"] = reading
-        row["e"] = decode(reading.lead, reading.q_c, reading.q_f, self.r_cf, self.offset) / 256
+        # the bench's own decode with the R and OFFSET that the logic holds, so that a plant
+        # whose R the normalisation reads 1% off is judged on the logic's lock window
+        row["e"] = decode(reading.lead, reading.q_c, reading.q_f, row["r_cf"], self.offset) / 256
         row["dt"] = reading.dt
         row["f_mean"] = reading.f_mean
         self.rows.append(row)
@@ -165,6 +165,7 @@ class Loop:
         row["band_step"] = int(seq.u_band.step.value)
         row["norm_step"] = int(seq.u_norm.step.value)
         row["rtl_e"] = d.u_core.e.value.to_signed() / 256
+        row["r_cf"] = int(d.u_core.r_cf.value)
         return row
 
     def monitor(self, row):
@@ -197,9 +198,13 @@ class Loop:
     async def read(self, addr):
         return (await self.apb(False, addr))[0]
 
-    async def set_offset(self):
-        self.offset = offset_register(self.p)
-        return await self.write(A_OFFSET, self.offset & 0xFFFFF)
+    async def read_offset(self):
+        """OFFSET as the decode uses it, checked against its reset value."""
+        got = await self.read(A_OFFSET)
+        self.rec.check(got == OFFSET_RESET & 0xFFFFF, "OFFSET reads its reset value",
+                       f"{got:#x}, reset {OFFSET_RESET:#x}")
+        self.offset = wrap(got, 20)
+        return self.offset
 
     # ---- measurements -----------------------------------------------------------------------
     def first(self, since, test):

@@ -1,0 +1,23 @@
+# Loop run (b): the ring does not run at a 5 ps step
+
+**Seen.** Run (b) was given a 5 ps maximum step (50 steps a DCO cycle) once the fine register's
+outputs reached the DAC without kit buffers. At tt (development run, schematic, saved states of
+one set of block measurements) the run stopped at 1.128 ns with "Timestep too small ... trouble
+with node band0", a band input held by its 1 kOhm tie, during the first conversion. The same
+run at chgtol 3e-18 ran on but had not reached its first stop (6.49 ns) after 445 CPU-s. With
+`method=gear` at 5 ps and chgtol 1e-17 it reached no stop within 845 CPU-s, where the 2 ps
+trap run had reached it after about 770 (both on a machine at a load of 12 to 14 on 8 cores).
+
+**Cause.** The kit's BSIM-CMG by OSDI has no voltage limiting, and a long step across a ring or
+divider edge sends a Newton iterate to NaN. The node ngspice names is where the step collapsed,
+not a kit cell: the fine register's kit buffers were one such place, and without them the band
+inputs and the divider's TSPC cells (doc/failures/div-osdi-step.md) remain.
+
+At 3 ps the same piece ran through its first 6.54 ns at tt with 10% fewer points than at 2 ps
+(doc/failures/loop-sim-cost.md), but at ff (development run, schematic, its own block
+measurements) it stopped at 1.730 ns on band0 in the same way. At ff the divider's restart
+measurement, whose fine inputs still come from kit buffers, stopped at 2 ps too, at 4.792 ns on
+the buffer of fine0 (xfb0.n_m0_s), and ran at chgtol 3e-18.
+
+**Fix.** None above 2 ps. Run (b) keeps the ring's 2 ps ceiling without the kit buffers on the
+fine inputs, and is made again at 1.5 ps if it stops (the divider's own bench needs 1.5 ps at ff).
