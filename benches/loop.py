@@ -139,6 +139,9 @@ def run_a(pre, state, cycles=A_CYCLES, start_lsb=A_START_LSB):
 # points, the logic's inputs and outputs disconnected alike (doc/failures/loop-sim-cost.md),
 # and a run cut into separate reference cycles lost about 1.4 DCO periods at every restart,
 # because the devices' internal nodes take no .ic.
+# Run (b) costs about an hour of CPU a corner (doc/failures/loop-sim-cost.md), so CI runs it at
+# tt only; `make loop-corners` runs it at every corner outside CI.
+B_CORNERS = os.environ.get("LOOP_B_CORNERS", "tt").split(",")
 B_SAMPLE = 50e-12
 # the fine register's driver as the kit's BUFx2 into a fine input (tt): 1.8 kOhm out, an edge of
 # about 10 ps (10 to 90%) from a 330 Ohm / 10 fF source
@@ -332,8 +335,8 @@ def model_agreement(params, pre, a_log, b_dts):
 
 
 def main():
-    # Every corner's run (b) is CI's long pole, so the loop bench goes ahead of the other
-    # benches where the user may raise its priority (root, as in CI).
+    # The loop bench's runs are CI's long poles, so it goes ahead of the other benches where the
+    # user may raise its priority (root, as in CI).
     try:
         os.nice(-5)
     except PermissionError:
@@ -366,20 +369,23 @@ def main():
     emit(out)
     with ThreadPoolExecutor(max_workers=2) as ex:
         fa = ex.submit(run_a, pre, state)
-        fb = ex.submit(run_b, pre, div, state, ring)
+        fb = ex.submit(run_b, pre, div, state, ring) if CORNER in B_CORNERS else None
         a_log, a_cpu = fa.result()
-        b_log, b_w, b_cpu, step_cycle, b_run = fb.result()
+        b = fb.result() if fb else None
     out.update(judge_a(a_log))
     out.update(a_cpu_s=a_cpu, a_cpu_s_per_cycle=a_cpu / max(len(a_log), 1))
     # run (b) starts from the preset alignment, so the settled figure is run (a)'s
     out["static_phase_error_ps"] = abs(out["a_spe_ps"])
-    judged = judge_b(b_log, b_w, step_cycle)
-    b_dts = judged.pop("dts")
-    out.update(judged)
-    out.update(b_cpu_s=b_cpu, b_points=b_run["points"], b_rejected=b_run["rejected"],
-               b_iterations=b_run["iterations"], b_tmax_ps=b_run["tmax_ps"])
-    out["locked"] = int(out["a_locked"] and out["b_locked"])
-    out["ref_spur_dbc"] = out["b_spur_dbc"]
+    b_cpu, b_dts = 0.0, None
+    if b:
+        b_log, b_w, b_cpu, step_cycle, b_run = b
+        judged = judge_b(b_log, b_w, step_cycle)
+        b_dts = judged.pop("dts")
+        out.update(judged)
+        out.update(b_cpu_s=b_cpu, b_points=b_run["points"], b_rejected=b_run["rejected"],
+                   b_iterations=b_run["iterations"], b_tmax_ps=b_run["tmax_ps"])
+        out["locked"] = int(out["a_locked"] and out["b_locked"])
+        out["ref_spur_dbc"] = out["b_spur_dbc"]
     out.update(model_agreement(params, pre, a_log, b_dts))
     out["cpu_s"] = cpu_blocks + a_cpu + b_cpu
     out["step_retries"] = RETRIES["count"]

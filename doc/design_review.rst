@@ -4,8 +4,9 @@ Design review
 Reviews of the plan broke it with worked cases before and during the design; this table keeps
 what they found, what changed, and which test or run covers each finding now. "Not yet run" names
 the part that will run it; such a finding also stands in ``signoff/pending`` until it is covered.
-Rows R1..R16 come from the first review, S1..S4 from the second, and R17..R23 and V1..V5 from the
-review of the first transistor loop and of the revised budgets.
+Rows R1..R16 come from the first review, S1..S4 from the second, R17..R23 and V1..V5 from the
+review of the first transistor loop and of the revised budgets, and R24..R31 and W1..W6 from the
+review of the landed logic, model and corners.
 
 .. list-table::
    :header-rows: 1
@@ -33,8 +34,8 @@ review of the first transistor loop and of the revised budgets.
      - Identical dummy mux in the res_b path; Vernier biased by 3 LSB (a head stage on the fast
        line), removed in decode. Near-coincident edges are kept from the TDC altogether by the
        pfd's fixed div delay (R18).
-     - ``tdc`` bench figures ``flat_max_lsb`` and ``gain_zero_ratio`` from crossing times around
-       the operating point (R18, V4); ``loop`` run (a), figure ``a_spe_ps`` and the
+     - ``model`` bench figures ``flat_max_lsb`` and ``gain_zero_ratio`` from its five
+       conversions around the operating point (R18, V4); ``loop`` run (a), figure ``a_spe_ps`` and the
        ``static_phase_error`` row.
    * - R3
      - TDC cleared at ref falling but read at the next ref rising; registering at 4 ns makes the
@@ -198,10 +199,10 @@ review of the first transistor loop and of the revised budgets.
      - The PFD compresses coincident edges: the gain through zero is 70% of the normalised gain
        and a flat step of 1.57 LSB sits at zero.
      - serious
-     - A fixed delay on the PFD's div input keeps the interval one-signed in lock; its code (the
-       zero reading) is measured in calibration and removed in decode (``tdc_decode`` input
-       ``offset``).
-     - ``tdc`` bench figures ``gain_zero_ratio``, ``flat_max_lsb``, ``fine_step_ps``;
+     - A fixed delay on the PFD's div input keeps the interval one-signed in lock; its code is
+       removed in decode (``tdc_decode`` input ``offset``), since R25 a design constant.
+     - ``model`` bench figures ``gain_zero_ratio`` and ``flat_max_lsb``, ``tdc`` bench
+       ``fine_step_ps``;
        ``tests/rtl`` decode tests with an offset of both signs; ``loop`` figure
        ``cal_offset_lsb``; the ``model`` bench's ``bandwidth`` row, whose model holds the transfer
        through zero as measured (``fit_gain_zero``, ``fit_step_zero_ps``).
@@ -248,7 +249,7 @@ review of the first transistor loop and of the revised budgets.
      - K's tolerances did not stack, and a bandwidth from L(z) never sees the gain near zero.
      - serious
      - Gain through zero within +-4%; the model's bandwidth from its own edge-by-edge response.
-     - ``tdc`` bench ``gain_zero_ratio``; the ``model`` bench's ``bandwidth`` and ``peaking``
+     - ``model`` bench ``gain_zero_ratio``; its ``bandwidth`` and ``peaking``
        rows at every corner from the model's own edge-by-edge response, which holds the measured
        transfer through zero; ``tests/test_model.py`` case with the first cut's transfer (3.83 ps
        a code against a 2.62 ps LSB), which reads below 8 MHz.
@@ -265,10 +266,73 @@ review of the first transistor loop and of the revised budgets.
      - serious
      - Judge from crossing times: the interval reaching the Vernier against dt and the Vernier's
        stage delays.
-     - ``tdc`` bench ``gain_zero_ratio`` and ``flat_max_lsb`` (``angletick/tdc_transfer.py`` and
+     - ``model`` bench ``gain_zero_ratio`` and ``flat_max_lsb`` (``angletick/tdc_transfer.py`` and
        its tests).
    * - V5
      - Measuring R with the second tap needs 2R + 3 stages.
      - minor
      - Stages >= 2R + 3 + 1 at every corner.
      - ``tdc`` bench ``ratio_r`` and its largest tap_prev code at every corner.
+   * - R24
+     - A fresh machine: ``make setup`` installs the ``test`` extra, which lacked matplotlib, so
+       the jitter tests fail and ``make test`` stops before ``signoff run``.
+     - serious
+     - matplotlib is in the ``test`` extra; the package's egg-info is kept out of git.
+     - ``.ci/run`` on a clean clone inside a fresh ``python3 -m venv`` with an empty HOME.
+   * - R25
+     - OFFSET was written with the front end's zero reading that the bench simulated at its own
+       corner, a per-corner trim.
+     - serious
+     - OFFSET resets to a design constant, 15.0 LSB, the same at every corner, and no bench
+       writes it (``doc/failures/loop-offset-trim.md``). The readings of 12, 13 and 9.5 LSB
+       that the review quoted were taken with ref and div together at their sources, about
+       6 ps from coincidence at the pfd; at its inputs the front end reads about 15 LSB.
+     - ``loop`` runs (a) and (b) at tt, ss and ff with the reset value (``cal_offset_lsb``
+       beside the corner's own reading ``cal_zero_code_lsb``), the ``static_phase_error`` row;
+       the ``logic`` bench reads the reset value in every case; ``tests/rtl/tb_ctrl_offset.sv``.
+   * - R26
+     - CI has no room for run (b) at ss and ff, the faults, the flow and power: 81 to 134 min of
+       wall time with run (b) at tt only.
+     - serious
+     - The ``tdc`` bench keeps six conversions; the Vernier's clear no longer races down its
+       lines (R26 lever, ``doc/failures/tdc_vernier-clear-race.md``); the front end's ceiling
+       is back at 20 ps (R27); every transistor deck of the benches uses KLU; every sign-off
+       run starts at once and the loop bench runs at a raised priority at every corner.
+     - ``.ci/run`` prints its wall and CPU time; every bench's ``cpu_s``;
+       ``doc/failures/loop-sim-cost.md`` before and after; ``budget_*`` rows in
+       ``signoff/pending`` for what is still over.
+   * - R27
+     - A stopped coarse line's passed cells were held only through a floating segment footer and
+       sagged to 0.5 V at ff, which held the front end at a 5 ps ceiling.
+     - serious
+     - The footers are gone; the line stops at hold cells 16, 24 and 32, and every passed cell
+       is a static buffer until ``clr`` (``doc/failures/tdc-coarse-stopped-line-sag.md``).
+       The ceiling is 20 ps again, within 0.14 ps of a 1 ps run on a conversion.
+     - ``tdc`` and ``loop`` benches at ff at the 20 ps ceiling; ``tests/test_tdc_coarse_netlist.py``
+       (the netlist has the hold cells and no footer net).
+   * - W2
+     - The simulation ceiling did not add up, and CPU time inflates when CI runs more jobs than
+       cores.
+     - serious
+     - CI's ceiling is 60 min of wall time with everything in it; the conversion's cost is the
+       lever.
+     - ``.ci/run`` wall time; every bench's ``cpu_s``; the loop bench's ``b_points`` and
+       ``b_iterations``, which do not inflate with load.
+   * - W3
+     - The near-zero conversions ran in the ``tdc`` bench and again in the model bench.
+     - serious
+     - The ``tdc`` bench reads the fine step from the Vernier's stage steps at the operating
+       point; the five near-zero conversions run in the model bench only.
+     - ``tdc`` bench ``fine_step_ps``; ``model`` bench ``gain_zero_ratio`` and ``flat_max_lsb``;
+       both benches' ``cpu_s``.
+   * - W5
+     - The split dropped ``ratio_r``, the largest second-tap code and the R1 pair from the
+       doubled-wire run.
+     - minor
+     - The ``tdc`` bench keeps the R1 pair, tap_prev and lead at both wire settings.
+     - ``tdc`` bench at wire 1 and 2 (``ratio_r``, ``prev_code_max``, ``r1_*``, ``lead_ok``).
+   * - W6
+     - ff, not ss, is the costliest corner (100 CPU-s a conversion against 67).
+     - minor
+     - Every budget holds at the costliest corner.
+     - Each bench's ``cpu_s`` at ff.

@@ -2,9 +2,8 @@
 *   pll_front: reference buffer, TDC clear pulse, PFD, calibration mux and TDC; run (a) of the loop
 *              bench closes it with a behavioural DCO and divider.
 *   pll_top:   pll_front with the transistor DCO, divider and output buffer; run (b) closes it.
-* The logic (SystemVerilog, by d_cosim in the bench) reads ref, lead, q_c, q_f and drives fine,
-* band, n, en, oe, cal, arm, tap_prev, div_rst through kit buffers. Every net between blocks carries
-* 1 fF of wire times {wire}*{cscale}.
+* The logic (SystemVerilog) reads ref, lead, q_c, q_f and drives fine, band, n, en, oe, cal, arm,
+* tap_prev and div_rst. Every net between blocks carries 1 fF of wire times {wire}*{cscale}.
 
 .subckt pll_front ref_in div_in ckv arm cal tap_prev ref lead clr q_c[39] q_c[38] q_c[37]
 + q_c[36] q_c[35] q_c[34] q_c[33] q_c[32] q_c[31] q_c[30] q_c[29] q_c[28] q_c[27] q_c[26]

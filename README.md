@@ -22,7 +22,9 @@ item listed in `signoff/pending`.
 
 The tools themselves (ngspice, xschem, Icarus Verilog, Yosys, signoff) come with the design
 machine. `.ci/run` installs the apt packages it uses, runs the two commands above with an empty
-HOME, prints `signoff/pending`, the CI wall time and its CPU time. Other targets: `make cosim-demo`
+HOME, prints `signoff/pending`, the CI wall time and its CPU time. `make test` runs the unit
+tests beside `signoff run`, which starts all of its runs at once; the loop bench, the long pole,
+raises its own priority where it may (as root in CI), and the model bench lowers its own. Other targets: `make cosim-demo`
 (the loop logic inside ngspice by d_cosim at tt, ss and ff), `make synth-check` and
 `make synth-ctrl` (Yosys on the loop logic and on the whole control logic), and `make regs-gen`
 (the C header `include/adpll_regs.h` and the register table `doc/regs.md` from
@@ -158,8 +160,10 @@ run (b), whose ring ran 140 ppm below the model at the preset (the cause of the 
 1. **Block measurements and calibration.** The bench makes the model bench's block
    measurements itself (below) and fits the model to them; the control logic (the RTL in Icarus,
    driven by cocotb) then calibrates the model from reset release to lock at N = 16. Its band,
-   the mean fine code it held in lock, R, beta, alpha and the offset are the transistor runs'
-   preset codes. A running ring at that band and code is saved with the divider in reset, and
+   the mean fine code it held in lock, R, beta and alpha are the transistor runs' preset codes,
+   and OFFSET is the register's reset value, 15.0 LSB at every corner (`cal_offset_lsb`, with
+   the corner's own reading of coincident edges at the pfd's inputs beside it as
+   `cal_zero_code_lsb`, a figure that feeds nothing). A running ring at that band and code is saved with the divider in reset, and
    the divider's restart from it places run (b)'s reference. Figures `cal_*` and `cpu_s_blocks`.
 2. **Run (a)**, settling, in normal gear from 9 LSB of phase error, 32 reference cycles (settling,
    16 to lock, 10 held). Each cycle's conversion runs on the transistor front end (pfd, cal_mux,
@@ -167,7 +171,8 @@ run (b), whose ring ran 140 ppm below the model at the preset (the cause of the 
    so far and sets the next code, and the behavioural DCO and divider (the model's f(code) in the
    preset band and the delay fitted above) carry the phase to the next divider edge. Lock is |e| <= 8 LSB for 16 cycles, then
    held; the static phase error is the mean of the last 10 cycles' div - ref at the pfd's inputs.
-3. **Run (b)**, beside run (a), at tt only: every block on transistors (`pll_top`), started in
+3. **Run (b)**, beside run (a), at tt in CI (at ss and ff too with `make loop-corners`, about
+   2 CPU-h a corner, outside CI): every block on transistors (`pll_top`), started in
    lock at N = 16 from the saved states (ref and div together at the pfd's inputs), with a 10 ps
    reference phase step at the second cycle,
    for eleven reference cycles (ten divider periods counted): the DCO count per divider period,
@@ -175,8 +180,10 @@ run (b), whose ring ran 140 ppm below the model at the preset (the cause of the 
    spur at `clk_out` before the correction. The logic acts through the bench, not d_cosim: ngspice
    runs in pipe mode and stops at each TDC register instant, where the bench reads the TDC and
    loop_core (Icarus) takes every reading so far, and at each fine register instant, where the
-   new code goes onto the sources of the fine register's outputs, which drive the DAC through kit
-   buffers. Any XSPICE instance in the deck cost the run 2.5 times its time points
+   new code goes onto the sources of the fine register's outputs, each through the edge and
+   output resistance of a kit BUFx2 (about 10 ps, 1.8 kOhm) into the fine net and the DAC's
+   input. The ring runs at a 2 ps ceiling with KLU (3 and 5 ps stopped on a band input,
+   `doc/failures/loop-b-ring-step.md`). Any XSPICE instance in the deck cost the run 2.5 times its time points
    (`doc/failures/loop-sim-cost.md`). The d_cosim wrapper (`benches/cosim/`, `make cosim-demo`)
    stays as the logic's entry into a deck.
 
@@ -186,7 +193,7 @@ run (b), whose ring ran 140 ppm below the model at the preset (the cause of the 
    step response in % of the step (`a_model_error_pct`, `b_model_error_pct`; the traces in
    `a/a_model.txt` and `b/b_model.txt`).
 
-`locked` is printed at tt only and is 1 only if both runs show lock. Every run that stops on a time step is made again with a
+`locked` is printed where run (b) ran and is 1 only if both runs show lock. Every run that stops on a time step is made again with a
 tighter setting and counted (`step_retries`). The time steps, and where the CPU goes, are in
 `doc/failures/loop-sim-cost.md` and `doc/failures/loop-step-control.md`.
 
@@ -201,7 +208,7 @@ measurements, which use the block benches' circuits and share no result with ano
 | measurement | transistor runs | model parameter |
 |---|---|---|
 | DCO with every receiver of ckv | band 0 at codes 512 and 1023, bands 32 and 63 at 512, the 4 GHz band at 256 and 768 | table f(band, code), 1/f piecewise linear in band through the measured bands; f_max |
-| front end from its cleared state | five conversions through the pfd at dt = -10, -5, 0, 5, 10 ps, read from crossing times | the transfer near zero (the Vernier code made continuous by its lags) |
+| front end from its cleared state | five conversions through the pfd at dt = -10, -5, 0, 5, 10 ps, read from crossing times | the transfer near zero (the Vernier code made continuous by its lags), printed as `gain_zero_ratio` and `flat_max_lsb`; no other bench makes these conversions |
 | one DCO period through the calibration mux | at D0, with tap_prev low and high | Vernier LSB t_res and the coarse weight R |
 | the `div` bench's deck | its fmax search | divider f_max, delay and restart from its 4 GHz, N = 16 run |
 

@@ -8,7 +8,9 @@ last replica cell rises (about 9 cells after stop) the footers turn off. A cell 
 passed keeps its state, and the edge goes no further than about j + 9 cells, so in lock (count 1 or
 2) the line stops after about 11 cells instead of 40. The replica line has the same footer, always
 on, so tau_c stays matched. clr turns the footers on again. At ff the passed cells of the segment
-where the line stops do not keep their state (doc/failures/tdc-coarse-stopped-line-sag.md).
+where the line stops did not keep their state, so the footers were later replaced by hold cells
+at cells 16, 24 and 32, and every passed cell is now a static buffer
+(doc/failures/tdc-coarse-stopped-line-sag.md).
 
 The sampling latches moved from `tdc_coarse` into `tdc_sel`, so the decode needs no more ports than
 a subcircuit may carry. The 35:1 mux is a precharged node pulled down by one stack a count (select
