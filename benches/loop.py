@@ -336,9 +336,9 @@ def model_agreement(params, pre, a_log, b_dts):
 
 def main():
     # The loop bench's runs are CI's long poles, so it goes ahead of the other benches where the
-    # user may raise its priority (root, as in CI).
+    # user may raise its priority (root, as in CI), and the corner with run (b) goes first.
     try:
-        os.nice(-5)
+        os.nice(-10 if CORNER in B_CORNERS else -5)
     except PermissionError:
         pass
     out = {}
