@@ -287,7 +287,7 @@ review of the landed logic, model and corners.
        writes it (``doc/failures/loop-offset-trim.md``). The readings of 12, 13 and 9.5 LSB
        that the review quoted were taken with ref and div together at their sources, about
        6 ps from coincidence at the pfd; at its inputs the front end reads about 15 LSB.
-     - ``loop`` runs (a) and (b) at tt, ss and ff with the reset value (``cal_offset_lsb``
+     - ``loop`` run (a) at tt, ss and ff and run (b) at tt with the reset value (``cal_offset_lsb``
        beside the corner's own reading ``cal_zero_code_lsb``), the ``static_phase_error`` row;
        the ``logic`` bench reads the reset value in every case; ``tests/rtl/tb_ctrl_offset.sv``.
    * - R26
@@ -297,7 +297,9 @@ review of the landed logic, model and corners.
      - The ``tdc`` bench keeps six conversions; the Vernier's clear no longer races down its
        lines (R26 lever, ``doc/failures/tdc_vernier-clear-race.md``); the front end's ceiling
        is back at 20 ps (R27); every transistor deck of the benches uses KLU; every sign-off
-       run starts at once and the loop bench runs at a raised priority at every corner.
+       run starts at once and the loop bench runs at a raised priority. Run (b) still costs
+       about an hour of CPU a corner, so CI runs it at tt only (``make loop-corners`` at ss and
+       ff).
      - ``.ci/run`` prints its wall and CPU time; every bench's ``cpu_s``;
        ``doc/failures/loop-sim-cost.md`` before and after; ``budget_*`` rows in
        ``signoff/pending`` for what is still over.

@@ -62,12 +62,13 @@ failures met on the way in `doc/failures/`.
 
 ## Results
 
-From the clean-clone run of `.ci/run` on commit c3286b6 (2026-12-20, HOME empty, CI wall time
-62 min 58 s, CI CPU time 329 CPU-min 40 s, 401 unit tests passed, verdict SIGNOFF OPEN, exit 0).
-The figures of the analog rows are from the schematic (pre-layout netlists with estimated wire
-loads), none from an extracted layout; the three logic rows are from the logic bench, the RTL in
-Icarus around the model. The table is the one `signoff run` wrote
-(build/signoff/pll/spec/table.md); rows not met are open and listed, with their reasons, in
+From the clean-clone run of `.ci/run` on commit 6ac7962 (2026-12-21, inside a fresh
+`python3 -m venv` with an empty HOME; CI wall time 69 min 29 s, CI CPU time 471 CPU-min 13 s,
+581 unit tests passed, verdict SIGNOFF OPEN, exit 0). The figures of the analog rows are from the
+schematic (pre-layout netlists with estimated wire loads), none from an extracted layout; the
+model rows are the model fitted to that run's own block measurements; the three logic rows are
+from the logic bench, the RTL in Icarus around the model. The table is the one `signoff run`
+wrote (build/signoff/pll/spec/table.md); rows not met are open and listed, with their reasons, in
 `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -75,23 +76,23 @@ Icarus around the model. The table is the one `signoff run` wrote
 | DCO lowest frequency, lowest band and fine code (transistors) | at most 2.5 | 2.0376 | GHz | ff | 1.17 | 2.0376 | met on the schematic |
 | DCO highest frequency, highest band and fine code (transistors) | at least 4 | 4.5842 | GHz | ss | 4.5842 | 7.1612 | met on the schematic |
 | least overlap of adjacent bands, in % of a band's span (transistors) | at least 10 | 49.189 | % | ss | 49.189 | 59.685 | met on the schematic |
-| fine Vernier step (transistors) | at most 4 | 3.1942 | ps | ss | 1.7942 | 3.1942 | met on the schematic |
-| worst TDC DNL over the mismatch seeds (transistors) | at most 0.5 |  | LSB |  |  |  | not measured |
+| fine Vernier step (transistors) | at most 4 | 3.2665 | ps | ss | 1.8438 | 3.2665 | met on the schematic |
+| worst TDC DNL over the mismatch seeds (transistors) | at most 0.5 | 0.25163 | LSB | tt | 0.25163 | 0.25163 | met on the schematic |
 | fine Vernier step with every wire load doubled (transistors, report) | at most 4 |  | ps |  |  |  | not measured (stretch) |
 | highest input frequency divided right at N = 10 and N = 16 (transistors) | at least 5 | 10.25 | GHz | ss | 10.25 | 21.75 | met on the schematic |
 | clock duty cycle at the 40 fF root-driver input, 4.0 GHz (transistors) | at least 45, at most 55 | 50.923 | % | tt | 50.735 | 50.923 | met on the schematic (stretch) |
 | closed loop reaches and holds lock (transistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | closed loop reaches and holds lock at every corner (transistors) | at least 1 |  |  |  |  |  | not measured |
-| static phase error at the PFD inputs, no trim (closed loop, transistors) | at most 15 | 9.805 | ps | ss | 7.3432 | 9.805 | met on the schematic |
-| reference spur at the clock output (closed loop, transistors) | at most -30 | -68.472 | dBc | tt | -68.472 | -68.472 | met on the schematic |
-| model against transistors on the loop's phase-step response | at most 20 |  | % |  |  |  | not measured |
-| closed-loop -3 dB bandwidth after normalisation (model) | at least 8, at most 12 |  | MHz |  |  |  | not measured |
-| jitter-transfer peaking after normalisation (model) | at most 1.5 |  | dB |  |  |  | not measured |
-| lock time from reset release, band search and normalisation included (model) | at most 2 |  | us |  |  |  | not measured |
-| relock time after a divide-ratio write, 4.0 to 2.5 GHz and back, worst (model) | at most 2 |  | us |  |  |  | not measured |
-| divider's highest working input over the DCO's highest frequency, same corner | at least 1.1 |  |  |  |  |  | not measured |
-| integrated jitter 10 kHz to 125 MHz at 4.0 GHz, estimate from .noise and ISF (model) | at most 5 |  | ps |  |  |  | not measured |
-| integrated jitter, stretch (model) | at most 4 |  | ps |  |  |  | not measured (stretch) |
+| static phase error at the PFD inputs, no trim (closed loop, transistors) | at most 15 | 4.3823 | ps | ss | 0.55945 | 4.3823 | met on the schematic |
+| reference spur at the clock output (closed loop, transistors) | at most -30 | -67.256 | dBc | tt | -67.256 | -67.256 | met on the schematic |
+| model against transistors on the loop's phase-step response | at most 20 | 5.4504 | % | tt | 3.4787 | 5.4504 | met on the schematic |
+| closed-loop -3 dB bandwidth after normalisation (model) | at least 8, at most 12 | 10.765 | MHz | tt | 9.2378 | 10.765 | met on the schematic |
+| jitter-transfer peaking after normalisation (model) | at most 1.5 | 0.73159 | dB | ss | 0.13 | 0.73159 | met on the schematic |
+| lock time from reset release, band search and normalisation included (model) | at most 2 | 1.18 | us | ss | 1.004 | 1.18 | met on the schematic |
+| relock time after a divide-ratio write, 4.0 to 2.5 GHz and back, worst (model) | at most 2 | 1.116 | us | ss | 1.016 | 1.116 | met on the schematic |
+| divider's highest working input over the DCO's highest frequency, same corner | at least 1.1 | 2.2352 |  | ss | 2.2352 | 3.036 | met on the schematic |
+| integrated jitter 10 kHz to 125 MHz at 4.0 GHz, estimate from .noise and ISF (model) | at most 5 | 4.1717 | ps | tt | 4.0981 | 4.1717 | met on the schematic |
+| integrated jitter, stretch (model) | at most 4 | 4.1717 | ps | tt | 4.0981 | 4.1717 | missed on the schematic (stretch) |
 | whole-loop power at 4.0 GHz (transistors and synthesised logic) | at most 32 |  | mW |  |  |  | not measured |
 | whole-loop power, stretch | at most 20 |  | mW |  |  |  | not measured (stretch) |
 | failed checks of the logic's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -101,57 +102,50 @@ Icarus around the model. The table is the one `signoff run` wrote
 | worst hold slack, slow and fast corners, 5% derate (stock OpenROAD flow) | at least 0 |  | ns |  |  |  | not measured |
 | violations left after detailed routing (stock OpenROAD flow) | at most 0 |  |  |  |  |  | not measured |
 
-The loop bench in the same run (schematic; run (b) runs at tt only):
+The loop bench in the same run (schematic; run (b) at tt only, see `signoff/pending`):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, D0, g (ppm a code) | 9, 390.4, 80.6 | 3, 564.3, 71.7 | 21, 537.6, 83.1 |
-| r (LSB), R, t_res (ps) | 105.5, 9, 2.37 | 72, 9, 3.47 | 137.7, 8.5, 1.82 |
-| zero-code offset (LSB) | 12 | 13 | 9.5 |
-| beta, alpha, K | 1.213, 0.0190, 0.165 | 1.999, 0.0312, 0.165 | 0.901, 0.0141, 0.165 |
-| run (a): start error, lock cycle, static phase error | 9 LSB, 18, 7.37 ps | 9 LSB, 18, 9.80 ps | 9.5 LSB, 18, 7.34 ps |
-| run (b): DCO count, correction sign, held, reference spur | 16 in all 10 periods, right, yes, -68.5 dBc | not run | not run |
-| CPU: blocks, one conversion, run (a), run (b) | 549 s, 67 s, 1,696 s, 2,641 s | 636 s, 67 s, 1,318 s | 845 s, 100 s, 1,725 s |
+| band, preset code, g (ppm a code) | 9, 393, 79.6 | 3, 567, 74.6 | 20, 297, 82.6 |
+| r (LSB), R, t_res (ps) | 103.0, 8.375, 2.378 | 73.6, 9, 3.265 | 138.5, 8.25, 1.798 |
+| OFFSET (reset value), the corner's zero reading (LSB) | 15, 14.43 | 15, 16.03 | 15, 13.11 |
+| beta, alpha, K | 1.258, 0.0197, 0.165 | 1.877, 0.0293, 0.165 | 0.902, 0.0141, 0.165 |
+| run (a): start error, lock cycle, static phase error | 7.75 LSB, 16, 0.56 ps | 10 LSB, 18, -4.38 ps | 6.5 LSB, 16, 2.31 ps |
+| run (b): DCO count, correction sign, held, reference spur | 16 in all 10 periods, right, yes, -67.3 dBc | not run | not run |
+| model error (run (a), run (b)) | 4.9%, 5.5% | 5.0% | 3.5% |
+| CPU-s: blocks, one conversion, run (a), run (b) | 1,396, 85, 2,182, 3,453 | 1,152, 58, 1,977 | 1,702, 100, 2,674 |
+| front-end runs made again at a smaller step | 0 | 0 | 5 |
 
-Run (b) at tt read e = 0 at cycle 0, -4 LSB after the 10 ps reference step at cycle 1, and came
-back through -2, -1 and 0 to +1 LSB by cycle 10, the DCO's period rising from 250.05 to
-250.15 ps in the cycle after the step (this run's `b_cycles.txt` and `b_edges.txt`). No run
-of the loop bench stopped on a time step (`step_retries = 0` at every corner). The reference spur is read from the output's edges over the two reference cycles before the step's correction applies (about 9 ns); with the logic by d_cosim the same window held the logic's start-up transient and read -32.9 dBc (commit 46f6db8). Run (a)'s lock
-transient at tt is in `doc/img/loop_a_lock.png` (made by `make lock-plot` from the clean-clone
-run of commit 46f6db8, schematic; the same settling, lock at cycle 18, as in this run).
+Run (b) at tt read e = -0.6 LSB at cycle 0 (OFFSET 15.0 against this corner's zero reading of
+14.4), -4.6 LSB after the 10 ps reference step, and came back through -3.6 and -2.6 LSB, with 16
+DCO periods in every divider period (this run's `b/b_cycles.txt`). It took 30,124 accepted time
+points (6,050 rejected) at a 2 ps ceiling. The reference spur is read from the output's edges
+over the two reference cycles before the step's correction applies (about 9 ns), with one ideal
+supply for every block, so only the code's dithering can make a spur there. At ff the front end's
+two calibration-mux readings (`cal_p0`, `cal_p1`) and one DCO point stopped on a time step and
+were made again at a tighter setting (`step_retries = 5`); see `signoff/pending`.
 
-Other figures of the same run, each bench's `cpu_s` against its budget (architecture section
-6.1, in CPU-s): `dco` 88 / 92 / 86 at tt / ss / ff (180), `div` 63 / 64 / 97 (120), `outbuf`
-21 / 24 / 13 (60), `tdc` 1,938 / 1,641 / 2,065 (360), `logic` 7 (180). The `div` bench's fmax
-is 15.0 / 10.25 / 21.75 GHz. The `tdc` bench reads a fine step of 2.36 / 3.19 / 1.79 ps through
-the operating point, a gain through zero of 0.995 / 1.010 / 0.996 of the normalised gain and a
-widest step of 1.02 / 1.14 / 1.04 LSB; with every wire load doubled the fine step is 2.53 / 3.54 /
-1.88 ps, but at ss the top count cannot be read within the reference cycle, so that run gives no
-figure to the stretch row. The `logic` bench reads lock 1.036 us after reset release and relock
-1.000 us each way for N = 16 -> 10 -> 16 (model).
-
-The model bench's figures below come from the clean-clone run of `.ci/run` on commit 9c1f6d1
-(2026-12-21, HOME empty), in which the model bench finished at every corner; that CI run as a
-whole had not finished when this was written, so its verdict is not given here (model fitted to
-the schematic).
-
-| model bench figure | tt | ss | ff |
-|---|---|---|---|
-| band, code held in lock (fit's D0 in the measured band) | 9, 392.8 (392.8) | 3, 567.3 (567.0) | 20, 296.7 (band 21: 537.2) |
-| bandwidth, peaking (own response) | 9.99 MHz, 0.41 dB | 9.69 MHz, 0.56 dB | 10.26 MHz, 0.62 dB |
-| L(z) at the K of the registers | 10.05 MHz | 10.05 MHz | 10.05 MHz |
-| lock, relock (us) | 1.000, 1.100 | 1.180, 1.120 | 1.004, 1.016 |
-| divider headroom | 2.67 | 2.24 | 3.04 |
-| jitter, an estimate (ps rms) | 4.26 | 4.04 | 4.08 |
-| DCO L(1 MHz), an estimate (dBc/Hz) | -77.2 | -77.7 | -77.5 |
-| CPU-s: block measurements, in all | 1,121, 1,164 | 1,009, 1,051 | 1,234, 1,281 |
-
-In the same CI run the loop bench at tt locked (run (a) at cycle 18, static phase error 0.20 ps; run (b) 16 in every divider period, right sign, held, spur -71.5 dBc), and the model's error was 4.2% on run (a) and 4.8% on run (b). In an earlier development run of the loop bench at tt (the code of commit 0801a2a but for its DCO points,
-which were then read at two codes from 1.2 ns) the logic's calibration set band 9, preset 390,
-offset 14.9 LSB; run (a) locked at cycle 18 with a static phase error of 0.27 ps, and run (b)
-counted 16 in every divider period, corrected with the right sign and held |e| within 8 LSB
-(-4 LSB at most), reference spur -72.8 dBc. The model's error was 3.3% on run (a) and 27.2% on
-run (b), whose ring ran 140 ppm below the model at the preset (the cause of the DCO-point fix).
+CPU-s in this run were read on a machine at a load of 20 to 45 (every sign-off run starts at
+once), and the same decks cost about half as much on a quiet machine: `dco` read 197 / 206 /
+191 CPU-s at tt / ss / ff against 88 / 92 / 86 in the run of c3286b6. Time points do not inflate:
+the `tdc` bench took 10,482 / 8,987 / 11,685 accepted points (tt / ss / ff; 26,079 at tt for the
+ten-conversion deck before). Other figures of the same run, each bench's `cpu_s` (architecture
+section 6.1 budgets in CPU-s): `dco` 197 / 206 / 191 (180), `div` 142 / 148 / 223 (120), `outbuf`
+51 / 59 / 36 (60), `tdc` 3,095 / 2,874 / 3,258 (360), `tdc_mc` 784 (720), `logic` 22 (180), `model`
+1,221 / 1,115 / 1,660 (block measurements 1,136 / 1,031 / 1,572 against 600). The `tdc` bench reads
+a fine step of 2.40 / 3.27 / 1.84 ps, the Vernier's LSB from its stage steps at the operating
+point, a range of 661 / 969 / 481 ps (settled by 1.5 ns at tt and ff, not at ss), R of 8.33 /
+8.99 / 7.94 and a largest second-tap code of 19 / 20 / 18; with every wire load doubled the fine
+step is 2.59 ps at tt and 1.95 ps at ff, and at ss the range conversion's Vernier had not
+finished within the cycle, so that run gives no figure to the stretch row. The model bench reads
+a gain through zero of 0.997 / 0.983 / 0.980 of the normalised gain and a widest code of 1.04 /
+1.06 / 1.11 LSB from its own five conversions, bandwidth 10.76 / 9.24 / 10.04 MHz and peaking
+0.32 / 0.73 / 0.13 dB at a 10 ps modulation, and jitter 4.17 / 4.10 / 4.10 ps rms (an estimate;
+DCO L(1 MHz) -77.2 / -77.7 / -77.5 dBc/Hz, the ring's own devices -95.0 / -93.4 / -96.8). The
+`logic` bench reads lock 1.036 us after reset release and relock 1.008 us (model). `tdc_mc` reads
+a DNL of 0.252 LSB and an INL of 0.367 LSB over its 12 seeds. Run (a)'s lock transient at tt is in
+`doc/img/loop_a_lock.png` (made by `make lock-plot` from the clean-clone run of commit 46f6db8,
+schematic, with the per-corner offset of that time).
 
 ## The loop bench and its cost
 

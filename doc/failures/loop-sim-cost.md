@@ -114,3 +114,33 @@ rejected points, iterations and ceiling (`b_points`, `b_rejected`, `b_iterations
 and KLU cuts them by about two thirds, so at the clean-clone CI run's rate run (b) at tt would
 cost about 2,200 CPU-s, still above its 1,200. Most of the rest is the conversions and clears,
 which the front end's own conversion budget governs.
+
+## CI, before and after
+
+The benches' costs in two clean-clone CI runs are given below, before this round of changes
+(9c1f6d1, and c3286b6 where that run lacks the figure) and after (6ac7962: the `tdc` bench's six
+conversions, the Vernier's parallel clear, the coarse line's hold cells at a 20 ps ceiling, KLU
+in every transistor deck of the benches, run (b) without kit buffers on the fine bits). The
+after-run started every sign-off run at once and ran at a load of 20 to 45 for its first 40 min,
+so its CPU-s read about twice a quiet machine's (the unchanged `dco` deck: 197 CPU-s at tt against
+88); accepted time points do not inflate and are given where a bench prints them.
+
+| run (CPU-s, tt / ss / ff) | before | after |
+|---|---|---|
+| `tdc` bench | 1,938 / 1,641 / 2,065 (c3286b6) | 3,095 / 2,874 / 3,258 |
+| `tdc` bench, accepted points at tt | 26,079 (development run) | 10,482 |
+| one conversion in the loop's blocks | 67 / 67 / 100 (c3286b6) | 85 / 58 / 100 |
+| loop block measurements | 1,415 at tt | 1,396 / 1,152 / 1,702 |
+| run (a), 32 cycles | 1,696 / 1,318 / 1,725 (c3286b6) | 2,182 / 1,977 / 2,674 |
+| run (b), tt | 3,111 | 3,453 (30,124 accepted points) |
+| model bench | 1,164 / 1,051 / 1,281 | 1,221 / 1,115 / 1,660 |
+| `tdc_mc` | 423 (319a107) | 784 |
+| `dco`, `div`, `outbuf` at tt | 88, 63, 21 (c3286b6) | 197, 142, 51 |
+| CI wall time, CPU time | 81 min, 500 CPU-min | 69 min 29 s, 471 CPU-min |
+
+Run (b) ran at tt only in both. In development runs on a less loaded machine a run (a)
+conversion took 806 accepted points at tt and 937 at ff after the changes, against 950 and 1,094
+with the coarse line's fix alone and about 1,250 before it (ff), so the front end's own cost fell
+by about a third; the CI figures above hide it under the load. The load itself is now the larger
+lever: CI starts about 40 simulations on 8 cores at first, and holding them near the core count
+would bring every figure above back towards a quiet machine's.
