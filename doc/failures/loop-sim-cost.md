@@ -139,8 +139,8 @@ so its CPU-s read about twice a quiet machine's (the unchanged `dco` deck: 197 C
 | CI wall time, CPU time | 81 min, 500 CPU-min | 69 min 29 s, 471 CPU-min |
 
 Run (b) ran at tt only in both. In development runs on a less loaded machine a run (a)
-conversion took 806 accepted points at tt and 937 at ff after the changes, against 950 and 1,094
-with the coarse line's fix alone and about 1,250 before it (ff), so the front end's own cost fell
-by about a third; the CI figures above hide it under the load. The load itself is now the larger
+conversion took 806 time points (accepted and rejected) at tt and 937 at ff after the changes,
+against 950 and 1,094 with the coarse line's fix alone and 1,247 before it (ff), so the front
+end's own cost fell by about a quarter; the CI figures above hide it under the load. The load itself is now the larger
 lever: CI starts about 40 simulations on 8 cores at first, and holding them near the core count
 would bring every figure above back towards a quiet machine's.
