@@ -117,8 +117,9 @@ The loop bench in the same run (schematic; run (b) at tt only, see `signoff/pend
 | front-end runs made again at a smaller step | 0 | 0 | 5 |
 
 Run (b) at tt read e = -0.6 LSB at cycle 0 (OFFSET 15.0 against this corner's zero reading of
-14.4), -4.6 LSB after the 10 ps reference step, and came back through -3.6 and -2.6 LSB, with 16
-DCO periods in every divider period (this run's `b/b_cycles.txt`). It took 30,124 accepted time
+14.4), -4.6 LSB after the 10 ps reference step, with the code stepping down from 392 to 387 in
+the next cycle, and came back through -3.6, -2.6 and -1.6 to -0.6 LSB by cycle 10, with 16 DCO
+periods in every divider period (this run's `b/b_cycles.txt`). It took 30,124 accepted time
 points (6,050 rejected) at a 2 ps ceiling. The reference spur is read from the output's edges
 over the two reference cycles before the step's correction applies (about 9 ns), with one ideal
 supply for every block, so only the code's dithering can make a spur there. At ff the front end's
