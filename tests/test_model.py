@@ -392,6 +392,13 @@ def test_bandwidth_and_peaking_at_tt():
     assert gains[-1] < 0.3
 
 
+def test_small_modulation_sees_a_higher_gain():
+    # the TDC quantises: 2 ps is under one LSB, so the detector is partly bang-bang
+    small, _, _, _ = bandwidth(in_lock(TT, 12), 2 * PS)
+    large, _, _, _ = bandwidth(in_lock(TT, 12), 20 * PS)
+    assert small > 1.3 * large
+
+
 def test_first_cut_transfer_through_zero_reads_below_8_mhz():
     # 3.83 ps a code through zero against a 2.62 ps LSB, no fixed div delay and no offset
     gain = 2.62 / 3.83

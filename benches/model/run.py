@@ -27,6 +27,9 @@ from ring_noise import RingNoiseError, ring_noise  # noqa: E402
 N_HIGH = 16
 F_OUT = 4.0e9
 MOD_PS = 10.0                  # reference phase modulation for the model's own response
+# The TDC quantises, so a small modulation sees a partly bang-bang detector and a higher gain.
+# The row is judged at MOD_PS (about 4 LSB); these amplitudes are printed beside it only.
+SIDE_PS = (2.0, 20.0)
 
 
 def cpu_now():
@@ -46,9 +49,9 @@ def emit(figs):
 # --------------------------------------------------------------------------------------------
 # the model's own response
 # --------------------------------------------------------------------------------------------
-def response(params, cal):
-    """Bandwidth and peaking from the model's response to a small reference phase modulation,
-    in lock at N = 16 with the registers that the logic set."""
+def response(params, cal, amplitude_ps=MOD_PS):
+    """Bandwidth and peaking from the model's response to a small reference phase modulation
+    of amplitude_ps, in lock at N = 16 with the registers that the logic set."""
     band, preset = int(cal["band"]), int(round(cal["code_locked"]))
 
     def make():
@@ -57,7 +60,7 @@ def response(params, cal):
         logic = LoopLogic(cal["r_cf"], cal["offset"], cal["beta"], cal["alpha"], preset)
         return plant, logic, Ctrl(band=band, n=N_HIGH)
 
-    f3, peak, freqs, gains = bandwidth(make, MOD_PS * 1e-12)
+    f3, peak, freqs, gains = bandwidth(make, amplitude_ps * 1e-12)
     return f3, peak, freqs, gains
 
 
@@ -108,6 +111,16 @@ def main():
     k_eff = lz_gain_for(f3, cal["alpha"] / cal["beta"], params.t_ref)
     out.update(bw_mhz=f3 / 1e6, peaking_db=peak, bw_lz_mhz=bw_lz / 1e6, peaking_lz_db=peak_lz,
                k_rtl=k_rtl, k_response=k_eff, div_headroom=div["f_max"] / tune["f_max"])
+
+    # bandwidth against amplitude, figures only
+    for amp in SIDE_PS:
+        try:
+            f3_side, peak_side, _, _ = response(params, cal, amp)
+        except ModelError as exc:
+            print(f"bandwidth at {amp:g} ps undecided: {exc}", flush=True)
+            continue
+        out[f"bw_mhz_{amp:g}ps"] = f3_side / 1e6
+        out[f"peaking_db_{amp:g}ps"] = peak_side
     # Jitter: the ring's noise at the locked band and code, shaped by L(z) at the gain that
     # gives the model's own bandwidth, so the gain through zero is in it.
     band, code = int(cal["band"]), int(round(cal["code_locked"]))
