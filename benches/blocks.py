@@ -448,15 +448,21 @@ run
 SWEEP_PS = (-10.0, -5.0, 0.0, 5.0, 10.0)
 
 
-def tdc_readings(tune, state):
-    """Conversions through the pfd at dt in SWEEP_PS (0 is the zero reading), and one DCO period
-    at D0 through the calibration mux with tap_prev low and high, every one from the cleared
-    state, in parallel workers. R is the two cal readings' difference, r the period in LSBs at
-    D0, both continuous from the Vernier's lags; the sweep gives the transfer near zero."""
+def tdc_sweep(ex, state):
+    """Conversions through the pfd at dt in SWEEP_PS (0 is the zero reading), each from the
+    cleared state, submitted to `ex`. They need no DCO figure, so they run beside the tuning."""
+    return [ex.submit(conversion, state, dt * 1e-12, f"sweep{k}", SD / "blocks", detail=True)
+            for k, dt in enumerate(SWEEP_PS)]
+
+
+def tdc_readings(tune, state, sweep=None):
+    """The sweep's conversions (started by tdc_sweep, or here) and one DCO period at D0
+    through the calibration mux with tap_prev low and high, every one from the cleared state,
+    in parallel workers. R is the two cal readings' difference, r the period in LSBs at D0,
+    both continuous from the Vernier's lags; the sweep gives the transfer near zero."""
     d0 = int(round(tune["d0"]))
     with ThreadPoolExecutor(max_workers=4) as ex:
-        fs = [ex.submit(conversion, state, dt * 1e-12, f"sweep{k}", SD / "blocks", detail=True)
-              for k, dt in enumerate(SWEEP_PS)]
+        fs = sweep if sweep is not None else tdc_sweep(ex, state)
         fc = [ex.submit(cal_reading, state, tune, d0, tap, f"cal_p{tap}") for tap in (0, 1)]
         sweep, cals = [f.result() for f in fs], [f.result() for f in fc]
     cpu = sum(x[2] for x in sweep) + sum(c for _, c in cals)

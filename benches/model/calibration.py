@@ -31,13 +31,16 @@ def measure():
     end's start state, then its conversions, and the div bench's deck beside them."""
     import blocks
 
-    with ThreadPoolExecutor(max_workers=3) as ex:
+    # the sweep starts once the front end's state exists, beside the DCO's tuning; only the
+    # two calibration-mux readings wait for D0
+    with ThreadPoolExecutor(max_workers=8) as ex:
         f_tune = ex.submit(blocks.dco_tuning)
         f_state = ex.submit(blocks.front_state)
         f_div = ex.submit(blocks.div_bench)
-        tune = f_tune.result()
         state, cpu_state = f_state.result()
-        tdc = blocks.tdc_readings(tune, state)
+        sweep = blocks.tdc_sweep(ex, state)
+        tune = f_tune.result()
+        tdc = blocks.tdc_readings(tune, state, sweep)
         div = f_div.result()
     cpu = tune["cpu"] + cpu_state + tdc["cpu"] + div["cpu"]
     return dict(tune=tune, tdc=tdc, div=div, state=state, cpu=cpu)
