@@ -211,7 +211,15 @@ The control logic then calibrates the fitted model (cocotb, `benches/model/model
 from reset release to LOCKED at N = 16 (`lock_time_us`), then N 16 -> 10 -> 16 with the relock
 each way (`relock_time_us`, the slower way). With the registers it set, the model's own response
 to a 10 ps reference phase modulation gives `bw_mhz` and `peaking_db` [V2]; L(z) with the K that
-the registers give is the cross-check (`bw_lz_mhz`, `k_rtl`). `div_headroom` is the divider's
+the registers give is the cross-check (`bw_lz_mhz`, `k_rtl`). The bandwidth row is judged at that
+amplitude, about four LSB. The TDC quantises, so a smaller modulation meets a partly bang-bang
+detector whose gain rises as the amplitude falls, and the bench prints `bw_mhz_2ps`,
+`peaking_db_2ps`, `bw_mhz_20ps` and `peaking_db_20ps` beside the row's figures [R30]; they gate
+nothing. The model holds no noise at the TDC's input. On a chip such noise dithers the quantiser,
+and noise of about one LSB rms or more would bring the small-signal gain back to the gain that
+normalisation measures. The jitter budget's 0.5 ps rms for the reference and the front end is
+about 0.2 LSB, so a small modulation on a chip should see a bandwidth between the model's 2 ps
+and 10 ps figures (an analysis, not a run). `div_headroom` is the divider's
 fmax over the DCO's highest frequency at the same corner. `jitter_ps` is an estimate: the ring's
 impulse sensitivity function from 40 charge kicks in one transient, the devices' noise from
 `.noise` at the kicks' phases (`benches/model/ring_noise.py`), the DAC's noise on vr, DCO and TDC
