@@ -1,5 +1,5 @@
 # ============================================================================================
-# mismatch.py: Vernier mismatch draws, flattening and code widths
+# mismatch.py: TDC mismatch draws, flattening and code widths
 # ============================================================================================
 """ASAP7 has no mismatch models, so every device of a cell gets its own BSIM-CMG instance
 parameter ``delvtrand``, and devices inside a subcircuit share one definition, so the cell is
@@ -201,6 +201,40 @@ def flatten(text: str, cell: str = "tdc_vernier") -> list[Element]:
     return out
 
 
+def instance(cells: dict[str, Subckt], name: str, cell: str, nets: dict[str, str]) -> str:
+    """An X line of `cell` with its nodes in the order of the cell's own ports; every port must
+    be named exactly once in `nets`."""
+    sub = cells.get(cell.lower())
+    if sub is None:
+        raise MismatchError(f"no .subckt {cell} in the netlist")
+    given = {k.lower(): v for k, v in nets.items()}
+    if set(given) != set(sub.ports):
+        raise MismatchError(f"{cell} has ports {' '.join(sub.ports)}, not {' '.join(nets)}")
+    return f"{name} {' '.join(given[p] for p in sub.ports)} {sub.name}"
+
+
+def inline_lines(cells: dict[str, Subckt], cell: str, nets, tag: str) -> list[str]:
+    """Devices and capacitors placed directly in `cell` (not in its instances) with a node among
+    `nets`, renamed N<tag>_<name> and C<tag>_<name> so that lines of two cells can share a deck."""
+    sub = cells.get(cell.lower())
+    if sub is None:
+        raise MismatchError(f"no .subckt {cell} in the netlist")
+    want = {n.lower() for n in nets}
+    out = []
+    for line in sub.lines:
+        words = line.split()
+        kind = words[0][0].upper()
+        if kind == "N":
+            nodes = words[1:5]
+        elif kind == "C":
+            nodes = words[1:3]
+        else:
+            continue
+        if want & {n.lower() for n in nodes}:
+            out.append(" ".join([f"{kind}{tag}_{words[0][1:]}", *words[1:]]))
+    return out
+
+
 def subckt_text(name: str, ports: list[str], elements: list[Element], delvtrand=None) -> str:
     """A .subckt of the flattened elements; `delvtrand` maps device names to volts."""
     body = []
@@ -332,4 +366,44 @@ def summary(draws) -> dict:
         "dnl_worst_threshold_lsb": float((offsets[code] - offsets[code - 1]) / lsb),
         "step_sigma_lsb": float(np.std(step_parts)),
         "threshold_diff_sigma_lsb": float(np.std(threshold_parts)),
+    }
+
+
+# --------------------------------------------------------------------------------------------
+# coarse boundary
+# --------------------------------------------------------------------------------------------
+def boundary_dnl(drop_ps: float, added_ps: float, lsb_ps: float) -> float:
+    """DNL (LSB) of the code that holds a coarse boundary, as decode forms e = j * R + f.
+
+    One count more moves res_a to the next tap and takes `drop_ps` off the residue; decode adds
+    R = added_ps / lsb_ps for it, where `added_ps` is what tap_prev adds to the residue when
+    TDC_NORM measures R. The continuous reading jumps by R - drop / lsb at the boundary, so the
+    code that holds it is 1 + (drop - added) / lsb wide: positive is a flat step, negative a
+    code cut short (below -1 a code missing)."""
+    values = _finite([drop_ps, added_ps, lsb_ps], "boundary delays")
+    drop, added, lsb = (float(v) for v in values)
+    if not lsb > 0:
+        raise MismatchError(f"LSB {lsb:.4g} ps is not positive")
+    if not drop > 0:
+        raise MismatchError(f"the next tap takes {drop:.4g} ps off the residue: the taps are "
+                            "swapped or the select did not move")
+    if not added > 0:
+        raise MismatchError(f"tap_prev adds {added:.4g} ps to the residue: the dummy taps are "
+                            "swapped or tap_prev did not move")
+    return (drop - added) / lsb
+
+
+def boundary_summary(draws) -> dict:
+    """Figures over draws, each (seed, drop_ps, added_ps, lsb_ps): the worst |DNL| of the
+    boundary code, its seed and sign, and the spread of the DNL over the draws."""
+    rows = [(seed, boundary_dnl(d, a, lsb)) for seed, d, a, lsb in draws]
+    if not rows:
+        raise MismatchError("no draws")
+    seed, worst = max(rows, key=lambda r: abs(r[1]))
+    values = np.array([r[1] for r in rows])
+    return {
+        "boundary_dnl_max_lsb": abs(worst),
+        "boundary_dnl_worst": worst,
+        "boundary_worst_seed": seed,
+        "boundary_dnl_sigma_lsb": float(np.std(values)),
     }

@@ -266,3 +266,91 @@ def test_missing_and_empty_netlists_raise():
         mismatch.flatten("+ q_f[0] vdd vss\n")
     with pytest.raises(FileNotFoundError):
         mismatch.flatten((CASES / "absent.spice").read_text())
+
+
+# ---- coarse boundary -----------------------------------------------------------------------
+def test_boundary_dnl_known_answers_and_sign():
+    # the next tap adds 20 ps, tap_prev 18 ps: R is 0.8 LSB short, so the code is 1.8 LSB wide
+    assert mismatch.boundary_dnl(20.0, 18.0, LSB) == pytest.approx(0.8)
+    assert mismatch.boundary_dnl(18.0, 20.0, LSB) == pytest.approx(-0.8)
+    assert mismatch.boundary_dnl(20.0, 20.0, LSB) == pytest.approx(0.0, abs=1e-12)
+    assert mismatch.boundary_dnl(20.0, 18.0, 2 * LSB) == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("drop, added, lsb", [
+    (-20.0, 18.0, LSB),                     # the taps swapped
+    (20.0, -18.0, LSB),                     # the dummy taps swapped
+    (0.0, 18.0, LSB),                       # the select never moved
+    (20.0, 18.0, 0.0),
+    (20.0, 18.0, -LSB),
+    (float("nan"), 18.0, LSB),
+    (20.0, float("inf"), LSB),
+])
+def test_boundary_dnl_rejects(drop, added, lsb):
+    with pytest.raises(MismatchError):
+        mismatch.boundary_dnl(drop, added, lsb)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_boundary_summary_picks_the_worst_seed_in_any_order(order):
+    # seed 4 is 0.6 LSB wide, seed 8 0.9 LSB short, seed 11 0.2 LSB wide
+    draws = [(4, 21.5, 20.0, LSB), (8, 18.0, 20.25, LSB), (11, 20.5, 20.0, LSB)]
+    f = mismatch.boundary_summary([draws[i] for i in order])
+    assert f["boundary_worst_seed"] == 8
+    assert f["boundary_dnl_worst"] == pytest.approx(-0.9)
+    assert f["boundary_dnl_max_lsb"] == pytest.approx(0.9)
+    assert f["boundary_dnl_sigma_lsb"] == pytest.approx(np.std([0.6, -0.9, 0.2]))
+
+
+def test_boundary_summary_needs_draws_and_good_rows():
+    with pytest.raises(MismatchError):
+        mismatch.boundary_summary([])
+    with pytest.raises(MismatchError):
+        mismatch.boundary_summary([(1, 20.0, 18.0, LSB), (2, 20.0, float("nan"), LSB)])
+
+
+# ---- instances and inline devices ----------------------------------------------------------
+FRONT = """.subckt part a b out vdd vss
+XC0 a m part_cell
+XC1 m out part_cell
+Nzt vss m vss vss nmos_slvt l=20n nfin=1
+Ndo out vss vss vss nmos_slvt l=20n nfin=4
+C1 m 0 '0.15f *wire*cscale'
+C2 b 0 '0.15f *wire*cscale'
+.ends
+.subckt part_cell in out
+N1 out in vss vss nmos_slvt l=20n nfin=2
+.ends
+"""
+
+
+def test_instance_orders_nodes_by_the_cells_own_ports():
+    cells = mismatch.subckts(FRONT)
+    line = mismatch.instance(cells, "XP", "part", {"vss": "0", "out": "y", "a": "x1", "b": "x2",
+                                                   "vdd": "vdd"})
+    assert line == "XP x1 x2 y vdd 0 part"
+
+
+@pytest.mark.parametrize("nets", [
+    {"in": "x"},                                    # a port left open
+    {"in": "x", "out": "y", "clr": "c"},            # a port the cell lacks
+])
+def test_instance_rejects_wrong_ports(nets):
+    with pytest.raises(MismatchError):
+        mismatch.instance(mismatch.subckts(FRONT), "X1", "part_cell", nets)
+
+
+def test_instance_and_inline_reject_a_missing_cell():
+    with pytest.raises(MismatchError):
+        mismatch.instance(mismatch.subckts(FRONT), "X1", "nokit_cell", {"in": "x", "out": "y"})
+    with pytest.raises(MismatchError):
+        mismatch.inline_lines(mismatch.subckts(FRONT), "nokit_cell", ["m"], "s")
+
+
+def test_inline_lines_take_the_devices_on_the_nets_only():
+    got = mismatch.inline_lines(mismatch.subckts(FRONT), "part", ["m"], "s")
+    assert got == ["Ns_zt vss m vss vss nmos_slvt l=20n nfin=1",
+                   "Cs_1 m 0 '0.15f *wire*cscale'"]
+    assert mismatch.inline_lines(mismatch.subckts(FRONT), "part", ["OUT"], "s") == [
+        "Ns_do out vss vss vss nmos_slvt l=20n nfin=4"]
+    assert mismatch.inline_lines(mismatch.subckts(FRONT), "part", ["nothing"], "s") == []
