@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 # ============================================================================================
-# run.py: Vernier DNL and INL over fixed mismatch seeds
+# run.py: TDC DNL and INL over fixed mismatch seeds
 # ============================================================================================
 from __future__ import annotations
 
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,7 +20,7 @@ from angletick.spice import SpiceError, ic_lines, kit_cells, last_point  # noqa:
 from angletick.spice import run as run_deck  # noqa: E402
 
 SEEDS = range(1, 13)
-WORKERS = 3
+WORKERS = 2
 STAGES = 24                    # stages ahead of the arbiters, one arbiter each
 KIT = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 
@@ -75,6 +76,15 @@ def register_load(node):
             f"Xl_{node} vss vdd {node} lq_{node} INVx1_ASAP7_75t_R\n")
 
 
+def time_points(log):
+    """Accepted time points of every run in an ngspice log, from `rusage all` after each run."""
+    found = re.findall(r"^\s*accepted timepoints\s*=\s*(\d+)\s*$", log.read_text(errors="replace"),
+                       re.I | re.M)
+    if not found:
+        raise SpiceError(f"{log.name}: rusage printed no accepted time points")
+    return [int(x) for x in found]
+
+
 def deck_head(title, paths, corner):
     return (f"tdc_mc: {title} (corner {corner})\n"
             f".include {paths['header']}\n.include {paths['netlist']}\n.include {paths['kit']}\n")
@@ -105,12 +115,12 @@ def conversion(paths, corner, vdd, flat_cell, nodeset, folder, tag):
         s += f"meas tran tf{n} when v(xv.f[{n}])={vh} rise=1\n"
     for k in range(STAGES):
         s += f"meas tran q{k} find v(qf{k}) at={t_stop - 2e-12:.6e}\n"
-    s += ".endc\n.end\n"
+    s += "rusage all\n.endc\n.end\n"
     need = tuple(f"t{x}{n}" for n in range(STAGES + 1) for x in "sf")
     figs, cpu, _ = run_deck(s, folder, "vernier", need=need + tuple(f"q{k}" for k in range(STAGES)))
     lags = [(figs[f"tf{n}"] - figs[f"ts{n}"]) * 1e12 for n in range(STAGES + 1)]
     code = [int(figs[f"q{k}"] > vh) for k in range(STAGES)]
-    return lags, code, cpu
+    return lags, code, cpu, sum(time_points(folder / "vernier.log"))
 
 
 # --------------------------------------------------------------------------------------------
@@ -160,9 +170,10 @@ def arbiter_run(paths, corner, vdd, arb_cell, lags_ps, nodeset, folder, name, ta
         s += f"meas tran tb{k} when v(b{k})={vh} rise=1\n"
         s += f"meas tran qa{k} find v(xa.xa[{k}].qa) at={T_ARB - 1e-12:.6e}\n"
         s += f"meas tran qb{k} find v(xa.xa[{k}].qb) at={T_ARB - 1e-12:.6e}\n"
-    s += ".endc\n.end\n"
+    s += "rusage all\n.endc\n.end\n"
     need = tuple(f"{x}{k}" for k in range(len(lags_ps)) for x in ("ta", "tb", "qa", "qb"))
     figs, cpu, _ = run_deck(s, folder, name, need=need)
+    cpu = (cpu, sum(time_points(folder / f"{name}.log")))
     lags = [(figs[f"tb{k}"] - figs[f"ta{k}"]) * 1e12 for k in range(len(lags_ps))]
     # the latch's own leaning decides, so a run that ends still metastable reads too
     first_a = [int(figs[f"qb{k}"] > figs[f"qa{k}"]) for k in range(len(lags_ps))]
@@ -171,16 +182,17 @@ def arbiter_run(paths, corner, vdd, arb_cell, lags_ps, nodeset, folder, name, ta
 
 def thresholds(paths, corner, vdd, arb_cell, nodeset, folder, tag):
     """Every arbiter's threshold in the lag between its inputs' crossings (ps), the widest
-    bracket left, and the runs' CPU seconds."""
+    bracket left, and the runs' CPU seconds and accepted time points."""
     lo = np.full(STAGES, BRACKET_PS[0])
     hi = np.full(STAGES, BRACKET_PS[1])
     seen = [([], []) for _ in range(STAGES)]
-    cpu = 0.0
+    cpu, points = 0.0, 0
     for step in range(BISECTIONS):
         mid = 0.5 * (lo + hi)
-        lags, first_a, c = arbiter_run(paths, corner, vdd, arb_cell, mid, nodeset, folder,
-                                       f"arb{step}", f"{tag}, step {step}")
+        lags, first_a, (c, n) = arbiter_run(paths, corner, vdd, arb_cell, mid, nodeset, folder,
+                                            f"arb{step}", f"{tag}, step {step}")
         cpu += c
+        points += n
         for k in range(STAGES):
             seen[k][0].append(lags[k])
             seen[k][1].append(first_a[k])
@@ -196,7 +208,7 @@ def thresholds(paths, corner, vdd, arb_cell, nodeset, folder, tag):
             raise MismatchError(f"arbiter {k}, {tag}: {exc}") from None
         out.append(th)
         width = max(width, w)
-    return np.array(out), width, cpu
+    return np.array(out), width, cpu, points
 
 
 def operating_point(circuit, folder, name):
@@ -210,24 +222,196 @@ def operating_point(circuit, folder, name):
     return ic_lines(volts).replace(".ic ", ".nodeset "), cpu
 
 
+def settled_state(circuit, folder, name):
+    """.ic lines from a circuit without mismatch, its supply ramped from 0 V and its inputs still.
+    The selector's gate loads with every terminal but the gate on vss leave the operating point
+    singular (gmin and source stepping fail), so the boundary's runs start from this state."""
+    s = circuit + (f"\n.tran 1p {T_SETTLE:.6e} 0 {TMAX} uic\n.control\nset num_threads=1\n"
+                   "set filetype=binary\nrun\nwrite state.raw\necho \"done = 1\"\n.endc\n.end\n")
+    _, cpu, _ = run_deck(s, folder, name, need=("done",))
+    return ic_lines(last_point(folder / "state.raw")), cpu
+
+
+# --------------------------------------------------------------------------------------------
+# coarse boundary at the lock point
+# --------------------------------------------------------------------------------------------
+# The loop's zero reading is about 14.4 LSB at tt with R near 8.3 (count 1, residue about 6 LSB
+# above the bias), so a few LSB of phase take the TDC across the step from count 0 to count 1,
+# where res_a moves from tap[M] to tap[M + 1]. R comes from tap_prev, which takes res_b from
+# sdly[M] to sdly[M + 1], one replica cell later. The code that holds the boundary is then
+# 1 + (drop - added) / LSB wide (mismatch.boundary_dnl), drop the delay that the next tap adds to
+# res_a and added the delay that tap_prev adds to res_b, both from crossing times.
+#
+# Approximations, which a seed's deck makes so it costs a few CPU-s and not a whole front end:
+# - Only the cells from tap[M - 1] and sdly[M - 1] on are simulated, each side's edge entering
+#   there. The cells ahead of them (start's line, stop's buffer and the first matched cells) and
+#   the strobe's chain give both readings of a side the same edge, so they cancel in drop and
+#   added and are not drawn.
+# - The selects, tap_prev, the latches' clock and the strobe are settled before the edges, as
+#   the selector's timing requires. The count's own switching point is not simulated, since it
+#   moves where the step falls, not how wide it is.
+# - R is taken as its mean, the added delay over the seed's LSB. TDC_NORM's mean of eight whole
+#   code differences scatters about it by up to about 1/8 code with where its residues fall.
+# - The Vernier is taken as uniform at the seed's LSB across the boundary. Its own code widths
+#   are in the Vernier's figures.
+M = 5                          # res_a = tap[j + M]
+T_SETUP = 20.37e-12            # strobe on, latches closed
+T_BOUNDARY_EDGE = 40.37e-12    # tap[M - 2] and sdly[M - 2] rise
+T_BOUNDARY = 220e-12
+T_RAMP = 20e-12                # supply ramp of the settling run
+T_SETTLE = 150e-12
+FRONT_CELLS = ("tdc_coarse", "tdc_sel")
+BOUNDARY_PORTS = ["tin", "sin", "ck", "ckb", "stbn", "tap_prev", "sel_lo", "sel_hi", "clr",
+                  "res_a", "res_b", "vdd", "vss"]
+
+
+def boundary_wrapper(cells):
+    """The boundary's cells and mux paths as one subcircuit of the front end's own leaf cells and
+    of the devices placed directly on the mux, strobe, tap_prev and replica-end nets."""
+    wire = "'1f*wire*cscale'"
+    lines = [f".subckt tdc_boundary {' '.join(BOUNDARY_PORTS)}"]
+
+    def coarse(name, a, b):
+        lines.append(mismatch.instance(cells, name, "tdc_coarse_cell",
+                                       {"in": a, "out": b, "clr": "clr", "vdd": "vdd", "vss": "vss"}))
+
+    # start's line, tap[M - 1] .. tap[M + 3]
+    taps = [f"tap[{k}]" for k in range(M - 1, M + 4)]
+    for k, (a, b) in enumerate(zip(["tin", *taps], taps), start=M - 1):
+        coarse(f"XC{k}", a, b)
+    for k in range(M - 1, M + 3):
+        lines.append(mismatch.instance(cells, f"XL{k}", "tdc_sel_lat",
+                                       {"d": f"tap[{k}]", "ck": "ck", "ckb": "ckb", "q": f"q[{k}]",
+                                        "vdd": "vdd", "vss": "vss"}))
+    lines += [f"Cw_tap{k} tap[{k}] 0 {wire}" for k in range(M - 1, M + 4)]
+
+    # stop's replica cells, sdly[M - 1] .. sdly[M + 1] and the line's end
+    sdly = [f"sdly[{k}]" for k in range(M - 1, M + 2)]
+    for k, (a, b) in enumerate(zip(["sin", *sdly], [*sdly, "rend"]), start=M - 1):
+        coarse(f"XR{k}", a, b)
+    for k in range(M - 1, M + 2):
+        lines.append(mismatch.instance(cells, f"XRL{k}", "tdc_coarse_lload",
+                                       {"d": f"sdly[{k}]", "vdd": "vdd", "vss": "vss"}))
+    lines += [f"Cw_sdly{k} sdly[{k}] 0 {wire}" for k in range(M - 1, M + 2)]
+    lines += mismatch.inline_lines(cells, "tdc_coarse", ["rend"], "c")
+
+    # the 40:1 mux with every switch on its node, and the dummy mux
+    for k in range(M, 40):
+        tap = f"tap[{k}]" if k < M + 4 else "vss"
+        sel = {M: "sel_lo", M + 1: "sel_hi"}.get(k, "vss")
+        lines.append(mismatch.instance(cells, f"XS{k}", "tdc_sel_sw",
+                                       {"tap": tap, "sel": sel, "mx": "mx", "vdd": "vdd",
+                                        "vss": "vss"}))
+    for k, sel in ((M, "prevb"), (M + 1, "prev")):
+        lines.append(mismatch.instance(cells, f"XD{k}", "tdc_sel_sw",
+                                       {"tap": f"sdly[{k}]", "sel": sel, "mx": "mxd",
+                                        "vdd": "vdd", "vss": "vss"}))
+    lines += mismatch.inline_lines(cells, "tdc_sel",
+                                   [f"tap[{M - 1}]", f"sdly[{M - 1}]", "mx", "mxd", "prev",
+                                    "prevb", "stb"], "s")
+    for name, node, res in (("XOA", "mx", "res_a"), ("XOB", "mxd", "res_b")):
+        lines.append(mismatch.instance(cells, name, "tdc_sel_out",
+                                       {"mx": node, "stb": "stb", "stbn": "stbn", "res": res,
+                                        "vdd": "vdd", "vss": "vss"}))
+    lines.append(".ends tdc_boundary")
+    return "\n".join(lines) + "\n"
+
+
+def front_netlist(text):
+    """The front-end cells' netlists: from the bench's netlist where it holds them, otherwise
+    from the library's netlist folder (signoff/pll.toml, [library] schematic)."""
+    have = mismatch.subckts(text)
+    parts = []
+    for cell in FRONT_CELLS:
+        if cell in have:
+            continue
+        path = ROOT / "build" / "netlist" / f"{cell}.spice"
+        if not path.is_file():
+            raise MismatchError(f"no netlist of {cell} (run make netlist)")
+        parts.append(path.read_text())
+    return text + "\n" + "\n".join(parts)
+
+
+def boundary_circuit(paths, corner, vdd, flat_cell, count, tag, settle=False):
+    """The boundary's deck at count 0 (tap[M], sdly[M]) or count 1 with tap_prev (tap[M + 1],
+    sdly[M + 1]); with `settle`, the supply ramps up and no input moves."""
+    levels = (0.0, vdd, vdd) if count else (vdd, 0.0, 0.0)
+    setup, edge = (1.0, 1.0) if settle else (T_SETUP, T_BOUNDARY_EDGE)
+    supply = f"pwl 0 0 {T_RAMP:.6e} {{vdd}}" if settle else "{vdd}"
+    s = deck_head(f"coarse boundary, count {count}, {tag}", paths, corner) + flat_cell
+    s += f".option {OPTIONS} klu\nVdd vdd 0 {supply}\nVss vss 0 0\n\n"
+    s += "* latches closed and strobe on, then start's and stop's edges\n"
+    s += driver("ck", setup, vdd) + driver("ckb", setup, vdd, high_first=True)
+    s += driver("stbn", setup, vdd, high_first=True)
+    s += driver("tin", edge, vdd) + driver("sin", edge, vdd)
+    s += "".join(f"V{name} {name} 0 {level}\n"
+                 for name, level in zip(("sel_lo", "sel_hi", "tap_prev"), levels))
+    s += f"Vclr clr 0 0\nXb {' '.join(BOUNDARY_PORTS)} tdc_boundary_mc\n"
+    s += "\n* the Vernier's launch cells and the wire between the blocks\n"
+    for name, res in (("XLA", "res_a"), ("XLB", "res_b")):
+        s += mismatch.instance(paths["cells"], name, "tdc_vernier_launch",
+                               {"s": res, "r": "clr", "q": f"l_{res}", "vdd": "vdd",
+                                "vss": "vss"}) + "\n"
+        s += f"Cw_{res} {res} 0 '1f*wire*cscale'\nCl_{res} l_{res} 0 '0.15f*wire*cscale'\n"
+    return s
+
+
+def boundary_run(paths, corner, vdd, flat_cell, states, folder, tag):
+    """Residue delays (ps) that one count more adds to res_a and that tap_prev adds to res_b,
+    the delays of the two cells behind them, the runs' CPU seconds and accepted time points."""
+    vh = vdd / 2
+    t, cpu, points = {}, 0.0, 0
+    for count in (0, 1):
+        s = boundary_circuit(paths, corner, vdd, flat_cell, count, tag) + states[count]
+        s += f"\n.tran 1p {T_BOUNDARY:.6e} 0 {TMAX} uic\n.control\nset num_threads=1\nrun\n"
+        for name, node in (("ta", "res_a"), ("tb", "res_b"), ("tc", f"xb.tap[{M + count}]"),
+                           ("td", f"xb.sdly[{M + count}]")):
+            s += f"meas tran {name} when v({node})={vh} rise=1\n"
+        s += "rusage all\n.endc\n.end\n"
+        name = f"boundary{count}"
+        figs, c, _ = run_deck(s, folder, name, need=("ta", "tb", "tc", "td"))
+        cpu += c
+        points += sum(time_points(folder / f"{name}.log"))
+        for key in ("ta", "tb", "tc", "td"):
+            # a transient that failed still prints its measures, as zeros
+            if not T_BOUNDARY_EDGE < figs[key] < T_BOUNDARY:
+                raise MismatchError(f"{tag}, count {count}: {key} = {figs[key]:.4g} s, not a "
+                                    f"crossing of this run (see {folder / name}.log)")
+            t[f"{key}{count}"] = figs[key] * 1e12
+    return dict(drop=t["ta1"] - t["ta0"], added=t["tb1"] - t["tb0"], cell_a=t["tc1"] - t["tc0"],
+                cell_b=t["td1"] - t["td0"], cpu=cpu, points=points)
+
+
 # --------------------------------------------------------------------------------------------
 # one draw
 # --------------------------------------------------------------------------------------------
-def measure(paths, corner, vdd, sigma, elements, ports, nodesets, seed, folder):
+def measure(paths, corner, vdd, sigma, cells, nodesets, seed, folder):
     tag = "no mismatch" if seed is None else f"seed {seed}"
+    elements, ports = cells["vernier"]
     draw = mismatch.draw(elements, sigma, seed)
     flat = mismatch.subckt_text("tdc_vernier_mc", ports, elements, draw)
-    lags, code, cpu_conversion = conversion(paths, corner, vdd, flat, nodesets[0], folder, tag)
+    lags, code, cpu_conversion, points = conversion(paths, corner, vdd, flat, nodesets[0], folder,
+                                                    tag)
     if not all(code) or min(lags[1:]) <= 0:
         raise MismatchError(f"{tag}: the slow line does not lead at every arbiter "
                             f"(code {sum(code)}, least lag {min(lags[1:]):.3f} ps)")
-    offsets, bracket, cpu_arbiters = thresholds(paths, corner, vdd, arbiter_cell(elements, draw),
-                                                nodesets[1], folder, tag)
+    offsets, bracket, cpu_arbiters, points_arbiters = thresholds(
+        paths, corner, vdd, arbiter_cell(elements, draw), nodesets[1], folder, tag)
     steps = mismatch.stage_steps(lags)[:STAGES]
     widths = mismatch.code_widths(steps, offsets)
     dnl, inl = mismatch.dnl_inl(widths)
+
+    # the boundary's devices draw from the same seed
+    front = cells["boundary"]
+    flat = mismatch.subckt_text("tdc_boundary_mc", BOUNDARY_PORTS, front,
+                                mismatch.draw(front, sigma, seed))
+    boundary = boundary_run(paths, corner, vdd, flat, nodesets[2:], folder, tag)
+    lsb = float(np.mean(widths))
+    boundary["dnl"] = mismatch.boundary_dnl(boundary["drop"], boundary["added"], lsb)
     return dict(seed=seed, lags=lags, steps=steps, thresholds=offsets, widths=widths, dnl=dnl,
-                inl=inl, bracket=bracket, cpu=cpu_conversion + cpu_arbiters)
+                inl=inl, bracket=bracket, lsb=lsb, boundary=boundary,
+                cpu=cpu_conversion + cpu_arbiters + boundary["cpu"],
+                points=points + points_arbiters + boundary["points"])
 
 
 def record(result):
@@ -238,7 +422,11 @@ def record(result):
         rows.append(f"{i:4d} {result['steps'][i]:8.4f} {result['thresholds'][i]:13.4f} "
                     f"{w:9.4f} {d:10.4f} {n:10.4f}")
     rows.append(f"lsb_ps {lsb:.4f}  threshold 0 {result['thresholds'][0]:.4f} ps  "
-                f"cpu_s {result['cpu']:.1f}")
+                f"cpu_s {result['cpu']:.1f}  points {result['points']}")
+    b = result["boundary"]
+    rows.append(f"boundary {M}|{M + 1}: drop_ps {b['drop']:.4f}  added_ps {b['added']:.4f}  "
+                f"cell_ps {b['cell_a']:.4f} / {b['cell_b']:.4f}  dnl_lsb {b['dnl']:.4f}  "
+                f"cpu_s {b['cpu']:.1f}  points {b['points']}")
     return "\n".join(rows) + "\n"
 
 
@@ -254,21 +442,32 @@ def main():
     paths["kit"].write_text("* kit cells of the tdc_mc decks\n" + kit_cells(KIT, text))
     elements = mismatch.flatten(text, "tdc_vernier")
     ports = mismatch.subckts(text)["tdc_vernier"].ports
+    front = front_netlist(text)
+    paths["cells"] = mismatch.subckts(front)
+    cells = {"vernier": (elements, ports),
+             "boundary": mismatch.flatten(front + boundary_wrapper(paths["cells"]),
+                                          "tdc_boundary")}
 
     none = mismatch.draw(elements, sigma, None)
+    front_none = mismatch.subckt_text("tdc_boundary_mc", BOUNDARY_PORTS, cells["boundary"],
+                                      mismatch.draw(cells["boundary"], sigma, None))
     circuits = (
         vernier_circuit(paths, corner, vdd,
                         mismatch.subckt_text("tdc_vernier_mc", ports, elements, none), "start"),
         arbiter_circuit(paths, corner, vdd, arbiter_cell(elements, none), [0.0] * STAGES,
-                        "start"))
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        got = list(ex.map(lambda i: operating_point(circuits[i], sd / f"op{i}", "op"), (0, 1)))
+                        "start"),
+        boundary_circuit(paths, corner, vdd, front_none, 0, "start", settle=True),
+        boundary_circuit(paths, corner, vdd, front_none, 1, "start", settle=True))
+    start = (operating_point, operating_point, settled_state, settled_state)
+    with ThreadPoolExecutor(max_workers=WORKERS) as ex:
+        got = list(ex.map(lambda i: start[i](circuits[i], sd / f"op{i}", "op"),
+                          range(len(circuits))))
     nodesets = [g[0] for g in got]
     cpu_op = sum(g[1] for g in got)
 
     def job(seed):
         folder = sd / ("nominal" if seed is None else f"seed{seed:02d}")
-        return measure(paths, corner, vdd, sigma, elements, ports, nodesets, seed, folder)
+        return measure(paths, corner, vdd, sigma, cells, nodesets, seed, folder)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as ex:
         results = list(ex.map(job, [None, *SEEDS]))
@@ -277,14 +476,26 @@ def main():
         name = "nominal" if r["seed"] is None else f"seed{r['seed']:02d}"
         (sd / name / "codes.txt").write_text(record(r))
 
-    figs = mismatch.summary((r["seed"], r["steps"], r["thresholds"]) for r in runs)
+    # The code that holds the lock point's coarse boundary is a code of the TDC like the
+    # Vernier's, and the one the loop works across, so the row's DNL is the worse of the two.
+    vernier = mismatch.summary((r["seed"], r["steps"], r["thresholds"]) for r in runs)
+    figs = {("vernier_" + k if k.startswith("dnl_") else k): v for k, v in vernier.items()}
+    figs.update(mismatch.boundary_summary(
+        (r["seed"], r["boundary"]["drop"], r["boundary"]["added"], r["lsb"]) for r in runs))
+    figs["dnl_max_lsb"] = max(figs["vernier_dnl_max_lsb"], figs["boundary_dnl_max_lsb"])
     unmatched = mismatch.summary([(None, nominal["steps"], nominal["thresholds"])])
     figs.update({
         "seeds": len(runs),
         "sigma_1fin_v": sigma,
-        "dnl_nominal_lsb": unmatched["dnl_max_lsb"],
+        "vernier_dnl_nominal_lsb": unmatched["dnl_max_lsb"],
+        "boundary_dnl_nominal_lsb": nominal["boundary"]["dnl"],
+        "dnl_nominal_lsb": max(unmatched["dnl_max_lsb"], abs(nominal["boundary"]["dnl"])),
         "bracket_max_ps": max(r["bracket"] for r in results),
         "cpu_s_seed_max": max(r["cpu"] for r in runs),
+        "cpu_s_boundary_max": max(r["boundary"]["cpu"] for r in runs),
+        "points_seed_max": max(r["points"] for r in runs),
+        "points_boundary_max": max(r["boundary"]["points"] for r in runs),
+        "points": sum(r["points"] for r in results),
         "cpu_s": cpu_op + sum(r["cpu"] for r in results),
     })
     for name, value in figs.items():
