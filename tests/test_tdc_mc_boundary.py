@@ -28,10 +28,11 @@ def run():
 
 @pytest.fixture(scope="module")
 def front(run):
-    path = NETLISTS / "tdc_vernier.spice"
-    if not path.exists():
-        pytest.fail(f"{path} is missing: run make netlist")
-    return run.front_netlist(path.read_text())
+    paths = [NETLISTS / f"{cell}.spice" for cell in ("tdc_coarse", "tdc_sel", "tdc_vernier")]
+    for path in paths:
+        if not path.exists():
+            pytest.fail(f"{path} is missing: run make netlist")
+    return run.front_netlist("\n".join(p.read_text() for p in paths))
 
 
 def nodes_of(elements, path):
@@ -75,10 +76,12 @@ def test_wrapper_fails_on_a_changed_port(run, front):
         run.boundary_wrapper(mismatch.subckts(garbled))
 
 
-def test_missing_front_end_netlist_fails(run, monkeypatch, tmp_path):
-    monkeypatch.setattr(run, "ROOT", tmp_path)
-    with pytest.raises(MismatchError, match="tdc_coarse"):
+def test_missing_front_end_netlist_fails(run):
+    with pytest.raises(MismatchError, match="tdc_coarse, tdc_sel"):
         run.front_netlist("")
+    vernier = (NETLISTS / "tdc_vernier.spice").read_text()
+    with pytest.raises(MismatchError, match="tdc_sel"):
+        run.front_netlist((NETLISTS / "tdc_coarse.spice").read_text() + vernier)
 
 
 # ---- time points ---------------------------------------------------------------------------

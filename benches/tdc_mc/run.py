@@ -20,7 +20,7 @@ from angletick.spice import SpiceError, ic_lines, kit_cells, last_point  # noqa:
 from angletick.spice import run as run_deck  # noqa: E402
 
 SEEDS = range(1, 13)
-WORKERS = 2
+WORKERS = 3
 STAGES = 24                    # stages ahead of the arbiters, one arbiter each
 KIT = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 
@@ -318,18 +318,13 @@ def boundary_wrapper(cells):
 
 
 def front_netlist(text):
-    """The front-end cells' netlists: from the bench's netlist where it holds them, otherwise
-    from the library's netlist folder (signoff/pll.toml, [library] schematic)."""
+    """The bench's netlist, which must hold the front-end cells (signoff/pll.toml, the bench's
+    cell list)."""
     have = mismatch.subckts(text)
-    parts = []
-    for cell in FRONT_CELLS:
-        if cell in have:
-            continue
-        path = ROOT / "build" / "netlist" / f"{cell}.spice"
-        if not path.is_file():
-            raise MismatchError(f"no netlist of {cell} (run make netlist)")
-        parts.append(path.read_text())
-    return text + "\n" + "\n".join(parts)
+    missing = [cell for cell in FRONT_CELLS if cell not in have]
+    if missing:
+        raise MismatchError(f"the bench's netlist holds no {', '.join(missing)}")
+    return text
 
 
 def boundary_circuit(paths, corner, vdd, flat_cell, count, tag, settle=False):
