@@ -121,9 +121,9 @@ The benches' costs in two clean-clone CI runs are given below, before this round
 (9c1f6d1, and c3286b6 where that run lacks the figure) and after (6ac7962: the `tdc` bench's six
 conversions, the Vernier's parallel clear, the coarse line's hold cells at a 20 ps ceiling, KLU
 in every transistor deck of the benches, run (b) without kit buffers on the fine bits). The
-after-run started every sign-off run at once and ran at a load of 20 to 45 for its first 40 min,
-so its CPU-s read about twice a quiet machine's (the unchanged `dco` deck: 197 CPU-s at tt against
-88); accepted time points do not inflate and are given where a bench prints them.
+after-run started every sign-off run at once and ran at a load of 20 to 45 for its first 40 min.
+Its CPU-s were first read as twice a quiet machine's, but that does not hold (next section).
+Accepted time points are given where a bench prints them.
 
 | run (CPU-s, tt / ss / ff) | before | after |
 |---|---|---|
@@ -141,6 +141,26 @@ so its CPU-s read about twice a quiet machine's (the unchanged `dco` deck: 197 C
 Run (b) ran at tt only in both. In development runs on a less loaded machine a run (a)
 conversion took 806 time points (accepted and rejected) at tt and 937 at ff after the changes,
 against 950 and 1,094 with the coarse line's fix alone and 1,247 before it (ff), so the front
-end's own cost fell by about a quarter; the CI figures above hide it under the load. The load itself is now the larger
-lever: CI starts about 40 simulations on 8 cores at first, and holding them near the core count
-would bring every figure above back towards a quiet machine's.
+end's own cost fell by about a quarter, which the CI figures above do not show.
+
+## CPU seconds under load
+
+The CI runs were taken to read CPU-s about twice a quiet machine's, because the `dco` deck read
+197 CPU-s at tt in the run of 6ac7962 against 88 in the run of c3286b6 with its circuit
+unchanged. Runs made on this machine since then (schematic, tt) do not bear that out:
+
+| run | CPU-s (user) |
+|---|---|
+| `dco` bench alone, load below 1 | 202 |
+| `div` bench's deck alone | 145 |
+| the same deck, 8 copies at once on 8 cores | 159 each (153 to 163) |
+| the same deck, 24 copies at once on 8 cores | 165 each (161 to 171) |
+| `tdc` bench, wire 1 and wire 2 side by side, load 8 to 10 | 1,154 and 1,071 (14,381 and 13,982 accepted points) |
+
+Running three times as many simulations as cores therefore costs each about 14% more CPU time,
+not twice as much. The `dco` deck's 88 and 197 CPU-s came from different machines, or from the
+same machine under other tenants' load, and the `tdc` bench read 3,095 CPU-s at tt in the run of
+6ac7962 against 1,154 here for about the same points. CPU-s thus differ by up to about 2.7 times
+between runs for reasons outside the project, and accepted time points and Newton iterations are
+the figures to compare. Capping the number of simulations at the core count would not recover
+much, so it was not built.
