@@ -17,6 +17,22 @@
 * Step: 40 a period, at most 8 ps in the table and 6 ps in the real-load run. The restorer's edges
 * are a few ps, and longer steps stall the kit models (doc/failures/dco-static-gate-stall.md).
 *
+* The DAC's mirror gates sit on a 200 pF filter with a time constant of ~20 us, which the DAC
+* keeps charged while en is low. A chip has its supply up that long before en, a transient can't,
+* so every run starts with the filter at its settled voltage (uic and the capacitor's initial
+* voltage; every other node starts at 0 V with the supply, as before). Two pilots with en held
+* low find it: 300 ns with the filter capacitor at 1 fF, where vbp settles onto vref and the gate
+* leakage's drop across Rf (vbp_offset_off_uv), then 1 ns with the capacitor charged to that,
+* whose reading of vbp corrects the initial voltage for the charge that the supply's ramp puts
+* on vbp.
+*
+* en settling: the DCO at band 32, code 512 (the START state) is read over four periods from
+* 16 ns after en's midpoint, and again from 26 ns, where the ring, the fine bias and the filter's
+* charge from the switching of en have settled; "enset DELAY_NS FREQ_GHZ" lines, and
+* benches/dco_post.py gives en_settle_error_pct from them. en_vbp_step_uv is the filter node's
+* change from just before en to the second window: what is left there decays only with the
+* filter's time constant.
+*
 * A point that fails to measure prints "tab BAND CODE nan" and no figure is printed. cpu_s is this
 * ngspice process's CPU time from /proc, printed by benches/dco_post.py from the "ngspice cpu"
 * line; this ngspice's rusage reports elapsed time only.
@@ -24,12 +40,13 @@
 .include $ROOT/spice/dco.sp
 
 .param realload=0
+.param enon=1
 
 Vdd vdd 0 pwl(0 0 20p {vdd})
 Vddl vddl 0 pwl(0 0 20p {vdd})
 * en: from 50 to 250 ps, straight from its source. A faster edge wakes the DAC's bias nodes faster
 * than the table's step follows (doc/failures/dco-static-gate-stall.md).
-Ven en 0 pwl(0 0 50p 0 250p {vdd})
+Ven en 0 pwl(0 0 50p 0 250p {vdd*enon})
 Cen en 0 '1f*wire*cscale'
 
 Xdut f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 b5 b4 b3 b2 b1 b0 en ckv vdd 0 dco
@@ -111,6 +128,32 @@ let fb080 = -1
 let fb6320 = -1
 let fpt = -1
 let vrmax = 0
+let vcf = -1
+let envbp = 0
+
+* ---- filter's settled voltage, en low
+let vbpset = -1
+let vbpoff = 0
+alterparam enon=0
+reset
+alter @c.xdut.xdac.cf[capacitance] = 1e-15
+tran 100p 300n
+let vbpset = v(xdut.xdac.vbp)[length(v(vdd))-1]
+let vcf = v(vdd)[length(v(vdd))-1] - vbpset
+let vbpoff = 1e6*(vbpset - v(xdut.xdac.vref)[length(v(vdd))-1])
+destroy all
+reset
+alter @c.xdut.xdac.cf[ic] = $&vcf
+tran 100p 1n uic
+let vcf = vcf + v(xdut.xdac.vbp)[length(v(vdd))-1] - vbpset
+destroy all
+if (vcf < 0.1) | (vcf > 0.6)
+  echo "dco bench: the filter pilot reads vdd - vbp = $&vcf V"
+  let nbad = nbad + 1
+end
+alterparam enon=1
+reset
+alter @c.xdut.xdac.cf[ic] = $&vcf
 
 * ---- points
 * ipt = -1 is a pilot (band 0, code 0) for the period guess only; then codes 0 and 1023 of band b
@@ -176,7 +219,7 @@ while ipt < npt
   end
   let tdel = 1.3e-9 + tguess
   let tstop = tdel + 4.3*tguess
-  tran $&tstep $&tstop
+  tran $&tstep $&tstop uic
   let vh = 0.5*v(xdut.vr)[length(v(xdut.vr))-1]
   let t1 = -1
   let t2 = -1
@@ -257,6 +300,56 @@ while bb < 64
 end
 let topstep = 100*(f0t[0] - f0t[1])/f0t[0]
 
+* ---- en settling at band 32, code 512
+let k = 0
+while k < 6
+  alter rbd$&k = 1e3
+  alter rbu$&k = 1e9
+  let k = k + 1
+end
+alter rbd5 = 1e9
+alter rbu5 = 1e3
+let k = 0
+while k < 10
+  alter rfd$&k = 1e3
+  alter rfu$&k = 1e9
+  let k = k + 1
+end
+alter rfd9 = 1e9
+alter rfu9 = 1e3
+let tguess = 1e-9/f0t[32]
+let tstep = tguess/40
+if tstep > 8e-12
+  let tstep = 8e-12
+end
+let tstop = 26.15e-9 + 5*tguess
+tran $&tstep $&tstop uic
+let vh = 0.5*v(xdut.vr)[length(v(xdut.vr))-1]
+let ta1 = -1
+let ta2 = -1
+let tb1 = -1
+let tb2 = -1
+meas tran ta1 when v(xdut.xring.n1)=vh rise=1 td=16.15n > meas.log
+meas tran ta2 when v(xdut.xring.n1)=vh rise=5 td=16.15n > meas.log
+meas tran tb1 when v(xdut.xring.n1)=vh rise=1 td=26.15n > meas.log
+meas tran tb2 when v(xdut.xring.n1)=vh rise=5 td=26.15n > meas.log
+meas tran vbpa find v(xdut.xdac.vbp) at=50p > meas.log
+meas tran vbpb find v(xdut.xdac.vbp) at=26.15n > meas.log
+let envbp = 1e6*(vbpb - vbpa)
+if (ta1 > 0) & (ta2 > ta1)
+  let fen = 4/(ta2 - ta1)/1e9
+  echo "enset 16 $&fen"
+else
+  echo "enset 16 nan"
+end
+if (tb1 > 0) & (tb2 > tb1)
+  let fen = 4/(tb2 - tb1)/1e9
+  echo "enset 26 $&fen"
+else
+  echo "enset 26 nan"
+end
+destroy all
+
 * ---- point nearest 4 GHz with the real ckv load
 let bbest = 0
 let cbest = 0
@@ -282,6 +375,7 @@ end
 let kdco = 1000*(f1t[bbest] - f0t[bbest])/1023
 alterparam realload=1
 reset
+alter @c.xdut.xdac.cf[ic] = $&vcf
 let k = 0
 while k < 6
   if (floor(bbest/2^k) - 2*floor(bbest/2^(k+1))) > 0.5
@@ -306,7 +400,7 @@ if tstep > 6e-12
 end
 let tdel = 6e-9 - 5.4*tguess
 let tstop = 6e-9
-tran $&tstep $&tstop
+tran $&tstep $&tstop uic
 let vh = 0.5*v(xdut.vr)[length(v(xdut.vr))-1]
 let vhc = 0.5*v(vdd)[length(v(vdd))-1]
 let t1 = -1
@@ -363,6 +457,8 @@ else
   echo "ckv_swing_pct = $&swing"
   echo "vr_max_v = $&vrmax"
   echo "dac_headroom_mv = $&headroom"
+  echo "en_vbp_step_uv = $&envbp"
+  echo "vbp_offset_off_uv = $&vbpoff"
 end
 shell python3 $ROOT/benches/dco_post.py cpu
 .endc

@@ -1,10 +1,12 @@
 # ----------------------------------------------------------------------------------------------
-# dco_post.py  dco bench: band overlap and CPU time
+# dco_post.py  dco bench: band overlap, en settling, CPU time
 # ----------------------------------------------------------------------------------------------
-"""Reads the "tab BAND CODE FREQ_GHZ" lines and the "ngspice cpu" line that benches/dco.sp prints
-into $SIGNOFF_DIR/run.log, and prints overlap_min_pct and cpu_s. overlap_min_pct is the least, over
-adjacent bands (b, b+1), of f(b+1, 1023) - f(b, 0) in % of the wider of the two fine spans: band
-b+1 has more capacitance than band b, so its top must reach above band b's bottom.
+"""Reads the "tab BAND CODE FREQ_GHZ", "enset DELAY_NS FREQ_GHZ" and "ngspice cpu" lines that
+benches/dco.sp prints into $SIGNOFF_DIR/run.log, and prints overlap_min_pct, en_settle_error_pct
+and cpu_s. overlap_min_pct is the least, over adjacent bands (b, b+1), of f(b+1, 1023) - f(b, 0)
+in % of the wider of the two fine spans: band b+1 has more capacitance than band b, so its top
+must reach above band b's bottom. en_settle_error_pct is |f(16 ns) - f(late)| in % of f(late),
+f(late) being the reading that starts at least 8 ns after the 16 ns one.
 
 `dco_post.py cpu` is run by the deck itself at the end of its control block and prints the
 "ngspice cpu" line. Nothing is printed, and the exit is non-zero, when the table or that line is
@@ -16,6 +18,8 @@ import sys
 
 BANDS = 64
 CODE_MAX = 1023
+EN_EARLY_NS = 16
+EN_LATE_MIN_NS = EN_EARLY_NS + 8
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from angletick.bench_cpu import CpuError, ngspice_cpu, parse_cpu, parse_stat  # noqa: E402,F401
@@ -76,6 +80,39 @@ def band_overlap_min_pct(table, bands=BANDS):
     return worst
 
 
+def parse_en(text):
+    """Return {delay_ns: f_ghz} from the "enset" lines of a bench log."""
+    readings = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "enset":
+            continue
+        if len(words) != 3:
+            raise TableError(f"unparsed enset line: {line!r}")
+        try:
+            delay, freq = float(words[1]), float(words[2])
+        except ValueError:
+            raise TableError(f"unparsed enset line: {line!r}") from None
+        if not (math.isfinite(delay) and delay >= 0 and math.isfinite(freq) and freq > 0):
+            raise TableError(f"not a delay and a frequency in enset line: {line!r}")
+        if delay in readings:
+            raise TableError(f"en reading printed twice: {delay:g} ns")
+        readings[delay] = freq
+    return readings
+
+
+def en_settle_error_pct(readings):
+    """|f(16 ns) - f(late)| in % of f(late); exactly one late reading, 8 ns or more after."""
+    if EN_EARLY_NS not in readings:
+        raise TableError(f"no en reading at {EN_EARLY_NS} ns")
+    late = [d for d in readings if d >= EN_LATE_MIN_NS]
+    if len(late) != 1 or len(readings) != 2:
+        raise TableError(f"en readings at {sorted(readings)} ns: need {EN_EARLY_NS} and one at "
+                         f"{EN_LATE_MIN_NS} ns or later")
+    settled = readings[late[0]]
+    return 100.0 * abs(readings[EN_EARLY_NS] - settled) / settled
+
+
 def main(argv=None):
     argv = sys.argv if argv is None else argv
     if argv[1:] == ["cpu"]:
@@ -95,11 +132,13 @@ def main(argv=None):
         with open(path, encoding="utf-8", errors="replace") as fh:
             text = fh.read()
         overlap = band_overlap_min_pct(parse_table(text))
+        settle = en_settle_error_pct(parse_en(text))
         cpu = parse_cpu(text)
     except (OSError, CpuError) as err:
         print(f"dco_post: {err}", file=sys.stderr)
         return 1
     print(f"overlap_min_pct = {overlap:.3f}")
+    print(f"en_settle_error_pct = {settle:.4f}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
 

@@ -1,4 +1,5 @@
-"""Tests of the DCO bench's band overlap and CPU time (benches/dco_post.py) on made-up tables."""
+"""Tests of the DCO bench's band overlap, en settling and CPU time (benches/dco_post.py) on made-up
+logs."""
 import importlib.util
 import os
 import pathlib
@@ -26,10 +27,13 @@ def grid(bands=64, top=6.0, step=0.04, span=0.08):
     return table
 
 
-def as_log(table, extra="", tail=TAIL):
+EN = "enset 16 2.4024\nenset 26 2.4000\n"
+
+
+def as_log(table, extra="", tail=TAIL, en=EN):
     lines = ["Circuit: dco bench", "No. of Data Rows : 123"]
     lines += [f"tab {b} {c} {f:.6f}" for (b, c), f in sorted(table.items())]
-    return "\n".join(lines) + "\n" + extra + tail
+    return "\n".join(lines) + "\n" + extra + en + tail
 
 
 def test_known_answer():
@@ -108,6 +112,7 @@ def test_main_exit_codes(tmp_path, monkeypatch, capsys):
     assert dp.main(["dco_post.py"]) == 0
     figs = dict(l.split(" = ") for l in capsys.readouterr().out.strip().splitlines())
     assert float(figs["overlap_min_pct"]) == pytest.approx(46.0, abs=0.01)
+    assert float(figs["en_settle_error_pct"]) == pytest.approx(0.1, abs=1e-4)   # 2.4 mHz in 2.4
     assert float(figs["cpu_s"]) == 118.0               # the known log's line
     (tmp_path / "run.log").write_text(as_log(grid(), extra="tab 3 1023 nan\n"))
     assert dp.main(["dco_post.py"]) != 0
@@ -149,3 +154,34 @@ def test_ngspice_cpu_from_process_status():
 def test_cpu_mode_fails_outside_ngspice(capsys):
     assert dp.main(["dco_post.py", "cpu"]) != 0
     assert "ngspice cpu:" not in capsys.readouterr().out
+
+
+def test_en_known_answer_both_orders():
+    # 16 ns reads 2.2 GHz and 26 ns 2.0 GHz: 0.2 GHz off, 10% of the late reading; the same two
+    # lines printed the other way round give the same, and the values swapped give 0.2/2.2
+    assert dp.en_settle_error_pct(dp.parse_en("enset 16 2.2\nenset 26 2.0\n")) == pytest.approx(10.0)
+    assert dp.en_settle_error_pct(dp.parse_en("enset 26 2.0\nenset 16 2.2\n")) == pytest.approx(10.0)
+    assert dp.en_settle_error_pct(dp.parse_en("enset 16 2.0\nenset 26 2.2\n")) == pytest.approx(100 * 0.2 / 2.2)
+    # a slow start and a fast start are both errors
+    assert dp.en_settle_error_pct(dp.parse_en("enset 16 1.9996\nenset 26 2.0\n")) == pytest.approx(0.02)
+
+
+@pytest.mark.parametrize("en", ["", "enset 16 2.4\n", "enset 26 2.4\n", "enset 16 2.4\nenset 20 2.4\n",
+                                "enset 16 nan\nenset 26 2.4\n", "enset 16 2.4\nenset 26 nan\n",
+                                "enset 16 2.4\nenset 26 -2.4\n", "enset 16 2.4 x\nenset 26 2.4\n",
+                                "enset sixteen 2.4\nenset 26 2.4\n",
+                                "enset 16 2.4\nenset 16 2.4\nenset 26 2.4\n",
+                                "enset 16 2.4\nenset 26 2.4\nenset 36 2.4\n"])
+def test_en_missing_or_garbled_fails(tmp_path, monkeypatch, capsys, en):
+    with pytest.raises(dp.TableError):
+        dp.en_settle_error_pct(dp.parse_en(en))
+    (tmp_path / "run.log").write_text(as_log(grid(), en=en))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert dp.main(["dco_post.py"]) != 0
+    assert "en_settle_error_pct" not in capsys.readouterr().out
+
+
+def test_en_node_listing_is_not_a_reading():
+    # ngspice lists node voltages as "NAME  VALUE": the node en must not pass for a reading
+    log = "en                                           0\n" + EN
+    assert dp.en_settle_error_pct(dp.parse_en(log)) == pytest.approx(0.1, abs=1e-4)
