@@ -16,6 +16,8 @@
 *
 * Step: 40 a period, at most 8 ps in the table and 6 ps in the real-load run. The restorer's edges
 * are a few ps, and longer steps stall the kit models (doc/failures/dco-static-gate-stall.md).
+* Every run starts from 1 ps steps: with the filter charged, the real-load run at ff stopped on
+* "timestep too small" in the supply's ramp when it started at 6 ps.
 *
 * The DAC's mirror gates sit on a 200 pF filter with a time constant of ~20 us, which the DAC
 * keeps charged while en is low. A chip has its supply up that long before en, a transient can't,
@@ -144,7 +146,7 @@ let vbpoff = 1e6*(vbpset - v(xdut.xdac.vref)[length(v(vdd))-1])
 destroy all
 reset
 alter @c.xdut.xdac.cf[ic] = $&vcf
-tran 100p 1n uic
+tran 1p 1n 0 100p uic
 let vcf = vcf + v(xdut.xdac.vbp)[length(v(vdd))-1] - vbpset
 destroy all
 if (vcf < 0.1) | (vcf > 0.6)
@@ -219,7 +221,7 @@ while ipt < npt
   end
   let tdel = 1.3e-9 + tguess
   let tstop = tdel + 4.3*tguess
-  tran $&tstep $&tstop uic
+  tran 1p $&tstop 0 $&tstep uic
   let vh = 0.5*v(xdut.vr)[length(v(xdut.vr))-1]
   let t1 = -1
   let t2 = -1
@@ -323,7 +325,7 @@ if tstep > 8e-12
   let tstep = 8e-12
 end
 let tstop = 26.15e-9 + 5*tguess
-tran $&tstep $&tstop uic
+tran 1p $&tstop 0 $&tstep uic
 let vh = 0.5*v(xdut.vr)[length(v(xdut.vr))-1]
 let ta1 = -1
 let ta2 = -1
@@ -400,7 +402,7 @@ if tstep > 6e-12
 end
 let tdel = 6e-9 - 5.4*tguess
 let tstop = 6e-9
-tran $&tstep $&tstop uic
+tran 1p $&tstop 0 $&tstep uic
 let vh = 0.5*v(xdut.vr)[length(v(xdut.vr))-1]
 let vhc = 0.5*v(vdd)[length(v(vdd))-1]
 let t1 = -1
