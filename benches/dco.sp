@@ -16,17 +16,17 @@
 *
 * Step: 40 a period, at most 8 ps in the table and 6 ps in the real-load run. The restorer's edges
 * are a few ps, and longer steps stall the kit models (doc/failures/dco-static-gate-stall.md).
-* Every run starts from 1 ps steps: with the filter charged, the real-load run at ff stopped on
-* "timestep too small" in the supply's ramp when it started at 6 ps.
+* Every run starts from 1 ps steps.
 *
 * The DAC's mirror gates sit on a 200 pF filter with a time constant of ~20 us, which the DAC
 * keeps charged while en is low. A chip has its supply up that long before en, a transient can't,
 * so every run starts with the filter at its settled voltage (uic and the capacitor's initial
-* voltage; every other node starts at 0 V with the supply, as before). Two pilots with en held
-* low find it: 300 ns with the filter capacitor at 1 fF, where vbp settles onto vref and the gate
-* leakage's drop across Rf (vbp_offset_off_uv), then 1 ns with the capacitor charged to that,
-* whose reading of vbp corrects the initial voltage for the charge that the supply's ramp puts
-* on vbp.
+* voltage). Every other node starts at 0 V, and the supplies are on from t = 0: a 20 ps supply
+* ramp took vbp below ground with the capacitor charged, and some points then stopped on
+* "timestep too small" in the ramp. Two pilots with en held low find the voltage: 300 ns with
+* the filter capacitor at 1 fF, where vbp settles onto vref and the gate leakage's drop across Rf
+* (vbp_offset_off_uv), then 1 ns with the capacitor charged to that, whose reading of vbp
+* corrects the initial voltage for the charge that the supply's start puts on vbp.
 *
 * en settling: the DCO at band 32, code 512 (the START state) is read over four periods from
 * 16 ns after en's midpoint, and again from 26 ns, where the ring, the fine bias and the filter's
@@ -44,8 +44,8 @@
 .param realload=0
 .param enon=1
 
-Vdd vdd 0 pwl(0 0 20p {vdd})
-Vddl vddl 0 pwl(0 0 20p {vdd})
+Vdd vdd 0 {vdd}
+Vddl vddl 0 {vdd}
 * en: from 50 to 250 ps, straight from its source. A faster edge wakes the DAC's bias nodes faster
 * than the table's step follows (doc/failures/dco-static-gate-stall.md).
 Ven en 0 pwl(0 0 50p 0 250p {vdd*enon})
@@ -139,7 +139,7 @@ let vbpoff = 0
 alterparam enon=0
 reset
 alter @c.xdut.xdac.cf[capacitance] = 1e-15
-tran 100p 300n
+tran 1p 300n 0 100p uic
 let vbpset = v(xdut.xdac.vbp)[length(v(vdd))-1]
 let vcf = v(vdd)[length(v(vdd))-1] - vbpset
 let vbpoff = 1e6*(vbpset - v(xdut.xdac.vref)[length(v(vdd))-1])

@@ -99,7 +99,7 @@ C {lab_pin.sym} 2620 -450 0 0 {name=l250 lab=vss}
 C {capc.sym} 2900 -550 0 0 {name=Ck c=8f}
 C {lab_pin.sym} 2900 -580 0 0 {name=l251 lab=enk}
 C {lab_pin.sym} 2900 -520 0 0 {name=l252 lab=vbp}
-T {When en rises, Nbase's drain falls from vdd to vr and its Cgd (~22 fF) pulls vbp down, a step that Rf only removes over ~1 ms: Ck takes the same charge back, Cgd (vdd - vr)/vdd} 2930 -510 0 0 0.15 0.15 {}
+T {When en rises, Nbase's drain falls from vdd to vr and its Cgd (~22 fF) pulls vbp down, a step that Rf would take ~0.2 ms to remove. Ck takes the same charge back from a buffered en, Cgd (vdd - vr)/vdd} 2930 -510 0 0 0.15 0.15 {}
 C {pfet.sym} 0 -100 0 0 {name=Ninp0 model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 20 -130 0 0 {name=l39 lab=fb0}
 C {lab_pin.sym} -20 -100 0 0 {name=l40 lab=fine[0]}
