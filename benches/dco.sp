@@ -29,11 +29,11 @@
 * corrects the initial voltage for the charge that the supply's start puts on vbp.
 *
 * en settling: the DCO at band 32, code 512 (the START state) is read over four periods from
-* 16 ns after en's midpoint, and again from 26 ns, where the ring, the fine bias and the filter's
-* charge from the switching of en have settled; "enset DELAY_NS FREQ_GHZ" lines, and
-* benches/dco_post.py gives en_settle_error_pct from them. en_vbp_step_uv is the filter node's
-* change from just before en to the second window: what is left there decays only with the
-* filter's time constant.
+* 16 ns after en's midpoint and again from 26 ns, when the ring, the fine bias and the charge that
+* en's switching puts on the filter have settled. The deck prints both as "enset DELAY_NS
+* FREQ_GHZ" lines, to six digits, and benches/dco_post.py gives en_settle_error_pct from them.
+* en_vbp_step_uv is the filter node's change from just before en to the second window, which
+* decays only with the filter's time constant.
 *
 * A point that fails to measure prints "tab BAND CODE nan" and no figure is printed. cpu_s is this
 * ngspice process's CPU time from /proc, printed by benches/dco_post.py from the "ngspice cpu"

@@ -9,8 +9,8 @@ must reach above band b's bottom. en_settle_error_pct is |f(16 ns) - f(late)| in
 f(late) being the reading that starts at least 8 ns after the 16 ns one.
 
 `dco_post.py cpu` is run by the deck itself at the end of its control block and prints the
-"ngspice cpu" line. Nothing is printed, and the exit is non-zero, when the table or that line is
-missing or garbled.
+"ngspice cpu" line. Nothing is printed, and the exit is non-zero, when the table, the enset
+lines or that line is missing or garbled.
 """
 import math
 import os

@@ -156,17 +156,22 @@ def test_cpu_mode_fails_outside_ngspice(capsys):
     assert "ngspice cpu:" not in capsys.readouterr().out
 
 
+def settle(text):
+    return dp.en_settle_error_pct(dp.parse_en(text))
+
+
 def test_en_known_answer_both_orders():
     # 16 ns reads 2.2 GHz and 26 ns 2.0 GHz: 0.2 GHz off, 10% of the late reading; the same two
     # lines printed the other way round give the same, and the values swapped give 0.2/2.2
-    assert dp.en_settle_error_pct(dp.parse_en("enset 16 2.2\nenset 26 2.0\n")) == pytest.approx(10.0)
-    assert dp.en_settle_error_pct(dp.parse_en("enset 26 2.0\nenset 16 2.2\n")) == pytest.approx(10.0)
-    assert dp.en_settle_error_pct(dp.parse_en("enset 16 2.0\nenset 26 2.2\n")) == pytest.approx(100 * 0.2 / 2.2)
-    # a slow start and a fast start are both errors
-    assert dp.en_settle_error_pct(dp.parse_en("enset 16 1.9996\nenset 26 2.0\n")) == pytest.approx(0.02)
+    assert settle("enset 16 2.2\nenset 26 2.0\n") == pytest.approx(10.0)
+    assert settle("enset 26 2.0\nenset 16 2.2\n") == pytest.approx(10.0)
+    assert settle("enset 16 2.0\nenset 26 2.2\n") == pytest.approx(100 * 0.2 / 2.2)
+    # a start 0.02% slow reads 0.02%, within the 0.1% that a check would allow
+    assert settle("enset 16 1.9996\nenset 26 2.0\n") == pytest.approx(0.02)
 
 
-@pytest.mark.parametrize("en", ["", "enset 16 2.4\n", "enset 26 2.4\n", "enset 16 2.4\nenset 20 2.4\n",
+@pytest.mark.parametrize("en", ["", "enset 16 2.4\n", "enset 26 2.4\n",
+                                "enset 16 2.4\nenset 20 2.4\n",
                                 "enset 16 nan\nenset 26 2.4\n", "enset 16 2.4\nenset 26 nan\n",
                                 "enset 16 2.4\nenset 26 -2.4\n", "enset 16 2.4 x\nenset 26 2.4\n",
                                 "enset sixteen 2.4\nenset 26 2.4\n",
