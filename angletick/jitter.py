@@ -217,6 +217,54 @@ def supply_coefficients(white, flicker, hz_per_amp):
     return dict(a2_hz=k * k * white / 2, a3_hz2=k * k * flicker / 2)
 
 
+def supply_spectrum(freq, psd, hz_per_amp):
+    """L(f) = K^2 S_I(f) / (2 f^2) on the table's own grid, for a tabulated current noise S_I
+    (A^2/Hz) that moves the frequency by K = hz_per_amp. Returns dict(freq_hz, l_ssb)."""
+    freq = _array(freq, "supply noise frequencies", min_len=2)
+    psd = _array(psd, "supply noise", min_len=2)
+    k = _positive(hz_per_amp, "frequency gain")
+    if psd.shape != freq.shape:
+        raise JitterError(f"supply noise: {psd.size} densities for {freq.size} frequencies")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise JitterError("supply noise frequencies must be positive and rising")
+    if np.any(psd <= 0):
+        raise JitterError("a supply noise density is zero or negative")
+    return dict(freq_hz=freq, l_ssb=k * k * psd / (2 * freq ** 2))
+
+
+def tabulated(f, table):
+    """A tabulated spectrum (dict(freq_hz, l_ssb)) at `f`, a power law between its points. Every
+    f must lie within the table: it is never extrapolated."""
+    if not isinstance(table, dict) or not {"freq_hz", "l_ssb"} <= set(table):
+        raise JitterError("a table needs freq_hz and l_ssb")
+    freq = _array(table["freq_hz"], "table frequencies", min_len=2)
+    values = _array(table["l_ssb"], "table values", min_len=2)
+    f = _array(np.atleast_1d(f), "offset frequency")
+    if values.shape != freq.shape:
+        raise JitterError(f"table: {values.size} values for {freq.size} frequencies")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise JitterError("table frequencies must be positive and rising")
+    if np.any(values <= 0):
+        raise JitterError("a table value is zero or negative")
+    span = 1e-9 * freq[-1]
+    if f.min() < freq[0] * (1 - 1e-9) or f.max() > freq[-1] + span:
+        raise JitterError(f"the table covers {freq[0]:g} to {freq[-1]:g} Hz, not "
+                          f"{f.min():g} to {f.max():g} Hz")
+    x = np.clip(np.log(f), np.log(freq[0]), np.log(freq[-1]))
+    return np.exp(np.interp(x, np.log(freq), np.log(values)))
+
+
+def dco_l(f, ring):
+    """L(f) of a DCO: ring["a2_hz"]/f^2 + ring["a3_hz2"]/f^3, plus ring["l_table"] if given."""
+    f = _array(np.atleast_1d(f), "offset frequency")
+    if np.any(f <= 0):
+        raise JitterError("offset frequencies must be positive")
+    value = _positive(ring["a2_hz"], "ring a2") / f ** 2 + _finite(ring["a3_hz2"], "ring a3") / f ** 3
+    if ring.get("l_table") is not None:
+        value = value + tabulated(f, ring["l_table"])
+    return value
+
+
 def l_dbc(f, a2, a3):
     """L(f) = a2/f^2 + a3/f^3 in dBc/Hz."""
     f = _array(np.atleast_1d(f), "offset frequency")
@@ -271,7 +319,8 @@ def estimate(ring, h, f_out, f_ref, t_res, fine_hz_per_code, ref_floor_dbc=-150.
              f_lo=1e4, f_hi=125e6, points=400):
     """Integrated jitter at the output from four sources, each a single-sideband spectrum:
 
-    - DCO devices: ring["a2_hz"]/f^2 + ring["a3_hz2"]/f^3, through |1 - H|^2;
+    - DCO devices: ring["a2_hz"]/f^2 + ring["a3_hz2"]/f^3, plus ring["l_table"] (a tabulated
+      spectrum such as the DAC's, which must cover f_lo to f_hi) where given, through |1 - H|^2;
     - DCO quantisation, through |1 - H|^2;
     - TDC quantisation, through |H|^2;
     - reference floor: ref_floor_dbc at the reference (an assumption, not a measurement),
@@ -312,7 +361,7 @@ def estimate(ring, h, f_out, f_ref, t_res, fine_hz_per_code, ref_floor_dbc=-150.
     low_pass = np.abs(hf) ** 2
 
     spectra = {
-        "dco":       (a2 / f ** 2 + a3 / f ** 3) * high_pass,
+        "dco":       dco_l(f, ring) * high_pass,
         "dco_quant": dco_quantisation(f, step, f_ref) * high_pass,
         "tdc_quant": tdc_quantisation(t_res, f_ref, n_div) * low_pass,
         "ref":       10 ** (floor / 10) * n_div ** 2 * low_pass,

@@ -21,6 +21,8 @@ from angletick import measure  # noqa: E402
 from angletick import tdc_transfer as tt  # noqa: E402
 from angletick.spice import SpiceError, ic_lines, kit_cells, last_point  # noqa: E402
 from angletick.spice import run as run_deck  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches" / "model"))
+import ring_noise  # noqa: E402
 
 N_DIV = 16
 F_TARGET = 4.0e9
@@ -219,6 +221,37 @@ def run(deck, folder, name, need=()):
 # ---------------------------------------------------------------------------------------------
 # block measurements
 # ---------------------------------------------------------------------------------------------
+# The DAC's filter settles over ~20 us, which no deck can run, while a chip holds it biased with
+# en low long before the DCO starts. Every deck that runs the DCO therefore starts with the
+# supplies on and the DAC at rest: its nodes from dac_rest() by .ic, and the filter capacitor
+# charged to match. A deck that starts from a saved running state charges it from that state.
+def dac_rest():
+    """The DAC's nodes at rest (en low) at this corner, and the CPU seconds."""
+    try:
+        return ring_noise.rest_state(HEADER, NETLIST, SD / "blocks")
+    except ring_noise.RingNoiseError as exc:
+        raise SpiceError(str(exc)) from None
+
+
+def dac_start(rest, path="xdco.xdac"):
+    """(.ic lines, control lines, figure) that start the DAC under `path` at rest."""
+    cap = ring_noise.filter_cap(NETLIST.read_text())
+    return ring_noise.rest_start(rest, path, cap, VDD)
+
+
+def filter_charge(volts, saved, path):
+    """(figure, control lines) that charge the filter under `path` as the saved state under
+    `saved` holds it (ring_state's nodes)."""
+    name, plus, minus = ring_noise.filter_cap(NETLIST.read_text())
+    fixed = {"vdd": VDD, "vss": 0.0, "0": 0.0}
+    try:
+        across = (fixed[plus] if plus in fixed else volts[f"{saved}.{plus}"]) - \
+            (fixed[minus] if minus in fixed else volts[f"{saved}.{minus}"])
+    except KeyError:
+        raise SpiceError(f"the saved ring state holds no {saved}.{plus} or {saved}.{minus}") from None
+    return ring_noise.filter_charge(path, name, across)
+
+
 def ring_receivers(band, rst):
     """The DCO with every receiver of ckv as in pll_top: divider, output buffer, calibration
     mux, and the front end's buffer on div."""
@@ -256,19 +289,21 @@ def fine_levels(code, buffered):
     return s
 
 
-def dco_point(band, code, tag, f_low=3.0e9):
+def dco_point(band, code, tag, rest, f_low=3.0e9):
     """DCO frequency at (band, code) with its receivers, over three periods after it settles,
     read where two ring nodes cross (the restorer's self-bias still settles on ckv then).
     f_low, no higher than the frequency due, sets the run's length. The period still grows by
     about 120 ppm from 1.5 to 2.3 ns (tt, band 9), so the reading starts at 2.2 ns
     (doc/failures/dco-point-settling.md)."""
     t_end = 2.2e-9 + 4.5 / f_low
-    body = prelude(f"DCO point band {band} code {code}", f"abstol=1e-10 chgtol={RING_CHGTOL}", ramp=True)
-    body += fine_levels(code, False) + ring_receivers(band, tie("div_rst", 1))
+    ic, charge, charged = dac_start(rest)
+    body = prelude(f"DCO point band {band} code {code}", f"abstol=1e-10 chgtol={RING_CHGTOL}")
+    body += fine_levels(code, False) + ring_receivers(band, tie("div_rst", 1)) + ic
     body += f"""
 .tran 1p {t_end:.4e} 0 {RING_TMAX} uic
 .control
 set num_threads=1
+{charge}
 run
 meas tran t1 when v(xdco.xring.n1)=v(xdco.xring.n2) rise=1 from=2.2n
 meas tran t2 when v(xdco.xring.n1)=v(xdco.xring.n2) rise=4 from=2.2n
@@ -277,7 +312,7 @@ echo "f_hz = $&f"
 .endc
 .end
 """
-    figs, cpu = run(body, SD / "blocks", tag, need=("f_hz",))
+    figs, cpu = run(body, SD / "blocks", tag, need=("f_hz", charged))
     return figs["f_hz"], cpu
 
 
@@ -285,11 +320,12 @@ def dco_tuning():
     """Band for 4.0 GHz and two fine codes in it, and the anchors of the model's table. 1/f is
     linear in the band (binary caps on a fixed load), so bands 0, 32 and 63 at mid code give
     the band; a target outside 10..90% of the band's fine range moves the band once by the
-    extrapolated count. Band 0 at the top code is the DCO's highest frequency."""
-    cpu = 0.0
+    extrapolated count. Band 0 at the top code is the DCO's highest frequency. Every point
+    starts from the DAC's rest state, which is returned for the decks that follow."""
+    rest, cpu = dac_rest()
     plan = [(0, 512, 3.0e9), (0, 1023, 3.0e9), (32, 512, 1.2e9), (63, 512, 0.8e9)]
     with ThreadPoolExecutor(max_workers=4) as ex:
-        got = list(ex.map(lambda p: dco_point(p[0], p[1], f"band{p[0]}c{p[1]}", p[2]), plan))
+        got = list(ex.map(lambda p: dco_point(p[0], p[1], f"band{p[0]}c{p[1]}", rest, p[2]), plan))
     cpu += sum(c for _, c in got)
     f0, f_max, f32, f63 = (f for f, _ in got)
     if not f0 > F_TARGET > f32 * 0.5:
@@ -301,7 +337,7 @@ def dco_tuning():
     codes = (256, 512, 768)
     for attempt in range(2):
         with ThreadPoolExecutor(max_workers=3) as ex:
-            got = list(ex.map(lambda c: dco_point(band, c, f"b{band}c{c}"), codes))
+            got = list(ex.map(lambda c: dco_point(band, c, f"b{band}c{c}", rest), codes))
         cpu += sum(c for _, c in got)
         freqs = [f for f, _ in got]
         if any(b <= a for a, b in zip(freqs, freqs[1:])):
@@ -322,7 +358,7 @@ def dco_tuning():
         raise SpiceError(f"4.0 GHz lies outside band {band}'s fine range (D0 = {d0:.0f})")
     anchors = {b: f for b, f in ((0, f0), (32, f32), (63, f63)) if b != band}
     return dict(band=band, d0=d0, points=tuple(zip(codes, freqs)), fzero=fzero, slope=slope,
-                g=slope / F_TARGET, anchors=anchors, f_max=f_max, cpu=cpu)
+                g=slope / F_TARGET, anchors=anchors, f_max=f_max, rest=rest, cpu=cpu)
 
 
 def front_state():
@@ -485,17 +521,19 @@ def tdc_readings(tune, state):
                 cpu_per_conversion=cpu / (len(sweep) + len(cals)))
 
 
-def ring_state(tune):
+def ring_state(tune, rest):
     """The DCO, divider, output buffer and mux running at (band, D0) with the divider held in
-    reset, saved 3 ns in: run (b) starts from it."""
+    reset, saved 3 ns in from the DAC's rest state: run (b) starts from it."""
     t_end = 3.0e-9
     code = int(round(tune["d0"]))
-    body = prelude("DCO running state", f"abstol=1e-10 chgtol={RING_CHGTOL}", ramp=True)
-    body += fine_levels(code, True) + ring_receivers(tune["band"], tie("div_rst", 1))
+    ic, charge, charged = dac_start(rest)
+    body = prelude("DCO running state", f"abstol=1e-10 chgtol={RING_CHGTOL}")
+    body += fine_levels(code, True) + ring_receivers(tune["band"], tie("div_rst", 1)) + ic
     body += f"""
 .tran 1p {t_end:.4e} {t_end - 5e-12:.4e} {RING_TMAX} uic
 .control
 set num_threads=1
+{charge}
 set filetype=binary
 run
 write ring_state.raw
@@ -503,7 +541,7 @@ echo "done = 1"
 .endc
 .end
 """
-    _, cpu = run(body, SD / "blocks", "ring_state", need=("done",))
+    _, cpu = run(body, SD / "blocks", "ring_state", need=("done", charged))
     return last_point(SD / "blocks" / "ring_state.raw"), cpu
 
 
@@ -519,6 +557,7 @@ def div_restart(tune, ring):
     t_rel = 0.5e-9
     t_end = t_rel + 2.2 * N_DIV / F_TARGET
     code = int(round(tune["d0"]))
+    charged, charge = filter_charge(ring, "xdco.xdac", "xdco.xdac")
     body = prelude("divider restart from the running ring", f"abstol=1e-10 chgtol={RING_CHGTOL}")
     body += ring_ic(ring, "")
     rst = source("div_rst", levels_pwl([(0, 1), (t_rel, 0)], t_end))
@@ -527,6 +566,7 @@ def div_restart(tune, ring):
 .tran 1p {t_end:.4e} 0 {RING_TMAX} uic
 .control
 set num_threads=1
+{charge}
 set wr_vecnames
 run
 meas tran rel when v(div_rst)={VDD / 2} fall=1
@@ -537,7 +577,7 @@ wrdata div_restart.txt v(ckv) v(divb)
 .endc
 .end
 """
-    figs, cpu = run(body, SD / "blocks", "div_restart", need=("tdiv1", "tdiv2", "rel"))
+    figs, cpu = run(body, SD / "blocks", "div_restart", need=("tdiv1", "tdiv2", "rel", charged))
     w = measure.read_wrdata(SD / "blocks" / "div_restart.txt", ["v(ckv)", "v(divb)"])
     tt, vv = w["v(ckv)"]
     ck = measure.crossings(tt, vv, VDD / 2, "rise")

@@ -21,10 +21,10 @@ sys.path.insert(0, str(ROOT / "benches" / "model"))
 from angletick import loop_measure as lm  # noqa: E402
 from angletick import measure  # noqa: E402
 from angletick.model import Ctrl, LoopLogic, ModelError, Plant, close_loop  # noqa: E402
-from angletick.spice import Session, SpiceError  # noqa: E402
+from angletick.spice import Session, SpiceError, figures  # noqa: E402
 from blocks import (B_TMAX, CODE_DELAY, CORNER, RETRIES, RING_CHGTOL, SD, VDD, bus,  # noqa: E402
-                    clock_pwl, conversion, div_restart, front_ic, levels_pwl, loads_q, prelude,
-                    ring_ic, ring_state, source, tie)
+                    clock_pwl, conversion, div_restart, filter_charge, front_ic, levels_pwl,
+                    loads_q, prelude, ring_ic, ring_state, source, tie)
 import calibration  # noqa: E402
 
 # ---------------------------------------------------------------------------------------------
@@ -217,6 +217,11 @@ def run_b(pre, div, state, ring, cycles=B_CYCLES, rung=0):
     folder = SD / "b"
     sess = Session(body, folder, "run_b" if rung == 0 else f"run_b.retry{rung}")
     readings, log, codes = [], [], {}
+    # the DAC's filter as the ring state holds it: .ic alone would charge it to -vbp
+    charged, charge = filter_charge(ring, "xdco.xdac", "xtop.xdco.xdac")
+    if charged not in figures(sess.cmd(charge)):
+        sess.close()
+        raise SpiceError("run_b: the DAC's filter capacitor was not charged")
     try:
         for t, kind, k in plan:
             sess.run_to(t)
@@ -353,7 +358,7 @@ def main():
     pre = presets(params, cal, m["tdc"]["zero_dt_ps"] * 1e-12)
     pre["ref_delay"] = m["tdc"]["ref_delay"]
     at = dict(band=pre["band"], d0=pre["preset"])
-    ring, cpu_ring = ring_state(at)
+    ring, cpu_ring = ring_state(at, m["tune"]["rest"])
     div = div_restart(at, ring)
     state = m["state"]
     cpu_blocks = m["cpu"] + cpu_ring + div["cpu"]

@@ -317,12 +317,19 @@ def test_plot_writes_a_small_png(tmp_path):
 DRIVERS = ["nrp3", "nrn3"]
 
 
+def dac_case(f):
+    """The DAC spectrum of noise_ok.txt: white, flicker and a reference term behind 8 kHz."""
+    return 1e-22 + 1e-18 / f + 4e-20 / (1 + (f / 8e3) ** 2)
+
+
 def test_read_noise_takes_every_line_and_squares_the_densities():
     out = rn.read_noise((CASES / "noise_ok.txt").read_text(), 2, DRIVERS)
     assert out["freq"].tolist() == [1e4, 1e5, 1e6, 1e7, 1e8]
     assert out["ring"].shape == (2, 3, 5)
     assert out["ring"][1, 2, 0] == pytest.approx(3e-11 ** 2, rel=1e-5)   # instant 1, nrn3, 10 kHz
-    assert out["dac"][0] == pytest.approx(1.14018e-10 ** 2, rel=1e-6)
+    assert out["dac_freq"].size == 51
+    assert out["dac_freq"][[0, 20, 50]] == pytest.approx([1e4, 1e6, 1e9], rel=1e-5)
+    assert out["dac"] == pytest.approx(dac_case(out["dac_freq"]), rel=2e-5)
     assert out["dac_current"] == {0: 0.000808314, 1023: 0.000902545, 390: 0.000844239}
 
 
@@ -334,8 +341,9 @@ def test_white_and_flicker_come_back_from_the_case():
     assert flicker[0, 2] == pytest.approx(2e-18, rel=1e-4)
     assert white[1, 0] == pytest.approx(3.21e-22, rel=1e-4)
     assert flicker[1, 0] == pytest.approx(7e-18, rel=1e-4)
-    d_white, d_flicker = rn.white_flicker(out["freq"], out["dac"])
-    assert (d_white, d_flicker) == (pytest.approx(3e-21, rel=1e-4), pytest.approx(1e-16, rel=1e-4))
+    # the DAC's filtered spectrum is no white plus 1/f
+    with pytest.raises(rn.RingNoiseError, match="not white plus 1/f"):
+        rn.white_flicker(out["dac_freq"], out["dac"])
 
 
 def test_white_flicker_refuses_a_spectrum_of_another_shape():
@@ -355,6 +363,8 @@ def test_white_flicker_refuses_a_spectrum_of_another_shape():
     ("noise_negative.txt", "negative"),
     ("noise_frequency.txt", "frequencies"),
     ("noise_empty.txt", "missing"),
+    ("noise_dac_missing.txt", "1 of the DAC's"),
+    ("noise_dac_frequency.txt", "frequencies"),
 ])
 def test_read_noise_refuses_a_bad_file(name, words):
     with pytest.raises(rn.RingNoiseError, match=words):
@@ -439,8 +449,155 @@ def test_dac_decks_read_the_noise_at_the_code_and_seed_every_node():
     assert "Hd dout 0 Vsd1023 1" in end
     assert [line.split()[0] for line in end if line.startswith("Xdac")] == ["Xdac0", "Xdac1023"]
 
-    power_up = rn.dac_start_deck("h.spice", "c.spice", 296, 0.48, nodes).splitlines()
-    assert "Vdd vdd 0 pwl(0 0 20p {vdd})" in power_up
-    assert "Vf296b5 sf296b5 0 pwl(0 0 20p {vdd})" in power_up
-    assert "Vhd hd 0 pwl(0 0 20p 0.48)" in power_up
+    rest = {"vbp": 0.383, "rr": 0.02, "fb0": 0.7, "d0": 0.69}
+    power_up = rn.dac_start_deck("h.spice", "c.spice", 296, 0.48, nodes, rest,
+                                 ("cf", "vdd", "vbp"), 0.7).splitlines()
+    assert "Vdd vdd 0 {vdd}" in power_up
+    assert "Ven en 0 pwl(0 0 50p 0 250p {vdd})" in power_up
+    assert "Vf296b5 sf296b5 0 {vdd}" in power_up
+    assert ".ic v(xdac296.vbp)=0.383" in power_up and ".ic v(xdac1023.d0)=0.69" in power_up
+    assert sum(line.startswith(".ic") for line in power_up) == 3 * len(rest)
+    assert [line for line in power_up if line.startswith(("alter", "echo \"filter"))] == [
+        line for v in (0, 296, 1023) for line in (f"alter @c.xdac{v}.cf[ic] = 0.317",
+                                                  f'echo "filter_ic_xdac{v} = $&filter_ic_xdac{v}"')]
+    assert power_up.index("alter @c.xdac0.cf[ic] = 0.317") < power_up.index(rn.DAC_START)
+    assert rn.DAC_START.endswith(" uic")
     assert f"wrdata dac_start.txt {' '.join(f'v({n})' for n in nodes)}" in power_up
+
+
+# ---------------------------------------------------------------- the DAC at rest
+
+def test_filter_cap_is_the_one_capacitor_on_vdd():
+    cell = """.subckt dco_dac fine[0] en vr vdd vss
+Rf vref vbp '100k *rscale'
+Cf vdd vbp '200p *cscale'
+Cwvbp vbp 0 '0.15f *wire*cscale'
+Ck enk vbp '8f *cscale'
+.ends
+"""
+    assert rn.filter_cap(cell) == ("cf", "vdd", "vbp")
+    with pytest.raises(rn.RingNoiseError, match="0 capacitors on vdd"):
+        rn.filter_cap(cell.replace("Cf vdd vbp", "Cf vss vbp"))
+    with pytest.raises(rn.RingNoiseError, match="2 capacitors on vdd"):
+        rn.filter_cap(cell.replace("Ck enk vbp", "Ck vbp vdd"))
+    with pytest.raises(rn.RingNoiseError, match="no dco_dac"):
+        rn.filter_cap((CASES / "dco_ring_ok.spice").read_text())
+
+
+def test_rest_start_charges_the_filter_to_vdd_less_vbp():
+    rest = {"vref": 0.38, "vbp": 0.383, "nb": 0.7}
+    ic, charge, figure = rn.rest_start(rest, "xdco.xdac", ("cf", "vdd", "vbp"), 0.735)
+    assert ic.splitlines() == [".ic v(xdco.xdac.vref)=0.38", ".ic v(xdco.xdac.vbp)=0.383",
+                               ".ic v(xdco.xdac.nb)=0.7"]
+    assert figure == "filter_ic_xdco_xdac"
+    assert charge.splitlines() == ["alter @c.xdco.xdac.cf[ic] = 0.352",
+                                   "let filter_ic_xdco_xdac = @c.xdco.xdac.cf[ic]",
+                                   'echo "filter_ic_xdco_xdac = $&filter_ic_xdco_xdac"']
+    # the other order of nodes gives the other sign
+    assert rn.rest_start(rest, "x", ("cf", "vbp", "vdd"), 0.735)[1].startswith(
+        "alter @c.x.cf[ic] = -0.352\n")
+    with pytest.raises(rn.RingNoiseError, match="no voltage"):
+        rn.rest_start({"vref": 0.38}, "x", ("cf", "vdd", "vbp"), 0.735)
+
+
+def rest_file(path, vbp_first, vbp_last, x_first=0.010, x_last=0.012):
+    rows = [(250e-9, vbp_first, x_first), (275e-9, 0.5 * (vbp_first + vbp_last), x_first),
+            (300e-9, vbp_last, x_last)]
+    text = " time v(xdac.vbp) time v(xdac.x0)\n"
+    text += "".join(f" {t:.6e} {v:.12e} {t:.6e} {x:.6e}\n" for t, v, x in rows)
+    path.write_text(text)
+    return path
+
+
+def test_dac_rest_takes_the_last_point_once_the_filter_has_settled(tmp_path):
+    path = rest_file(tmp_path / "rest.txt", 0.38284381, 0.38284380)
+    rest = rn.dac_rest(path, ["vbp", "x0"], ["vbp"])
+    assert rest == {"vbp": pytest.approx(0.38284380, abs=1e-12), "x0": pytest.approx(0.012)}
+    # 0.2 uV over the window is not settled; a floating stack node is not watched
+    path = rest_file(tmp_path / "moving.txt", 0.38284400, 0.38284380)
+    with pytest.raises(rn.RingNoiseError, match="vbp moved 0.2 uV"):
+        rn.dac_rest(path, ["vbp", "x0"], ["vbp"])
+    with pytest.raises(rn.RingNoiseError, match="not among"):
+        rn.dac_rest(path, ["x0"], ["vbp"])
+    with pytest.raises(rn.RingNoiseError, match="DAC at rest"):
+        rn.dac_rest(path, ["vbp", "vbn"], ["vbp"])
+    with pytest.raises(rn.RingNoiseError, match="DAC at rest"):
+        rn.dac_rest(tmp_path / "no_such_file.txt", ["vbp"], ["vbp"])
+
+
+def test_rest_deck_holds_en_low_and_shrinks_the_filter():
+    deck = rn.rest_deck("h.spice", "c.spice", ["vbp", "rr"], ("cf", "vdd", "vbp")).splitlines()
+    assert "Ven en 0 0" in deck and "Vdd vdd 0 {vdd}" in deck
+    assert "Xdac f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 en vr vdd vss dco_dac" in deck
+    assert deck.index(f"alter @c.xdac.cf[capacitance] = {rn.REST_CAP}") < deck.index(rn.REST_RUN)
+    assert "wrdata dac_rest.txt v(xdac.vbp) v(xdac.rr)" in deck
+
+
+# ---------------------------------------------------------------- tabulated spectra
+
+def test_tabulated_power_law_integrates_as_its_closed_form():
+    a2, bw = 2e4, 10e6
+    coarse = np.geomspace(1e4, 1e9, 51)
+    table = dict(freq_hz=coarse, l_ssb=a2 / coarse ** 2)
+    plain = run(ring=ring(a2=a2, a3=1e-12), h=jitter.first_order(bw))["parts_ps"]["dco"]
+    both = run(ring=dict(ring(a2=a2, a3=1e-12), l_table=table), h=jitter.first_order(bw))["parts_ps"]["dco"]
+    # the table doubles the spectrum exactly, so the jitter grows by sqrt(2)
+    assert both == pytest.approx(math.sqrt(2) * plain, rel=1e-6)
+
+
+def test_filtered_supply_noise_integrates_as_its_closed_form():
+    """A current noise S0 / (1 + (f/fp)^2) through K: L = K^2 S0 / (2 f^2 (1 + (f/fp)^2)), and
+    through the first-order high pass (f/bw)^2 / (1 + (f/bw)^2) the integrand is
+    K^2 S0 / (2 bw^2) / ((1 + (f/fp)^2)(1 + (f/bw)^2))."""
+    s0, fp, k, bw = 4e-20, 8e3, 3.5e12, 10e6
+    freq = np.geomspace(1e4, 1e9, 51)
+    table = jitter.supply_spectrum(freq, s0 / (1 + (freq / fp) ** 2), k)
+    got = run(ring=dict(ring(a2=1e-9, a3=1e-20), l_table=table), h=jitter.first_order(bw),
+              points=4000)["parts_ps"]["dco"]
+
+    def primitive(f):
+        return fp * bw / (bw ** 2 - fp ** 2) * (bw * math.atan(f / fp) - fp * math.atan(f / bw))
+
+    area = k * k * s0 / (2 * bw ** 2) * (primitive(125e6) - primitive(1e4))
+    want = math.sqrt(2 * area) / (2 * math.pi * F_OUT) / PS
+    assert got == pytest.approx(want, rel=0.01)
+    # the same noise unfiltered is far larger: the pole is in the figure
+    flat = jitter.supply_spectrum(freq, np.full(freq.size, s0), k)
+    assert run(ring=dict(ring(a2=1e-9, a3=1e-20), l_table=flat))["parts_ps"]["dco"] > 10 * got
+
+
+def test_supply_spectrum_and_dco_l_at_a_known_point():
+    table = jitter.supply_spectrum([1e5, 1e6, 1e7], [4e-22, 1e-22, 1e-22], 1e12)
+    assert table["l_ssb"][1] == pytest.approx(1e24 * 1e-22 / 2 / 1e12)
+    ring_part = 1e3 / 1e12 + 1e8 / 1e18
+    assert jitter.dco_l(1e6, dict(a2_hz=1e3, a3_hz2=1e8, l_table=table))[0] == pytest.approx(
+        ring_part + 5e-11)
+    # a power law between points: S falls as 1/f^0.602 from 1e5 to 1e6, L as f^-2.602
+    mid = jitter.tabulated(math.sqrt(1e5 * 1e6), table)[0]
+    assert mid == pytest.approx(math.sqrt(table["l_ssb"][0] * table["l_ssb"][1]), rel=1e-9)
+
+
+@pytest.mark.parametrize("table, words", [
+    (dict(freq_hz=[2e4, 1e9], l_ssb=[1e-9, 1e-20]), "covers"),
+    (dict(freq_hz=[1e4, 1e8], l_ssb=[1e-9, 1e-20]), "covers"),
+    (dict(freq_hz=[1e4, 1e9], l_ssb=[1e-9, -1e-20]), "zero or negative"),
+    (dict(freq_hz=[1e4, 1e9], l_ssb=[1e-9, float("nan")]), "NaN"),
+    (dict(freq_hz=[1e9, 1e4], l_ssb=[1e-9, 1e-20]), "rising"),
+    (dict(freq_hz=[1e4, 1e6, 1e9], l_ssb=[1e-9, 1e-20]), "values for"),
+    (dict(freq_hz=[1e4, 1e9]), "freq_hz and l_ssb"),
+    ("table", "freq_hz and l_ssb"),
+])
+def test_a_bad_table_raises(table, words):
+    with pytest.raises(JitterError, match=words):
+        run(ring=dict(ring(), l_table=table))
+
+
+def test_supply_spectrum_refuses_bad_noise():
+    with pytest.raises(JitterError, match="densities for"):
+        jitter.supply_spectrum([1e4, 1e5, 1e6], [1e-22, 1e-22], 1e12)
+    with pytest.raises(JitterError, match="zero or negative"):
+        jitter.supply_spectrum([1e4, 1e5], [1e-22, 0.0], 1e12)
+    with pytest.raises(JitterError, match="rising"):
+        jitter.supply_spectrum([1e5, 1e4], [1e-22, 1e-22], 1e12)
+    with pytest.raises(JitterError, match="frequency gain"):
+        jitter.supply_spectrum([1e4, 1e5], [1e-22, 1e-22], -1.0)

@@ -42,10 +42,19 @@ START_NS      = 3.5
 STEP_MAX      = "1.25p"           # 200 a period; 0.5 ps moves the ISF by 0.06 at most (tt)
 CHGTOL        = "1e-17"
 NOISE_FREQS   = (1e4, 1e5, 1e6, 1e7, 1e8)
+# The DAC's noise is kept as a table, since its filter's pole lies near 8 kHz: 10 points a
+# decade, beyond the jitter integral's 10 kHz to 125 MHz.
+DAC_FREQS     = tuple(1e4 * 10 ** (k / 10) for k in range(51))
 C_FREQ        = 10e9              # where n1's admittance is read as a capacitance
 NODES         = ("xdco.xring.n1", "xdco.xring.n2", "xdco.xring.n3", "xdco.vr")
 DAC_CODES     = (0, 1023)         # the ends, for the LSB current
-DAC_START     = "tran 5p 3n 2.9n 5p"  # the off cells' nodes settle by 2.1 ns (ff)
+DAC_START     = "tran 5p 3n 2.9n 5p uic"  # the off cells' nodes settle by 2.1 ns (ff)
+# DAC at rest (en low). The filter capacitor is open at DC, so the run sets it to 1 fF, and vbp
+# then settles with the mirror gates' own ~13 ns. The last 50 ns are read, over which no node
+# may move more than REST_SETTLED (what is left is then below 0.01 uV).
+REST_RUN      = "tran 1p 300n 250n 100p uic"
+REST_CAP      = "1e-15"
+REST_SETTLED  = 1e-7
 
 
 class RingNoiseError(ValueError):
@@ -94,14 +103,18 @@ def n1_drivers(netlist_text):
     return found
 
 
+def cell_lines(netlist_text, cell):
+    body = re.search(rf"^\.subckt {cell} .*?^\.ends", netlist_text, re.M | re.S | re.I)
+    if not body:
+        raise RingNoiseError(f"the netlist holds no {cell}")
+    return body.group(0).splitlines()
+
+
 def cell_nodes(netlist_text, cell):
     """The nodes inside `cell` (not its ports or ground), in order of appearance, from the
     cell's netlist. The cell may hold N devices (four nodes), R and C (two); any other line
     is refused, since its nodes can't be told from its parameters."""
-    body = re.search(rf"^\.subckt {cell} .*?^\.ends", netlist_text, re.M | re.S | re.I)
-    if not body:
-        raise RingNoiseError(f"the netlist holds no {cell}")
-    lines = body.group(0).splitlines()
+    lines = cell_lines(netlist_text, cell)
     ports = {w.lower() for w in lines[0].split()[2:]}
     found = []
     for line in lines[1:-1]:
@@ -119,9 +132,68 @@ def cell_nodes(netlist_text, cell):
     return found
 
 
+def filter_cap(netlist_text):
+    """(name, node+, node-) of dco_dac's filter capacitor: its only capacitor on vdd."""
+    found = []
+    for line in cell_lines(netlist_text, "dco_dac")[1:-1]:
+        words = [w.lower() for w in line.split()]
+        if len(words) >= 3 and words[0][0] == "c" and "vdd" in words[1:3]:
+            found.append(tuple(words[:3]))
+    if len(found) != 1:
+        raise RingNoiseError(f"dco_dac: {len(found)} capacitors on vdd, expected the filter's one")
+    return found[0]
+
+
+def filter_charge(path, name, across):
+    """(figure, control lines) that charge the filter capacitor `name` under `path` to
+    `across` volts and print it back as the figure: alter names a device that is missing
+    with an error that ends no run, so a deck that needs the figure fails instead."""
+    figure = "filter_ic_" + re.sub(r"\W", "_", path)
+    return figure, (f"alter @c.{path}.{name}[ic] = {across:.9g}\n"
+                    f"let {figure} = @c.{path}.{name}[ic]\n"
+                    f'echo "{figure} = $&{figure}"')
+
+
+def rest_start(rest, path, cap, vdd):
+    """(.ic lines, control lines, figure) that start the DAC under `path` at rest. With uic, a
+    capacitor without its own initial voltage takes the difference of its nodes' .ic values,
+    and vdd has none, so the filter capacitor is charged by filter_charge() to match."""
+    name, plus, minus = cap
+    fixed = {"vdd": vdd, "vss": 0.0, "0": 0.0}
+    try:
+        across = fixed.get(plus, rest.get(plus)) - fixed.get(minus, rest.get(minus))
+    except TypeError:
+        raise RingNoiseError(f"the rest state has no voltage for {plus} or {minus}") from None
+    lines = "".join(f".ic v({path}.{node})={volts:.9g}\n" for node, volts in rest.items())
+    figure, control = filter_charge(path, name, across)
+    return lines, control, figure
+
+
 # --------------------------------------------------------------------------------------------
 # decks
 # --------------------------------------------------------------------------------------------
+def rest_deck(header, netlist, nodes, cap):
+    """The DAC alone at rest (en low, code 0) until its nodes settle."""
+    return f"""* DAC at rest, en low
+.include {header}
+.include {netlist}
+Vss vss 0 0
+Vdd vdd 0 {{vdd}}
+Ven en 0 0
+{levels('f', 0, 10)}Xdac {bus('f', 9)} en vr vdd vss dco_dac
+Cvr vr 0 '1f*wire*cscale'
+.control
+set num_threads=1
+alter @c.xdac.{cap[0]}[capacitance] = {REST_CAP}
+{REST_RUN}
+set wr_vecnames
+wrdata dac_rest.txt {' '.join(f'v(xdac.{n})' for n in nodes)}
+echo "dac_rest_done = 1"
+.endc
+.end
+"""
+
+
 def pilot_deck(header, netlist, vdd, band):
     """n1's capacitance at mid-swing with its neighbours held: it sizes the kicks."""
     vr = 0.7 * vdd
@@ -155,19 +227,21 @@ def kick_pwl(kicks, dq):
     return " ".join(points)
 
 
-def isf_deck(header, netlist, band, code, kicks, dq, t_stop):
+def isf_deck(header, netlist, band, code, kicks, dq, t_stop, start):
     """The dco running at (band, code) as the dco bench drives it, with charge kicks into n1
-    taken from vss and from vr in turn."""
+    taken from vss and from vr in turn. `start` is rest_start() for xdco.xdac: the supplies
+    are on from t = 0 and the DAC starts at rest."""
     drive = "".join(tie(f"band{i}", b) for i, b in enumerate(bits(band, 6)))
     drive += "".join(tie(f"fine{i}", b) for i, b in enumerate(bits(code, 10)))
     t_save = START_NS * 1e-9 - 0.3e-9
+    ic, charge, _ = start
     return f"""* ring ISF by charge kicks into n1, band {band} code {code}
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/dco.sp
 .option chgtol={CHGTOL} abstol=1e-10
 Vss vss 0 0
-Vdd vdd 0 pwl(0 0 20p {{vdd}})
+Vdd vdd 0 {{vdd}}
 Ven en 0 pwl(0 0 50p 0 250p {{vdd}})
 Cen en 0 '1f*wire*cscale'
 {drive}
@@ -176,9 +250,10 @@ Cckv ckv 0 '1f*wire*cscale'
 Cload ckv 0 '2f*cscale'
 Ikvss vss xdco.xring.n1 pwl({kick_pwl(kicks[0::2], dq)})
 Ikvr xdco.vr xdco.xring.n1 pwl({kick_pwl(kicks[1::2], dq)})
-.control
+{ic}.control
 set num_threads=1
-tran 1p {t_stop:.6e} {t_save:.6e} {STEP_MAX}
+{charge}
+tran 1p {t_stop:.6e} {t_save:.6e} {STEP_MAX} uic
 set wr_vecnames
 wrdata isf.txt {' '.join(f'v({n})' for n in NODES)}
 echo "isf_done = 1"
@@ -240,32 +315,33 @@ def dac_nodes(netlist_text, code):
             for node in [f"f{value}b{i}" for i in range(10)] + [f"xdac{value}.{n}" for n in inner]]
 
 
-def dac_circuit(code, vr_mean, rise=None):
+def dac_circuit(code, vr_mean, power_up=False):
     """One DAC at `code` and one at each of DAC_CODES, every output held at vr_mean through
-    its own zero-volt sense (vsd<code>); the noise is read at `code` (dout). With `rise`,
-    the sources rise from 0 V as the dco bench's do."""
-    if rise:
-        supply, enable = f"pwl(0 0 {rise} {{vdd}})", f"pwl(0 0 50p 0 250p {{vdd}})"
-        hold = f"pwl(0 0 {rise} {vr_mean:.6g})"
-    else:
-        supply, enable, hold = "{vdd}", "{vdd}", f"dc {vr_mean:.6g} ac 1"
-    text = f"Vss vss 0 0\nVdd vdd 0 {supply}\nVen en 0 {enable}\n"
-    text += f"Vhd hd 0 {hold}\nHd dout 0 Vsd{code} 1\n"
+    its own zero-volt sense (vsd<code>); the noise is read at `code` (dout). With `power_up`,
+    en rises as the dco bench's does."""
+    enable = "pwl(0 0 50p 0 250p {vdd})" if power_up else "{vdd}"
+    text = f"Vss vss 0 0\nVdd vdd 0 {{vdd}}\nVen en 0 {enable}\n"
+    text += f"Vhd hd 0 dc {vr_mean:.6g} ac 1\nHd dout 0 Vsd{code} 1\n"
     for value in dac_codes(code):
-        text += levels(f"f{value}b", value, 10, rise)
+        text += levels(f"f{value}b", value, 10)
         text += f"Xdac{value} {bus(f'f{value}b', 9)} en vd{value} vdd vss dco_dac\n"
         text += f"Vsd{value} hd vd{value} 0\n"
     return text
 
 
-def dac_start_deck(header, netlist, code, vr_mean, nodes):
-    """The DACs powered up from 0 V: their settled nodes seed the DAC deck's operating point."""
+def dac_start_deck(header, netlist, code, vr_mean, nodes, rest, cap, vdd):
+    """The DACs from rest as en rises: their settled nodes seed the DAC deck's operating
+    point."""
+    starts = [rest_start(rest, f"xdac{value}", cap, vdd) for value in dac_codes(code)]
+    ic = "".join(start[0] for start in starts)
+    charge = "\n".join(start[1] for start in starts)
     return f"""* DAC power-up, codes {' '.join(map(str, dac_codes(code)))}
 .include {header}
 .include {netlist}
-{dac_circuit(code, vr_mean, rise="20p")}
+{dac_circuit(code, vr_mean, power_up=True)}{ic}
 .control
 set num_threads=1
+{charge}
 {DAC_START}
 set wr_vecnames
 wrdata dac_start.txt {' '.join(f'v({n})' for n in nodes)}
@@ -278,11 +354,12 @@ echo "dac_start_done = 1"
 def dac_noise_deck(header, netlist, code, vr_mean, start):
     """The DAC's noise into vr at `code` and its current at each of dac_codes(code), from one
     operating point seeded by `start` ({node: volts}, the power-up's last point)."""
-    f_lo, f_hi = NOISE_FREQS[0], NOISE_FREQS[-1]
+    f_lo, f_hi = DAC_FREQS[0], DAC_FREQS[-1]
     out = ">> noise.txt"
-    lines = [f"noise v(dout) vhd dec 1 {f_lo:g} {f_hi:g}", "setplot noise1"]
-    for k in range(len(NOISE_FREQS)):
-        lines += [f"let x = onoise_spectrum[{k}]", f"echo dn {k} $&x {out}"]
+    lines = [f"noise v(dout) vhd dec 10 {f_lo:g} {f_hi:g}", "setplot noise1"]
+    for k in range(len(DAC_FREQS)):
+        lines += [f"let x = frequency[{k}]", f"echo df {k} $&x {out}",
+                  f"let x = onoise_spectrum[{k}]", f"echo dn {k} $&x {out}"]
     lines += ["op"]
     for value in dac_codes(code):
         lines += [f"let x = -i(vsd{value})", f"echo dop {value} $&x {out}"]
@@ -308,15 +385,16 @@ echo "dac_noise_done = 1"
 # --------------------------------------------------------------------------------------------
 # reading the decks' output
 # --------------------------------------------------------------------------------------------
-def read_noise(text, count, drivers, freqs=NOISE_FREQS):
-    """The noise deck's lines: rf K F, rn J K SOURCE S (V/sqrt(Hz) across a 1-ohm sense, so
-    A/sqrt(Hz)), dn K S, dop CODE I. Returns dict(freq, ring [instant, source, freq] in A^2/Hz
-    with sources ("total", *drivers), dac [freq] in A^2/Hz, dac_current {code: A}). Every
-    line must be there once, numeric and finite, and no density negative."""
+def read_noise(text, count, drivers, freqs=NOISE_FREQS, dac_freqs=DAC_FREQS):
+    """The noise decks' lines: rf K F, rn J K SOURCE S (V/sqrt(Hz) across a 1-ohm sense, so
+    A/sqrt(Hz)), df K F, dn K S, dop CODE I. Returns dict(freq, ring [instant, source, freq] in
+    A^2/Hz with sources ("total", *drivers), dac_freq, dac [dac_freq] in A^2/Hz, dac_current
+    {code: A}). Every line must be there once, numeric and finite, and no density negative."""
     sources = ["total", *drivers]
     ring = np.full((count, len(sources), len(freqs)), np.nan)
-    dac = np.full(len(freqs), np.nan)
     freq = np.full(len(freqs), np.nan)
+    dac = np.full(len(dac_freqs), np.nan)
+    dac_freq = np.full(len(dac_freqs), np.nan)
     current = {}
     seen = set()
 
@@ -338,7 +416,7 @@ def read_noise(text, count, drivers, freqs=NOISE_FREQS):
         words = line.split()
         if not words:
             continue
-        shape = {"rf": 3, "rn": 5, "dn": 3, "dop": 3}.get(words[0])
+        shape = {"rf": 3, "rn": 5, "df": 3, "dn": 3, "dop": 3}.get(words[0])
         if shape is None or len(words) != shape:
             raise RingNoiseError(f"unparsed line {line!r}")
         key = tuple(words[:-1])
@@ -355,18 +433,22 @@ def read_noise(text, count, drivers, freqs=NOISE_FREQS):
                 raise RingNoiseError(f"unknown source in {line!r}")
             j, k = index(words[1], count, line), index(words[2], len(freqs), line)
             ring[j, sources.index(words[3]), k] = value
+        elif words[0] == "df":
+            dac_freq[index(words[1], len(dac_freqs), line)] = value
         elif words[0] == "dn":
-            dac[index(words[1], len(freqs), line)] = value
+            dac[index(words[1], len(dac_freqs), line)] = value
         else:
-            current[int(words[1])] = value
+            current[int(number(words[1], line))] = value
 
-    if np.isnan(freq).any() or np.isnan(ring).any() or np.isnan(dac).any():
+    if np.isnan(freq).any() or np.isnan(ring).any() or np.isnan(dac).any() or np.isnan(dac_freq).any():
         raise RingNoiseError(f"noise lines missing: {int(np.isnan(ring).sum())} of the ring's, "
                              f"{int(np.isnan(dac).sum())} of the DAC's, "
-                             f"{int(np.isnan(freq).sum())} frequencies")
-    if np.any(np.abs(freq / np.asarray(freqs) - 1) > 1e-3):
-        raise RingNoiseError(f"noise frequencies {freq.tolist()}, expected {list(freqs)}")
-    return dict(freq=freq, ring=ring ** 2, dac=dac ** 2, dac_current=current, sources=sources)
+                             f"{int(np.isnan(freq).sum() + np.isnan(dac_freq).sum())} frequencies")
+    for got, want in ((freq, freqs), (dac_freq, dac_freqs)):
+        if np.any(np.abs(got / np.asarray(want) - 1) > 1e-3):
+            raise RingNoiseError(f"noise frequencies {got.tolist()}, expected {list(want)}")
+    return dict(freq=freq, ring=ring ** 2, dac_freq=dac_freq, dac=dac ** 2, dac_current=current,
+                sources=sources)
 
 
 def white_flicker(freq, psd, tolerance=0.05):
@@ -394,6 +476,26 @@ def dac_start(path, nodes):
     except MeasureError as exc:
         raise RingNoiseError(f"DAC power-up: {exc}") from None
     return {n: float(wave[f"v({n})"][1][-1]) for n in nodes}
+
+
+def dac_rest(path, nodes, watch):
+    """{node: volts} of the DAC at rest from its run's last point. The nodes in `watch` (the
+    filter's) must have moved less than REST_SETTLED over the saved window. The others settle
+    within nanoseconds of en, apart from the bit gates' stack nodes, which float while en and
+    the bit are low."""
+    try:
+        wave = read_wrdata(path, [f"v(xdac.{n})" for n in nodes])
+    except MeasureError as exc:
+        raise RingNoiseError(f"DAC at rest: {exc}") from None
+    if not set(watch) <= set(nodes):
+        raise RingNoiseError(f"DAC at rest: {sorted(set(watch) - set(nodes))} not among its nodes")
+    rest = {n: float(wave[f"v(xdac.{n})"][1][-1]) for n in nodes}
+    for n in watch:
+        volts = wave[f"v(xdac.{n})"][1]
+        if abs(volts[-1] - volts[0]) > REST_SETTLED:
+            raise RingNoiseError(f"DAC at rest: {n} moved {abs(volts[-1] - volts[0]) * 1e6:.3g} uV "
+                                 "over the last window, not settled")
+    return rest
 
 
 def ring_record(path):
@@ -434,15 +536,29 @@ def run(deck, folder, name, need, spent):
     return figs, spent + cpu
 
 
-def ring_noise(header, netlist, vdd, band, code, folder, fine_hz_per_code=None, f_guess=4.0e9):
+def rest_state(header, netlist, folder):
+    """{node: volts} of dco_dac's own nodes at rest (en low), and the CPU seconds: every deck
+    that runs the DAC starts from it, since its filter settles over ~20 us."""
+    nodes = cell_nodes(Path(netlist).read_text(), "dco_dac")
+    cap = filter_cap(Path(netlist).read_text())
+    _, cpu = run(rest_deck(header, netlist, nodes, cap), Path(folder), "dac_rest",
+                 ("dac_rest_done",), 0.0)
+    watch = [n for n in cap[1:] if n not in ("vdd", "vss", "0")]
+    return dac_rest(Path(folder) / "dac_rest.txt", nodes, watch), cpu
+
+
+def ring_noise(header, netlist, vdd, band, code, folder, fine_hz_per_code=None, f_guess=4.0e9,
+               rest=None):
     """Free-running phase noise of the DCO at (band, code), an estimate.
 
     Five ngspice runs, one after the other: n1's capacitance at mid-swing (sizes the kicks),
     one transient with KICKS charge kicks into n1 (the ISF from each side), .noise of the ring
     at the kick phases (its device noise into n1), and the DAC's power-up and .noise (its noise
-    into vr and its LSB current). With
+    into vr and its LSB current). The DCO and the DACs start from `rest` (rest_state(), run here
+    first when not given). With
     fine_hz_per_code the DAC's noise becomes frequency noise through fine_hz_per_code over the
-    DAC's mean LSB current; without it the DAC is left out, and `dac_included` says so.
+    DAC's mean LSB current, kept as a table (l_table) beside the ring's a2 and a3; without it
+    the DAC is left out, and `dac_included` says so.
     """
     folder = Path(folder)
     header, netlist = Path(header), Path(netlist)
@@ -451,10 +567,17 @@ def ring_noise(header, netlist, vdd, band, code, folder, fine_hz_per_code=None, 
         raise RingNoiseError(f"vdd {vdd}, f_guess {f_guess}, band {band} or code {code} out of range")
     if fine_hz_per_code is not None and not fine_hz_per_code > 0:
         raise RingNoiseError(f"fine step {fine_hz_per_code} Hz a code")
-    drivers = n1_drivers(netlist.read_text())
+    text = netlist.read_text()
+    drivers = n1_drivers(text)
+    cap = filter_cap(text)
+    cpu = 0.0
+    if rest is None:
+        rest, cpu = rest_state(header, netlist, folder)
+    if set(rest) != set(cell_nodes(text, "dco_dac")):
+        raise RingNoiseError("the rest state does not hold every node of dco_dac")
 
     # node capacitance and kicks
-    figs, cpu = run(pilot_deck(header, netlist, vdd, band), folder, "ring_pilot", ("c_node",), 0.0)
+    figs, cpu = run(pilot_deck(header, netlist, vdd, band), folder, "ring_pilot", ("c_node",), cpu)
     c_node = figs["c_node"]
     if not c_node > 0:
         raise RingNoiseError(f"n1 reads a capacitance of {c_node:g} F")
@@ -464,8 +587,9 @@ def ring_noise(header, netlist, vdd, band, code, folder, fine_hz_per_code=None, 
     t_stop = kicks[-1] + (SETTLE + 1.3) * period_guess
 
     # ISF
-    _, cpu = run(isf_deck(header, netlist, band, code, kicks, dq, t_stop), folder, "ring_isf",
-                 ("isf_done",), cpu)
+    start = rest_start(rest, "xdco.xdac", cap, vdd)
+    _, cpu = run(isf_deck(header, netlist, band, code, kicks, dq, t_stop, start), folder, "ring_isf",
+                 ("isf_done", start[2]), cpu)
     classes, wave, level = ring_record(folder / "isf.txt")
     rises = classes[0]
     steps = jitter.kick_steps(classes, kicks, rises, settle=SETTLE)
@@ -482,9 +606,10 @@ def ring_noise(header, netlist, vdd, band, code, folder, fine_hz_per_code=None, 
     (folder / "noise.txt").unlink(missing_ok=True)
     _, cpu = run(noise_deck(header, netlist, band, instants, list(drivers)), folder, "ring_noise",
                  ("noise_done",), cpu)
-    nodes = dac_nodes(netlist.read_text(), code)
-    _, cpu = run(dac_start_deck(header, netlist, code, vr_mean, nodes), folder, "dac_start",
-                 ("dac_start_done",), cpu)
+    nodes = dac_nodes(text, code)
+    charged = tuple(filter_charge(f"xdac{value}", cap[0], 0.0)[0] for value in dac_codes(code))
+    _, cpu = run(dac_start_deck(header, netlist, code, vr_mean, nodes, rest, cap, vdd), folder,
+                 "dac_start", ("dac_start_done",) + charged, cpu)
     start = dac_start(folder / "dac_start.txt", nodes)
     _, cpu = run(dac_noise_deck(header, netlist, code, vr_mean, start), folder, "dac_noise",
                  ("dac_noise_done",), cpu)
@@ -515,8 +640,8 @@ def ring_noise(header, netlist, vdd, band, code, folder, fine_hz_per_code=None, 
     a3 = sum(p["a3_hz2"] for p in parts.values())
     ring = dict(a2_hz=a2, a3_hz2=a3, corner_hz=a3 / a2, l_1mhz_dbc=jitter.l_dbc(1e6, a2, a3))
 
-    # the DAC's own noise
-    dac = None
+    # the DAC's own noise, as its .noise gives it
+    dac, table, l_1mhz = None, None, ring["l_1mhz_dbc"]
     if fine_hz_per_code is not None:
         current = noise["dac_current"]
         if not {0, 1023, code} <= set(current):
@@ -524,15 +649,22 @@ def ring_noise(header, netlist, vdd, band, code, folder, fine_hz_per_code=None, 
         lsb = (current[1023] - current[0]) / 1023
         if not lsb > 0:
             raise RingNoiseError(f"DAC LSB current {lsb:g} A")
-        d_white, d_flicker = white_flicker(noise["freq"], noise["dac"])
-        dac = jitter.supply_coefficients(d_white, d_flicker, fine_hz_per_code / lsb)
-        dac.update(l_1mhz_dbc=jitter.l_dbc(1e6, dac["a2_hz"], dac["a3_hz2"]), lsb_a=lsb,
-                   current_a=current[code], white_a2hz=float(d_white), flicker_a2=float(d_flicker))
-        a2, a3 = a2 + dac["a2_hz"], a3 + dac["a3_hz2"]
+        table = jitter.supply_spectrum(noise["dac_freq"], noise["dac"], fine_hz_per_code / lsb)
+        at_1mhz = float(jitter.tabulated(1e6, table)[0])
+        dac = dict(table, psd_a2hz=noise["dac"], hz_per_amp=fine_hz_per_code / lsb,
+                   l_1mhz_dbc=10 * math.log10(at_1mhz), lsb_a=lsb, current_a=current[code],
+                   i_1mhz_a=float(np.sqrt(jitter.tabulated(1e6, dict(freq_hz=noise["dac_freq"],
+                                                                     l_ssb=noise["dac"]))[0])))
+        l_1mhz = 10 * math.log10(float(jitter.dco_l(1e6, dict(a2_hz=a2, a3_hz2=a3, l_table=table))[0]))
+        with open(folder / "dac_table.txt", "w") as fh:
+            fh.write(f"# f_hz noise_a2hz l_dbc, the DAC's noise into vr at code {code} and its L(f) "
+                     f"through {dac['hz_per_amp']:.6g} Hz/A (written by benches/model/ring_noise.py)\n")
+            fh.writelines(f"{f:.6e} {n:.6e} {10 * math.log10(v):.3f}\n"
+                          for f, n, v in zip(table["freq_hz"], noise["dac"], table["l_ssb"]))
 
     return dict(
         label=jitter.LABEL, band=band, code=code, f_osc_hz=1 / steps["period"],
-        a2_hz=a2, a3_hz2=a3, l_1mhz_dbc=jitter.l_dbc(1e6, a2, a3), corner_hz=a3 / a2,
+        a2_hz=a2, a3_hz2=a3, l_table=table, l_1mhz_dbc=l_1mhz, corner_hz=a3 / a2,
         ring=ring, sides=parts, dac=dac, dac_included=dac is not None, isf=isf,
         c_node_f=c_node, swing_v=swing, q_max_c=q_max, dq_c=dq, kick_share=dq / q_max,
         vr_mean_v=vr_mean, level_v=level, fit_residual_s=steps["residual_rms"],
