@@ -226,9 +226,9 @@ def run(deck, folder, name, need=()):
 # supplies on and the DAC at rest: its nodes from dac_rest() by .ic, and the filter capacitor
 # charged to match. A deck that starts from a saved running state charges it from that state.
 def dac_rest():
-    """The DAC's nodes at rest (en low) at this corner, and the CPU seconds."""
+    """The DAC's start state at rest (en low) at this corner, and the CPU seconds."""
     try:
-        return ring_noise.rest_state(HEADER, NETLIST, SD / "blocks")
+        return ring_noise.rest_state(HEADER, NETLIST, SD / "blocks", VDD)
     except ring_noise.RingNoiseError as exc:
         raise SpiceError(str(exc)) from None
 
@@ -523,7 +523,8 @@ def tdc_readings(tune, state):
 
 def ring_state(tune, rest):
     """The DCO, divider, output buffer and mux running at (band, D0) with the divider held in
-    reset, saved 3 ns in from the DAC's rest state: run (b) starts from it."""
+    reset, saved 3 ns in from the DAC's rest state: run (b) starts from it, with the DAC's
+    filter node set against the step of a start (ring_noise.start_state)."""
     t_end = 3.0e-9
     code = int(round(tune["d0"]))
     ic, charge, charged = dac_start(rest)
@@ -542,7 +543,18 @@ echo "done = 1"
 .end
 """
     _, cpu = run(body, SD / "blocks", "ring_state", need=("done", charged))
-    return last_point(SD / "blocks" / "ring_state.raw"), cpu
+    volts = last_point(SD / "blocks" / "ring_state.raw")
+
+    # the filter node against the step that the devices' internal nodes put on it
+    inside = "xdco.xdac."
+    dac = {name[len(inside):]: v for name, v in volts.items() if name.startswith(inside) and "#" not in name}
+    try:
+        start, more, _ = ring_noise.start_state(HEADER, NETLIST, SD / "blocks", "ring_state", dac, VDD,
+                                                en=True, code=code, vr=volts["xdco.vr"])
+    except (ring_noise.RingNoiseError, KeyError) as exc:
+        raise SpiceError(f"ring state: {exc}") from None
+    volts.update({inside + name: v for name, v in start.items()})
+    return volts, cpu + more
 
 
 def ring_ic(volts, inside):

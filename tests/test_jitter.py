@@ -601,3 +601,20 @@ def test_supply_spectrum_refuses_bad_noise():
         jitter.supply_spectrum([1e5, 1e4], [1e-22, 1e-22], 1e12)
     with pytest.raises(JitterError, match="frequency gain"):
         jitter.supply_spectrum([1e4, 1e5], [1e-22, 1e-22], -1.0)
+
+
+def test_kick_deck_starts_from_the_state_and_reads_the_filter_node_at_1_ns():
+    state = {"vbp": 0.3826, "nb": 0.497}
+    deck = rn.kick_deck("h.spice", "c.spice", state, ("cf", "vdd", "vbp"), 0.7, True, 512, 0.483)
+    lines = deck.splitlines()
+    assert "Ven en 0 {vdd}" in lines and "Vvr vr 0 0.483" in lines
+    assert "Vf9 sf9 0 {vdd}" in lines and "Vf8 sf8 0 0" in lines
+    assert ".ic v(xdac.vbp)=0.3826" in lines and ".ic v(xdac.nb)=0.497" in lines
+    assert "alter @c.xdac.cf[ic] = 0.3174" in lines
+    assert lines.index("alter @c.xdac.cf[ic] = 0.3174") < lines.index(rn.KICK_RUN)
+    assert "meas tran filter_node_v find v(xdac.vbp) at=1n" in lines
+    rest = rn.kick_deck("h.spice", "c.spice", state, ("cf", "vdd", "vbp"), 0.7, False, 0, None)
+    assert "Ven en 0 0" in rest and "Cvr vr 0 '1f*wire*cscale'" in rest and "Vvr" not in rest
+    assert rn.filter_node(("cf", "vdd", "vbp")) == rn.filter_node(("cf", "vbp", "0")) == "vbp"
+    with pytest.raises(rn.RingNoiseError, match="joins no node"):
+        rn.filter_node(("cf", "vdd", "vss"))

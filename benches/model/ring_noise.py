@@ -55,6 +55,12 @@ DAC_START     = "tran 5p 3n 2.9n 5p uic"  # the off cells' nodes settle by 2.1 n
 REST_RUN      = "tran 1p 300n 250n 100p uic"
 REST_CAP      = "1e-15"
 REST_SETTLED  = 1e-7
+# A device's internal nodes take no .ic and start at 0 V, so a DAC started from any state moves
+# its filter node within 0.2 ns (+175 uV at tt from rest). A 1 ns run of the DAC alone measures
+# that step, the start moves the filter node by as much the other way, and a second run must
+# then land within KICK_SETTLED of the state.
+KICK_RUN      = "tran 1p 1n 0 5p uic"
+KICK_SETTLED  = 1e-6
 
 
 class RingNoiseError(ValueError):
@@ -192,6 +198,59 @@ echo "dac_rest_done = 1"
 .endc
 .end
 """
+
+
+def kick_deck(header, netlist, state, cap, vdd, en, code, vr):
+    """The DAC alone for 1 ns from `state` ({node: volts} of its own nodes), en and the bits as
+    given and vr held at `vr` (left to the DAC when None)."""
+    ic, charge, figure = rest_start(state, "xdac", cap, vdd)
+    node = filter_node(cap)
+    hold = f"Vvr vr 0 {vr:.9g}" if vr is not None else "Cvr vr 0 '1f*wire*cscale'"
+    return f"""* DAC from a saved state, filter node after 1 ns
+.include {header}
+.include {netlist}
+Vss vss 0 0
+Vdd vdd 0 {{vdd}}
+Ven en 0 {'{vdd}' if en else 0}
+{levels('f', code, 10)}Xdac {bus('f', 9)} en vr vdd vss dco_dac
+{hold}
+{ic}.control
+set num_threads=1
+{charge}
+{KICK_RUN}
+meas tran filter_node_v find v(xdac.{node}) at=1n
+.endc
+.end
+"""
+
+
+def filter_node(cap):
+    nodes = [n for n in cap[1:] if n not in ("vdd", "vss", "0")]
+    if len(nodes) != 1:
+        raise RingNoiseError(f"the filter capacitor {cap[0]} joins no node of the cell's own")
+    return nodes[0]
+
+
+def start_state(header, netlist, folder, name, state, vdd, en=False, code=0, vr=None):
+    """`state` with its filter node moved against the step that the devices' internal nodes put
+    on it, checked by a second run; the CPU seconds; the step (V)."""
+    text = Path(netlist).read_text()
+    cap = filter_cap(text)
+    node = filter_node(cap)
+    charged = filter_charge("xdac", cap[0], 0.0)[0]
+    need = ("filter_node_v", charged)
+    figs, cpu = run(kick_deck(header, netlist, state, cap, vdd, en, code, vr), Path(folder),
+                    f"{name}_kick", need, 0.0)
+    step = figs["filter_node_v"] - state[node]
+    start = dict(state)
+    start[node] = state[node] - step
+    figs, cpu = run(kick_deck(header, netlist, start, cap, vdd, en, code, vr), Path(folder),
+                    f"{name}_kick_check", need, cpu)
+    miss = figs["filter_node_v"] - state[node]
+    if abs(miss) > KICK_SETTLED:
+        raise RingNoiseError(f"{name}: the corrected start misses {node} by {miss * 1e6:.2f} uV "
+                             f"(step {step * 1e6:.1f} uV)")
+    return start, cpu, step
 
 
 def pilot_deck(header, netlist, vdd, band):
@@ -536,15 +595,17 @@ def run(deck, folder, name, need, spent):
     return figs, spent + cpu
 
 
-def rest_state(header, netlist, folder):
-    """{node: volts} of dco_dac's own nodes at rest (en low), and the CPU seconds: every deck
-    that runs the DAC starts from it, since its filter settles over ~20 us."""
+def rest_state(header, netlist, folder, vdd):
+    """{node: volts} to start dco_dac's own nodes from, so that they are at rest (en low) once
+    the devices' internal nodes have charged, and the CPU seconds: every deck that runs the DAC
+    starts from it, since its filter settles over ~20 us."""
     nodes = cell_nodes(Path(netlist).read_text(), "dco_dac")
     cap = filter_cap(Path(netlist).read_text())
     _, cpu = run(rest_deck(header, netlist, nodes, cap), Path(folder), "dac_rest",
                  ("dac_rest_done",), 0.0)
-    watch = [n for n in cap[1:] if n not in ("vdd", "vss", "0")]
-    return dac_rest(Path(folder) / "dac_rest.txt", nodes, watch), cpu
+    rest = dac_rest(Path(folder) / "dac_rest.txt", nodes, [filter_node(cap)])
+    start, more, _ = start_state(header, netlist, folder, "dac_rest", rest, vdd)
+    return start, cpu + more
 
 
 def ring_noise(header, netlist, vdd, band, code, folder, fine_hz_per_code=None, f_guess=4.0e9,
@@ -572,7 +633,7 @@ def ring_noise(header, netlist, vdd, band, code, folder, fine_hz_per_code=None, 
     cap = filter_cap(text)
     cpu = 0.0
     if rest is None:
-        rest, cpu = rest_state(header, netlist, folder)
+        rest, cpu = rest_state(header, netlist, folder, vdd)
     if set(rest) != set(cell_nodes(text, "dco_dac")):
         raise RingNoiseError("the rest state does not hold every node of dco_dac")
 
