@@ -217,7 +217,7 @@ def run_b(pre, div, state, ring, cycles=B_CYCLES, rung=0):
     folder = SD / "b"
     sess = Session(body, folder, "run_b" if rung == 0 else f"run_b.retry{rung}")
     readings, log, codes = [], [], {}
-    # the DAC's filter as the ring state holds it: .ic alone would charge it to -vbp
+    # .ic alone would charge the DAC's filter to -vbp, so it takes the ring state's voltage
     charged, charge = filter_charge(ring, "xdco.xdac", "xtop.xdco.xdac")
     if charged not in figures(sess.cmd(charge)):
         sess.close()

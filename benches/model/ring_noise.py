@@ -42,16 +42,16 @@ START_NS      = 3.5
 STEP_MAX      = "1.25p"           # 200 a period; 0.5 ps moves the ISF by 0.06 at most (tt)
 CHGTOL        = "1e-17"
 NOISE_FREQS   = (1e4, 1e5, 1e6, 1e7, 1e8)
-# The DAC's noise is kept as a table, since its filter's pole lies near 8 kHz: 10 points a
-# decade, beyond the jitter integral's 10 kHz to 125 MHz.
+# The DAC's noise is kept as a table of 10 points a decade beyond the jitter integral's 10 kHz
+# to 125 MHz, since its filter's pole near 8 kHz leaves it no white plus 1/f shape.
 DAC_FREQS     = tuple(1e4 * 10 ** (k / 10) for k in range(51))
 C_FREQ        = 10e9              # where n1's admittance is read as a capacitance
 NODES         = ("xdco.xring.n1", "xdco.xring.n2", "xdco.xring.n3", "xdco.vr")
 DAC_CODES     = (0, 1023)         # the ends, for the LSB current
 DAC_START     = "tran 5p 3n 2.9n 5p uic"  # the off cells' nodes settle by 2.1 ns (ff)
 # DAC at rest (en low). The filter capacitor is open at DC, so the run sets it to 1 fF, and vbp
-# then settles with the mirror gates' own ~13 ns. The last 50 ns are read, over which no node
-# may move more than REST_SETTLED (what is left is then below 0.01 uV).
+# then settles with the mirror gates' own ~13 ns. The last 50 ns are read, over which the
+# filter node may move no more than REST_SETTLED (what is left is then below 0.01 uV).
 REST_RUN      = "tran 1p 300n 250n 100p uic"
 REST_CAP      = "1e-15"
 REST_SETTLED  = 1e-7
