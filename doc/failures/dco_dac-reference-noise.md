@@ -121,7 +121,7 @@ read from its table.
 The ring's own devices stay within 0.3 dB of where they were. The DAC's L at 1 MHz comes 9.4 to
 10.9 dB lower, so the DCO term of the jitter falls by about a factor of three and the jitter
 row's stretch of 4 ps is met at every corner. The DCO now runs slower at a given code, so the
-loop locks at a higher code (at ss one band lower). Bandwidth, lock and relock times stay within
+loop locks at a higher code at tt and ff, and at ss one band up (band 2). Bandwidth, lock and relock times stay within
 their rows. The start's step on vbp read 175, 139 and 226 uV at tt, ss and ff. At ff two DCO
 points (band 0, codes 512 and 1023) stopped on "timestep too small" and ran again at a tighter
 charge tolerance (main's CI run retried the second of them too). CPU-s are on a machine shared
@@ -138,8 +138,8 @@ Nleg at half their fins, and the same three at L = 80 nm. Both lowered Nbase's n
 frequency noise, stayed within 2% (1.62e-8 and 1.61e-8 against 1.64e-8 per sqrt(Hz)), so the
 schematic is unchanged. Vsg rose by only 28 mV and 24 mV: the mirror stays in moderate inversion.
 A current source's drain noise can't fall much below that of its current's shot noise unless its
-overdrive is large: about 0.35 of it in power at 200 mV, where Nbase has about 160 mV of headroom
-at ss. The DAC's noise would have to fall by 7.7 dB to sit below the ring's own, so this is out
+overdrive is large, about 0.35 of it in power at 200 mV by the square law, where Nbase has about
+160 mV of headroom at ss. The DAC's noise would have to fall by 7.9 dB to sit below the ring's own, so this is out
 of reach with this headroom and this current, whatever Nbase's size.
 
 **Still open.** The DAC's noise on vr is above the ring's own at 1 MHz (-86.9 against -94.8 dBc/Hz
