@@ -11,12 +11,21 @@
 * (20-80% rise) and f_clk_ghz over four cycles from 3.6 ns, power_mw over eight cycles from
 * 3.35 ns. benches/outbuf_post.py reads outbuf_wave.txt for edges_off and runt.
 *
+* The DAC's mirror gates sit on a 200 pF filter that the DAC keeps charged while en is low, so the
+* run starts with the filter at its settled voltage, found as the dco bench finds it: a 300 ns
+* pilot with en low and the filter capacitor at 1 fF, then 1 ns with it charged, which corrects
+* for the charge that the start puts on vbp. The supplies are on from t = 0 and every run uses uic.
+*
 * Step: 2 ps at most. A measure that fails voids the run, so no figure stands on an old value.
 * cpu_s is this ngspice process's CPU time from /proc, printed by outbuf_post.py from the
 * "ngspice cpu" line; this ngspice's rusage reports elapsed time only.
 
-Vdd vdd 0 pwl(0 0 20p {vdd})
-Vdo vdo 0 pwl(0 0 20p {vdd})
+* With the supplies on at t = 0 and every node at 0 V, the default abstol and chgtol stopped the
+* pilot at ff on "timestep too small" (node vref) within 50 ps; the loop bench's ring settings run.
+.option abstol=1e-10 chgtol=1e-17
+.param enon=1
+Vdd vdd 0 {vdd}
+Vdo vdo 0 {vdd}
 
 * clock: the DCO near 4.0 GHz
 * Band and fine code come from the DCO bench's tuning table, nearest 4.0 GHz: tt band 8 code 37,
@@ -27,7 +36,8 @@ Vdo vdo 0 pwl(0 0 20p {vdd})
 .param fsel = {vdd < 0.68 ? 99 : (vdd > 0.72 ? 50 : 37)}
 .func bitof(x, k) {floor(x/pow(2, k)) - 2*floor(x/pow(2, k+1))}
 Xdco f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 b5 b4 b3 b2 b1 b0 en ckv vdd 0 dco
-Ren en vdd 1k
+Renu en vdd {enon > 0.5 ? 1k : 1e9}
+Rend en 0 {enon > 0.5 ? 1e9 : 1k}
 Cen en 0 '1f*wire*cscale'
 Cckv ckv 0 '1f*wire*cscale'
 Rbu0 b0 vdd {bitof(bsel,0) > 0.5 ? 1k : 1e9}
@@ -91,7 +101,33 @@ Cload clk_out 0 '40f*cscale'
 Cwire clk_out 0 '1f*wire*cscale'
 
 .control
-tran 2p 7.2n 0 2p
+* ---- filter's settled voltage, en low
+let nbad = 0
+let vbpset = -1
+let vcf = -1
+alterparam enon=0
+reset
+alter @c.xdco.xdac.cf[capacitance] = 1e-15
+tran 1p 300n 0 100p uic
+let vbpset = v(xdco.xdac.vbp)[length(v(vdd))-1]
+let vcf = v(vdd)[length(v(vdd))-1] - vbpset
+destroy all
+reset
+alter @c.xdco.xdac.cf[ic] = $&vcf
+tran 1p 1n 0 100p uic
+let vcf = vcf + v(xdco.xdac.vbp)[length(v(vdd))-1] - vbpset
+destroy all
+if (vcf < 0.1) | (vcf > 0.6)
+  echo "outbuf bench: the filter pilot reads vdd - vbp = $&vcf V"
+  let nbad = nbad + 1
+end
+alterparam enon=1
+reset
+alter @c.xdco.xdac.cf[ic] = $&vcf
+echo "filter_v = $&vcf"
+
+* ---- run
+tran 1p 7.2n 0 2p uic
 meas tran vsup avg v(vdo) from=3.35n to=5.35n > meas.log
 meas tran ido avg i(Vdo) from=3.35n to=5.35n > meas.log
 let half = vsup/2
@@ -115,7 +151,7 @@ let fck = 4/(r5-r1)/1e9
 let slewps = slew/1e-12
 let pmw = -ido*vsup*1e3
 echo "f_clk_ghz = $&fck"
-if (fck > 3.9) & (fck < 4.1)
+if (fck > 3.9) & (fck < 4.1) & (nbad < 0.5)
   echo "duty_pct = $&duty"
   echo "slew_ps = $&slewps"
   echo "power_mw = $&pmw"

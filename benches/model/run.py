@@ -126,7 +126,7 @@ def main():
     band, code = int(cal["band"]), int(round(cal["code_locked"]))
     step = (params.dco_frequency(band, 768) - params.dco_frequency(band, 256)) / 512
     ring = ring_noise(blocks.HEADER, blocks.NETLIST, blocks.VDD, band, code, work / "jitter",
-                      fine_hz_per_code=step, f_guess=F_OUT)
+                      fine_hz_per_code=step, f_guess=F_OUT, rest=tune["rest"])
     a_over_b = cal["alpha"] / cal["beta"]
     est = jitter.estimate(ring, lambda f: lz_closed(k_eff, a_over_b, f, params.t_ref), F_OUT,
                           1 / params.t_ref, params.t_res, step)
