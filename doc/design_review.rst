@@ -143,10 +143,9 @@ review of the landed logic, model and corners.
      - minor
      - L(1 MHz) <= -84 dBc/Hz at tt; 1/f^3 corner <= 1 MHz.
      - ``model`` bench rows ``jitter`` and ``jitter_stretch`` at every corner (an estimate from the
-       ring's ISF and ``.noise``), with ``dco_l_1mhz_dbc`` and ``dco_corner_khz``. The DCO's
-       budget is not met: the DAC's reference branch sets L(1 MHz) near -77 dBc/Hz, the ring's
-       own devices about -94 (``doc/failures/dco_dac-reference-noise.md``); listed in
-       ``signoff/pending`` as ``dco_noise``.
+       ring's ISF and ``.noise``), with ``dco_l_1mhz_dbc`` and ``dco_corner_khz`` (now the ring's
+       own 1/f^3 corner). With the DAC's reference filter (R28) the DCO's budget is met at every
+       corner; before it the DAC's reference branch set L(1 MHz) near -77 dBc/Hz.
    * - R16
      - Band search at mid code lands 0..1 band off; stage counts disagreed.
      - minor
@@ -312,12 +311,66 @@ review of the landed logic, model and corners.
        The ceiling is 20 ps again, within 0.14 ps of a 1 ps run on a conversion.
      - ``tdc`` and ``loop`` benches at ff at the 20 ps ceiling; ``tests/test_tdc_coarse_netlist.py``
        (the netlist has the hold cells and no footer net).
+   * - R28
+     - The DCO's L(1 MHz) read about -77 dBc/Hz against its -84 budget, because the DAC's
+       reference current was mirrored fifteen times into vr with no filter; jitter 4.04 to
+       4.26 ps missed the 4 ps stretch row.
+     - minor
+     - A low-pass between the reference diode and the mirror gates of ``dco_dac``: Rf 100 kOhm
+       and Cf 200 pF, a pole near 8 kHz. A pole at 150 to 470 kHz would let Rf's own noise
+       through, since vbp drives about 24 mS of mirror (``doc/failures/dco_dac-reference-noise.md``).
+       Cf takes about 9,000 um^2 as a MOS gate array. Development runs of the model bench
+       (schematic) read L(1 MHz) -86.3 / -87.4 / -86.5 dBc/Hz and jitter 1.42 / 1.34 / 1.32 ps
+       at tt / ss / ff. The DAC's own noise is still above the ring's (-86.9 against -94.8 at
+       tt): it is now Nbase's and the fine bias path's drain noise, which arises after the
+       filter, and one sizing attempt (half fins, L = 80 nm) left noise over current unchanged.
+     - ``model`` bench ``dco_l_1mhz_dbc``, ``ring_l_1mhz_dbc``, ``jitter_ps`` and its parts at
+       every corner, the rows ``jitter`` and ``jitter_stretch``; ``signoff/pending`` key
+       ``dac_noise`` for the DAC above the ring.
+   * - R29
+     - The TDC's code at its top count settled only by 1.95 ns at ss against 1.5 ns, and with
+       doubled wires at ss it could not be read within the cycle.
+     - minor
+     - SETTLE_FIX
+     - ``tdc`` bench ``range_settled`` at every corner and at wire 2; ``tests/test_tdc_post.py``
+       (a range conversion past the cycle leaves only the range undecided).
+   * - R30
+     - The model's bandwidth depends on the modulation's amplitude, because the TDC quantises
+       (N = 13, tt: 12.7 MHz at 2 ps, 10.4 at 10 ps, 10.0 at 20 ps).
+     - minor
+     - The row is judged at 10 ps, about four LSB, and the README says so; the bandwidth and
+       peaking at 2 and 20 ps are printed beside it and gate nothing. The README says what
+       noise at the TDC's input does to the small-signal gain.
+     - ``model`` bench figures ``bw_mhz_2ps``, ``peaking_db_2ps``, ``bw_mhz_20ps`` and
+       ``peaking_db_20ps`` at every corner; ``tests/test_model.py`` (a 2 ps modulation reads a
+       wider bandwidth than 20 ps).
+   * - R31
+     - The reference spur came from run (b) with one ideal supply for every block and about
+       9 ns of edges, so only the code's dithering can make it.
+     - minor
+     - The figure is given with that supply assumption and its window.
+     - README, results (run (b)); the datasheet, once written.
+   * - W1
+     - The lock point sits a few LSB above a coarse boundary, which decode crosses with the R
+       measured at another cell; the mismatch run held the Vernier alone.
+     - serious
+     - ``tdc_mc`` also draws delvtrand for the coarse cells either side of the lock point's
+       boundary (count 0 to 1 at tt), both residue mux paths, the dummy path and the replica cell
+       that tap_prev adds, on a short deck of those cells with the same 12 seeds, and counts that
+       code in ``dnl_max_lsb``. The development run at tt read 1.36 LSB (seed 5, a missing code;
+       0.73 LSB rms over the seeds), mostly from the mux's one-fin switches, against 0.5; the
+       Vernier alone reads 0.252 (``doc/failures/tdc-boundary-mismatch.md``). No fix yet.
+     - ``tdc_mc`` figures ``boundary_dnl_max_lsb``, ``vernier_dnl_max_lsb`` and ``dnl_max_lsb``,
+       the row ``tdc_dnl`` (listed in ``signoff/pending``); ``tests/test_mismatch.py`` and
+       ``tests/test_tdc_mc_boundary.py``.
    * - W2
      - The simulation ceiling did not add up, and CPU time inflates when CI runs more jobs than
        cores.
      - serious
      - CI's ceiling is 60 min of wall time with everything in it; the conversion's cost is the
-       lever.
+       lever. Measured here, 24 copies of the ``div`` deck at once on 8 cores cost each 14% more
+       CPU than one alone, so the spread of CPU-s between CI runs (up to about 2.7 times) comes
+       from the machine, not from the number of jobs (``doc/failures/loop-sim-cost.md``).
      - ``.ci/run`` wall time; every bench's ``cpu_s``; the loop bench's ``b_points`` and
        ``b_iterations``, which do not inflate with load.
    * - W3
@@ -327,6 +380,15 @@ review of the landed logic, model and corners.
        point; the five near-zero conversions run in the model bench only.
      - ``tdc`` bench ``fine_step_ps``; ``model`` bench ``gain_zero_ratio`` and ``flat_max_lsb``;
        both benches' ``cpu_s``.
+   * - W4
+     - A filter slow enough for R28 takes about 1 us to bias the ring after ``en``, while START
+       gives the DAC 16 ns, so every cold start would end in FAIL.
+     - serious
+     - The reference, its filter and the fine bias stay biased while ``en`` is low; ``en``
+       switches only Nbase's drain, the bit switches and a pull-down on vr. Every deck that runs
+       the DCO starts with the filter at its settled voltage, found with ``en`` low.
+     - ``dco`` bench ``en_settle_error_pct``: the DCO at band 32, code 512, 16 ns after ``en``
+       against 26 ns, 0.0034 / 0.0011 / 0.0000% at tt / ss / ff (development runs, schematic).
    * - W5
      - The split dropped ``ratio_r``, the largest second-tap code and the R1 pair from the
        doubled-wire run.
