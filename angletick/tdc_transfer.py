@@ -41,6 +41,7 @@ class Conversion:
     din: float
     res: float
     lags: list
+    unfinished: str = ""    # why the conversion did not finish in the reference cycle
 
     @property
     def role(self):
@@ -122,10 +123,16 @@ def parse(text):
                        int(round(v[5])), int(round(v[6])), v[7], v[8], lags[k])
         if c.lead not in (0, 1) or c.prev not in (0, 1):
             raise TransferError(f"conversion {k}: lead or tap_prev not 0/1")
-        if abs(c.din) > ABSURD_PS or abs(c.res) > ABSURD_PS:
-            raise TransferError(f"conversion {k}: a start, stop or residue edge is missing")
-        if any(abs(x) > ABSURD_PS for x in c.lags):
-            raise TransferError(f"conversion {k}: a Vernier line stopped")
+        if abs(c.din) > ABSURD_PS:
+            raise TransferError(f"conversion {k}: a start or stop edge is missing")
+        late = ""
+        if abs(c.res) > ABSURD_PS:
+            late = "a residue edge is missing"
+        elif any(abs(x) > ABSURD_PS for x in c.lags):
+            late = "a Vernier line stopped"
+        if late and k != RANGE:
+            raise TransferError(f"conversion {k}: {late}")
+        c.unfinished = late
         convs[k] = c
     if convs[PREV].prev != 1 or any(c.prev for k, c in convs.items() if k != PREV):
         raise TransferError(f"tap_prev must be high in conversion {PREV} alone")
@@ -245,6 +252,10 @@ def figures(text, undecided=None):
     undecided = [] if undecided is None else undecided
     f = {}
 
+    # A range conversion that did not finish in the cycle (its stop comes too late) leaves the
+    # range undecided, and the figures over every conversion are taken over the others.
+    done = {k: c for k, c in convs.items() if not c.unfinished}
+
     def put(names, fn):
         try:
             values = fn()
@@ -268,20 +279,22 @@ def figures(text, undecided=None):
     put(("lead_ok",), lambda: (lead_ok(convs),))
     f["prev_code_max"] = convs[PREV].nf
     put(("position_mismatch",),
-        lambda: (max(abs(math.floor(position(c)) - c.nf2) for c in convs.values()),))
+        lambda: (max(abs(math.floor(position(c)) - c.nf2) for c in done.values()),))
 
     low, high = sorted((c for c in convs.values() if c.role == "pair"), key=lambda c: c.nc)
     f["r1_boundaries_met"] = int(high.nc == low.nc + 1)
     f["r1_res_high_frac"] = low.res / tau
     f["r1_res_low_frac"] = high.res / tau
     if ratio is not None:
-        f["r1_nonmono"] = nonmono(convs, ratio)
-    f["r1_slip_steps"] = slip(convs, tau)
+        f["r1_nonmono"] = nonmono(done, ratio)
+    f["r1_slip_steps"] = slip(done, tau)
 
     # The range conversion is judged as the TDC register reads it on ref falling: at the top count
     # the interval alone is over 1 ns at ss, so its code may settle after the 1.5 ns reading.
     def top():
         r = convs[RANGE]
+        if r.unfinished:
+            raise TransferError(f"the range conversion did not finish in the cycle: {r.unfinished}")
         if r.nc2 != TOP_COUNT or r.lead != 1 or not 0 < r.nf2 < ARBITERS:
             raise TransferError(f"the range conversion read count {r.nc2}, code {r.nf2} at ref "
                                 "falling, not the top count with a residue")

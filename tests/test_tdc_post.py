@@ -136,3 +136,18 @@ def test_ss_wire2_range_not_read_by_ref_falling(capsys):
     assert f["ratio_r"] == pytest.approx(12.79, abs=0.01)
     assert f["r1_res_high_frac"] == pytest.approx(1.07, abs=0.01)
     assert f["r1_slip_steps"] < 0.1
+
+
+def test_ss_wire2_range_past_the_cycle(capsys):
+    # the range conversion did not finish before the clear: its range figures are undecided with
+    # the reason, and every other figure is printed as in the run it came from
+    assert tdc_post.main(["tdc_post.py", str(CASES / "ss_wire2_range_past_cycle.log")]) == 1
+    out = capsys.readouterr()
+    f = figures_of(out.out)
+    assert "range_ps" not in f and "range_settled" not in f
+    assert "range_ps, range_settled: the range conversion did not finish in the cycle" in out.err
+    assert f["fine_step_ps"] == pytest.approx(3.543, abs=0.001)
+    assert f["ratio_r"] == pytest.approx(12.79, abs=0.01)
+    assert f["r1_slip_steps"] < 0.1
+    assert f["settled"] == 1
+    assert f["cpu_s"] == pytest.approx(1711.4)

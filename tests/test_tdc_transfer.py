@@ -288,6 +288,53 @@ def test_range_not_read_by_ref_falling_is_undecided():
     assert any(u.startswith("range_ps") for u in undecided)
 
 
+def range_past_the_cycle(prefix, index, value="3975.0"):
+    """An ss log whose range conversion ran past the cycle: a lag or the residue reads an edge of
+    the next conversion, about 4 ns later."""
+    return replace_field(deck_log(tau=SS_TAU, steps=SS_STEPS), f"{prefix} 4 ", index, value)
+
+
+@pytest.mark.parametrize("lag", [0, 11, 24])
+def test_range_past_the_cycle_leaves_the_others(lag):
+    # as with doubled wires at ss: lag node `lag` of the range conversion reads the next edge
+    undecided = []
+    f = transfer.figures(range_past_the_cycle("tdclag", 2 + lag), undecided)
+    assert "range_ps" not in f and "range_settled" not in f
+    assert undecided == ["range_ps, range_settled: the range conversion did not finish in the "
+                         "cycle: a Vernier line stopped"]
+    assert f["fine_step_ps"] == pytest.approx(SS_STEPS[0], rel=1e-3)
+    assert f["ratio_r"] == pytest.approx(SS_TAU / SS_STEPS[0], rel=1e-6)
+    assert f["r1_slip_steps"] == pytest.approx(0.0, abs=1e-3)
+    assert f["r1_nonmono"] == 0 and f["position_mismatch"] == 0 and f["settled"] == 1
+
+
+@pytest.mark.parametrize("value", ["3975.0", "-3975.0", "1e12"])
+def test_range_residue_missing_leaves_the_others(value):
+    undecided = []
+    f = transfer.figures(range_past_the_cycle("tdcrun", 10, value), undecided)
+    assert "range_ps" not in f and "fine_step_ps" in f and "r1_slip_steps" in f
+    assert undecided == ["range_ps, range_settled: the range conversion did not finish in the "
+                         "cycle: a residue edge is missing"]
+
+
+def test_range_past_the_cycle_still_shows_a_slip():
+    # the figures over every conversion leave the unfinished one out and still see a slip
+    text = range_past_the_cycle("tdclag", 20)
+    line = [l for l in text.splitlines() if l.startswith("tdcrun 1 ")][0]
+    f = line.split()
+    f[4] = f[6] = str(int(f[4]) - 1)
+    figs = transfer.figures(text.replace(line, " ".join(f)), [])
+    assert figs["r1_slip_steps"] == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("k", [0, 1, 3, 5])
+@pytest.mark.parametrize("prefix, index", [("tdclag", 20), ("tdcrun", 10)])
+def test_other_conversion_past_the_cycle_fails(k, prefix, index):
+    # only the range conversion may run past the cycle; elsewhere it is a broken log
+    with pytest.raises(transfer.TransferError, match=f"conversion {k}"):
+        transfer.figures(replace_field(deck_log(), f"{prefix} {k} ", index, "3975.0"))
+
+
 # ---- the model bench's sweep ------------------------------------------------------------------
 
 SWEEP = (-10.0, -5.0, 0.0, 5.0, 10.0)
