@@ -289,7 +289,7 @@ resume
 * The range conversion is judged on the 1.95 ns counts, the last before the TDC register samples
 * on ref falling: its interval alone is over 1 ns at ss, so its fine code can come after 1.5 ns. The
 * coarse line's stop does not cut it short, because the line runs until the replica line started
-* by stop has run its length, so tap 39 (the residue tap of count 34) still rises.
+* by stop has run its length, so tap 38 (the residue tap of count 34) still rises.
 foreach k 0 1 2 3 4 5
   let ta = tref[$k]
   let t1 = tref[$k] + 1.5e-9

@@ -5,9 +5,9 @@
 * --------------------------------------------------------------------------------------------------
 * tdc
 * --------------------------------------------------------------------------------------------------
-* The residue mux takes tap[j+5] for a count j, so the select has 5*tau_c after the sampling
-* instant to settle, and 35 counts carry a residue. A count above 34 reads as saturated. With
-* tap_prev the extra coarse step is added on the dummy side (sdly[6]), so res_a keeps the select
+* The residue mux takes tap[j+4] for a count j, so the select and the strobe have 4*tau_c after
+* the sampling instant, and 35 counts carry a residue. A count above 34 reads as saturated. With
+* tap_prev the extra coarse step is added on the dummy side (sdly[5]), so res_a keeps the select
 * and strobe timing of a normal reading. The loop reads e = count(q_c)*R + count(q_f) - 3, with R
 * measured through tap_prev.
 .subckt tdc start stop clr tap_prev q_c[39] q_c[38] q_c[37] q_c[36] q_c[35] q_c[34] q_c[33] q_c[32]

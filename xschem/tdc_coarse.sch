@@ -83,7 +83,7 @@ C {lab_pin.sym} 420 470 0 0 {name=l47 lab=ckb}
 C {lab_pin.sym} 380 500 0 0 {name=l48 lab=k2}
 C {lab_pin.sym} 420 530 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 420 500 0 0 {name=l50 lab=vdd}
-T {6 fins: 80 latch clock gates and 1 fF; its fall samples the taps} 460 540 0 0 0.15 0.15 {}
+T {6 fins: 80 latch clock gates, the strobe gate and 1 fF; its fall samples the taps} 460 540 0 0 0.15 0.15 {}
 C {nfet.sym} 800 500 0 0 {name=Nk3n model=nmos_rvt l=20n nfin=6}
 C {lab_pin.sym} 820 470 0 0 {name=l51 lab=ckb}
 C {lab_pin.sym} 780 500 0 0 {name=l52 lab=k2}
@@ -136,52 +136,22 @@ C {lab_pin.sym} 1600 1000 0 0 {name=l83 lab=sd1}
 C {wload.sym} 2000 1000 0 0 {name=C8 c=0.15f}
 C {lab_pin.sym} 2000 1000 0 0 {name=l84 lab=sd2}
 T {select-valid strobe} 0 1150 0 0 0.3 0.3 {}
-C {pfet.sym} 0 1250 0 0 {name=Nt1p model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 20 1220 0 0 {name=l85 lab=t1}
-C {lab_pin.sym} -20 1250 0 0 {name=l86 lab=ck}
-C {lab_pin.sym} 20 1280 0 0 {name=l87 lab=vdd}
-C {lab_pin.sym} 20 1250 0 0 {name=l88 lab=vdd}
-T {strobe from ck: the depth of the latch and decode path} 60 1290 0 0 0.15 0.15 {}
-C {nfet.sym} 400 1250 0 0 {name=Nt1n model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 420 1220 0 0 {name=l89 lab=t1}
-C {lab_pin.sym} 380 1250 0 0 {name=l90 lab=ck}
-C {lab_pin.sym} 420 1280 0 0 {name=l91 lab=vss}
-C {lab_pin.sym} 420 1250 0 0 {name=l92 lab=vss}
-C {pfet.sym} 800 1250 0 0 {name=Nt2p model=pmos_rvt l=40n nfin=1}
-C {lab_pin.sym} 820 1220 0 0 {name=l93 lab=t2}
-C {lab_pin.sym} 780 1250 0 0 {name=l94 lab=t1}
-C {lab_pin.sym} 820 1280 0 0 {name=l95 lab=vdd}
-C {lab_pin.sym} 820 1250 0 0 {name=l96 lab=vdd}
-C {nfet.sym} 1200 1250 0 0 {name=Nt2n model=nmos_rvt l=40n nfin=1}
-C {lab_pin.sym} 1220 1220 0 0 {name=l97 lab=t2}
-C {lab_pin.sym} 1180 1250 0 0 {name=l98 lab=t1}
-C {lab_pin.sym} 1220 1280 0 0 {name=l99 lab=vss}
-C {lab_pin.sym} 1220 1250 0 0 {name=l100 lab=vss}
-C {pfet.sym} 1600 1250 0 0 {name=Nt3p model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 1620 1220 0 0 {name=l101 lab=t3}
-C {lab_pin.sym} 1580 1250 0 0 {name=l102 lab=t2}
-C {lab_pin.sym} 1620 1280 0 0 {name=l103 lab=vdd}
-C {lab_pin.sym} 1620 1250 0 0 {name=l104 lab=vdd}
-C {nfet.sym} 2000 1250 0 0 {name=Nt3n model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 2020 1220 0 0 {name=l105 lab=t3}
-C {lab_pin.sym} 1980 1250 0 0 {name=l106 lab=t2}
-C {lab_pin.sym} 2020 1280 0 0 {name=l107 lab=vss}
-C {lab_pin.sym} 2020 1250 0 0 {name=l108 lab=vss}
-C {pfet.sym} 2400 1250 0 0 {name=Nt4p model=pmos_rvt l=20n nfin=2}
+T {strobe from ckb: opens after the select settles and before the earliest tap j+4} 60 1290 0 0 0.15 0.15 {}
+C {pfet.sym} 2400 1250 0 0 {name=Nt4p model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 2420 1220 0 0 {name=l109 lab=t4p}
 C {lab_pin.sym} 2380 1250 0 0 {name=l110 lab=clr}
 C {lab_pin.sym} 2420 1280 0 0 {name=l111 lab=vdd}
 C {lab_pin.sym} 2420 1250 0 0 {name=l112 lab=vdd}
 T {clr closes the strobe at once: the mux node precharges and res_a and res_b fall with the rest of the clear} 2460 1290 0 0 0.15 0.15 {}
-C {pfet.sym} 0 1500 0 0 {name=Nt4q model=pmos_rvt l=20n nfin=2}
+C {pfet.sym} 0 1500 0 0 {name=Nt4q model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 20 1470 0 0 {name=l113 lab=t4}
-C {lab_pin.sym} -20 1500 0 0 {name=l114 lab=t3}
+C {lab_pin.sym} -20 1500 0 0 {name=l114 lab=ckb}
 C {lab_pin.sym} 20 1530 0 0 {name=l115 lab=t4p}
 C {lab_pin.sym} 20 1500 0 0 {name=l116 lab=vdd}
-T {2 fins in series: the opening edge as with one inverter fin} 60 1540 0 0 0.15 0.15 {}
+T {1 fin in series: a slow opening edge sets the strobe about half a coarse step later} 60 1540 0 0 0.15 0.15 {}
 C {nfet.sym} 400 1500 0 0 {name=Nt4n model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 420 1470 0 0 {name=l117 lab=t4}
-C {lab_pin.sym} 380 1500 0 0 {name=l118 lab=t3}
+C {lab_pin.sym} 380 1500 0 0 {name=l118 lab=ckb}
 C {lab_pin.sym} 420 1530 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 420 1500 0 0 {name=l120 lab=vss}
 C {nfet.sym} 800 1500 0 0 {name=Nt4c model=nmos_rvt l=20n nfin=1}
@@ -200,12 +170,6 @@ C {lab_pin.sym} 1620 1470 0 0 {name=l129 lab=stbn}
 C {lab_pin.sym} 1580 1500 0 0 {name=l130 lab=t4}
 C {lab_pin.sym} 1620 1530 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 1620 1500 0 0 {name=l132 lab=vss}
-C {wload.sym} 2000 1500 0 0 {name=C9 c=0.15f}
-C {lab_pin.sym} 2000 1500 0 0 {name=l133 lab=t1}
-C {wload.sym} 2400 1500 0 0 {name=C10 c=0.15f}
-C {lab_pin.sym} 2400 1500 0 0 {name=l134 lab=t2}
-C {wload.sym} 0 1750 0 0 {name=C11 c=0.15f}
-C {lab_pin.sym} 0 1750 0 0 {name=l135 lab=t3}
 C {wload.sym} 400 1750 0 0 {name=C12 c=0.15f}
 C {lab_pin.sym} 400 1750 0 0 {name=l136 lab=t4p}
 C {wload.sym} 800 1750 0 0 {name=C13 c=0.15f}
@@ -522,7 +486,7 @@ C {lab_pin.sym} 1940 4230 0 0 {name=l458 lab=sdly[6]}
 C {lab_pin.sym} 1940 4250 0 0 {name=l459 lab=clr}
 C {lab_pin.sym} 1940 4270 0 0 {name=l461 lab=vdd}
 C {lab_pin.sym} 1940 4290 0 0 {name=l462 lab=vss}
-T {replica cell 7: with tap_prev the dummy side takes sdly[6], one cell later} 2050 4190 0 0 0.15 0.15 {}
+T {replica cell 7: loaded as a tap, it delays the line stop one cell} 2050 4190 0 0 0.15 0.15 {}
 C {tdc_coarse_lload.sym} 2400 4250 0 0 {name=XRL6}
 C {lab_pin.sym} 2340 4210 0 0 {name=l463 lab=sdly[6]}
 C {lab_pin.sym} 2340 4230 0 0 {name=l464 lab=vdd}
@@ -542,7 +506,7 @@ C {lab_pin.sym} 20 4720 0 0 {name=l478 lab=run}
 C {lab_pin.sym} -20 4750 0 0 {name=l479 lab=rend}
 C {lab_pin.sym} 20 4780 0 0 {name=l480 lab=vdd}
 C {lab_pin.sym} 20 4750 0 0 {name=l481 lab=vdd}
-T {run falls when the replica ends, about 3 cells past the last tap that can be selected; clr restarts it} 60 4790 0 0 0.15 0.15 {}
+T {run falls when the replica ends, about 4 cells past the last tap that can be selected; clr restarts it} 60 4790 0 0 0.15 0.15 {}
 C {nfet.sym} 400 4750 0 0 {name=Nsn model=nmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 420 4720 0 0 {name=l482 lab=run}
 C {lab_pin.sym} 380 4750 0 0 {name=l483 lab=rend}

@@ -307,8 +307,8 @@ C {lab_pin.sym} -60 1520 0 0 {name=l244 lab=hot0}
 C {lab_pin.sym} -60 1540 0 0 {name=l245 lab=vdd}
 C {lab_pin.sym} -60 1560 0 0 {name=l246 lab=vss}
 T {count 0: the latch before it reads 1, its complement tied low} 50 1440 0 0 0.15 0.15 {}
-C {tdc_sel_sw.sym} 400 1500 0 0 {name=XS5}
-C {lab_pin.sym} 340 1460 0 0 {name=l247 lab=tap[5]}
+C {tdc_sel_sw.sym} 400 1500 0 0 {name=XS4}
+C {lab_pin.sym} 340 1460 0 0 {name=l247 lab=tap[4]}
 C {lab_pin.sym} 340 1480 0 0 {name=l248 lab=hot0}
 C {lab_pin.sym} 340 1500 0 0 {name=l249 lab=mx}
 C {lab_pin.sym} 340 1520 0 0 {name=l250 lab=vdd}
@@ -320,8 +320,8 @@ C {lab_pin.sym} 740 1500 0 0 {name=l254 lab=qb1}
 C {lab_pin.sym} 740 1520 0 0 {name=l255 lab=hot1}
 C {lab_pin.sym} 740 1540 0 0 {name=l256 lab=vdd}
 C {lab_pin.sym} 740 1560 0 0 {name=l257 lab=vss}
-C {tdc_sel_sw.sym} 1200 1500 0 0 {name=XS6}
-C {lab_pin.sym} 1140 1460 0 0 {name=l258 lab=tap[6]}
+C {tdc_sel_sw.sym} 1200 1500 0 0 {name=XS5}
+C {lab_pin.sym} 1140 1460 0 0 {name=l258 lab=tap[5]}
 C {lab_pin.sym} 1140 1480 0 0 {name=l259 lab=hot1}
 C {lab_pin.sym} 1140 1500 0 0 {name=l260 lab=mx}
 C {lab_pin.sym} 1140 1520 0 0 {name=l261 lab=vdd}
@@ -333,8 +333,8 @@ C {lab_pin.sym} 1540 1500 0 0 {name=l265 lab=qb2}
 C {lab_pin.sym} 1540 1520 0 0 {name=l266 lab=hot2}
 C {lab_pin.sym} 1540 1540 0 0 {name=l267 lab=vdd}
 C {lab_pin.sym} 1540 1560 0 0 {name=l268 lab=vss}
-C {tdc_sel_sw.sym} 2000 1500 0 0 {name=XS7}
-C {lab_pin.sym} 1940 1460 0 0 {name=l269 lab=tap[7]}
+C {tdc_sel_sw.sym} 2000 1500 0 0 {name=XS6}
+C {lab_pin.sym} 1940 1460 0 0 {name=l269 lab=tap[6]}
 C {lab_pin.sym} 1940 1480 0 0 {name=l270 lab=hot2}
 C {lab_pin.sym} 1940 1500 0 0 {name=l271 lab=mx}
 C {lab_pin.sym} 1940 1520 0 0 {name=l272 lab=vdd}
@@ -346,8 +346,8 @@ C {lab_pin.sym} 2340 1500 0 0 {name=l276 lab=qb3}
 C {lab_pin.sym} 2340 1520 0 0 {name=l277 lab=hot3}
 C {lab_pin.sym} 2340 1540 0 0 {name=l278 lab=vdd}
 C {lab_pin.sym} 2340 1560 0 0 {name=l279 lab=vss}
-C {tdc_sel_sw.sym} 0 1750 0 0 {name=XS8}
-C {lab_pin.sym} -60 1710 0 0 {name=l280 lab=tap[8]}
+C {tdc_sel_sw.sym} 0 1750 0 0 {name=XS7}
+C {lab_pin.sym} -60 1710 0 0 {name=l280 lab=tap[7]}
 C {lab_pin.sym} -60 1730 0 0 {name=l281 lab=hot3}
 C {lab_pin.sym} -60 1750 0 0 {name=l282 lab=mx}
 C {lab_pin.sym} -60 1770 0 0 {name=l283 lab=vdd}
@@ -359,8 +359,8 @@ C {lab_pin.sym} 340 1750 0 0 {name=l287 lab=qb4}
 C {lab_pin.sym} 340 1770 0 0 {name=l288 lab=hot4}
 C {lab_pin.sym} 340 1790 0 0 {name=l289 lab=vdd}
 C {lab_pin.sym} 340 1810 0 0 {name=l290 lab=vss}
-C {tdc_sel_sw.sym} 800 1750 0 0 {name=XS9}
-C {lab_pin.sym} 740 1710 0 0 {name=l291 lab=tap[9]}
+C {tdc_sel_sw.sym} 800 1750 0 0 {name=XS8}
+C {lab_pin.sym} 740 1710 0 0 {name=l291 lab=tap[8]}
 C {lab_pin.sym} 740 1730 0 0 {name=l292 lab=hot4}
 C {lab_pin.sym} 740 1750 0 0 {name=l293 lab=mx}
 C {lab_pin.sym} 740 1770 0 0 {name=l294 lab=vdd}
@@ -372,8 +372,8 @@ C {lab_pin.sym} 1140 1750 0 0 {name=l298 lab=qb5}
 C {lab_pin.sym} 1140 1770 0 0 {name=l299 lab=hot5}
 C {lab_pin.sym} 1140 1790 0 0 {name=l300 lab=vdd}
 C {lab_pin.sym} 1140 1810 0 0 {name=l301 lab=vss}
-C {tdc_sel_sw.sym} 1600 1750 0 0 {name=XS10}
-C {lab_pin.sym} 1540 1710 0 0 {name=l302 lab=tap[10]}
+C {tdc_sel_sw.sym} 1600 1750 0 0 {name=XS9}
+C {lab_pin.sym} 1540 1710 0 0 {name=l302 lab=tap[9]}
 C {lab_pin.sym} 1540 1730 0 0 {name=l303 lab=hot5}
 C {lab_pin.sym} 1540 1750 0 0 {name=l304 lab=mx}
 C {lab_pin.sym} 1540 1770 0 0 {name=l305 lab=vdd}
@@ -385,8 +385,8 @@ C {lab_pin.sym} 1940 1750 0 0 {name=l309 lab=qb6}
 C {lab_pin.sym} 1940 1770 0 0 {name=l310 lab=hot6}
 C {lab_pin.sym} 1940 1790 0 0 {name=l311 lab=vdd}
 C {lab_pin.sym} 1940 1810 0 0 {name=l312 lab=vss}
-C {tdc_sel_sw.sym} 2400 1750 0 0 {name=XS11}
-C {lab_pin.sym} 2340 1710 0 0 {name=l313 lab=tap[11]}
+C {tdc_sel_sw.sym} 2400 1750 0 0 {name=XS10}
+C {lab_pin.sym} 2340 1710 0 0 {name=l313 lab=tap[10]}
 C {lab_pin.sym} 2340 1730 0 0 {name=l314 lab=hot6}
 C {lab_pin.sym} 2340 1750 0 0 {name=l315 lab=mx}
 C {lab_pin.sym} 2340 1770 0 0 {name=l316 lab=vdd}
@@ -398,8 +398,8 @@ C {lab_pin.sym} -60 2000 0 0 {name=l320 lab=qb7}
 C {lab_pin.sym} -60 2020 0 0 {name=l321 lab=hot7}
 C {lab_pin.sym} -60 2040 0 0 {name=l322 lab=vdd}
 C {lab_pin.sym} -60 2060 0 0 {name=l323 lab=vss}
-C {tdc_sel_sw.sym} 400 2000 0 0 {name=XS12}
-C {lab_pin.sym} 340 1960 0 0 {name=l324 lab=tap[12]}
+C {tdc_sel_sw.sym} 400 2000 0 0 {name=XS11}
+C {lab_pin.sym} 340 1960 0 0 {name=l324 lab=tap[11]}
 C {lab_pin.sym} 340 1980 0 0 {name=l325 lab=hot7}
 C {lab_pin.sym} 340 2000 0 0 {name=l326 lab=mx}
 C {lab_pin.sym} 340 2020 0 0 {name=l327 lab=vdd}
@@ -411,8 +411,8 @@ C {lab_pin.sym} 740 2000 0 0 {name=l331 lab=qb8}
 C {lab_pin.sym} 740 2020 0 0 {name=l332 lab=hot8}
 C {lab_pin.sym} 740 2040 0 0 {name=l333 lab=vdd}
 C {lab_pin.sym} 740 2060 0 0 {name=l334 lab=vss}
-C {tdc_sel_sw.sym} 1200 2000 0 0 {name=XS13}
-C {lab_pin.sym} 1140 1960 0 0 {name=l335 lab=tap[13]}
+C {tdc_sel_sw.sym} 1200 2000 0 0 {name=XS12}
+C {lab_pin.sym} 1140 1960 0 0 {name=l335 lab=tap[12]}
 C {lab_pin.sym} 1140 1980 0 0 {name=l336 lab=hot8}
 C {lab_pin.sym} 1140 2000 0 0 {name=l337 lab=mx}
 C {lab_pin.sym} 1140 2020 0 0 {name=l338 lab=vdd}
@@ -424,8 +424,8 @@ C {lab_pin.sym} 1540 2000 0 0 {name=l342 lab=qb9}
 C {lab_pin.sym} 1540 2020 0 0 {name=l343 lab=hot9}
 C {lab_pin.sym} 1540 2040 0 0 {name=l344 lab=vdd}
 C {lab_pin.sym} 1540 2060 0 0 {name=l345 lab=vss}
-C {tdc_sel_sw.sym} 2000 2000 0 0 {name=XS14}
-C {lab_pin.sym} 1940 1960 0 0 {name=l346 lab=tap[14]}
+C {tdc_sel_sw.sym} 2000 2000 0 0 {name=XS13}
+C {lab_pin.sym} 1940 1960 0 0 {name=l346 lab=tap[13]}
 C {lab_pin.sym} 1940 1980 0 0 {name=l347 lab=hot9}
 C {lab_pin.sym} 1940 2000 0 0 {name=l348 lab=mx}
 C {lab_pin.sym} 1940 2020 0 0 {name=l349 lab=vdd}
@@ -437,8 +437,8 @@ C {lab_pin.sym} 2340 2000 0 0 {name=l353 lab=qb10}
 C {lab_pin.sym} 2340 2020 0 0 {name=l354 lab=hot10}
 C {lab_pin.sym} 2340 2040 0 0 {name=l355 lab=vdd}
 C {lab_pin.sym} 2340 2060 0 0 {name=l356 lab=vss}
-C {tdc_sel_sw.sym} 0 2250 0 0 {name=XS15}
-C {lab_pin.sym} -60 2210 0 0 {name=l357 lab=tap[15]}
+C {tdc_sel_sw.sym} 0 2250 0 0 {name=XS14}
+C {lab_pin.sym} -60 2210 0 0 {name=l357 lab=tap[14]}
 C {lab_pin.sym} -60 2230 0 0 {name=l358 lab=hot10}
 C {lab_pin.sym} -60 2250 0 0 {name=l359 lab=mx}
 C {lab_pin.sym} -60 2270 0 0 {name=l360 lab=vdd}
@@ -450,8 +450,8 @@ C {lab_pin.sym} 340 2250 0 0 {name=l364 lab=qb11}
 C {lab_pin.sym} 340 2270 0 0 {name=l365 lab=hot11}
 C {lab_pin.sym} 340 2290 0 0 {name=l366 lab=vdd}
 C {lab_pin.sym} 340 2310 0 0 {name=l367 lab=vss}
-C {tdc_sel_sw.sym} 800 2250 0 0 {name=XS16}
-C {lab_pin.sym} 740 2210 0 0 {name=l368 lab=tap[16]}
+C {tdc_sel_sw.sym} 800 2250 0 0 {name=XS15}
+C {lab_pin.sym} 740 2210 0 0 {name=l368 lab=tap[15]}
 C {lab_pin.sym} 740 2230 0 0 {name=l369 lab=hot11}
 C {lab_pin.sym} 740 2250 0 0 {name=l370 lab=mx}
 C {lab_pin.sym} 740 2270 0 0 {name=l371 lab=vdd}
@@ -463,8 +463,8 @@ C {lab_pin.sym} 1140 2250 0 0 {name=l375 lab=qb12}
 C {lab_pin.sym} 1140 2270 0 0 {name=l376 lab=hot12}
 C {lab_pin.sym} 1140 2290 0 0 {name=l377 lab=vdd}
 C {lab_pin.sym} 1140 2310 0 0 {name=l378 lab=vss}
-C {tdc_sel_sw.sym} 1600 2250 0 0 {name=XS17}
-C {lab_pin.sym} 1540 2210 0 0 {name=l379 lab=tap[17]}
+C {tdc_sel_sw.sym} 1600 2250 0 0 {name=XS16}
+C {lab_pin.sym} 1540 2210 0 0 {name=l379 lab=tap[16]}
 C {lab_pin.sym} 1540 2230 0 0 {name=l380 lab=hot12}
 C {lab_pin.sym} 1540 2250 0 0 {name=l381 lab=mx}
 C {lab_pin.sym} 1540 2270 0 0 {name=l382 lab=vdd}
@@ -476,8 +476,8 @@ C {lab_pin.sym} 1940 2250 0 0 {name=l386 lab=qb13}
 C {lab_pin.sym} 1940 2270 0 0 {name=l387 lab=hot13}
 C {lab_pin.sym} 1940 2290 0 0 {name=l388 lab=vdd}
 C {lab_pin.sym} 1940 2310 0 0 {name=l389 lab=vss}
-C {tdc_sel_sw.sym} 2400 2250 0 0 {name=XS18}
-C {lab_pin.sym} 2340 2210 0 0 {name=l390 lab=tap[18]}
+C {tdc_sel_sw.sym} 2400 2250 0 0 {name=XS17}
+C {lab_pin.sym} 2340 2210 0 0 {name=l390 lab=tap[17]}
 C {lab_pin.sym} 2340 2230 0 0 {name=l391 lab=hot13}
 C {lab_pin.sym} 2340 2250 0 0 {name=l392 lab=mx}
 C {lab_pin.sym} 2340 2270 0 0 {name=l393 lab=vdd}
@@ -489,8 +489,8 @@ C {lab_pin.sym} -60 2500 0 0 {name=l397 lab=qb14}
 C {lab_pin.sym} -60 2520 0 0 {name=l398 lab=hot14}
 C {lab_pin.sym} -60 2540 0 0 {name=l399 lab=vdd}
 C {lab_pin.sym} -60 2560 0 0 {name=l400 lab=vss}
-C {tdc_sel_sw.sym} 400 2500 0 0 {name=XS19}
-C {lab_pin.sym} 340 2460 0 0 {name=l401 lab=tap[19]}
+C {tdc_sel_sw.sym} 400 2500 0 0 {name=XS18}
+C {lab_pin.sym} 340 2460 0 0 {name=l401 lab=tap[18]}
 C {lab_pin.sym} 340 2480 0 0 {name=l402 lab=hot14}
 C {lab_pin.sym} 340 2500 0 0 {name=l403 lab=mx}
 C {lab_pin.sym} 340 2520 0 0 {name=l404 lab=vdd}
@@ -502,8 +502,8 @@ C {lab_pin.sym} 740 2500 0 0 {name=l408 lab=qb15}
 C {lab_pin.sym} 740 2520 0 0 {name=l409 lab=hot15}
 C {lab_pin.sym} 740 2540 0 0 {name=l410 lab=vdd}
 C {lab_pin.sym} 740 2560 0 0 {name=l411 lab=vss}
-C {tdc_sel_sw.sym} 1200 2500 0 0 {name=XS20}
-C {lab_pin.sym} 1140 2460 0 0 {name=l412 lab=tap[20]}
+C {tdc_sel_sw.sym} 1200 2500 0 0 {name=XS19}
+C {lab_pin.sym} 1140 2460 0 0 {name=l412 lab=tap[19]}
 C {lab_pin.sym} 1140 2480 0 0 {name=l413 lab=hot15}
 C {lab_pin.sym} 1140 2500 0 0 {name=l414 lab=mx}
 C {lab_pin.sym} 1140 2520 0 0 {name=l415 lab=vdd}
@@ -515,8 +515,8 @@ C {lab_pin.sym} 1540 2500 0 0 {name=l419 lab=qb16}
 C {lab_pin.sym} 1540 2520 0 0 {name=l420 lab=hot16}
 C {lab_pin.sym} 1540 2540 0 0 {name=l421 lab=vdd}
 C {lab_pin.sym} 1540 2560 0 0 {name=l422 lab=vss}
-C {tdc_sel_sw.sym} 2000 2500 0 0 {name=XS21}
-C {lab_pin.sym} 1940 2460 0 0 {name=l423 lab=tap[21]}
+C {tdc_sel_sw.sym} 2000 2500 0 0 {name=XS20}
+C {lab_pin.sym} 1940 2460 0 0 {name=l423 lab=tap[20]}
 C {lab_pin.sym} 1940 2480 0 0 {name=l424 lab=hot16}
 C {lab_pin.sym} 1940 2500 0 0 {name=l425 lab=mx}
 C {lab_pin.sym} 1940 2520 0 0 {name=l426 lab=vdd}
@@ -528,8 +528,8 @@ C {lab_pin.sym} 2340 2500 0 0 {name=l430 lab=qb17}
 C {lab_pin.sym} 2340 2520 0 0 {name=l431 lab=hot17}
 C {lab_pin.sym} 2340 2540 0 0 {name=l432 lab=vdd}
 C {lab_pin.sym} 2340 2560 0 0 {name=l433 lab=vss}
-C {tdc_sel_sw.sym} 0 2750 0 0 {name=XS22}
-C {lab_pin.sym} -60 2710 0 0 {name=l434 lab=tap[22]}
+C {tdc_sel_sw.sym} 0 2750 0 0 {name=XS21}
+C {lab_pin.sym} -60 2710 0 0 {name=l434 lab=tap[21]}
 C {lab_pin.sym} -60 2730 0 0 {name=l435 lab=hot17}
 C {lab_pin.sym} -60 2750 0 0 {name=l436 lab=mx}
 C {lab_pin.sym} -60 2770 0 0 {name=l437 lab=vdd}
@@ -541,8 +541,8 @@ C {lab_pin.sym} 340 2750 0 0 {name=l441 lab=qb18}
 C {lab_pin.sym} 340 2770 0 0 {name=l442 lab=hot18}
 C {lab_pin.sym} 340 2790 0 0 {name=l443 lab=vdd}
 C {lab_pin.sym} 340 2810 0 0 {name=l444 lab=vss}
-C {tdc_sel_sw.sym} 800 2750 0 0 {name=XS23}
-C {lab_pin.sym} 740 2710 0 0 {name=l445 lab=tap[23]}
+C {tdc_sel_sw.sym} 800 2750 0 0 {name=XS22}
+C {lab_pin.sym} 740 2710 0 0 {name=l445 lab=tap[22]}
 C {lab_pin.sym} 740 2730 0 0 {name=l446 lab=hot18}
 C {lab_pin.sym} 740 2750 0 0 {name=l447 lab=mx}
 C {lab_pin.sym} 740 2770 0 0 {name=l448 lab=vdd}
@@ -554,8 +554,8 @@ C {lab_pin.sym} 1140 2750 0 0 {name=l452 lab=qb19}
 C {lab_pin.sym} 1140 2770 0 0 {name=l453 lab=hot19}
 C {lab_pin.sym} 1140 2790 0 0 {name=l454 lab=vdd}
 C {lab_pin.sym} 1140 2810 0 0 {name=l455 lab=vss}
-C {tdc_sel_sw.sym} 1600 2750 0 0 {name=XS24}
-C {lab_pin.sym} 1540 2710 0 0 {name=l456 lab=tap[24]}
+C {tdc_sel_sw.sym} 1600 2750 0 0 {name=XS23}
+C {lab_pin.sym} 1540 2710 0 0 {name=l456 lab=tap[23]}
 C {lab_pin.sym} 1540 2730 0 0 {name=l457 lab=hot19}
 C {lab_pin.sym} 1540 2750 0 0 {name=l458 lab=mx}
 C {lab_pin.sym} 1540 2770 0 0 {name=l459 lab=vdd}
@@ -567,8 +567,8 @@ C {lab_pin.sym} 1940 2750 0 0 {name=l463 lab=qb20}
 C {lab_pin.sym} 1940 2770 0 0 {name=l464 lab=hot20}
 C {lab_pin.sym} 1940 2790 0 0 {name=l465 lab=vdd}
 C {lab_pin.sym} 1940 2810 0 0 {name=l466 lab=vss}
-C {tdc_sel_sw.sym} 2400 2750 0 0 {name=XS25}
-C {lab_pin.sym} 2340 2710 0 0 {name=l467 lab=tap[25]}
+C {tdc_sel_sw.sym} 2400 2750 0 0 {name=XS24}
+C {lab_pin.sym} 2340 2710 0 0 {name=l467 lab=tap[24]}
 C {lab_pin.sym} 2340 2730 0 0 {name=l468 lab=hot20}
 C {lab_pin.sym} 2340 2750 0 0 {name=l469 lab=mx}
 C {lab_pin.sym} 2340 2770 0 0 {name=l470 lab=vdd}
@@ -580,8 +580,8 @@ C {lab_pin.sym} -60 3000 0 0 {name=l474 lab=qb21}
 C {lab_pin.sym} -60 3020 0 0 {name=l475 lab=hot21}
 C {lab_pin.sym} -60 3040 0 0 {name=l476 lab=vdd}
 C {lab_pin.sym} -60 3060 0 0 {name=l477 lab=vss}
-C {tdc_sel_sw.sym} 400 3000 0 0 {name=XS26}
-C {lab_pin.sym} 340 2960 0 0 {name=l478 lab=tap[26]}
+C {tdc_sel_sw.sym} 400 3000 0 0 {name=XS25}
+C {lab_pin.sym} 340 2960 0 0 {name=l478 lab=tap[25]}
 C {lab_pin.sym} 340 2980 0 0 {name=l479 lab=hot21}
 C {lab_pin.sym} 340 3000 0 0 {name=l480 lab=mx}
 C {lab_pin.sym} 340 3020 0 0 {name=l481 lab=vdd}
@@ -593,8 +593,8 @@ C {lab_pin.sym} 740 3000 0 0 {name=l485 lab=qb22}
 C {lab_pin.sym} 740 3020 0 0 {name=l486 lab=hot22}
 C {lab_pin.sym} 740 3040 0 0 {name=l487 lab=vdd}
 C {lab_pin.sym} 740 3060 0 0 {name=l488 lab=vss}
-C {tdc_sel_sw.sym} 1200 3000 0 0 {name=XS27}
-C {lab_pin.sym} 1140 2960 0 0 {name=l489 lab=tap[27]}
+C {tdc_sel_sw.sym} 1200 3000 0 0 {name=XS26}
+C {lab_pin.sym} 1140 2960 0 0 {name=l489 lab=tap[26]}
 C {lab_pin.sym} 1140 2980 0 0 {name=l490 lab=hot22}
 C {lab_pin.sym} 1140 3000 0 0 {name=l491 lab=mx}
 C {lab_pin.sym} 1140 3020 0 0 {name=l492 lab=vdd}
@@ -606,8 +606,8 @@ C {lab_pin.sym} 1540 3000 0 0 {name=l496 lab=qb23}
 C {lab_pin.sym} 1540 3020 0 0 {name=l497 lab=hot23}
 C {lab_pin.sym} 1540 3040 0 0 {name=l498 lab=vdd}
 C {lab_pin.sym} 1540 3060 0 0 {name=l499 lab=vss}
-C {tdc_sel_sw.sym} 2000 3000 0 0 {name=XS28}
-C {lab_pin.sym} 1940 2960 0 0 {name=l500 lab=tap[28]}
+C {tdc_sel_sw.sym} 2000 3000 0 0 {name=XS27}
+C {lab_pin.sym} 1940 2960 0 0 {name=l500 lab=tap[27]}
 C {lab_pin.sym} 1940 2980 0 0 {name=l501 lab=hot23}
 C {lab_pin.sym} 1940 3000 0 0 {name=l502 lab=mx}
 C {lab_pin.sym} 1940 3020 0 0 {name=l503 lab=vdd}
@@ -619,8 +619,8 @@ C {lab_pin.sym} 2340 3000 0 0 {name=l507 lab=qb24}
 C {lab_pin.sym} 2340 3020 0 0 {name=l508 lab=hot24}
 C {lab_pin.sym} 2340 3040 0 0 {name=l509 lab=vdd}
 C {lab_pin.sym} 2340 3060 0 0 {name=l510 lab=vss}
-C {tdc_sel_sw.sym} 0 3250 0 0 {name=XS29}
-C {lab_pin.sym} -60 3210 0 0 {name=l511 lab=tap[29]}
+C {tdc_sel_sw.sym} 0 3250 0 0 {name=XS28}
+C {lab_pin.sym} -60 3210 0 0 {name=l511 lab=tap[28]}
 C {lab_pin.sym} -60 3230 0 0 {name=l512 lab=hot24}
 C {lab_pin.sym} -60 3250 0 0 {name=l513 lab=mx}
 C {lab_pin.sym} -60 3270 0 0 {name=l514 lab=vdd}
@@ -632,8 +632,8 @@ C {lab_pin.sym} 340 3250 0 0 {name=l518 lab=qb25}
 C {lab_pin.sym} 340 3270 0 0 {name=l519 lab=hot25}
 C {lab_pin.sym} 340 3290 0 0 {name=l520 lab=vdd}
 C {lab_pin.sym} 340 3310 0 0 {name=l521 lab=vss}
-C {tdc_sel_sw.sym} 800 3250 0 0 {name=XS30}
-C {lab_pin.sym} 740 3210 0 0 {name=l522 lab=tap[30]}
+C {tdc_sel_sw.sym} 800 3250 0 0 {name=XS29}
+C {lab_pin.sym} 740 3210 0 0 {name=l522 lab=tap[29]}
 C {lab_pin.sym} 740 3230 0 0 {name=l523 lab=hot25}
 C {lab_pin.sym} 740 3250 0 0 {name=l524 lab=mx}
 C {lab_pin.sym} 740 3270 0 0 {name=l525 lab=vdd}
@@ -645,8 +645,8 @@ C {lab_pin.sym} 1140 3250 0 0 {name=l529 lab=qb26}
 C {lab_pin.sym} 1140 3270 0 0 {name=l530 lab=hot26}
 C {lab_pin.sym} 1140 3290 0 0 {name=l531 lab=vdd}
 C {lab_pin.sym} 1140 3310 0 0 {name=l532 lab=vss}
-C {tdc_sel_sw.sym} 1600 3250 0 0 {name=XS31}
-C {lab_pin.sym} 1540 3210 0 0 {name=l533 lab=tap[31]}
+C {tdc_sel_sw.sym} 1600 3250 0 0 {name=XS30}
+C {lab_pin.sym} 1540 3210 0 0 {name=l533 lab=tap[30]}
 C {lab_pin.sym} 1540 3230 0 0 {name=l534 lab=hot26}
 C {lab_pin.sym} 1540 3250 0 0 {name=l535 lab=mx}
 C {lab_pin.sym} 1540 3270 0 0 {name=l536 lab=vdd}
@@ -658,8 +658,8 @@ C {lab_pin.sym} 1940 3250 0 0 {name=l540 lab=qb27}
 C {lab_pin.sym} 1940 3270 0 0 {name=l541 lab=hot27}
 C {lab_pin.sym} 1940 3290 0 0 {name=l542 lab=vdd}
 C {lab_pin.sym} 1940 3310 0 0 {name=l543 lab=vss}
-C {tdc_sel_sw.sym} 2400 3250 0 0 {name=XS32}
-C {lab_pin.sym} 2340 3210 0 0 {name=l544 lab=tap[32]}
+C {tdc_sel_sw.sym} 2400 3250 0 0 {name=XS31}
+C {lab_pin.sym} 2340 3210 0 0 {name=l544 lab=tap[31]}
 C {lab_pin.sym} 2340 3230 0 0 {name=l545 lab=hot27}
 C {lab_pin.sym} 2340 3250 0 0 {name=l546 lab=mx}
 C {lab_pin.sym} 2340 3270 0 0 {name=l547 lab=vdd}
@@ -671,8 +671,8 @@ C {lab_pin.sym} -60 3500 0 0 {name=l551 lab=qb28}
 C {lab_pin.sym} -60 3520 0 0 {name=l552 lab=hot28}
 C {lab_pin.sym} -60 3540 0 0 {name=l553 lab=vdd}
 C {lab_pin.sym} -60 3560 0 0 {name=l554 lab=vss}
-C {tdc_sel_sw.sym} 400 3500 0 0 {name=XS33}
-C {lab_pin.sym} 340 3460 0 0 {name=l555 lab=tap[33]}
+C {tdc_sel_sw.sym} 400 3500 0 0 {name=XS32}
+C {lab_pin.sym} 340 3460 0 0 {name=l555 lab=tap[32]}
 C {lab_pin.sym} 340 3480 0 0 {name=l556 lab=hot28}
 C {lab_pin.sym} 340 3500 0 0 {name=l557 lab=mx}
 C {lab_pin.sym} 340 3520 0 0 {name=l558 lab=vdd}
@@ -684,8 +684,8 @@ C {lab_pin.sym} 740 3500 0 0 {name=l562 lab=qb29}
 C {lab_pin.sym} 740 3520 0 0 {name=l563 lab=hot29}
 C {lab_pin.sym} 740 3540 0 0 {name=l564 lab=vdd}
 C {lab_pin.sym} 740 3560 0 0 {name=l565 lab=vss}
-C {tdc_sel_sw.sym} 1200 3500 0 0 {name=XS34}
-C {lab_pin.sym} 1140 3460 0 0 {name=l566 lab=tap[34]}
+C {tdc_sel_sw.sym} 1200 3500 0 0 {name=XS33}
+C {lab_pin.sym} 1140 3460 0 0 {name=l566 lab=tap[33]}
 C {lab_pin.sym} 1140 3480 0 0 {name=l567 lab=hot29}
 C {lab_pin.sym} 1140 3500 0 0 {name=l568 lab=mx}
 C {lab_pin.sym} 1140 3520 0 0 {name=l569 lab=vdd}
@@ -697,8 +697,8 @@ C {lab_pin.sym} 1540 3500 0 0 {name=l573 lab=qb30}
 C {lab_pin.sym} 1540 3520 0 0 {name=l574 lab=hot30}
 C {lab_pin.sym} 1540 3540 0 0 {name=l575 lab=vdd}
 C {lab_pin.sym} 1540 3560 0 0 {name=l576 lab=vss}
-C {tdc_sel_sw.sym} 2000 3500 0 0 {name=XS35}
-C {lab_pin.sym} 1940 3460 0 0 {name=l577 lab=tap[35]}
+C {tdc_sel_sw.sym} 2000 3500 0 0 {name=XS34}
+C {lab_pin.sym} 1940 3460 0 0 {name=l577 lab=tap[34]}
 C {lab_pin.sym} 1940 3480 0 0 {name=l578 lab=hot30}
 C {lab_pin.sym} 1940 3500 0 0 {name=l579 lab=mx}
 C {lab_pin.sym} 1940 3520 0 0 {name=l580 lab=vdd}
@@ -710,8 +710,8 @@ C {lab_pin.sym} 2340 3500 0 0 {name=l584 lab=qb31}
 C {lab_pin.sym} 2340 3520 0 0 {name=l585 lab=hot31}
 C {lab_pin.sym} 2340 3540 0 0 {name=l586 lab=vdd}
 C {lab_pin.sym} 2340 3560 0 0 {name=l587 lab=vss}
-C {tdc_sel_sw.sym} 0 3750 0 0 {name=XS36}
-C {lab_pin.sym} -60 3710 0 0 {name=l588 lab=tap[36]}
+C {tdc_sel_sw.sym} 0 3750 0 0 {name=XS35}
+C {lab_pin.sym} -60 3710 0 0 {name=l588 lab=tap[35]}
 C {lab_pin.sym} -60 3730 0 0 {name=l589 lab=hot31}
 C {lab_pin.sym} -60 3750 0 0 {name=l590 lab=mx}
 C {lab_pin.sym} -60 3770 0 0 {name=l591 lab=vdd}
@@ -723,8 +723,8 @@ C {lab_pin.sym} 340 3750 0 0 {name=l595 lab=qb32}
 C {lab_pin.sym} 340 3770 0 0 {name=l596 lab=hot32}
 C {lab_pin.sym} 340 3790 0 0 {name=l597 lab=vdd}
 C {lab_pin.sym} 340 3810 0 0 {name=l598 lab=vss}
-C {tdc_sel_sw.sym} 800 3750 0 0 {name=XS37}
-C {lab_pin.sym} 740 3710 0 0 {name=l599 lab=tap[37]}
+C {tdc_sel_sw.sym} 800 3750 0 0 {name=XS36}
+C {lab_pin.sym} 740 3710 0 0 {name=l599 lab=tap[36]}
 C {lab_pin.sym} 740 3730 0 0 {name=l600 lab=hot32}
 C {lab_pin.sym} 740 3750 0 0 {name=l601 lab=mx}
 C {lab_pin.sym} 740 3770 0 0 {name=l602 lab=vdd}
@@ -736,8 +736,8 @@ C {lab_pin.sym} 1140 3750 0 0 {name=l606 lab=qb33}
 C {lab_pin.sym} 1140 3770 0 0 {name=l607 lab=hot33}
 C {lab_pin.sym} 1140 3790 0 0 {name=l608 lab=vdd}
 C {lab_pin.sym} 1140 3810 0 0 {name=l609 lab=vss}
-C {tdc_sel_sw.sym} 1600 3750 0 0 {name=XS38}
-C {lab_pin.sym} 1540 3710 0 0 {name=l610 lab=tap[38]}
+C {tdc_sel_sw.sym} 1600 3750 0 0 {name=XS37}
+C {lab_pin.sym} 1540 3710 0 0 {name=l610 lab=tap[37]}
 C {lab_pin.sym} 1540 3730 0 0 {name=l611 lab=hot33}
 C {lab_pin.sym} 1540 3750 0 0 {name=l612 lab=mx}
 C {lab_pin.sym} 1540 3770 0 0 {name=l613 lab=vdd}
@@ -749,8 +749,8 @@ C {lab_pin.sym} 1940 3750 0 0 {name=l617 lab=qb34}
 C {lab_pin.sym} 1940 3770 0 0 {name=l618 lab=hot34}
 C {lab_pin.sym} 1940 3790 0 0 {name=l619 lab=vdd}
 C {lab_pin.sym} 1940 3810 0 0 {name=l620 lab=vss}
-C {tdc_sel_sw.sym} 2400 3750 0 0 {name=XS39}
-C {lab_pin.sym} 2340 3710 0 0 {name=l621 lab=tap[39]}
+C {tdc_sel_sw.sym} 2400 3750 0 0 {name=XS38}
+C {lab_pin.sym} 2340 3710 0 0 {name=l621 lab=tap[38]}
 C {lab_pin.sym} 2340 3730 0 0 {name=l622 lab=hot34}
 C {lab_pin.sym} 2340 3750 0 0 {name=l623 lab=mx}
 C {lab_pin.sym} 2340 3770 0 0 {name=l624 lab=vdd}
@@ -760,7 +760,7 @@ C {lab_pin.sym} 20 3970 0 0 {name=l626 lab=vss}
 C {lab_pin.sym} -20 4000 0 0 {name=l627 lab=tap[0]}
 C {lab_pin.sym} 20 4030 0 0 {name=l628 lab=vss}
 C {lab_pin.sym} 20 4000 0 0 {name=l629 lab=vss}
-T {taps 0 to 4 are never selected: one stack gate each keeps their load} 60 4040 0 0 0.15 0.15 {}
+T {taps 0 to 3 and 39 are never selected: one stack gate each keeps their load} 60 4040 0 0 0.15 0.15 {}
 C {nfet.sym} 400 4000 0 0 {name=Nzt1 model=nmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 420 3970 0 0 {name=l630 lab=vss}
 C {lab_pin.sym} 380 4000 0 0 {name=l631 lab=tap[1]}
@@ -776,9 +776,9 @@ C {lab_pin.sym} 1220 3970 0 0 {name=l638 lab=vss}
 C {lab_pin.sym} 1180 4000 0 0 {name=l639 lab=tap[3]}
 C {lab_pin.sym} 1220 4030 0 0 {name=l640 lab=vss}
 C {lab_pin.sym} 1220 4000 0 0 {name=l641 lab=vss}
-C {nfet.sym} 1600 4000 0 0 {name=Nzt4 model=nmos_slvt l=20n nfin=1}
+C {nfet.sym} 1600 4000 0 0 {name=Nzt39 model=nmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 1620 3970 0 0 {name=l642 lab=vss}
-C {lab_pin.sym} 1580 4000 0 0 {name=l643 lab=tap[4]}
+C {lab_pin.sym} 1580 4000 0 0 {name=l643 lab=tap[39]}
 C {lab_pin.sym} 1620 4030 0 0 {name=l644 lab=vss}
 C {lab_pin.sym} 1620 4000 0 0 {name=l645 lab=vss}
 C {wload.sym} 2000 4000 0 0 {name=C1 c=0.15f}
@@ -808,15 +808,15 @@ C {wload.sym} 1600 4250 0 0 {name=C2 c=0.15f}
 C {lab_pin.sym} 1600 4250 0 0 {name=l663 lab=prevb}
 C {wload.sym} 2000 4250 0 0 {name=C3 c=0.15f}
 C {lab_pin.sym} 2000 4250 0 0 {name=l664 lab=prev}
-C {tdc_sel_sw.sym} 2400 4250 0 0 {name=XD5}
-C {lab_pin.sym} 2340 4210 0 0 {name=l665 lab=sdly[5]}
+C {tdc_sel_sw.sym} 2400 4250 0 0 {name=XD4}
+C {lab_pin.sym} 2340 4210 0 0 {name=l665 lab=sdly[4]}
 C {lab_pin.sym} 2340 4230 0 0 {name=l666 lab=prevb}
 C {lab_pin.sym} 2340 4250 0 0 {name=l667 lab=mxd}
 C {lab_pin.sym} 2340 4270 0 0 {name=l668 lab=vdd}
 C {lab_pin.sym} 2340 4290 0 0 {name=l669 lab=vss}
-T {res_b from sdly[5], or sdly[6] with tap_prev} 2450 4190 0 0 0.15 0.15 {}
-C {tdc_sel_sw.sym} 0 4500 0 0 {name=XD6}
-C {lab_pin.sym} -60 4460 0 0 {name=l670 lab=sdly[6]}
+T {res_b from sdly[4], or sdly[5] with tap_prev} 2450 4190 0 0 0.15 0.15 {}
+C {tdc_sel_sw.sym} 0 4500 0 0 {name=XD5}
+C {lab_pin.sym} -60 4460 0 0 {name=l670 lab=sdly[5]}
 C {lab_pin.sym} -60 4480 0 0 {name=l671 lab=prev}
 C {lab_pin.sym} -60 4500 0 0 {name=l672 lab=mxd}
 C {lab_pin.sym} -60 4520 0 0 {name=l673 lab=vdd}
@@ -848,9 +848,9 @@ C {lab_pin.sym} 2020 4470 0 0 {name=l691 lab=vss}
 C {lab_pin.sym} 1980 4500 0 0 {name=l692 lab=sdly[3]}
 C {lab_pin.sym} 2020 4530 0 0 {name=l693 lab=vss}
 C {lab_pin.sym} 2020 4500 0 0 {name=l694 lab=vss}
-C {nfet.sym} 2400 4500 0 0 {name=Nzd4 model=nmos_slvt l=20n nfin=1}
+C {nfet.sym} 2400 4500 0 0 {name=Nzd6 model=nmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 2420 4470 0 0 {name=l695 lab=vss}
-C {lab_pin.sym} 2380 4500 0 0 {name=l696 lab=sdly[4]}
+C {lab_pin.sym} 2380 4500 0 0 {name=l696 lab=sdly[6]}
 C {lab_pin.sym} 2420 4530 0 0 {name=l697 lab=vss}
 C {lab_pin.sym} 2420 4500 0 0 {name=l698 lab=vss}
 C {wload.sym} 0 4750 0 0 {name=C4 c=0.15f}
