@@ -132,6 +132,8 @@ def parse(text):
             late = "a Vernier line stopped"
         if late and k != RANGE:
             raise TransferError(f"conversion {k}: {late}")
+        if k == RANGE and not late and c.nf2 == 0:
+            late = "its fine code was still 0 at ref falling"     # the bias alone reads 3
         c.unfinished = late
         convs[k] = c
     if convs[PREV].prev != 1 or any(c.prev for k, c in convs.items() if k != PREV):

@@ -151,3 +151,18 @@ def test_ss_wire2_range_past_the_cycle(capsys):
     assert f["r1_slip_steps"] < 0.1
     assert f["settled"] == 1
     assert f["cpu_s"] == pytest.approx(1711.4)
+
+
+def test_ss_wire2_top_count_late(capsys):
+    # a run with the residue tap j+4: count 34 but no fine code by ref falling, so the range is
+    # undecided with its reason and the other figures come from the other conversions
+    assert tdc_post.main(["tdc_post.py", str(CASES / "ss_wire2_top_count_late.log")]) == 1
+    out = capsys.readouterr()
+    f = figures_of(out.out)
+    assert "range_ps" not in f and "range_settled" not in f
+    assert "its fine code was still 0 at ref falling" in out.err
+    assert f["fine_step_ps"] == pytest.approx(3.592, abs=0.001)
+    assert f["ratio_r"] == pytest.approx(11.89, abs=0.01)
+    assert f["position_mismatch"] == 1
+    assert f["r1_slip_steps"] < 0.1
+    assert f["cpu_s"] == pytest.approx(977.757)

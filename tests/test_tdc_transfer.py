@@ -281,11 +281,15 @@ def test_range_count_late_is_judged_at_ref_falling():
 
 
 def test_range_not_read_by_ref_falling_is_undecided():
+    # as with doubled wires at ss: count 34 but no fine code yet when ref falls; the position
+    # from its lags is not compared with that code
     undecided = []
     figs = transfer.figures(replace_field(deck_log(tau=SS_TAU, steps=SS_STEPS), "tdcrun 4 ", 7, "0"),
                             undecided)
     assert "range_ps" not in figs and "fine_step_ps" in figs
-    assert any(u.startswith("range_ps") for u in undecided)
+    assert undecided == ["range_ps, range_settled: the range conversion did not finish in the "
+                         "cycle: its fine code was still 0 at ref falling"]
+    assert figs["position_mismatch"] == 0 and figs["r1_slip_steps"] == pytest.approx(0.0, abs=1e-3)
 
 
 def range_past_the_cycle(prefix, index, value="3975.0"):
