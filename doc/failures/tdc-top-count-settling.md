@@ -75,6 +75,11 @@ conversion) and 982 CPU-s. With doubled wires (coarse step 44.0 ps) the range co
 26 at 1.5 ns and count 34 with code 0 at 1.95 ns, so its range is not read, while the fine step read
 3.59 ps and R 11.89.
 
+At ff the bench read range 480.9 ps, settled at 1.5 ns, fine step 1.84 ps, R 7.89, a largest
+tap_prev code of 18, the pair's residues 0.062 and 0.902 of a step, no falling step and a slip of
+0.015 steps, in 11,430 accepted points (2,415 in the range conversion) and 1,044 CPU-s. With doubled
+wires at ff the range read 636.4 ps, settled, with a fine step of 1.95 ps and R 9.85.
+
 **Tried and not kept.** On the same deck at ss, output inverters of the mux's gate at 3 and 6 fins
 (from 2 and 4) left res_a where it was (within 0.2 ps). An arbiter output inverter of 4 fins (from
 2) raised q_f 20.6 ps after the slow edge in place of 27.3 ps, so the last code came 6 ps earlier
