@@ -80,6 +80,11 @@ tap_prev code of 18, the pair's residues 0.062 and 0.902 of a step, no falling s
 0.015 steps, in 11,430 accepted points (2,415 in the range conversion) and 1,044 CPU-s. With doubled
 wires at ff the range read 636.4 ps, settled, with a fine step of 1.95 ps and R 9.85.
 
+At tt the bench read range 661.1 ps, settled at 1.5 ns, fine step 2.40 ps, R 8.29, a largest
+tap_prev code of 19, the pair's residues 0.064 and 0.900 of a step, no falling step and a slip of
+0.019 steps, in 10,316 accepted points (2,251 in the range conversion) and 932 CPU-s. With doubled
+wires at tt the range read 935.7 ps, settled, with a fine step of 2.59 ps and R 10.83.
+
 **Tried and not kept.** On the same deck at ss, output inverters of the mux's gate at 3 and 6 fins
 (from 2 and 4) left res_a where it was (within 0.2 ps). An arbiter output inverter of 4 fins (from
 2) raised q_f 20.6 ps after the slow edge in place of 27.3 ps, so the last code came 6 ps earlier
