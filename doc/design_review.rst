@@ -22,7 +22,10 @@ review of the landed logic, model and corners.
        launches from a stale tap; reading taps up to 31+m cuts the range at ff below 400 ps.
      - serious
      - (m-1)·tau_c > clock-to-q + decode at ss and ff; select-valid strobe from a
-       replica-delayed stop; a line of 32+m cells.
+       replica-delayed stop; a line of 32+m cells. Since R29 the residue tap is j+4 and the
+       strobe comes from the sampling clock's complement through the clear gate, so the rule
+       holds at ss by about 1 ps (88.5 against 87.6 ps), with 11 to 20 ps between the select,
+       the strobe and the earliest tap (``doc/failures/tdc-top-count-settling.md``).
      - ``tdc`` bench, figure ``r1_nonmono`` (conversions at 0.05 and 0.95 tau_c at two coarse
        boundaries, and at 250 ps and 400 ps), at every corner. Not yet decided: the bench prints
        it only when both pairs meet their boundary, and in the clean-clone CI run it did not
@@ -331,7 +334,13 @@ review of the landed logic, model and corners.
      - The TDC's code at its top count settled only by 1.95 ns at ss against 1.5 ns, and with
        doubled wires at ss it could not be read within the cycle.
      - minor
-     - SETTLE_FIX
+     - The residue mux takes tap j+4 (was j+5) and res_b sdly[4] (sdly[5] with tap_prev), and
+       the select-valid strobe opens from the sampling clock's complement, which saves one coarse
+       step after stop (28 ps at ss). At ss stop comes about 1,195 ps after ref, because the
+       range at ff fixes the top count and the line is 2.02 times slower at ss, and the top
+       count's code now reads 34 with fine code 5 of 8 at 1.5 ns (``tdc`` bench, development
+       run, schematic), about 25 ps late; tt and ff settle. Not met, listed as ``tdc_settle``
+       (``doc/failures/tdc-top-count-settling.md``).
      - ``tdc`` bench ``range_settled`` at every corner and at wire 2; ``tests/test_tdc_post.py``
        (a range conversion past the cycle leaves only the range undecided).
    * - R30

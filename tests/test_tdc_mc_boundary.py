@@ -55,7 +55,7 @@ def test_wrapper_holds_both_sides_of_the_boundary(run, front):
     assert {f"sdly[{m + 1}]", "prev", "mxd"} <= nodes_of(el, f"xd{m + 1}")
     assert {"mx", "res_a"} <= nodes_of(el, "xoa") and {"mxd", "res_b"} <= nodes_of(el, "xob")
     # 35 switches load the mux node as in the selector
-    assert len({e.path for e in el if e.path.startswith("xs")}) == 40 - m
+    assert len({e.path for e in el if e.path.startswith("xs")}) == run.COUNTS == 35
 
 
 def test_every_boundary_device_draws_and_the_seed_repeats(run, front):

@@ -254,7 +254,8 @@ def settled_state(circuit, folder, name):
 #   code differences scatters about it by up to about 1/8 code with where its residues fall.
 # - The Vernier is taken as uniform at the seed's LSB across the boundary. Its own code widths
 #   are in the Vernier's figures.
-M = 5                          # res_a = tap[j + M]
+M = 4                          # res_a = tap[j + M]
+COUNTS = 35                    # counts 0 to 34, one mux switch each
 T_SETUP = 20.37e-12            # strobe on, latches closed
 T_BOUNDARY_EDGE = 40.37e-12    # tap[M - 2] and sdly[M - 2] rise
 T_BOUNDARY = 220e-12
@@ -296,7 +297,7 @@ def boundary_wrapper(cells):
     lines += mismatch.inline_lines(cells, "tdc_coarse", ["rend"], "c")
 
     # the 40:1 mux with every switch on its node, and the dummy mux
-    for k in range(M, 40):
+    for k in range(M, M + COUNTS):
         tap = f"tap[{k}]" if k < M + 4 else "vss"
         sel = {M: "sel_lo", M + 1: "sel_hi"}.get(k, "vss")
         lines.append(mismatch.instance(cells, f"XS{k}", "tdc_sel_sw",

@@ -35,7 +35,7 @@ raises its own priority where it may (as root in CI), and the model bench lowers
 ```
  ref ──► refbuf ─┬──────────────►┌─────┐ start,stop ┌─────────┐ start,stop ┌────────────────────────┐
  250 MHz         │               │ PFD ├───────────►│ cal_mux ├───────────►│ TDC: coarse, 40 cells  │ q_c[39:0]
-                 │   div ───────►│     │ lead       │ (cal:   │            │ residue select, m = 6, │────┐
+                 │   div ───────►│     │ lead       │ (cal:   │            │ residue select, m = 4, │────┐
                  │               └─────┘───────┐    │ 2 ckv   │◄── ckv     │ Vernier 24 stages      │ q_f[23:0]
                  │  clr (ref fall + 200 ps) ───┼───►│ edges)  │            └────────────────────────┘────┤
                  │  ┌──────────────── logic (SystemVerilog, clocked by ref) ◄─────────────────────────┘
