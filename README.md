@@ -6,7 +6,8 @@ on ASAP7 (predictive 7 nm FinFET) at 0.7 V ±5%, −40..125 °C: 250 MHz in, 2.5
 10 MHz. A PFD feeds a coarse/fine Vernier TDC; a digital PI filter, whose gains the loop sets
 itself from what it measures on its own TDC and DCO (the TDC codes in one DCO period r, the
 coarse/fine weight R and the DCO's fine gain g give beta = K/(N·g·r)), drives a three-stage ring
-DCO tuned by switched-capacitor bands and a binary current DAC; a TSPC divider closes the loop and
+DCO tuned by switched-capacitor bands and a binary current DAC, whose mirror gates are low-passed
+and kept biased while the DCO is off; a TSPC divider closes the loop and
 an inverter-chain buffer behind a glitch-free clock gate drives the output.
 
 The project needs the sign-off tool **`signoff`** (installed on the design machines and in CI;
@@ -222,8 +223,9 @@ about 0.2 LSB, so a small modulation on a chip should see a bandwidth between th
 and 10 ps figures (an analysis, not a run). `div_headroom` is the divider's
 fmax over the DCO's highest frequency at the same corner. `jitter_ps` is an estimate: the ring's
 impulse sensitivity function from 40 charge kicks in one transient, the devices' noise from
-`.noise` at the kicks' phases (`benches/model/ring_noise.py`), the DAC's noise on vr, DCO and TDC
-quantisation and a reference floor of -150 dBc/Hz at 250 MHz (an assumption), integrated from
+`.noise` at the kicks' phases (`benches/model/ring_noise.py`), the DAC's noise on vr (its `.noise`
+spectrum from 10 kHz to 1 GHz, taken as a table, since the filter on its mirror gates puts a pole
+near 8 kHz into it), DCO and TDC quantisation and a reference floor of -150 dBc/Hz at 250 MHz (an assumption), integrated from
 10 kHz to 125 MHz through L(z) at the gain that reproduces the model's own bandwidth
 (`angletick/jitter.py`). ngspice's devices are silent in transient, so no figure here is a
 simulated random jitter. `make model-plots MODEL_RUN=<run folder>` draws the tuning curves and
@@ -237,8 +239,19 @@ BSIM-CMG's `delvtrand` = vt_sigma_1fin/sqrt(fins) times a normal draw, over 12 f
 (`angletick/mismatch.py` flattens the Vernier from its schematic netlist and draws the offsets).
 For each seed one transient gives every stage's delay difference from crossing times, and nine
 bisection runs give every arbiter's threshold; a code's width is its stage's step plus the
-difference of its two arbiters' thresholds. It prints `dnl_max_lsb` and `inl_max_lsb` over codes 1
-to 23, the sigma used and `dnl_nominal_lsb` (no mismatch).
+difference of its two arbiters' thresholds. It prints `vernier_dnl_max_lsb` and `inl_max_lsb` over
+codes 1 to 23, the sigma used and `vernier_dnl_nominal_lsb` (no mismatch).
+
+The loop locks a few LSB above the coarse boundary from count 0 to count 1, which decode crosses
+with the R that tap_prev measures through other cells [W1]. Each seed therefore also draws
+offsets for a short deck of that boundary: the coarse cells either side of it, the replica cells
+that tap_prev adds, all 35 switches on the residue mux's node, the dummy mux pair and both output
+stages, taken from the front end's own netlists. Two runs give the delay that the next tap adds to
+res_a and the delay that tap_prev adds to res_b, and the code that holds the boundary is
+1 + (drop - added)/LSB wide (`boundary_dnl_max_lsb`, the worst seed and the sigma over seeds).
+The row's `dnl_max_lsb` is the worse of the boundary's and the Vernier's. What the deck leaves out
+(the cells ahead of the boundary, which both readings share, and R's own scatter in TDC_NORM) is
+stated in the bench's comments.
 
 ## The control logic and its bench
 
