@@ -377,9 +377,10 @@ review of the landed logic, model and corners.
        cores.
      - serious
      - CI's ceiling is 60 min of wall time with everything in it; the conversion's cost is the
-       lever. Measured here, 24 copies of the ``div`` deck at once on 8 cores cost each 14% more
-       CPU than one alone, so the spread of CPU-s between CI runs (up to about 2.7 times) comes
-       from the machine, not from the number of jobs (``doc/failures/loop-sim-cost.md``).
+       lever. Measured here, 24 copies of the small ``div`` deck at once on 8 cores cost each 14%
+       more CPU than one alone, while the large decks (run (b), the ``tdc`` bench) ran up to
+       about 2.7 times slower per CPU-second in CI than in development runs
+       (``doc/failures/loop-sim-cost.md``).
      - ``.ci/run`` wall time; every bench's ``cpu_s``; the loop bench's ``b_points`` and
        ``b_iterations``, which do not inflate with load.
    * - W3

@@ -157,10 +157,14 @@ unchanged. Runs made on this machine since then (schematic, tt) do not bear that
 | the same deck, 24 copies at once on 8 cores | 165 each (161 to 171) |
 | `tdc` bench, wire 1 and wire 2 side by side, load 8 to 10 | 1,154 and 1,071 (14,381 and 13,982 accepted points) |
 
-Running three times as many simulations as cores therefore costs each about 14% more CPU time,
-not twice as much. The `dco` deck's 88 and 197 CPU-s came from different machines, or from the
-same machine under other tenants' load, and the `tdc` bench read 3,095 CPU-s at tt in the run of
-6ac7962 against 1,154 here for about the same points. CPU-s thus differ by up to about 2.7 times
-between runs for reasons outside the project, and accepted time points and Newton iterations are
-the figures to compare. Capping the number of simulations at the core count would not recover
-much, so it was not built.
+For this small deck (about a hundred transistors), running three times as many simulations as
+cores costs each about 14% more CPU time, not twice as much. The `dco` deck's 88 and 197 CPU-s
+therefore came from different machines, or from the same machine under other tenants' load. The
+large decks behave otherwise. The `tdc` bench read 3,095 CPU-s at tt in the run of 6ac7962
+against 1,154 here for about the same points, and in the clean-clone CI run of 06ac0fa, at a load
+of 36 to 42, run (b) took 11.5 min of its own CPU, at 98% of a core, to reach its first reading,
+where a development run of the same deck at a load of 8 to 11 had reached its fourth in 9.5 min.
+A deck of 1,500 BSIM-CMG instances does not fit a core's own cache, so it loses more to the other
+jobs on the machine than the small deck does. Holding the simulations running at once near the
+core count is therefore still the lever to try on CI's wall time; it was not built in this
+version. Accepted time points and Newton iterations are the figures to compare between runs.
