@@ -162,7 +162,7 @@ cores costs each about 14% more CPU time, not twice as much. The `dco` deck's 88
 therefore came from different machines, or from the same machine under other tenants' load. The
 large decks behave otherwise. The `tdc` bench read 3,095 CPU-s at tt in the run of 6ac7962
 against 1,154 here for about the same points, and in the clean-clone CI run of 06ac0fa, at a load
-of 36 to 42, run (b) took 11.5 min of its own CPU, at 98% of a core, to reach its first reading,
+of 36 to 42, run (b) had made one reading after 11.4 min of its own CPU (98% of a core),
 where a development run of the same deck at a load of 8 to 11 had reached its fourth in 9.5 min.
 A deck of 1,500 BSIM-CMG instances does not fit a core's own cache, so it loses more to the other
 jobs on the machine than the small deck does. Holding the simulations running at once near the
