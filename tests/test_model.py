@@ -393,7 +393,8 @@ def test_bandwidth_and_peaking_at_tt():
 
 
 def test_small_modulation_sees_a_higher_gain():
-    # the TDC quantises: 2 ps is under one LSB, so the detector is partly bang-bang
+    # the TDC quantises: 2 ps is under one LSB, and at this fixture's lock point the partly
+    # bang-bang detector reads a higher gain
     small, _, _, _ = bandwidth(in_lock(TT, 12), 2 * PS)
     large, _, _, _ = bandwidth(in_lock(TT, 12), 20 * PS)
     assert small > 1.3 * large

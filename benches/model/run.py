@@ -27,8 +27,9 @@ from ring_noise import RingNoiseError, ring_noise  # noqa: E402
 N_HIGH = 16
 F_OUT = 4.0e9
 MOD_PS = 10.0                  # reference phase modulation for the model's own response
-# The TDC quantises, so a small modulation sees a partly bang-bang detector and a higher gain.
-# The row is judged at MOD_PS (about 4 LSB); these amplitudes are printed beside it only.
+# The TDC quantises, so a small modulation sees a partly bang-bang detector, whose gain depends on
+# where the lock point sits between thresholds. The row is judged at MOD_PS (about 4 LSB); these
+# amplitudes are printed beside it only.
 SIDE_PS = (2.0, 20.0)
 
 

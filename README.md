@@ -63,9 +63,9 @@ failures met on the way in `doc/failures/`.
 
 ## Results
 
-From the clean-clone run of `.ci/run` on commit 6ac7962 (2026-12-21, inside a fresh
-`python3 -m venv` with an empty HOME; CI wall time 69 min 29 s, CI CPU time 471 CPU-min 13 s,
-581 unit tests passed, verdict SIGNOFF OPEN, exit 0). The figures of the analog rows are from the
+From the clean-clone run of `.ci/run` on commit 06ac0fa (2026-12-21, inside a fresh
+`python3 -m venv` with an empty HOME; CI wall time 62 min 15 s, CI CPU time 443 CPU-min 41 s,
+654 unit tests passed, verdict SIGNOFF OPEN, exit 0). The figures of the analog rows are from the
 schematic (pre-layout netlists with estimated wire loads), none from an extracted layout; the
 model rows are the model fitted to that run's own block measurements; the three logic rows are
 from the logic bench, the RTL in Icarus around the model. The table is the one `signoff run`
@@ -74,26 +74,26 @@ wrote (build/signoff/pll/spec/table.md); rows not met are open and listed, with 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| DCO lowest frequency, lowest band and fine code (transistors) | at most 2.5 | 2.0376 | GHz | ff | 1.17 | 2.0376 | met on the schematic |
-| DCO highest frequency, highest band and fine code (transistors) | at least 4 | 4.5842 | GHz | ss | 4.5842 | 7.1612 | met on the schematic |
-| least overlap of adjacent bands, in % of a band's span (transistors) | at least 10 | 49.189 | % | ss | 49.189 | 59.685 | met on the schematic |
-| fine Vernier step (transistors) | at most 4 | 3.2665 | ps | ss | 1.8438 | 3.2665 | met on the schematic |
-| worst TDC DNL over the mismatch seeds (transistors) | at most 0.5 | 0.25163 | LSB | tt | 0.25163 | 0.25163 | met on the schematic |
+| DCO lowest frequency, lowest band and fine code (transistors) | at most 2.5 | 2.0145 | GHz | ff | 1.1517 | 2.0145 | met on the schematic |
+| DCO highest frequency, highest band and fine code (transistors) | at least 4 | 4.5349 | GHz | ss | 4.5349 | 7.1378 | met on the schematic |
+| least overlap of adjacent bands, in % of a band's span (transistors) | at least 10 | 49.187 | % | ss | 49.187 | 59.83 | met on the schematic |
+| fine Vernier step (transistors) | at most 4 | 3.2662 | ps | ss | 1.8435 | 3.2662 | met on the schematic |
+| worst TDC DNL over the mismatch seeds (transistors) | at most 0.5 | 1.3594 | LSB | tt | 1.3594 | 1.3594 | missed on the schematic |
 | fine Vernier step with every wire load doubled (transistors, report) | at most 4 |  | ps |  |  |  | not measured (stretch) |
 | highest input frequency divided right at N = 10 and N = 16 (transistors) | at least 5 | 10.25 | GHz | ss | 10.25 | 21.75 | met on the schematic |
-| clock duty cycle at the 40 fF root-driver input, 4.0 GHz (transistors) | at least 45, at most 55 | 50.923 | % | tt | 50.735 | 50.923 | met on the schematic (stretch) |
+| clock duty cycle at the 40 fF root-driver input, 4.0 GHz (transistors) | at least 45, at most 55 | 50.912 | % | ss | 50.646 | 50.912 | met on the schematic (stretch) |
 | closed loop reaches and holds lock (transistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | closed loop reaches and holds lock at every corner (transistors) | at least 1 |  |  |  |  |  | not measured |
-| static phase error at the PFD inputs, no trim (closed loop, transistors) | at most 15 | 4.3823 | ps | ss | 0.55945 | 4.3823 | met on the schematic |
-| reference spur at the clock output (closed loop, transistors) | at most -30 | -67.256 | dBc | tt | -67.256 | -67.256 | met on the schematic |
-| model against transistors on the loop's phase-step response | at most 20 | 5.4504 | % | tt | 3.4787 | 5.4504 | met on the schematic |
-| closed-loop -3 dB bandwidth after normalisation (model) | at least 8, at most 12 | 10.765 | MHz | tt | 9.2378 | 10.765 | met on the schematic |
-| jitter-transfer peaking after normalisation (model) | at most 1.5 | 0.73159 | dB | ss | 0.13 | 0.73159 | met on the schematic |
-| lock time from reset release, band search and normalisation included (model) | at most 2 | 1.18 | us | ss | 1.004 | 1.18 | met on the schematic |
-| relock time after a divide-ratio write, 4.0 to 2.5 GHz and back, worst (model) | at most 2 | 1.116 | us | ss | 1.016 | 1.116 | met on the schematic |
-| divider's highest working input over the DCO's highest frequency, same corner | at least 1.1 | 2.2352 |  | ss | 2.2352 | 3.036 | met on the schematic |
-| integrated jitter 10 kHz to 125 MHz at 4.0 GHz, estimate from .noise and ISF (model) | at most 5 | 4.1717 | ps | tt | 4.0981 | 4.1717 | met on the schematic |
-| integrated jitter, stretch (model) | at most 4 | 4.1717 | ps | tt | 4.0981 | 4.1717 | missed on the schematic (stretch) |
+| static phase error at the PFD inputs, no trim (closed loop, transistors) | at most 15 | 6.7108 | ps | ss | 0.67987 | 6.7108 | met on the schematic |
+| reference spur at the clock output (closed loop, transistors) | at most -30 | -67.444 | dBc | tt | -67.444 | -67.444 | met on the schematic |
+| model against transistors on the loop's phase-step response | at most 20 | 5.3484 | % | tt | 3.9386 | 5.3484 | met on the schematic |
+| closed-loop -3 dB bandwidth after normalisation (model) | at least 8, at most 12 | 10.776 | MHz | tt | 9.9238 | 10.776 | met on the schematic |
+| jitter-transfer peaking after normalisation (model) | at most 1.5 | 0.70146 | dB | tt | 0.09128 | 0.70146 | met on the schematic |
+| lock time from reset release, band search and normalisation included (model) | at most 2 | 1.068 | us | ff | 0.968 | 1.068 | met on the schematic |
+| relock time after a divide-ratio write, 4.0 to 2.5 GHz and back, worst (model) | at most 2 | 1.104 | us | tt | 1.036 | 1.104 | met on the schematic |
+| divider's highest working input over the DCO's highest frequency, same corner | at least 1.1 | 2.2586 |  | ss | 2.2586 | 3.0463 | met on the schematic |
+| integrated jitter 10 kHz to 125 MHz at 4.0 GHz, estimate from .noise and ISF (model) | at most 5 | 1.4198 | ps | tt | 1.3206 | 1.4198 | met on the schematic |
+| integrated jitter, stretch (model) | at most 4 | 1.4198 | ps | tt | 1.3206 | 1.4198 | met on the schematic (stretch) |
 | whole-loop power at 4.0 GHz (transistors and synthesised logic) | at most 32 |  | mW |  |  |  | not measured |
 | whole-loop power, stretch | at most 20 |  | mW |  |  |  | not measured (stretch) |
 | failed checks of the logic's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -107,47 +107,51 @@ The loop bench in the same run (schematic; run (b) at tt only, see `signoff/pend
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, preset code, g (ppm a code) | 9, 393, 79.6 | 3, 567, 74.6 | 20, 297, 82.6 |
-| r (LSB), R, t_res (ps) | 103.0, 8.375, 2.378 | 73.6, 9, 3.265 | 138.5, 8.25, 1.798 |
-| OFFSET (reset value), the corner's zero reading (LSB) | 15, 14.43 | 15, 16.03 | 15, 13.11 |
-| beta, alpha, K | 1.258, 0.0197, 0.165 | 1.877, 0.0293, 0.165 | 0.902, 0.0141, 0.165 |
-| run (a): start error, lock cycle, static phase error | 7.75 LSB, 16, 0.56 ps | 10 LSB, 18, -4.38 ps | 6.5 LSB, 16, 2.31 ps |
-| run (b): DCO count, correction sign, held, reference spur | 16 in all 10 periods, right, yes, -67.3 dBc | not run | not run |
-| model error (run (a), run (b)) | 4.9%, 5.5% | 5.0% | 3.5% |
-| CPU-s: blocks, one conversion, run (a), run (b) | 1,396, 85, 2,182, 3,453 | 1,152, 58, 1,977 | 1,702, 100, 2,674 |
-| front-end runs made again at a smaller step | 0 | 0 | 5 |
+| band, preset code, g (ppm a code) | 9, 466, 80.1 | 2, 246, 71.2 | 20, 363, 83.6 |
+| r (LSB), R, t_res (ps) | 104.9, 8.5, 2.400 | 75.5, 9.125, 3.257 | 137.1, 8.125, 1.792 |
+| OFFSET (reset value), the corner's zero reading (LSB) | 15, 14.36 | 15, 16.04 | 15, 13.13 |
+| beta, alpha, K | 1.227, 0.0192, 0.165 | 1.917, 0.0300, 0.165 | 0.900, 0.0141, 0.165 |
+| run (a): start error, lock cycle, static phase error | 9 LSB, 18, 0.68 ps | 10.25 LSB, 19, -6.71 ps | 6.25 LSB, 16, 2.96 ps |
+| run (b): DCO count, correction sign, held, reference spur | 16 in all 10 periods, right, yes, -67.4 dBc | not run | not run |
+| model error (run (a), run (b)) | 5.3%, 3.4% | 3.9% | 4.9% |
+| CPU-s: blocks, one conversion, run (a), run (b) | 1,269, 73, 2,058, 3,191 | 1,206, 66, 1,745 | 1,882, 117, 2,274 |
+| front-end runs made again at a smaller step | 0 | 0 | 6 |
 
-Run (b) at tt read e = -0.6 LSB at cycle 0 (OFFSET 15.0 against this corner's zero reading of
-14.4), -4.6 LSB after the 10 ps reference step, with the code stepping down from 392 to 387 in
-the next cycle, and came back through -3.6, -2.6 and -1.6 to -0.6 LSB by cycle 10, with 16 DCO
-periods in every divider period (this run's `b/b_cycles.txt`). It took 30,124 accepted time
-points (6,050 rejected) at a 2 ps ceiling. The reference spur is read from the output's edges
-over the two reference cycles before the step's correction applies (about 9 ns), with one ideal
-supply for every block, so only the code's dithering can make a spur there. At ff the front end's
-two calibration-mux readings (`cal_p0`, `cal_p1`) and one DCO point stopped on a time step and
-were made again at a tighter setting (`step_retries = 5`); see `signoff/pending`.
+Run (b) at tt read e = -0.5 LSB at cycle 0 (OFFSET 15.0 against this corner's zero reading of
+14.4), -5.5 LSB after the 10 ps reference step, with the code stepping down from 465 to 459 in
+the next cycle, and came back through -4.5, -3.5 and -2.5 to -1.5 LSB by cycle 7, where it held to
+cycle 10, with 16 DCO periods in every divider period (this run's `b/b_cycles.txt`). It took
+30,085 accepted time points (5,935 rejected) at a 2 ps ceiling. The reference spur is read from
+the output's edges over the two reference cycles before the step's correction applies (about
+9 ns), with one ideal supply for every block, so only the code's dithering can make a spur there.
+At ff the front end's two calibration-mux readings (`cal_p0`, `cal_p1`) stopped on a time step
+and were made again at a tighter setting (`step_retries = 6`); see `signoff/pending`.
 
-CPU-s in this run were read on a machine at a load of 20 to 45 (every sign-off run starts at
-once), and the same decks cost about half as much on a quiet machine: `dco` read 197 / 206 /
-191 CPU-s at tt / ss / ff against 88 / 92 / 86 in the run of c3286b6. Time points do not inflate:
-the `tdc` bench took 10,482 / 8,987 / 11,685 accepted points (tt / ss / ff; 26,079 at tt for the
-ten-conversion deck before). Other figures of the same run, each bench's `cpu_s` (architecture
-section 6.1 budgets in CPU-s): `dco` 197 / 206 / 191 (180), `div` 142 / 148 / 223 (120), `outbuf`
-51 / 59 / 36 (60), `tdc` 3,095 / 2,874 / 3,258 (360), `tdc_mc` 784 (720), `logic` 22 (180), `model`
-1,221 / 1,115 / 1,660 (block measurements 1,136 / 1,031 / 1,572 against 600). The `tdc` bench reads
-a fine step of 2.40 / 3.27 / 1.84 ps, the Vernier's LSB from its stage steps at the operating
-point, a range of 661 / 969 / 481 ps (settled by 1.5 ns at tt and ff, not at ss), R of 8.33 /
-8.99 / 7.94 and a largest second-tap code of 19 / 20 / 18; with every wire load doubled the fine
-step is 2.59 ps at tt and 1.95 ps at ff, and at ss the range conversion's Vernier had not
-finished within the cycle, so that run gives no figure to the stretch row. The model bench reads
-a gain through zero of 0.997 / 0.983 / 0.980 of the normalised gain and a widest code of 1.04 /
-1.06 / 1.11 LSB from its own five conversions, bandwidth 10.76 / 9.24 / 10.04 MHz and peaking
-0.32 / 0.73 / 0.13 dB at a 10 ps modulation, and jitter 4.17 / 4.10 / 4.10 ps rms (an estimate;
-DCO L(1 MHz) -77.2 / -77.7 / -77.5 dBc/Hz, the ring's own devices -95.0 / -93.4 / -96.8). The
-`logic` bench reads lock 1.036 us after reset release and relock 1.008 us (model). `tdc_mc` reads
-a DNL of 0.252 LSB and an INL of 0.367 LSB over its 12 seeds. Run (a)'s lock transient at tt is in
-`doc/img/loop_a_lock.png` (made by `make lock-plot` from the clean-clone run of commit 46f6db8,
-schematic, with the per-corner offset of that time).
+The machine ran at a load of 30 to 42 for the first 50 min of this run, and the large decks cost
+about three times the CPU-s that they cost in development runs at a load of 8 to 11 (the `tdc`
+bench at tt: 2,927 CPU-s here against 932 for about the same points;
+`doc/failures/loop-sim-cost.md`). Time points are the figures to compare: the `tdc` bench took
+10,314 / 8,795 / 11,428 accepted points (tt / ss / ff, the supply ramp included). Other figures of
+the same run, each bench's `cpu_s` (architecture section 6.1 budgets in CPU-s): `dco` 287 / 302 /
+283 (180), `div` 147 / 152 / 231 (120), `outbuf` 63 / 58 / 70 (60), `tdc` 2,927 / 2,720 / 3,055
+(360), `tdc_mc` 857 (720; worst seed 67.6), `logic` 18 (180), `model` 1,120 / 1,021 / 1,611
+(block measurements 1,009 / 919 / 1,516 against 600). The `tdc` bench reads a fine step of 2.40 /
+3.27 / 1.84 ps, the Vernier's LSB from its stage steps at the operating point, a range of 661 /
+969 / 481 ps (settled by 1.5 ns at tt and ff, not at ss), R of 8.29 / 8.98 / 7.89 and a largest
+second-tap code of 19 / 20 / 18. With every wire load doubled the fine step is 2.59 / 3.59 /
+1.95 ps and R 10.83 / 11.89 / 9.85, and the range 936 ps at tt and 636 ps at ff, both settled; at
+ss the range conversion's fine code was still 0 when ref fell, so its range is undecided, the post
+script exits 1 and signoff takes no figure from that run for the stretch row. The model bench
+reads a gain through zero of 1.014 / 0.973 / 0.986 of the normalised gain and a widest code of
+1.01 / 1.09 / 1.08 LSB from its own five conversions, bandwidth 10.78 / 10.35 / 9.92 MHz and
+peaking 0.70 / 0.20 / 0.09 dB at a 10 ps modulation (13.75 / 5.42 / 10.37 MHz at 2 ps and 10.07 /
+10.39 / 10.37 MHz at 20 ps), and jitter 1.42 / 1.33 / 1.32 ps rms (an estimate; DCO L(1 MHz)
+-86.3 / -87.3 / -86.5 dBc/Hz, the ring's own devices -94.8 / -93.1 / -96.8). The `logic` bench
+reads lock 1.036 us after reset release and relock 1.008 us (model). `tdc_mc` reads a DNL of
+1.36 LSB at the lock point's coarse boundary (0.73 LSB rms over its 12 seeds), the Vernier's own
+0.252 LSB, and an INL of 0.367 LSB. Run (a)'s lock transient at tt is in `doc/img/loop_a_lock.png`
+(made by `make lock-plot` from the clean-clone run of commit 46f6db8, schematic, with the
+per-corner offset of that time).
 
 ## The loop bench and its cost
 
@@ -214,13 +218,14 @@ each way (`relock_time_us`, the slower way). With the registers it set, the mode
 to a 10 ps reference phase modulation gives `bw_mhz` and `peaking_db` [V2]; L(z) with the K that
 the registers give is the cross-check (`bw_lz_mhz`, `k_rtl`). The bandwidth row is judged at that
 amplitude, about four LSB. The TDC quantises, so a smaller modulation meets a partly bang-bang
-detector whose gain rises as the amplitude falls, and the bench prints `bw_mhz_2ps`,
-`peaking_db_2ps`, `bw_mhz_20ps` and `peaking_db_20ps` beside the row's figures [R30]; they gate
-nothing. The model holds no noise at the TDC's input. On a chip such noise dithers the quantiser,
-and noise of about one LSB rms or more would bring the small-signal gain back to the gain that
-normalisation measures. The jitter budget's 0.5 ps rms for the reference and the front end is
-about 0.2 LSB, so a small modulation on a chip should see a bandwidth between the model's 2 ps
-and 10 ps figures (an analysis, not a run). `div_headroom` is the divider's
+detector, whose gain depends on where the lock point sits between the TDC's thresholds and can
+be higher or lower than the normalised gain. The bench prints `bw_mhz_2ps`, `peaking_db_2ps`,
+`bw_mhz_20ps` and `peaking_db_20ps` beside the row's figures [R30], and they gate nothing. The
+model holds no noise at the TDC's input. On a chip such noise dithers the quantiser, and noise of
+about one LSB rms or more would bring the small-signal gain back to the gain that normalisation
+measures. The jitter budget's 0.5 ps rms for the reference and the front end is about 0.2 LSB, so
+a small modulation on a chip would see a bandwidth between the model's 2 ps figure and its 10 ps
+figure (an analysis, not a run). `div_headroom` is the divider's
 fmax over the DCO's highest frequency at the same corner. `jitter_ps` is an estimate: the ring's
 impulse sensitivity function from 40 charge kicks in one transient, the devices' noise from
 `.noise` at the kicks' phases (`benches/model/ring_noise.py`), the DAC's noise on vr (its `.noise`
@@ -229,8 +234,8 @@ near 8 kHz into it), DCO and TDC quantisation and a reference floor of -150 dBc/
 10 kHz to 125 MHz through L(z) at the gain that reproduces the model's own bandwidth
 (`angletick/jitter.py`). ngspice's devices are silent in transient, so no figure here is a
 simulated random jitter. `make model-plots MODEL_RUN=<run folder>` draws the tuning curves and
-the phase noise by source (`doc/img/dco_tuning.png` and `doc/img/phase_noise.png`, both from a
-development run of the model bench at tt on the schematic).
+the phase noise by source (`doc/img/dco_tuning.png` and `doc/img/phase_noise.png`, both from the
+model bench at tt in the clean-clone CI run of 06ac0fa, schematic).
 
 ## The mismatch bench
 
