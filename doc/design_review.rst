@@ -322,9 +322,9 @@ review of the landed logic, model and corners.
      - A low-pass between the reference diode and the mirror gates of ``dco_dac``: Rf 100 kOhm
        and Cf 200 pF, a pole near 8 kHz. A pole at 150 to 470 kHz would let Rf's own noise
        through, since vbp drives about 24 mS of mirror (``doc/failures/dco_dac-reference-noise.md``).
-       Cf takes about 9,000 um^2 as a MOS gate array. Development runs of the model bench
-       (schematic) read L(1 MHz) -86.3 / -87.4 / -86.5 dBc/Hz and jitter 1.42 / 1.34 / 1.32 ps
-       at tt / ss / ff. The DAC's own noise is still above the ring's (-86.9 against -94.8 at
+       Cf takes about 9,000 um^2 as a MOS gate array. The model bench in the clean-clone CI
+       run of 06ac0fa (schematic) read L(1 MHz) -86.3 / -87.3 / -86.5 dBc/Hz and jitter 1.42 /
+       1.33 / 1.32 ps at tt / ss / ff. The DAC's own noise is still above the ring's (-86.9 against -94.8 at
        tt): it is now Nbase's and the fine bias path's drain noise, which arises after the
        filter, and one sizing attempt (half fins, L = 80 nm) left noise over current unchanged.
      - ``model`` bench ``dco_l_1mhz_dbc``, ``ring_l_1mhz_dbc``, ``jitter_ps`` and its parts at
@@ -339,7 +339,8 @@ review of the landed logic, model and corners.
        step after stop (28 ps at ss). At ss stop comes about 1,195 ps after ref, because the
        range at ff fixes the top count and the line is 2.02 times slower at ss, and the top
        count's code now reads 34 with fine code 5 of 8 at 1.5 ns (``tdc`` bench, development
-       run, schematic), about 25 ps late; tt and ff settle. Not met, listed as ``tdc_settle``
+       run, schematic; ``range_settled`` 0 at ss in the clean-clone CI run of 06ac0fa), about
+       25 ps late; tt and ff settle. Not met, listed as ``tdc_settle``
        (``doc/failures/tdc-top-count-settling.md``).
      - ``tdc`` bench ``range_settled`` at every corner and at wire 2; ``tests/test_tdc_post.py``
        (a range conversion past the cycle leaves only the range undecided).
@@ -351,7 +352,9 @@ review of the landed logic, model and corners.
        peaking at 2 and 20 ps are printed beside it and gate nothing. The README says what
        noise at the TDC's input does to the small-signal gain.
      - ``model`` bench figures ``bw_mhz_2ps``, ``peaking_db_2ps``, ``bw_mhz_20ps`` and
-       ``peaking_db_20ps`` at every corner; ``tests/test_model.py`` (a 2 ps modulation reads a
+       ``peaking_db_20ps`` at every corner (clean-clone CI run of 06ac0fa: 13.75 / 5.42 /
+       10.37 MHz at 2 ps and 10.07 / 10.39 / 10.37 MHz at 20 ps, against 10.78 / 10.35 /
+       9.92 MHz at 10 ps); ``tests/test_model.py`` (at one lock point a 2 ps modulation reads a
        wider bandwidth than 20 ps).
    * - R31
      - The reference spur came from run (b) with one ideal supply for every block and about
@@ -366,9 +369,9 @@ review of the landed logic, model and corners.
      - ``tdc_mc`` also draws delvtrand for the coarse cells either side of the lock point's
        boundary (count 0 to 1 at tt), both residue mux paths, the dummy path and the replica cell
        that tap_prev adds, on a short deck of those cells with the same 12 seeds, and counts that
-       code in ``dnl_max_lsb``. The development run at tt read 1.36 LSB (seed 5, a missing code;
-       0.73 LSB rms over the seeds), mostly from the mux's one-fin switches, against 0.5; the
-       Vernier alone reads 0.252 (``doc/failures/tdc-boundary-mismatch.md``). No fix yet.
+       code in ``dnl_max_lsb``. The clean-clone CI run of 06ac0fa read 1.36 LSB at tt (seed 5, a
+       missing code; 0.73 LSB rms over the seeds), mostly from the mux's one-fin switches,
+       against 0.5; the Vernier alone reads 0.252 (``doc/failures/tdc-boundary-mismatch.md``). No fix yet.
      - ``tdc_mc`` figures ``boundary_dnl_max_lsb``, ``vernier_dnl_max_lsb`` and ``dnl_max_lsb``,
        the row ``tdc_dnl`` (listed in ``signoff/pending``); ``tests/test_mismatch.py`` and
        ``tests/test_tdc_mc_boundary.py``.
@@ -398,7 +401,8 @@ review of the landed logic, model and corners.
        switches only Nbase's drain, the bit switches and a pull-down on vr. Every deck that runs
        the DCO starts with the filter at its settled voltage, found with ``en`` low.
      - ``dco`` bench ``en_settle_error_pct``: the DCO at band 32, code 512, 16 ns after ``en``
-       against 26 ns, 0.0034 / 0.0011 / 0.0000% at tt / ss / ff (development runs, schematic).
+       against 26 ns, 0.0034 / 0.0011 / 0.0000% at tt / ss / ff (clean-clone CI run of 06ac0fa,
+       schematic).
    * - W5
      - The split dropped ``ratio_r``, the largest second-tap code and the R1 pair from the
        doubled-wire run.
