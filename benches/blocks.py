@@ -491,16 +491,15 @@ def tdc_sweep(ex, state):
             for k, dt in enumerate(SWEEP_PS)]
 
 
-def tdc_readings(tune, state, sweep=None):
-    """The sweep's conversions (started by tdc_sweep, or here) and one DCO period at D0
-    through the calibration mux with tap_prev low and high, every one from the cleared state,
-    in parallel workers. R is the two cal readings' difference, r the period in LSBs at D0,
-    both continuous from the Vernier's lags; the sweep gives the transfer near zero."""
+def tdc_readings(tune, state, pending):
+    """The sweep's conversions (`pending`, from tdc_sweep) and one DCO period at D0 through the
+    calibration mux with tap_prev low and high, every one from the cleared state, in parallel
+    workers. R is the two cal readings' difference, r the period in LSBs at D0, both continuous
+    from the Vernier's lags; the sweep gives the transfer near zero."""
     d0 = int(round(tune["d0"]))
-    with ThreadPoolExecutor(max_workers=4) as ex:
-        fs = sweep if sweep is not None else tdc_sweep(ex, state)
+    with ThreadPoolExecutor(max_workers=2) as ex:
         fc = [ex.submit(cal_reading, state, tune, d0, tap, f"cal_p{tap}") for tap in (0, 1)]
-        sweep, cals = [f.result() for f in fs], [f.result() for f in fc]
+        sweep, cals = [f.result() for f in pending], [f.result() for f in fc]
     cpu = sum(x[2] for x in sweep) + sum(c for _, c in cals)
     (low, _), (high, _) = cals
     if low.nc != high.nc:
