@@ -220,16 +220,23 @@ def supply_coefficients(white, flicker, hz_per_amp):
 def supply_spectrum(freq, psd, hz_per_amp):
     """L(f) = K^2 S_I(f) / (2 f^2) on the table's own grid, for a tabulated current noise S_I
     (A^2/Hz) that moves the frequency by K = hz_per_amp. Returns dict(freq_hz, l_ssb)."""
-    freq = _array(freq, "supply noise frequencies", min_len=2)
-    psd = _array(psd, "supply noise", min_len=2)
+    freq, psd = _table(freq, psd, "supply noise", "densities")
     k = _positive(hz_per_amp, "frequency gain")
-    if psd.shape != freq.shape:
-        raise JitterError(f"supply noise: {psd.size} densities for {freq.size} frequencies")
-    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
-        raise JitterError("supply noise frequencies must be positive and rising")
-    if np.any(psd <= 0):
-        raise JitterError("a supply noise density is zero or negative")
     return dict(freq_hz=freq, l_ssb=k * k * psd / (2 * freq ** 2))
+
+
+def _table(freq, values, what, noun):
+    """Frequencies and values of a spectrum table as arrays: as many of each, the frequencies
+    positive and rising, every value above zero."""
+    freq = _array(freq, f"{what} frequencies", min_len=2)
+    values = _array(values, what, min_len=2)
+    if values.shape != freq.shape:
+        raise JitterError(f"{what}: {values.size} {noun} for {freq.size} frequencies")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise JitterError(f"{what} frequencies must be positive and rising")
+    if np.any(values <= 0):
+        raise JitterError(f"a {what} value is zero or negative")
+    return freq, values
 
 
 def tabulated(f, table):
@@ -237,15 +244,8 @@ def tabulated(f, table):
     f must lie within the table: it is never extrapolated."""
     if not isinstance(table, dict) or not {"freq_hz", "l_ssb"} <= set(table):
         raise JitterError("a table needs freq_hz and l_ssb")
-    freq = _array(table["freq_hz"], "table frequencies", min_len=2)
-    values = _array(table["l_ssb"], "table values", min_len=2)
+    freq, values = _table(table["freq_hz"], table["l_ssb"], "table", "values")
     f = _array(np.atleast_1d(f), "offset frequency")
-    if values.shape != freq.shape:
-        raise JitterError(f"table: {values.size} values for {freq.size} frequencies")
-    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
-        raise JitterError("table frequencies must be positive and rising")
-    if np.any(values <= 0):
-        raise JitterError("a table value is zero or negative")
     span = 1e-9 * freq[-1]
     if f.min() < freq[0] * (1 - 1e-9) or f.max() > freq[-1] + span:
         raise JitterError(f"the table covers {freq[0]:g} to {freq[-1]:g} Hz, not "
