@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 RTL := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/loop_core.sv
 
-.PHONY: setup python netlist cosim cosim-demo synth-check test unit signoff loop-corners lock-plot model-plots clean regs-gen synth-ctrl
+.PHONY: setup python netlist cosim cosim-demo synth-check test unit signoff lock-plot model-plots clean regs-gen synth-ctrl
 setup: python netlist cosim
 
 # the project's package and every package its tests, benches and plots import
@@ -58,8 +58,8 @@ unit:
 	$(PY) -m pytest -q tests
 
 # Every run starts at once. signoff starts runs in the order of the specification's rows, which
-# puts the loop bench, the long pole, behind the deck benches; the benches set their own
-# priority instead (the loop bench above the rest), so no run waits for a slot.
+# puts the loop bench, the long pole, behind the deck benches; instead every ngspice run of the
+# benches waits for one of the simulation slots (angletick/slots.py), the loop bench's first.
 SIGNOFF_JOBS ?= 32
 signoff: netlist
 	signoff run -j $(SIGNOFF_JOBS) signoff/pll.toml
@@ -68,12 +68,6 @@ signoff: netlist
 # one core; either failing fails the target
 test:
 	$(MAKE) --no-print-directory -j2 unit signoff
-
-# The loop bench with run (b) at ss and ff too, outside CI (about 2 CPU-h a corner); each
-# corner's run folder and signoff's table are kept in build/loop-corners.
-loop-corners: netlist
-	for c in ss ff; do LOOP_B_CORNERS=tt,ss,ff signoff sim signoff/pll.toml loop --corner $$c \
-	  --out build/loop-corners/$$c > build/loop-corners-$$c.log 2>&1 || exit 1; done
 
 # run (a)'s lock transient from the last `signoff run` at tt
 LOCK_RUN ?= build/signoff/pll/spec/loop/tt/a/a_cycles.txt

@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+from angletick import slots
+
 KIT_NETLIST = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_R.sp"
 
 # What ngspice prints when a run did not finish, although it may still exit 0.
@@ -72,8 +74,8 @@ def run(deck: str, folder: Path, name: str, need: tuple[str, ...] = ()):
     w0 = time.time()
     # this run's own CPU from wait4: runs started in parallel threads share os.times()
     with open(log, "w") as fh:
-        proc = subprocess.Popen(["ngspice", "-b", sp.name], cwd=folder, stdout=fh,
-                                stderr=subprocess.STDOUT)
+        proc = slots.admit(lambda: subprocess.Popen(["ngspice", "-b", sp.name], cwd=folder,
+                                                    stdout=fh, stderr=subprocess.STDOUT))
         try:
             _, status, usage = os.wait4(proc.pid, 0)
         except BaseException:
@@ -116,8 +118,9 @@ class Session:
         self.log = open(folder / f"{name}.log", "w")
         self.timeout = timeout
         self.started = False
-        self.proc = subprocess.Popen(["ngspice", "-p", self.sp.name], cwd=folder, stdin=subprocess.PIPE,
-                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, bufsize=0)
+        self.proc = slots.admit(lambda: subprocess.Popen(
+            ["ngspice", "-p", self.sp.name], cwd=folder, stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, bufsize=0))
         self.chunks: queue.Queue = queue.Queue()
         self.buf = ""
         threading.Thread(target=self._read, daemon=True).start()

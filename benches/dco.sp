@@ -121,6 +121,8 @@ Cf9 f9 0 '1f*wire*cscale'
 
 .control
 set noaskquit
+* wait for a simulation slot (benches/slot.py)
+shell python3 $ROOT/benches/slot.py 2
 * table: GHz at code 0 and 1023 of each band, -1 until measured
 let f0t = vector(64)*0 - 1
 let f1t = vector(64)*0 - 1

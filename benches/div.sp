@@ -62,6 +62,8 @@ Cff div 0 '0.46f*cscale'
 
 .control
 set num_threads=1
+* wait for a simulation slot (benches/slot.py)
+shell python3 $ROOT/benches/slot.py 2
 shell rm -f div_plan.json div_steer.raw div_run_*.txt div_supply.txt
 print @vsup[dc] > div_supply.txt
 let nrun = 0

@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "model"))
 from angletick import loop_measure as lm  # noqa: E402
-from angletick import measure  # noqa: E402
+from angletick import measure, slots  # noqa: E402
 from angletick.model import Ctrl, LoopLogic, ModelError, Plant, close_loop  # noqa: E402
 from angletick.spice import Session, SpiceError, figures  # noqa: E402
 from blocks import (B_TMAX, CODE_DELAY, CORNER, RETRIES, RING_CHGTOL, SD, VDD, bus,  # noqa: E402
@@ -139,9 +139,6 @@ def run_a(pre, state, cycles=A_CYCLES, start_lsb=A_START_LSB):
 # points, the logic's inputs and outputs disconnected alike (doc/failures/loop-sim-cost.md),
 # and a run cut into separate reference cycles lost about 1.4 DCO periods at every restart,
 # because the devices' internal nodes take no .ic.
-# Run (b) costs about an hour of CPU a corner (doc/failures/loop-sim-cost.md), so CI runs it at
-# tt only; `make loop-corners` runs it at every corner outside CI.
-B_CORNERS = os.environ.get("LOOP_B_CORNERS", "tt").split(",")
 B_SAMPLE = 50e-12
 # the fine register's driver as the kit's BUFx2 into a fine input (tt): 1.8 kOhm out, an edge of
 # about 10 ps (10 to 90%) from a 330 Ohm / 10 fF source
@@ -340,12 +337,13 @@ def model_agreement(params, pre, a_log, b_dts):
 
 
 def main():
-    # The loop bench's runs are CI's long poles, so it goes ahead of the other benches where the
-    # user may raise its priority (root, as in CI), and the corner with run (b) goes first.
+    # The loop bench's runs are CI's long poles, so they take the first simulation slots and,
+    # where the user may raise its priority (root, as in CI), the first share of the cores.
     try:
-        os.nice(-10 if CORNER in B_CORNERS else -5)
+        os.nice(-10)
     except PermissionError:
         pass
+    slots.PRIORITY = 3
     out = {}
     m = calibration.measure()
     params, tdc_fit = calibration.fitted(m)
@@ -370,27 +368,25 @@ def main():
                cal_f_preset_ghz=div["f_ckv"] / 1e9, cal_div_delay_ps=div["delay"] * 1e12,
                cal_restart_ns=(div["t_first"] - div["t_rel_meas"]) * 1e9,
                cal_zero_dt_ps=m["tdc"]["zero_dt_ps"], cal_gain_zero=tdc_fit["gain_zero"],
-               cpu_s_conversion=m["tdc"]["cpu_per_conversion"], cpu_s_blocks=cpu_blocks)
+               cpu_s_conversion=m["tdc"]["cpu_per_conversion"], cpu_s_blocks=cpu_blocks,
+               blocks_measured_here=m["here"])
     emit(out)
     with ThreadPoolExecutor(max_workers=2) as ex:
         fa = ex.submit(run_a, pre, state)
-        fb = ex.submit(run_b, pre, div, state, ring) if CORNER in B_CORNERS else None
+        fb = ex.submit(run_b, pre, div, state, ring)
         a_log, a_cpu = fa.result()
-        b = fb.result() if fb else None
+        b_log, b_w, b_cpu, step_cycle, b_run = fb.result()
     out.update(judge_a(a_log))
     out.update(a_cpu_s=a_cpu, a_cpu_s_per_cycle=a_cpu / max(len(a_log), 1))
     # run (b) starts from the preset alignment, so the settled figure is run (a)'s
     out["static_phase_error_ps"] = abs(out["a_spe_ps"])
-    b_cpu, b_dts = 0.0, None
-    if b:
-        b_log, b_w, b_cpu, step_cycle, b_run = b
-        judged = judge_b(b_log, b_w, step_cycle)
-        b_dts = judged.pop("dts")
-        out.update(judged)
-        out.update(b_cpu_s=b_cpu, b_points=b_run["points"], b_rejected=b_run["rejected"],
-                   b_iterations=b_run["iterations"], b_tmax_ps=b_run["tmax_ps"])
-        out["locked"] = int(out["a_locked"] and out["b_locked"])
-        out["ref_spur_dbc"] = out["b_spur_dbc"]
+    judged = judge_b(b_log, b_w, step_cycle)
+    b_dts = judged.pop("dts")
+    out.update(judged)
+    out.update(b_cpu_s=b_cpu, b_points=b_run["points"], b_rejected=b_run["rejected"],
+               b_iterations=b_run["iterations"], b_tmax_ps=b_run["tmax_ps"])
+    out["locked"] = int(out["a_locked"] and out["b_locked"])
+    out["ref_spur_dbc"] = out["b_spur_dbc"]
     out.update(model_agreement(params, pre, a_log, b_dts))
     out["cpu_s"] = cpu_blocks + a_cpu + b_cpu
     out["step_retries"] = RETRIES["count"]

@@ -101,6 +101,8 @@ Cload clk_out 0 '40f*cscale'
 Cwire clk_out 0 '1f*wire*cscale'
 
 .control
+* wait for a simulation slot (benches/slot.py)
+shell python3 $ROOT/benches/slot.py 2
 * ---- filter's settled voltage, en low
 let nbad = 0
 let vbpset = -1

@@ -26,7 +26,56 @@ class BenchError(RuntimeError):
 # --------------------------------------------------------------------------------------------
 # block measurements and the fit
 # --------------------------------------------------------------------------------------------
+SHARED_SOURCES = ("angletick/*.py", "benches/blocks.py", "benches/model/*.py", "spice/*.sp")
+
+
+def measure_key(env=None, root=ROOT) -> str:
+    """Hash of all that the block measurements depend on: the corner's settings, the header and
+    the cells that signoff wrote (comment lines aside, which name the bench), and the sources."""
+    import hashlib
+    import os
+
+    env = os.environ if env is None else env
+    digest = hashlib.sha256()
+    for name in sorted(env):
+        if name.startswith("SIGNOFF_") and name not in ("SIGNOFF_DIR", "SIGNOFF_HEADER",
+                                                          "SIGNOFF_NETLIST"):
+            digest.update(f"{name}={env[name]}\n".encode())
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        text = Path(env[name]).read_text()
+        digest.update("".join(l for l in text.splitlines(True) if not l.startswith("*")).encode())
+    for pattern in SHARED_SOURCES:
+        for path in sorted(root.glob(pattern)):
+            digest.update(path.name.encode() + path.read_bytes())
+    return digest.hexdigest()[:24]
+
+
 def measure():
+    """The block measurements of this corner, made once a sign-off run: the loop and model
+    benches of one corner share them. The first bench to ask makes them while the other waits,
+    in the folder beside the benches' own (build/signoff/pll/shared); a bench run alone makes
+    its own. `here` tells whether this bench made them."""
+    import fcntl
+    import pickle
+
+    import blocks
+
+    share = blocks.SD.parents[2] / "shared" / measure_key()
+    share.mkdir(parents=True, exist_ok=True)
+    with open(share / "lock", "a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        saved = share / "measure.pickle"
+        if saved.exists():
+            m = pickle.loads(saved.read_bytes())
+            return dict(m, here=0)
+        m = measure_here()
+        part = saved.with_suffix(".part")
+        part.write_bytes(pickle.dumps(m))
+        part.rename(saved)
+        return dict(m, here=1)
+
+
+def measure_here():
     """Every block measurement of the model, in parallel workers: the DCO's points, the front
     end's start state, then its conversions, and the div bench's deck beside them."""
     import blocks

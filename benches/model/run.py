@@ -17,7 +17,7 @@ sys.path.insert(0, str(HERE))
 
 import blocks  # noqa: E402
 import calibration  # noqa: E402
-from angletick import fit, jitter  # noqa: E402
+from angletick import fit, jitter, slots  # noqa: E402
 from angletick.model import (Ctrl, LoopLogic, ModelError, Plant, bandwidth,  # noqa: E402
                              lz_bandwidth, lz_closed, lz_gain_for)
 from angletick.spice import SpiceError  # noqa: E402
@@ -66,8 +66,9 @@ def response(params, cal, amplitude_ps=MOD_PS):
 
 
 def main():
-    # the loop bench at tt is CI's long pole, so the model gives way on a loaded machine
+    # the loop bench is CI's long pole, so the model gives way on a loaded machine
     os.nice(10)
+    slots.PRIORITY = 2
     work = blocks.SD
     out = {}
 
@@ -87,7 +88,8 @@ def main():
                fit_gain_zero=tdc_fit["gain_zero"], fit_zero_j=m["tdc"]["zero"][1],
                fit_zero_f=m["tdc"]["zero"][2], fit_div_delay_ps=div["delay"] * 1e12,
                fit_div_restart_ns=div["restart"] * 1e9, fit_div_fmax_ghz=div["f_max"] / 1e9,
-               cpu_s_blocks=m["cpu"], cpu_s_conversion=m["tdc"]["cpu_per_conversion"])
+               cpu_s_blocks=m["cpu"], cpu_s_conversion=m["tdc"]["cpu_per_conversion"],
+               blocks_measured_here=m["here"])
     # the TDC through zero, from the five near-zero conversions
     out.update(gain_zero_ratio=tdc_fit["gain_zero"],
                flat_max_lsb=widest_code(m["tdc"]["sweep"], tdc_fit["t_res"]))

@@ -14,7 +14,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from angletick import mismatch  # noqa: E402
+from angletick import mismatch, slots  # noqa: E402
 from angletick.mismatch import MismatchError  # noqa: E402
 from angletick.spice import SpiceError, ic_lines, kit_cells, last_point  # noqa: E402
 from angletick.spice import run as run_deck  # noqa: E402
@@ -427,6 +427,8 @@ def record(result):
 
 
 def main():
+    # short, but its time limit is half the loop bench's, so it queues with the loop bench
+    slots.PRIORITY = 3
     sd = Path(env("SIGNOFF_DIR"))
     corner = env("SIGNOFF_CORNER")
     vdd = float(env("SIGNOFF_VDD"))
