@@ -4,7 +4,6 @@
 # ============================================================================================
 from __future__ import annotations
 
-import os
 import resource
 import sys
 from pathlib import Path
@@ -66,8 +65,8 @@ def response(params, cal, amplitude_ps=MOD_PS):
 
 
 def main():
-    # the loop bench is CI's long pole, so the model gives way on a loaded machine
-    os.nice(10)
+    # The loop bench is CI's long pole, so the model's runs queue behind its runs. It keeps the
+    # loop's CPU priority: the two share one set of block measurements, which either may make.
     slots.PRIORITY = 2
     work = blocks.SD
     out = {}
