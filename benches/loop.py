@@ -147,7 +147,10 @@ B_EDGE_C = "10f"
 B_DRIVE = "1.8k"
 # A run that stops on a time step is made again at the 1.5 ps that the divider's own bench needs
 # at ff (doc/failures/div-bench-cost.md).
-B_LADDER = ((B_TMAX, RING_CHGTOL), ("1.5p", RING_CHGTOL))
+B_LADDER = ((B_TMAX, RING_CHGTOL), ("1.5p", RING_CHGTOL), ("1p", RING_CHGTOL))
+# At ff the 2 ps run stops on a band input about a quarter of the way through (11.6 ns), so it
+# starts at 1.5 ps there instead of paying for a quarter of a run (doc/failures/loop-b-ring-step.md)
+B_FIRST_RUNG = {"ff": 1}
 
 
 def fine_register(code):
@@ -175,11 +178,12 @@ def b_points(text):
     return got
 
 
-def run_b(pre, div, state, ring, cycles=B_CYCLES, rung=0):
+def run_b(pre, div, state, ring, cycles=B_CYCLES, rung=None):
     """Started in lock at N = 16 from the saved front-end and ring states: the divider's reset is
     released as in the restart measurement, ref reaches the pfd together with div, and the
     reference steps by B_STEP_PS at B_STEP_CYCLE. Returns the cycle log, the edges, the CPU
     seconds, the step cycle and the run's settings and time points."""
+    rung = B_FIRST_RUNG.get(CORNER, 0) if rung is None else rung
     tmax, chgtol = B_LADDER[rung]
     t_rel = 0.5e-9
     r0 = div["t_first"] - pre["ref_delay"]
@@ -212,7 +216,7 @@ def run_b(pre, div, state, ring, cycles=B_CYCLES, rung=0):
     plan.sort()
     names = ["v(lead)"] + [f"v(qc{i})" for i in range(40)] + [f"v(qf{i})" for i in range(24)]
     folder = SD / "b"
-    sess = Session(body, folder, "run_b" if rung == 0 else f"run_b.retry{rung}")
+    sess = Session(body, folder, f"run_b.{tmax}s")
     readings, log, codes = [], [], {}
     # .ic alone would charge the DAC's filter to -vbp, so it takes the ring state's voltage
     charged, charge = filter_charge(ring, "xdco.xdac", "xtop.xdco.xdac")

@@ -24,8 +24,11 @@ item listed in `signoff/pending`.
 The tools themselves (ngspice, xschem, Icarus Verilog, Yosys, signoff) come with the design
 machine. `.ci/run` installs the apt packages it uses, runs the two commands above with an empty
 HOME, prints `signoff/pending`, the CI wall time and its CPU time. `make test` runs the unit
-tests beside `signoff run`, which starts all of its runs at once; the loop bench, the long pole,
-raises its own priority where it may (as root in CI), and the model bench lowers its own. Other targets: `make cosim-demo`
+tests beside `signoff run`, which starts all of its runs at once. Every ngspice run of the
+benches then waits for one of a fixed number of simulation slots (the cores and a quarter more;
+`ANGLETICK_SIM_CAP` sets another number), the loop bench's and the mismatch bench's runs first,
+because a large deck costs up to three times its CPU time on an overloaded machine. The loop bench,
+the long pole, also raises its CPU priority where it may (as root in CI). Other targets: `make cosim-demo`
 (the loop logic inside ngspice by d_cosim at tt, ss and ff), `make synth-check` and
 `make synth-ctrl` (Yosys on the loop logic and on the whole control logic), and `make regs-gen`
 (the C header `include/adpll_regs.h` and the register table `doc/regs.md` from
@@ -157,8 +160,8 @@ per-corner offset of that time).
 
 `benches/loop.py` (bench `loop`, every leaf cell) runs at each corner:
 
-1. **Block measurements and calibration.** The bench makes the model bench's block
-   measurements itself (below) and fits the model to them; the control logic (the RTL in Icarus,
+1. **Block measurements and calibration.** The bench takes the model bench's block
+   measurements of its corner (below; made once for the two benches) and fits the model to them; the control logic (the RTL in Icarus,
    driven by cocotb) then calibrates the model from reset release to lock at N = 16. Its band,
    the mean fine code it held in lock, R, beta and alpha are the transistor runs' preset codes,
    and OFFSET is the register's reset value, 15.0 LSB at every corner (`cal_offset_lsb`, with
@@ -171,8 +174,7 @@ per-corner offset of that time).
    so far and sets the next code, and the behavioural DCO and divider (the model's f(code) in the
    preset band and the delay fitted above) carry the phase to the next divider edge. Lock is |e| <= 8 LSB for 16 cycles, then
    held; the static phase error is the mean of the last 10 cycles' div - ref at the pfd's inputs.
-3. **Run (b)**, beside run (a), at tt in CI (at ss and ff too with `make loop-corners`, about
-   2 CPU-h a corner, outside CI): every block on transistors (`pll_top`), started in
+3. **Run (b)**, beside run (a), at every corner: every block on transistors (`pll_top`), started in
    lock at N = 16 from the saved states (ref and div together at the pfd's inputs), with a 10 ps
    reference phase step at the second cycle,
    for eleven reference cycles (ten divider periods counted): the DCO count per divider period,
@@ -193,7 +195,7 @@ per-corner offset of that time).
    step response in % of the step (`a_model_error_pct`, `b_model_error_pct`; the traces in
    `a/a_model.txt` and `b/b_model.txt`).
 
-`locked` is printed where run (b) ran and is 1 only if both runs show lock. Every run that stops on a time step is made again with a
+`locked` is 1 only if both runs show lock. Every run that stops on a time step is made again with a
 tighter setting and counted (`step_retries`). The time steps, and where the CPU goes, are in
 `doc/failures/loop-sim-cost.md` and `doc/failures/loop-step-control.md`.
 
@@ -202,8 +204,12 @@ tighter setting and counted (`step_retries`). The time steps, and where the CPU 
 `angletick/model.py` is the edge-by-edge model of the loop's analog side: the DCO as a table
 f(band, code), the divider with its delay, restart and highest input, the pfd and TDC with the
 transfer near zero as measured, and the loop's arithmetic bit for bit with the RTL. The `model`
-bench (`benches/model/run.py`, every leaf cell, each corner) fits it from its own block
-measurements, which use the block benches' circuits and share no result with another bench:
+bench (`benches/model/run.py`, every leaf cell, each corner) fits it from the corner's block
+measurements, which use the block benches' circuits. The loop and model benches of one corner
+share one set of them in a sign-off run: the first of the two to ask makes them while the other
+waits, and each prints `blocks_measured_here` (1 where it made them). A bench run alone makes its
+own. The set is keyed by the corner's settings, the netlists that signoff wrote and the
+measurement's sources, so a changed cell or script never reads an older set:
 
 | measurement | transistor runs | model parameter |
 |---|---|---|

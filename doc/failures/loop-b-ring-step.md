@@ -21,3 +21,9 @@ the buffer of fine0 (xfb0.n_m0_s), and ran at chgtol 3e-18.
 
 **Fix.** None above 2 ps. Run (b) keeps the ring's 2 ps ceiling without the kit buffers on the
 fine inputs, and is made again at 1.5 ps if it stops (the divider's own bench needs 1.5 ps at ff).
+
+**At ff, whole run.** The first run (b) at ff (development run of 39b61ea, schematic, its own block
+measurements, the machine at a load of about 19) stopped at 2 ps at 11.60 ns,
+after two of its twelve readings, with "trouble with node band0" again, and was made again at
+1.5 ps. Run (b) now starts at 1.5 ps at ff, with 1 ps as a further retry, instead of paying for a
+quarter of a run at every sign-off.
