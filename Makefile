@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 RTL := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/loop_core.sv
 
-.PHONY: setup python netlist cosim cosim-demo synth-check test unit signoff loop-corners lock-plot model-plots clean regs-gen synth-ctrl
+.PHONY: setup python netlist cosim cosim-demo synth-check test unit signoff loop-corners crossings lock-plot model-plots clean regs-gen synth-ctrl
 setup: python netlist cosim
 
 # the project's package and every package its tests, benches and plots import
@@ -74,6 +74,23 @@ test:
 loop-corners: netlist
 	for c in ss ff; do LOOP_B_CORNERS=tt,ss,ff signoff sim signoff/pll.toml loop --corner $$c \
 	  --out build/loop-corners/$$c > build/loop-corners-$$c.log 2>&1 || exit 1; done
+
+# ---- crossings ------------------------------------------------------------------------------
+# Each block's shortest bench once at the crossings of the corners, outside CI (about 90 CPU-min).
+# benches/crossings.py holds the runs and their settings and reads the results back.
+CROSSING_JOBS ?= 2
+CROSSING_RUNS := $(addprefix build/crossings/,$(addsuffix .rc,$(shell $(PY) benches/crossings.py runs)))
+
+# A run that fails still leaves its exit status, so the table lists it; delete a .rc to run it again.
+crossings: netlist cosim
+	$(MAKE) --no-print-directory -j$(CROSSING_JOBS) $(CROSSING_RUNS)
+	$(PY) benches/crossings.py table build/crossings > build/crossings/table.md; \
+	  status=$$?; cat build/crossings/table.md; exit $$status
+
+build/crossings/%.rc:
+	@mkdir -p build/crossings
+	signoff sim -j 1 signoff/pll.toml $(firstword $(subst -, ,$*)) $(shell $(PY) benches/crossings.py args $*) \
+	  --out build/crossings/$* > build/crossings/$*.log 2>&1; echo $$? > $@
 
 # run (a)'s lock transient from the last `signoff run` at tt
 LOCK_RUN ?= build/signoff/pll/spec/loop/tt/a/a_cycles.txt
