@@ -16,10 +16,10 @@ C {lab_pin.sym} 480 -600 0 0 {name=l2 lab=vref}
 C {lab_pin.sym} 520 -570 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 520 -600 0 0 {name=l4 lab=vdd}
 T {reference diode, 128 fins: ~0.4 uA a fin, subthreshold; Iref ~ (vdd - Vsg)/R, Vsg falls when hot} 530 -560 0 0 0.15 0.15 {}
-C {resr.sym} 520 -480 0 0 {name=Rref r=6.5k}
+C {resr.sym} 520 -480 0 0 {name=Rref r=5.7k}
 C {lab_pin.sym} 520 -510 0 0 {name=l5 lab=vref}
 C {lab_pin.sym} 520 -450 0 0 {name=l6 lab=rr}
-T {sets Iref ~54 uA (tt)} 550 -440 0 0 0.15 0.15 {}
+T {sets Iref ~60 uA (tt); 5.7k, not 6.5k, so that band 0 reaches 4.0 GHz at ss and -40 C, where Vsg is highest} 550 -440 0 0 0.15 0.15 {}
 C {nfet.sym} 500 -350 0 0 {name=Nren model=nmos_rvt l=20n nfin=16}
 C {lab_pin.sym} 520 -380 0 0 {name=l7 lab=rr}
 C {lab_pin.sym} 480 -350 0 0 {name=l8 lab=vdd}
@@ -39,7 +39,7 @@ C {lab_pin.sym} 1120 -630 0 0 {name=l15 lab=nb}
 C {lab_pin.sym} 1080 -600 0 0 {name=l16 lab=vbp}
 C {lab_pin.sym} 1120 -570 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 1120 -600 0 0 {name=l18 lab=vdd}
-T {base current, 1920/128 x Iref (~0.8 mA tt): sets the band grid at code 0; Vds >= 100 mV at ss} 1130 -560 0 0 0.15 0.15 {}
+T {base current, 1920/128 x Iref (~0.9 mA tt): sets the band grid at code 0; Vds >= 100 mV at ss} 1130 -560 0 0 0.15 0.15 {}
 C {pfet.sym} 1100 -750 0 0 {name=Nswb model=pmos_rvt l=20n nfin=800}
 C {lab_pin.sym} 1120 -780 0 0 {name=l231 lab=vr}
 C {lab_pin.sym} 1080 -750 0 0 {name=l232 lab=enb}
