@@ -28,12 +28,14 @@ Vdd vdd 0 {vdd}
 Vdo vdo 0 {vdd}
 
 * clock: the DCO near 4.0 GHz
-* Band and fine code come from the DCO bench's tuning table, nearest 4.0 GHz: tt band 8 code 37,
-* ss band 2 code 99, ff band 19 code 50, told apart by the supply. Outside 3.9..4.1 GHz no figure
-* is printed. Each bit is tied through 1 kohm (a kit x2 buffer's output resistance) and 1 fF.
+* Band and fine code start from the DCO bench's tuning table, 4.0 GHz nearest the middle of a
+* band's fine span: tt band 12 code 530, ss band 4 code 346, ff band 25 code 518, told apart by
+* the supply (set in .control). Away from these corners (the crossings of temperature, supply and
+* passives) the clock can land outside 3.9..4.1 GHz. The run is then made again at a band and
+* code taken from the reading, at most three more times, and outside that window no figure is
+* printed. Each bit is tied through 1 kohm (a kit x2 buffer's output resistance) and 1 fF.
 .include $ROOT/spice/dco.sp
-.param bsel = {vdd < 0.68 ? 2 : (vdd > 0.72 ? 19 : 8)}
-.param fsel = {vdd < 0.68 ? 99 : (vdd > 0.72 ? 50 : 37)}
+.param bsel=12 fsel=530
 .func bitof(x, k) {floor(x/pow(2, k)) - 2*floor(x/pow(2, k+1))}
 Xdco f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 b5 b4 b3 b2 b1 b0 en ckv vdd 0 dco
 Renu en vdd {enon > 0.5 ? 1k : 1e9}
@@ -105,6 +107,7 @@ Cwire clk_out 0 '1f*wire*cscale'
 let nbad = 0
 let vbpset = -1
 let vcf = -1
+let vsupply = 0
 alterparam enon=0
 reset
 alter @c.xdco.xdac.cf[capacitance] = 1e-15
@@ -116,38 +119,86 @@ reset
 alter @c.xdco.xdac.cf[ic] = $&vcf
 tran 1p 1n 0 100p uic
 let vcf = vcf + v(xdco.xdac.vbp)[length(v(vdd))-1] - vbpset
+let vsupply = v(vdd)[length(v(vdd))-1]
 destroy all
 if (vcf < 0.1) | (vcf > 0.6)
   echo "outbuf bench: the filter pilot reads vdd - vbp = $&vcf V"
   let nbad = nbad + 1
 end
-alterparam enon=1
-reset
-alter @c.xdco.xdac.cf[ic] = $&vcf
 echo "filter_v = $&vcf"
 
-* ---- run
-tran 1p 7.2n 0 2p uic
-meas tran vsup avg v(vdo) from=3.35n to=5.35n > meas.log
-meas tran ido avg i(Vdo) from=3.35n to=5.35n > meas.log
-let half = vsup/2
-let v20 = 0.2*vsup
-let v80 = 0.8*vsup
-meas tran r1 when v(clk_out)=$&half rise=1 td=3.6n > meas.log
-meas tran f1 when v(clk_out)=$&half fall=1 td=$&r1 > meas.log
-meas tran r2 when v(clk_out)=$&half rise=1 td=$&f1 > meas.log
-meas tran f2 when v(clk_out)=$&half fall=1 td=$&r2 > meas.log
-meas tran r3 when v(clk_out)=$&half rise=1 td=$&f2 > meas.log
-meas tran f3 when v(clk_out)=$&half fall=1 td=$&r3 > meas.log
-meas tran r4 when v(clk_out)=$&half rise=1 td=$&f3 > meas.log
-meas tran f4 when v(clk_out)=$&half fall=1 td=$&r4 > meas.log
-meas tran r5 when v(clk_out)=$&half rise=1 td=$&f4 > meas.log
+* ---- DCO codes, first guess by supply
+let band = 12
+let code = 530
+if vsupply < 0.68
+  let band = 4
+  let code = 346
+end
+if vsupply > 0.72
+  let band = 25
+  let code = 518
+end
+
+* ---- run, again at new codes while the clock is outside 3.9..4.1 GHz
+* The next codes come from f = a (1 + span code/1023) / (kband + band), the ring's fixed
+* capacitance being about kband = 25 band steps and the fine span about 8% (dco bench, schematic,
+* at the crossings: 22 to 29 and 7.5 to 8.4%); a is taken again from each reading.
+let kband = 25
+let span = 0.08
+let tries = 0
+let fck = 0
+while tries < 4
+  alterparam bsel = $&band
+  alterparam fsel = $&code
+  alterparam enon=1
+  reset
+  alter @c.xdco.xdac.cf[ic] = $&vcf
+  tran 1p 7.2n 0 2p uic
+  meas tran vsup avg v(vdo) from=3.35n to=5.35n > meas.log
+  meas tran ido avg i(Vdo) from=3.35n to=5.35n > meas.log
+  let half = vsup/2
+  let v20 = 0.2*vsup
+  let v80 = 0.8*vsup
+  meas tran r1 when v(clk_out)=$&half rise=1 td=3.6n > meas.log
+  meas tran f1 when v(clk_out)=$&half fall=1 td=$&r1 > meas.log
+  meas tran r2 when v(clk_out)=$&half rise=1 td=$&f1 > meas.log
+  meas tran f2 when v(clk_out)=$&half fall=1 td=$&r2 > meas.log
+  meas tran r3 when v(clk_out)=$&half rise=1 td=$&f2 > meas.log
+  meas tran f3 when v(clk_out)=$&half fall=1 td=$&r3 > meas.log
+  meas tran r4 when v(clk_out)=$&half rise=1 td=$&f3 > meas.log
+  meas tran f4 when v(clk_out)=$&half fall=1 td=$&r4 > meas.log
+  meas tran r5 when v(clk_out)=$&half rise=1 td=$&f4 > meas.log
+  let fck = 4/(r5-r1)/1e9
+  echo "outbuf bench: band $&band code $&code gives $&fck GHz"
+  if (fck > 3.9) & (fck < 4.1)
+    break
+  end
+  let tries = tries + 1
+  if tries > 3
+    break
+  end
+  let a = fck*(kband + band)/(1 + span*code/1023)
+  let band = floor(a*(1 + span/2)/4 - kband + 0.5)
+  if band < 0
+    let band = 0
+  end
+  if band > 63
+    let band = 63
+  end
+  let code = floor((4*(kband + band)/a - 1)/span*1023 + 0.5)
+  if code < 0
+    let code = 0
+  end
+  if code > 1023
+    let code = 1023
+  end
+  destroy all
+end
 meas tran slew trig v(clk_out) val=$&v20 rise=1 td=$&f1 targ v(clk_out) val=$&v80 rise=1 td=$&f1 > meas.log
 set wr_singlescale
 set wr_vecnames
 wrdata outbuf_wave.txt v(clk_out) v(oe) v(ckv)
 let duty = 100*((f1-r1)+(f2-r2)+(f3-r3)+(f4-r4))/(r5-r1)
-let fck = 4/(r5-r1)/1e9
 let slewps = slew/1e-12
 let pmw = -ido*vsup*1e3
 echo "f_clk_ghz = $&fck"
@@ -156,7 +207,7 @@ if (fck > 3.9) & (fck < 4.1) & (nbad < 0.5)
   echo "slew_ps = $&slewps"
   echo "power_mw = $&pmw"
 else
-  echo "outbuf bench: the DCO ran at $&fck GHz, not 4.0 +- 0.1 GHz; its band and fine codes need updating"
+  echo "outbuf bench: the DCO ran at $&fck GHz, not 4.0 +- 0.1 GHz, after $&tries more runs"
 end
 shell python3 $ROOT/benches/outbuf_post.py cpu
 .endc
