@@ -32,10 +32,10 @@ CROSSINGS = {
     "ff-passives-high": ("ff", {"cscale": 1.15, "rscale": 1.15}),
 }
 
-# signoff sets a parameter with --at only where the bench's own deck names it. Only the tdc deck
-# holds resistors; those of dco_dac and dco_ring keep the corner's rscale in the dco and outbuf
-# benches, and the div bench has none.
-RSCALE_BENCHES = {"tdc"}
+# signoff sets a parameter with --at only where the bench's own deck names it. The dco deck holds
+# no resistor of its own (its bit ties stand for kit buffers), so dco_dac's and dco_ring's keep
+# the corner's rscale there; the div bench has no resistor at all.
+RSCALE_BENCHES = {"tdc", "outbuf"}
 
 # the doubled-wire stretch row is not a crossing, so each run holds wire at 1
 WIRE = 1.0

@@ -93,7 +93,7 @@ Cf9 f9 0 '1f*wire*cscale'
 
 * oe: low, high, low, through a kit buffer
 Voe oes0 0 pwl(0 0 2.33n 0 2.345n {vdd} 5.41n {vdd} 5.425n 0)
-Roe oes0 oes 200
+Roe oes0 oes '200*rscale'
 Coes oes 0 '0.15f*wire*cscale'
 Xoe 0 vdd oes oe BUFx2_ASAP7_75t_R
 Coe oe 0 '1f*wire*cscale'

@@ -70,6 +70,8 @@ def test_runs_and_settings():
     assert cx.sim_args("tdc-ss-passives-low") == \
         "--corner ss --at cscale=0.85 --at rscale=0.85 --at wire=1"
     assert cx.sim_args("dco-ff-passives-high") == "--corner ff --at cscale=1.15 --at wire=1"
+    assert cx.sim_args("outbuf-ff-passives-high") == \
+        "--corner ff --at cscale=1.15 --at rscale=1.15 --at wire=1"
     with pytest.raises(cx.RunError):
         cx.sim_args("dco-hot-slow")
 
