@@ -76,7 +76,7 @@ loop-corners: netlist
 	  --out build/loop-corners/$$c > build/loop-corners-$$c.log 2>&1 || exit 1; done
 
 # ---- crossings ------------------------------------------------------------------------------
-# Each block's shortest bench once at the crossings of the corners, outside CI (about 90 CPU-min).
+# Each block's shortest bench once at the crossings of the corners, outside CI (about 1 CPU-h).
 # benches/crossings.py holds the runs and their settings and reads the results back.
 CROSSING_JOBS ?= 2
 CROSSING_RUNS := $(addprefix build/crossings/,$(addsuffix .rc,$(shell $(PY) benches/crossings.py runs)))
