@@ -79,7 +79,7 @@ loop-corners: netlist
 # Each block's shortest bench once at the crossings of the corners, outside CI (about 1 CPU-h).
 # benches/crossings.py holds the runs and their settings and reads the results back.
 CROSSING_JOBS ?= 2
-CROSSING_RUNS := $(addprefix build/crossings/,$(addsuffix .rc,$(shell $(PY) benches/crossings.py runs)))
+CROSSING_RUNS = $(addprefix build/crossings/,$(addsuffix .rc,$(shell $(PY) benches/crossings.py runs)))
 
 # A run that fails still leaves its exit status, so the table lists it; delete a .rc to run it again.
 crossings: netlist cosim
