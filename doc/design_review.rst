@@ -89,9 +89,12 @@ review of the landed logic, model and corners.
    * - R7
      - DCO range misses 4.0 GHz at ss and 2.5 GHz at ff; overlap 8% at ss.
      - serious
-     - Range at tt about 1.6..5.8 GHz, 6 band bits, fine span >= 1.5x the largest step.
+     - Range at tt about 1.6..6.0 GHz (Rref 5.7 kOhm since the slow and cold crossing), 6 band
+       bits, fine span >= 1.5x the largest step.
      - ``dco`` bench rows ``dco_f_min``, ``dco_f_max``, ``dco_band_overlap`` at every corner, and
-       its figures ``f_b0_80_ghz`` (ss) and ``f_b63_20_ghz`` (ff).
+       its figures ``f_b0_80_ghz`` (ss) and ``f_b63_20_ghz`` (ff); the crossings run
+       (``make crossings``, ``doc/crossings.md``) and the project's own row
+       ``dco_f_max_slow_cold``.
    * - R8
      - A 3 ps step at tt becomes 4.2 ps at ss; with 8-fin devices the DNL reaches 0.65 LSB.
      - serious
@@ -213,7 +216,8 @@ review of the landed logic, model and corners.
        range figure at ss.
      - serious
      - Vernier resized for t_res about 2.3 ps at tt and at most 3.5 ps at ss.
-     - ``tdc`` bench row ``tdc_fine_step`` at tt, ss and ff; its ``cpu_s``.
+     - ``tdc`` bench row ``tdc_fine_step`` at tt, ss and ff; its ``cpu_s``; the crossings run:
+       2.80 / 2.42 / 3.18 / 1.88 ps (slow-cold, fast-hot, the two passive crossings).
    * - R20
      - A fresh machine following the README stops at a missing Python package.
      - serious

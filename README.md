@@ -28,7 +28,8 @@ tests beside `signoff run`, which starts all of its runs at once. Every ngspice 
 benches then waits for one of a fixed number of simulation slots (the cores and a quarter more;
 `ANGLETICK_SIM_CAP` sets another number), the loop bench's and the mismatch bench's runs first,
 because a large deck costs up to three times its CPU time on an overloaded machine. The loop bench,
-the long pole, also raises its CPU priority where it may (as root in CI). Other targets: `make cosim-demo`
+the long pole, also raises its CPU priority where it may (as root in CI). Other targets: `make crossings` (each block's deck bench at the crossings of the corners,
+outside CI, about 1 CPU-h; results in `doc/crossings.md`), `make cosim-demo`
 (the loop logic inside ngspice by d_cosim at tt, ss and ff), `make synth-check` and
 `make synth-ctrl` (Yosys on the loop logic and on the whole control logic), and `make regs-gen`
 (the C header `include/adpll_regs.h` and the register table `doc/regs.md` from

@@ -31,10 +31,12 @@ doubled-wire stretch row (`tdc_fine_step_wire2x`) is not judged here.
 `signoff sim` sets a parameter with `--at` only where the bench's own deck names it, and stops
 with "the deck of bench dco never uses {rscale}" otherwise. The `dco` deck holds no resistor of
 its own, so its two passive crossings ran with cscale alone, and the DAC's Rref and Rf and the
-ring's Rf kept the corner's rscale. Neither direction can take a `dco` row past its limit. The
-change of Rref below moved the frequencies as Rref^-0.55 to Rref^-0.63, so rscale at 0.85 would
-raise ss-passives-low's lowest frequency from 1.616 to about 1.8 GHz (limit 2.5), and rscale at
-1.15 would lower ff-passives-high's highest from 6.540 to about 6.0 GHz (limit 4.0). The `div` bench
+ring's Rf kept the corner's rscale. In their place the decks that signoff wrote for those two
+runs were run again by ngspice itself with rscale at the crossing's value (0.85 at ss, 1.15 at
+ff; the cells of 927a21b, development runs, schematic), and `benches/dco_post.py` read them. At
+ss-passives-low they read a lowest frequency of 1.855 GHz, a highest of 6.486 GHz and an overlap
+of 47.75%; at ff-passives-high 1.366 GHz, 5.387 GHz and 55.31%. Every `dco` row is met there
+too. The `div` bench
 has no resistor at all. The `outbuf` deck's oe source resistance is now written with rscale, so
 its runs take the whole crossing.
 
@@ -98,5 +100,10 @@ figures of 06ac0fa beside them).
 | dco DAC headroom (mV) | 200 | 157 | 242 | |
 | outbuf clock (GHz), duty (%) | 4.005, 50.85 | 4.003, 50.85 | 4.003, 50.60 | 50.912 (ss) |
 
-Not run after the change of Rref: the `model` and `loop` benches, which fit the DCO from their own
-block measurements and find their band and codes themselves, and `tdc_mc`, which holds no DCO.
+Not run after the change of Rref in that branch: the `model` and `loop` benches, which fit the
+DCO from their own block measurements and find their band and codes themselves, and `tdc_mc`,
+which holds no DCO. They run on it in every sign-off run since.
+
+The slow-cold case of the `dco` bench is kept as a row of the project's own in
+`signoff/pll.toml`, `dco_f_max_slow_cold` (the DCO's highest frequency at ss, -40 C, 0.665 V,
+at least 4.0 GHz), which every sign-off run judges.
