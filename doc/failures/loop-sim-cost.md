@@ -168,3 +168,27 @@ A deck of 1,500 BSIM-CMG instances does not fit a core's own cache, so it loses 
 jobs on the machine than the small deck does. Holding the simulations running at once near the
 core count is therefore still the lever to try on CI's wall time; it was not built in this
 version. Accepted time points and Newton iterations are the figures to compare between runs.
+
+## Simulation slots and shared block measurements
+
+Two changes followed from the section above, and let run (b) run at every corner.
+
+- **Simulation slots.** Every ngspice run of the benches waits for one of a fixed number of slots,
+  the cores and a quarter more (10 on 8 cores), before it starts (`angletick/slots.py`). A run
+  that Python starts takes its slot before it starts; a deck bench's run calls
+  `benches/slot.py` from the first line of its control block and waits there idle, uncounted.
+  Waiting runs are served by priority, then by arrival: the loop bench and the mismatch bench
+  first, then the model bench and the deck benches. The count is of every ngspice process on the
+  machine, so runs that do not queue (a unit test's, another user's) take slots too.
+- **One set of block measurements a corner.** The loop and model benches made the same block
+  measurements (seven front-end conversions, seven DCO points, the div deck, the DAC's rest
+  point) at each corner, 1,269 and 1,009 CPU-s at tt in the clean-clone CI run of 06ac0fa. The
+  first of the two to ask now makes them and the other reads them (`blocks_measured_here`). In
+  a development run of both benches at tt (commit 546e391, schematic) the model bench took
+  548 CPU-s in all, since the loop bench had made the set (567 CPU-s).
+
+The model bench no longer lowers its CPU priority, because it may make the set that the loop
+bench waits for. Run (b) at ss (development run of 39b61ea, schematic, at a load of 15 to 19)
+took 1,377 CPU-s for 26,783 accepted points at 2 ps, and locked. At ff the 2 ps run stopped on a
+band input at 11.6 ns and ran again at 1.5 ps, so run (b) starts at 1.5 ps at ff
+(doc/failures/loop-b-ring-step.md).
