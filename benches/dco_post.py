@@ -3,9 +3,11 @@
 # ----------------------------------------------------------------------------------------------
 """Reads the "tab BAND CODE FREQ_GHZ", "enset DELAY_NS FREQ_GHZ" and "ngspice cpu" lines that
 benches/dco.sp prints into $SIGNOFF_DIR/run.log, and prints overlap_min_pct, en_settle_error_pct
-and cpu_s. overlap_min_pct is the least, over adjacent bands (b, b+1), of f(b+1, 1023) - f(b, 0)
-in % of the wider of the two fine spans: band b+1 has more capacitance than band b, so its top
-must reach above band b's bottom. en_settle_error_pct is |f(16 ns) - f(late)| in % of f(late),
+and cpu_s. overlap_min_pct is the least, over adjacent bands (b, b+1), of the length of the
+frequency range that both bands cover, in % of the wider of the two fine spans; a gap counts
+negative. In a right table band b+1 lies below band b, and this is f(b+1, 1023) - f(b, 0). A band
+that lies wholly above the band before it, as a too small capacitor in a band bit makes it, gives
+a gap and not a wide overlap. en_settle_error_pct is |f(16 ns) - f(late)| in % of f(late),
 f(late) being the reading that starts at least 8 ns after the 16 ns one.
 
 `dco_post.py cpu` is run by the deck itself at the end of its control block and prints the
@@ -73,7 +75,8 @@ def band_overlap_min_pct(table, bands=BANDS):
         span_n = table[(b + 1, CODE_MAX)] - table[(b + 1, 0)]
         if span_b <= 0 or span_n <= 0:
             raise TableError(f"band {b if span_b <= 0 else b + 1} has no positive fine span")
-        overlap = table[(b + 1, CODE_MAX)] - table[(b, 0)]
+        overlap = (min(table[(b, CODE_MAX)], table[(b + 1, CODE_MAX)])
+                   - max(table[(b, 0)], table[(b + 1, 0)]))
         pct = 100.0 * overlap / max(span_b, span_n)
         if worst is None or pct < worst:
             worst = pct

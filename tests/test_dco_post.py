@@ -78,6 +78,33 @@ def test_gap_is_negative():
     assert dp.band_overlap_min_pct(table, bands=2) == pytest.approx(-100.0 / 3, abs=1e-9)
 
 
+@pytest.mark.parametrize("band0, band1, expected", [
+    # band 1 wholly above band 0: the gap 4.3 - 5.0 = -0.7 GHz over the wider span 0.4 is -175%
+    ((4.0, 4.3), (5.0, 5.4), -175.0),
+    # band 1 above band 0 in part: 4.3 - 4.2 = 0.1 GHz of 0.4 is 25%
+    ((4.0, 4.3), (4.2, 4.6), 25.0),
+    # band 1 inside band 0's range: 4.3 - 4.1 = 0.2 GHz of band 0's 0.6 GHz
+    ((4.0, 4.6), (4.1, 4.3), 100.0 / 3),
+])
+def test_out_of_order_band_is_judged_by_the_range_both_cover(band0, band1, expected):
+    table = {(0, 0): band0[0], (0, 1023): band0[1], (1, 0): band1[0], (1, 1023): band1[1]}
+    assert dp.band_overlap_min_pct(table, bands=2) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("bit", [5, 4])
+def test_band_bit_too_small_gives_a_gap(bit):
+    # the capacitor of one band bit nearly gone: every band with that bit set runs at the speed
+    # of the band without it, so the pair just below each such run of bands shares no frequency
+    right = grid()
+    table = dict(right)
+    for b in range(64):
+        if b >> bit & 1:
+            for code in (0, 1023):
+                table[(b, code)] = right[(b - (1 << bit), code)]
+    assert dp.band_overlap_min_pct(right) == pytest.approx(46.0, abs=1e-6)
+    assert dp.band_overlap_min_pct(table) < -100.0
+
+
 def test_parse_round_trip():
     table = grid()
     parsed = dp.parse_table(as_log(table, extra="tab 0 818 6.2\ntab 63 205 1.3\n"))
