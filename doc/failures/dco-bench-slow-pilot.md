@@ -1,4 +1,4 @@
-# dco bench: no figure for a ring below 3.7 GHz at band 0
+# dco bench: no figure for a ring that is slow at band 0
 
 **Seen.** With the fixed capacitor of ring node n1 entered as 0.6p in place of 60f, the dco
 bench at ss (development run, schematic) printed `tab BAND CODE nan` for all 133 points, then
@@ -6,8 +6,10 @@ stopped on "TSTOP is invalid" in the en-settling run, and printed no figure. sig
 three dco rows as not measured, where a slow ring should have failed `dco_f_max`.
 
 **Cause.** The pilot point (band 0, code 0) starts from a 0.25 ns period guess and reads four
-rising edges of n1 within 4.3 guesses after 1.3 ns plus one guess. Below about 3.7 GHz the fourth
-edge falls past the end of the run, so the pilot reads nothing and keeps its guess. Every later
+rising edges of n1 within 4.3 guesses (1.075 ns) after 1.3 ns plus one guess. Below 2.8 GHz,
+and up to 3.7 GHz as the ring's phase falls, the fourth edge comes after the end of the run, so
+the pilot reads nothing and keeps its guess. The design's band 0 starts at 4.23 GHz at ss
+(code 0, the same development run with only the band bit 5 capacitors changed). Every later
 point then uses the same window and fails the same way, and the en-settling run takes its period
 from a band 32 entry that is still -1.
 
