@@ -9,7 +9,8 @@ three dco rows as not measured, where a slow ring should have failed `dco_f_max`
 rising edges of n1 within 4.3 guesses (1.075 ns) after 1.3 ns plus one guess. Below 2.8 GHz,
 and up to 3.7 GHz as the ring's phase falls, the fourth edge comes after the end of the run, so
 the pilot reads nothing and keeps its guess. The design's band 0 starts at 4.23 GHz at ss
-(code 0, the same development run with only the band bit 5 capacitors changed). Every later
+(code 0, in a development run of the dco bench with the band bit 5 fault, which leaves band 0
+alone). Every later
 point then uses the same window and fails the same way, and the en-settling run takes its period
 from a band 32 entry that is still -1.
 
