@@ -1,16 +1,17 @@
 # dco bench: a band out of order read as a wide overlap
 
 **Seen.** With the band bit 5 capacitors entered as 13.6f in place of 136f, bands 32 to 63 ran
-at about the speed of bands 0 to 31: at ff (development run of the dco bench, schematic) band 31
-spanned 3.15 to 3.43 GHz and band 32 5.99 to 6.51 GHz, with no frequency in common. The bench
-still printed `overlap_min_pct = 59.734`, as good as the right design's 59.83.
+much faster than designed: at ff (development run of the dco bench, schematic) band 31 spanned
+3.15 to 3.43 GHz and band 32 5.99 to 6.51 GHz, with no frequency in common. The bench still
+printed `overlap_min_pct = 59.734`, as good as the right design's 59.83.
 
 **Cause.** The overlap of bands b and b+1 was f(b+1, 1023) - f(b, 0), which is the range both
 bands cover only while band b+1 lies below band b. A band above the one before it made that
 difference large and positive.
 
-**Fix.** `benches/dco_post.py` takes the length of the range that both bands cover,
-min of the two tops less max of the two bottoms, so a band out of order gives a gap. A right
-table reads the same as before (59.83% at ff), and the table of that fault reads -492% at ff,
--544% at tt and -621% at ss. `tests/test_dco_post.py` has bands above, partly above and inside
-the band before them, and a band bit whose capacitor is nearly gone.
+**Fix.** `benches/dco_post.py` takes the length of the range that both bands cover, the lower
+of the two tops less the higher of the two bottoms, so a band out of order gives a gap. In
+signoff's faults check on commit 91ac4cf (dco bench, schematic) the design reads 54.62 / 49.19 /
+59.83% at tt / ss / ff, as before, and the design with that fault -544 / -621 / -492%.
+`tests/test_dco_post.py` has bands above, partly above and inside the band before them, and a
+band bit whose capacitor is nearly gone.
