@@ -10,8 +10,8 @@ bands cover only while band b+1 lies below band b. A band above the one before i
 difference large and positive.
 
 **Fix.** `benches/dco_post.py` takes the length of the range that both bands cover, the lower
-of the two tops less the higher of the two bottoms, so a band out of order gives a gap. In
-signoff's faults check on commit 91ac4cf (dco bench, schematic) the design reads 54.62 / 49.19 /
+of the two tops less the higher of the two bottoms, so a band out of order gives a gap. In the
+dco runs of signoff's faults check on commit 91ac4cf (schematic) the design reads 54.62 / 49.19 /
 59.83% at tt / ss / ff, as before, and the design with that fault -544 / -621 / -492%.
 `tests/test_dco_post.py` has bands above, partly above and inside the band before them, and a
 band bit whose capacitor is nearly gone.
