@@ -11,7 +11,8 @@ difference large and positive.
 
 **Fix.** `benches/dco_post.py` takes the length of the range that both bands cover, the lower
 of the two tops less the higher of the two bottoms, so a band out of order gives a gap. In the
-dco runs of signoff's faults check on commit 91ac4cf (schematic) the design reads 54.62 / 49.19 /
-59.83% at tt / ss / ff, as before, and the design with that fault -544 / -621 / -492%.
+dco runs of signoff's faults check on commit 91ac4cf (schematic, the DAC's Rref before 5.7 kOhm)
+the design reads 54.62 / 49.19 / 59.83% at tt / ss / ff, as before, and the design with that
+fault -544 / -621 / -492%. With Rref at 5.7 kOhm the fault reads -648% at ss (development run).
 `tests/test_dco_post.py` has bands above, partly above and inside the band before them, and a
 band bit whose capacitor is nearly gone.
