@@ -10,9 +10,8 @@ bands cover only while band b+1 lies below band b. A band above the one before i
 difference large and positive.
 
 **Fix.** `benches/dco_post.py` takes the length of the range that both bands cover, the lower
-of the two tops less the higher of the two bottoms, so a band out of order gives a gap. In the
-dco runs of signoff's faults check on commit 91ac4cf (schematic, the DAC's Rref before 5.7 kOhm)
-the design reads 54.62 / 49.19 / 59.83% at tt / ss / ff, as before, and the design with that
-fault -544 / -621 / -492%. With Rref at 5.7 kOhm the fault reads -648% at ss (development run).
-`tests/test_dco_post.py` has bands above, partly above and inside the band before them, and a
-band bit whose capacitor is nearly gone.
+of the two tops less the higher of the two bottoms, so a band out of order gives a gap. In
+development runs of the dco bench on commit 50bd5cc (schematic) the design reads 54.29 / 47.93 /
+59.56% at tt / ss / ff and the design with that fault -555 / -648 / -503%. `tests/test_dco_post.py`
+has bands above, partly above and inside the band before them, and a band bit whose capacitor is
+nearly gone.
