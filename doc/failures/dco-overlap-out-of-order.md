@@ -1,9 +1,9 @@
 # dco bench: a band out of order read as a wide overlap
 
 **Seen.** With the band bit 5 capacitors entered as 13.6f in place of 136f, bands 32 to 63 ran
-much faster than designed: at ff (development run of the dco bench, schematic) band 31 spanned
-3.15 to 3.43 GHz and band 32 5.99 to 6.51 GHz, with no frequency in common. The bench still
-printed `overlap_min_pct = 59.734`, as good as the right design's 59.83.
+much faster than designed. At ff (development run of the dco bench on commit 39b61ea,
+schematic) band 31 spanned 3.15 to 3.43 GHz and band 32 5.99 to 6.51 GHz, with no frequency in
+common, yet the bench printed `overlap_min_pct = 59.734`, as good as the right design's 59.83.
 
 **Cause.** The overlap of bands b and b+1 was f(b+1, 1023) - f(b, 0), which is the range both
 bands cover only while band b+1 lies below band b. A band above the one before it made that
