@@ -289,9 +289,22 @@ from lock); a fast plant with N = 14 and a count one low; the DCO 8% fast and 8%
 search; the divider's restart phase swept; K over R = 6..10 and DCO speeds 0.985..1.015. Every
 case also checks that `oe` is high only in LOCKED. These are model runs, not transistor runs.
 
+## Faults
+
+Two circuit faults are listed in `signoff/pll.toml`. Each is a patch in `tests/faults/` that the
+`faults` check applies to a copy of the project before `make netlist`. `dco_ring_band_cap` enters
+the ring's band bit 5 capacitors as 13.6f in place of 136f, so band 32 lies wholly above band 31.
+It fails `dco_band_overlap` at every corner (-555 / -648 / -503% at tt / ss / ff).
+`div23_output_inverters` draws the divider cell's output inverters with 20 fins in place of 2, and
+their gates load the one-fin stage-3 nodes. It fails `div_fmax` at ss (4.75 GHz; 8.0 at tt, 9.25
+at ff) and takes the model's `div_headroom` at ss from 2.13 to 0.99 against 1.1. CI catches it
+through `div_fmax`, because the model bench costs about seven times the div bench. The same patch
+judged on `div_headroom` is a third entry that runs with `--release` only. Figures are from
+development runs and a faults check on the branch that built them, schematic. The planted runs
+cost about 520 CPU-s.
+
 ## What is not done
 
 Every row of the specification not yet met, every part not yet built and every simulation budget
 still missed stands in `signoff/pending`, with its reason and best figure; CI prints that list.
-Not run at all so far: the power bench, the OpenROAD flow, the faults and the doubled-wire report
-(other than the TDC's stretch row). Run (b) runs at tt only in CI.
+Not run at all so far: the power bench, the OpenROAD flow, and the logic and layout faults.
