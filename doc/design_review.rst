@@ -5,8 +5,9 @@ Reviews of the plan broke it with worked cases before and during the design; thi
 what they found, what changed, and which test or run covers each finding now. "Not yet run" names
 the part that will run it; such a finding also stands in ``signoff/pending`` until it is covered.
 Rows R1..R16 come from the first review, S1..S4 from the second, R17..R23 and V1..V5 from the
-review of the first transistor loop and of the revised budgets, and R24..R31 and W1..W6 from the
-review of the landed logic, model and corners.
+review of the first transistor loop and of the revised budgets, R24..R31 and W1..W6 from the
+review of the landed logic, model and corners, and C1..C5 from the closing of the corners (run (b)
+at every corner, the crossings and the circuit faults).
 
 .. list-table::
    :header-rows: 1
@@ -418,3 +419,41 @@ review of the landed logic, model and corners.
      - minor
      - Every budget holds at the costliest corner.
      - Each bench's ``cpu_s`` at ff.
+   * - C1
+     - At slow and cold with the low supply (ss, -40 C, 0.665 V) the DCO's top was 3.820 GHz
+       against 4.0 GHz.
+     - serious
+     - The DAC's Rref went from 6.5 to 5.7 kOhm (``doc/failures/dco-top-band-slow-cold.md``).
+     - ``make crossings`` (``doc/crossings.md``: 4.148 GHz at that crossing, development run,
+       schematic); the project's own row ``dco_f_max_slow_cold`` in every sign-off run.
+   * - C2
+     - The DCO's band overlap read a band out of order (band 32 wholly above band 31) as a wide
+       overlap, so a band capacitor entered a decade low passed the ``dco`` bench.
+     - serious
+     - The overlap is the range that both bands cover (``doc/failures/dco-overlap-out-of-order.md``).
+     - ``tests/test_dco_post.py``; the fault ``dco_ring_band_cap`` (overlap -544 / -621 / -492% at
+       tt / ss / ff in a faults check on the branch that built it, schematic).
+   * - C3
+     - The ``dco`` bench prints no figure for a DCO that is slow at band 0, code 0 (below about
+       2.8 to 3.7 GHz there), so such a fault reads as not measured rather than as a miss.
+     - minor
+     - None yet (``doc/failures/dco-bench-slow-pilot.md``).
+     - Not yet covered.
+   * - C4
+     - The divider's output inverters drawn ten times too wide load its one-fin stage-3 nodes
+       and take the divider below the DCO's top at ss, which the model's ``div_headroom`` shows.
+     - serious
+     - Fault ``div23_output_inverters`` (caught through ``div_fmax``, 4.75 GHz at ss) and its
+       entry on ``div_headroom`` at a release.
+     - ``faults`` check; development runs of the model bench at ss (``div_headroom`` 2.127
+       without the patch, 0.986 with it).
+   * - C5
+     - Run (b) at ss and ff did not fit in CI: about an hour of CPU a corner at the load that
+       every sign-off run started at once gives, and at ff the 2 ps run stops on a band input.
+     - serious
+     - Every ngspice run waits for one of the cores-and-a-quarter simulation slots, the loop
+       bench's first; the loop and model benches of a corner share one set of block
+       measurements; run (b) starts at 1.5 ps at ff (``doc/failures/loop-sim-cost.md``,
+       ``doc/failures/loop-b-ring-step.md``).
+     - ``loop`` bench ``locked``, ``b_cpu_s`` and ``b_points`` at every corner; ``.ci/run`` wall
+       time.
