@@ -304,9 +304,8 @@ at every corner, the crossings and the circuit faults).
      - The ``tdc`` bench keeps six conversions; the Vernier's clear no longer races down its
        lines (R26 lever, ``doc/failures/tdc_vernier-clear-race.md``); the front end's ceiling
        is back at 20 ps (R27); every transistor deck of the benches uses KLU; every sign-off
-       run starts at once and the loop bench runs at a raised priority. Run (b) still costs
-       about an hour of CPU a corner, so CI runs it at tt only (``make loop-corners`` at ss and
-       ff).
+       run starts at once and the loop bench runs at a raised priority. Run (b) then still
+       cost about an hour of CPU a corner and ran at tt only; since C5 it runs at every corner.
      - ``.ci/run`` prints its wall and CPU time; every bench's ``cpu_s``;
        ``doc/failures/loop-sim-cost.md`` before and after; ``budget_*`` rows in
        ``signoff/pending`` for what is still over.
