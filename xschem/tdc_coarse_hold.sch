@@ -11,19 +11,19 @@ C {ipin.sym} -300 -410 0 0 {name=p3 lab=clr}
 C {ipin.sym} -300 -380 0 0 {name=p4 lab=run}
 C {iopin.sym} -300 -350 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -300 -320 0 0 {name=p6 lab=vss}
-C {pfet.sym} 0 0 0 0 {name=N1p model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 0 0 0 0 {name=N1p model=pmos_slvt l=100n nfin=6}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=mid}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
 T {as tdc_coarse_cell} 60 40 0 0 0.15 0.15 {}
-C {nfet.sym} 400 0 0 0 {name=N1n model=nmos_slvt l=40n nfin=2}
+C {nfet.sym} 400 0 0 0 {name=N1n model=nmos_slvt l=100n nfin=12}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=mid}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=src}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
-T {2 fins over a 3-fin 2x-length stack device: the cell's delay within 0.6 ps of a plain cell at ff} 460 40 0 0 0.15 0.15 {}
-C {nfet.sym} 800 0 0 0 {name=Ngo model=nmos_slvt l=40n nfin=3}
+T {12 fins over an 18-fin stack device: the cell and the one ahead of it read 0.4 and 0.5 ps over a plain cell at ff} 460 40 0 0 0.15 0.15 {}
+C {nfet.sym} 800 0 0 0 {name=Ngo model=nmos_slvt l=100n nfin=18}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=src}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=run}
 C {lab_pin.sym} 820 30 0 0 {name=l11 lab=vss}
@@ -46,18 +46,18 @@ C {lab_pin.sym} 2020 -30 0 0 {name=l21 lab=mid}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=out}
 C {lab_pin.sym} 2020 30 0 0 {name=l23 lab=hp}
 C {lab_pin.sym} 2020 0 0 0 {name=l24 lab=vdd}
-C {pfet.sym} 0 250 0 0 {name=N2p model=pmos_slvt l=40n nfin=3}
+C {pfet.sym} 0 250 0 0 {name=N2p model=pmos_slvt l=40n nfin=5}
 C {lab_pin.sym} 20 220 0 0 {name=l25 lab=out}
 C {lab_pin.sym} -20 250 0 0 {name=l26 lab=mid}
 C {lab_pin.sym} 20 280 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 20 250 0 0 {name=l28 lab=vdd}
 T {as tdc_coarse_cell} 60 290 0 0 0.15 0.15 {}
-C {nfet.sym} 400 250 0 0 {name=N2n model=nmos_slvt l=40n nfin=3}
+C {nfet.sym} 400 250 0 0 {name=N2n model=nmos_slvt l=40n nfin=5}
 C {lab_pin.sym} 420 220 0 0 {name=l29 lab=out}
 C {lab_pin.sym} 380 250 0 0 {name=l30 lab=mid}
 C {lab_pin.sym} 420 280 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 420 250 0 0 {name=l32 lab=vss}
-C {nfet.sym} 800 250 0 0 {name=Nrn model=nmos_slvt l=20n nfin=3}
+C {nfet.sym} 800 250 0 0 {name=Nrn model=nmos_slvt l=20n nfin=5}
 C {lab_pin.sym} 820 220 0 0 {name=l33 lab=out}
 C {lab_pin.sym} 780 250 0 0 {name=l34 lab=clr}
 C {lab_pin.sym} 820 280 0 0 {name=l35 lab=vss}

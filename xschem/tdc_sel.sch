@@ -755,28 +755,28 @@ C {lab_pin.sym} 2340 3730 0 0 {name=l622 lab=hot34}
 C {lab_pin.sym} 2340 3750 0 0 {name=l623 lab=mx}
 C {lab_pin.sym} 2340 3770 0 0 {name=l624 lab=vdd}
 C {lab_pin.sym} 2340 3790 0 0 {name=l625 lab=vss}
-C {nfet.sym} 0 4000 0 0 {name=Nzt0 model=nmos_slvt l=20n nfin=1}
+C {nfet.sym} 0 4000 0 0 {name=Nzt0 model=nmos_slvt l=20n nfin=6}
 C {lab_pin.sym} 20 3970 0 0 {name=l626 lab=vss}
 C {lab_pin.sym} -20 4000 0 0 {name=l627 lab=tap[0]}
 C {lab_pin.sym} 20 4030 0 0 {name=l628 lab=vss}
 C {lab_pin.sym} 20 4000 0 0 {name=l629 lab=vss}
 T {taps 0 to 3 and 39 are never selected: one stack gate each keeps their load} 60 4040 0 0 0.15 0.15 {}
-C {nfet.sym} 400 4000 0 0 {name=Nzt1 model=nmos_slvt l=20n nfin=1}
+C {nfet.sym} 400 4000 0 0 {name=Nzt1 model=nmos_slvt l=20n nfin=6}
 C {lab_pin.sym} 420 3970 0 0 {name=l630 lab=vss}
 C {lab_pin.sym} 380 4000 0 0 {name=l631 lab=tap[1]}
 C {lab_pin.sym} 420 4030 0 0 {name=l632 lab=vss}
 C {lab_pin.sym} 420 4000 0 0 {name=l633 lab=vss}
-C {nfet.sym} 800 4000 0 0 {name=Nzt2 model=nmos_slvt l=20n nfin=1}
+C {nfet.sym} 800 4000 0 0 {name=Nzt2 model=nmos_slvt l=20n nfin=6}
 C {lab_pin.sym} 820 3970 0 0 {name=l634 lab=vss}
 C {lab_pin.sym} 780 4000 0 0 {name=l635 lab=tap[2]}
 C {lab_pin.sym} 820 4030 0 0 {name=l636 lab=vss}
 C {lab_pin.sym} 820 4000 0 0 {name=l637 lab=vss}
-C {nfet.sym} 1200 4000 0 0 {name=Nzt3 model=nmos_slvt l=20n nfin=1}
+C {nfet.sym} 1200 4000 0 0 {name=Nzt3 model=nmos_slvt l=20n nfin=6}
 C {lab_pin.sym} 1220 3970 0 0 {name=l638 lab=vss}
 C {lab_pin.sym} 1180 4000 0 0 {name=l639 lab=tap[3]}
 C {lab_pin.sym} 1220 4030 0 0 {name=l640 lab=vss}
 C {lab_pin.sym} 1220 4000 0 0 {name=l641 lab=vss}
-C {nfet.sym} 1600 4000 0 0 {name=Nzt39 model=nmos_slvt l=20n nfin=1}
+C {nfet.sym} 1600 4000 0 0 {name=Nzt39 model=nmos_slvt l=20n nfin=6}
 C {lab_pin.sym} 1620 3970 0 0 {name=l642 lab=vss}
 C {lab_pin.sym} 1580 4000 0 0 {name=l643 lab=tap[39]}
 C {lab_pin.sym} 1620 4030 0 0 {name=l644 lab=vss}
@@ -821,34 +821,34 @@ C {lab_pin.sym} -60 4480 0 0 {name=l671 lab=prev}
 C {lab_pin.sym} -60 4500 0 0 {name=l672 lab=mxd}
 C {lab_pin.sym} -60 4520 0 0 {name=l673 lab=vdd}
 C {lab_pin.sym} -60 4540 0 0 {name=l674 lab=vss}
-C {nfet.sym} 400 4500 0 0 {name=Ndo model=nmos_slvt l=20n nfin=33}
+C {nfet.sym} 400 4500 0 0 {name=Ndo model=nmos_slvt l=20n nfin=198}
 C {lab_pin.sym} 420 4470 0 0 {name=l675 lab=mxd}
 C {lab_pin.sym} 380 4500 0 0 {name=l676 lab=vss}
 C {lab_pin.sym} 420 4530 0 0 {name=l677 lab=vss}
 C {lab_pin.sym} 420 4500 0 0 {name=l678 lab=vss}
-T {33 fins: the drains of the 33 stacks that are off in the line's mux, so mxd carries the load of mx} 460 4540 0 0 0.15 0.15 {}
-C {nfet.sym} 800 4500 0 0 {name=Nzd0 model=nmos_slvt l=20n nfin=1}
+T {198 fins: the drains of the 33 six-fin stacks that are off in the line's mux, so mxd carries the load of mx} 460 4540 0 0 0.15 0.15 {}
+C {nfet.sym} 800 4500 0 0 {name=Nzd0 model=nmos_slvt l=20n nfin=6}
 C {lab_pin.sym} 820 4470 0 0 {name=l679 lab=vss}
 C {lab_pin.sym} 780 4500 0 0 {name=l680 lab=sdly[0]}
 C {lab_pin.sym} 820 4530 0 0 {name=l681 lab=vss}
 C {lab_pin.sym} 820 4500 0 0 {name=l682 lab=vss}
 T {a stack gate on every replica tap, as on the line's taps} 860 4540 0 0 0.15 0.15 {}
-C {nfet.sym} 1200 4500 0 0 {name=Nzd1 model=nmos_slvt l=20n nfin=1}
+C {nfet.sym} 1200 4500 0 0 {name=Nzd1 model=nmos_slvt l=20n nfin=6}
 C {lab_pin.sym} 1220 4470 0 0 {name=l683 lab=vss}
 C {lab_pin.sym} 1180 4500 0 0 {name=l684 lab=sdly[1]}
 C {lab_pin.sym} 1220 4530 0 0 {name=l685 lab=vss}
 C {lab_pin.sym} 1220 4500 0 0 {name=l686 lab=vss}
-C {nfet.sym} 1600 4500 0 0 {name=Nzd2 model=nmos_slvt l=20n nfin=1}
+C {nfet.sym} 1600 4500 0 0 {name=Nzd2 model=nmos_slvt l=20n nfin=6}
 C {lab_pin.sym} 1620 4470 0 0 {name=l687 lab=vss}
 C {lab_pin.sym} 1580 4500 0 0 {name=l688 lab=sdly[2]}
 C {lab_pin.sym} 1620 4530 0 0 {name=l689 lab=vss}
 C {lab_pin.sym} 1620 4500 0 0 {name=l690 lab=vss}
-C {nfet.sym} 2000 4500 0 0 {name=Nzd3 model=nmos_slvt l=20n nfin=1}
+C {nfet.sym} 2000 4500 0 0 {name=Nzd3 model=nmos_slvt l=20n nfin=6}
 C {lab_pin.sym} 2020 4470 0 0 {name=l691 lab=vss}
 C {lab_pin.sym} 1980 4500 0 0 {name=l692 lab=sdly[3]}
 C {lab_pin.sym} 2020 4530 0 0 {name=l693 lab=vss}
 C {lab_pin.sym} 2020 4500 0 0 {name=l694 lab=vss}
-C {nfet.sym} 2400 4500 0 0 {name=Nzd6 model=nmos_slvt l=20n nfin=1}
+C {nfet.sym} 2400 4500 0 0 {name=Nzd6 model=nmos_slvt l=20n nfin=6}
 C {lab_pin.sym} 2420 4470 0 0 {name=l695 lab=vss}
 C {lab_pin.sym} 2380 4500 0 0 {name=l696 lab=sdly[6]}
 C {lab_pin.sym} 2420 4530 0 0 {name=l697 lab=vss}
