@@ -34,11 +34,11 @@ C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=mid}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=vss}
 T {as the P} 1260 40 0 0 0.15 0.15 {}
-C {nfet.sym} 1600 0 0 0 {name=Nrn model=nmos_slvt l=20n nfin=5}
+C {nfet.sym} 1600 0 0 0 {name=Nrn model=nmos_slvt l=20n nfin=3}
 C {lab_pin.sym} 1620 -30 0 0 {name=l17 lab=out}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=clr}
 C {lab_pin.sym} 1620 30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 lab=vss}
-T {clear: pulls out low over the 2x-length P, so the line clears at once} 1660 40 0 0 0.15 0.15 {}
+T {clear, 3 fins: pulls out low over the 5-fin 2x-length P. More fins load clr, and the tdc bench's 70 ps power-up clear then left the Vernier's fast line high at ss} 1660 40 0 0 0.15 0.15 {}
 C {wload.sym} 2000 0 0 0 {name=C1 c=0.15f}
 C {lab_pin.sym} 2000 0 0 0 {name=l21 lab=mid}

@@ -57,7 +57,7 @@ C {lab_pin.sym} 420 220 0 0 {name=l29 lab=out}
 C {lab_pin.sym} 380 250 0 0 {name=l30 lab=mid}
 C {lab_pin.sym} 420 280 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 420 250 0 0 {name=l32 lab=vss}
-C {nfet.sym} 800 250 0 0 {name=Nrn model=nmos_slvt l=20n nfin=5}
+C {nfet.sym} 800 250 0 0 {name=Nrn model=nmos_slvt l=20n nfin=3}
 C {lab_pin.sym} 820 220 0 0 {name=l33 lab=out}
 C {lab_pin.sym} 780 250 0 0 {name=l34 lab=clr}
 C {lab_pin.sym} 820 280 0 0 {name=l35 lab=vss}

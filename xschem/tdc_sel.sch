@@ -821,12 +821,12 @@ C {lab_pin.sym} -60 4480 0 0 {name=l671 lab=prev}
 C {lab_pin.sym} -60 4500 0 0 {name=l672 lab=mxd}
 C {lab_pin.sym} -60 4520 0 0 {name=l673 lab=vdd}
 C {lab_pin.sym} -60 4540 0 0 {name=l674 lab=vss}
-C {nfet.sym} 400 4500 0 0 {name=Ndo model=nmos_slvt l=20n nfin=198}
+C {nfet.sym} 400 4500 0 0 {name=Ndo model=nmos_slvt l=20n nfin=99}
 C {lab_pin.sym} 420 4470 0 0 {name=l675 lab=mxd}
 C {lab_pin.sym} 380 4500 0 0 {name=l676 lab=vss}
 C {lab_pin.sym} 420 4530 0 0 {name=l677 lab=vss}
 C {lab_pin.sym} 420 4500 0 0 {name=l678 lab=vss}
-T {198 fins: the drains of the 33 six-fin stacks that are off in the line's mux, so mxd carries the load of mx} 460 4540 0 0 0.15 0.15 {}
+T {99 fins: the drains of the 33 three-fin select devices that are off in the line's mux, so mxd carries the load of mx} 460 4540 0 0 0.15 0.15 {}
 C {nfet.sym} 800 4500 0 0 {name=Nzd0 model=nmos_slvt l=20n nfin=6}
 C {lab_pin.sym} 820 4470 0 0 {name=l679 lab=vss}
 C {lab_pin.sym} 780 4500 0 0 {name=l680 lab=sdly[0]}
