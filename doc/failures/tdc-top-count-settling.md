@@ -104,3 +104,9 @@ ps after ref at ss, and the 305 ps left must hold the sampling delay (15 ps), th
 steps, 132 ps), the mux and its gate (57 ps), the launch (21 ps), the Vernier up to the code (74 ps)
 and the arbiter (29 ps). The next steps would be a residue path with fewer gates between the mux
 node and the Vernier's launch, or a faster arbiter output stage with its offset measured again.
+
+**Closed.** The coarse cell with a 6-fin, 5x-length first inverter and a 5-fin output inverter (see
+"tdc: mismatch at the lock point's coarse boundary") steps 28.24 ps at ss and 15.64 ps at ff
+(ss/ff 1.81). The `tdc` bench at ss (development run of de39fd7, schematic) then reads the range
+conversion as count 34 with code 8 at 1.5 ns, the same as at 1.95 ns, so range_settled is 1 with a
+range of 923.9 ps. tt and ff also settle (666.6 and 517.0 ps). The ss run took 558 CPU-s.
