@@ -106,3 +106,18 @@ a residue at the top of the window with tap_prev would read about (1.04 + 1) R +
 ss, of 24 stages (an estimate, not a conversion). The largest tap_prev code
 the bench read was 12 at tt and ss and 20 at ff. The zero code is 15.05, 16.79 and 13.22 LSB at
 tt, ss and ff.
+
+The three versions run in the benches are listed below (development runs, schematic; fine step,
+R, range and R1 slip from the `tdc` bench at tt / ss / ff).
+
+| version | tdc_mc worst, sigma (LSB) | fine step (ps) | R | range (ps) | slip (steps) |
+|---|---|---|---|---|---|
+| 1: e98704a, 6-fin stacks, 5-fin clear devices | 0.323, 0.198 | 2.397 / none / 1.842 | 8.44 / none / 8.56 | 667.9 / none / 515.8 | 0.027 / none / 0.031 |
+| 2: version 1 with 3-fin clear devices | not run | 2.396 / 3.266 / 1.843 | 8.42 / 8.66 / 8.53 | 665.3 / 923.1 / 514.2 | 0.144 / 0.693 / 0.034 |
+| 3: de39fd7, 3-fin select devices, stronger one-hot gate | 0.304, 0.202 | 2.397 / 3.266 / 1.843 | 8.52 / 8.94 / 8.53 | 666.6 / 923.9 / 517.0 | 0.025 / 0.054 / 0.028 |
+
+Version 1 gave no figures at ss (see "tdc: a heavier clr left the Vernier's fast line high after
+power-up at ss"), and version 2 read a late select at ss (see "tdc: 6-fin select devices made a
+late select miss tap j+4 at ss"). Version 3 is kept. Its `model` run at tt reads a wider code near
+zero than before (see "tdc: the select of the count below still conducted on its tap near the
+lock point").
