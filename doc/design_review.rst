@@ -375,9 +375,12 @@ at every corner, the crossings and the circuit faults).
        that tap_prev adds, on a short deck of those cells with the same 12 seeds, and counts that
        code in ``dnl_max_lsb``. The clean-clone CI run of 06ac0fa read 1.36 LSB at tt (seed 5, a
        missing code; 0.73 LSB rms over the seeds), mostly from the mux's one-fin switches,
-       against 0.5; the Vernier alone reads 0.252 (``doc/failures/tdc-boundary-mismatch.md``). No fix yet.
+       against 0.5; the Vernier alone reads 0.252 (``doc/failures/tdc-boundary-mismatch.md``). The
+       mux stacks (6-fin tap and 3-fin select devices) and the coarse cells' 6-fin first
+       inverters were made larger: a development run of de39fd7 reads 0.304 LSB (seed 4, 0.202
+       sigma).
      - ``tdc_mc`` figures ``boundary_dnl_max_lsb``, ``vernier_dnl_max_lsb`` and ``dnl_max_lsb``,
-       the row ``tdc_dnl`` (listed in ``signoff/pending``); ``tests/test_mismatch.py`` and
+       the row ``tdc_dnl``; ``tests/test_mismatch.py`` and
        ``tests/test_tdc_mc_boundary.py``.
    * - W2
      - The simulation ceiling did not add up, and CPU time inflates when CI runs more jobs than

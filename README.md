@@ -261,7 +261,11 @@ that tap_prev adds, all 35 switches on the residue mux's node, the dummy mux pai
 stages, taken from the front end's own netlists. Two runs give the delay that the next tap adds to
 res_a and the delay that tap_prev adds to res_b, and the code that holds the boundary is
 1 + (drop - added)/LSB wide (`boundary_dnl_max_lsb`, the worst seed and the sigma over seeds).
-The row's `dnl_max_lsb` is the worse of the boundary's and the Vernier's. What the deck leaves out
+The row's `dnl_max_lsb` is the worse of the boundary's and the Vernier's. With one-fin mux switches
+and one-fin coarse cells the boundary read 1.36 LSB; the mux's tap devices now have 6 fins and its
+select devices 3, and the coarse cells' first inverter 6 fins at 100 nm, so that the worst of the
+12 seeds is about 1.5 times their sigma (0.304 LSB, sigma 0.202, in a development run of de39fd7,
+schematic). What the deck leaves out
 (the cells ahead of the boundary, which both readings share, and R's own scatter in TDC_NORM) is
 stated in the bench's comments.
 
