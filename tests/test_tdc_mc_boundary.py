@@ -97,3 +97,59 @@ def test_time_points_missing_fail(run, tmp_path):
     log.write_text("Transient solution failed -\nta = 0.000000e+00\n")
     with pytest.raises(SpiceError):
         run.time_points(log)
+
+
+# ---- a boundary run that stops on a time step ----------------------------------------------
+class FakeDecks:
+    """Stands in for ngspice: the runs named in `stop` end on a time step, the others cross at
+    the times given for their count."""
+
+    def __init__(self, folder, stop=(), message="Timestep too small; time = 1.7291e-10"):
+        self.folder, self.stop, self.message, self.decks = folder, set(stop), message, []
+
+    def __call__(self, deck, folder, name, need=()):
+        self.decks.append((name, deck))
+        (folder / f"{name}.log").write_text("Accepted timepoints = 100\n")
+        if name in self.stop:
+            exc = SpiceError(f"ngspice: doAnalyses: TRAN:  {self.message}")
+            exc.cpu = 2.0
+            raise exc
+        count = 1 if name.startswith("boundary1") else 0
+        base = (100e-12, 110e-12, 60e-12, 62e-12) if count == 0 else (130e-12, 150e-12, 90e-12,
+                                                                        95e-12)
+        return dict(zip(("ta", "tb", "tc", "td"), base)), 1.0, 0.0
+
+
+def boundary(run, front, monkeypatch, tmp_path, **fake):
+    decks = FakeDecks(tmp_path, **fake)
+    monkeypatch.setattr(run, "run_deck", decks)
+    paths = {"header": "h.spice", "netlist": "n.spice", "kit": "k.sp",
+             "cells": mismatch.subckts(front)}
+    return run.boundary_run(paths, "tt", 0.7, "", ["", ""], tmp_path, "seed 3"), decks
+
+
+def test_boundary_retries_a_time_step_at_the_tighter_setting(run, front, monkeypatch, tmp_path):
+    got, decks = boundary(run, front, monkeypatch, tmp_path, stop={"boundary0"})
+    assert [n for n, _ in decks.decks] == ["boundary0", "boundary0.retry", "boundary1"]
+    assert ".option chgtol=1e-17 klu" in decks.decks[0][1]
+    assert ".option chgtol=1e-18 klu" in decks.decks[1][1]
+    assert ".option chgtol=1e-17 klu" in decks.decks[2][1]
+    assert got["retries"] == 1 and got["cpu"] == 2.0 + 1.0 + 1.0
+    assert got["drop"] == pytest.approx(30.0) and got["added"] == pytest.approx(40.0)
+    assert got["cell_a"] == pytest.approx(30.0) and got["cell_b"] == pytest.approx(33.0)
+
+
+def test_boundary_without_a_stop_runs_once(run, front, monkeypatch, tmp_path):
+    got, decks = boundary(run, front, monkeypatch, tmp_path)
+    assert [n for n, _ in decks.decks] == ["boundary0", "boundary1"] and got["retries"] == 0
+
+
+def test_boundary_stopped_twice_fails(run, front, monkeypatch, tmp_path):
+    with pytest.raises(SpiceError, match="Timestep too small"):
+        boundary(run, front, monkeypatch, tmp_path, stop={"boundary1", "boundary1.retry"})
+
+
+def test_boundary_other_failure_is_not_retried(run, front, monkeypatch, tmp_path):
+    with pytest.raises(SpiceError, match="printed no tb"):
+        boundary(run, front, monkeypatch, tmp_path, stop={"boundary0"},
+                 message="boundary0.sp printed no tb")

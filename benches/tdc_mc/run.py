@@ -42,6 +42,10 @@ T_ARB = 130e-12
 OPTIONS = "chgtol=1e-17"
 TMAX = "5p"
 
+# A boundary run that stops on a time step runs once more at the tdc bench's own chgtol. With
+# doubled wires seed 3's count-0 run stopped at 173 ps (tt), and ran through at 1e-18.
+RETRY_OPTIONS = "chgtol=1e-18"
+
 
 def env(name):
     value = os.environ.get(name)
@@ -258,7 +262,7 @@ M = 4                          # res_a = tap[j + M]
 COUNTS = 35                    # counts 0 to 34, one mux switch each
 T_SETUP = 20.37e-12            # strobe on, latches closed
 T_BOUNDARY_EDGE = 40.37e-12    # tap[M - 2] and sdly[M - 2] rise
-T_BOUNDARY = 220e-12
+T_BOUNDARY = 320e-12           # with doubled wires res_b of count 1 crosses after 220 ps at tt
 T_RAMP = 20e-12                # supply ramp of the settling run
 T_SETTLE = 150e-12
 FRONT_CELLS = ("tdc_coarse", "tdc_sel")
@@ -356,7 +360,7 @@ def boundary_run(paths, corner, vdd, flat_cell, states, folder, tag):
     """Residue delays (ps) that one count more adds to res_a and that tap_prev adds to res_b,
     the delays of the two cells behind them, the runs' CPU seconds and accepted time points."""
     vh = vdd / 2
-    t, cpu, points = {}, 0.0, 0
+    t, cpu, points, retries = {}, 0.0, 0, 0
     for count in (0, 1):
         s = boundary_circuit(paths, corner, vdd, flat_cell, count, tag) + states[count]
         s += f"\n.tran 1p {T_BOUNDARY:.6e} 0 {TMAX} uic\n.control\nset num_threads=1\nrun\n"
@@ -365,7 +369,16 @@ def boundary_run(paths, corner, vdd, flat_cell, states, folder, tag):
             s += f"meas tran {name} when v({node})={vh} rise=1\n"
         s += "rusage all\n.endc\n.end\n"
         name = f"boundary{count}"
-        figs, c, _ = run_deck(s, folder, name, need=("ta", "tb", "tc", "td"))
+        try:
+            figs, c, _ = run_deck(s, folder, name, need=("ta", "tb", "tc", "td"))
+        except SpiceError as exc:
+            if "Timestep too small" not in str(exc):
+                raise
+            cpu += exc.cpu
+            retries += 1
+            name += ".retry"
+            s = s.replace(f".option {OPTIONS} klu", f".option {RETRY_OPTIONS} klu")
+            figs, c, _ = run_deck(s, folder, name, need=("ta", "tb", "tc", "td"))
         cpu += c
         points += sum(time_points(folder / f"{name}.log"))
         for key in ("ta", "tb", "tc", "td"):
@@ -375,7 +388,7 @@ def boundary_run(paths, corner, vdd, flat_cell, states, folder, tag):
                                     f"crossing of this run (see {folder / name}.log)")
             t[f"{key}{count}"] = figs[key] * 1e12
     return dict(drop=t["ta1"] - t["ta0"], added=t["tb1"] - t["tb0"], cell_a=t["tc1"] - t["tc0"],
-                cell_b=t["td1"] - t["td0"], cpu=cpu, points=points)
+                cell_b=t["td1"] - t["td0"], cpu=cpu, points=points, retries=retries)
 
 
 # --------------------------------------------------------------------------------------------
@@ -491,6 +504,7 @@ def main():
         "cpu_s_boundary_max": max(r["boundary"]["cpu"] for r in runs),
         "points_seed_max": max(r["points"] for r in runs),
         "points_boundary_max": max(r["boundary"]["points"] for r in runs),
+        "boundary_retries": sum(r["boundary"]["retries"] for r in results),
         "points": sum(r["points"] for r in results),
         "cpu_s": cpu_op + sum(r["cpu"] for r in results),
     })
