@@ -231,7 +231,7 @@ the circuit, since each fix changes more than one block or the normal corners' o
 1. Vernier length against R (architecture rule V5): 24 stages against 2·R + 4 of 25.7 at tt and
    27.8 at ss. The logic's calibration fails in TDC_NORM at tt (N = 16) and at ss (relock to
    N = 10), so the rows of the `model` bench at tt and ss and every `loop` row at tt have no
-   figure. A longer Vernier (28 stages) or taps whose 1 fF wire sits behind a buffer would mend it
+   figure. A Vernier of 30 stages, or taps whose 1 fF wire sits behind a buffer, would mend it
    (`doc/failures/tdc-norm-vernier-length-wire2.md`).
 2. Top count settling at ss (R29): the range conversion is undecided, so the `tdc` bench at ss
    gives no figure, including the fine step that its log reads as 3.59 ps.
