@@ -5,8 +5,9 @@ Reviews of the plan broke it with worked cases before and during the design; thi
 what they found, what changed, and which test or run covers each finding now. "Not yet run" names
 the part that will run it; such a finding also stands in ``signoff/pending`` until it is covered.
 Rows R1..R16 come from the first review, S1..S4 from the second, R17..R23 and V1..V5 from the
-review of the first transistor loop and of the revised budgets, and R24..R31 and W1..W6 from the
-review of the landed logic, model and corners.
+review of the first transistor loop and of the revised budgets, R24..R31 and W1..W6 from the
+review of the landed logic, model and corners, and C1..C5 from the closing of the corners (run (b)
+at every corner, the crossings and the circuit faults).
 
 .. list-table::
    :header-rows: 1
@@ -89,9 +90,12 @@ review of the landed logic, model and corners.
    * - R7
      - DCO range misses 4.0 GHz at ss and 2.5 GHz at ff; overlap 8% at ss.
      - serious
-     - Range at tt about 1.6..5.8 GHz, 6 band bits, fine span >= 1.5x the largest step.
+     - Range at tt about 1.6..6.0 GHz (Rref 5.7 kOhm since the slow and cold crossing), 6 band
+       bits, fine span >= 1.5x the largest step.
      - ``dco`` bench rows ``dco_f_min``, ``dco_f_max``, ``dco_band_overlap`` at every corner, and
-       its figures ``f_b0_80_ghz`` (ss) and ``f_b63_20_ghz`` (ff).
+       its figures ``f_b0_80_ghz`` (ss) and ``f_b63_20_ghz`` (ff); the crossings run
+       (``make crossings``, ``doc/crossings.md``) and the project's own row
+       ``dco_f_max_slow_cold``.
    * - R8
      - A 3 ps step at tt becomes 4.2 ps at ss; with 8-fin devices the DNL reaches 0.65 LSB.
      - serious
@@ -213,7 +217,8 @@ review of the landed logic, model and corners.
        range figure at ss.
      - serious
      - Vernier resized for t_res about 2.3 ps at tt and at most 3.5 ps at ss.
-     - ``tdc`` bench row ``tdc_fine_step`` at tt, ss and ff; its ``cpu_s``.
+     - ``tdc`` bench row ``tdc_fine_step`` at tt, ss and ff; its ``cpu_s``; the crossings run:
+       2.80 / 2.42 / 3.18 / 1.88 ps (slow-cold, fast-hot, the two passive crossings).
    * - R20
      - A fresh machine following the README stops at a missing Python package.
      - serious
@@ -299,9 +304,8 @@ review of the landed logic, model and corners.
      - The ``tdc`` bench keeps six conversions; the Vernier's clear no longer races down its
        lines (R26 lever, ``doc/failures/tdc_vernier-clear-race.md``); the front end's ceiling
        is back at 20 ps (R27); every transistor deck of the benches uses KLU; every sign-off
-       run starts at once and the loop bench runs at a raised priority. Run (b) still costs
-       about an hour of CPU a corner, so CI runs it at tt only (``make loop-corners`` at ss and
-       ff).
+       run starts at once and the loop bench runs at a raised priority. Run (b) then still
+       cost about an hour of CPU a corner and ran at tt only; since C5 it runs at every corner.
      - ``.ci/run`` prints its wall and CPU time; every bench's ``cpu_s``;
        ``doc/failures/loop-sim-cost.md`` before and after; ``budget_*`` rows in
        ``signoff/pending`` for what is still over.
@@ -371,9 +375,12 @@ review of the landed logic, model and corners.
        that tap_prev adds, on a short deck of those cells with the same 12 seeds, and counts that
        code in ``dnl_max_lsb``. The clean-clone CI run of 06ac0fa read 1.36 LSB at tt (seed 5, a
        missing code; 0.73 LSB rms over the seeds), mostly from the mux's one-fin switches,
-       against 0.5; the Vernier alone reads 0.252 (``doc/failures/tdc-boundary-mismatch.md``). No fix yet.
+       against 0.5; the Vernier alone reads 0.252 (``doc/failures/tdc-boundary-mismatch.md``). The
+       mux stacks (6-fin tap and 3-fin select devices) and the coarse cells' 6-fin first
+       inverters were made larger: a development run of de39fd7 reads 0.304 LSB (seed 4, 0.202
+       sigma).
      - ``tdc_mc`` figures ``boundary_dnl_max_lsb``, ``vernier_dnl_max_lsb`` and ``dnl_max_lsb``,
-       the row ``tdc_dnl`` (listed in ``signoff/pending``); ``tests/test_mismatch.py`` and
+       the row ``tdc_dnl``; ``tests/test_mismatch.py`` and
        ``tests/test_tdc_mc_boundary.py``.
    * - W2
      - The simulation ceiling did not add up, and CPU time inflates when CI runs more jobs than
@@ -414,3 +421,41 @@ review of the landed logic, model and corners.
      - minor
      - Every budget holds at the costliest corner.
      - Each bench's ``cpu_s`` at ff.
+   * - C1
+     - At slow and cold with the low supply (ss, -40 C, 0.665 V) the DCO's top was 3.820 GHz
+       against 4.0 GHz.
+     - serious
+     - The DAC's Rref went from 6.5 to 5.7 kOhm (``doc/failures/dco-top-band-slow-cold.md``).
+     - ``make crossings`` (``doc/crossings.md``: 4.148 GHz at that crossing, development run,
+       schematic); the project's own row ``dco_f_max_slow_cold`` in every sign-off run.
+   * - C2
+     - The DCO's band overlap read a band out of order (band 32 wholly above band 31) as a wide
+       overlap, so a band capacitor entered a decade low passed the ``dco`` bench.
+     - serious
+     - The overlap is the range that both bands cover (``doc/failures/dco-overlap-out-of-order.md``).
+     - ``tests/test_dco_post.py``; the fault ``dco_ring_band_cap`` (overlap -544 / -621 / -492% at
+       tt / ss / ff in a faults check on the branch that built it, schematic).
+   * - C3
+     - The ``dco`` bench prints no figure for a DCO that is slow at band 0, code 0 (below about
+       2.8 to 3.7 GHz there), so such a fault reads as not measured rather than as a miss.
+     - minor
+     - None yet (``doc/failures/dco-bench-slow-pilot.md``).
+     - Not yet covered.
+   * - C4
+     - The divider's output inverters drawn ten times too wide load its one-fin stage-3 nodes
+       and take the divider below the DCO's top at ss, which the model's ``div_headroom`` shows.
+     - serious
+     - Fault ``div23_output_inverters`` (caught through ``div_fmax``, 4.75 GHz at ss) and its
+       entry on ``div_headroom`` at a release.
+     - ``faults`` check; development runs of the model bench at ss (``div_headroom`` 2.127
+       without the patch, 0.986 with it).
+   * - C5
+     - Run (b) at ss and ff did not fit in CI: about an hour of CPU a corner at the load that
+       every sign-off run started at once gives, and at ff the 2 ps run stops on a band input.
+     - serious
+     - Every ngspice run waits for one of the cores-and-a-quarter simulation slots, the loop
+       bench's first; the loop and model benches of a corner share one set of block
+       measurements; run (b) starts at 1.5 ps at ff (``doc/failures/loop-sim-cost.md``,
+       ``doc/failures/loop-b-ring-step.md``).
+     - ``loop`` bench ``locked``, ``b_cpu_s`` and ``b_points`` at every corner; ``.ci/run`` wall
+       time.

@@ -24,8 +24,12 @@ item listed in `signoff/pending`.
 The tools themselves (ngspice, xschem, Icarus Verilog, Yosys, signoff) come with the design
 machine. `.ci/run` installs the apt packages it uses, runs the two commands above with an empty
 HOME, prints `signoff/pending`, the CI wall time and its CPU time. `make test` runs the unit
-tests beside `signoff run`, which starts all of its runs at once; the loop bench, the long pole,
-raises its own priority where it may (as root in CI), and the model bench lowers its own. Other targets: `make cosim-demo`
+tests beside `signoff run`, which starts all of its runs at once. Every ngspice run of the
+benches then waits for one of a fixed number of simulation slots (the cores and a quarter more;
+`ANGLETICK_SIM_CAP` sets another number), the loop bench's and the mismatch bench's runs first,
+because a large deck costs up to three times its CPU time on an overloaded machine. The loop bench,
+the long pole, also raises its CPU priority where it may (as root in CI). Other targets: `make crossings` (each block's deck bench at the crossings of the corners,
+outside CI, about 1 CPU-h; results in `doc/crossings.md`), `make cosim-demo`
 (the loop logic inside ngspice by d_cosim at tt, ss and ff), `make synth-check` and
 `make synth-ctrl` (Yosys on the loop logic and on the whole control logic), and `make regs-gen`
 (the C header `include/adpll_regs.h` and the register table `doc/regs.md` from
@@ -157,8 +161,8 @@ per-corner offset of that time).
 
 `benches/loop.py` (bench `loop`, every leaf cell) runs at each corner:
 
-1. **Block measurements and calibration.** The bench makes the model bench's block
-   measurements itself (below) and fits the model to them; the control logic (the RTL in Icarus,
+1. **Block measurements and calibration.** The bench takes the model bench's block
+   measurements of its corner (below; made once for the two benches) and fits the model to them; the control logic (the RTL in Icarus,
    driven by cocotb) then calibrates the model from reset release to lock at N = 16. Its band,
    the mean fine code it held in lock, R, beta and alpha are the transistor runs' preset codes,
    and OFFSET is the register's reset value, 15.0 LSB at every corner (`cal_offset_lsb`, with
@@ -171,8 +175,7 @@ per-corner offset of that time).
    so far and sets the next code, and the behavioural DCO and divider (the model's f(code) in the
    preset band and the delay fitted above) carry the phase to the next divider edge. Lock is |e| <= 8 LSB for 16 cycles, then
    held; the static phase error is the mean of the last 10 cycles' div - ref at the pfd's inputs.
-3. **Run (b)**, beside run (a), at tt in CI (at ss and ff too with `make loop-corners`, about
-   2 CPU-h a corner, outside CI): every block on transistors (`pll_top`), started in
+3. **Run (b)**, beside run (a), at every corner: every block on transistors (`pll_top`), started in
    lock at N = 16 from the saved states (ref and div together at the pfd's inputs), with a 10 ps
    reference phase step at the second cycle,
    for eleven reference cycles (ten divider periods counted): the DCO count per divider period,
@@ -193,7 +196,7 @@ per-corner offset of that time).
    step response in % of the step (`a_model_error_pct`, `b_model_error_pct`; the traces in
    `a/a_model.txt` and `b/b_model.txt`).
 
-`locked` is printed where run (b) ran and is 1 only if both runs show lock. Every run that stops on a time step is made again with a
+`locked` is 1 only if both runs show lock. Every run that stops on a time step is made again with a
 tighter setting and counted (`step_retries`). The time steps, and where the CPU goes, are in
 `doc/failures/loop-sim-cost.md` and `doc/failures/loop-step-control.md`.
 
@@ -202,8 +205,12 @@ tighter setting and counted (`step_retries`). The time steps, and where the CPU 
 `angletick/model.py` is the edge-by-edge model of the loop's analog side: the DCO as a table
 f(band, code), the divider with its delay, restart and highest input, the pfd and TDC with the
 transfer near zero as measured, and the loop's arithmetic bit for bit with the RTL. The `model`
-bench (`benches/model/run.py`, every leaf cell, each corner) fits it from its own block
-measurements, which use the block benches' circuits and share no result with another bench:
+bench (`benches/model/run.py`, every leaf cell, each corner) fits it from the corner's block
+measurements, which use the block benches' circuits. The loop and model benches of one corner
+share one set of them in a sign-off run: the first of the two to ask makes them while the other
+waits, and each prints `blocks_measured_here` (1 where it made them). A bench run alone makes its
+own. The set is keyed by the corner's settings, the netlists that signoff wrote and the
+measurement's sources, so a changed cell or script never reads an older set:
 
 | measurement | transistor runs | model parameter |
 |---|---|---|
@@ -254,7 +261,11 @@ that tap_prev adds, all 35 switches on the residue mux's node, the dummy mux pai
 stages, taken from the front end's own netlists. Two runs give the delay that the next tap adds to
 res_a and the delay that tap_prev adds to res_b, and the code that holds the boundary is
 1 + (drop - added)/LSB wide (`boundary_dnl_max_lsb`, the worst seed and the sigma over seeds).
-The row's `dnl_max_lsb` is the worse of the boundary's and the Vernier's. What the deck leaves out
+The row's `dnl_max_lsb` is the worse of the boundary's and the Vernier's. With one-fin mux switches
+and one-fin coarse cells the boundary read 1.36 LSB; the mux's tap devices now have 6 fins and its
+select devices 3, and the coarse cells' first inverter 6 fins at 100 nm, so that the worst of the
+12 seeds is about 1.5 times their sigma (0.304 LSB, sigma 0.202, in a development run of de39fd7,
+schematic). What the deck leaves out
 (the cells ahead of the boundary, which both readings share, and R's own scatter in TDC_NORM) is
 stated in the bench's comments.
 
@@ -282,9 +293,22 @@ from lock); a fast plant with N = 14 and a count one low; the DCO 8% fast and 8%
 search; the divider's restart phase swept; K over R = 6..10 and DCO speeds 0.985..1.015. Every
 case also checks that `oe` is high only in LOCKED. These are model runs, not transistor runs.
 
+## Faults
+
+Two circuit faults are listed in `signoff/pll.toml`. Each is a patch in `tests/faults/` that the
+`faults` check applies to a copy of the project before `make netlist`. `dco_ring_band_cap` enters
+the ring's band bit 5 capacitors as 13.6f in place of 136f, so band 32 lies wholly above band 31.
+It fails `dco_band_overlap` at every corner (-555 / -648 / -503% at tt / ss / ff).
+`div23_output_inverters` draws the divider cell's output inverters with 20 fins in place of 2, and
+their gates load the one-fin stage-3 nodes. It fails `div_fmax` at ss (4.75 GHz; 8.0 at tt, 9.25
+at ff) and takes the model's `div_headroom` at ss from 2.13 to 0.99 against 1.1. CI catches it
+through `div_fmax`, because the model bench costs about seven times the div bench. The same patch
+judged on `div_headroom` is a third entry that runs with `--release` only. Figures are from
+development runs and a faults check on the branch that built them, schematic. The planted runs
+cost about 520 CPU-s.
+
 ## What is not done
 
 Every row of the specification not yet met, every part not yet built and every simulation budget
 still missed stands in `signoff/pending`, with its reason and best figure; CI prints that list.
-Not run at all so far: the power bench, the OpenROAD flow, the faults and the doubled-wire report
-(other than the TDC's stretch row). Run (b) runs at tt only in CI.
+Not run at all so far: the power bench, the OpenROAD flow, and the logic and layout faults.
