@@ -4,7 +4,8 @@ Every net of the benches carries a wire load of 0.15 fF if it is local to a bloc
 runs between blocks, times the corner parameter `wire`. The loads are estimates and ASAP7 has no
 drawn analog, so the wire-load doubling (`wire` = 2) stands in for the layout step. This report
 gives each specification row's figure at `wire` = 1 and 2 at every corner, with its limit and its
-margin, the Vernier lines first.
+margin, the Vernier lines first. Sections 2 to 10 are from the circuits of 39b61ea, and section 11
+repeats the TDC and the model at tt and ss on the front end that main has had since 4319ded.
 
 All figures come from schematic netlists with estimated wire loads. None comes from an extracted
 layout. A margin is the distance from the figure to its nearer limit, in the row's unit, and it is
@@ -225,8 +226,10 @@ those of run C. The table below gives the rows.
 
 ## 9 Margins lost
 
-Four margins turn negative or can't be read with every wire load doubled. None was mended in
-the circuit, since each fix changes more than one block or the normal corners' own margins.
+On the circuits of 39b61ea four margins turn negative or can't be read with every wire load
+doubled. None was mended in the circuit, since each fix changes more than one block or the normal
+corners' own margins. Section 11 gives the front end of 4319ded, on which the first of them no
+longer holds at tt and ss.
 
 1. Vernier length against R (architecture rule V5): 24 stages against 2·R + 4 of 25.7 at tt and
    27.8 at ss. The logic's calibration fails in TDC_NORM at tt (N = 16) and at ss (relock to
@@ -236,9 +239,11 @@ the circuit, since each fix changes more than one block or the normal corners' o
 2. Top count settling at ss (R29): the range conversion is undecided, so the `tdc` bench at ss
    gives no figure, including the fine step that its log reads as 3.59 ps.
 3. DNL at the lock point's coarse boundary (`tdc_dnl`): already missed with normal wires
-   (1.36 LSB against 0.5), it widens to 1.58 LSB.
+   (1.36 LSB against 0.5), it widens to 1.58 LSB. The front end of 4319ded meets the row with
+   doubled wires (0.346 LSB, section 11).
 4. Margins that shrink but stay positive: the divider's highest input at ss (5.25 to 1.75 GHz)
-   and the peaking at ff (1.41 to 0.83 dB).
+   and the peaking at ff (1.41 to 0.83 dB). On the front end of 4319ded the bandwidth at tt is
+   0.06 MHz over its lower limit, and the stages left at ss are 0.2.
 
 ## 10 Cost
 
@@ -259,3 +264,53 @@ The `tdc` bench took 10,090 / 8,819 / 11,418 accepted time points at tt / ss / f
 wires, against 10,314 / 8,795 / 11,428 in the CI run of 06ac0fa with normal wires. The `loop`
 bench at tt stopped after its block measurements, about 7 min of wall time, and printed no
 `cpu_s`. The `model` benches ran alone, each starting its own workers.
+
+## 11 The front end of 4319ded
+
+Sections 2 to 10 describe the circuits of 39b61ea. Since then the TDC's coarse cells have a
+5x-length first inverter and six-fin mux stacks, the select devices have three fins and the DAC's
+Rref is 5.7 kOhm (e98704a, de39fd7, 927a21b). The heavier cell carries its 1 fF tap wire with less
+change, so R grows by 10% at tt with doubled wires instead of 31%. The branch was
+merged with main at 4319ded and the `tdc` bench (tt, ss), the `model` bench (tt) and the `tdc_mc`
+bench were run again at `wire` = 2 (development runs of 19ecccf, schematic). The `dco`, `div`,
+`outbuf` and `loop` benches and the other corners were not run on these circuits. The table below
+gives their figures beside the same benches' figures with normal wires on this front end
+(development runs of de39fd7, schematic, from `doc/failures/tdc-boundary-mismatch.md`).
+
+| Figure | Need | tt, wire 1 | tt, wire 2 | ss, wire 1 | ss, wire 2 |
+|---|---|---|---|---|---|
+| fine step (ps) | at most 4 | 2.397 | 2.588 | 3.266 | 3.600 |
+| R, `ratio_r` | | 8.52 | 9.35 | 8.94 | 9.90 |
+| coarse step (ps) | | 20.29 | 24.31 | 28.24 | 35.33 |
+| stages left, 24 - (2·R + 4) | at least 0 | 3.0 | 1.3 | 2.1 | 0.2 |
+| range, `range_ps` (ps) | | 666.6 | 792.4 | 923.9 | 1,143.3 |
+| code at 1.5 ns, final code | settled | 34, 7 and 34, 7 | 34, 8 and 34, 8 | 34, 8 and 34, 8 | 33, 0 and 34, 8 |
+
+The model bench at tt with doubled wires on this front end reads the rows below (margins against
+the limits of `signoff/pll.limits.toml`). It was not run with normal wires here.
+
+| Row | Limit | tt, wire 2 | Margin |
+|---|---|---|---|
+| bandwidth (MHz) | 8 to 12 | 8.061 | 0.061 |
+| peaking (dB) | at most 1.5 | 0.155 | 1.345 |
+| lock time (us) | at most 2 | 1.004 | 0.996 |
+| relock time (us) | at most 2 | 1.048 | 0.952 |
+| divider headroom | at least 1.1 | 1.761 | 0.661 |
+| jitter (ps) | at most 5 (4, stretch) | 1.337 | 3.663 (2.663) |
+
+Beside them it read `gain_zero_ratio` 0.696, `flat_max_lsb` 3.64 LSB, a fitted R of 9.33 and
+t_res of 2.65 ps, 10.97 MHz at a 2 ps modulation and 7.89 MHz at 20 ps, in 497 CPU-s.
+
+The `tdc_mc` bench on this front end with doubled wires reads a DNL of 0.346 LSB at tt (the
+boundary's code, seed 4; 0.231 LSB sigma over the seeds), against 0.5, with the Vernier's own
+0.247 LSB, in 311 CPU-s and with no boundary retry. Main's pending list gives 0.304 LSB for it
+with normal wires. The row is met with a margin of 0.154 LSB.
+
+MSSNOTE
+
+The Vernier's stages now hold R at both corners, by 1.3 stages at tt and 0.2 at ss, and the
+model bench at tt calibrates, locks and meets every row. Its bandwidth, 8.06 MHz, is 0.06 MHz
+over the row's lower limit, because the gain through zero has fallen to 0.70 of the normalised
+gain and the widest code near zero is 3.64 LSB wide. The top count at ss still settles after
+1.5 ns (count 33 with fine code 0 at 1.5 ns, count 34 with fine code 8 by 1.95 ns), but the range
+is now read, so the fine step at ss (3.60 ps, 0.40 ps inside the limit) is taken.
