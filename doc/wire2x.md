@@ -271,10 +271,10 @@ Sections 2 to 10 describe the circuits of 39b61ea. Since then the TDC's coarse c
 5x-length first inverter and six-fin mux stacks, the select devices have three fins and the DAC's
 Rref is 5.7 kOhm (e98704a, de39fd7, 927a21b). The heavier cell carries its 1 fF tap wire with less
 change, so R grows by 10% at tt with doubled wires instead of 31%. The branch was
-merged with main at 4319ded and the `tdc` bench (tt, ss), the `model` bench (tt) and the `tdc_mc`
-bench were run again at `wire` = 2 (development runs of 19ecccf, schematic). The `dco`, `div`,
+merged with main at 4319ded and the `tdc` and `model` benches (tt, ss) and the `tdc_mc` bench
+(tt) were run again at `wire` = 2 (development runs of 19ecccf, schematic). The `dco`, `div`,
 `outbuf` and `loop` benches and the other corners were not run on these circuits. The table below
-gives their figures beside the same benches' figures with normal wires on this front end
+gives the `tdc` bench's figures beside its figures with normal wires on this front end
 (development runs of de39fd7, schematic, from `doc/failures/tdc-boundary-mismatch.md`).
 
 | Figure | Need | tt, wire 1 | tt, wire 2 | ss, wire 1 | ss, wire 2 |
@@ -286,31 +286,32 @@ gives their figures beside the same benches' figures with normal wires on this f
 | range, `range_ps` (ps) | | 666.6 | 792.4 | 923.9 | 1,143.3 |
 | code at 1.5 ns, final code | settled | 34, 7 and 34, 7 | 34, 8 and 34, 8 | 34, 8 and 34, 8 | 33, 0 and 34, 8 |
 
-The model bench at tt with doubled wires on this front end reads the rows below (margins against
-the limits of `signoff/pll.limits.toml`). It was not run with normal wires here.
+The model bench with doubled wires on this front end reads the rows below (margins against the
+limits of `signoff/pll.limits.toml`). It was not run with normal wires on this front end here.
 
-| Row | Limit | tt, wire 2 | Margin |
-|---|---|---|---|
-| bandwidth (MHz) | 8 to 12 | 8.061 | 0.061 |
-| peaking (dB) | at most 1.5 | 0.155 | 1.345 |
-| lock time (us) | at most 2 | 1.004 | 0.996 |
-| relock time (us) | at most 2 | 1.048 | 0.952 |
-| divider headroom | at least 1.1 | 1.761 | 0.661 |
-| jitter (ps) | at most 5 (4, stretch) | 1.337 | 3.663 (2.663) |
+| Row | Limit | tt, wire 2 | Margin | ss, wire 2 | Margin |
+|---|---|---|---|---|---|
+| bandwidth (MHz) | 8 to 12 | 8.061 | 0.061 | 9.645 | 1.645 |
+| peaking (dB) | at most 1.5 | 0.155 | 1.345 | 0.166 | 1.334 |
+| lock time (us) | at most 2 | 1.004 | 0.996 | 1.048 | 0.952 |
+| relock time (us) | at most 2 | 1.048 | 0.952 | 1.064 | 0.936 |
+| divider headroom | at least 1.1 | 1.761 | 0.661 | 1.415 | 0.315 |
+| jitter (ps) | at most 5 (4, stretch) | 1.337 | 3.663 (2.663) | 1.377 | 3.623 (2.623) |
 
-Beside them it read `gain_zero_ratio` 0.696, `flat_max_lsb` 3.64 LSB, a fitted R of 9.33 and
-t_res of 2.65 ps, 10.97 MHz at a 2 ps modulation and 7.89 MHz at 20 ps, in 497 CPU-s.
+Beside them it read `gain_zero_ratio` 0.696 and 1.751, `flat_max_lsb` 3.64 and 2.25 LSB and a
+fitted R of 9.33 and 9.73 at tt and ss, in 497 and 451 CPU-s. At tt it read 10.97 MHz at a 2 ps
+modulation and 7.89 MHz at 20 ps.
 
 The `tdc_mc` bench on this front end with doubled wires reads a DNL of 0.346 LSB at tt (the
 boundary's code, seed 4; 0.231 LSB sigma over the seeds), against 0.5, with the Vernier's own
 0.247 LSB, in 311 CPU-s and with no boundary retry. Main's pending list gives 0.304 LSB for it
 with normal wires. The row is met with a margin of 0.154 LSB.
 
-MSSNOTE
-
 The Vernier's stages now hold R at both corners, by 1.3 stages at tt and 0.2 at ss, and the
-model bench at tt calibrates, locks and meets every row. Its bandwidth, 8.06 MHz, is 0.06 MHz
-over the row's lower limit, because the gain through zero has fallen to 0.70 of the normalised
+model bench at tt and ss calibrates, locks, relocks and meets every row. At tt its bandwidth,
+8.06 MHz, is 0.06 MHz over the row's lower limit, because the gain through zero has fallen to 0.70 of the normalised
 gain and the widest code near zero is 3.64 LSB wide. The top count at ss still settles after
 1.5 ns (count 33 with fine code 0 at 1.5 ns, count 34 with fine code 8 by 1.95 ns), but the range
-is now read, so the fine step at ss (3.60 ps, 0.40 ps inside the limit) is taken.
+is now read, so the fine step at ss (3.60 ps, 0.40 ps inside the limit) is taken. The divider's
+headroom at ss falls to 1.42, since the DCO's highest frequency there is now 4.77 GHz (the model
+bench's fit) while the divider's stays 6.75 GHz.

@@ -24,10 +24,10 @@ run).
 **Fix.** The front end of 4319ded, changed for the boundary's DNL, has coarse cells with a 5x-length
 first inverter, whose own load makes the 1 fF of tap wire a smaller part of the step. With doubled
 wires its R is 9.35 and 9.90 at tt and ss (`tdc` bench, development runs of 19ecccf, schematic), 1.3
-and 0.2 stages within the Vernier, and the model bench at tt calibrates and meets every row. The
-model bench at ss and the `tdc` bench at ff were not run on it. If R grows further, a Vernier of 30
-stages keeps 2·R + 4 within the stages up to R = 13 (the model bench's fit on the circuits of
-39b61ea read 12.29 at ss), but it changes q_f's width through the TDC, the decode, the model and the
-benches, and its mismatch and DNL must be run again. A tap load that is less sensitive to its wire
-(a buffer between each tap and its 1 fF) would hold R, but it moves the coarse step at wire = 1, on
-which the range at ff (at least 480 ps) depends.
+and 0.2 stages within the Vernier, and the model bench at tt and ss calibrates and meets every row.
+The `tdc` bench at ff was not run on it. If R grows further, a Vernier of 30 stages keeps 2·R + 4
+within the stages up to R = 13 (the model bench's fit on the circuits of 39b61ea read 12.29 at ss),
+but it changes q_f's width through the TDC, the decode, the model and the benches, and its mismatch
+and DNL must be run again. A tap load that is less sensitive to its wire (a buffer between each tap
+and its 1 fF) would hold R, but it moves the coarse step at wire = 1, on which the range at ff (at
+least 480 ps) depends.
