@@ -279,7 +279,10 @@ at every corner, the crossings and the circuit faults).
      - Measuring R with the second tap needs 2R + 3 stages.
      - minor
      - Stages >= 2R + 3 + 1 at every corner.
-     - ``tdc`` bench ``ratio_r`` and its largest tap_prev code at every corner.
+     - ``tdc`` bench ``ratio_r`` and its largest tap_prev code at every corner. With doubled
+       wires R was 10.83 / 11.89 at tt / ss on the front end of 39b61ea and TDC_NORM failed; on
+       the front end of 4319ded it is 9.35 / 9.90, 1.3 and 0.2 stages within the Vernier
+       (``doc/wire2x.md``, development runs, schematic).
    * - R24
      - A fresh machine: ``make setup`` installs the ``test`` extra, which lacked matplotlib, so
        the jitter tests fail and ``make test`` stops before ``signoff run``.

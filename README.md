@@ -157,6 +157,12 @@ reads lock 1.036 us after reset release and relock 1.008 us (model). `tdc_mc` re
 (made by `make lock-plot` from the clean-clone run of commit 46f6db8, schematic, with the
 per-corner offset of that time).
 
+With every wire load doubled (`doc/wire2x.md`, development runs, schematic) the front end of
+4319ded reads fine steps of 2.59 / 3.60 ps and R of 9.35 / 9.90 at tt / ss, the model bench
+meets every row at tt and ss with a bandwidth at tt of 8.06 MHz, and `tdc_mc` reads 0.346 LSB.
+On the earlier front end (39b61ea) TDC normalisation failed at tt and ss. What was not run at
+doubled loads is listed in `signoff/pending` (`wire2x`).
+
 ## The loop bench and its cost
 
 `benches/loop.py` (bench `loop`, every leaf cell) runs at each corner:
