@@ -32,6 +32,7 @@ import calibration  # noqa: E402
 # ---------------------------------------------------------------------------------------------
 N_DIV = 16
 F_TARGET = 4.0e9
+PRESET_CODES = 2
 T_REF = 4e-9
 K_LOOP = 0.165
 ALPHA_OVER_BETA = 1 / 64
@@ -362,9 +363,25 @@ def main():
     at = dict(band=pre["band"], d0=pre["preset"])
     ring, cpu_ring = ring_state(at, m["tune"]["rest"])
     div = div_restart(at, ring)
-    state = m["state"]
     cpu_blocks = m["cpu"] + cpu_ring + div["cpu"]
-    out.update(cal_band=pre["band"], cal_preset=pre["preset"], cal_d0_register=cal["d0"],
+    # Run (b) starts in lock on the transistors. The model's calibration can lock in a band that
+    # the block measurements did not hold, whose table is extrapolated from their bands (1,800 ppm
+    # fast at tt in one development run), so a preset that the running ring puts PRESET_CODES or
+    # more off 4.0 GHz moves by the fine gain once, and the ring and the restart are taken again.
+    # Run (a) keeps the model's preset, since its DCO is the model's line.
+    pre_b = dict(pre)
+    step = int(round((F_TARGET / div["f_ckv"] - 1) / cal["g_dco"]))
+    if abs(step) >= PRESET_CODES:
+        pre_b["preset"] = min(max(pre["preset"] + step, 0), 1023)
+        at = dict(band=pre["band"], d0=pre_b["preset"])
+        ring, cpu_ring = ring_state(at, m["tune"]["rest"])
+        f_first = div["f_ckv"]
+        div = div_restart(at, ring)
+        cpu_blocks += cpu_ring + div["cpu"]
+        out.update(cal_f_model_preset_ghz=f_first / 1e9)
+    state = m["state"]
+    out.update(cal_band=pre["band"], cal_preset=pre["preset"], cal_b_preset=pre_b["preset"],
+               cal_d0_register=cal["d0"],
                cal_g_ppm=cal["g_dco"] * 1e6, cal_r_lsb=cal["r_tdc"], cal_r_cf=cal["r_cf"],
                cal_offset_lsb=cal["offset"], cal_zero_code_lsb=cal["zero_code"],
                cal_beta=pre["beta"], cal_alpha=pre["alpha"],
@@ -377,7 +394,7 @@ def main():
     emit(out)
     with ThreadPoolExecutor(max_workers=2) as ex:
         fa = ex.submit(run_a, pre, state)
-        fb = ex.submit(run_b, pre, div, state, ring)
+        fb = ex.submit(run_b, pre_b, div, state, ring)
         a_log, a_cpu = fa.result()
         b_log, b_w, b_cpu, step_cycle, b_run = fb.result()
     out.update(judge_a(a_log))

@@ -183,7 +183,9 @@ doubled loads is listed in `signoff/pending` (`wire2x`).
    held; the static phase error is the mean of the last 10 cycles' div - ref at the pfd's inputs.
 3. **Run (b)**, beside run (a), at every corner: every block on transistors (`pll_top`), started in
    lock at N = 16 from the saved states (ref and div together at the pfd's inputs), with a 10 ps
-   reference phase step at the second cycle,
+   reference phase step at the second cycle. Where the running ring at the model's preset is two
+   codes or more off 4.0 GHz, run (b)'s preset moves by the fine gain once (`cal_b_preset`,
+   `doc/failures/loop-b-preset-band.md`). It runs
    for eleven reference cycles (ten divider periods counted): the DCO count per divider period,
    the sign of the correction in the next cycle, |e| within 8 LSB throughout, and the reference
    spur at `clk_out` before the correction. The logic acts through the bench, not d_cosim: ngspice
