@@ -131,10 +131,19 @@ def admit(start=None, priority: int = None, waiting_pid: int = 0, room: Path = N
         ticket.unlink(missing_ok=True)
 
 
-def wait_deck(priority: int) -> int:
-    """A deck bench's ngspice, idle in its `shell` line, waits for its slot; returns its pid."""
+DECK_DELAY_S = 30.0
+
+
+def wait_deck(priority: int, delay: float = None) -> int:
+    """A deck bench's ngspice, idle in its `shell` line, waits for its slot; returns its pid.
+    Every sign-off run starts at once, and a deck reaches its control block before the command
+    benches have asked for their first runs, so a deck below the top priority first waits
+    `delay` seconds, which leaves the first slots to the long poles."""
     from angletick.bench_cpu import ngspice_cpu
 
     pid, _ = ngspice_cpu()
+    delay = DECK_DELAY_S if delay is None else delay
+    if priority < 3:
+        time.sleep(delay)
     admit(None, priority, waiting_pid=pid)
     return pid

@@ -143,8 +143,8 @@ Xlf23 0 vdd qf23 lf23 INVx1_ASAP7_75t_R
 * ------------------------------------------------------------------------------------------------
 .control
 set num_threads=1
-* wait for a simulation slot (benches/slot.py)
-shell python3 $ROOT/benches/slot.py 2
+* wait for a simulation slot (benches/slot.py), behind the shorter decks
+shell python3 $ROOT/benches/slot.py 1
 
 * ---- simulator ----------------------------------------------------------------------------------
 * chgtol 1e-17 through the conversions, 1e-18 through the ramp and the first clear, where every

@@ -13,7 +13,7 @@ for path in (ROOT, ROOT / "benches", ROOT / "benches" / "logic"):
     if str(path) not in sys.path:
         sys.path.insert(0, str(path))
 
-from angletick import fit  # noqa: E402
+from angletick import fit, slots  # noqa: E402
 
 NEED = ("lock_time_us", "relock_time_us_down", "relock_time_us_up", "band", "d0", "r_cf",
         "r_tdc", "g_dco", "beta", "alpha", "offset", "zero_code", "code_locked")
@@ -26,6 +26,7 @@ class BenchError(RuntimeError):
 # --------------------------------------------------------------------------------------------
 # block measurements and the fit
 # --------------------------------------------------------------------------------------------
+SHARED_PRIORITY = 3
 SHARED_SOURCES = ("angletick/*.py", "benches/blocks.py", "benches/model/*.py", "spice/*.sp")
 
 
@@ -68,7 +69,13 @@ def measure():
         if saved.exists():
             m = pickle.loads(saved.read_bytes())
             return dict(m, here=0)
-        m = measure_here()
+        # the other bench of the corner may be the loop bench, waiting for this set on CI's
+        # critical path, so the set's runs queue as the loop bench's do
+        priority, slots.PRIORITY = slots.PRIORITY, max(slots.PRIORITY, SHARED_PRIORITY)
+        try:
+            m = measure_here()
+        finally:
+            slots.PRIORITY = priority
         part = saved.with_suffix(".part")
         part.write_bytes(pickle.dumps(m))
         part.rename(saved)

@@ -26,7 +26,7 @@ machine. `.ci/run` installs the apt packages it uses, runs the two commands abov
 HOME, prints `signoff/pending`, the CI wall time and its CPU time. `make test` runs the unit
 tests beside `signoff run`, which starts all of its runs at once. Every ngspice run of the
 benches then waits for one of a fixed number of simulation slots (the cores and a quarter more;
-`ANGLETICK_SIM_CAP` sets another number), the loop bench's and the mismatch bench's runs first,
+`ANGLETICK_SIM_CAP` sets another number), the loop bench's and the mismatch bench's runs first and the `tdc` bench's last,
 because a large deck costs up to three times its CPU time on an overloaded machine. The loop bench,
 the long pole, also raises its CPU priority where it may (as root in CI). Other targets: `make crossings` (each block's deck bench at the crossings of the corners,
 outside CI, about 1 CPU-h; results in `doc/crossings.md`), `make cosim-demo`

@@ -178,12 +178,17 @@ Two changes followed from the section above, and let run (b) run at every corner
   that Python starts takes its slot before it starts; a deck bench's run calls
   `benches/slot.py` from the first line of its control block and waits there idle, uncounted.
   Waiting runs are served by priority, then by arrival: the loop bench and the mismatch bench
-  first, then the model bench and the deck benches. The count is of every ngspice process on the
+  first, then the model bench and the short deck benches, then the `tdc` bench's six long runs.
+  A deck below the top priority waits 30 s before it queues, because every sign-off run starts
+  at once and the decks reach their control blocks before the loop bench asks for its first runs
+  (in a first CI attempt the six `tdc` runs took six of the ten slots at once and held them for
+  about 15 min, while the loop bench's block measurements at ff waited). The count is of every ngspice process on the
   machine, so runs that do not queue (a unit test's, another user's) take slots too.
 - **One set of block measurements a corner.** The loop and model benches made the same block
   measurements (seven front-end conversions, seven DCO points, the div deck, the DAC's rest
   point) at each corner, 1,269 and 1,009 CPU-s at tt in the clean-clone CI run of 06ac0fa. The
-  first of the two to ask now makes them and the other reads them (`blocks_measured_here`). In
+  first of the two to ask now makes them and the other reads them (`blocks_measured_here`).
+  The set's runs queue at the loop bench's priority whichever bench makes it. In
   a development run of both benches at tt (commit 546e391, schematic) the model bench took
   548 CPU-s in all, since the loop bench had made the set (567 CPU-s).
 
