@@ -67,37 +67,38 @@ failures met on the way in `doc/failures/`.
 
 ## Results
 
-From the clean-clone run of `.ci/run` on commit 06ac0fa (2026-12-21, inside a fresh
-`python3 -m venv` with an empty HOME; CI wall time 62 min 15 s, CI CPU time 443 CPU-min 41 s,
-654 unit tests passed, verdict SIGNOFF OPEN, exit 0). The figures of the analog rows are from the
-schematic (pre-layout netlists with estimated wire loads), none from an extracted layout; the
-model rows are the model fitted to that run's own block measurements; the three logic rows are
-from the logic bench, the RTL in Icarus around the model. The table is the one `signoff run`
-wrote (build/signoff/pll/spec/table.md); rows not met are open and listed, with their reasons, in
-`signoff/pending`.
+From the clean-clone run of `.ci/run` on commit 96a47bd (2026-12-21, inside a fresh
+`python3 -m venv` with an empty HOME; CI wall time 50 min 11 s, CI CPU time 263 CPU-min 4 s,
+725 unit tests passed, spec 21 of 25 items passed, both circuit faults caught, verdict SIGNOFF
+OPEN, exit 0). The figures of the analog rows are from the schematic (pre-layout netlists with
+estimated wire loads), none from an extracted layout; the model rows are the model fitted to that
+run's own block measurements; the three logic rows are from the logic bench, the RTL in Icarus
+around the model. The table is the one `signoff run` wrote (build/signoff/pll/spec/table.md);
+rows not met are open and listed, with their reasons, in `signoff/pending`. The last row is the
+project's own, kept from the crossings (`doc/crossings.md`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| DCO lowest frequency, lowest band and fine code (transistors) | at most 2.5 | 2.0145 | GHz | ff | 1.1517 | 2.0145 | met on the schematic |
-| DCO highest frequency, highest band and fine code (transistors) | at least 4 | 4.5349 | GHz | ss | 4.5349 | 7.1378 | met on the schematic |
-| least overlap of adjacent bands, in % of a band's span (transistors) | at least 10 | 49.187 | % | ss | 49.187 | 59.83 | met on the schematic |
-| fine Vernier step (transistors) | at most 4 | 3.2662 | ps | ss | 1.8435 | 3.2662 | met on the schematic |
-| worst TDC DNL over the mismatch seeds (transistors) | at most 0.5 | 1.3594 | LSB | tt | 1.3594 | 1.3594 | missed on the schematic |
-| fine Vernier step with every wire load doubled (transistors, report) | at most 4 |  | ps |  |  |  | not measured (stretch) |
+| DCO lowest frequency, lowest band and fine code (transistors) | at most 2.5 | 2.204 | GHz | ff | 1.233 | 2.204 | met on the schematic |
+| DCO highest frequency, highest band and fine code (transistors) | at least 4 | 4.8149 | GHz | ss | 4.8149 | 7.7443 | met on the schematic |
+| least overlap of adjacent bands, in % of a band's span (transistors) | at least 10 | 47.933 | % | ss | 47.933 | 59.559 | met on the schematic |
+| fine Vernier step (transistors) | at most 4 | 3.2657 | ps | ss | 1.8429 | 3.2657 | met on the schematic |
+| worst TDC DNL over the mismatch seeds (transistors) | at most 0.5 | 0.30417 | LSB | tt | 0.30417 | 0.30417 | met on the schematic |
+| fine Vernier step with every wire load doubled (transistors, report) | at most 4 | 3.5998 | ps | ss wire=2.0 | 1.9527 | 3.5998 | met on the schematic (stretch) |
 | highest input frequency divided right at N = 10 and N = 16 (transistors) | at least 5 | 10.25 | GHz | ss | 10.25 | 21.75 | met on the schematic |
-| clock duty cycle at the 40 fF root-driver input, 4.0 GHz (transistors) | at least 45, at most 55 | 50.912 | % | ss | 50.646 | 50.912 | met on the schematic (stretch) |
+| clock duty cycle at the 40 fF root-driver input, 4.0 GHz (transistors) | at least 45, at most 55 | 50.848 | % | ss | 50.605 | 50.848 | met on the schematic (stretch) |
 | closed loop reaches and holds lock (transistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| closed loop reaches and holds lock at every corner (transistors) | at least 1 |  |  |  |  |  | not measured |
-| static phase error at the PFD inputs, no trim (closed loop, transistors) | at most 15 | 6.7108 | ps | ss | 0.67987 | 6.7108 | met on the schematic |
-| reference spur at the clock output (closed loop, transistors) | at most -30 | -67.444 | dBc | tt | -67.444 | -67.444 | met on the schematic |
-| model against transistors on the loop's phase-step response | at most 20 | 5.3484 | % | tt | 3.9386 | 5.3484 | met on the schematic |
-| closed-loop -3 dB bandwidth after normalisation (model) | at least 8, at most 12 | 10.776 | MHz | tt | 9.9238 | 10.776 | met on the schematic |
-| jitter-transfer peaking after normalisation (model) | at most 1.5 | 0.70146 | dB | tt | 0.09128 | 0.70146 | met on the schematic |
-| lock time from reset release, band search and normalisation included (model) | at most 2 | 1.068 | us | ff | 0.968 | 1.068 | met on the schematic |
-| relock time after a divide-ratio write, 4.0 to 2.5 GHz and back, worst (model) | at most 2 | 1.104 | us | tt | 1.036 | 1.104 | met on the schematic |
-| divider's highest working input over the DCO's highest frequency, same corner | at least 1.1 | 2.2586 |  | ss | 2.2586 | 3.0463 | met on the schematic |
-| integrated jitter 10 kHz to 125 MHz at 4.0 GHz, estimate from .noise and ISF (model) | at most 5 | 1.4198 | ps | tt | 1.3206 | 1.4198 | met on the schematic |
-| integrated jitter, stretch (model) | at most 4 | 1.4198 | ps | tt | 1.3206 | 1.4198 | met on the schematic (stretch) |
+| closed loop reaches and holds lock at every corner (transistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| static phase error at the PFD inputs, no trim (closed loop, transistors) | at most 15 | 5.6005 | ps | ss | 0.82658 | 5.6005 | met on the schematic |
+| reference spur at the clock output (closed loop, transistors) | at most -30 | -70.996 | dBc | tt | -70.996 | -70.996 | met on the schematic |
+| model against transistors on the loop's phase-step response | at most 20 | 16.694 | % | tt | 4.8832 | 16.694 | met on the schematic |
+| closed-loop -3 dB bandwidth after normalisation (model) | at least 8, at most 12 | 8.379 | MHz | ff | 8.379 | 9.3496 | met on the schematic |
+| jitter-transfer peaking after normalisation (model) | at most 1.5 | 0.40098 | dB | ss | 0.33039 | 0.40098 | met on the schematic |
+| lock time from reset release, band search and normalisation included (model) | at most 2 | 1.048 | us | ss | 1.028 | 1.048 | met on the schematic |
+| relock time after a divide-ratio write, 4.0 to 2.5 GHz and back, worst (model) | at most 2 | 1.112 | us | ff | 1.056 | 1.112 | met on the schematic |
+| divider's highest working input over the DCO's highest frequency, same corner | at least 1.1 | 2.1271 |  | ss | 2.1271 | 2.8081 | met on the schematic |
+| integrated jitter 10 kHz to 125 MHz at 4.0 GHz, estimate from .noise and ISF (model) | at most 5 | 1.3867 | ps | ff | 1.258 | 1.3867 | met on the schematic |
+| integrated jitter, stretch (model) | at most 4 | 1.3867 | ps | ff | 1.258 | 1.3867 | met on the schematic (stretch) |
 | whole-loop power at 4.0 GHz (transistors and synthesised logic) | at most 32 |  | mW |  |  |  | not measured |
 | whole-loop power, stretch | at most 20 |  | mW |  |  |  | not measured (stretch) |
 | failed checks of the logic's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -106,56 +107,56 @@ wrote (build/signoff/pll/spec/table.md); rows not met are open and listed, with 
 | worst setup slack, slow and fast corners, 5% derate (stock OpenROAD flow) | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, slow and fast corners, 5% derate (stock OpenROAD flow) | at least 0 |  | ns |  |  |  | not measured |
 | violations left after detailed routing (stock OpenROAD flow) | at most 0 |  |  |  |  |  | not measured |
+| DCO highest frequency at ss, -40 C, 0.665 V (transistors) | at least 4 | 4.1484 | GHz | ss temp=-40 vdd=0.665 | 4.1484 | 4.1484 | met on the schematic |
 
-The loop bench in the same run (schematic; run (b) at tt only, see `signoff/pending`):
+The loop bench in the same run (schematic):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, preset code, g (ppm a code) | 9, 466, 80.1 | 2, 246, 71.2 | 20, 363, 83.6 |
-| r (LSB), R, t_res (ps) | 104.9, 8.5, 2.400 | 75.5, 9.125, 3.257 | 137.1, 8.125, 1.792 |
-| OFFSET (reset value), the corner's zero reading (LSB) | 15, 14.36 | 15, 16.04 | 15, 13.13 |
-| beta, alpha, K | 1.227, 0.0192, 0.165 | 1.917, 0.0300, 0.165 | 0.900, 0.0141, 0.165 |
-| run (a): start error, lock cycle, static phase error | 9 LSB, 18, 0.68 ps | 10.25 LSB, 19, -6.71 ps | 6.25 LSB, 16, 2.96 ps |
-| run (b): DCO count, correction sign, held, reference spur | 16 in all 10 periods, right, yes, -67.4 dBc | not run | not run |
-| model error (run (a), run (b)) | 5.3%, 3.4% | 3.9% | 4.9% |
-| CPU-s: blocks, one conversion, run (a), run (b) | 1,269, 73, 2,058, 3,191 | 1,206, 66, 1,745 | 1,882, 117, 2,274 |
-| front-end runs made again at a smaller step | 0 | 0 | 6 |
+| band, preset code (run (b)'s), g (ppm a code) | 11, 183 (160), 78.4 | 4, 327 (327), 69.6 | 25, 507 (507), 83.1 |
+| running ring at the model's preset, at run (b)'s (GHz) | 4.0072, 3.99955 | 4.00008 | 4.00038 |
+| r (LSB), R, t_res (ps) | 103.6, 8.625, 2.316 | 74.75, 8.5, 3.276 | 136.1, 8.5, 1.817 |
+| OFFSET (reset value), the corner's zero reading (LSB) | 15, 14.73 | 15, 16.52 | 15, 12.56 |
+| beta, alpha, K | 1.270, 0.0198, 0.165 | 1.982, 0.0310, 0.165 | 0.912, 0.0142, 0.165 |
+| run (a): lock cycle, static phase error | 18, 0.83 ps | 18, -5.60 ps | 16, 4.57 ps |
+| run (b): DCO count, correction sign, held, reference spur | 16 in all 10 periods, right, yes, -71.0 dBc | 16, right, yes, -74.1 dBc | 16, right, yes, -67.7 dBc |
+| run (b): ceiling, accepted points | 2 ps, 30,586 | 2 ps, 26,809 | 1.5 ps, 43,355 |
+| model error (run (a), run (b)) | 4.1%, 16.7% | 4.9%, 2.8% | 3.4%, 14.8% |
+| CPU-s: blocks, one conversion, run (a), run (b) | 667, 37.5, 990, 1,561 | 530, 31.6, 859, 1,237 | 792, 52.0, 1,222, 2,258 |
 
-Run (b) at tt read e = -0.5 LSB at cycle 0 (OFFSET 15.0 against this corner's zero reading of
-14.4), -5.5 LSB after the 10 ps reference step, with the code stepping down from 465 to 459 in
-the next cycle, and came back through -4.5, -3.5 and -2.5 to -1.5 LSB by cycle 7, where it held to
-cycle 10, with 16 DCO periods in every divider period (this run's `b/b_cycles.txt`). It took
-30,085 accepted time points (5,935 rejected) at a 2 ps ceiling. The reference spur is read from
-the output's edges over the two reference cycles before the step's correction applies (about
-9 ns), with one ideal supply for every block, so only the code's dithering can make a spur there.
-At ff the front end's two calibration-mux readings (`cal_p0`, `cal_p1`) stopped on a time step
-and were made again at a tighter setting (`step_retries = 6`); see `signoff/pending`.
+At tt the control logic's calibration of the model locked in band 11, next to the band that the
+block measurements had tuned, where the model's table is an extrapolation: the running ring at
+its code read 4.0072 GHz, so run (b)'s preset moved by 23 codes to 160
+(`doc/failures/loop-b-preset-band.md`). Run (b) at tt then read e = -0.375 LSB at cycle 0,
+-4.4 LSB after the 10 ps reference step, and came back through -3.4, -2.4 and -1.4 to -0.4 LSB by
+cycle 7 and +0.6 at cycle 10, with 16 DCO periods in every divider period (this run's
+`b/b_cycles.txt`). The model of run (b) starts from the model's own preset. Its error is 16.7% at tt,
+where run (b)'s preset moved, and 14.8% at ff, where it did not (not examined), against 2.8% at ss
+and the row's 20%. The reference spur is read from the output's edges
+over the two reference cycles before the step's correction applies (about 9 ns), with one ideal
+supply for every block, so only the code's dithering can make a spur there. All three run (b)
+started 8 to 9.5 min into CI; the one at ff, at 1.5 ps, was the long pole at about 38 min.
 
-The machine ran at a load of 30 to 42 for the first 50 min of this run, and the large decks cost
-about three times the CPU-s that they cost in development runs at a load of 8 to 11 (the `tdc`
-bench at tt: 2,927 CPU-s here against 932 for about the same points;
-`doc/failures/loop-sim-cost.md`). Time points are the figures to compare: the `tdc` bench took
-10,314 / 8,795 / 11,428 accepted points (tt / ss / ff, the supply ramp included). Other figures of
-the same run, each bench's `cpu_s` (architecture section 6.1 budgets in CPU-s): `dco` 287 / 302 /
-283 (180), `div` 147 / 152 / 231 (120), `outbuf` 63 / 58 / 70 (60), `tdc` 2,927 / 2,720 / 3,055
-(360), `tdc_mc` 857 (720; worst seed 67.6), `logic` 18 (180), `model` 1,120 / 1,021 / 1,611
-(block measurements 1,009 / 919 / 1,516 against 600). The `tdc` bench reads a fine step of 2.40 /
-3.27 / 1.84 ps, the Vernier's LSB from its stage steps at the operating point, a range of 661 /
-969 / 481 ps (settled by 1.5 ns at tt and ff, not at ss), R of 8.29 / 8.98 / 7.89 and a largest
-second-tap code of 19 / 20 / 18. With every wire load doubled the fine step is 2.59 / 3.59 /
-1.95 ps and R 10.83 / 11.89 / 9.85, and the range 936 ps at tt and 636 ps at ff, both settled; at
-ss the range conversion's fine code was still 0 when ref fell, so its range is undecided, the post
-script exits 1 and signoff takes no figure from that run for the stretch row. The model bench
-reads a gain through zero of 1.014 / 0.973 / 0.986 of the normalised gain and a widest code of
-1.01 / 1.09 / 1.08 LSB from its own five conversions, bandwidth 10.78 / 10.35 / 9.92 MHz and
-peaking 0.70 / 0.20 / 0.09 dB at a 10 ps modulation (13.75 / 5.42 / 10.37 MHz at 2 ps and 10.07 /
-10.39 / 10.37 MHz at 20 ps), and jitter 1.42 / 1.33 / 1.32 ps rms (an estimate; DCO L(1 MHz)
--86.3 / -87.3 / -86.5 dBc/Hz, the ring's own devices -94.8 / -93.1 / -96.8). The `logic` bench
-reads lock 1.036 us after reset release and relock 1.008 us (model). `tdc_mc` reads a DNL of
-1.36 LSB at the lock point's coarse boundary (0.73 LSB rms over its 12 seeds), the Vernier's own
-0.252 LSB, and an INL of 0.367 LSB. Run (a)'s lock transient at tt is in `doc/img/loop_a_lock.png`
-(made by `make lock-plot` from the clean-clone run of commit 46f6db8, schematic, with the
-per-corner offset of that time).
+Every ngspice run waited for one of ten simulation slots, and the load stayed near 10 on 8 cores,
+so the large decks cost about a third of their CPU-s in the 06ac0fa run (the `tdc` bench at tt:
+816 CPU-s against 2,927; `doc/failures/loop-sim-cost.md`). Other figures of the same run, each
+bench's `cpu_s` (architecture section 6.1 budgets in CPU-s): `dco` 101 / 109 / 114 (180), `div` 50 /
+51 / 83 (120), `outbuf` 19 / 18 / 21 (60), `tdc` 816 / 712 / 1,053 (360), `tdc_mc` 340 (720; worst
+seed 29.6), `logic` 6 (180), `model` 563 / 515 / 728 (the corner's block measurements 514 / 464 /
+674 against 600, made by the loop bench at tt and by the model bench at ss and ff). The `tdc`
+bench reads a fine step of 2.40 / 3.27 / 1.84 ps, a range of 667 / 924 / 517 ps, settled by 1.5 ns
+at every corner, and R of 8.52 / 8.94 / 8.53. With every wire load doubled the fine step is 2.59 /
+3.60 / 1.95 ps; at ss the range conversion is still not settled at 1.5 ns (`range_settled = 0`).
+The model bench reads a gain through zero of 0.971 / 0.881 / 0.983 of the normalised gain and a
+widest code near zero of 1.36 / 2.22 / 2.19 LSB (`signoff/pending`, `tdc_zero_select`), bandwidth
+9.27 / 9.35 / 8.38 MHz and peaking 0.36 / 0.40 / 0.33 dB at a 10 ps modulation (12.64 / 9.98 /
+10.48 MHz at 2 ps and 10.84 / 9.47 / 9.62 MHz at 20 ps), and jitter 1.26 / 1.33 / 1.39 ps rms (an
+estimate; DCO L(1 MHz) -87.7 / -87.6 / -86.5 dBc/Hz, the ring's own devices -95.5 / -93.1 /
+-97.3). Lock takes 1.032 / 1.048 / 1.028 us after reset release and relock at most 1.112 us
+(model). `tdc_mc` reads a DNL of 0.304 LSB at the lock point's coarse boundary (0.202 LSB sigma
+over its 12 seeds), the Vernier's own 0.252 LSB, and an INL of 0.367 LSB. Run (a)'s lock transient
+at tt is in `doc/img/loop_a_lock.png` (made by `make lock-plot` from the clean-clone run of commit
+46f6db8, schematic, with the per-corner offset of that time).
 
 With every wire load doubled (`doc/wire2x.md`, development runs, schematic) the front end of
 4319ded reads fine steps of 2.59 / 3.60 ps and R of 9.35 / 9.90 at tt / ss, the model bench
