@@ -450,8 +450,9 @@ at every corner, the crossings and the circuit faults).
      - serious
      - Fault ``div23_output_inverters`` (caught through ``div_fmax``, 4.75 GHz at ss) and its
        entry on ``div_headroom`` at a release.
-     - ``faults`` check; development runs of the model bench at ss (``div_headroom`` 2.127
-       without the patch, 0.986 with it).
+     - ``faults`` check (both circuit faults caught in the clean-clone CI run of 96a47bd);
+       development runs of the model bench at ss (``div_headroom`` 2.127 without the patch,
+       0.986 with it).
    * - C5
      - Run (b) at ss and ff did not fit in CI: about an hour of CPU a corner at the load that
        every sign-off run started at once gives, and at ff the 2 ps run stops on a band input.
@@ -461,4 +462,5 @@ at every corner, the crossings and the circuit faults).
        measurements; run (b) starts at 1.5 ps at ff (``doc/failures/loop-sim-cost.md``,
        ``doc/failures/loop-b-ring-step.md``).
      - ``loop`` bench ``locked``, ``b_cpu_s`` and ``b_points`` at every corner; ``.ci/run`` wall
-       time.
+       time (clean-clone CI run of 96a47bd: lock at tt, ss and ff, 50 min 11 s of wall time and
+       263 CPU-min).

@@ -197,3 +197,21 @@ bench waits for. Run (b) at ss (development run of 39b61ea, schematic, at a load
 took 1,377 CPU-s for 26,783 accepted points at 2 ps, and locked. At ff the 2 ps run stopped on a
 band input at 11.6 ns and ran again at 1.5 ps, so run (b) starts at 1.5 ps at ff
 (doc/failures/loop-b-ring-step.md).
+
+The clean-clone CI run of 96a47bd, with run (b) at every corner, is set beside the run of 06ac0fa
+(run (b) at tt only) in the following table (CPU-s, tt / ss / ff).
+
+| run | 06ac0fa | 96a47bd |
+|---|---|---|
+| `tdc` bench | 2,927 / 2,720 / 3,055 | 816 / 712 / 1,053 |
+| one conversion in the loop's blocks | 73 / 66 / 117 | 37.5 / 31.6 / 52.0 |
+| loop block measurements | 1,269 / 1,206 / 1,882 | 667 / 530 / 792 (one set a corner) |
+| model bench | 1,120 / 1,021 / 1,611 | 563 / 515 / 728 (the set included) |
+| run (a), 32 cycles | 2,058 / 1,745 / 2,274 | 990 / 859 / 1,222 |
+| run (b) | 3,191 at tt | 1,561 / 1,237 / 2,258 |
+| `dco` | 287 / 302 / 283 | 101 / 109 / 114 |
+| CI wall time, CPU time | 62 min 15 s, 443 CPU-min | 50 min 11 s, 263 CPU-min |
+
+The load stayed near 10 on 8 cores. Run (b) started 8 to 9.5 min into the run at every corner,
+and the one at ff (1.5 ps, 43,355 accepted points) was the long pole at about 38 min; the faults
+check then took 144 s.
