@@ -315,3 +315,30 @@ gain and the widest code near zero is 3.64 LSB wide. The top count at ss still s
 is now read, so the fine step at ss (3.60 ps, 0.40 ps inside the limit) is taken. The divider's
 headroom at ss falls to 1.42, since the DCO's highest frequency there is now 4.77 GHz (the model
 bench's fit) while the divider's stays 6.75 GHz.
+
+## 12 The circuits of 96a47bd
+
+The clean-clone CI run of 96a47bd runs the `tdc` bench with doubled wires at every corner (the
+stretch row `tdc_fine_step_wire2x`), and the other deck benches, the model bench at ff and the
+loop bench at tt were run with doubled wires on the same circuits after it (development runs of
+efdd69d, whose circuits and benches are those of 96a47bd, schematic). The normal-load figures
+beside them are the CI run's. The DCO, divider and output buffer give the figures below.
+
+| Row or figure | Limit | tt, wire 1 | tt, wire 2 | ss, wire 1 | ss, wire 2 | ff, wire 1 | ff, wire 2 |
+|---|---|---|---|---|---|---|---|
+| `tdc` fine step (ps) | at most 4 | 2.397 | 2.588 | 3.266 | 3.600 | 1.843 | 1.953 |
+| `dco_f_min` (GHz) | at most 2.5 | 1.595 | 1.595 | 1.233 | 1.232 | 2.204 | 2.203 |
+| `dco_f_max` (GHz) | at least 4 | 6.017 | 5.960 | 4.815 | 4.765 | 7.744 | 7.679 |
+| `dco_band_overlap` (%) | at least 10 | 54.29 | 54.42 | 47.93 | 47.65 | 59.56 | 59.49 |
+| `div_fmax` (GHz) | at least 5 | 15.0 | 10.5 | 10.25 | 6.75 | 21.75 | 16.25 |
+| `outbuf_duty` (%, stretch) | 45 to 55 | 50.85 | 50.76 | 50.85 | 50.83 | 50.60 | 50.56 |
+
+The divider loses about a third of its highest input with doubled wires and keeps 1.75 GHz of
+margin at ss. Its headroom over the DCO at ss with doubled wires is 6.75 / 4.765 = 1.42 against
+1.1. At ss the `tdc` bench's range conversion with doubled wires is still not settled at 1.5 ns
+(`range_settled = 0` in the CI run), which `signoff/pending` lists.
+
+The model bench at ff with doubled wires reads a bandwidth of 10.06 MHz (8.38 with normal wires
+in the CI run), peaking 0.43 dB, lock 1.032 us, relock 1.100 us, divider headroom 2.12 and jitter
+1.20 ps, every row met. Its gain through zero is 0.999 and its widest code near zero 1.09 LSB, with
+a fitted R of 9.25, in 690 CPU-s.
