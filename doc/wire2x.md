@@ -342,3 +342,20 @@ The model bench at ff with doubled wires reads a bandwidth of 10.06 MHz (8.38 wi
 in the CI run), peaking 0.43 dB, lock 1.032 us, relock 1.100 us, divider headroom 2.12 and jitter
 1.20 ps, every row met. Its gain through zero is 0.999 and its widest code near zero 1.09 LSB, with
 a fitted R of 9.25, in 690 CPU-s.
+
+The loop bench at tt with doubled wires calibrates in band 11 at code 212, where the running ring
+reads 3.99996 GHz, so run (b)'s preset does not move. The following table gives its rows beside
+the CI run's at normal wires (tt).
+
+| Row | Limit | tt, wire 1 | tt, wire 2 | Margin at wire 2 |
+|---|---|---|---|---|
+| `lock` (run (a) and run (b)) | at least 1 | 1 | 1 | met |
+| `static_phase_error` (ps) | at most 15 | 0.83 | 12.57 | 2.43 |
+| `ref_spur` (dBc) | at most -30 | -71.0 | -58.4 | 28.4 |
+| `model_agreement` (%) | at most 20 | 16.7 | 24.6 | -4.6, missed |
+
+Run (a) locked at cycle 20 and run (b) held with 16 DCO periods in every divider period and the
+right sign. The model's agreement with run (b)'s step response is 24.6% (run (a)'s 9.0%), so the
+row is missed with doubled wires; it is listed in `signoff/pending` (`wire2x`) and was not
+mended. The static phase error grows from 0.83 to 12.57 ps. The run cost 2,825 CPU-s (run (b)
+1,429 CPU-s for 29,673 accepted points).
