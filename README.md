@@ -161,8 +161,11 @@ at tt is in `doc/img/loop_a_lock.png` (made by `make lock-plot` from the clean-c
 With every wire load doubled (`doc/wire2x.md`, development runs, schematic) the front end of
 4319ded reads fine steps of 2.59 / 3.60 ps and R of 9.35 / 9.90 at tt / ss, the model bench
 meets every row at tt and ss with a bandwidth at tt of 8.06 MHz, and `tdc_mc` reads 0.346 LSB.
-On the earlier front end (39b61ea) TDC normalisation failed at tt and ss. What was not run at
-doubled loads is listed in `signoff/pending` (`wire2x`).
+On the circuits of 96a47bd every row of the deck benches is met at every corner with doubled
+wires, the model at ff meets every row, and the loop bench at tt locks with a static phase error
+of 12.57 ps but misses `model_agreement` (24.6% against 20). On the earlier front end (39b61ea)
+TDC normalisation failed at tt and ss. What is missed or was not run at doubled loads is listed
+in `signoff/pending` (`wire2x`).
 
 ## The loop bench and its cost
 
