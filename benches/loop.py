@@ -329,14 +329,13 @@ def model_agreement(params, pre, a_log, b_dts):
     with open(SD / "a" / "a_model.txt", "w") as fh:
         fh.write("# cycle dt_ps_transistors dt_ps_model (written by benches/loop.py)\n")
         fh.writelines(f"{k} {a:.3f} {b:.3f}\n" for k, (a, b) in enumerate(zip(trans, model)))
-    if b_dts is not None:
-        trans = [x * 1e12 for x in b_dts]
-        delays = [B_STEP_PS * 1e-12 if k >= B_STEP_CYCLE else 0.0 for k in range(len(trans))]
-        model = model_dt(b_dts[0], len(trans), delays)
-        out["b_model_error_pct"] = lm.response_error_pct(model, trans, B_STEP_PS)
-        with open(SD / "b" / "b_model.txt", "w") as fh:
-            fh.write("# cycle dt_ps_transistors dt_ps_model (written by benches/loop.py)\n")
-            fh.writelines(f"{k} {a:.3f} {b:.3f}\n" for k, (a, b) in enumerate(zip(trans, model)))
+    trans = [x * 1e12 for x in b_dts]
+    delays = [B_STEP_PS * 1e-12 if k >= B_STEP_CYCLE else 0.0 for k in range(len(trans))]
+    model = model_dt(b_dts[0], len(trans), delays)
+    out["b_model_error_pct"] = lm.response_error_pct(model, trans, B_STEP_PS)
+    with open(SD / "b" / "b_model.txt", "w") as fh:
+        fh.write("# cycle dt_ps_transistors dt_ps_model (written by benches/loop.py)\n")
+        fh.writelines(f"{k} {a:.3f} {b:.3f}\n" for k, (a, b) in enumerate(zip(trans, model)))
     out["model_error_pct"] = max(out.values())
     return out
 

@@ -134,8 +134,11 @@ cycle 7 and +0.6 at cycle 10, with 16 DCO periods in every divider period (this 
 where run (b)'s preset moved, and 14.8% at ff, where it did not (not examined), against 2.8% at ss
 and the row's 20%. The reference spur is read from the output's edges
 over the two reference cycles before the step's correction applies (about 9 ns), with one ideal
-supply for every block, so only the code's dithering can make a spur there. All three run (b)
-started 8 to 9.5 min into CI; the one at ff, at 1.5 ps, was the long pole at about 38 min.
+supply for every block, so only the code's dithering can make a spur there. At ff run (b) read
+e = -8.0 LSB in the two cycles after the step, exactly at the edge of the 8 LSB lock window, so
+its `held` has no margin there; it came back to -1.5 LSB by cycle 10. All three run (b)
+started 8 to 9.5 min into CI; the one at ff, at 1.5 ps, was the long pole at about 38 min. The
+DCO period in run (b) was 250.04 to 250.08 ps on average at every corner (from `b/b_edges.txt`).
 
 Every ngspice run waited for one of ten simulation slots, and the load stayed near 10 on 8 cores,
 so the large decks cost about a third of their CPU-s in the 06ac0fa run (the `tdc` bench at tt:
@@ -203,7 +206,7 @@ in `signoff/pending` (`wire2x`).
    stays as the logic's entry into a deck.
 
 4. **The model beside them.** The fitted model runs as runs (a) and (b) ran, from the same
-   start, with the same preset codes, and `model_error_pct` is the larger of the rms differences
+   start, in lock at the model's own preset code (run (b)'s transistor preset can differ, item 3), and `model_error_pct` is the larger of the rms differences
    of div - ref a cycle: run (a)'s over its settling in % of its start error, run (b)'s over its
    step response in % of the step (`a_model_error_pct`, `b_model_error_pct`; the traces in
    `a/a_model.txt` and `b/b_model.txt`).
