@@ -4,6 +4,10 @@
 // Band up is frequency down. A count within one of W can be wrong by a band step either way,
 // so it is not trusted: the divider is restarted on a reference edge and the sign of the phase
 // drift over three readings decides. A saturated reading is used for its sign only.
+//
+// Six slow decisions end on band 0 and six fast ones on band 63, neither of which the search
+// has run. The search itself never fails, because DCO_NORM measures the band it ends on and
+// moves it, or fails, by its D0.
 `timescale 1ps/1ps
 module band_search (
     input  logic               clk,
@@ -16,7 +20,6 @@ module band_search (
     output logic [5:0]         band,
     output logic               div_rst,
     output logic               done,
-    output logic               fail,         // the search ran into band 0 or 63
     output logic               tdc_step      // the last decision was the TDC's
 );
     localparam int          W        = 16;
@@ -30,7 +33,7 @@ module band_search (
     logic [2:0]  bit_index;
     logic [5:0]  result;
     logic [7:0]  c0;
-    logic        fast, all_slow, all_fast;
+    logic        fast;
     logic signed [19:0] e_first, e_read;
     logic [7:0]  diff;
 
@@ -40,8 +43,8 @@ module band_search (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             step <= IDLE; t <= '0; bit_index <= '0; result <= '0; band <= 6'd32; c0 <= '0;
-            fast <= 1'b0; all_slow <= 1'b0; all_fast <= 1'b0; e_first <= '0;
-            div_rst <= 1'b0; done <= 1'b0; fail <= 1'b0; tdc_step <= 1'b0;
+            fast <= 1'b0; e_first <= '0;
+            div_rst <= 1'b0; done <= 1'b0; tdc_step <= 1'b0;
         end else begin
             done    <= 1'b0;
             div_rst <= 1'b0;
@@ -52,9 +55,6 @@ module band_search (
                 result    <= '0;
                 bit_index <= 3'd5;
                 band      <= 6'd32;
-                all_slow  <= 1'b1;
-                all_fast  <= 1'b1;
-                fail      <= 1'b0;
                 t         <= '0;
                 step      <= SETTLING;
             end else case (step)
@@ -112,15 +112,9 @@ module band_search (
                 end
 
                 DECIDE: begin
-                    if (fast) begin
-                        result[bit_index] <= 1'b1;
-                        all_slow          <= 1'b0;
-                    end else begin
-                        all_fast <= 1'b0;
-                    end
+                    if (fast) result[bit_index] <= 1'b1;
                     if (bit_index == 3'd0) begin
                         band <= fast ? (result | 6'd1) : result;
-                        fail <= (fast ? all_fast && result == 6'd62 : all_slow && result == 6'd0);
                         done <= 1'b1;
                         step <= IDLE;
                     end else begin

@@ -6,6 +6,13 @@
 // whole number. The second reading of a pair uses the previous tap (tap_prev), which lengthens
 // the residue by one coarse step and keeps the Vernier off its low end.
 //
+// A pair whose coarse count changes between its two readings had a period within noise of a
+// coarse boundary. It is dropped and replaced by a pair 7 N codes nearer mid-band, which moves
+// the period by about 2.2 ps (a tenth of a coarse step at 80 ppm a code). A retake at the same
+// code would sit at the same boundary. Up to four pairs are replaced, so TDC_NORM takes at most
+// 12 pairs (48 cycles) and fails at a fifth straddling pair, when eight clean pairs can no
+// longer be had.
+//
 // The phase slopes s1 at code 256 and s2 at code 768 give N*g*r = (s1 - s2) / 512 without
 // knowing N, g or r separately, so beta = K / (N*g*r) = 512 * K / (s1 - s2).
 //
@@ -47,6 +54,8 @@ module normalise (
     localparam logic [5:0]  J_SAT   = 6'd25;        // 0.8 of a 32-cell range
     localparam int          READS   = 12;           // readings a code before giving up
     localparam int          SHIFTS  = 3;
+    localparam int          PAIRS   = 8;            // clean pairs for R and r
+    localparam int          REPLACE = 4;            // straddling pairs replaced before FAIL
     localparam logic signed [13:0] D0_LOW  = 14'sd102;
     localparam logic signed [13:0] D0_HIGH = 14'sd921;
     localparam logic [4:0]  CODES_N = 5'd22;        // codes a band per unit of N
@@ -58,7 +67,10 @@ module normalise (
     } step_t;
     step_t step;
 
-    logic [5:0]  t;
+    logic        due;                    // a reading on this edge
+    logic        second;                 // the pair's second reading, tap_prev
+    logic [2:0]  clean;                  // clean pairs so far
+    logic [2:0]  drops;                  // straddling pairs dropped
     logic [5:0]  j_prev;
     logic [4:0]  f_prev;
     logic [8:0]  sum_j;
@@ -133,9 +145,15 @@ module normalise (
     logic [5:0] bands_moved;
     assign bands_moved = (bands == 6'd0) ? 6'd1 : bands;
 
+    // replacement pair, up from the lower four pairs and down from the upper four
+    logic [9:0] replace_step, replace_code;
+    assign replace_step = 10'(n_div) * 10'd7;
+    assign replace_code = clean[2] ? code - replace_step : code + replace_step;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            step <= IDLE; t <= '0; j_prev <= '0; f_prev <= '0; sum_j <= '0; sum_f <= '0;
+            step <= IDLE; due <= 1'b0; second <= 1'b0; clean <= '0; drops <= '0;
+            j_prev <= '0; f_prev <= '0; sum_j <= '0; sum_f <= '0;
             sum_d <= '0; bad <= 1'b0; ci <= 1'b0; k <= '0; reads <= '0; shifts <= '0;
             skip <= '0; e_a <= '0; e_1 <= '0; e_2 <= '0; e_4 <= '0;
             slope[0] <= '0; slope[1] <= '0; slope_ok[0] <= 1'b0; slope_ok[1] <= 1'b0;
@@ -162,7 +180,8 @@ module normalise (
             end else case (step)
                 IDLE: begin
                     if (start_tdc) begin
-                        t <= '0; sum_j <= '0; sum_f <= '0; sum_d <= '0; bad <= 1'b0;
+                        due <= 1'b0; second <= 1'b0; clean <= '0; drops <= '0;
+                        sum_j <= '0; sum_f <= '0; sum_d <= '0; bad <= 1'b0;
                         fail <= 1'b0;
                         cal <= 1'b1; code <= 10'd64; tap_prev <= 1'b0; arm_cycle <= 1'b1;
                         step <= T_SLOT;
@@ -177,32 +196,48 @@ module normalise (
                     end
                 end
 
-                // ---- TDC_NORM: 16 slots of two cycles, a reading in the second ------------
-                // Slot s reads at code 64 + 128 * (s / 2), tap j+m for even s, tap_prev for odd.
-                // The reading of slot s is at hand on the edge that ends its second cycle.
+                // ---- TDC_NORM: pairs of two-cycle slots, a reading in each slot's second ---
+                // Pair k of the eight reads at code 64 + 128 k, first at tap j+m, then at
+                // tap_prev. Only clean pairs are summed.
                 T_SLOT: begin
-                    t <= t + 6'd1;
-                    if (t[0]) begin
-                        if (!t[1]) begin
-                            j_prev <= j;
-                            f_prev <= f;
-                            sum_j  <= sum_j + 9'(j);
-                            sum_f  <= sum_f + 9'(f);
-                            if (j == 6'd40 || f == 5'd0 || f >= 5'd24) bad <= 1'b1;
-                        end else begin
-                            sum_d <= sum_d + 9'($signed({1'b0, f})) - 9'($signed({1'b0, f_prev}));
-                            if (j != j_prev || f <= f_prev || f >= 5'd24) bad <= 1'b1;
-                        end
-                        if (t == 6'd31) begin
+                    due <= !due;
+                    if (!due) begin
+                        arm_cycle <= 1'b0;
+                    end else if (!second) begin
+                        j_prev    <= j;
+                        f_prev    <= f;
+                        if (j == 6'd40 || f == 5'd0 || f >= 5'd24) bad <= 1'b1;
+                        second    <= 1'b1;
+                        tap_prev  <= 1'b1;
+                        arm_cycle <= 1'b1;
+                    end else if (j != j_prev) begin
+                        // straddling pair
+                        second   <= 1'b0;
+                        tap_prev <= 1'b0;
+                        if (drops == 3'(REPLACE)) begin
+                            bad  <= 1'b1;
                             cal  <= 1'b0;
                             step <= T_END;
                         end else begin
-                            code      <= 10'd64 + {t[4:2] + ((t[1]) ? 3'd1 : 3'd0), 7'd0};
-                            tap_prev  <= !t[1];
+                            drops     <= drops + 3'd1;
+                            code      <= replace_code;
                             arm_cycle <= 1'b1;
                         end
                     end else begin
-                        arm_cycle <= 1'b0;
+                        sum_j  <= sum_j + 9'(j_prev);
+                        sum_f  <= sum_f + 9'(f_prev);
+                        sum_d  <= sum_d + 9'($signed({1'b0, f})) - 9'($signed({1'b0, f_prev}));
+                        if (f <= f_prev || f >= 5'd24) bad <= 1'b1;
+                        second   <= 1'b0;
+                        tap_prev <= 1'b0;
+                        clean    <= clean + 3'd1;
+                        if (clean == 3'(PAIRS - 1)) begin
+                            cal  <= 1'b0;
+                            step <= T_END;
+                        end else begin
+                            code      <= 10'd64 + {clean + 3'd1, 7'd0};
+                            arm_cycle <= 1'b1;
+                        end
                     end
                 end
 

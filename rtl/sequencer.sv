@@ -64,7 +64,7 @@ module sequencer (
     logic        restart;
 
     // ---- engines --------------------------------------------------------------------------
-    logic        bs_start, bs_abort, bs_done, bs_fail, bs_div_rst, bs_tdc_step;
+    logic        bs_start, bs_abort, bs_done, bs_div_rst, bs_tdc_step;
     logic [5:0]  bs_band;
     logic        nm_start_tdc, nm_start_dco, nm_start_gains, nm_abort, nm_done, nm_fail;
     logic        nm_cal, nm_arm, nm_tap, nm_div_rst, nm_shorten, nm_lengthen;
@@ -78,7 +78,7 @@ module sequencer (
 
     band_search u_band (
         .clk, .rst_n, .start (bs_start), .abort (bs_abort), .count, .e, .j, .band (bs_band),
-        .div_rst (bs_div_rst), .done (bs_done), .fail (bs_fail), .tdc_step (bs_tdc_step));
+        .div_rst (bs_div_rst), .done (bs_done), .tdc_step (bs_tdc_step));
 
     normalise u_norm (
         .clk, .rst_n, .start_tdc (nm_start_tdc), .start_dco (nm_start_dco),
@@ -192,14 +192,11 @@ module sequencer (
                         end
                     end
 
+                    // band 0 and 63 included, DCO_NORM judges the band
                     BAND: if (bs_done) begin
-                        band_own <= bs_band;
-                        if (bs_fail) begin
-                            state <= FAIL;
-                        end else begin
-                            nm_start_tdc <= 1'b1;
-                            state        <= TDC_NORM;
-                        end
+                        band_own     <= bs_band;
+                        nm_start_tdc <= 1'b1;
+                        state        <= TDC_NORM;
                     end
 
                     TDC_NORM: if (nm_done) begin
@@ -211,7 +208,8 @@ module sequencer (
                         end
                     end
 
-                    // a D0 outside 10..90 % moves the band once and is measured again
+                    // A D0 outside 10..90 % moves the band once and is measured again. On band
+                    // 0 or 63 a jump that would leave the range moves nothing, so that D0 fails.
                     DCO_NORM: if (nm_done) begin
                         code_own <= nm_d0;
                         if (nm_fail) begin

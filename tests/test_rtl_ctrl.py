@@ -130,6 +130,24 @@ def test_tdc_norm_planted(tmp_path, rcf, r, fail):
                                                          f"+expect_fail={fail}"]))
 
 
+# a pair whose coarse count changes is replaced, up to four times; a fifth fails
+@pytest.mark.parametrize("flips, fail", [(1, 0), (2, 0), (4, 0), (5, 1)])
+def test_tdc_norm_replaced_pairs(tmp_path, flips, fail):
+    vvp_file = bench(tmp_path, "tb_tdc_norm", ["rtl/divider.sv", "rtl/normalise.sv"])
+    rc, out = run_vvp(vvp_file, ["+rcf=8.5", "+r=110", f"+flips={flips}",
+                                 f"+expect_fail={fail}"])
+    print(out.splitlines()[:2])
+    assert passed("tb_tdc_norm", rc, out), out
+
+
+@pytest.mark.parametrize("flips, fail", [(1, 1), (4, 1), (5, 0)])
+def test_tdc_norm_replaced_pairs_planted(tmp_path, flips, fail):
+    vvp_file = bench(tmp_path, "tb_tdc_norm", ["rtl/divider.sv", "rtl/normalise.sv"])
+    assert not passed("tb_tdc_norm", *run_vvp(vvp_file, ["+rcf=8.5", "+r=110",
+                                                         f"+flips={flips}",
+                                                         f"+expect_fail={fail}"]))
+
+
 # ---- DCO normalisation: D0 and the band jump at N = 16 (352 codes a band) -------------------
 # on-frequency code of the plant, phase after a divider restart, jump, D0
 DCO_NORM = [(1418, 0, -3, 1023),     # slope at 768 alone

@@ -13,7 +13,7 @@ module tb_band_step;
     logic signed [19:0] e = '0;
     logic [5:0]         j = '0;
     logic [5:0]         band;
-    logic               div_rst, done, fail, tdc_step;
+    logic               div_rst, done, tdc_step;
     integer             edges, expect_band, expect_tdc, drift, cyc = 0, restarts = 0;
     real                acc = 0.0, phase = 0.0;
 

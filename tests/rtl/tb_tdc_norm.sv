@@ -6,6 +6,10 @@
 // f = floor(P - j R) + 3, and with tap_prev the residue is one coarse step longer. Prints r and
 // R. fail must be set exactly when P is outside 40..400 (+expect_fail=0|1), and R and r must
 // read within 0.25 LSB and 2 %.
+//
+// With +flips=M the second reading of each of the first M pairs taken reads one coarse count
+// more, as if the period crossed a boundary. Each such pair must be replaced 7 N = 112 codes
+// further up, eight clean pairs must follow, and a fifth flip must end in fail.
 `timescale 1ps/1ps
 module tb_tdc_norm;
     logic               clk = 0, rst_n = 0, start = 0;
@@ -20,7 +24,8 @@ module tb_tdc_norm;
     logic [23:0]        beta, alpha;
     logic [31:0]        g;
     real                rcf, period, p, res, r_read, rcf_read, p_mean;
-    integer             expect_fail, jj;
+    integer             expect_fail, jj, flips = 0, pairs = 0, cycles = 0;
+    integer             codes [0:15];
 
     normalise dut (.clk, .rst_n, .start_tdc (start), .start_dco (1'b0), .start_gains (1'b0),
                    .abort (1'b0), .n_div (5'd16), .e, .j, .f, .code, .cal, .arm_cycle, .tap_prev,
@@ -35,6 +40,12 @@ module tb_tdc_norm;
         if (tap_prev) p = p + rcf;
         jj = $rtoi(period * (1.0 - 0.1 * ($itor(code) - 512.0) / 1024.0) / rcf);
         res = p - jj * rcf;
+        if (tap_prev && !dut.due && pairs < flips) jj = jj + 1;
+        if (dut.due && dut.second) begin
+            if (pairs < 16) codes[pairs] = code;
+            pairs = pairs + 1;
+        end
+        if (cal) cycles = cycles + 1;
         #100;
         j = (jj > 40) ? 6'd40 : 6'(jj);
         f = (res + 3.0 >= 24.0) ? 5'd24 : 5'($rtoi(res + 3.0));
@@ -43,9 +54,10 @@ module tb_tdc_norm;
     initial begin
         need_plusargs($value$plusargs("rcf=%f", rcf) && $value$plusargs("r=%f", period) &&
                       $value$plusargs("expect_fail=%d", expect_fail));
+        void'($value$plusargs("flips=%d", flips));
         release_and_start();
-        wait_done(60);
-        check(done === 1'b1, "no done within 60 cycles");
+        wait_done(80);
+        check(done === 1'b1, "no done within 80 cycles");
         #10;
         r_read = r_tdc / 256.0;
         rcf_read = r_cf / 256.0;
@@ -53,7 +65,20 @@ module tb_tdc_norm;
         p_mean = 0.0;
         for (int k = 0; k < 8; k++) p_mean += period * (1.0 - 0.1 * (64.0 + 128.0 * k - 512.0) / 1024.0) / 8.0;
         $display("r %0.3f R %0.3f (expected %0.3f, %0.3f) fail %b", r_read, rcf_read, p_mean, rcf, fail);
+        $display("pairs %0d, cycles with cal %0d", pairs, cycles);
         check(fail === 1'(expect_fail), $sformatf("fail = %b, expected %0d", fail, expect_fail));
+
+        // replacements
+        if (flips <= 4) begin
+            check(pairs == 8 + flips, $sformatf("%0d pairs, expected %0d", pairs, 8 + flips));
+            for (int k = 0; k <= flips; k++)
+                check(codes[k] == 64 + 112 * k, $sformatf("pair %0d at code %0d", k, codes[k]));
+            check(codes[flips + 1] == 192, $sformatf("pair after the replacements at code %0d",
+                                                     codes[flips + 1]));
+            check(cycles == 32 + 4 * flips, $sformatf("%0d cycles with cal", cycles));
+        end else begin
+            check(pairs == 5, $sformatf("%0d pairs before the fifth flip's fail", pairs));
+        end
         check(expect_fail || !(rcf_read < rcf - 0.25 || rcf_read > rcf + 0.25 ||
                                r_read < 0.98 * p_mean || r_read > 1.02 * p_mean), "r or R off");
         report("tb_tdc_norm");
