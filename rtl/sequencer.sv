@@ -208,14 +208,14 @@ module sequencer (
                         end
                     end
 
-                    // A D0 outside 10..90 % moves the band once and is measured again. On band
-                    // 0 or 63 a jump that would leave the range moves nothing, so that D0 fails.
+                    // A D0 outside 10..90 % moves the band once and is measured again. A jump
+                    // stops at band 0 or 63, where the confirmation may measure the same band.
                     DCO_NORM: if (nm_done) begin
                         code_own <= nm_d0;
                         if (nm_fail) begin
                             state <= FAIL;
                         end else if (nm_jump != 0) begin
-                            if (confirm || band_jumped == band_own) begin
+                            if (confirm) begin
                                 state <= FAIL;
                             end else begin
                                 band_own     <= band_jumped;

@@ -6,16 +6,22 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "logic"
 sys.path.insert(0, str(ROOT / "benches" / "logic"))
 
+import plants  # noqa: E402
+from angletick.model import Ctrl, Plant  # noqa: E402
+from cases import cal_pairs  # noqa: E402
 from report import BenchError, figures, reset_unknowns  # noqa: E402
 
 TWO = ("cold_lock", "n_change")
+END_BANDS = ("end_band_0", "end_band_63")
 
 
 def text(name):
@@ -87,6 +93,113 @@ def test_garbled_results_raise(garble):
 def test_whole_list_needs_every_case():
     with pytest.raises(BenchError, match="cases not run"):
         figures(text("results_two.xml"), text("checks_two.jsonl"))
+
+
+def test_case_figures_printed_pass_or_miss():
+    lines = figures(text("results_end_band.xml"), text("checks_end_band.jsonl"),
+                    expected=END_BANDS)
+    assert lines == ["failures = 2", "cases = 2", "case_end_band_0 = 1", "case_end_band_63 = 0",
+                     "end_band_0_band = 0", "end_band_0_d0 = 536", "end_band_0_lock_cycles = 246",
+                     "end_band_63_band = 62", "end_band_63_d0 = 98"]
+
+
+def test_case_figures_only_of_cases_run():
+    lines = figures(text("results_end_band.xml"), text("checks_end_band.jsonl"),
+                    expected=("end_band_0",))
+    assert not [line for line in lines if line.startswith("end_band_63")], lines
+
+
+# ---- plants ---------------------------------------------------------------------------------
+def test_slow_cold_plant():
+    p = plants.end_band_0_dco(plants.TT)
+    assert p.dco_frequency(0, 512) == pytest.approx(3.994e9, rel=1e-9)
+    assert p.dco_frequency(0, 1023) == pytest.approx(4.148e9, rel=1e-9)
+    assert p.dco_frequency(1, 1023) == pytest.approx(3.989e9, rel=1e-9)
+    assert plants.target_code(p, 16, 0) == pytest.approx(531.9, abs=0.1)
+    assert [b for b in range(64) if plants.target_code(p, 16, b) is not None] == [0]
+    # 1/f at code 512 linear in band, and band up is frequency down
+    inverse = [1 / p.dco_frequency(b, 512) for b in range(64)]
+    steps = [b - a for a, b in zip(inverse, inverse[1:])]
+    assert min(steps) > 0 and max(steps) == pytest.approx(min(steps), rel=1e-9)
+
+
+def test_band_63_plant():
+    p = plants.end_band_63_dco(plants.TT)
+    assert plants.target_code(p, 16, 63) == pytest.approx(120, abs=1e-6)
+    assert [b for b in range(64) if plants.target_code(p, 16, b) is not None] == [63]
+    assert p.dco_frequency(0, 1023) < p.div_f_max
+
+
+def cal_reading(plant, code, tap_next=0):
+    """A calibration reading at band 9 after one cycle that lets the code settle."""
+    plant.step(Ctrl(band=9, fine=code))
+    return plant.step(Ctrl(band=9, fine=code, cal=1, arm=1, tap_next=tap_next))
+
+
+def test_cal_plant_shift_moves_the_period_exactly():
+    base = cal_reading(Plant(plants.TT), 192)
+    shifted = plants.CalPlant(plants.TT, shift_from=0, shift=0.2e-12)
+    reading = cal_reading(shifted, 192)
+    assert reading.interval - base.interval == pytest.approx(0.2e-12, abs=1e-18)
+    assert shifted.cal_readings == 1
+
+
+def test_cal_plant_shift_from_counts_readings():
+    plant = plants.CalPlant(plants.TT, shift_from=1, shift=0.5e-12)
+    first, second = cal_reading(plant, 192), cal_reading(plant, 192)
+    assert second.interval - first.interval == pytest.approx(0.5e-12, rel=1e-6)
+
+
+def test_cal_plant_straddle_reads_two_counts():
+    # the typical DCO so scaled that code 192 sits 0.1 ps short of twelve coarse steps
+    period = 1 / plants.TT.dco_frequency(9, 192)
+    params = plants.scaled_dco(plants.TT, period / (12 * plants.TT.tau_c - 0.1e-12))
+    plant = plants.CalPlant(params, shift_from=1, shift=0.2e-12)
+    counts = [plants.coarse_count(cal_reading(plant, 192)) for _ in range(2)]
+    assert counts == [11, 12]
+
+
+def test_cal_plant_noise_seeded_and_sized():
+    readings = []
+    for seed in (7, 7, 8):
+        plant = plants.CalPlant(plants.TT, sigma=0.2e-12, seed=seed)
+        readings.append([cal_reading(plant, 512).interval for _ in range(400)])
+    assert readings[0] == readings[1] and readings[0] != readings[2]
+    spread = np.std(readings[0])
+    assert 0.18e-12 < spread < 0.22e-12
+
+
+def test_cal_plant_leaves_loop_readings():
+    plant = plants.CalPlant(plants.TT, sigma=1e-12, shift_from=0, shift=5e-12)
+    base = Plant(plants.TT)
+    for p in (plant, base):
+        p.start_running(9, 390, 16, 10e-12)
+    assert [plant.step(Ctrl(band=9, fine=390)) for _ in range(4)] == \
+        [base.step(Ctrl(band=9, fine=390)) for _ in range(4)]
+    assert plant.cal_readings == 0
+
+
+# ---- calibration pairs as the bench reads them ----------------------------------------------
+def pair_rows(readings):
+    rows = []
+    for k, (code, tap, count) in enumerate(readings):
+        reading = SimpleNamespace(interval=1e-10, q_c=(1 << count) - 1)
+        rows.append(dict(k=k, fine=code, tap_prev=tap, cal=1, arm=1, reading=reading))
+    return rows
+
+
+def test_cal_pairs_known_answer():
+    rows = pair_rows([(64, 0, 12), (64, 1, 12), (192, 0, 11), (192, 1, 12), (304, 0, 11),
+                      (304, 1, 11)])
+    assert cal_pairs(SimpleNamespace(rows=rows)) == [(64, 12, 12), (192, 11, 12), (304, 11, 11)]
+
+
+def test_cal_pairs_skips_broken_pairs():
+    # a second reading alone, two first readings, and a pair whose code moved
+    rows = pair_rows([(64, 1, 12), (192, 0, 11), (192, 0, 11), (192, 1, 11), (320, 0, 11),
+                      (448, 1, 11)])
+    rows.insert(2, dict(k=9, fine=192, tap_prev=0, cal=0, arm=0, reading=rows[1]["reading"]))
+    assert cal_pairs(SimpleNamespace(rows=rows)) == [(192, 11, 11)]
 
 
 # ---- reset test log -------------------------------------------------------------------------

@@ -5,15 +5,18 @@ import re
 from dataclasses import replace
 
 import cocotb
+import numpy as np
 
 import plants
 from angletick.model import OFFSET_RESET
-from harness import (A_ALPHA, A_BAND, A_BETA, A_CTRL, A_FINE, A_G_DCO, A_LOCK_TIME, A_N,
+from harness import (A_ALPHA, A_BAND, A_BETA, A_CTRL, A_D0, A_FINE, A_G_DCO, A_LOCK_TIME, A_N,
                      A_OFFSET, A_OVR, A_OVR_ALPHA, A_OVR_BETA, A_OVR_R, A_OVR_R_CF, A_R_CF,
                      A_R_TDC, A_STATUS, E_LOCK, E_LOST, LOCK_BUDGET, STATES, Loop, Record)
 
 LOCKED = STATES.index("LOCKED")
 FAIL = STATES.index("FAIL")
+TDC_NORM = STATES.index("TDC_NORM")
+DCO_NORM = STATES.index("DCO_NORM")
 HOLD = 64
 TIMEOUT_US = 100
 
@@ -187,10 +190,17 @@ async def reach_fail(loop, rec, label):
 
 @cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
 async def cal_range_miss(dut):
-    """A DCO at half speed (every band below 4 GHz): the search rails and ends in FAIL."""
+    """A DCO at half speed (every band below 4 GHz): the search ends on band 0, where DCO_NORM
+    reads no usable slope and ends in FAIL."""
     loop, rec = await bring_up(dut, plants.scaled_dco(plants.TT, 0.5), "cal_range_miss",
                                dut._log)
     await reach_fail(loop, rec, "range miss")
+    failed = loop.first(loop.release, lambda r: r["state"] == FAIL)
+    if failed is not None:
+        last = loop.first(failed["k"] - 1, lambda r: True)
+        rec.check(last["state"] == DCO_NORM and last["band"] == 0, "FAIL from DCO_NORM on band 0",
+                  f"{loop.state_name(last)} on band {last['band']}")
+        rec.figure("band", last["band"])
     finish(loop, rec)
 
 
@@ -473,5 +483,175 @@ async def gain_spread(dut):
     if gains:
         rec.figure("k_min", round(min(gains), 4))
         rec.figure("k_max", round(max(gains), 4))
+    rec.end()
+    assert rec.misses == 0, f"{rec.misses} checks missed"
+
+
+# --------------------------------------------------------------------------------------------
+# end bands and calibration pairs
+# --------------------------------------------------------------------------------------------
+REPLACE_CODES = 7        # codes a unit of N between a straddling pair and its replacement
+
+
+def searched_band(loop, since):
+    """The band that the search ended on: the band of the first TDC_NORM row."""
+    row = loop.first(since, lambda r: r["state"] == TDC_NORM)
+    return None if row is None else row["band"]
+
+
+def cal_pairs(loop, since=0):
+    """Calibration pairs as the bench read them: (code, j at tap j+m, j at tap_prev)."""
+    readings = [(r["fine"], r["tap_prev"], plants.coarse_count(r["reading"])) for r in loop.rows
+                if r["k"] >= since and r["cal"] and r["arm"] and r["reading"].interval is not None]
+    pairs = []
+    for (code, tap, j), (code_2, tap_2, j_2) in zip(readings, readings[1:]):
+        if not tap and tap_2 and code == code_2:
+            pairs.append((code, j, j_2))
+    return pairs
+
+
+def tdc_norm_cycles(loop, since=0):
+    return sum(1 for r in loop.rows if r["k"] >= since and r["state"] == TDC_NORM)
+
+
+async def end_band(dut, params, case, band):
+    """Cold lock at N = 16 of a plant whose 4.0 GHz lies in band `band` alone."""
+    loop, rec = await bring_up(dut, params, case, dut._log)
+    k = await reach_lock(loop, rec)
+    searched = searched_band(loop, loop.release)
+    rec.check(searched == band, f"search ends on band {band}", f"band {searched}")
+    row = loop.rows[-1]
+    rec.check(row["band"] == band, f"lock in band {band}", f"band {row['band']}")
+    rec.figure("band", row["band"])
+    rec.figure("d0", await loop.read(A_D0))
+    if k is not None:
+        rec.figure("lock_cycles", k - loop.release)
+        await hold_lock(loop, rec, 16)
+        await check_gain(loop, rec, 16)
+    finish(loop, rec)
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def end_band_0(dut):
+    """The slow-cold DCO, whose 4.0 GHz lies only in band 0 (near code 532)."""
+    await end_band(dut, plants.end_band_0_dco(plants.TT), "end_band_0", 0)
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def end_band_63(dut):
+    """The typical DCO sped up until its 4.0 GHz lies only in band 63 (at code 120)."""
+    await end_band(dut, plants.end_band_63_dco(plants.TT), "end_band_63", 63)
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def end_band_0_d0_high(dut):
+    """The slow-cold DCO 3.5% slower, so that its 4.0 GHz lies in band 0 alone at code 1013:
+    D0 above 90% on band 0 after the confirmation ends in FAIL."""
+    params = plants.scaled_dco(plants.end_band_0_dco(plants.TT), 0.965)
+    loop, rec = await bring_up(dut, params, "end_band_0_d0_high", dut._log)
+    await reach_fail(loop, rec, "D0 high")
+    searched = searched_band(loop, loop.release)
+    rec.check(searched == 0, "search ends on band 0", f"band {searched}")
+    # DCO_NORM restarts the divider twice a measurement
+    restarts = sum(1 for r in loop.rows if "n" in r["div_rst_by"])
+    bands = sorted({r["band"] for r in loop.rows if r["state"] == DCO_NORM})
+    d0 = await loop.read(A_D0)
+    rec.check(bands == [0] and d0 > 921, "D0 over 90% on band 0 alone",
+              f"D0 {d0}, DCO_NORM on bands {bands}")
+    rec.check(restarts == 4, "band 0 measured, then confirmed", f"{restarts // 2} measurements")
+    rec.figure("band", bands[-1] if bands else searched)
+    rec.figure("d0", d0)
+    finish(loop, rec)
+
+
+def straddle_plant():
+    """The typical DCO 0.7% slow, so that in band 9 the pair at code 192 reads a period 0.1 ps
+    short of twelve coarse steps, and from that pair's second reading on every calibration
+    period 0.2 ps longer."""
+    band, code, margin = 9, 192, 0.1e-12
+    period = 1 / plants.TT.dco_frequency(band, code)
+    boundary = 12 * plants.TT.tau_c
+    params = plants.scaled_dco(plants.TT, period / (boundary - margin))
+    return params, band, code
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def tdc_straddle(dut):
+    """A calibration period that crosses a coarse boundary between one pair's readings: the
+    pair is replaced 7 N codes up and the loop locks."""
+    params, band, code = straddle_plant()
+    rec = Record("tdc_straddle", dut._log)
+    loop = Loop(dut, params, rec)
+    loop.plant = plants.CalPlant(params, shift_from=3, shift=0.2e-12)
+    await loop.start()
+    await loop.read_offset()
+    k = await reach_lock(loop, rec)
+    searched = searched_band(loop, loop.release)
+    rec.check(searched == band, f"search ends on band {band}", f"band {searched}")
+    pairs = cal_pairs(loop, loop.release)
+    straddles = [p for p in pairs if p[1] != p[2]]
+    rec.check([p[0] for p in straddles] == [code], f"one pair straddles, at code {code}",
+              f"pairs {pairs}")
+    replaced = code + REPLACE_CODES * 16
+    rec.check(len(pairs) == 9 and pairs[2][0] == replaced and pairs[3][0] == 320,
+              f"replaced at code {replaced}, then code 320", f"codes {[p[0] for p in pairs]}")
+    drops = int(dut.u_seq.u_norm.drops.value)
+    rec.check(drops == 1, "TDC_NORM dropped one pair", f"drops {drops}")
+    rec.figure("straddles", len(straddles))
+    rec.figure("tdc_norm_cycles", tdc_norm_cycles(loop, loop.release))
+    if k is not None:
+        rec.figure("lock_cycles", k - loop.release)
+        await hold_lock(loop, rec, 16)
+        await check_gain(loop, rec, 16)
+    finish(loop, rec)
+
+
+NOISE_LEVELS = ((0.2e-12, "sigma_0p2ps"), (0.4e-12, "sigma_0p4ps"))
+NOISE_RUNS = 32
+
+
+@cocotb.test(timeout_time=20 * TIMEOUT_US, timeout_unit="us")
+async def tdc_noise(dut):
+    """Cold locks with period noise on every calibration reading, NOISE_RUNS seeded runs at each
+    level, each with the DCO's speed drawn from 0.985..1.015 of the typical set. A run would
+    calibrate without the replacement exactly when it calibrates and none of its pairs
+    straddled, because up to the first straddle both rules read the same codes."""
+    rec = Record("tdc_noise", dut._log)
+    for level, (sigma, name) in enumerate(NOISE_LEVELS):
+        calibrated = without = straddles = worst_cycles = worst_lock = 0
+        worst_r = 0.0
+        for run in range(NOISE_RUNS):
+            seed = 1000 * (level + 1) + run
+            speed = np.random.default_rng(seed).uniform(0.985, 1.015)
+            params = plants.scaled_dco(plants.TT, speed)
+            loop = Loop(dut, params, rec)
+            loop.plant = plants.CalPlant(params, sigma=sigma, seed=seed)
+            await loop.start()
+            label = f"{name} seed {seed}"
+            row = await loop.run(LOCK_BUDGET + 50, until=lambda r: r["lock"] or
+                                 r["state"] == FAIL)
+            locked = row is not None and row["lock"] == 1
+            rec.check(locked, f"{label}: calibrates and locks",
+                      f"state {loop.state_name(loop.rows[-1])}")
+            pairs = cal_pairs(loop, loop.release)
+            crossed = sum(1 for p in pairs if p[1] != p[2])
+            drops = int(dut.u_seq.u_norm.drops.value)
+            rec.check(crossed == drops, f"{label}: straddling pairs seen by the bench and by "
+                      "TDC_NORM agree", f"bench {crossed}, TDC_NORM {drops}")
+            straddles += crossed
+            worst_cycles = max(worst_cycles, tdc_norm_cycles(loop, loop.release))
+            if locked:
+                calibrated += 1
+                worst_lock = max(worst_lock, row["k"] - loop.release)
+                without += crossed == 0
+                r_cf = await loop.read(A_R_CF) / 256
+                worst_r = max(worst_r, abs(r_cf / params.ratio_r - 1))
+        rec.figure(f"{name}_runs", NOISE_RUNS)
+        rec.figure(f"{name}_calibrated", calibrated)
+        rec.figure(f"{name}_calibrated_without_replacement", without)
+        rec.figure(f"{name}_straddling_pairs", straddles)
+        rec.figure(f"{name}_worst_tdc_norm_cycles", worst_cycles)
+        rec.figure(f"{name}_worst_lock_cycles", worst_lock)
+        rec.figure(f"{name}_worst_r_cf_error_pct", round(100 * worst_r, 2))
     rec.end()
     assert rec.misses == 0, f"{rec.misses} checks missed"

@@ -1,12 +1,14 @@
 # ============================================================================================
 # plants.py: plant parameter sets for the logic bench
 # ============================================================================================
-"""The model holds the typical set alone. Every other set here is derived from it by scaling,
-and each says how."""
+"""The model holds the typical set alone. Every other set here is derived from it by scaling
+or reshaping, and each says how."""
 
 from dataclasses import replace
 
-from angletick.model import Params, decode, tdc_convert
+import numpy as np
+
+from angletick.model import Ctrl, Params, Plant, decode, tdc_convert
 
 TT = Params.tt()
 K_LOOP = 0.165
@@ -59,3 +61,70 @@ def target_code(params, n, band):
     if not lo <= target <= hi:
         return None
     return 1023 * (target - lo) / (hi - lo)
+
+
+# --------------------------------------------------------------------------------------------
+# end bands
+# --------------------------------------------------------------------------------------------
+# slow-cold DCO (ss, -40 C, 0.665 V)
+SLOW_COLD_BAND_0_MID = 3.994e9
+SLOW_COLD_BAND_0_TOP = 4.148e9
+SLOW_COLD_BAND_1_TOP = 3.989e9
+
+
+def end_band_0_dco(params, mid=SLOW_COLD_BAND_0_MID, top=SLOW_COLD_BAND_0_TOP,
+                   next_top=SLOW_COLD_BAND_1_TOP):
+    """The typical table reshaped to band 0 at `mid` (code 512) and `top` (code 1023), and band
+    1 at `next_top` (code 1023). As in the typical set, 1/f at code 512 is linear in band, and
+    every band spans the same fraction of its frequency."""
+    c_lo, c_hi = params.dco_codes
+    span = (top / mid - 1) / (1023 - 512)
+    inverse_step = (1 + span * (1023 - 512)) / next_top - 1 / mid
+    table = []
+    for band in range(len(params.dco_table)):
+        f = 1 / (1 / mid + band * inverse_step)
+        table.append(tuple(f * (1 + span * (c - 512)) for c in (c_lo, c_hi)))
+    return replace(params, dco_table=tuple(table))
+
+
+def end_band_63_dco(params, code=120):
+    """The typical set sped up until band 63 runs at 4.0 GHz at fine code `code`. Its 4.0 GHz
+    then lies in band 63 alone, because band 62 runs above it from code 0."""
+    return scaled_dco(params, 4.0e9 / params.dco_frequency(63, code))
+
+
+# --------------------------------------------------------------------------------------------
+# calibration readings disturbed
+# --------------------------------------------------------------------------------------------
+class CalPlant(Plant):
+    """The model's plant with every DCO period that the cal mux passes to the TDC disturbed:
+    period noise of `sigma` (s rms, a seeded normal draw a reading) and, from calibration
+    reading `shift_from` on (counted from 0), a period longer by `shift`. The loop's own
+    readings are left as they are."""
+
+    def __init__(self, params, sigma=0.0, seed=0, shift_from=None, shift=0.0):
+        super().__init__(params)
+        self.sigma = sigma
+        self.rng = np.random.default_rng(seed)
+        self.shift_from = shift_from
+        self.shift = shift
+        self.cal_readings = 0
+
+    def step(self, ctrl, ref_delay=0.0):
+        reading = super().step(ctrl, ref_delay)
+        c = Ctrl.of(ctrl)
+        if not c.cal or reading.interval is None:
+            return reading
+        interval = reading.interval
+        if self.sigma:
+            interval += self.rng.normal(0.0, self.sigma)
+        if self.shift_from is not None and self.cal_readings >= self.shift_from:
+            interval += self.shift
+        self.cal_readings += 1
+        lead, q_c, q_f, saturated = tdc_convert(self.p, interval, c.tap_next)
+        return replace(reading, lead=lead, q_c=q_c, q_f=q_f, interval=interval,
+                       saturated=saturated)
+
+
+def coarse_count(reading):
+    return bin(reading.q_c).count("1")

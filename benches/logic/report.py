@@ -8,7 +8,12 @@ import xml.etree.ElementTree as ET
 CASES = ("cold_lock", "n_change", "cal_range_miss", "cal_r_low", "lock_loss", "registers",
          "ratio_6", "ratio_10", "d0_90_n10",
          "d0_90_n10_from_lock", "ff_n14_count_low", "dco_plus_8", "dco_minus_8",
-         "restart_phase", "gain_spread")
+         "restart_phase", "gain_spread", "end_band_0", "end_band_63", "end_band_0_d0_high",
+         "tdc_straddle", "tdc_noise")
+
+# cases whose own figures are printed, as case_figure
+FIGURES_OF = ("cal_range_miss", "end_band_0", "end_band_63", "end_band_0_d0_high", "tdc_straddle",
+              "tdc_noise")
 
 
 class BenchError(RuntimeError):
@@ -109,6 +114,9 @@ def figures(xml_text, checks_text, expected=None):
     if len(relock) == 2:
         lines.append(f"relock_time_us = {max(relock):.3f}")
     lines += [f"case_{name} = {verdicts[name]}" for name in expected]
+    for name in FIGURES_OF:
+        if name in expected and name in cases:
+            lines += [f"{name}_{key} = {value}" for key, value in cases[name]["figures"].items()]
     return lines
 
 
