@@ -159,6 +159,14 @@ def test_cal_plant_straddle_reads_two_counts():
     assert counts == [11, 12]
 
 
+def test_cal_plant_pulled_pairs_straddle():
+    plant = plants.CalPlant(plants.TT, pulled=2)
+    counts = [plants.coarse_count(cal_reading(plant, code, tap)) for code in (64, 176, 192)
+              for tap in (0, 1)]
+    # code 64 sits 0.8 ps past twelve coarse steps and code 192 1.9 ps short of them
+    assert counts == [11, 12, 11, 12, 11, 11]
+
+
 def test_cal_plant_noise_seeded_and_sized():
     readings = []
     for seed in (7, 7, 8):

@@ -606,6 +606,50 @@ async def tdc_straddle(dut):
     finish(loop, rec)
 
 
+async def pulled_pairs(dut, case, pulled):
+    """Cold lock of the typical plant with its first `pulled` calibration pairs straddling."""
+    rec = Record(case, dut._log)
+    loop = Loop(dut, plants.TT, rec)
+    loop.plant = plants.CalPlant(plants.TT, pulled=pulled)
+    await loop.start()
+    await loop.read_offset()
+    return loop, rec
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def tdc_four_straddles(dut):
+    """The first four calibration pairs straddle: TDC_NORM takes its most replacements, and
+    the lock time is the one that the lock-time row must allow for."""
+    loop, rec = await pulled_pairs(dut, "tdc_four_straddles", 4)
+    k = await reach_lock(loop, rec)
+    pairs = cal_pairs(loop, loop.release)
+    step = REPLACE_CODES * 16
+    codes = [64 + step * i for i in range(5)] + [192 + 128 * i for i in range(7)]
+    rec.check([p[0] for p in pairs] == codes, "pair 0 replaced four times, 7 N codes apart",
+              f"codes {[p[0] for p in pairs]}")
+    cycles = tdc_norm_cycles(loop, loop.release)
+    rec.figure("tdc_norm_cycles", cycles)
+    if k is not None:
+        rec.figure("lock_cycles", k - loop.release)
+        rec.figure("lock_time_us", (k - loop.release) * 4e-3)
+        await hold_lock(loop, rec, 16)
+        await check_gain(loop, rec, 16)
+    finish(loop, rec)
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def tdc_five_straddles(dut):
+    """The first five calibration pairs straddle: eight clean pairs can't be had, FAIL."""
+    loop, rec = await pulled_pairs(dut, "tdc_five_straddles", 5)
+    await reach_fail(loop, rec, "five straddles")
+    failed = loop.first(loop.release, lambda r: r["state"] == FAIL)
+    if failed is not None:
+        last = loop.first(failed["k"] - 1, lambda r: True)
+        rec.check(last["state"] == TDC_NORM, "FAIL from TDC_NORM", loop.state_name(last))
+    rec.figure("tdc_norm_cycles", tdc_norm_cycles(loop, loop.release))
+    finish(loop, rec)
+
+
 NOISE_LEVELS = ((0.2e-12, "sigma_0p2ps"), (0.4e-12, "sigma_0p4ps"))
 NOISE_RUNS = 32
 

@@ -99,15 +99,18 @@ def end_band_63_dco(params, code=120):
 class CalPlant(Plant):
     """The model's plant with every DCO period that the cal mux passes to the TDC disturbed:
     period noise of `sigma` (s rms, a seeded normal draw a reading) and, from calibration
-    reading `shift_from` on (counted from 0), a period longer by `shift`. The loop's own
-    readings are left as they are."""
+    reading `shift_from` on (counted from 0), a period longer by `shift`. The first `pulled`
+    pairs of readings are moved onto their nearest coarse boundary, 0.1 ps short of it in the
+    first reading and 0.1 ps past it in the second, so that each of them straddles. The loop's
+    own readings are left as they are."""
 
-    def __init__(self, params, sigma=0.0, seed=0, shift_from=None, shift=0.0):
+    def __init__(self, params, sigma=0.0, seed=0, shift_from=None, shift=0.0, pulled=0):
         super().__init__(params)
         self.sigma = sigma
         self.rng = np.random.default_rng(seed)
         self.shift_from = shift_from
         self.shift = shift
+        self.pulled = pulled
         self.cal_readings = 0
 
     def step(self, ctrl, ref_delay=0.0):
@@ -116,6 +119,9 @@ class CalPlant(Plant):
         if not c.cal or reading.interval is None:
             return reading
         interval = reading.interval
+        if self.cal_readings < 2 * self.pulled:
+            boundary = round(interval / self.p.tau_c) * self.p.tau_c
+            interval = boundary + (0.1e-12 if self.cal_readings % 2 else -0.1e-12)
         if self.sigma:
             interval += self.rng.normal(0.0, self.sigma)
         if self.shift_from is not None and self.cal_readings >= self.shift_from:

@@ -9,11 +9,11 @@ CASES = ("cold_lock", "n_change", "cal_range_miss", "cal_r_low", "lock_loss", "r
          "ratio_6", "ratio_10", "d0_90_n10",
          "d0_90_n10_from_lock", "ff_n14_count_low", "dco_plus_8", "dco_minus_8",
          "restart_phase", "gain_spread", "end_band_0", "end_band_63", "end_band_0_d0_high",
-         "tdc_straddle", "tdc_noise")
+         "tdc_straddle", "tdc_four_straddles", "tdc_five_straddles", "tdc_noise")
 
 # cases whose own figures are printed, as case_figure
 FIGURES_OF = ("cal_range_miss", "end_band_0", "end_band_63", "end_band_0_d0_high", "tdc_straddle",
-              "tdc_noise")
+              "tdc_four_straddles", "tdc_five_straddles", "tdc_noise")
 
 
 class BenchError(RuntimeError):

@@ -18,4 +18,6 @@ which moves the period by about 2.2 ps at 80 ppm a code. Up to four pairs are re
 fifth straddling pair ends in FAIL, so TDC_NORM reads at most 12 pairs in 48 cycles.
 tests/rtl/tb_tdc_norm.sv forces one to five straddles and checks the replacement codes, the
 cycle count and the FAIL at the fifth. The logic bench then locked `tdc_straddle` in 249
-cycles, with 40 cycles in TDC_NORM, and calibrated all 64 runs of `tdc_noise`.
+cycles, with 40 cycles in TDC_NORM, and calibrated all 64 runs of `tdc_noise`. With the first
+four pairs straddling (`tdc_four_straddles`) TDC_NORM took 52 cycles and the loop locked in
+273 cycles (1.092 us), and with five (`tdc_five_straddles`) TDC_NORM ended in FAIL.
