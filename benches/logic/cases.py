@@ -659,11 +659,12 @@ async def tdc_noise(dut):
     """Cold locks with period noise on every calibration reading, NOISE_RUNS seeded runs at each
     level, each with the DCO's speed drawn from 0.985..1.015 of the typical set. A run would
     calibrate without the replacement exactly when it calibrates and none of its pairs
-    straddled, because up to the first straddle both rules read the same codes."""
+    straddled, because up to the first straddle both rules read the same codes. Every run that
+    locks has its K checked, and the worst R_CF error is printed."""
     rec = Record("tdc_noise", dut._log)
     for level, (sigma, name) in enumerate(NOISE_LEVELS):
         calibrated = without = straddles = worst_cycles = worst_lock = 0
-        worst_r = 0.0
+        worst_r = worst_k = 0.0
         for run in range(NOISE_RUNS):
             seed = 1000 * (level + 1) + run
             speed = np.random.default_rng(seed).uniform(0.985, 1.015)
@@ -690,6 +691,11 @@ async def tdc_noise(dut):
                 without += crossed == 0
                 r_cf = await loop.read(A_R_CF) / 256
                 worst_r = max(worst_r, abs(r_cf / params.ratio_r - 1))
+                beta = await loop.read(A_BETA) / 2**20
+                k = plants.loop_gain(params, 16, row["band"], row["fine"], beta)
+                worst_k = max(worst_k, abs(k / plants.K_LOOP - 1))
+                rec.check(abs(k / plants.K_LOOP - 1) <= 0.08, f"{label}: K within 8% of 0.165",
+                          f"K {k:.4f}, R_CF {r_cf:.3f}")
         rec.figure(f"{name}_runs", NOISE_RUNS)
         rec.figure(f"{name}_calibrated", calibrated)
         rec.figure(f"{name}_calibrated_without_replacement", without)
@@ -697,5 +703,6 @@ async def tdc_noise(dut):
         rec.figure(f"{name}_worst_tdc_norm_cycles", worst_cycles)
         rec.figure(f"{name}_worst_lock_cycles", worst_lock)
         rec.figure(f"{name}_worst_r_cf_error_pct", round(100 * worst_r, 2))
+        rec.figure(f"{name}_worst_k_error_pct", round(100 * worst_k, 2))
     rec.end()
     assert rec.misses == 0, f"{rec.misses} checks missed"
