@@ -1,8 +1,9 @@
 // ============================================================================================
 // sequencer.sv: start-up, calibration, lock and relock
 // ============================================================================================
-// Every change of N, band or code that can speed the clock up is made only after oe has been
-// low for GATE_WAIT cycles, because the clock gate in outbuf retimes oe in the DCO's domain.
+// Every change of N, band or code that can speed the clock up, and every fall of en, is made
+// only once START's count reaches GATE_WAIT, three reference cycles after oe fell, because the
+// clock gate in outbuf retimes oe in the DCO's domain and closes only while ckv runs.
 `timescale 1ps/1ps
 module sequencer (
     input  logic               clk,
@@ -63,6 +64,13 @@ module sequencer (
     logic [5:0]  band_jumped;
     logic        restart;
 
+    // override values, taken as START passes so that a running loop never sees a write
+    logic        held_skip;
+    logic [9:0]  held_d0;
+    logic [12:0] held_r_cf;
+    logic [23:0] held_beta, held_alpha;
+    logic [19:0] held_r;
+
     // ---- engines --------------------------------------------------------------------------
     logic        bs_start, bs_abort, bs_done, bs_fail, bs_div_rst, bs_tdc_step;
     logic [5:0]  bs_band;
@@ -98,7 +106,7 @@ module sequencer (
 
     // An engine runs only in the states that own it and is sent back to IDLE on the edge that
     // leaves them, so a search cut short by an N write never finishes under the new N.
-    assign restart  = n_write || soft_reset || !enable;
+    assign restart  = n_write || soft_reset || (!enable && state != START);
     assign bs_abort = restart || state != BAND;
     assign nm_abort = restart || !(state == TDC_NORM || state == DCO_NORM || state == ALIGN);
 
@@ -116,7 +124,6 @@ module sequencer (
     assign load      = state != ACQUIRE && state != LOCKED;
     assign lock      = state == LOCKED;
     assign cal_fail  = state == FAIL;
-    assign en        = enable;
 
     // the divide ratio, one period shorter or longer on request
     always_comb begin
@@ -128,12 +135,12 @@ module sequencer (
     // loop gains in use: the acquisition gear doubles beta and takes alpha = beta / 8
     logic [23:0] beta_n, alpha_n;
     logic        gear;
-    assign beta_n  = cal_skip ? ovr_beta : nm_beta;
-    assign alpha_n = cal_skip ? ovr_alpha : nm_alpha;
-    assign r_cf    = cal_skip ? ovr_r_cf : nm_r_cf;
-    assign r_tdc   = cal_skip ? ovr_r : nm_r;
-    assign g       = cal_skip ? 32'd0 : nm_g;
-    assign d0      = cal_skip ? ovr_d0 : nm_d0;
+    assign beta_n  = held_skip ? held_beta : nm_beta;
+    assign alpha_n = held_skip ? held_alpha : nm_alpha;
+    assign r_cf    = held_skip ? held_r_cf : nm_r_cf;
+    assign r_tdc   = held_skip ? held_r : nm_r;
+    assign g       = held_skip ? 32'd0 : nm_g;
+    assign d0      = held_skip ? held_d0 : nm_d0;
     assign beta    = gear ? (beta_n[23] ? 24'hFFFFFF : beta_n << 1) : beta_n;
     assign alpha   = gear ? (alpha_n[23:21] != 3'd0 ? 24'hFFFFFF : alpha_n << 3) : alpha_n;
     assign gear    = state == ACQUIRE && !gear_off && t < 8'(GEAR_CYCLES);
@@ -143,8 +150,10 @@ module sequencer (
         if (!rst_n) begin
             state <= START; t <= '0; n_active <= 5'd16; n_pending <= 5'd16;
             confirm <= 1'b0; retry <= 1'b0; waiting <= 1'b0; own_div_rst <= 1'b1;
-            own_shorten <= 1'b0; code_own <= 10'd512; band_own <= 6'd32; oe <= 1'b0;
+            own_shorten <= 1'b0; code_own <= 10'd512; band_own <= 6'd32; oe <= 1'b0; en <= 1'b0;
             lol_event <= 1'b0; lock_time <= '0;
+            held_skip <= 1'b0; held_d0 <= '0; held_r_cf <= '0; held_beta <= '0; held_alpha <= '0;
+            held_r <= '0;
             bs_start <= 1'b0; nm_start_tdc <= 1'b0; nm_start_dco <= 1'b0; nm_start_gains <= 1'b0;
         end else begin
             bs_start       <= 1'b0;
@@ -169,25 +178,40 @@ module sequencer (
                 t        <= '0;
             end else begin
                 case (state)
+                    // held while disabled, en falling at the gate's wait; en and the count
+                    // start again with enable
                     START: begin
                         oe <= 1'b0;
-                        if (t == 8'(GATE_WAIT)) begin
-                            n_active    <= n_pending;
-                            band_own    <= cal_skip ? ovr_band : 6'd32;
-                            code_own    <= 10'd512;
-                            own_div_rst <= 1'b1;
-                            confirm     <= 1'b0;
-                            lock_time   <= '0;
-                        end
-                        if (t == 8'(GATE_WAIT + 1)) begin
-                            t <= '0;
-                            if (cal_skip) begin
-                                code_own <= ovr_d0;
-                                waiting  <= 1'b0;
-                                state    <= ALIGN;
-                            end else begin
-                                bs_start <= 1'b1;
-                                state    <= BAND;
+                        if (!enable) begin
+                            if (t >= 8'(GATE_WAIT)) en <= 1'b0;
+                        end else if (!en) begin
+                            en <= 1'b1;
+                            t  <= '0;
+                        end else begin
+                            if (t == 8'(GATE_WAIT)) begin
+                                n_active    <= n_pending;
+                                band_own    <= cal_skip ? ovr_band : 6'd32;
+                                code_own    <= 10'd512;
+                                own_div_rst <= 1'b1;
+                                confirm     <= 1'b0;
+                                lock_time   <= '0;
+                                held_skip   <= cal_skip;
+                                held_d0     <= ovr_d0;
+                                held_r_cf   <= ovr_r_cf;
+                                held_beta   <= ovr_beta;
+                                held_alpha  <= ovr_alpha;
+                                held_r      <= ovr_r;
+                            end
+                            if (t == 8'(GATE_WAIT + 1)) begin
+                                t <= '0;
+                                if (held_skip) begin
+                                    code_own <= held_d0;
+                                    waiting  <= 1'b0;
+                                    state    <= ALIGN;
+                                end else begin
+                                    bs_start <= 1'b1;
+                                    state    <= BAND;
+                                end
                             end
                         end
                     end

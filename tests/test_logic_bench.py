@@ -13,9 +13,11 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "logic"
 sys.path.insert(0, str(ROOT / "benches" / "logic"))
 
+from gate import gate_waits  # noqa: E402
 from report import BenchError, figures, reset_unknowns  # noqa: E402
 
 TWO = ("cold_lock", "n_change")
+ENABLE = ("disable_in_lock", "override_start")
 
 
 def text(name):
@@ -87,6 +89,59 @@ def test_garbled_results_raise(garble):
 def test_whole_list_needs_every_case():
     with pytest.raises(BenchError, match="cases not run"):
         figures(text("results_two.xml"), text("checks_two.jsonl"))
+
+
+# ---- case figures printed as they are ------------------------------------------------------
+def test_enable_and_override_figures():
+    lines = figures(text("results_enable.xml"), text("checks_enable.jsonl"), expected=ENABLE)
+    assert lines == ["failures = 1", "cases = 2", "disable_oe_to_en_cycles = 3",
+                     "disable_relock_cycles = 253", "override_gain_changes = 21",
+                     "case_disable_in_lock = 1", "case_override_start = 0"]
+
+
+def test_figure_not_recorded_is_not_printed():
+    checks = "\n".join(line for line in text("checks_enable.jsonl").splitlines()
+                       if '"relock_cycles"' not in line)
+    lines = figures(text("results_enable.xml"), checks, expected=ENABLE)
+    assert not any(line.startswith("disable_relock_cycles") for line in lines)
+    assert "disable_oe_to_en_cycles = 3" in lines
+
+
+def test_figures_of_a_case_not_expected_are_not_printed():
+    lines = figures(text("results_enable.xml"), text("checks_enable.jsonl"),
+                    expected=("disable_in_lock",))
+    assert not any(line.startswith("override_") for line in lines)
+
+
+# ---- the clock gate's wait before en falls --------------------------------------------------
+def rows(oe_fall, en_fall, length=20):
+    return [dict(k=k, oe=int(k < oe_fall), en=int(k < en_fall)) for k in range(length)]
+
+
+def test_gate_wait_known_answer():
+    assert gate_waits(rows(10, 13)) == [(13, 3)]
+    assert gate_waits(rows(10, 11)) == [(11, 1)]
+
+
+def test_gate_wait_en_with_or_before_oe():
+    assert gate_waits(rows(10, 10)) == [(10, 0)]
+    assert gate_waits(rows(10, 8)) == [(8, None)]
+
+
+def test_gate_wait_counts_from_the_last_fall_of_oe():
+    trace = rows(4, 13)
+    trace[8]["oe"] = 1
+    assert gate_waits(trace) == [(13, 4)]
+
+
+def test_gate_wait_ignores_a_rise_of_en():
+    trace = [dict(k=k, oe=0, en=int(k >= 5)) for k in range(10)]
+    assert gate_waits(trace) == []
+
+
+def test_gate_wait_without_en_raises():
+    with pytest.raises(KeyError):
+        gate_waits([dict(k=0, oe=0), dict(k=1, oe=0)])
 
 
 # ---- reset test log -------------------------------------------------------------------------

@@ -8,6 +8,7 @@ import cocotb
 
 import plants
 from angletick.model import OFFSET_RESET
+from gate import gate_waits
 from harness import (A_ALPHA, A_BAND, A_BETA, A_CTRL, A_FINE, A_G_DCO, A_LOCK_TIME, A_N,
                      A_OFFSET, A_OVR, A_OVR_ALPHA, A_OVR_BETA, A_OVR_R, A_OVR_R_CF, A_R_CF,
                      A_R_TDC, A_STATUS, E_LOCK, E_LOST, LOCK_BUDGET, STATES, Loop, Record)
@@ -430,13 +431,17 @@ async def dco_minus_8(dut):
 
 @cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
 async def restart_phase(dut):
-    """Cold locks with the DCO's phase at reset release swept over a period in eighths, so
-    every divider restart lands at another phase [S2]."""
+    """Cold locks with the DCO's phase swept over a period in eighths once the ring has started,
+    so every divider restart lands at another phase [S2]."""
     rec = Record("restart_phase", dut._log)
     worst = 0
     for step in range(8):
         loop = Loop(dut, plants.TT, rec)
         await loop.start()
+        # the ring is stopped in reset and starts from phase 0 on en's first edge
+        started = await loop.run(4, until=lambda r: r["en"])
+        rec.check(started is not None, f"phase {step}/8: en rises after reset release",
+                  "" if started else "en low 4 cycles after release")
         loop.plant.phase = step / 8
         await loop.read_offset()
         label = f"phase {step}/8"
@@ -475,3 +480,210 @@ async def gain_spread(dut):
         rec.figure("k_max", round(max(gains), 4))
     rec.end()
     assert rec.misses == 0, f"{rec.misses} checks missed"
+
+
+# --------------------------------------------------------------------------------------------
+# enable and soft reset
+# --------------------------------------------------------------------------------------------
+GATE_WAIT = 2          # reference cycles that oe must be low before en falls
+CALIBRATION = tuple(STATES.index(name) for name in ("BAND", "TDC_NORM", "DCO_NORM"))
+
+
+def check_gate_waits(loop, rec, label, since=0):
+    waits = [(k, wait) for k, wait in gate_waits(loop.rows) if k >= since]
+    short = [(k, wait) for k, wait in waits if wait is None or wait < GATE_WAIT]
+    rec.check(not short, f"{label}: every fall of en after oe low for {GATE_WAIT} cycles",
+              f"en fell at {short[0][0]} with oe low {short[0][1]} cycles" if short
+              else f"{len(waits)} falls of en")
+    return waits
+
+
+async def relock_from_start(loop, rec, taken, label):
+    """Lock again from cycle `taken` (the edge that takes the CTRL write, whose restart comes one
+    edge later) through the band search and both normalisations."""
+    row = await loop.run(4, until=lambda r: r["state"] != LOCKED)
+    rec.check(row is not None and not row["lock"] and not row["oe"],
+              f"{label}: out of LOCKED with lock and oe low",
+              f"{row['k'] - taken} cycles after the write" if row else "LOCKED held")
+    k = await lock_and_hold(loop, rec, 16, label=label, since=taken)
+    seen = {r["state"] for r in loop.rows if r["k"] > taken}
+    rec.check(all(state in seen for state in CALIBRATION),
+              f"{label}: BAND, TDC_NORM and DCO_NORM run again",
+              "states " + " ".join(STATES[s] for s in sorted(seen)))
+    return k
+
+
+async def disable(loop, rec, label, cycles=32):
+    """enable = 0: oe falls, then en; both stay low with the ring stopped for `cycles`."""
+    err = await loop.write(A_CTRL, 0)
+    rec.check(err == 0, f"{label}: CTRL write without pslverr", f"pslverr {err}")
+    written = loop.k
+    rows = [await loop.cycle() for _ in range(cycles)]
+    oe_low = next((r["k"] for r in rows if not r["oe"]), None)
+    en_low = next((r["k"] for r in rows if not r["en"]), None)
+    rec.check(en_low is not None and oe_low is not None,
+              f"{label}: oe and en fall within {cycles} cycles",
+              f"oe low at {oe_low}, en low at {en_low}, write taken at {written}")
+    if en_low is None:
+        return None
+    # the ring runs on for the code delay of the cycle that en falls in
+    after = [r for r in rows if r["k"] > en_low]
+    bad = [r["k"] for r in after if r["en"] or r["oe"] or r["lock"] or r["f_mean"] != 0
+           or r["state"] != STATES.index("START")]
+    rec.check(not bad, f"{label}: START held with en, oe and lock low, the ring stopped",
+              f"first bad cycle {bad[0]}" if bad else f"{len(after)} cycles")
+    return None if oe_low is None else en_low - oe_low
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def disable_in_lock(dut):
+    """enable = 0 written in LOCKED: en falls only after oe has been low for the clock gate's
+    wait, and enable = 1 relocks from START as a cold start does."""
+    loop, rec = await bring_up(dut, plants.TT, "disable_in_lock", dut._log)
+    reset_rows = [r for r in loop.rows if r["k"] < loop.release]
+    rec.check(reset_rows and not any(r["en"] or r["oe"] for r in reset_rows),
+              "en and oe low in reset", f"{len(reset_rows)} cycles")
+    if await lock_and_hold(loop, rec, 16) is not None:
+        wait = await disable(loop, rec, "disable")
+        if wait is not None:
+            rec.figure("oe_to_en_cycles", wait)
+            rec.figure("oe_to_en_ns", wait * 4)
+        err = await loop.write(A_CTRL, 1)
+        rec.check(err == 0, "enable: CTRL write without pslverr", f"pslverr {err}")
+        taken = loop.k
+        k = await relock_from_start(loop, rec, taken, "relock after enable")
+        if k is not None:
+            rec.figure("relock_cycles", k - taken)
+            await check_gain(loop, rec, 16, label="K after enable")
+    check_gate_waits(loop, rec, "whole run")
+    finish(loop, rec)
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def disable_toggle(dut):
+    """From lock: a soft reset keeps the ring running; enable = 0 then 1 inside the gate's wait
+    never stops it; a soft reset while disabled keeps it stopped. Each relocks from START."""
+    loop, rec = await bring_up(dut, plants.TT, "disable_toggle", dut._log)
+    if await lock_and_hold(loop, rec, 16) is None:
+        finish(loop, rec)
+        return
+
+    # soft reset in lock
+    since = loop.k
+    await loop.write(A_CTRL, 0b11)
+    k = await relock_from_start(loop, rec, loop.k, "relock after soft reset")
+    rows = [r for r in loop.rows if r["k"] >= since]
+    rec.check(all(r["en"] for r in rows), "soft reset: en held high",
+              f"{len(rows)} cycles")
+    if k is None:
+        finish(loop, rec)
+        return
+
+    # enable low for one write, back high before the wait ends
+    since = loop.k
+    await loop.write(A_CTRL, 0)
+    await loop.write(A_CTRL, 1)
+    k = await relock_from_start(loop, rec, since, "relock after a short disable")
+    rows = [r for r in loop.rows if r["k"] >= since]
+    rec.check(all(r["en"] for r in rows), "short disable: en held high", f"{len(rows)} cycles")
+    if k is None:
+        finish(loop, rec)
+        return
+
+    # soft reset while disabled
+    wait = await disable(loop, rec, "disable", cycles=8)
+    rec.check(wait is not None, "disable: en falls", f"{wait} cycles after oe")
+    since = loop.k
+    await loop.write(A_CTRL, 0b10)
+    rows = [await loop.cycle() for _ in range(16)]
+    rec.check(not any(r["en"] or r["oe"] for r in rows) and all(r["state"] == 0 for r in rows),
+              "soft reset while disabled: en and oe held low in START",
+              f"{len(rows)} cycles from {since}")
+    await loop.write(A_CTRL, 1)
+    k = await relock_from_start(loop, rec, loop.k, "relock after enable")
+    waits = check_gate_waits(loop, rec, "whole run")
+    rec.figure("en_falls", len(waits))
+    finish(loop, rec)
+
+
+# --------------------------------------------------------------------------------------------
+# overrides
+# --------------------------------------------------------------------------------------------
+K_OVERRIDE = 0.12      # unlike the calibration's 0.165, so the two are told apart
+
+
+def override_values(params, n, k_loop):
+    """Band, D0, R, r, beta and alpha of a lock at n times the reference, as register words."""
+    codes = {band: plants.target_code(params, n, band) for band in range(64)}
+    band = min((b for b, c in codes.items() if c is not None), key=lambda b: abs(codes[b] - 512))
+    d0 = round(codes[band])
+    f = params.dco_frequency(band, d0)
+    r = 1 / (f * params.t_res)
+    g = (params.dco_frequency(band, 768) - params.dco_frequency(band, 256)) / 512 / f
+    beta = k_loop / (n * g * r)
+    return dict(band=band, d0=d0, r_cf=round(params.ratio_r * 256), r=round(r * 256),
+                beta=round(beta * 2**20), alpha=round(beta * 2**14))
+
+
+async def gain_in_use(loop, n):
+    """K = N g r beta at the locked band and code, with beta as BETA reads."""
+    beta = await loop.read(A_BETA) / 2**20
+    row = loop.rows[-1]
+    return plants.loop_gain(loop.p, n, row["band"], row["fine"], beta)
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def override_start(dut):
+    """Overrides written while the first search runs and a soft reset: lock from ALIGN at the
+    override gains. cal_skip cleared in LOCKED leaves R, r, beta and alpha in use and lock held;
+    the next soft reset calibrates and locks at the calibrated gains."""
+    loop, rec = await bring_up(dut, plants.TT, "override_start", dut._log)
+    words = override_values(loop.p, 16, K_OVERRIDE)
+    ovr = 1 | words["band"] << 8 | words["d0"] << 16
+    for addr, value in ((A_OVR_R_CF, words["r_cf"]), (A_OVR_R, words["r"]),
+                        (A_OVR_BETA, words["beta"]), (A_OVR_ALPHA, words["alpha"]),
+                        (A_OVR, ovr)):
+        await loop.write(addr, value)
+    await loop.write(A_CTRL, 0b11)
+    taken = loop.k
+    before = {r["state"] for r in loop.rows}
+    rec.check(before <= {0, 1}, "overrides set before any calibration since reset",
+              "states " + " ".join(STATES[s] for s in sorted(before)))
+    k = await lock_and_hold(loop, rec, 16, label="override lock", since=taken)
+    seen = {r["state"] for r in loop.rows if r["k"] > taken}
+    rec.check(not seen & set(CALIBRATION), "override lock: no calibration state",
+              "states " + " ".join(STATES[s] for s in sorted(seen)))
+    if k is None:
+        finish(loop, rec)
+        return
+    in_use = {name: loop.rows[-1][name] for name in ("r_cf", "r_tdc", "beta", "alpha")}
+    wanted = dict(r_cf=words["r_cf"], r_tdc=words["r"], beta=words["beta"],
+                  alpha=words["alpha"])
+    rec.check(in_use == wanted, "override lock: R, r, beta and alpha are the overrides",
+              f"in use {in_use}, written {wanted}")
+    rec.figure("k_override", round(await gain_in_use(loop, 16), 4))
+
+    # cal_skip cleared in LOCKED
+    cleared = ovr & ~1
+    since = loop.k
+    await loop.write(A_OVR, cleared)
+    got = await loop.read(A_OVR)
+    rec.check(got == cleared, "OVR reads back cal_skip = 0", f"{got:#x}, wrote {cleared:#x}")
+    await hold_lock(loop, rec, 16, label="cal_skip cleared")
+    rows = [r for r in loop.rows if r["k"] >= since]
+    changed = [r for r in rows if {name: r[name] for name in in_use} != in_use]
+    rec.check(not changed, "cal_skip cleared: R, r, beta and alpha unchanged in lock",
+              f"at {changed[0]['k']}: {({name: changed[0][name] for name in in_use})}"
+              if changed else f"{len(rows)} cycles")
+    rec.figure("gain_changes", len(changed))
+
+    # the next START calibrates
+    await loop.write(A_CTRL, 0b11)
+    taken = loop.k
+    k = await relock_from_start(loop, rec, taken, "relock after soft reset")
+    if k is not None:
+        rec.figure("relock_cycles", k - taken)
+        await check_gain(loop, rec, 16, label="K calibrated")
+        g = await loop.read(A_G_DCO)
+        rec.check(g != 0, "G_DCO set by the calibration", f"{g:#x}")
+    finish(loop, rec)

@@ -166,6 +166,9 @@ class Loop:
         row["norm_step"] = int(seq.u_norm.step.value)
         row["rtl_e"] = d.u_core.e.value.to_signed() / 256
         row["r_cf"] = int(d.u_core.r_cf.value)
+        row["r_tdc"] = int(seq.r_tdc.value)
+        row["beta"] = int(seq.beta.value)
+        row["alpha"] = int(seq.alpha.value)
         return row
 
     def monitor(self, row):
@@ -227,9 +230,9 @@ class Loop:
     def dump(self, name):
         """Cycle trace beside the results file, for the reader of a miss."""
         path = os.path.join(os.path.dirname(self.rec.path), f"trace_{name}.csv")
-        keys = ("k", "state", "band", "fine", "n", "div_rst", "cal", "arm", "tap_prev", "oe",
-                "lock", "cal_fail", "drive", "integ", "div_rst_by", "band_step", "norm_step",
-                "e", "rtl_e", "dt", "f_mean")
+        keys = ("k", "state", "en", "band", "fine", "n", "div_rst", "cal", "arm", "tap_prev",
+                "oe", "lock", "cal_fail", "drive", "integ", "div_rst_by", "band_step",
+                "norm_step", "e", "rtl_e", "dt", "f_mean", "r_cf", "r_tdc", "beta", "alpha")
         with open(path, "w") as f:
             f.write(",".join(keys) + "\n")
             for row in self.rows:

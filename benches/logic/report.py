@@ -8,7 +8,13 @@ import xml.etree.ElementTree as ET
 CASES = ("cold_lock", "n_change", "cal_range_miss", "cal_r_low", "lock_loss", "registers",
          "ratio_6", "ratio_10", "d0_90_n10",
          "d0_90_n10_from_lock", "ff_n14_count_low", "dco_plus_8", "dco_minus_8",
-         "restart_phase", "gain_spread")
+         "restart_phase", "gain_spread", "disable_in_lock", "disable_toggle", "override_start")
+
+# case figures printed as they are: case, figure, printed name
+PRINTED = (("disable_in_lock", "oe_to_en_cycles", "disable_oe_to_en_cycles"),
+           ("disable_in_lock", "relock_cycles", "disable_relock_cycles"),
+           ("override_start", "gain_changes", "override_gain_changes"),
+           ("override_start", "relock_cycles", "override_relock_cycles"))
 
 
 class BenchError(RuntimeError):
@@ -108,6 +114,10 @@ def figures(xml_text, checks_text, expected=None):
               if k.startswith("relock_time_us")]
     if len(relock) == 2:
         lines.append(f"relock_time_us = {max(relock):.3f}")
+    for case, name, printed in PRINTED:
+        value = cases.get(case, {}).get("figures", {}).get(name) if case in expected else None
+        if value is not None:
+            lines.append(f"{printed} = {value}")
     lines += [f"case_{name} = {verdicts[name]}" for name in expected]
     return lines
 
