@@ -18,10 +18,12 @@ sys.path.insert(0, str(ROOT / "benches" / "logic"))
 import plants  # noqa: E402
 from angletick.model import Ctrl, Plant  # noqa: E402
 from cases import cal_pairs  # noqa: E402
+from gate import gate_waits  # noqa: E402
 from report import BenchError, figures, reset_unknowns  # noqa: E402
 
 TWO = ("cold_lock", "n_change")
 END_BANDS = ("end_band_0", "end_band_63")
+ENABLE = ("disable_in_lock", "override_start")
 
 
 def text(name):
@@ -208,6 +210,60 @@ def test_cal_pairs_skips_broken_pairs():
                       (448, 1, 11)])
     rows.insert(2, dict(k=9, fine=192, tap_prev=0, cal=0, arm=0, reading=rows[1]["reading"]))
     assert cal_pairs(SimpleNamespace(rows=rows)) == [(192, 11, 11)]
+
+
+# ---- case figures printed as they are ------------------------------------------------------
+def test_enable_and_override_figures():
+    lines = figures(text("results_enable.xml"), text("checks_enable.jsonl"), expected=ENABLE)
+    assert lines == ["failures = 1", "cases = 2", "case_disable_in_lock = 1",
+                     "case_override_start = 0", "disable_in_lock_oe_to_en_cycles = 3",
+                     "disable_in_lock_oe_to_en_ns = 12", "disable_in_lock_relock_cycles = 253",
+                     "override_start_gain_changes = 21"]
+
+
+def test_figure_not_recorded_is_not_printed():
+    checks = "\n".join(line for line in text("checks_enable.jsonl").splitlines()
+                       if '"relock_cycles"' not in line)
+    lines = figures(text("results_enable.xml"), checks, expected=ENABLE)
+    assert not any(line.startswith("disable_in_lock_relock_cycles") for line in lines)
+    assert "disable_in_lock_oe_to_en_cycles = 3" in lines
+
+
+def test_figures_of_a_case_not_expected_are_not_printed():
+    lines = figures(text("results_enable.xml"), text("checks_enable.jsonl"),
+                    expected=("disable_in_lock",))
+    assert not any(line.startswith("override_") for line in lines)
+
+
+# ---- the clock gate's wait before en falls --------------------------------------------------
+def rows(oe_fall, en_fall, length=20):
+    return [dict(k=k, oe=int(k < oe_fall), en=int(k < en_fall)) for k in range(length)]
+
+
+def test_gate_wait_known_answer():
+    assert gate_waits(rows(10, 13)) == [(13, 3)]
+    assert gate_waits(rows(10, 11)) == [(11, 1)]
+
+
+def test_gate_wait_en_with_or_before_oe():
+    assert gate_waits(rows(10, 10)) == [(10, 0)]
+    assert gate_waits(rows(10, 8)) == [(8, None)]
+
+
+def test_gate_wait_counts_from_the_last_fall_of_oe():
+    trace = rows(4, 13)
+    trace[8]["oe"] = 1
+    assert gate_waits(trace) == [(13, 4)]
+
+
+def test_gate_wait_ignores_a_rise_of_en():
+    trace = [dict(k=k, oe=0, en=int(k >= 5)) for k in range(10)]
+    assert gate_waits(trace) == []
+
+
+def test_gate_wait_without_en_raises():
+    with pytest.raises(KeyError):
+        gate_waits([dict(k=0, oe=0), dict(k=1, oe=0)])
 
 
 # ---- reset test log -------------------------------------------------------------------------
