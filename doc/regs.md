@@ -48,11 +48,14 @@ Don't override. Generated from: adpll_regs
 
 #### enable field
 
-<p>DCO and sequencer enabled. Low holds the sequencer in START with the DCO off.</p>
+<p>DCO and sequencer enabled. Low lowers oe at once and stops the DCO three
+reference cycles later, after the clock gate has closed, and the sequencer
+then waits in START. A return to 1 calibrates from START.</p>
 
 #### soft_reset field
 
-<p>Soft reset: writing 1 lowers oe and restarts calibration from START.</p>
+<p>Soft reset: writing 1 lowers oe and restarts calibration from START. The
+DCO keeps running.</p>
 
 ### N register
 
@@ -267,8 +270,10 @@ LSBs), the same at every corner. Writable for bring-up.</p>
 
 #### cal_skip field
 
-<p>Skip BAND, TDC_NORM and DCO_NORM: take band, D0, R, r, beta and alpha
-from the override registers.</p>
+<p>Skip BAND, TDC_NORM and DCO_NORM and take band, D0, R, r, beta and alpha
+from the override registers. This field and those values take effect when
+the sequencer next passes START (soft reset, N write, enable or loss of
+lock), never in a running loop. Reads return what was written.</p>
 
 #### gear_off field
 
