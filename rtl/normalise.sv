@@ -1,17 +1,26 @@
 // ============================================================================================
 // normalise.sv: TDC and DCO normalisation, loop gains
 // ============================================================================================
-// R is averaged over eight fine codes spread over the band, so the DCO period sweeps about a
-// coarse step and the residues spread; repeated readings of one period would round R to a
-// whole number. The second reading of a pair uses the previous tap (tap_prev), which lengthens
-// the residue by one coarse step and keeps the Vernier off its low end.
+// R is averaged over 16 pairs at fine codes 32 + 64 k, so the DCO period sweeps about a coarse
+// step and the residues spread; repeated readings of one period would round R to a whole
+// number. The second reading of a pair uses the previous tap (tap_prev), which lengthens the
+// residue by one coarse step and keeps the Vernier off its low end.
+//
+// Without noise the two readings of a pair share their rounding, so a pair's difference is
+// off only where period noise moves one reading across a fine code edge. At 0.2 ps rms a
+// reading that happens in about one pair in fourteen, by one LSB either way. Eight pairs left
+// R about 1.2 % rms off (2.8 % in the worst of 32 calibrations) against its 1 % share of K's
+// 8 %, and 16 pairs bring it to about 0.8 % rms at 32 more cycles. Reading the second tap twice
+// does worse for the same cycles, because the first reading's noise is then never averaged.
 //
 // A pair whose coarse count changes between its two readings had a period within noise of a
-// coarse boundary. It is dropped and replaced by a pair 7 N codes nearer mid-band, which moves
-// the period by about 2.2 ps (a tenth of a coarse step at 80 ppm a code). A retake at the same
-// code would sit at the same boundary. Up to four pairs are replaced, so TDC_NORM takes at most
-// 12 pairs (48 cycles) and fails at a fifth straddling pair, when eight clean pairs can no
-// longer be had.
+// coarse boundary. It is dropped and replaced by a pair 8 N + 4 codes further on, up from the
+// lower eight pairs and down from the upper eight, which moves the period by about 2.7 ps (an
+// eighth of a coarse step at 80 ppm a code). A retake at the same code would sit at the same
+// boundary. The extra 4 codes keep every replacement off the other pairs' codes at N = 16,
+// where four steps of 8 N would be a multiple of 64. Up to four pairs are replaced, so
+// TDC_NORM takes at most 20 pairs (80 cycles) and fails at a fifth straddling pair, when 16
+// clean pairs can no longer be had.
 //
 // The phase slopes s1 at code 256 and s2 at code 768 give N*g*r = (s1 - s2) / 512 without
 // knowing N, g or r separately, so beta = K / (N*g*r) = 512 * K / (s1 - s2).
@@ -54,7 +63,7 @@ module normalise (
     localparam logic [5:0]  J_SAT   = 6'd25;        // 0.8 of a 32-cell range
     localparam int          READS   = 12;           // readings a code before giving up
     localparam int          SHIFTS  = 3;
-    localparam int          PAIRS   = 8;            // clean pairs for R and r
+    localparam int          PAIRS   = 16;           // clean pairs for R and r
     localparam int          REPLACE = 4;            // straddling pairs replaced before FAIL
     localparam logic signed [13:0] D0_LOW  = 14'sd102;
     localparam logic signed [13:0] D0_HIGH = 14'sd921;
@@ -69,13 +78,13 @@ module normalise (
 
     logic        due;                    // a reading on this edge
     logic        second;                 // the pair's second reading, tap_prev
-    logic [2:0]  clean;                  // clean pairs so far
+    logic [3:0]  clean;                  // clean pairs so far
     logic [2:0]  drops;                  // straddling pairs dropped
     logic [5:0]  j_prev;
     logic [4:0]  f_prev;
-    logic [8:0]  sum_j;
-    logic [8:0]  sum_f;
-    logic signed [8:0] sum_d;
+    logic [9:0]  sum_j;
+    logic [9:0]  sum_f;
+    logic signed [9:0] sum_d;
     logic        bad;
 
     logic        ci;                     // 0: code 256, 1: code 768
@@ -117,13 +126,13 @@ module normalise (
     divider #(.QW(24), .DW(24)) u_div_g (
         .clk, .rst_n, .start (div_gain_start), .num (g_num), .den (g_den), .q (g_q), .done (g_done));
 
-    // R in UQ5.8 from eight differences, r in UQ12.8 from eight periods less the bias of 3
+    // R in UQ5.8 from 16 differences, r in UQ12.8 from 16 periods less the bias of 3
     logic [12:0] r_cf_new;
     logic [23:0] period_sum;
     logic [19:0] r_new;
-    assign r_cf_new   = 13'($unsigned(sum_d)) << 5;
+    assign r_cf_new   = 13'($unsigned(sum_d)) << 4;
     assign period_sum = 24'(sum_j) * 24'(r_cf_new) + (24'(sum_f) << 8);
-    assign r_new      = 20'(period_sum >> 3) - 20'd768;
+    assign r_new      = 20'(period_sum >> 4) - 20'd768;
 
     // D0 from the two slopes, signed, before clamping to the code range
     logic signed [13:0] d0_full;
@@ -145,10 +154,10 @@ module normalise (
     logic [5:0] bands_moved;
     assign bands_moved = (bands == 6'd0) ? 6'd1 : bands;
 
-    // replacement pair, up from the lower four pairs and down from the upper four
+    // replacement pair, up from the lower eight pairs and down from the upper eight
     logic [9:0] replace_step, replace_code;
-    assign replace_step = 10'(n_div) * 10'd7;
-    assign replace_code = clean[2] ? code - replace_step : code + replace_step;
+    assign replace_step = {2'b00, n_div, 3'd4};
+    assign replace_code = clean[3] ? code - replace_step : code + replace_step;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -183,7 +192,7 @@ module normalise (
                         due <= 1'b0; second <= 1'b0; clean <= '0; drops <= '0;
                         sum_j <= '0; sum_f <= '0; sum_d <= '0; bad <= 1'b0;
                         fail <= 1'b0;
-                        cal <= 1'b1; code <= 10'd64; tap_prev <= 1'b0; arm_cycle <= 1'b1;
+                        cal <= 1'b1; code <= 10'd32; tap_prev <= 1'b0; arm_cycle <= 1'b1;
                         step <= T_SLOT;
                     end else if (start_dco) begin
                         ci <= 1'b0; fail <= 1'b0; jump <= '0; lone <= 1'b0;
@@ -197,7 +206,7 @@ module normalise (
                 end
 
                 // ---- TDC_NORM: pairs of two-cycle slots, a reading in each slot's second ---
-                // Pair k of the eight reads at code 64 + 128 k, first at tap j+m, then at
+                // Pair k of the 16 reads at code 32 + 64 k, first at tap j+m, then at
                 // tap_prev. Only clean pairs are summed.
                 T_SLOT: begin
                     due <= !due;
@@ -224,18 +233,18 @@ module normalise (
                             arm_cycle <= 1'b1;
                         end
                     end else begin
-                        sum_j  <= sum_j + 9'(j_prev);
-                        sum_f  <= sum_f + 9'(f_prev);
-                        sum_d  <= sum_d + 9'($signed({1'b0, f})) - 9'($signed({1'b0, f_prev}));
+                        sum_j  <= sum_j + 10'(j_prev);
+                        sum_f  <= sum_f + 10'(f_prev);
+                        sum_d  <= sum_d + 10'($signed({1'b0, f})) - 10'($signed({1'b0, f_prev}));
                         if (f <= f_prev || f >= 5'd24) bad <= 1'b1;
                         second   <= 1'b0;
                         tap_prev <= 1'b0;
-                        clean    <= clean + 3'd1;
-                        if (clean == 3'(PAIRS - 1)) begin
+                        clean    <= clean + 4'd1;
+                        if (clean == 4'(PAIRS - 1)) begin
                             cal  <= 1'b0;
                             step <= T_END;
                         end else begin
-                            code      <= 10'd64 + {clean + 3'd1, 7'd0};
+                            code      <= 10'd32 + {clean + 4'd1, 6'd0};
                             arm_cycle <= 1'b1;
                         end
                     end
@@ -245,7 +254,7 @@ module normalise (
                 T_END: begin
                     r_cf  <= r_cf_new;
                     r_tdc <= r_new;
-                    fail  <= bad || sum_d < 9'sd32 || sum_d > 9'sd128
+                    fail  <= bad || sum_d < 10'sd64 || sum_d > 10'sd256
                              || r_new < 20'd10240 || r_new > 20'd102400;
                     step  <= D_END;
                 end

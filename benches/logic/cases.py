@@ -495,7 +495,12 @@ async def gain_spread(dut):
 # --------------------------------------------------------------------------------------------
 # end bands and calibration pairs
 # --------------------------------------------------------------------------------------------
-REPLACE_CODES = 7        # codes a unit of N between a straddling pair and its replacement
+PAIR_CODES = tuple(32 + 64 * k for k in range(16))
+
+
+def replace_step(n):
+    """Codes between a straddling pair and its replacement at n times the reference."""
+    return 8 * n + 4
 
 
 def searched_band(loop, since):
@@ -570,10 +575,10 @@ async def end_band_0_d0_high(dut):
 
 
 def straddle_plant():
-    """The typical DCO 0.7% slow, so that in band 9 the pair at code 192 reads a period 0.1 ps
-    short of twelve coarse steps, and from that pair's second reading on every calibration
-    period 0.2 ps longer."""
-    band, code, margin = 9, 192, 0.1e-12
+    """The typical DCO so scaled that in band 9 the pair at code 96 reads a period 0.1 ps short
+    of twelve coarse steps, and from that pair's second reading on every calibration period
+    0.2 ps longer."""
+    band, code, margin = 9, PAIR_CODES[1], 0.1e-12
     period = 1 / plants.TT.dco_frequency(band, code)
     boundary = 12 * plants.TT.tau_c
     params = plants.scaled_dco(plants.TT, period / (boundary - margin))
@@ -583,7 +588,7 @@ def straddle_plant():
 @cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
 async def tdc_straddle(dut):
     """A calibration period that crosses a coarse boundary between one pair's readings: the
-    pair is replaced 7 N codes up and the loop locks."""
+    pair is replaced 8 N + 4 codes up and the loop locks."""
     params, band, code = straddle_plant()
     rec = Record("tdc_straddle", dut._log)
     loop = Loop(dut, params, rec)
@@ -597,9 +602,10 @@ async def tdc_straddle(dut):
     straddles = [p for p in pairs if p[1] != p[2]]
     rec.check([p[0] for p in straddles] == [code], f"one pair straddles, at code {code}",
               f"pairs {pairs}")
-    replaced = code + REPLACE_CODES * 16
-    rec.check(len(pairs) == 9 and pairs[2][0] == replaced and pairs[3][0] == 320,
-              f"replaced at code {replaced}, then code 320", f"codes {[p[0] for p in pairs]}")
+    replaced = code + replace_step(16)
+    rec.check(len(pairs) == 17 and pairs[2][0] == replaced and pairs[3][0] == PAIR_CODES[2],
+              f"replaced at code {replaced}, then code {PAIR_CODES[2]}",
+              f"codes {[p[0] for p in pairs]}")
     drops = int(dut.u_seq.u_norm.drops.value)
     rec.check(drops == 1, "TDC_NORM dropped one pair", f"drops {drops}")
     rec.figure("straddles", len(straddles))
@@ -628,9 +634,8 @@ async def tdc_four_straddles(dut):
     loop, rec = await pulled_pairs(dut, "tdc_four_straddles", 4)
     k = await reach_lock(loop, rec)
     pairs = cal_pairs(loop, loop.release)
-    step = REPLACE_CODES * 16
-    codes = [64 + step * i for i in range(5)] + [192 + 128 * i for i in range(7)]
-    rec.check([p[0] for p in pairs] == codes, "pair 0 replaced four times, 7 N codes apart",
+    codes = [PAIR_CODES[0] + replace_step(16) * i for i in range(5)] + list(PAIR_CODES[1:])
+    rec.check([p[0] for p in pairs] == codes, "pair 0 replaced four times, 8 N + 4 codes apart",
               f"codes {[p[0] for p in pairs]}")
     cycles = tdc_norm_cycles(loop, loop.release)
     rec.figure("tdc_norm_cycles", cycles)
@@ -644,7 +649,7 @@ async def tdc_four_straddles(dut):
 
 @cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
 async def tdc_five_straddles(dut):
-    """The first five calibration pairs straddle: eight clean pairs can't be had, FAIL."""
+    """The first five calibration pairs straddle: 16 clean pairs can't be had, FAIL."""
     loop, rec = await pulled_pairs(dut, "tdc_five_straddles", 5)
     await reach_fail(loop, rec, "five straddles")
     failed = loop.first(loop.release, lambda r: r["state"] == FAIL)

@@ -8,8 +8,8 @@
 // read within 0.25 LSB and 2 %.
 //
 // With +flips=M the second reading of each of the first M pairs taken reads one coarse count
-// more, as if the period crossed a boundary. Each such pair must be replaced 7 N = 112 codes
-// further up, eight clean pairs must follow, and a fifth flip must end in fail.
+// more, as if the period crossed a boundary. Each such pair must be replaced 8 N + 4 = 132
+// codes further up, 16 clean pairs must follow, and a fifth flip must end in fail.
 `timescale 1ps/1ps
 module tb_tdc_norm;
     logic               clk = 0, rst_n = 0, start = 0;
@@ -25,7 +25,7 @@ module tb_tdc_norm;
     logic [31:0]        g;
     real                rcf, period, p, res, r_read, rcf_read, p_mean;
     integer             expect_fail, jj, flips = 0, pairs = 0, cycles = 0;
-    integer             codes [0:15];
+    integer             codes [0:31];
 
     normalise dut (.clk, .rst_n, .start_tdc (start), .start_dco (1'b0), .start_gains (1'b0),
                    .abort (1'b0), .n_div (5'd16), .e, .j, .f, .code, .cal, .arm_cycle, .tap_prev,
@@ -42,7 +42,7 @@ module tb_tdc_norm;
         res = p - jj * rcf;
         if (tap_prev && !dut.due && pairs < flips) jj = jj + 1;
         if (dut.due && dut.second) begin
-            if (pairs < 16) codes[pairs] = code;
+            if (pairs < 32) codes[pairs] = code;
             pairs = pairs + 1;
         end
         if (cal) cycles = cycles + 1;
@@ -56,26 +56,27 @@ module tb_tdc_norm;
                       $value$plusargs("expect_fail=%d", expect_fail));
         void'($value$plusargs("flips=%d", flips));
         release_and_start();
-        wait_done(80);
-        check(done === 1'b1, "no done within 80 cycles");
+        wait_done(120);
+        check(done === 1'b1, "no done within 120 cycles");
         #10;
         r_read = r_tdc / 256.0;
         rcf_read = r_cf / 256.0;
-        // mean period over the eight codes read, 64 + 128 k
+        // mean period over the 16 codes read, 32 + 64 k
         p_mean = 0.0;
-        for (int k = 0; k < 8; k++) p_mean += period * (1.0 - 0.1 * (64.0 + 128.0 * k - 512.0) / 1024.0) / 8.0;
+        for (int k = 0; k < 16; k++)
+            p_mean += period * (1.0 - 0.1 * (32.0 + 64.0 * k - 512.0) / 1024.0) / 16.0;
         $display("r %0.3f R %0.3f (expected %0.3f, %0.3f) fail %b", r_read, rcf_read, p_mean, rcf, fail);
         $display("pairs %0d, cycles with cal %0d", pairs, cycles);
         check(fail === 1'(expect_fail), $sformatf("fail = %b, expected %0d", fail, expect_fail));
 
         // replacements
         if (flips <= 4) begin
-            check(pairs == 8 + flips, $sformatf("%0d pairs, expected %0d", pairs, 8 + flips));
+            check(pairs == 16 + flips, $sformatf("%0d pairs, expected %0d", pairs, 16 + flips));
             for (int k = 0; k <= flips; k++)
-                check(codes[k] == 64 + 112 * k, $sformatf("pair %0d at code %0d", k, codes[k]));
-            check(codes[flips + 1] == 192, $sformatf("pair after the replacements at code %0d",
-                                                     codes[flips + 1]));
-            check(cycles == 32 + 4 * flips, $sformatf("%0d cycles with cal", cycles));
+                check(codes[k] == 32 + 132 * k, $sformatf("pair %0d at code %0d", k, codes[k]));
+            check(codes[flips + 1] == 96, $sformatf("pair after the replacements at code %0d",
+                                                    codes[flips + 1]));
+            check(cycles == 64 + 4 * flips, $sformatf("%0d cycles with cal", cycles));
         end else begin
             check(pairs == 5, $sformatf("%0d pairs before the fifth flip's fail", pairs));
         end
