@@ -7,11 +7,11 @@
 // residue by one coarse step and keeps the Vernier off its low end.
 //
 // Without noise the two readings of a pair share their rounding, so a pair's difference is
-// off only where period noise moves one reading across a fine code edge. At 0.2 ps rms a
-// reading that happens in about one pair in fourteen, by one LSB either way. Eight pairs left
-// R about 1.2 % rms off (2.8 % in the worst of 32 calibrations) against its 1 % share of K's
-// 8 %, and 16 pairs bring it to about 0.8 % rms at 32 more cycles. Reading the second tap twice
-// does worse for the same cycles, because the first reading's noise is then never averaged.
+// off only where period noise moves one reading across a fine code edge. At 0.2 ps rms that
+// happens in about one pair in fourteen, by one LSB either way. Eight pairs left R up to 2.8 %
+// off (0.9 % rms) against its 1 % share of K's 8 %, and 16 pairs bring that to 1.4 % (0.8 %
+// rms) at 32 more cycles. Reading each pair's second tap twice does worse for the same cycles,
+// because the first reading's noise is then averaged over fewer readings.
 //
 // A pair whose coarse count changes between its two readings had a period within noise of a
 // coarse boundary. It is dropped and replaced by a pair 8 N + 4 codes further on, up from the

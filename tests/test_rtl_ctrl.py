@@ -131,21 +131,29 @@ def test_tdc_norm_planted(tmp_path, rcf, r, fail):
 
 
 # a pair whose coarse count changes is replaced, up to four times; a fifth fails
-@pytest.mark.parametrize("flips, fail", [(1, 0), (2, 0), (4, 0), (5, 1)])
-def test_tdc_norm_replaced_pairs(tmp_path, flips, fail):
+# flips, first flipped pair, N, fail
+REPLACED = [(1, 0, 16, 0), (2, 0, 16, 0), (4, 0, 16, 0), (5, 0, 16, 1), (4, 7, 16, 0),
+            (4, 8, 16, 0), (4, 15, 16, 0), (4, 0, 10, 0), (4, 15, 13, 0), (5, 12, 10, 1)]
+
+
+def replaced_args(flips, flip_at, n, fail):
+    return ["+rcf=8.5", "+r=110", f"+flips={flips}", f"+flip_at={flip_at}", f"+n={n}",
+            f"+expect_fail={fail}"]
+
+
+@pytest.mark.parametrize("flips, flip_at, n, fail", REPLACED)
+def test_tdc_norm_replaced_pairs(tmp_path, flips, flip_at, n, fail):
     vvp_file = bench(tmp_path, "tb_tdc_norm", ["rtl/divider.sv", "rtl/normalise.sv"])
-    rc, out = run_vvp(vvp_file, ["+rcf=8.5", "+r=110", f"+flips={flips}",
-                                 f"+expect_fail={fail}"])
+    rc, out = run_vvp(vvp_file, replaced_args(flips, flip_at, n, fail))
     print(out.splitlines()[:2])
     assert passed("tb_tdc_norm", rc, out), out
 
 
-@pytest.mark.parametrize("flips, fail", [(1, 1), (4, 1), (5, 0)])
-def test_tdc_norm_replaced_pairs_planted(tmp_path, flips, fail):
+@pytest.mark.parametrize("flips, flip_at, n, fail", [(1, 0, 16, 1), (4, 0, 16, 1), (5, 0, 16, 0),
+                                                     (4, 8, 16, 1)])
+def test_tdc_norm_replaced_pairs_planted(tmp_path, flips, flip_at, n, fail):
     vvp_file = bench(tmp_path, "tb_tdc_norm", ["rtl/divider.sv", "rtl/normalise.sv"])
-    assert not passed("tb_tdc_norm", *run_vvp(vvp_file, ["+rcf=8.5", "+r=110",
-                                                         f"+flips={flips}",
-                                                         f"+expect_fail={fail}"]))
+    assert not passed("tb_tdc_norm", *run_vvp(vvp_file, replaced_args(flips, flip_at, n, fail)))
 
 
 # ---- DCO normalisation: D0 and the band jump at N = 16 (352 codes a band) -------------------
