@@ -495,7 +495,7 @@ async def gain_spread(dut):
 # --------------------------------------------------------------------------------------------
 # end bands and calibration pairs
 # --------------------------------------------------------------------------------------------
-PAIR_CODES = tuple(32 + 64 * k for k in range(16))
+PAIR_CODES = tuple(32 + 64 * k for k in range(16))      # codes of the calibration pairs
 
 
 def replace_step(n):
