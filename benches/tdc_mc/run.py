@@ -254,8 +254,8 @@ def settled_state(circuit, folder, name):
 # - The selects, tap_prev, the latches' clock and the strobe are settled before the edges, as
 #   the selector's timing requires. The count's own switching point is not simulated, since it
 #   moves where the step falls, not how wide it is.
-# - R is taken as its mean, the added delay over the seed's LSB. TDC_NORM's mean of eight whole
-#   code differences scatters about it by up to about 1/8 code with where its residues fall.
+# - R is taken as its mean, the added delay over the seed's LSB. TDC_NORM's mean of sixteen whole
+#   code differences scatters about it by up to about 1/16 code with where its residues fall.
 # - The Vernier is taken as uniform at the seed's LSB across the boundary. Its own code widths
 #   are in the Vernier's figures.
 M = 4                          # res_a = tap[j + M]
