@@ -1,8 +1,9 @@
 # ============================================================================================
 # slot.py: a deck bench waits here for a simulation slot
 # ============================================================================================
-# Called from the first line of a deck's control block: `shell python3 $ROOT/benches/slot.py 2`.
-# A failure here only leaves the run unqueued, so it is printed and the deck goes on.
+# Called from the first line of a deck's control block as `shell python3 $ROOT/benches/slot.py 2`
+# (1 for the tdc deck, which is served last). A failure here only leaves the run unqueued, so it
+# is printed and the deck goes on.
 import os
 import sys
 

@@ -7,8 +7,8 @@ from angletick import slots
 
 
 @pytest.fixture(autouse=True)
-def own_slot_room(tmp_path_factory, monkeypatch):
+def unthrottled(monkeypatch):
     # The unit tests run beside `signoff run`; their few small decks would otherwise wait behind
-    # every queued bench run.
-    monkeypatch.setattr(slots, "ROOM", tmp_path_factory.mktemp("slots"))
-    monkeypatch.setenv("ANGLETICK_SIM_CAP", "100000")
+    # every queued bench run. The slot tests name their own rooms.
+    monkeypatch.setattr(slots, "where", lambda: None)
+    monkeypatch.delenv("ANGLETICK_SLOTS", raising=False)
