@@ -7,8 +7,14 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 RTL := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/loop_core.sv
 
-.PHONY: setup python netlist cosim cosim-demo synth-check test unit signoff crossings lock-plot model-plots clean regs-gen synth-ctrl
+.PHONY: setup python netlist cosim cosim-demo synth-check test unit signoff lock crossings lock-plot model-plots clean regs-gen synth-ctrl
 setup: python netlist cosim
+
+# Every ngspice run of the benches waits for a simulation slot (angletick/slots.py). The slots'
+# state stays in this checkout's build folder; a setting in the environment is kept.
+ANGLETICK_SLOTS ?= $(CURDIR)/build/slots
+export ANGLETICK_SLOTS
+COMMIT := $(shell git describe --always --dirty 2>/dev/null || echo 'no git')
 
 # the project's package and every package its tests, benches and plots import
 python:
@@ -57,17 +63,33 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym xschem/
 unit:
 	$(PY) -m pytest -q tests
 
-# Every run starts at once. signoff starts runs in the order of the specification's rows, which
-# puts the loop bench, the long pole, behind the deck benches; instead every ngspice run of the
-# benches waits for one of the simulation slots (angletick/slots.py), the loop bench's first.
+# Every run starts at once, and signoff starts them in the order of the specification's rows,
+# which puts the loop bench, the long pole, behind the deck benches. The slots serve ff's loop
+# chain first and the tdc deck last instead.
 SIGNOFF_JOBS ?= 32
 signoff: netlist
 	signoff run -j $(SIGNOFF_JOBS) signoff/pll.toml
 
 # the unit tests beside the sign-off run, since their Yosys and d_cosim cases take minutes of
 # one core; either failing fails the target
-test:
+test: setup
 	$(MAKE) --no-print-directory -j2 unit signoff
+
+# ---- main job: the loop locking at tt ---------------------------------------------------------
+# The loop bench alone at tt (block measurements, calibration, runs (a) and (b)), its rows and
+# figures, and run (a)'s lock plot from this run. A missed row or a failed run still prints what
+# there is, then fails the target.
+LOCK_OUT := build/lock
+LOCK_FIGURES := locked|static_phase_error_ps|ref_spur_dbc|model_error_pct|a_[a-z0-9_]+|b_[a-z0-9_]+
+lock: setup
+	@status=0; \
+	signoff sim -j 1 signoff/pll.toml loop --corner tt --out $(LOCK_OUT) || status=$$?; \
+	echo "== loop bench at tt, schematic, commit $(COMMIT) ($(LOCK_OUT))"; \
+	cat $(LOCK_OUT)/spec/table.md || status=1; \
+	grep -E '^($(LOCK_FIGURES)) = ' $(LOCK_OUT)/spec/loop/tt/command.log || status=1; \
+	$(PY) benches/plot_loop.py $(LOCK_OUT)/spec/loop/tt/a/a_cycles.txt doc/img/loop_a_lock.png \
+	  "loop bench at tt, make lock, commit $(COMMIT)" && echo "drawn: doc/img/loop_a_lock.png" || status=1; \
+	exit $$status
 
 # ---- crossings ------------------------------------------------------------------------------
 # Each block's shortest bench once at the crossings of the corners, outside CI (about 1 CPU-h).
@@ -88,9 +110,9 @@ build/crossings/%.rc:
 
 # run (a)'s lock transient from the last `signoff run` at tt
 LOCK_RUN ?= build/signoff/pll/spec/loop/tt/a/a_cycles.txt
+LOCK_RUN_NAME ?= loop bench at tt, signoff run, commit $(COMMIT)
 lock-plot:
-	$(PY) -m pip install -q --disable-pip-version-check -e '.[plot]'
-	$(PY) benches/plot_loop.py $(LOCK_RUN) doc/img/loop_a_lock.png "$(LOCK_CAPTION)"
+	$(PY) benches/plot_loop.py $(LOCK_RUN) doc/img/loop_a_lock.png "$(LOCK_RUN_NAME)"
 
 # tuning curves and phase noise of a model run: make model-plots MODEL_RUN=folder MODEL_CAPTION="..."
 model-plots:
