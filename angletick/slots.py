@@ -216,7 +216,16 @@ def admit(start=None, priority: int = None, waiting_pid: int = 0, room: Path = N
         ticket.unlink(missing_ok=True)
 
 
-def wait_deck(priority: int, delay: float = None) -> int:
+def admitted(pid: int, room: Path, proc: str = "/proc") -> bool:
+    """Whether the run of this pid already holds a slot of the room."""
+    (room / "run").mkdir(parents=True, exist_ok=True)
+    with open(room / "lock", "a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        path = room / "run" / str(pid)
+        return path.exists() and live(path, proc)
+
+
+def wait_deck(priority: int, delay: float = None, proc: str = "/proc") -> int:
     """A deck bench's ngspice, idle in its `shell` line, waits for its slot; returns its pid.
     Every sign-off run starts at once, and a deck reaches its control block before the command
     benches have asked for their first runs, so a deck first waits `delay` seconds, which leaves
@@ -224,6 +233,11 @@ def wait_deck(priority: int, delay: float = None) -> int:
     from angletick.bench_cpu import ngspice_cpu
 
     pid, _ = ngspice_cpu()
+    room = where()
+    # A command bench that runs a block's deck (the loop bench's divider measurement) has
+    # already taken the slot for it; queueing again would hold that slot idle.
+    if room is None or admitted(pid, room, proc):
+        return pid
     time.sleep(DECK_DELAY_S if delay is None else delay)
-    admit(None, priority, waiting_pid=pid, deck=True)
+    admit(None, priority, waiting_pid=pid, room=room, proc=proc, deck=True)
     return pid

@@ -184,6 +184,43 @@ def test_waiting_deck_recorded_by_its_ngspice(tmp_path, proc):
     assert slots.running(room, str(proc)) == 1
 
 
+def test_deck_run_by_a_command_bench_does_not_queue_again(tmp_path, proc, monkeypatch):
+    from angletick import bench_cpu
+
+    fake_proc(proc, {42: ("ngspice", "S", 4200), 10: ("ngspice", "R", 500)})
+    room = room_with(tmp_path)
+    record(room, 42, 4200)
+    record(room, 10, 500)
+    (room / "wait" / slots.ticket_name(slots.RANK_LOOP_FF, ME)).write_text(f"{ME} {MY_START}\n")
+    monkeypatch.setenv("ANGLETICK_SIM_CAP", "1")
+    monkeypatch.setattr(bench_cpu, "ngspice_cpu", lambda: (42, 1.0))
+    monkeypatch.setattr(slots, "where", lambda: room)
+    t0 = time.time()
+    assert slots.wait_deck(2, delay=5, proc=str(proc)) == 42
+    assert time.time() - t0 < 1
+
+
+def test_deck_waits_its_turn(tmp_path, proc, monkeypatch):
+    from angletick import bench_cpu
+
+    monkeypatch.setattr(slots, "POLL_S", 0.05)
+    monkeypatch.setenv("ANGLETICK_SIM_CAP", "1")
+    fake_proc(proc, {42: ("ngspice", "S", 4200), 10: ("ngspice", "R", 500)})
+    room = room_with(tmp_path)
+    record(room, 10, 500)
+    monkeypatch.setattr(bench_cpu, "ngspice_cpu", lambda: (42, 1.0))
+    monkeypatch.setattr(slots, "where", lambda: room)
+    done = []
+    t = threading.Thread(target=lambda: done.append(slots.wait_deck(2, delay=0, proc=str(proc))))
+    t.start()
+    time.sleep(0.3)
+    assert done == []
+    end(proc, 10)
+    t.join(timeout=5)
+    assert done == [42]
+    assert slots.running(room, str(proc)) == 1
+
+
 def test_room_from_environment(monkeypatch, tmp_path):
     monkeypatch.setenv("ANGLETICK_SLOTS", str(tmp_path / "r"))
     assert room_of_run() == tmp_path / "r"
