@@ -26,9 +26,8 @@ class SlotError(RuntimeError):
 # --------------------------------------------------------------------------------------------
 # order of service
 # --------------------------------------------------------------------------------------------
-# ff's chain is CI's long pole: its block measurements, calibration and run (b) go first. The
-# block measurements that the model bench makes for the loop bench of its corner count as the
-# loop bench's (calibration.SHARED_PRIORITY).
+# ff's chain is CI's long pole, so its block measurements, calibration and run (b) go first.
+# Block measurements that another bench makes for the loop bench declare the loop's priority.
 RANK_LOOP_FF = 5
 RANK_LOOP    = 4
 RANK_MODEL   = 3
