@@ -1,46 +1,24 @@
 * outbuf bench: output buffer into the 40 fF root-driver input, transistors
 * ----------------------------------------------------------------------------------------------
-* outbuf.sp  output buffer at 4.0 GHz, enable and disable
+* outbuf.sp  output buffer at 4.0 GHz, gating and the ring's stop
 * ----------------------------------------------------------------------------------------------
-* ckv comes from the transistor DCO near 4.0 GHz, so its swing (0..vr at the ring) and edges are
-* the real ones. oe comes through a kit BUFx2 and is asynchronous to ckv (the DCO's phase is its
-* own), so enable and disable fall anywhere in a ckv cycle. The buffer has its own supply (vdo), so
-* power_mw is its own, load charging included.
-*
-* Windows: oe high from 2.33 ns (the DCO has started by 1.1 ns) to 5.41 ns. duty_pct, slew_ps
-* (20-80% rise) and f_clk_ghz over four cycles from 3.6 ns, power_mw over eight cycles from
-* 3.35 ns. benches/outbuf_post.py reads outbuf_wave.txt for edges_off and runt.
-*
-* The DAC's mirror gates sit on a 200 pF filter that the DAC keeps charged while en is low, so the
-* run starts with the filter at its settled voltage, found as the dco bench finds it: a 300 ns
-* pilot with en low and the filter capacitor at 1 fF, then 1 ns with it charged, which corrects
-* for the charge that the start puts on vbp. The supplies are on from t = 0 and every run uses uic.
-*
-* Step: 2 ps at most. A measure that fails voids the run, so no figure stands on an old value.
-* cpu_s is this ngspice process's CPU time from /proc, printed by outbuf_post.py from the
-* "ngspice cpu" line; this ngspice's rusage reports elapsed time only.
 
 * With the supplies on at t = 0 and every node at 0 V, the default abstol and chgtol stopped the
 * pilot at ff on "timestep too small" (node vref) within 50 ps; the loop bench's ring settings run.
 .option abstol=1e-10 chgtol=1e-17
 .param enon=1
+
+* supplies, the buffer's own for power_mw
 Vdd vdd 0 {vdd}
 Vdo vdo 0 {vdd}
 
-* clock: the DCO near 4.0 GHz
-* Band and fine code start from the DCO bench's tuning table, 4.0 GHz nearest the middle of a
-* band's fine span: tt band 12 code 530, ss band 4 code 346, ff band 25 code 518, told apart by
-* the supply (set in .control). Away from these corners (the crossings of temperature, supply and
-* passives) the clock can land outside 3.9..4.1 GHz. The run is then made again at a band and
-* code taken from the reading, at most three more times, and outside that window no figure is
-* printed. Each bit is tied through 1 kohm (a kit x2 buffer's output resistance) and 1 fF.
+* clock: the DCO, ring and DAC, near 4.0 GHz
+* Its phase is its own, so oe and en fall anywhere in a ckv cycle. Each code bit is tied through
+* 1 kohm (a kit x2 buffer's output resistance) and 1 fF.
 .include $ROOT/spice/dco.sp
 .param bsel=12 fsel=530
 .func bitof(x, k) {floor(x/pow(2, k)) - 2*floor(x/pow(2, k+1))}
 Xdco f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 b5 b4 b3 b2 b1 b0 en ckv vdd 0 dco
-Renu en vdd {enon > 0.5 ? 1k : 1e9}
-Rend en 0 {enon > 0.5 ? 1e9 : 1k}
-Cen en 0 '1f*wire*cscale'
 Cckv ckv 0 '1f*wire*cscale'
 Rbu0 b0 vdd {bitof(bsel,0) > 0.5 ? 1k : 1e9}
 Rbd0 b0 0 {bitof(bsel,0) > 0.5 ? 1e9 : 1k}
@@ -91,21 +69,33 @@ Rfu9 f9 vdd {bitof(fsel,9) > 0.5 ? 1k : 1e9}
 Rfd9 f9 0 {bitof(fsel,9) > 0.5 ? 1e9 : 1k}
 Cf9 f9 0 '1f*wire*cscale'
 
-* oe: low, high, low, through a kit buffer
+* oe and en from the logic, through kit buffers
+* The DCO has started by 1.1 ns. en falls 8 ns after oe, the sequencer's GATE_WAIT of two
+* reference cycles, so the ring stops after the gate has closed.
 Voe oes0 0 pwl(0 0 2.33n 0 2.345n {vdd} 5.41n {vdd} 5.425n 0)
 Roe oes0 oes '200*rscale'
 Coes oes 0 '0.15f*wire*cscale'
 Xoe 0 vdd oes oe BUFx2_ASAP7_75t_R
 Coe oe 0 '1f*wire*cscale'
+Ven ens0 0 pwl(0 {enon*vdd} 13.41n {enon*vdd} 13.425n 0)
+Ren ens0 ens '200*rscale'
+Cens ens 0 '0.15f*wire*cscale'
+Xen 0 vdd ens en BUFx2_ASAP7_75t_R
+Cen en 0 '1f*wire*cscale'
 
+* buffer and load
 Xdut ckv oe clk_out vdo 0 outbuf
 Cload clk_out 0 '40f*cscale'
 Cwire clk_out 0 '1f*wire*cscale'
 
 .control
-* wait for a simulation slot (benches/slot.py)
 shell python3 $ROOT/benches/slot.py 2
+
 * ---- filter's settled voltage, en low
+* The DAC's mirror gates sit on a 200 pF filter that the DAC keeps charged while en is low, so
+* the run starts with the filter settled, found as the dco bench finds it: a 300 ns pilot with
+* the capacitor at 1 fF, then 1 ns with it charged, which corrects for the charge that the
+* start puts on vbp.
 let nbad = 0
 let vbpset = -1
 let vcf = -1
@@ -130,6 +120,7 @@ end
 echo "filter_v = $&vcf"
 
 * ---- DCO codes, first guess by supply
+* From the dco bench's tuning table, 4.0 GHz nearest the middle of a band's fine span.
 let band = 12
 let code = 530
 if vsupply < 0.68
@@ -142,9 +133,12 @@ if vsupply > 0.72
 end
 
 * ---- run, again at new codes while the clock is outside 3.9..4.1 GHz
-* The next codes come from f = a (1 + span code/1023) / (kband + band), the ring's fixed
-* capacitance being about kband = 25 band steps and the fine span about 8% (dco bench, schematic,
-* at the crossings: 22 to 29 and 7.5 to 8.4%); a is taken again from each reading.
+* Away from the corners (the crossings of temperature, supply and passives) the first codes can
+* miss, so at most three more runs are made, and outside that window no figure is printed. The
+* next codes come from f = a (1 + span code/1023) / (kband + band), the ring's fixed capacitance
+* being about kband = 25 band steps and the fine span about 8% (dco bench, schematic, at the
+* crossings: 22 to 29 and 7.5 to 8.4%); a is taken again from each reading. The step is 2 ps at
+* most throughout.
 let kband = 25
 let span = 0.08
 let tries = 0
@@ -155,7 +149,9 @@ while tries < 4
   alterparam enon=1
   reset
   alter @c.xdco.xdac.cf[ic] = $&vcf
-  tran 1p 7.2n 0 2p uic
+  tran 1p 14.4n 0 2p uic
+
+  * duty, slew and frequency over four cycles from 3.6 ns, power over eight from 3.35 ns
   meas tran vsup avg v(vdo) from=3.35n to=5.35n > meas.log
   meas tran ido avg i(Vdo) from=3.35n to=5.35n > meas.log
   let half = vsup/2
@@ -196,10 +192,14 @@ while tries < 4
   end
   destroy all
 end
+
+* ---- figures
+* A measure that fails voids the run, so no figure stands on an old value. outbuf_post.py reads
+* the wave for the gating and the stop, and prints cpu_s from the "ngspice cpu" line.
 meas tran slew trig v(clk_out) val=$&v20 rise=1 td=$&f1 targ v(clk_out) val=$&v80 rise=1 td=$&f1 > meas.log
 set wr_singlescale
 set wr_vecnames
-wrdata outbuf_wave.txt v(clk_out) v(oe) v(ckv)
+wrdata outbuf_wave.txt v(clk_out) v(oe) v(ckv) v(en)
 let duty = 100*((f1-r1)+(f2-r2)+(f3-r3)+(f4-r4))/(r5-r1)
 let slewps = slew/1e-12
 let pmw = -ido*vsup*1e3
