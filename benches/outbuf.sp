@@ -149,7 +149,7 @@ while tries < 4
   alterparam enon=1
   reset
   alter @c.xdco.xdac.cf[ic] = $&vcf
-  tran 1p 14.4n 0 2p uic
+  tran 1p 15n 0 2p uic
 
   * duty, slew and frequency over four cycles from 3.6 ns, power over eight from 3.35 ns
   meas tran vsup avg v(vdo) from=3.35n to=5.35n > meas.log
