@@ -309,8 +309,8 @@ def run_main(tmp_path, vdd="0.7", log=TAIL):
         env.pop("SIGNOFF_VDD", None)
     else:
         env["SIGNOFF_VDD"] = vdd
-    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "outbuf_post.py")], env=env,
-                          capture_output=True, text=True)
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "outbuf_post.py")],
+                          env=env, capture_output=True, text=True)
 
 
 @pytest.fixture(scope="module")
@@ -397,6 +397,42 @@ def test_repeated_last_time_point_is_accepted_but_time_going_back_fails(tmp_path
     cols = (ts + [ts[-1] - 5e-12], clk + [clk[-1]], oe + [oe[-1]], ckv + [ckv[-1]], en + [en[-1]])
     write_wave(tmp_path / "outbuf_wave.txt", cols)
     assert run_main(tmp_path).returncode != 0
+
+
+# ---- en falling with oe, on transistors
+EN_FALL_PWL = "13.41n {enon*vdd} 13.425n 0"
+
+
+def en_with_oe(deck):
+    """The deck with en falling with oe, as the logic did before it waited for the gate."""
+    assert deck.count(EN_FALL_PWL) == 1
+    return deck.replace(EN_FALL_PWL, "5.41n {enon*vdd} 5.425n 0")
+
+
+def test_en_with_oe_leaves_clk_out_high_at_tt(tmp_path):
+    # At tt oe falls 2 ps after a ckv fall, too late for the retiming flop, so the gate passes
+    # one more pulse from the next ckv fall. The ring stops at that fall with ckv low, the gate's
+    # latch stays shut and clk_out rises and stays high. One transistor run, about 40 CPU-s.
+    with open(os.path.join(ROOT, "benches", "outbuf.sp")) as f:
+        (tmp_path / "outbuf_en_with_oe.sp").write_text(en_with_oe(f.read()))
+    with open(os.path.join(ROOT, "signoff", "pll.toml")) as f:
+        head = f.read().split("[[bench]]")[0]
+    config = tmp_path / "pll.toml"
+    config.write_text(head + '[[bench]]\nname = "outbuf"\ndeck = "%s"\n'
+                      'post = "python3 benches/outbuf_post.py"\n' % (tmp_path / "outbuf_en_with_oe.sp"))
+    env = dict(os.environ, ANGLETICK_SLOTS=str(tmp_path / "slots"))
+    command = ["signoff", "sim", "-j", "1", str(config), "outbuf", "--corner", "tt",
+               "--out", str(tmp_path / "run")]
+    subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
+    post = (tmp_path / "run" / "spec" / "outbuf" / "tt" / "post.log").read_text()
+    got = {}
+    for line in post.splitlines():
+        name, eq, value = line.partition(" = ")
+        if eq:
+            got[name] = float(value)
+    assert got["stop_wait_ns"] == pytest.approx(0.0, abs=0.05)
+    assert got["stop_rest_high"] == 1
+    assert got["edges_off"] == 0 and got["runt"] == 0
 
 
 # ---- CPU time
