@@ -70,8 +70,9 @@ Rfd9 f9 0 {bitof(fsel,9) > 0.5 ? 1e9 : 1k}
 Cf9 f9 0 '1f*wire*cscale'
 
 * oe and en from the logic, through kit buffers
-* The DCO has started by 1.1 ns. en falls 8 ns after oe, the sequencer's GATE_WAIT of two
-* reference cycles, so the ring stops after the gate has closed.
+* The DCO has started by 1.1 ns. en falls 8 ns after oe, the shortest wait that the logic
+* allows (GATE_WAIT, two reference cycles; the sequencer drops en on the third edge, 12 ns), so
+* the ring stops after the gate has closed.
 Voe oes0 0 pwl(0 0 2.33n 0 2.345n {vdd} 5.41n {vdd} 5.425n 0)
 Roe oes0 oes '200*rscale'
 Coes oes 0 '0.15f*wire*cscale'
