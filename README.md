@@ -17,18 +17,31 @@ item listed in `signoff/pending`.
 
 ## Set-up and test
 
-    make setup     # installs the Python package and its test extras, netlists the leaf cells,
-                   # compiles the loop logic
-    make test      # unit tests (pytest), then `signoff run signoff/pll.toml`, whole
+    make lock      # the loop locking at tt from a fresh checkout: its rows, figures and lock plot
+    make test      # unit tests (pytest) beside `signoff run signoff/pll.toml`, whole
 
-The tools themselves (ngspice, xschem, Icarus Verilog, Yosys, signoff) come with the design
-machine. `.ci/run` installs the apt packages it uses, runs the two commands above with an empty
-HOME, prints `signoff/pending`, the CI wall time and its CPU time. `make test` runs the unit
-tests beside `signoff run`, which starts all of its runs at once. Every ngspice run of the
-benches then waits for one of a fixed number of simulation slots (the cores and a quarter more;
-`ANGLETICK_SIM_CAP` sets another number), the loop bench's and the mismatch bench's runs first and the `tdc` bench's last,
-because a large deck costs up to three times its CPU time on an overloaded machine. The loop bench,
-the long pole, also raises its CPU priority where it may (as root in CI). Other targets: `make crossings` (each block's deck bench at the crossings of the corners,
+Both first do the set-up (`make setup`: the Python package and its test extras, the leaf cells'
+netlists, the loop logic). The tools themselves (ngspice, xschem, Icarus Verilog, Yosys, signoff)
+come with the design machine. `make lock` runs the loop bench alone at tt (`signoff sim
+signoff/pll.toml loop --corner tt --out build/lock`: block measurements, the model's calibration,
+runs (a) and (b)), prints the loop's rows with their limits and the figures of runs (a) and (b),
+and draws run (a)'s lock transient into `doc/img/loop_a_lock.png`. On a clean clone with an empty
+HOME and a fresh venv at `ANGLETICK_SIM_CAP=3` it took 41 min of wall time and 67 CPU-min, and
+met every loop row at tt (development run of 57970c7, schematic). `.ci/run` installs the apt
+packages it uses, runs `make test` with an empty HOME, and prints `signoff/pending`, the CI wall
+time and its CPU time.
+
+Every ngspice run of the benches waits for one of a fixed number of simulation slots (the cores
+and a quarter more; `ANGLETICK_SIM_CAP` sets another number), because a large deck costs up to
+three times its CPU time on an overloaded machine. The loop bench's runs at ff (its block
+measurements, calibration and run (b), the long pole) go first, then the loop bench at the other
+corners, the mismatch bench and the model bench, then the deck benches, and the `tdc` deck last.
+The slots' state is kept in `build/slots` (`ANGLETICK_SLOTS` names another folder); a bench run
+alone by `signoff sim` without it uses the folder `slots` in its own output. Only the runs
+admitted there are counted, and a run that died leaves nothing that can hold up the others. The
+loop bench also raises its CPU priority where it may (as root in CI).
+
+Other targets: `make crossings` (each block's deck bench at the crossings of the corners,
 outside CI, about 1 CPU-h; results in `doc/crossings.md`), `make cosim-demo`
 (the loop logic inside ngspice by d_cosim at tt, ss and ff), `make synth-check` and
 `make synth-ctrl` (Yosys on the loop logic and on the whole control logic), and `make regs-gen`
