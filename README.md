@@ -318,8 +318,22 @@ typical parameter set, scaled where a case needs another plant (each case says h
 16; calibrations that cannot succeed (DCO range, r below 40); loss of lock and recovery;
 registers with refused N = 9 and 17; R = 6 and 10; D0 at 90% with N = 10 (from the search and
 from lock); a fast plant with N = 14 and a count one low; the DCO 8% fast and 8% slow after the
-search; the divider's restart phase swept; K over R = 6..10 and DCO speeds 0.985..1.015. Every
-case also checks that `oe` is high only in LOCKED. These are model runs, not transistor runs.
+search; the divider's restart phase swept; K over R = 6..10 and DCO speeds 0.985..1.015; 4.0 GHz
+in band 0 alone (the slow-cold DCO), in band 63 alone, and in band 0 at 99% (FAIL); a calibration
+pair that straddles a coarse boundary, four straddles, and five (FAIL); 2 × 32 seeded runs with
+0.2 and 0.4 ps rms of period noise on the calibration readings; enable = 0 in lock and its
+relock; a soft reset, a short disable and a soft reset while disabled; cal_skip cleared in lock,
+then a soft reset that calibrates. The figures of the end-band, TDC_NORM, disable and override
+cases are printed beside them, as `CASE_FIGURE`. Every case also checks that `oe` is high only
+in LOCKED. These are model runs, not transistor runs.
+
+TDC_NORM takes R and r from 16 clean pairs at codes 32 + 64k. A pair whose coarse count changes
+between its two readings is dropped and replaced 8N + 4 codes nearer mid-band (about an eighth of
+a coarse step), at most four times, and a fifth straddle fails; TDC_NORM then takes at most 84
+cycles, and the worst lock in the logic bench is 1.204 µs. The band search can end on band 0 or
+63, and FAIL comes only when D0 is still outside 10..90% after DCO_NORM's confirmation there.
+`en` falls three reference cycles after `oe` and is low in reset, and the override registers take
+effect at the next pass through START.
 
 ## Faults
 
