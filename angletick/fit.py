@@ -130,14 +130,53 @@ def zero_code(sweep):
 
 
 # --------------------------------------------------------------------------------------------
+# latency
+# --------------------------------------------------------------------------------------------
+def clear_delay(ref_fall, clr_rise, clr_fall):
+    """The TDC clear's start after ref's falling edge at the pfd (s), from the three edges' times
+    in one run. The pulse must start after ref falls and end after it starts."""
+    fall, rise, end = (_finite(n, v) for n, v in (("ref_fall", ref_fall), ("clr_rise", clr_rise),
+                                                    ("clr_fall", clr_fall)))
+    if not fall < rise < end:
+        raise FitError(f"the clear pulse ({rise:.4g} to {end:.4g} s) does not follow ref's falling "
+                       f"edge ({fall:.4g} s)")
+    return rise - fall
+
+
+def code_delay(register, edges):
+    """The fine code's delay from the ref edge that clocks the register to the DAC's switches
+    (s): the register's own delay, which the logic's library gives, and the mean over `edges`
+    of the measured path from the register's output to the switch gate. `edges` holds a
+    (source, DAC input, switch gate) triple of times for each edge, rising and falling."""
+    register = _finite("register delay", register)
+    if register < 0:
+        raise FitError(f"register delay {register!r} is negative")
+    if len(edges) < 2:
+        raise FitError(f"the code path needs a rising and a falling edge, got {len(edges)}")
+    paths = []
+    for k, edge in enumerate(edges):
+        if len(edge) != 3:
+            raise FitError(f"code path edge {k}: {edge!r} is not (source, input, switch)")
+        source, inp, gate = (_finite(f"code path edge {k}", t) for t in edge)
+        if not source < inp < gate:
+            raise FitError(f"code path edge {k}: the DAC's input ({inp:.4g} s) and switch gate "
+                           f"({gate:.4g} s) do not follow the source ({source:.4g} s)")
+        paths.append(gate - source)
+    return register + float(np.mean(paths))
+
+
+# --------------------------------------------------------------------------------------------
 # parameters
 # --------------------------------------------------------------------------------------------
-def params(base, dco, tdc, div, pfd_div_delay):
+def params(base, dco, tdc, div, pfd_div_delay, latency):
     """A Params from `base` (the design's fixed figures) with the measured blocks: dco (codes,
-    rows), tdc from tdc_fit, div with delay, restart and f_max (s, s, Hz), and the interval at
-    the TDC's inputs (s) when ref and div are together at the pfd. Near-zero pairs are moved
-    from dt at the pfd's inputs to the interval at its flip-flops."""
+    rows), tdc from tdc_fit, div with delay, restart and f_max (s, s, Hz), the interval at the
+    TDC's inputs (s) when ref and div are together at the pfd, and latency with code_delay and
+    clr_delay (s). Near-zero pairs are moved from dt at the pfd's inputs to the interval at its
+    flip-flops."""
     delay = _finite("pfd_div_delay", pfd_div_delay)
+    code = _finite("code_delay", latency.get("code_delay"), True)
+    clear = _finite("clr_delay", latency.get("clr_delay"), True)
     near = tuple((x + delay, y) for x, y in tdc["near_zero"])
     x0 = np.interp(delay, [p[0] for p in near], [p[1] for p in near])
     try:
@@ -147,14 +186,15 @@ def params(base, dco, tdc, div, pfd_div_delay):
             "div_delay": div["delay"], "div_restart": div["restart"], "div_f_max": div["f_max"],
             "pfd_div_delay": delay, "front_skew": float(x0 - delay),
             "t_res": tdc["t_res"], "ratio_r": tdc["ratio_r"], "near_zero": near,
+            "code_delay": code, "clr_delay": clear,
         })
     except ValueError as exc:
         raise FitError(f"the measured blocks give no model: {exc}") from None
 
 
 def design():
-    """The design's own figures that no bench measures: the register and clear timing and the
-    TDC's structure."""
+    """The design's own figures that no bench measures: the TDC's structure. Every measured
+    figure is replaced by params()."""
     return Params.tt()
 
 

@@ -289,16 +289,67 @@ def fine_levels(code, buffered):
     return s
 
 
-def dco_point(band, code, tag, rest, f_low=3.0e9):
+# The fine register's driver as the kit's BUFx2 into a fine input (tt): 1.8 kOhm out, an edge of
+# about 10 ps (10 to 90%) from a 330 Ohm / 10 fF source. Run (b) alters the levels at each code.
+FINE_EDGE_R = "330"
+FINE_EDGE_C = "10f"
+FINE_DRIVE = "1.8k"
+
+
+def fine_register(code, toggle=None):
+    """The fine register's outputs as the DAC's inputs see them: a level a bit, with the edge
+    and output resistance of the register's driver, into the fine net's wire. `toggle` =
+    (bit, t_on, t_off) inverts that bit from t_on to t_off, each a 1 ps step at its source."""
+    s = ""
+    for i in range(10):
+        level = VDD if (code >> i) & 1 else 0.0
+        if toggle and toggle[0] == i:
+            # off the picosecond grid, as source() places its corners
+            t_on, t_off = toggle[1] + 0.37e-12, toggle[2] + 0.37e-12
+            other = VDD - level
+            wave = (f"pwl 0 {level} {t_on:.6e} {level} {t_on + 1e-12:.6e} {other} "
+                    f"{t_off:.6e} {other} {t_off + 1e-12:.6e} {level}")
+        else:
+            wave = f"dc {level}"
+        s += (f"Vfr{i} fs{i} 0 {wave}\nRfe{i} fs{i} fe{i} {FINE_EDGE_R}\n"
+              f"Cfe{i} fe{i} 0 {FINE_EDGE_C}\nRfr{i} fe{i} fine{i} {FINE_DRIVE}\n"
+              f"Cfr{i} fine{i} 0 '1f*wire*cscale'\n")
+    return s
+
+
+# The code path: the fine register's bit 0 toggles twice while the ring starts, long before its
+# frequency is read, and the DAC's switch gate is timed against the register's source edge. The
+# LSB's unit moves the frequency by about 50 ppm and settles well within the 1.5 ns left.
+PROBE_BIT = 0
+PROBE_T = (0.3e-9, 0.7e-9)
+
+
+def probe_meas():
+    vh = VDD / 2
+    s = ""
+    for k, t in enumerate(PROBE_T):
+        s += (f"meas tran ps{k} when v(fs{PROBE_BIT})={vh} cross=1 from={t - 5e-12:.4e}\n"
+              f"meas tran pi{k} when v(fine{PROBE_BIT})={vh} cross=1 from={t - 5e-12:.4e}\n"
+              f"meas tran pw{k} when v(xdco.xdac.fb{PROBE_BIT})={vh} cross=1 from={t - 5e-12:.4e}\n")
+    return s
+
+
+def dco_point(band, code, tag, rest, f_low=3.0e9, probe=False):
     """DCO frequency at (band, code) with its receivers, over three periods after it settles,
     read where two ring nodes cross (the restorer's self-bias still settles on ckv then).
     f_low, no higher than the frequency due, sets the run's length. The period still grows by
     about 120 ppm from 1.5 to 2.3 ns (tt, band 9), so the reading starts at 2.2 ns
-    (doc/failures/dco-point-settling.md)."""
+    (doc/failures/dco-point-settling.md). With `probe`, the fine code comes through the fine
+    register as run (b) drives it, and the code path's edges are returned as (source, DAC
+    input, switch gate) times, one triple an edge."""
     t_end = 2.2e-9 + 4.5 / f_low
     ic, charge, charged = dac_start(rest)
     body = prelude(f"DCO point band {band} code {code}", f"abstol=1e-10 chgtol={RING_CHGTOL}")
-    body += fine_levels(code, False) + ring_receivers(band, tie("div_rst", 1)) + ic
+    if probe:
+        body += fine_register(code, (PROBE_BIT,) + PROBE_T)
+    else:
+        body += fine_levels(code, False)
+    body += ring_receivers(band, tie("div_rst", 1)) + ic
     body += f"""
 .tran 1p {t_end:.4e} 0 {RING_TMAX} uic
 .control
@@ -309,81 +360,132 @@ meas tran t1 when v(xdco.xring.n1)=v(xdco.xring.n2) rise=1 from=2.2n
 meas tran t2 when v(xdco.xring.n1)=v(xdco.xring.n2) rise=4 from=2.2n
 let f = 3/(t2-t1)
 echo "f_hz = $&f"
-.endc
+{probe_meas() if probe else ''}.endc
 .end
 """
-    figs, cpu = run(body, SD / "blocks", tag, need=("f_hz", charged))
-    return figs["f_hz"], cpu
+    need = ("f_hz", charged) + (tuple(f"p{x}{k}" for k in range(len(PROBE_T)) for x in "siw")
+                                if probe else ())
+    figs, cpu = run(body, SD / "blocks", tag, need=need)
+    if not probe:
+        return figs["f_hz"], cpu
+    edges = tuple((figs[f"ps{k}"], figs[f"pi{k}"], figs[f"pw{k}"]) for k in range(len(PROBE_T)))
+    return figs["f_hz"], cpu, edges
+
+
+def band_of(target, f0_mid, f0_top, f32_mid, f63_mid):
+    """The first band to measure for `target` from the anchors (Hz at mid code, band 0 also at
+    its top code). 1/f is linear in the band between anchors (binary caps on a fixed load). A
+    target above band 0's mid code lies in band 0 alone and one below band 63's in band 63
+    alone; band 63's bottom is taken from band 0's upper half, since every band's row is the
+    same line scaled. Only a target outside every band fails."""
+    for name, f in (("target", target), ("f(0, 512)", f0_mid), ("f(0, 1023)", f0_top),
+                    ("f(32, 512)", f32_mid), ("f(63, 512)", f63_mid)):
+        if not (isinstance(f, (int, float)) and math.isfinite(f) and f > 0):
+            raise SpiceError(f"band locator: {name} = {f!r} is not a frequency")
+    if not f0_top > f0_mid > f32_mid > f63_mid:
+        raise SpiceError(f"band locator: f does not fall from band 0's top through bands 0, 32 "
+                         f"and 63 ({f0_top:.4g}, {f0_mid:.4g}, {f32_mid:.4g}, {f63_mid:.4g})")
+    f63_bottom = f63_mid * (1 - (f0_top / f0_mid - 1) * 512 / 511)
+    if target > f0_top or target < f63_bottom:
+        raise SpiceError(f"{target / 1e9:.4g} GHz is not within bands 0..63: band 0 tops at "
+                         f"{f0_top:.4g}, band 63 starts near {f63_bottom:.4g}")
+    if target >= f0_mid:
+        return 0
+    if target <= f63_mid:
+        return 63
+    band = np.interp(1 / target, [1 / f0_mid, 1 / f32_mid, 1 / f63_mid], [0, 32, 63])
+    return min(max(int(round(band)), 0), 63)
+
+
+def band_step(band, f_mid, slope, target):
+    """The band to measure next when D0 lies outside 10..90% of `band`'s fine range: a band
+    step is about the fine span over its overlap, so the move is the target's distance in
+    such steps, at least one, within 0..63. The same band back means there is none to try."""
+    step = int(round((f_mid - target) / (slope * 1023 / 1.5)))
+    step = step if step else (1 if f_mid > target else -1)
+    return min(max(band + step, 0), 63)
 
 
 def dco_tuning():
-    """Band for 4.0 GHz and two fine codes in it, and the anchors of the model's table. 1/f is
-    linear in the band (binary caps on a fixed load), so bands 0, 32 and 63 at mid code give
-    the band; a target outside 10..90% of the band's fine range moves the band once by the
-    extrapolated count. Band 0 at the top code is the DCO's highest frequency. Every point
-    starts from the DAC's rest state, which is returned for the decks that follow."""
+    """Band for 4.0 GHz and three fine codes in it, the anchors of the model's table and the
+    code path's edges. Bands 0, 32 and 63 at mid code and band 0 at its top code (the DCO's
+    highest frequency) give the band; a target outside 10..90% of the band's fine range moves
+    the band once. Every point starts from the DAC's rest state, which is returned for the
+    decks that follow."""
     rest, cpu = dac_rest()
     plan = [(0, 512, 3.0e9), (0, 1023, 3.0e9), (32, 512, 1.2e9), (63, 512, 0.8e9)]
     with ThreadPoolExecutor(max_workers=4) as ex:
         got = list(ex.map(lambda p: dco_point(p[0], p[1], f"band{p[0]}c{p[1]}", rest, p[2]), plan))
     cpu += sum(c for _, c in got)
     f0, f_max, f32, f63 = (f for f, _ in got)
-    if not f0 > F_TARGET > f32 * 0.5:
-        raise SpiceError(f"4.0 GHz is not within bands 0..63: f(0) = {f0:.4g}, f(32) = {f32:.4g}")
-    per_band = (1 / f32 - 1 / f0) / 32
-    band = min(max(int(round((1 / F_TARGET - 1 / f0) / per_band)), 0), 63)
+    band = band_of(F_TARGET, f0, f_max, f32, f63)
+
     # three codes: the fine line bows by about 400 ppm at mid code, so a chord through 256 and
     # 768 alone misplaces D0 by a code or more (doc/failures/dco-point-settling.md)
     codes = (256, 512, 768)
     for attempt in range(2):
         with ThreadPoolExecutor(max_workers=3) as ex:
-            got = list(ex.map(lambda c: dco_point(band, c, f"b{band}c{c}", rest), codes))
-        cpu += sum(c for _, c in got)
-        freqs = [f for f, _ in got]
+            got = list(ex.map(lambda c: dco_point(band, c, f"b{band}c{c}", rest, probe=c == 512),
+                              codes))
+        cpu += sum(g[1] for g in got)
+        freqs = [g[0] for g in got]
+        edges = got[1][2]
         if any(b <= a for a, b in zip(freqs, freqs[1:])):
             raise SpiceError(f"fine gain not positive at band {band}: "
                              + ", ".join(f"{f:.6g}" for f in freqs))
+
         # D0 on the segment that holds 4.0 GHz, or on the nearer end segment
         k = 0 if F_TARGET < freqs[1] else 1
         fzero, slope = dco_code(freqs[k], freqs[k + 1], codes[k], codes[k + 1])
         d0 = (F_TARGET - fzero) / slope
         if 102 <= d0 <= 921 or attempt == 1:
             break
-        # a band step is about the fine span over its overlap; move by the target's distance
-        span = slope * 1023
-        f_mid = freqs[1]
-        step = int(round((f_mid - F_TARGET) / (span / 1.5)))
-        band = min(max(band + (step if step else (1 if f_mid > F_TARGET else -1)), 0), 63)
+        moved = band_step(band, freqs[1], slope, F_TARGET)
+        if moved == band:
+            break
+        band = moved
     if not 0 <= d0 <= 1023:
         raise SpiceError(f"4.0 GHz lies outside band {band}'s fine range (D0 = {d0:.0f})")
     anchors = {b: f for b, f in ((0, f0), (32, f32), (63, f63)) if b != band}
     return dict(band=band, d0=d0, points=tuple(zip(codes, freqs)), fzero=fzero, slope=slope,
-                g=slope / F_TARGET, anchors=anchors, f_max=f_max, rest=rest, cpu=cpu)
+                g=slope / F_TARGET, anchors=anchors, f_max=f_max, rest=rest, code_edges=edges,
+                cpu=cpu)
+
+
+# The clear pulse is timed in the front end's start-up run: ref's falling edge at the pfd
+# against clr's edges. Ref is high for 200 ps there, which starts the clear about 9 ps (4%)
+# earlier than a ref held high for 500 ps (tt, 218 against 227 ps, a development run).
+CLEAR_FROM = 0.25e-9
 
 
 def front_state():
     """The front end's node voltages after a supply ramp and one clear pulse, for every later
-    front-end run to start from: a ramp costs more than a conversion."""
+    front-end run to start from (a ramp costs more than a conversion), the CPU seconds and the
+    clear's edges: (ref falling, clr rising, clr falling) at the pfd."""
     t_end = STARTUP_NS * 1e-9
+    vh = VDD / 2
     body = prelude("front-end start-up", "abstol=1e-10", ramp=True)
     body += tie("arm", 0) + tie("cal", 0) + tie("tap_prev", 0) + tie("ckv", 0)
     body += source("ref_in", levels_pwl([(0, 0), (0.1e-9, 1), (0.3e-9, 0)], t_end))
     body += source("divb", levels_pwl([(0, 0)], t_end))
     body += front()
     body += f"""
-.tran 1p {t_end:.4e} {t_end - 5e-12:.4e} 1p uic
+.tran 1p {t_end:.4e} {CLEAR_FROM:.4e} 1p uic
 .control
 set num_threads=1
 set filetype=binary
 run
+meas tran ref_fall when v(ref)={vh} fall=1
+meas tran clr_rise when v(clr)={vh} rise=1
+meas tran clr_fall when v(clr)={vh} fall=1
 write front_state.raw
 echo "done = 1"
 .endc
 .end
 """
-    _, cpu = run(body, SD / "blocks", "front_state", need=("done",))
+    figs, cpu = run(body, SD / "blocks", "front_state", need=("done", "ref_fall", "clr_rise", "clr_fall"))
     volts = last_point(SD / "blocks" / "front_state.raw")
-    return volts, cpu
+    return volts, cpu, (figs["ref_fall"], figs["clr_rise"], figs["clr_fall"])
 
 
 def moved_ic(volts, inside, blocks, rename, keep):

@@ -23,8 +23,8 @@ from angletick import measure, slots  # noqa: E402
 from angletick.model import Ctrl, LoopLogic, ModelError, Plant, close_loop  # noqa: E402
 from angletick.spice import Session, SpiceError, figures  # noqa: E402
 from blocks import (B_TMAX, CODE_DELAY, CORNER, RETRIES, RING_CHGTOL, SD, VDD, bus,  # noqa: E402
-                    clock_pwl, conversion, div_restart, filter_charge, front_ic, levels_pwl,
-                    loads_q, prelude, ring_ic, ring_state, source, tie)
+                    clock_pwl, conversion, div_restart, filter_charge, fine_register, front_ic,
+                    levels_pwl, loads_q, prelude, ring_ic, ring_state, source, tie)
 import calibration  # noqa: E402
 
 # ---------------------------------------------------------------------------------------------
@@ -53,9 +53,9 @@ KIT = ["BUFx2_ASAP7_75t_R"]
 def presets(params, cal, skew):
     """The transistor runs' settings from the logic's calibration of the fitted model: its band,
     the code its integrator held in lock, its R and gains, and OFFSET as read back (the reset
-    value, the same at every corner). The behavioural DCO of run (a)
-    is the model's line for that band through the preset. `skew` is dt at the pfd's inputs when ref and div leave
-    their sources together."""
+    value, the same at every corner). The behavioural DCO of run (a) is the model's line for
+    that band through the preset, and it takes a new code after the model's code delay. `skew`
+    is dt at the pfd's inputs when ref and div leave their sources together."""
     band, preset = int(cal["band"]), int(round(cal["code_locked"]))
     codes = params.dco_codes
     k = min(max(int(np.searchsorted(codes, preset)) - 1, 0), len(codes) - 2)
@@ -64,6 +64,7 @@ def presets(params, cal, skew):
     slope = (f_hi - f_lo) / (c_hi - c_lo)
     return dict(band=band, preset=preset, beta=cal["beta"],
                 alpha=cal["alpha"], r_cf=cal["r_cf"], offset=cal["offset"], t_res=params.t_res,
+                code_delay=params.code_delay,
                 fzero=f_lo - slope * c_lo, slope=slope, skew=skew,
                 k=N_DIV * cal["g_dco"] * cal["r_tdc"] * cal["beta"])
 
@@ -120,7 +121,7 @@ def run_a(pre, state, cycles=A_CYCLES, start_lsb=A_START_LSB):
         log.append(dict(cycle=k, dt_ps=dt_node * 1e12, lead=reading[0], j=bin(reading[1]).count("1"),
                         f=bin(reading[2]).count("1"), e=e[-1], code=code,
                         period_ps=1e12 / (f0 + slope * codes[k])))
-        t_div = lm.dco_advance(t_div, N_DIV, codes, f0, slope, T_REF, CODE_DELAY)
+        t_div = lm.dco_advance(t_div, N_DIV, codes, f0, slope, T_REF, pre["code_delay"])
     with open(SD / "a" / "a_cycles.txt", "w") as fh:
         fh.write("# cycle dt_ps lead j f e code_next period_ps (written by benches/loop.py)\n")
         for r in log:
@@ -141,29 +142,12 @@ def run_a(pre, state, cycles=A_CYCLES, start_lsb=A_START_LSB):
 # and a run cut into separate reference cycles lost about 1.4 DCO periods at every restart,
 # because the devices' internal nodes take no .ic.
 B_SAMPLE = 50e-12
-# the fine register's driver as the kit's BUFx2 into a fine input (tt): 1.8 kOhm out, an edge of
-# about 10 ps (10 to 90%) from a 330 Ohm / 10 fF source
-B_EDGE_R = "330"
-B_EDGE_C = "10f"
-B_DRIVE = "1.8k"
 # A run that stops on a time step is made again at the 1.5 ps that the divider's own bench needs
 # at ff (doc/failures/div-bench-cost.md).
 B_LADDER = ((B_TMAX, RING_CHGTOL), ("1.5p", RING_CHGTOL), ("1p", RING_CHGTOL))
 # At ff the 2 ps run stops on a band input about a quarter of the way through (11.6 ns), so it
 # starts at 1.5 ps there instead of paying for a quarter of a run (doc/failures/loop-b-ring-step.md)
 B_FIRST_RUNG = {"ff": 1}
-
-
-def fine_register(code):
-    """The fine register's outputs as the DAC's inputs see them: a level a bit, altered by the
-    bench, with the edge and output resistance of the register's driver, into the fine net's
-    wire and the DAC's input inverter."""
-    s = ""
-    for i in range(10):
-        s += (f"Vfr{i} fs{i} 0 dc {VDD if (code >> i) & 1 else 0}\nRfe{i} fs{i} fe{i} {B_EDGE_R}\n"
-              f"Cfe{i} fe{i} 0 {B_EDGE_C}\nRfr{i} fe{i} fine{i} {B_DRIVE}\n"
-              f"Cfr{i} fine{i} 0 '1f*wire*cscale'\n")
-    return s
 
 
 def b_points(text):
@@ -353,10 +337,7 @@ def main():
     params, tdc_fit = calibration.fitted(m)
     (SD / "params.json").write_text(calibration.fit.dump(params))
     cal, missed, ended = calibration.calibrate(params, SD / "logic")
-    lacking = [n for n in calibration.NEED if n not in cal]
-    if lacking or not ended or missed:
-        raise calibration.BenchError(f"the logic's calibration of the model gave no "
-                                     f"{', '.join(lacking) or 'end'} ({len(missed)} missed checks)")
+    calibration.judge(cal, missed, ended)
     pre = presets(params, cal, m["tdc"]["zero_dt_ps"] * 1e-12)
     pre["ref_delay"] = m["tdc"]["ref_delay"]
     at = dict(band=pre["band"], d0=pre["preset"])
@@ -388,8 +369,8 @@ def main():
                cal_f_preset_ghz=div["f_ckv"] / 1e9, cal_div_delay_ps=div["delay"] * 1e12,
                cal_restart_ns=(div["t_first"] - div["t_rel_meas"]) * 1e9,
                cal_zero_dt_ps=m["tdc"]["zero_dt_ps"], cal_gain_zero=tdc_fit["gain_zero"],
-               cpu_s_conversion=m["tdc"]["cpu_per_conversion"], cpu_s_blocks=cpu_blocks,
-               blocks_measured_here=m["here"])
+               cal_code_delay_ps=params.code_delay * 1e12, cal_clr_delay_ps=params.clr_delay * 1e12,
+               cpu_s_conversion=m["tdc"]["cpu_per_conversion"], cpu_s_blocks=cpu_blocks)
     emit(out)
     with ThreadPoolExecutor(max_workers=2) as ex:
         fa = ex.submit(run_a, pre, state)
@@ -416,9 +397,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SpiceError, measure.MeasureError, ModelError, calibration.BenchError,
-            calibration.fit.FitError) as exc:
-        print(f"loop bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    calibration.exit_with("loop", main, (SpiceError, measure.MeasureError, ModelError))

@@ -11,6 +11,7 @@ from angletick.model import Params, tdc_convert
 
 PS = 1e-12
 TT = Params.tt()
+LATENCY = dict(code_delay=27 * PS, clr_delay=220 * PS)
 
 
 def law(band, code):
@@ -40,7 +41,7 @@ def test_table_keeps_a_bowed_fine_line_piecewise():
     assert rows[9] == pytest.approx((4.0e9, 4.1e9, 4.15e9))
     assert rows[0][1] == pytest.approx(5.0e9)
     p = fit.params(fit.design(), (codes, rows), fit.tdc_fit(sweep(0.4, 12.5), 250 * PS,
-                   (108.5, 117.5), 3), dict(delay=54 * PS, restart=3.9e-9, f_max=15e9), 30 * PS)
+                   (108.5, 117.5), 3), dict(delay=54 * PS, restart=3.9e-9, f_max=15e9), 30 * PS, LATENCY)
     assert p.dco_frequency(9, 384) == pytest.approx(4.05e9)
     assert p.dco_frequency(9, 640) == pytest.approx(4.125e9)
 
@@ -123,7 +124,7 @@ def fitted(gain=0.42, at_zero=12.5):
     t = fit.tdc_fit(sweep(gain, at_zero), 250 * PS, (108.5, 117.5), 3)
     dco = fit.dco_table(pair(9), {0: law(0, 512), 32: law(32, 512)})
     div = dict(delay=54 * PS, restart=3.9e-9, f_max=15e9)
-    return fit.params(fit.design(), dco, t, div, 30 * PS), t
+    return fit.params(fit.design(), dco, t, div, 30 * PS, LATENCY), t
 
 
 def test_params_read_the_measured_transfer_through_zero():
@@ -140,9 +141,27 @@ def test_params_refuse_a_measurement_the_model_cannot_hold():
     t = fit.tdc_fit(sweep(0.4, 12.5), 250 * PS, (108.5, 117.5), 3)
     dco = fit.dco_table(pair(9), {0: law(0, 512)})
     with pytest.raises(fit.FitError):
-        fit.params(fit.design(), dco, t, dict(delay=54 * PS, restart=3.9e-9, f_max=-1.0), 30 * PS)
+        fit.params(fit.design(), dco, t, dict(delay=54 * PS, restart=3.9e-9, f_max=-1.0), 30 * PS, LATENCY)
     with pytest.raises(fit.FitError):
-        fit.params(fit.design(), dco, t, dict(delay=54 * PS, restart=3.9e-9, f_max=15e9), math.inf)
+        fit.params(fit.design(), dco, t, dict(delay=54 * PS, restart=3.9e-9, f_max=15e9), math.inf, LATENCY)
+
+
+@pytest.mark.parametrize("latency", [dict(code_delay=0.0, clr_delay=220 * PS),
+                                     dict(code_delay=27 * PS, clr_delay=math.nan),
+                                     dict(code_delay=27 * PS, clr_delay=3e-9),
+                                     dict(code_delay=27 * PS)])
+def test_params_refuse_a_latency_the_model_cannot_hold(latency):
+    t = fit.tdc_fit(sweep(0.4, 12.5), 250 * PS, (108.5, 117.5), 3)
+    dco = fit.dco_table(pair(9), {0: law(0, 512)})
+    with pytest.raises(fit.FitError):
+        fit.params(fit.design(), dco, t, dict(delay=54 * PS, restart=3.9e-9, f_max=15e9), 30 * PS,
+                   latency)
+
+
+def test_params_carry_the_measured_latency_not_the_typical_one():
+    p, _ = fitted()
+    assert p.code_delay == pytest.approx(27 * PS) and p.clr_delay == pytest.approx(220 * PS)
+    assert p.code_delay != TT.code_delay and p.clr_delay != TT.clr_delay
 
 
 def test_dump_and_load_round_trip_and_garbled_text():
@@ -154,3 +173,47 @@ def test_dump_and_load_round_trip_and_garbled_text():
         fit.load('{"t_ref": 4e-9}')
     with pytest.raises(fit.FitError):
         fit.load("not json")
+
+
+# ---------------------------------------------------------------- latency
+
+def test_clear_delay_known_answer_and_a_factor_of_two():
+    assert fit.clear_delay(356 * PS, 574 * PS, 816 * PS) == pytest.approx(218 * PS)
+    assert fit.clear_delay(356 * PS, 792 * PS, 1100 * PS) == pytest.approx(2 * 218 * PS)
+
+
+@pytest.mark.parametrize("edges", [
+    (574 * PS, 356 * PS, 816 * PS),            # ref's fall and clr's rise swapped
+    (356 * PS, 816 * PS, 574 * PS),            # clr's edges swapped
+    (356 * PS, 574 * PS, math.nan),
+    (356 * PS, None, 816 * PS),
+    (356 * PS, "574p", 816 * PS),
+])
+def test_clear_delay_refuses_edges_out_of_order_or_garbled(edges):
+    with pytest.raises(fit.FitError):
+        fit.clear_delay(*edges)
+
+
+def test_code_delay_known_answer_is_register_and_mean_path():
+    # rising edge: switch gate 6 ps after the source, falling edge 8 ps
+    edges = ((300.5 * PS, 303 * PS, 306.5 * PS), (700.5 * PS, 703 * PS, 708.5 * PS))
+    assert fit.code_delay(20 * PS, edges) == pytest.approx(27 * PS)
+    # either order of the edges, and a path twice as long
+    assert fit.code_delay(20 * PS, edges[::-1]) == pytest.approx(27 * PS)
+    long = ((300 * PS, 306 * PS, 312 * PS), (700 * PS, 708 * PS, 716 * PS))
+    assert fit.code_delay(20 * PS, long) == pytest.approx(34 * PS)
+    assert fit.code_delay(0.0, edges) == pytest.approx(7 * PS)
+
+
+@pytest.mark.parametrize("register, edges", [
+    (20 * PS, ((300 * PS, 303 * PS, 306 * PS),)),                              # one edge
+    (20 * PS, ((300 * PS, 306 * PS, 303 * PS), (700 * PS, 703 * PS, 708 * PS))),  # gate before input
+    (20 * PS, ((306 * PS, 303 * PS, 309 * PS), (700 * PS, 703 * PS, 708 * PS))),  # source last
+    (20 * PS, ((300 * PS, 303 * PS), (700 * PS, 703 * PS, 708 * PS))),          # a time short
+    (20 * PS, ((300 * PS, math.inf, 306 * PS), (700 * PS, 703 * PS, 708 * PS))),
+    (-1 * PS, ((300 * PS, 303 * PS, 306 * PS), (700 * PS, 703 * PS, 708 * PS))),
+    (math.nan, ((300 * PS, 303 * PS, 306 * PS), (700 * PS, 703 * PS, 708 * PS))),
+])
+def test_code_delay_refuses_a_garbled_path(register, edges):
+    with pytest.raises(fit.FitError):
+        fit.code_delay(register, edges)

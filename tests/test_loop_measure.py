@@ -344,8 +344,17 @@ def test_fine_register_drives_each_bit_in_order_without_kit_cells(loop_bench):
     assert {int(k): float(v) for k, v in levels.items()} == \
         {0: 0.7, 1: 0.7, 2: 0, 3: 0, 4: 0, 5: 0, 6: 0, 7: 0, 8: 0, 9: 0.7}
     for i in range(10):
-        assert re.search(rf"^Rfe{i} fs{i} fe{i} {loop_bench.B_EDGE_R}$", deck, re.M)
-        assert re.search(rf"^Cfe{i} fe{i} 0 {loop_bench.B_EDGE_C}$", deck, re.M)
-        assert re.search(rf"^Rfr{i} fe{i} fine{i} {loop_bench.B_DRIVE}$", deck, re.M)
+        assert re.search(rf"^Rfe{i} fs{i} fe{i} 330$", deck, re.M)
+        assert re.search(rf"^Cfe{i} fe{i} 0 10f$", deck, re.M)
+        assert re.search(rf"^Rfr{i} fe{i} fine{i} 1.8k$", deck, re.M)
         assert re.search(rf"^Cfr{i} fine{i} 0 '1f\*wire\*cscale'$", deck, re.M)
     assert "ASAP7" not in deck
+
+
+def test_fine_register_toggles_one_bit_off_the_picosecond_grid(loop_bench):
+    deck = loop_bench.fine_register(512, (0, 0.3e-9, 0.7e-9))
+    wave = re.search(r"^Vfr0 fs0 0 pwl (.*)$", deck, re.M).group(1).split()
+    times, volts = [float(t) for t in wave[::2]], [float(v) for v in wave[1::2]]
+    assert volts == [0.0, 0.0, 0.7, 0.7, 0.0]
+    assert times[1:] == pytest.approx([300.37e-12, 301.37e-12, 700.37e-12, 701.37e-12], abs=1e-16)
+    assert re.search(r"^Vfr9 fs9 0 dc 0.7$", deck, re.M) and "pwl" not in deck.split("Vfr1 ", 1)[1]

@@ -69,3 +69,97 @@ def test_lz_refuses_what_it_cannot_take():
         lz_bandwidth(0.165, 1 / 64, -4e-9)
     with pytest.raises(ModelError):
         lz_gain_for(100e6, 1 / 64, 4e-9)
+
+
+# ---------------------------------------------------------------- the calibration's verdict
+CASES = ROOT / "tests" / "cases" / "calibration"
+
+
+def verdict(path, capsys):
+    """The bench's exit status and message when its calibration step reads `path`."""
+    import calibration
+    with pytest.raises(SystemExit) as stop:
+        calibration.exit_with("model", lambda: calibration.judge(*calibration.case_of(path)))
+    return stop.value.code, capsys.readouterr().err
+
+
+def test_a_missed_check_fails_and_is_named(capsys):
+    code, err = verdict(CASES / "calibrate_one_miss.jsonl", capsys)
+    assert code == 1
+    assert "relock N 10: lock held 16 cycles (e reached 11.2 LSB at cycle 7)" in err
+    assert "relock N 16" not in err
+
+
+def test_a_calibration_without_a_miss_passes_the_step(capsys):
+    code, err = verdict(CASES / "calibrate_clean.jsonl", capsys)
+    assert code == 0 and err == ""
+
+
+@pytest.mark.parametrize("name, words", [("calibrate_garbled.jsonl", "not understood"),
+                                         ("calibrate_no_end.jsonl", "did not end"),
+                                         ("absent.jsonl", "wrote no results")])
+def test_a_garbled_unended_or_missing_record_fails(capsys, name, words):
+    code, err = verdict(CASES / name, capsys)
+    assert code == 1 and words in err
+
+
+def test_judge_names_every_miss_and_every_lacking_figure():
+    import calibration
+    figs, _, _ = calibration.case_of(CASES / "calibrate_clean.jsonl")
+    del figs["beta"]
+    with pytest.raises(calibration.BenchError) as err:
+        calibration.judge(figs, ["lock within 500 cycles", "oe high only in LOCKED"], True)
+    text = str(err.value)
+    assert "lock within 500 cycles" in text and "oe high only in LOCKED" in text and "no beta" in text
+
+
+@pytest.fixture
+def bench_module(tmp_path):
+    """A bench script imported as a module, with the settings signoff would give it."""
+    import importlib.util
+
+    env = dict(SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+               SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_VDD="0.7", SIGNOFF_CORNER="nokit")
+    before = set(sys.modules)
+    loaded = []
+
+    def load(script):
+        spec = importlib.util.spec_from_file_location(f"bench_{len(loaded)}", ROOT / script)
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+        loaded.append(module)
+        return module
+
+    with pytest.MonkeyPatch.context() as mp:
+        for k, v in env.items():
+            mp.setenv(k, v)
+        mp.setattr(sys, "path", list(sys.path))
+        yield load, mp
+    for name in set(sys.modules) - before:
+        del sys.modules[name]
+
+
+def measured():
+    """Block measurements as calibration.measure() returns them, made up."""
+    tune = dict(band=9, d0=390.0, g=8.1e-5, f_max=5.6e9, rest={}, anchors={0: 5.4e9, 32: 2.4e9},
+                points=((256, 3.95668e9), (512, 4.04e9), (768, 4.12171e9)))
+    tdc = dict(zero=(1, 1, 3), sweep=[], cpu_per_conversion=60.0)
+    return dict(tune=tune, tdc=tdc, div=dict(delay=54e-12, restart=3.9e-9, f_max=15e9), cpu=600.0)
+
+
+@pytest.mark.parametrize("script", ["benches/model/run.py", "benches/loop.py"])
+def test_both_benches_stop_on_a_missed_calibration_check(bench_module, capsys, script):
+    load, mp = bench_module
+    bench = load(script)
+    mp.setattr(bench.os if hasattr(bench, "os") else __import__("os"), "nice", lambda n: 0)
+    import calibration
+    mp.setattr(calibration, "measure", measured)
+    mp.setattr(calibration, "fitted", lambda m: (TT, dict(t_res=TT.t_res, step_zero=2.4e-12,
+                                                            gain_zero=1.0)))
+    mp.setattr(calibration, "calibrate",
+               lambda params, work: calibration.case_of(CASES / "calibrate_one_miss.jsonl"))
+    if hasattr(bench, "widest_code"):
+        mp.setattr(bench, "widest_code", lambda sweep, t_res: 1.0)
+    with pytest.raises(calibration.BenchError, match="relock N 10: lock held 16 cycles"):
+        bench.main()
+    assert "cal_misses = 1" in capsys.readouterr().out or script.endswith("loop.py")

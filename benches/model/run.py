@@ -65,8 +65,7 @@ def response(params, cal, amplitude_ps=MOD_PS):
 
 
 def main():
-    # The loop bench is CI's long pole, so the model's runs queue behind its runs. It keeps the
-    # loop's CPU priority: the two share one set of block measurements, which either may make.
+    # the loop bench is CI's long pole, so the model's runs queue behind its runs
     slots.PRIORITY = 2
     work = blocks.SD
     out = {}
@@ -87,8 +86,8 @@ def main():
                fit_gain_zero=tdc_fit["gain_zero"], fit_zero_j=m["tdc"]["zero"][1],
                fit_zero_f=m["tdc"]["zero"][2], fit_div_delay_ps=div["delay"] * 1e12,
                fit_div_restart_ns=div["restart"] * 1e9, fit_div_fmax_ghz=div["f_max"] / 1e9,
-               cpu_s_blocks=m["cpu"], cpu_s_conversion=m["tdc"]["cpu_per_conversion"],
-               blocks_measured_here=m["here"])
+               fit_code_delay_ps=params.code_delay * 1e12, fit_clr_delay_ps=params.clr_delay * 1e12,
+               cpu_s_blocks=m["cpu"], cpu_s_conversion=m["tdc"]["cpu_per_conversion"])
     # the TDC through zero, from the five near-zero conversions
     out.update(gain_zero_ratio=tdc_fit["gain_zero"],
                flat_max_lsb=widest_code(m["tdc"]["sweep"], tdc_fit["t_res"]))
@@ -98,12 +97,10 @@ def main():
     # the logic's calibration, lock and relock
     cpu0 = cpu_now()
     cal, missed, ended = calibration.calibrate(params, work / "logic")
-    lacking = [n for n in calibration.NEED if n not in cal]
-    cal_figs = {f"cal_{k}": float(v) for k, v in cal.items()}
-    emit(cal_figs)
-    if lacking or not ended:
-        raise calibration.BenchError(f"the calibration gave no {', '.join(lacking) or 'end'}")
-    out.update(cal_misses=len(missed), lock_time_us=cal["lock_time_us"],
+    emit({f"cal_{k}": float(v) for k, v in cal.items()})
+    emit(dict(cal_misses=len(missed)))
+    calibration.judge(cal, missed, ended)
+    out.update(lock_time_us=cal["lock_time_us"],
                relock_time_us=max(cal["relock_time_us_down"], cal["relock_time_us_up"]))
 
     # own response, L(z) beside it
@@ -156,9 +153,5 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SpiceError, fit.FitError, ModelError, calibration.BenchError, RingNoiseError,
-            jitter.JitterError, TransferError) as exc:
-        print(f"model bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    calibration.exit_with("model", main, (SpiceError, ModelError, RingNoiseError, jitter.JitterError,
+                                          TransferError))
