@@ -97,6 +97,7 @@ def test_a_calibration_without_a_miss_passes_the_step(capsys):
 
 @pytest.mark.parametrize("name, words", [("calibrate_garbled.jsonl", "not understood"),
                                          ("calibrate_no_end.jsonl", "did not end"),
+                                         ("calibrate_no_checks.jsonl", "recorded no check"),
                                          ("absent.jsonl", "wrote no results")])
 def test_a_garbled_unended_or_missing_record_fails(capsys, name, words):
     code, err = verdict(CASES / name, capsys)

@@ -89,6 +89,8 @@ def case_of(results, log=None):
         raise BenchError(f"the calibration's results: {exc}") from None
     if case is None or not case["started"]:
         raise BenchError("the calibration case did not start")
+    if not case["checks"]:
+        raise BenchError("the calibration case recorded no check")
     missed = [f"{what} ({detail})" if detail else what for ok, what, detail in case["checks"] if not ok]
     return case["figures"], missed, case["ended"]
 
