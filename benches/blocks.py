@@ -453,8 +453,10 @@ def dco_tuning():
 
 
 # The clear pulse is timed in the front end's start-up run: ref's falling edge at the pfd
-# against clr's edges. Ref is high for 200 ps there, which starts the clear about 9 ps (4%)
-# earlier than a ref held high for 500 ps (tt, 218 against 227 ps, a development run).
+# against clr's edges. Ref is high for 200 ps there, less than the clear's first delay settles
+# in, so the clear starts 3 to 7% earlier than after a ref held high for 500 ps (162 / 218 / 301
+# against 166 / 227 / 322 ps at ff / tt / ss, development runs). A longer pulse does not end its
+# clear within STARTUP_NS at ss.
 CLEAR_FROM = 0.25e-9
 
 
