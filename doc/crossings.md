@@ -107,3 +107,26 @@ which holds no DCO. They run on it in every sign-off run since.
 The slow-cold case of the `dco` bench is kept as a row of the project's own in
 `signoff/pll.toml`, `dco_f_max_slow_cold` (the DCO's highest frequency at ss, -40 C, 0.665 V,
 at least 4.0 GHz), which every sign-off run judges.
+
+## 4. The model bench at the slow-cold crossing
+
+The `model` bench was run once at the slow-cold crossing after its band locator and the control
+logic's band search were changed to end on band 0 or 63 (`signoff sim signoff/pll.toml model
+--corner ss --at temp=-40 --at vdd=0.665`, development run of c07cb3c, schematic, cscale and
+rscale at their ss values). The locator placed 4.0 GHz in band 0, as the following readings of
+that run give, with D0 near code 533.
+
+| DCO point | band 0, code 256 | band 0, code 512 | band 0, code 768 | band 0, code 1023 | band 32, code 512 | band 63, code 512 |
+|---|---|---|---|---|---|---|
+| f (GHz) | 3.9142 | 3.9936 | 4.0721 | 4.1498 | 1.6597 | 1.0495 |
+
+The bench then stopped in its block measurements, before the logic ran, so no row of the model
+was measured at this crossing. Of the five near-zero conversions through the pfd (-10 to +10 ps),
+the one at +5 ps read coarse count 2 with a Vernier code of 0, a residue below the Vernier's bias
+of 3 LSB, which the TDC's transfer code refuses ("the residue is below the Vernier's bias"). At
+-10, -5 and 0 ps the readings were count 1 with codes 5, 7 and 9, and at +10 ps count 2 with code
+5. The residue of the first conversion past the count's boundary is short by about the bias at
+this crossing, so the boundary near zero, where the loop locks, is not clean there. The cause is
+not isolated and the circuit is not mended; it stands in `signoff/pending` as
+`tdc_zero_slow_cold`. The end-band logic itself was run around the model with the slow-cold DCO's
+figures in the logic bench (`end_band_0`: band 0, D0 536, lock in 246 cycles).
