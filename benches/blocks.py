@@ -157,16 +157,6 @@ def dco_code(f_lo, f_hi, c_lo, c_hi):
     return f_lo - slope * c_lo, slope
 
 
-def phase_dco(code_expr, f0, slope, node, phase0=0.0):
-    """Behavioural DCO: its phase in cycles integrated on a 1 F node from f(code), and a smooth
-    square wave of it. No event queue, so no time point is forced at every DCO edge."""
-    return f"""Bcode_{node} code_{node} 0 V = {code_expr}
-Bph_{node} 0 ph_{node} I = {f0:.9e} + {slope:.9e}*v(code_{node})
-Cph_{node} ph_{node} 0 1
-.ic v(ph_{node})={phase0:.9f}
-"""
-
-
 def cycles_meas(prefix, times):
     """meas lines reading every q_c, q_f and lead at each time."""
     s = ""
@@ -448,25 +438,36 @@ def continuous_code(c, ratio):
         raise SpiceError(f"conversion {c.k}: {exc}") from None
 
 
+CKV_EDGE = 15e-12 / 0.8
+CKV_WINDOW = 0.25e-9
+
+
 def cal_reading(state, tune, code, tap, tag):
     """One DCO period through the calibration mux from the cleared state: cal high, tap_prev
-    as given, arm rising at 0.5 ns; ckv from the behavioural DCO at the transistor DCO's f(code),
-    held low outside a window around arm."""
+    as given, arm rising at 0.5 ns. ckv is a clock at the transistor DCO's f(code) with its
+    rising edges at whole periods from t = 0, held low outside a window from 0.25 ns before arm
+    to 2.5 periods after it, which holds the start and stop edges wherever arm falls between
+    two edges."""
     t_arm = 0.5e-9
     t_end = t_arm + 1.3e-9
-    gain = 2.2 / (15e-12 * 2 * math.pi * F_TARGET)
+    period = 1 / (tune["fzero"] + tune["slope"] * code)
     body = prelude(f"TDC reading {tag}", f"abstol=1e-10 chgtol={FRONT_CHGTOL}")
     body += front_ic(state)
     body += tie("cal", 1) + tie("tap_prev", tap)
     body += source("ref_in", levels_pwl([(0, 0)], t_end)) + source("divb", levels_pwl([(0, 0)], t_end))
     body += source("arm", levels_pwl([(0, 0), (t_arm, 1)], t_end))
     body += front()
-    body += f"""Vcode code 0 {code}
-Vwin win 0 pwl 0 0 {t_arm - 0.3e-9:.4e} 0 {t_arm - 0.25e-9:.4e} 1 {t_end:.4e} 1
-{phase_dco('v(code)', tune['fzero'], tune['slope'], 'ck')}Bck cks 0 V = {VDD / 2}*(1 + tanh({gain:.4f}*(sin(6.283185307*v(ph_ck)) - 2*(1 - v(win)))))
-Rck cks ckr 100
-Xckb vss vdd ckr ckv BUFx2_ASAP7_75t_R
-Cckv ckv 0 '1f*wire*cscale'
+
+    # ckv by a PWL source: ngspice places no time point on a B-source's edge, and at ff a 16 ps
+    # step across a whole ckv edge stopped the run (doc/failures/cal_mux-reading-ckv-edge.md).
+    # The linear edge has the DCO's 15 ps from 10 to 90%.
+    edges = [(0.0, 0)]
+    k = math.ceil((t_arm - CKV_WINDOW) / period - 0.25)
+    while k * period < t_arm + 2.5 * period:
+        edges += [(k * period - CKV_EDGE / 2, 1), ((k + 0.5) * period - CKV_EDGE / 2, 0)]
+        k += 1
+    body += source("ckv", levels_pwl(edges, t_end, CKV_EDGE))
+    body += f"""Cckv ckv 0 '1f*wire*cscale'
 .tran 1p {t_end:.4e} 0 {FRONT_TMAX} uic
 .control
 set num_threads=1
