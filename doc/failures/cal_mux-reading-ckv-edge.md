@@ -32,7 +32,7 @@ position from its lags, and R and r are formed as the block measurements form th
 | ss | PWL ckv | 57.0 / 49.5 | 10 / 19 | 11.213 / 19.743 | 8.531 | 79.46 |
 | ff | behavioural ckv, third setting | 99.7 / 125.4 | 11 / 20 | 12.158 / 20.722 | 8.563 | 140.61 |
 | ff | PWL ckv | 77.8 / 72.7 | 11 / 20 | 11.913 / 20.374 | 8.461 | 138.82 |
-| ff | PWL ckv, 1 ps ceiling, chgtol 1e-18 | 140 / 140 | 11 / 20 | 12.099 / 20.515 | 8.416 | 138.33 |
+| ff | PWL ckv, 1 ps ceiling, chgtol 1e-18 | 154 / 140 | 11 / 20 | 12.099 / 20.515 | 8.416 | 138.33 |
 
 The coarse count was the same in every run (12, 8 and 15). At tt and ss the readings moved by
 0.06 LSB or less and r by 0.1%, within the error of the 20 ps ceiling itself. At ff the new
