@@ -3,6 +3,7 @@
 # ============================================================================================
 
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -349,3 +350,43 @@ def test_fine_register_drives_each_bit_in_order_without_kit_cells(loop_bench):
         assert re.search(rf"^Rfr{i} fe{i} fine{i} {loop_bench.B_DRIVE}$", deck, re.M)
         assert re.search(rf"^Cfr{i} fine{i} 0 '1f\*wire\*cscale'$", deck, re.M)
     assert "ASAP7" not in deck
+
+
+def test_band_register_drives_each_bit_through_the_driver_not_a_tie(loop_bench):
+    deck = loop_bench.register("band", "b", 6, 0b011001)
+    levels = dict(re.findall(r"^Vbr(\d) bs\d 0 dc (\S+)$", deck, re.M))
+    assert {int(k): float(v) for k, v in levels.items()} == {0: 0.7, 1: 0, 2: 0, 3: 0.7, 4: 0.7, 5: 0}
+    for i in range(6):
+        assert re.search(rf"^Rbe{i} bs{i} be{i} {loop_bench.B_EDGE_R}$", deck, re.M)
+        assert re.search(rf"^Cbe{i} be{i} 0 {loop_bench.B_EDGE_C}$", deck, re.M)
+        assert re.search(rf"^Rbr{i} be{i} band{i} {loop_bench.B_DRIVE}$", deck, re.M)
+        assert re.search(rf"^Cbr{i} band{i} 0 '1f\*wire\*cscale'$", deck, re.M)
+    assert "band6" not in deck and "Rt_" not in deck and "ASAP7" not in deck
+
+
+def test_cal_reading_drives_ckv_from_a_pwl_clock_around_arm(loop_bench, monkeypatch):
+    blocks = sys.modules[loop_bench.conversion.__module__]
+    decks = []
+
+    def written(deck, folder, name, need=()):
+        decks.append(deck)
+        raise blocks.SpiceError("deck written")
+
+    monkeypatch.setattr(blocks, "run", written)
+    monkeypatch.setattr(blocks, "kit_file", lambda: Path("kitcells.sp"))
+    with pytest.raises(blocks.SpiceError):
+        blocks.cal_reading({}, dict(fzero=3.5e9, slope=1e6), 500, 0, "cal_p0")
+    deck = decks[0]
+    assert not re.search(r"^B", deck, re.M)
+    pts = [float(x) for x in re.search(r"^Vs_ckv s_ckv 0 pwl (.*)$", deck, re.M).group(1).split()]
+    t, v = pts[0::2], pts[1::2]
+    rises, falls = [], []
+    for k in range(1, len(t)):
+        if v[k - 1] != v[k]:
+            mid = (t[k - 1] + t[k]) / 2
+            (rises if v[k] > v[k - 1] else falls).append(mid)
+            assert t[k] - t[k - 1] == pytest.approx(15e-12 / 0.8)
+    shift = 0.37e-12
+    assert rises == pytest.approx([k * 250e-12 + shift for k in (1, 2, 3, 4)], abs=1e-15)
+    assert falls == pytest.approx([(k + 0.5) * 250e-12 + shift for k in (1, 2, 3, 4)], abs=1e-15)
+    assert v[0] == 0 and v[-1] == 0 and t[-1] == pytest.approx(1.8e-9 + shift)

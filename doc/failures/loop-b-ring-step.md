@@ -25,5 +25,24 @@ fine inputs, and is made again at 1.5 ps if it stops (the divider's own bench ne
 **At ff, whole run.** The first run (b) at ff (development run of 39b61ea, schematic, its own block
 measurements, the machine at a load of about 19) stopped at 2 ps at 11.60 ns,
 after two of its twelve readings, with "trouble with node band0" again, and was made again at
-1.5 ps. Run (b) now starts at 1.5 ps at ff, with 1 ps as a further retry, instead of paying for a
-quarter of a run at every sign-off.
+1.5 ps. Run (b) then started at 1.5 ps at ff, with 1 ps as a further retry, instead of paying for
+a quarter of a run at every sign-off.
+
+**At ff, again at 2 ps.** The stop was not met again on the present circuits. The calibration at ff
+now places the ring in band 25 (band0 high), where band 20 (band0 low) held it in that run. Run (b)
+was made at 2 ps from one set of the bench's own block measurements at ff (development runs,
+schematic, the machine at a load of 6 to 8), with the retry ladder cut to its first rung, so that
+any stop would have ended the run. The runs are listed below.
+
+| band, preset | band inputs | span | result | accepted | rejected | CPU-s |
+|---|---|---|---|---|---|---|
+| 25, 507 | 1 kOhm ties | 0 to 12.4 ns | no stop (run ended there by hand) | | | |
+| 24, 270 (band0 to band2 low) | 1 kOhm ties | three cycles, 18.5 ns | no stop | 15,699 | 5,168 | 1,079 |
+| 25, 507 | band register's driver | the whole run, 46.5 ns | no stop, every reading within 8 LSB | 39,704 | 13,348 | 2,546 |
+
+The band inputs now come from the same model of a register's driver as the fine inputs (330 Ohm
+and 10 fF for the edge, 1.8 kOhm out), since the band register is a register of the logic as the
+fine register is. Run (b) starts at 2 ps at every corner, and 1.5 ps and 1 ps stay as its retries.
+The whole run at 2 ps took 8% fewer accepted points than the 1.5 ps run at ff in the clean-clone CI
+run of 96a47bd (43,355). Its CPU time is not comparable with that run's, because the two machines
+were loaded differently, and no 1.5 ps run was made on the same machine.
