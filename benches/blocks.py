@@ -37,7 +37,9 @@ KIT = ["BUFx2_ASAP7_75t_R"]
 # so every run that carries them holds 1e-17 while they switch (doc/failures/loop-step-control.md).
 # The ceiling is 20 ps. Against a 1 ps ceiling at chgtol 1e-18 a conversion (dt = 5 ps) reads
 # stop - start 0.14 ps long at tt and 0.02 ps at ff, the residue 0.02 ps long, the Vernier's stage
-# steps within 0.04 ps and the same codes (doc/failures/tdc-coarse-stopped-line-sag.md).
+# steps within 0.04 ps and the same codes (doc/failures/tdc-coarse-stopped-line-sag.md). Near a
+# coarse boundary (dt = 0 at ff) a late-resolving tap latch moves the residue by 5.4 ps
+# against that run (doc/failures/loop-step-control.md).
 FRONT_CHGTOL = "1e-17"
 FRONT_TMAX = "20p"
 RING_TMAX = "2p"
