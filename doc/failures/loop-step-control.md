@@ -45,3 +45,18 @@ fine-step run, and the reading moves with every change of the step, in no order.
 bench's zero reading at ff. No change was made: trtol 10 cuts a quarter of the points but moves
 the lags by 0.14 ps at +5 ps and the zero reading further, itl4 changes nothing (no Newton
 failure is among the rejected points), and chgtol 3e-18 costs half as much again.
+
+The accepted points of the +5 ps conversion at the present setting fall as follows (ref leaves its
+source at 0.3 ns, start rises at 0.41 ns and res_b at 0.55 ns).
+
+| stretch | accepted points |
+|---|---|
+| first 0.1 ns, the devices' internal nodes settling from the saved state | 82 |
+| quiet, 0.1 to 0.33 ns | 36 |
+| ref through the buffers and the pfd to start | 59 |
+| start to res_b (coarse line, select, mux) | 163 |
+| Vernier, 150 ps from res_b | 400 |
+| quiet to the reading at 1.29 ns | 34 |
+
+The Vernier's conversion, at a mean step of 0.37 ps, holds half of the points, so the conversion's
+budget still rests on that block.
