@@ -440,7 +440,7 @@ def continuous_code(c, ratio):
         raise SpiceError(f"conversion {c.k}: {exc}") from None
 
 
-CKV_EDGE = 15e-12 / 0.8
+CKV_EDGE   = 15e-12 / 0.8
 CKV_WINDOW = 0.25e-9
 
 
