@@ -22,7 +22,7 @@ from angletick import loop_measure as lm  # noqa: E402
 from angletick import measure, slots  # noqa: E402
 from angletick.model import Ctrl, LoopLogic, ModelError, Plant, close_loop  # noqa: E402
 from angletick.spice import Session, SpiceError, figures  # noqa: E402
-from blocks import (B_TMAX, CODE_DELAY, RETRIES, RING_CHGTOL, SD, VDD, bus,  # noqa: E402
+from blocks import (B_TMAX, CODE_DELAY, CORNER, RETRIES, RING_CHGTOL, SD, VDD, bus,  # noqa: E402
                     clock_pwl, conversion, div_restart, filter_charge, front_ic, levels_pwl,
                     loads_q, prelude, ring_ic, ring_state, source, tie)
 import calibration  # noqa: E402
@@ -141,7 +141,7 @@ def run_a(pre, state, cycles=A_CYCLES, start_lsb=A_START_LSB):
 # and a run cut into separate reference cycles lost about 1.4 DCO periods at every restart,
 # because the devices' internal nodes take no .ic.
 B_SAMPLE = 50e-12
-# a register's driver as the kit's BUFx2 into a fine or band input (tt): 1.8 kOhm out, an edge of
+# the fine register's driver as the kit's BUFx2 into a fine input (tt): 1.8 kOhm out, an edge of
 # about 10 ps (10 to 90%) from a 330 Ohm / 10 fF source
 B_EDGE_R = "330"
 B_EDGE_C = "10f"
@@ -149,22 +149,22 @@ B_DRIVE = "1.8k"
 # A run that stops on a time step is made again at the 1.5 ps that the divider's own bench needs
 # at ff (doc/failures/div-bench-cost.md).
 B_LADDER = ((B_TMAX, RING_CHGTOL), ("1.5p", RING_CHGTOL), ("1p", RING_CHGTOL))
-
-
-def register(net, tag, width, value):
-    """A register's outputs as the blocks' inputs see them: a level a bit, with the edge and
-    output resistance of the register's driver, into the net's wire and the block's input."""
-    s = ""
-    for i in range(width):
-        s += (f"V{tag}r{i} {tag}s{i} 0 dc {VDD if (value >> i) & 1 else 0}\n"
-              f"R{tag}e{i} {tag}s{i} {tag}e{i} {B_EDGE_R}\nC{tag}e{i} {tag}e{i} 0 {B_EDGE_C}\n"
-              f"R{tag}r{i} {tag}e{i} {net}{i} {B_DRIVE}\nC{tag}r{i} {net}{i} 0 '1f*wire*cscale'\n")
-    return s
+# At ff the run starts at 1.5 ps. 2 ps once stopped there on a band input (11.6 ns), and on the
+# present circuits it ran through but cost as much: 8% fewer accepted points, 19% more rejected
+# ones and the same iterations over three cycles (doc/failures/loop-b-ring-step.md).
+B_FIRST_RUNG = {"ff": 1}
 
 
 def fine_register(code):
-    """The fine register's outputs into the DAC, each level altered by the bench (Vfr0..9)."""
-    return register("fine", "f", 10, code)
+    """The fine register's outputs as the DAC's inputs see them: a level a bit, altered by the
+    bench, with the edge and output resistance of the register's driver, into the fine net's
+    wire and the DAC's input inverter."""
+    s = ""
+    for i in range(10):
+        s += (f"Vfr{i} fs{i} 0 dc {VDD if (code >> i) & 1 else 0}\nRfe{i} fs{i} fe{i} {B_EDGE_R}\n"
+              f"Cfe{i} fe{i} 0 {B_EDGE_C}\nRfr{i} fe{i} fine{i} {B_DRIVE}\n"
+              f"Cfr{i} fine{i} 0 '1f*wire*cscale'\n")
+    return s
 
 
 def b_points(text):
@@ -180,11 +180,12 @@ def b_points(text):
     return got
 
 
-def run_b(pre, div, state, ring, cycles=B_CYCLES, rung=0):
+def run_b(pre, div, state, ring, cycles=B_CYCLES, rung=None):
     """Started in lock at N = 16 from the saved front-end and ring states: the divider's reset is
     released as in the restart measurement, ref reaches the pfd together with div, and the
     reference steps by B_STEP_PS at B_STEP_CYCLE. Returns the cycle log, the edges, the CPU
     seconds, the step cycle and the run's settings and time points."""
+    rung = B_FIRST_RUNG.get(CORNER, 0) if rung is None else rung
     tmax, chgtol = B_LADDER[rung]
     t_rel = 0.5e-9
     r0 = div["t_first"] - pre["ref_delay"]
@@ -196,8 +197,8 @@ def run_b(pre, div, state, ring, cycles=B_CYCLES, rung=0):
     # KLU: the sparse factor and solve took a quarter of the analysis with ngspice's own solver
     body = prelude("Loop run (b): every block on transistors", f"abstol=1e-10 chgtol={chgtol}")
     body += front_ic(state, "xtop.") + ring_ic(ring, "xtop.")
-    # band register into the ring's cap switches, driven as the fine register is
-    body += register("band", "b", 6, pre["band"])
+    for i in range(6):
+        body += tie(f"band{i}", (pre["band"] >> i) & 1)
     for i in range(5):
         body += tie(f"n{i}", (N_DIV >> i) & 1)
     body += tie("en", 1) + tie("oe", 1) + tie("cal", 0) + tie("arm", 0) + tie("tap_prev", 0)

@@ -352,18 +352,6 @@ def test_fine_register_drives_each_bit_in_order_without_kit_cells(loop_bench):
     assert "ASAP7" not in deck
 
 
-def test_band_register_drives_each_bit_through_the_driver_not_a_tie(loop_bench):
-    deck = loop_bench.register("band", "b", 6, 0b011001)
-    levels = dict(re.findall(r"^Vbr(\d) bs\d 0 dc (\S+)$", deck, re.M))
-    assert {int(k): float(v) for k, v in levels.items()} == {0: 0.7, 1: 0, 2: 0, 3: 0.7, 4: 0.7, 5: 0}
-    for i in range(6):
-        assert re.search(rf"^Rbe{i} bs{i} be{i} {loop_bench.B_EDGE_R}$", deck, re.M)
-        assert re.search(rf"^Cbe{i} be{i} 0 {loop_bench.B_EDGE_C}$", deck, re.M)
-        assert re.search(rf"^Rbr{i} be{i} band{i} {loop_bench.B_DRIVE}$", deck, re.M)
-        assert re.search(rf"^Cbr{i} band{i} 0 '1f\*wire\*cscale'$", deck, re.M)
-    assert "band6" not in deck and "Rt_" not in deck and "ASAP7" not in deck
-
-
 def test_cal_reading_drives_ckv_from_a_pwl_clock_around_arm(loop_bench, monkeypatch):
     blocks = sys.modules[loop_bench.conversion.__module__]
     decks = []

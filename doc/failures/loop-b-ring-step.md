@@ -30,19 +30,23 @@ a quarter of a run at every sign-off.
 
 **At ff, again at 2 ps.** The stop was not met again on the present circuits. The calibration at ff
 now places the ring in band 25 (band0 high), where band 20 (band0 low) held it in that run. Run (b)
-was made at 2 ps from one set of the bench's own block measurements at ff (development runs,
-schematic, the machine at a load of 6 to 8), with the retry ladder cut to its first rung, so that
-any stop would have ended the run. The runs are listed below.
+was made from one set of the bench's own block measurements at ff (development runs, schematic,
+the machine at a load of 6 to 8), with the retry ladder cut at the run's own ceiling, so that any
+stop would have ended the run. The runs are listed below. Two of them drove the band inputs
+through the model of a register's driver that the fine inputs have (330 Ohm and 10 fF for the
+edge, 1.8 kOhm out) instead of the 1 kOhm ties.
 
-| band, preset | band inputs | span | result | accepted | rejected | CPU-s |
-|---|---|---|---|---|---|---|
-| 25, 507 | 1 kOhm ties | 0 to 12.4 ns | no stop (run ended there by hand) | | | |
-| 24, 270 (band0 to band2 low) | 1 kOhm ties | three cycles, 18.5 ns | no stop | 15,699 | 5,168 | 1,079 |
-| 25, 507 | band register's driver | the whole run, 46.5 ns | no stop, every reading within 8 LSB | 39,704 | 13,348 | 2,546 |
+| band, preset | band inputs | ceiling | span | result | accepted | rejected | iterations | CPU-s |
+|---|---|---|---|---|---|---|---|---|
+| 25, 507 | ties | 2 ps | 0 to 12.4 ns | no stop (ended there by hand) | | | | |
+| 24, 270 (band0 to band2 low) | ties | 2 ps | three cycles, 18.5 ns | no stop | 15,699 | 5,168 | 69,886 | 1,079 |
+| 25, 507 | driver | 2 ps | three cycles, 18.5 ns | no stop | 15,832 | 5,258 | 70,536 | 973 |
+| 25, 507 | driver | 1.5 ps | three cycles, 18.5 ns | no stop | 17,257 | 4,408 | 71,655 | 956 |
+| 25, 507 | driver | 2 ps | whole run, 46.5 ns | no stop, every reading within 8 LSB | 39,704 | 13,348 | 177,328 | 2,546 |
 
-The band inputs now come from the same model of a register's driver as the fine inputs (330 Ohm
-and 10 fF for the edge, 1.8 kOhm out), since the band register is a register of the logic as the
-fine register is. Run (b) starts at 2 ps at every corner, and 1.5 ps and 1 ps stay as its retries.
-The whole run at 2 ps took 8% fewer accepted points than the 1.5 ps run at ff in the clean-clone CI
-run of 96a47bd (43,355). Its CPU time is not comparable with that run's, because the two machines
-were loaded differently, and no 1.5 ps run was made on the same machine.
+The two three-cycle runs at band 25 ran side by side. At 2 ps the run took 8% fewer accepted
+points than at 1.5 ps, but 19% more rejected ones, the same Newton iterations within 2% and the
+same CPU time within 2%. The mean accepted step was 1.17 ps at the 2 ps ceiling and 1.07 ps at
+1.5 ps, so the ceiling is no lever on run (b) at ff. Run (b) keeps its 1.5 ps start at ff, which
+costs no more than 2 ps and has not stopped, and the band inputs keep their ties, since neither the
+stop nor a gain was seen with them.

@@ -195,8 +195,8 @@ Two changes followed from the section above, and let run (b) run at every corner
 The model bench no longer lowers its CPU priority, because it may make the set that the loop
 bench waits for. Run (b) at ss (development run of 39b61ea, schematic, at a load of 15 to 19)
 took 1,377 CPU-s for 26,783 accepted points at 2 ps, and locked. At ff the 2 ps run stopped on a
-band input at 11.6 ns and ran again at 1.5 ps, so run (b) started at 1.5 ps at ff until a later
-whole run at 2 ps on the present circuits went through (doc/failures/loop-b-ring-step.md).
+band input at 11.6 ns and ran again at 1.5 ps, so run (b) starts at 1.5 ps at ff. On the present
+circuits 2 ps ran through at ff but cost as much as 1.5 ps (doc/failures/loop-b-ring-step.md).
 
 The clean-clone CI run of 96a47bd, with run (b) at every corner, is set beside the run of 06ac0fa
 (run (b) at tt only) in the following table (CPU-s, tt / ss / ff).
