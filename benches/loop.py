@@ -145,8 +145,9 @@ B_SAMPLE = 50e-12
 # A run that stops on a time step is made again at the 1.5 ps that the divider's own bench needs
 # at ff (doc/failures/div-bench-cost.md).
 B_LADDER = ((B_TMAX, RING_CHGTOL), ("1.5p", RING_CHGTOL), ("1p", RING_CHGTOL))
-# At ff the 2 ps run stops on a band input about a quarter of the way through (11.6 ns), so it
-# starts at 1.5 ps there instead of paying for a quarter of a run (doc/failures/loop-b-ring-step.md)
+# At ff the run starts at 1.5 ps. 2 ps once stopped there on a band input (11.6 ns), and on the
+# present circuits it ran through but cost as much: 8% fewer accepted points, 19% more rejected
+# ones and the same iterations over three cycles (doc/failures/loop-b-ring-step.md).
 B_FIRST_RUNG = {"ff": 1}
 
 

@@ -3,6 +3,7 @@
 # ============================================================================================
 
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -358,3 +359,31 @@ def test_fine_register_toggles_one_bit_off_the_picosecond_grid(loop_bench):
     assert volts == [0.0, 0.0, 0.7, 0.7, 0.0]
     assert times[1:] == pytest.approx([300.37e-12, 301.37e-12, 700.37e-12, 701.37e-12], abs=1e-16)
     assert re.search(r"^Vfr9 fs9 0 dc 0.7$", deck, re.M) and "pwl" not in deck.split("Vfr1 ", 1)[1]
+
+
+def test_cal_reading_drives_ckv_from_a_pwl_clock_around_arm(loop_bench, monkeypatch):
+    blocks = sys.modules[loop_bench.conversion.__module__]
+    decks = []
+
+    def written(deck, folder, name, need=()):
+        decks.append(deck)
+        raise blocks.SpiceError("deck written")
+
+    monkeypatch.setattr(blocks, "run", written)
+    monkeypatch.setattr(blocks, "kit_file", lambda: Path("kitcells.sp"))
+    with pytest.raises(blocks.SpiceError):
+        blocks.cal_reading({}, dict(fzero=3.5e9, slope=1e6), 500, 0, "cal_p0")
+    deck = decks[0]
+    assert not re.search(r"^B", deck, re.M)
+    pts = [float(x) for x in re.search(r"^Vs_ckv s_ckv 0 pwl (.*)$", deck, re.M).group(1).split()]
+    t, v = pts[0::2], pts[1::2]
+    rises, falls = [], []
+    for k in range(1, len(t)):
+        if v[k - 1] != v[k]:
+            mid = (t[k - 1] + t[k]) / 2
+            (rises if v[k] > v[k - 1] else falls).append(mid)
+            assert t[k] - t[k - 1] == pytest.approx(15e-12 / 0.8)
+    shift = 0.37e-12
+    assert rises == pytest.approx([k * 250e-12 + shift for k in (1, 2, 3, 4)], abs=1e-15)
+    assert falls == pytest.approx([(k + 0.5) * 250e-12 + shift for k in (1, 2, 3, 4)], abs=1e-15)
+    assert v[0] == 0 and v[-1] == 0 and t[-1] == pytest.approx(1.8e-9 + shift)
