@@ -6,8 +6,10 @@ what they found, what changed, and which test or run covers each finding now. "N
 the part that will run it; such a finding also stands in ``signoff/pending`` until it is covered.
 Rows R1..R16 come from the first review, S1..S4 from the second, R17..R23 and V1..V5 from the
 review of the first transistor loop and of the revised budgets, R24..R31 and W1..W6 from the
-review of the landed logic, model and corners, and C1..C5 from the closing of the corners (run (b)
-at every corner, the crossings and the circuit faults).
+review of the landed logic, model and corners, C1..C5 from the closing of the corners (run (b)
+at every corner, the crossings and the circuit faults), R32..R45 and X2..X5 from the review of
+the landed corners, mismatch, crossings and doubled wires (the findings on the benches and the
+logic), and C6 from the work on them.
 
 .. list-table::
    :header-rows: 1
@@ -464,3 +466,127 @@ at every corner, the crossings and the circuit faults).
      - ``loop`` bench ``locked``, ``b_cpu_s`` and ``b_points`` at every corner; ``.ci/run`` wall
        time (clean-clone CI run of 96a47bd: lock at tt, ss and ff, 50 min 11 s of wall time and
        263 CPU-min).
+   * - R32
+     - The loop and model benches of a corner shared one set of block measurements through a
+       pickle outside both run folders, keyed by a hash of the sources, so at ff the model
+       bench's rows rested on the loop bench's simulations.
+     - serious
+     - The shared set, its key and its test are removed. Each bench makes its own block
+       measurements in its own run folder, in that run, and prints ``cpu_s_blocks``
+       (``doc/failures/model-loop-shared-measurements.md``). CI's time was won back at ff by the
+       calibration readings' clock (see C6).
+     - ``model`` bench ``cpu_s_blocks`` 574 / 586 / 825 CPU-s at tt / ss / ff and ``loop`` at
+       tt 658 (development runs of 8bfc12e, schematic); ``.ci/run`` wall time.
+   * - R33
+     - The model bench printed ``cal_misses`` but passed its rows when the logic's calibration of
+       the model missed a check, while the loop bench failed on the same miss.
+     - serious
+     - One judgement for both benches: a missed check, a missing figure or a case that never
+       ended fails the bench with exit 1 and names the check
+       (``doc/failures/model-bench-calibration-miss.md``).
+     - ``tests/test_model_bench.py`` on records in ``tests/cases/calibration/`` (one miss, clean,
+       garbled, not ended, no checks, missing), and both benches' ``main()`` stopping on a miss.
+   * - R36
+     - ``band_search`` ended on band 0 or 63 only with ``fail``, so a chip whose 4.0 GHz lies in
+       band 0 alone (slow-cold: band 0 tops at 4.148 GHz, band 1 at 3.989) never calibrated. The
+       model bench's band locator also assumed 4.0 GHz below band 0's mid code.
+     - serious
+     - The search has no failure of its own and can end on band 0 or 63, which DCO_NORM judges.
+       A band jump stops at 0 or 63 and is always confirmed once
+       (``doc/failures/ctrl-band-search-end-bands.md``). The locator places a target that lies in
+       band 0 or 63 alone there, and fails only outside every band
+       (``doc/failures/blocks-band-locator-end-band.md``).
+     - Logic bench cases ``end_band_0`` (band 0, D0 536, lock in 246 cycles), ``end_band_63``
+       (band 63, D0 117), ``end_band_0_d0_high`` and ``cal_range_miss`` (both FAIL);
+       ``tests/test_band_locator.py``. The ``model`` bench at the slow-cold crossing found band 0
+       (D0 near 533) and then stopped on a near-zero conversion below the Vernier's bias, so no
+       model row was measured there (``doc/crossings.md`` section 4, listed as
+       ``tdc_zero_slow_cold``).
+   * - X4
+     - The FAIL row listed the search's rails, so logic built to it failed wherever the target
+       lies only in an end band.
+     - serious
+     - FAIL only when D0 is still outside 10..90% on band 0 or 63 after DCO_NORM's confirmation.
+     - The end-band cases of R36.
+   * - R37, X5
+     - TDC_NORM marked ``bad`` when a pair's two readings straddled a coarse boundary, and a
+       retake at the same code straddles again. With 8 pairs, R under 0.2 to 0.4 ps rms of period
+       noise also scattered by up to 4.2%, and one seeded run locked at K +8.06%.
+     - serious
+     - R and r come from 16 clean pairs at codes 32 + 64k. A straddling pair is dropped and
+       replaced 8N + 4 codes nearer mid-band (about an eighth of a coarse step), at most four
+       times, and a fifth straddle fails. TDC_NORM takes at most 84 cycles
+       (``doc/failures/ctrl-tdc-norm-straddling-pair.md``, ``ctrl-tdc-norm-r-noise.md``). The
+       remaining K spread without noise (+1.1 to +6.5% over DCO speeds 0.985..1.015) comes
+       mostly from beta being set from the chord slope between codes 256 and 768 rather than the
+       slope at the lock code; it is not mended.
+     - ``tests/rtl/tb_tdc_norm.sv`` (replacement codes at N = 10, 13, 16, cycle counts, FAIL at a
+       fifth); logic bench ``tdc_straddle``, ``tdc_four_straddles`` (lock in 301 cycles,
+       1.204 µs), ``tdc_five_straddles`` (FAIL) and ``tdc_noise`` (64 of 64 seeded runs lock;
+       27 and 26 of 32 would without the replacement; worst K error 7.09 / 7.28% at 0.2 / 0.4 ps
+       rms; model).
+   * - R38
+     - ``en`` followed ``enable`` at once while ``oe`` fell a reference cycle later, so a disable
+       in LOCKED stopped ckv with the clock gate open.
+     - serious
+     - ``en`` is a sequencer register, low in reset, that falls three reference cycles (12 ns)
+       after ``oe``, once START's count reaches the gate's wait; enable = 1 relocks from START
+       (``doc/failures/ctrl-disable-runt.md``). On transistors, ``en`` falling with ``oe`` left
+       clk_out high after the stop at tt and ff (``doc/failures/outbuf-stop-gate-open.md``).
+     - Logic bench ``disable_in_lock`` (3 cycles from ``oe`` to ``en``, relock 253 cycles) and
+       ``disable_toggle``; the ``outbuf`` bench stops the ring 8 ns after ``oe`` at every corner,
+       rows ``outbuf_stop_pulse`` (narrowest pulse 0.4945 / 0.4969 / 0.4953 of a period at tt /
+       ss / ff), ``outbuf_stop_edges`` (0) and ``outbuf_stop_rest`` (0), development runs of
+       57dda3e, schematic; ``tests/test_outbuf_post.py``, whose deck copy with ``en`` falling
+       with ``oe`` reads clk_out left high at tt.
+   * - R44, X2
+     - The override registers acted at once: clearing cal_skip in LOCKED after an override lock
+       set beta and alpha to 0 and R to 8 in a running loop.
+     - minor
+     - cal_skip, D0, R, r, beta and alpha are taken into the sequencer as START passes, and the
+       registers read back what was written. ``loop_core``'s ports are unchanged, and the
+       transistor runs preset it directly (``doc/failures/ctrl-override-running-loop.md``).
+     - Logic bench ``override_start`` (no gain change in the running loop, lock held 64 cycles,
+       K 0.168 after the soft reset's calibration).
+   * - R42
+     - The simulation slots lived in one folder under /tmp and counted every ngspice process on
+       the machine, so a killed bench's ticket or a reused PID could stall later runs, and two CI
+       runs throttled each other.
+     - minor
+     - The slots' state is in the run's own build folder (``build/slots``, or ``slots`` in a
+       bench's own sign-off output). Tickets and admitted runs hold the PID and its start time,
+       and a dead, reused or garbled one is removed. Only runs admitted there are counted, and
+       ff's loop chain is served first and the ``tdc`` deck last
+       (``doc/failures/slots-stale-ticket.md``, ``slots-deck-queued-twice.md``).
+     - ``tests/test_slots.py``: stale ticket, reused PID with another start time, a second set
+       of slots, the order, garbled tickets and records.
+   * - R43
+     - The README's two commands were ``make setup`` and ``make test``; none ran the loop at tt,
+       and the lock plot came from an older commit with the per-corner offset of that time.
+     - minor
+     - ``make lock`` (its own set-up, the loop bench at tt, its rows and figures, run (a)'s plot
+       from that run with a caption naming it) and ``make test`` (its own set-up, then the unit
+       tests beside ``signoff run``), which ``.ci/run`` calls.
+     - ``make lock`` on a clean clone with an empty HOME in a fresh venv: every loop row met at
+       tt, plot drawn, 41 min (development run of 57970c7, schematic);
+       ``tests/test_plot_loop.py``.
+   * - R45, X5
+     - The ss and ff models carried tt's code delay (20 ps) and clear delay (200 ps).
+     - minor
+     - Both are measured at each corner within the model's own block runs: the code delay is
+       the fine register's 20 ps plus the measured path to the DAC's switch gate, the clear delay
+       is clr's rise after ref's fall in the front end's start-up run, which reads 3 to 7% early
+       because ref is high for 200 ps there (``doc/failures/model-typical-delays.md``).
+     - ``model`` bench ``fit_code_delay_ps`` 31.9 / 34.8 / 29.7 and ``fit_clr_delay_ps`` 218.5 /
+       301.0 / 161.9 at tt / ss / ff (development runs of 8bfc12e, schematic);
+       ``tests/test_fit.py``.
+   * - C6
+     - At ff the calibration-mux readings stopped on "Timestep too small" at 0.39 ns and ran
+       again at a 1 ps step: ngspice placed no time point on the behavioural ckv source's edge,
+       and one 16 ps step carried the whole fall into the kit buffer.
+     - minor
+     - ckv is a PWL clock with the same edges (15 ps, 10 to 90%), closed 2.5 periods after arm
+       (``doc/failures/cal_mux-reading-ckv-edge.md``).
+     - ``tests/test_loop_measure.py``; cal_p0 / cal_p1 at ff 78 / 73 CPU-s with no retry against
+       100 / 125 before, r 0.35% from a fine-step run against 1.6% (development runs of 504ad32,
+       schematic).
