@@ -55,7 +55,7 @@ outside CI, about 1 CPU-h; results in `doc/crossings.md`), `make cosim-demo`
  250 MHz         │               │ PFD ├───────────►│ cal_mux ├───────────►│ TDC: coarse, 40 cells  │ q_c[39:0]
                  │   div ───────►│     │ lead       │ (cal:   │            │ residue select, m = 4, │────┐
                  │               └─────┘───────┐    │ 2 ckv   │◄── ckv     │ Vernier 24 stages      │ q_f[23:0]
-                 │  clr (ref fall + 200 ps) ───┼───►│ edges)  │            └────────────────────────┘────┤
+                 │  clr (ref fall + ~200 ps) ──┼───►│ edges)  │            └────────────────────────┘────┤
                  │  ┌──────────────── logic (SystemVerilog, clocked by ref) ◄─────────────────────────┘
                  └─►│ TDC register (ref falling) ─► e = ±(q_c·R + q_f − 3) ─► PI ─► fine code (ref rising)
                     │ sequencer · band search · normalisation (r, R, g, D0) · lock detect · APB registers
@@ -234,11 +234,10 @@ tighter setting and counted (`step_retries`). The time steps, and where the CPU 
 f(band, code), the divider with its delay, restart and highest input, the pfd and TDC with the
 transfer near zero as measured, and the loop's arithmetic bit for bit with the RTL. The `model`
 bench (`benches/model/run.py`, every leaf cell, each corner) fits it from the corner's block
-measurements, which use the block benches' circuits. The loop and model benches of one corner
-share one set of them in a sign-off run: the first of the two to ask makes them while the other
-waits, and each prints `blocks_measured_here` (1 where it made them). A bench run alone makes its
-own. The set is keyed by the corner's settings, the netlists that signoff wrote and the
-measurement's sources, so a changed cell or script never reads an older set:
+measurements, which use the block benches' circuits. The `model` and `loop` benches each make
+their own block measurements in their own run folder, in that run, and print their cost as
+`cpu_s_blocks`. Nothing is shared between benches or kept between runs. The DCO's band is found
+from bands 0, 32 and 63, and a target that lies only in band 0 or only in band 63 is found there:
 
 | measurement | transistor runs | model parameter |
 |---|---|---|
@@ -246,6 +245,8 @@ measurement's sources, so a changed cell or script never reads an older set:
 | front end from its cleared state | five conversions through the pfd at dt = -10, -5, 0, 5, 10 ps, read from crossing times | the transfer near zero (the Vernier code made continuous by its lags), printed as `gain_zero_ratio` and `flat_max_lsb`; no other bench makes these conversions |
 | one DCO period through the calibration mux | at D0, with tap_prev low and high | Vernier LSB t_res and the coarse weight R |
 | the `div` bench's deck | its fmax search | divider f_max, delay and restart from its 4 GHz, N = 16 run |
+| the fine register's bit 0 toggled at the 4 GHz band's mid code | the path to the DAC's switch gate | code delay (the register's 20 ps and that path), `fit_code_delay_ps` |
+| the front end's start-up run | clr's rise after ref's fall | clear delay, `fit_clr_delay_ps` |
 
 The control logic then calibrates the fitted model (cocotb, `benches/model/model_cases.py`):
 from reset release to LOCKED at N = 16 (`lock_time_us`), then N 16 -> 10 -> 16 with the relock
