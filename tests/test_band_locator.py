@@ -1,34 +1,20 @@
 # ============================================================================================
 # test_band_locator.py: the band the block measurements tune 4.0 GHz in
 # ============================================================================================
-import importlib.util
 import math
-import sys
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from tests.bench_import import bench_module
+
 GHZ = 1e9
 
 
 @pytest.fixture(scope="module")
 def blocks(tmp_path_factory):
     """benches/blocks.py imported as a module, with the settings signoff would give it."""
-    folder = tmp_path_factory.mktemp("blocks")
-    env = dict(SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
-               SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_VDD="0.7", SIGNOFF_CORNER="nokit")
-    before = set(sys.modules)
-    with pytest.MonkeyPatch.context() as mp:
-        for k, v in env.items():
-            mp.setenv(k, v)
-        mp.setattr(sys, "path", list(sys.path))
-        spec = importlib.util.spec_from_file_location("blocks_bench", ROOT / "benches" / "blocks.py")
-        module = importlib.util.module_from_spec(spec)
-        spec.loader.exec_module(module)
+    with bench_module(tmp_path_factory.mktemp("blocks"), "blocks_bench", "benches/blocks.py") as module:
         yield module
-    for name in set(sys.modules) - before:
-        del sys.modules[name]
 
 
 def dco(f0_mid, per_band, top_ratio=1.0386):

@@ -13,6 +13,7 @@ from angletick.loop_measure import (correction_sign_ok, cycle_counts, held, mean
                                     read_cycle_log)
 from angletick import loop_measure as lm
 from angletick.measure import MeasureError
+from tests.bench_import import bench_module
 
 CASES = Path(__file__).parent / "cases" / "loop_measure"
 PS = 1e-12
@@ -294,24 +295,8 @@ def test_edge_intervals_pair_each_divider_edge_with_its_reference_edge():
 @pytest.fixture(scope="module")
 def loop_bench(tmp_path_factory):
     """benches/loop.py imported as a module, with the settings signoff would give it."""
-    import importlib.util
-    import sys
-
-    root = Path(__file__).resolve().parents[1]
-    folder = tmp_path_factory.mktemp("loop")
-    env = dict(SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
-               SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_VDD="0.7", SIGNOFF_CORNER="nokit")
-    before = set(sys.modules)
-    with pytest.MonkeyPatch.context() as mp:
-        for k, v in env.items():
-            mp.setenv(k, v)
-        mp.setattr(sys, "path", list(sys.path))
-        spec = importlib.util.spec_from_file_location("loop_bench", root / "benches" / "loop.py")
-        module = importlib.util.module_from_spec(spec)
-        spec.loader.exec_module(module)
+    with bench_module(tmp_path_factory.mktemp("loop"), "loop_bench", "benches/loop.py") as module:
         yield module
-    for name in set(sys.modules) - before:
-        del sys.modules[name]
 
 
 RUSAGE = """Total elapsed time (seconds) = 812.020
