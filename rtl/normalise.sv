@@ -91,7 +91,8 @@ module normalise (
     logic [2:0]  k;                      // unsaturated readings in a row
     logic [3:0]  reads;
     logic [1:0]  shifts;
-    logic [1:0]  skip;
+    logic [2:0]  skip;
+    logic        redo, redone, pre, dir_short;   // one restart with a period's shift
     logic signed [19:0] e_a, e_1, e_2, e_4;
     logic signed [21:0] slope [2];       // SQ12.10 LSB a cycle
     logic        slope_ok [2];
@@ -164,7 +165,8 @@ module normalise (
             step <= IDLE; due <= 1'b0; second <= 1'b0; clean <= '0; drops <= '0;
             j_prev <= '0; f_prev <= '0; sum_j <= '0; sum_f <= '0;
             sum_d <= '0; bad <= 1'b0; ci <= 1'b0; k <= '0; reads <= '0; shifts <= '0;
-            skip <= '0; e_a <= '0; e_1 <= '0; e_2 <= '0; e_4 <= '0;
+            skip <= '0; redo <= 1'b0; redone <= 1'b0; pre <= 1'b0; dir_short <= 1'b0;
+            e_a <= '0; e_1 <= '0; e_2 <= '0; e_4 <= '0;
             slope[0] <= '0; slope[1] <= '0; slope_ok[0] <= 1'b0; slope_ok[1] <= 1'b0;
             ds <= '0; lone <= 1'b0; rest <= '0; bands <= '0;
             div_d0_start <= 1'b0; div_gain_start <= 1'b0;
@@ -264,18 +266,29 @@ module normalise (
                     code    <= ci ? 10'd768 : 10'd256;
                     div_rst <= 1'b1;
                     k <= '0; reads <= '0; shifts <= '0;
-                    skip    <= 2'd2;
+                    skip    <= redo ? 3'd4 : 3'd2;
+                    pre     <= redo;
+                    redo    <= 1'b0;
+                    redone  <= redo;
                     step    <= D_SKIP;
                 end
 
                 D_SKIP: begin
-                    skip <= skip - 2'd1;
-                    if (skip == 2'd1) step <= D_READ;
+                    skip <= skip - 3'd1;
+                    if (skip == 3'd1) step <= D_READ;
+                    if (pre && skip == 3'd3) begin
+                        pre      <= 1'b0;
+                        shorten  <= dir_short;
+                        lengthen <= !dir_short;
+                    end
                 end
 
                 // A saturated reading before any slope sample moves the divider edge by one DCO
-                // period towards zero, so that e drifts through the window; after samples it
-                // ends the slope.
+                // period towards zero, so that e drifts through the window; after two samples it
+                // ends the slope. One right after a lone sample means a drift so fast (N = 10 at
+                // ff: about 47 LSB a cycle at code 256) that a shift and its three waiting cycles
+                // gain almost nothing, so the code's measurement starts again from the divider's
+                // restart, with its first division one period shorter or longer.
                 D_READ: begin
                     reads <= reads + 4'd1;
                     if (j <= J_SAT) begin
@@ -288,11 +301,15 @@ module normalise (
                             default: ;
                         endcase
                         if (k == 3'd4 || reads == 4'(READS - 1)) step <= D_SLOPE;
+                    end else if (k == 3'd1 && !redone) begin
+                        redo      <= 1'b1;
+                        dir_short <= e > 0;
+                        step      <= D_START;
                     end else if (k == 3'd0 && shifts != 2'(SHIFTS) && reads != 4'(READS - 1)) begin
                         shifts   <= shifts + 2'd1;
                         shorten  <= e > 0;
                         lengthen <= e <= 0;
-                        skip     <= 2'd3;
+                        skip     <= 3'd3;
                         step     <= D_SKIP;
                     end else begin
                         step <= D_SLOPE;

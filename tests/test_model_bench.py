@@ -25,6 +25,20 @@ def tt_calibration(tmp_path_factory):
     return figs, missed, ended
 
 
+def test_calibration_with_a_fast_drift_at_n10(tmp_path):
+    # a lone phase sample at code 256 before the range ran out failed DCO_NORM at N = 10
+    import json
+
+    import calibration
+    from angletick import fit
+
+    text = (ROOT / "tests" / "cases" / "calibration" / "ff_n10_fast_drift.json").read_text()
+    params = fit.load(json.dumps(json.loads(text)["params"]))
+    figs, missed, ended = calibration.calibrate(params, tmp_path)
+    assert ended and missed == []
+    assert 0.0 < figs["relock_time_us_down"] <= 2.0 and 0.0 < figs["relock_time_us_up"] <= 2.0
+
+
 def test_calibration_of_the_typical_model(tt_calibration):
     figs, missed, ended = tt_calibration
     assert ended and missed == []

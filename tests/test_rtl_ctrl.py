@@ -162,7 +162,9 @@ DCO_NORM = [(1418, 0, -3, 1023),     # slope at 768 alone
             (-400, 0, 3, 0),         # slope at 256 alone
             (1418, -190, -3, 1023),  # both slopes, D0 above the range
             (600, 0, 0, 600),
-            (1000, 0, -1, 999)]      # slope at 768 alone, D0 just above 90 %
+            (1000, 0, -1, 999),      # slope at 768 alone, D0 just above 90 %
+            (512, 150, 0, 512),      # one sample at 256 before the range runs out
+            (512, -150, 0, 512)]     # one sample at 768 before the range runs out
 
 
 def dco_args(target, start, jump, d0):
