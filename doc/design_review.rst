@@ -9,7 +9,7 @@ review of the first transistor loop and of the revised budgets, R24..R31 and W1.
 review of the landed logic, model and corners, C1..C5 from the closing of the corners (run (b)
 at every corner, the crossings and the circuit faults), R32..R45 and X2..X5 from the review of
 the landed corners, mismatch, crossings and doubled wires (the findings on the benches and the
-logic), and C6 from the work on them.
+logic), and C6 and C7 from the work on them.
 
 .. list-table::
    :header-rows: 1
@@ -590,3 +590,14 @@ logic), and C6 from the work on them.
      - ``tests/test_loop_measure.py``; cal_p0 / cal_p1 at ff 78 / 73 CPU-s with no retry against
        100 / 125 before, r 0.35% from a fine-step run against 1.6% (development runs of 504ad32,
        schematic).
+   * - C7
+     - At ff the relock to N = 10 of the logic's calibration of the model ended in FAIL: at code
+       256 the phase drifted about 47 LSB a cycle and the first reading after the divider's
+       restart sat at count 20, so DCO_NORM read one sample before the TDC saturated and had no
+       slope there (loop and model benches at ff, sign-off run of 0130bb5).
+     - serious
+     - A saturation right after a lone sample starts that code's measurement again once, with the
+       restart's first division one period shorter or longer and the readings two cycles later
+       (``doc/failures/ctrl-dco-norm-lone-sample.md``).
+     - ``tests/test_model_bench.py`` on that run's ff parameters (relock to N = 10 and back);
+       ``tb_dco_norm`` with a start at +-150 LSB; ``loop`` and ``model`` benches at ff in CI.

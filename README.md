@@ -332,7 +332,9 @@ TDC_NORM takes R and r from 16 clean pairs at codes 32 + 64k. A pair whose coars
 between its two readings is dropped and replaced 8N + 4 codes nearer mid-band (about an eighth of
 a coarse step), at most four times, and a fifth straddle fails; TDC_NORM then takes at most 84
 cycles, and the worst lock in the logic bench is 1.204 µs. The band search can end on band 0 or
-63, and FAIL comes only when D0 is still outside 10..90% after DCO_NORM's confirmation there.
+63, and FAIL comes only when D0 is still outside 10..90% after DCO_NORM's confirmation there. A
+saturated phase reading right after a lone slope sample in DCO_NORM restarts that code's
+measurement once, one period shifted, which the relock to N = 10 at ff needs.
 `en` falls three reference cycles after `oe` and is low in reset, and the override registers take
 effect at the next pass through START.
 
