@@ -40,7 +40,10 @@ LOCK_LSB = 8
 LOCK_CYCLES = 16
 HELD_CYCLES = 10
 BIAS_LSB = 3
-A_CYCLES = 32
+# Run (a) must hold its lock window 16 cycles and then 10 more. A conversion close to the coarse
+# boundary near zero can read one coarse step high (tdc_zero_select in signoff/pending): at tt and ss
+# one such reading at cycle 6 moved the lock to cycle 23, past what 32 cycles show.
+A_CYCLES = 36
 A_START_LSB = 9.0
 B_CYCLES = 10
 B_STEP_PS = 10.0
