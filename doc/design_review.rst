@@ -9,7 +9,7 @@ review of the first transistor loop and of the revised budgets, R24..R31 and W1.
 review of the landed logic, model and corners, C1..C5 from the closing of the corners (run (b)
 at every corner, the crossings and the circuit faults), R32..R45 and X2..X5 from the review of
 the landed corners, mismatch, crossings and doubled wires (the findings on the benches and the
-logic), and C6 and C7 from the work on them.
+logic), and C6 to C8 from the work on them.
 
 .. list-table::
    :header-rows: 1
@@ -601,3 +601,11 @@ logic), and C6 and C7 from the work on them.
        (``doc/failures/ctrl-dco-norm-lone-sample.md``).
      - ``tests/test_model_bench.py`` on that run's ff parameters (relock to N = 10 and back);
        ``tb_dco_norm`` with a start at +-150 LSB; ``loop`` and ``model`` benches at ff in CI.
+   * - C8
+     - Run (a) at tt and ss read one conversion a coarse step high as dt crossed the coarse
+       boundary near zero (count 2 with the lower count's Vernier code, e = 9.75 LSB at tt), which
+       moved the lock to cycle 23, past what its 32 cycles show (sign-off run of 8527c43).
+     - serious
+     - Not mended in the circuit (``tdc_zero_select`` in ``signoff/pending``). Run (a) runs 36
+       cycles, so the lock window and the 10 cycles after it can be shown.
+     - ``loop`` bench ``a_locked`` and ``a_lock_cycle`` at every corner in CI.
