@@ -80,15 +80,16 @@ failures met on the way in `doc/failures/`.
 
 ## Results
 
-From the clean-clone run of `.ci/run` on commit 96a47bd (2026-12-21, inside a fresh
-`python3 -m venv` with an empty HOME; CI wall time 50 min 11 s, CI CPU time 263 CPU-min 4 s,
-725 unit tests passed, spec 21 of 25 items passed, both circuit faults caught, verdict SIGNOFF
+From the clean-clone run of `.ci/run` on commit d494879 (2026-12-22, inside a fresh
+`python3 -m venv` with an empty HOME; CI wall time 49 min 52 s, CI CPU time 318 CPU-min,
+862 unit tests passed, spec 24 of 28 items passed, both circuit faults caught, verdict SIGNOFF
 OPEN, exit 0). The figures of the analog rows are from the schematic (pre-layout netlists with
 estimated wire loads), none from an extracted layout; the model rows are the model fitted to that
 run's own block measurements; the three logic rows are from the logic bench, the RTL in Icarus
 around the model. The table is the one `signoff run` wrote (build/signoff/pll/spec/table.md);
-rows not met are open and listed, with their reasons, in `signoff/pending`. The last row is the
-project's own, kept from the crossings (`doc/crossings.md`).
+rows not met are open and listed, with their reasons, in `signoff/pending`. The last four rows
+are the project's own: the DCO's top at the slow-cold crossing (`doc/crossings.md`) and the
+output buffer when the ring stops after `oe` falls.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -99,80 +100,77 @@ project's own, kept from the crossings (`doc/crossings.md`).
 | worst TDC DNL over the mismatch seeds (transistors) | at most 0.5 | 0.30417 | LSB | tt | 0.30417 | 0.30417 | met on the schematic |
 | fine Vernier step with every wire load doubled (transistors, report) | at most 4 | 3.5998 | ps | ss wire=2.0 | 1.9527 | 3.5998 | met on the schematic (stretch) |
 | highest input frequency divided right at N = 10 and N = 16 (transistors) | at least 5 | 10.25 | GHz | ss | 10.25 | 21.75 | met on the schematic |
-| clock duty cycle at the 40 fF root-driver input, 4.0 GHz (transistors) | at least 45, at most 55 | 50.848 | % | ss | 50.605 | 50.848 | met on the schematic (stretch) |
+| clock duty cycle at the 40 fF root-driver input, 4.0 GHz (transistors) | at least 45, at most 55 | 50.847 | % | ss | 50.622 | 50.847 | met on the schematic (stretch) |
 | closed loop reaches and holds lock (transistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | closed loop reaches and holds lock at every corner (transistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| static phase error at the PFD inputs, no trim (closed loop, transistors) | at most 15 | 5.6005 | ps | ss | 0.82658 | 5.6005 | met on the schematic |
-| reference spur at the clock output (closed loop, transistors) | at most -30 | -70.996 | dBc | tt | -70.996 | -70.996 | met on the schematic |
-| model against transistors on the loop's phase-step response | at most 20 | 16.694 | % | tt | 4.8832 | 16.694 | met on the schematic |
-| closed-loop -3 dB bandwidth after normalisation (model) | at least 8, at most 12 | 8.379 | MHz | ff | 8.379 | 9.3496 | met on the schematic |
-| jitter-transfer peaking after normalisation (model) | at most 1.5 | 0.40098 | dB | ss | 0.33039 | 0.40098 | met on the schematic |
-| lock time from reset release, band search and normalisation included (model) | at most 2 | 1.048 | us | ss | 1.028 | 1.048 | met on the schematic |
-| relock time after a divide-ratio write, 4.0 to 2.5 GHz and back, worst (model) | at most 2 | 1.112 | us | ff | 1.056 | 1.112 | met on the schematic |
+| static phase error at the PFD inputs, no trim (closed loop, transistors) | at most 15 | 4.6116 | ps | ff | 0.92634 | 4.6116 | met on the schematic |
+| reference spur at the clock output (closed loop, transistors) | at most -30 | -66.953 | dBc | tt | -66.953 | -66.953 | met on the schematic |
+| model against transistors on the loop's phase-step response | at most 20 | 14.302 | % | ff | 4.5981 | 14.302 | met on the schematic |
+| closed-loop -3 dB bandwidth after normalisation (model) | at least 8, at most 12 | 8.3968 | MHz | ff | 8.3968 | 9.8264 | met on the schematic |
+| jitter-transfer peaking after normalisation (model) | at most 1.5 | 0.4907 | dB | ff | 0.18257 | 0.4907 | met on the schematic |
+| lock time from reset release, band search and normalisation included (model) | at most 2 | 1.184 | us | ff | 1.1 | 1.184 | met on the schematic |
+| relock time after a divide-ratio write, 4.0 to 2.5 GHz and back, worst (model) | at most 2 | 1.244 | us | ff | 1.128 | 1.244 | met on the schematic |
 | divider's highest working input over the DCO's highest frequency, same corner | at least 1.1 | 2.1271 |  | ss | 2.1271 | 2.8081 | met on the schematic |
-| integrated jitter 10 kHz to 125 MHz at 4.0 GHz, estimate from .noise and ISF (model) | at most 5 | 1.3867 | ps | ff | 1.258 | 1.3867 | met on the schematic |
-| integrated jitter, stretch (model) | at most 4 | 1.3867 | ps | ff | 1.258 | 1.3867 | met on the schematic (stretch) |
+| integrated jitter 10 kHz to 125 MHz at 4.0 GHz, estimate from .noise and ISF (model) | at most 5 | 1.3878 | ps | tt | 1.3197 | 1.3878 | met on the schematic |
+| integrated jitter, stretch (model) | at most 4 | 1.3878 | ps | tt | 1.3197 | 1.3878 | met on the schematic (stretch) |
 | whole-loop power at 4.0 GHz (transistors and synthesised logic) | at most 32 |  | mW |  |  |  | not measured |
 | whole-loop power, stretch | at most 20 |  | mW |  |  |  | not measured (stretch) |
 | failed checks of the logic's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
-| cases run: cold lock, frequency change, calibration that can't succeed, loss of lock, registers | at least 5 | 15 |  | tt | 15 | 15 | met |
+| cases run: cold lock, frequency change, calibration that can't succeed, loss of lock, registers | at least 5 | 25 |  | tt | 25 | 25 | met |
 | output bits still unknown after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack, slow and fast corners, 5% derate (stock OpenROAD flow) | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, slow and fast corners, 5% derate (stock OpenROAD flow) | at least 0 |  | ns |  |  |  | not measured |
 | violations left after detailed routing (stock OpenROAD flow) | at most 0 |  |  |  |  |  | not measured |
 | DCO highest frequency at ss, -40 C, 0.665 V (transistors) | at least 4 | 4.1484 | GHz | ss temp=-40 vdd=0.665 | 4.1484 | 4.1484 | met on the schematic |
+| narrowest clk_out pulse from oe's fall through the ring's stop, in DCO periods (transistors) | at least 0.45 | 0.4945 |  | tt | 0.4945 | 0.4969 | met on the schematic |
+| clk_out rising edges after the clock gate closed, through the ring's stop (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| clk_out left high after the ring's stop (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
 The loop bench in the same run (schematic):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, preset code (run (b)'s), g (ppm a code) | 11, 183 (160), 78.4 | 4, 327 (327), 69.6 | 25, 507 (507), 83.1 |
-| running ring at the model's preset, at run (b)'s (GHz) | 4.0072, 3.99955 | 4.00008 | 4.00038 |
-| r (LSB), R, t_res (ps) | 103.6, 8.625, 2.316 | 74.75, 8.5, 3.276 | 136.1, 8.5, 1.817 |
-| OFFSET (reset value), the corner's zero reading (LSB) | 15, 14.73 | 15, 16.52 | 15, 12.56 |
-| beta, alpha, K | 1.270, 0.0198, 0.165 | 1.982, 0.0310, 0.165 | 0.912, 0.0142, 0.165 |
-| run (a): lock cycle, static phase error | 18, 0.83 ps | 18, -5.60 ps | 16, 4.57 ps |
-| run (b): DCO count, correction sign, held, reference spur | 16 in all 10 periods, right, yes, -71.0 dBc | 16, right, yes, -74.1 dBc | 16, right, yes, -67.7 dBc |
-| run (b): ceiling, accepted points | 2 ps, 30,586 | 2 ps, 26,809 | 1.5 ps, 43,355 |
-| model error (run (a), run (b)) | 4.1%, 16.7% | 4.9%, 2.8% | 3.4%, 14.8% |
-| CPU-s: blocks, one conversion, run (a), run (b) | 667, 37.5, 990, 1,561 | 530, 31.6, 859, 1,237 | 792, 52.0, 1,222, 2,258 |
+| band, preset code (run (b)'s), g (ppm a code) | 12, 509 (509), 79.1 | 4, 327 (327), 69.7 | 25, 507 (507), 83.4 |
+| running ring at the preset (GHz) | 4.00037 | 4.00008 | 4.00038 |
+| r (LSB), R, t_res (ps) | 103.4, 8.375, 2.383 | 73.8, 8.375, 3.271 | 134.1, 8.375, 1.838 |
+| OFFSET (reset value), the corner's zero reading (LSB) | 15, 14.46 | 15, 16.53 | 15, 12.48 |
+| code delay, clear delay (ps, measured) | 31.9, 218.5 | 34.8, 301.0 | 29.7, 161.9 |
+| beta, alpha, K | 1.261, 0.0197, 0.165 | 2.005, 0.0313, 0.165 | 0.922, 0.0144, 0.165 |
+| run (a): lock cycle, static phase error | 23, -0.93 ps | 23, -3.77 ps | 16, 4.61 ps |
+| run (b): DCO count, correction sign, held, reference spur | 16 in all 10 periods, right, yes, -67.0 dBc | 16, right, yes, -74.1 dBc | 16, right, yes, -67.7 dBc |
+| run (b): ceiling, accepted points | 2 ps, 30,686 | 2 ps, 26,802 | 1.5 ps, 43,377 |
+| model error (run (a), run (b)) | 3.1%, 4.9% | 4.0%, 4.6% | 3.7%, 14.3% |
+| CPU-s: blocks, one conversion, run (a), run (b) | 587, 37.9, 1,246, 1,729 | 510, 29.6, 1,086, 1,401 | 765, 45.9, 1,541, 2,527 |
 
-At tt the control logic's calibration of the model locked in band 11, next to the band that the
-block measurements had tuned, where the model's table is an extrapolation: the running ring at
-its code read 4.0072 GHz, so run (b)'s preset moved by 23 codes to 160
-(`doc/failures/loop-b-preset-band.md`). Run (b) at tt then read e = -0.375 LSB at cycle 0,
--4.4 LSB after the 10 ps reference step, and came back through -3.4, -2.4 and -1.4 to -0.4 LSB by
-cycle 7 and +0.6 at cycle 10, with 16 DCO periods in every divider period (this run's
-`b/b_cycles.txt`). The model of run (b) starts from the model's own preset. Its error is 16.7% at tt,
-where run (b)'s preset moved, and 14.8% at ff, where it did not (not examined), against 2.8% at ss
-and the row's 20%. The reference spur is read from the output's edges
-over the two reference cycles before the step's correction applies (about 9 ns), with one ideal
-supply for every block, so only the code's dithering can make a spur there. At ff run (b) read
-e = -8.0 LSB in the two cycles after the step, exactly at the edge of the 8 LSB lock window, so
-its `held` has no margin there; it came back to -1.5 LSB by cycle 10. All three run (b)
-started 8 to 9.5 min into CI; the one at ff, at 1.5 ps, was the long pole at about 38 min. The
-DCO period in run (b) was 250.04 to 250.08 ps on average at every corner (from `b/b_edges.txt`).
+The control logic's calibration of the model locked in the band that the block measurements had
+tuned at every corner, so run (b)'s preset did not move, and the model's error on run (b) is 4.9%
+at tt (16.7% in the run of 96a47bd, where the preset moved by 23 codes). At tt and ss run (a)
+read one conversion a coarse step high as dt crossed the coarse boundary near zero (cycle 6:
+count 2 with the lower count's Vernier code, e = 9.75 LSB at tt between 3.75 and 1.375;
+`tdc_zero_select` in `signoff/pending`), so its lock window starts at cycle 7 and its lock comes
+at cycle 23; run (a) runs 36 cycles. At ff run (b) started on its 1.5 ps ceiling and its divider
+restart at the preset ran again once (`step_retries = 1`); it was the run's long pole. The reference spur is read from the output's edges over the two reference cycles
+before the step's correction applies (about 9 ns), with one ideal supply for every block, so only
+the code's dithering can make a spur there.
 
-Every ngspice run waited for one of ten simulation slots, and the load stayed near 10 on 8 cores,
-so the large decks cost about a third of their CPU-s in the 06ac0fa run (the `tdc` bench at tt:
-816 CPU-s against 2,927; `doc/failures/loop-sim-cost.md`). Other figures of the same run, each
-bench's `cpu_s` (architecture section 6.1 budgets in CPU-s): `dco` 101 / 109 / 114 (180), `div` 50 /
-51 / 83 (120), `outbuf` 19 / 18 / 21 (60), `tdc` 816 / 712 / 1,053 (360), `tdc_mc` 340 (720; worst
-seed 29.6), `logic` 6 (180), `model` 563 / 515 / 728 (the corner's block measurements 514 / 464 /
-674 against 600, made by the loop bench at tt and by the model bench at ss and ff). The `tdc`
-bench reads a fine step of 2.40 / 3.27 / 1.84 ps, a range of 667 / 924 / 517 ps, settled by 1.5 ns
-at every corner, and R of 8.52 / 8.94 / 8.53. With every wire load doubled the fine step is 2.59 /
-3.60 / 1.95 ps; at ss the range conversion is still not settled at 1.5 ns (`range_settled = 0`).
-The model bench reads a gain through zero of 0.971 / 0.881 / 0.983 of the normalised gain and a
-widest code near zero of 1.36 / 2.22 / 2.19 LSB (`signoff/pending`, `tdc_zero_select`), bandwidth
-9.27 / 9.35 / 8.38 MHz and peaking 0.36 / 0.40 / 0.33 dB at a 10 ps modulation (12.64 / 9.98 /
-10.48 MHz at 2 ps and 10.84 / 9.47 / 9.62 MHz at 20 ps), and jitter 1.26 / 1.33 / 1.39 ps rms (an
-estimate; DCO L(1 MHz) -87.7 / -87.6 / -86.5 dBc/Hz, the ring's own devices -95.5 / -93.1 /
--97.3). Lock takes 1.032 / 1.048 / 1.028 us after reset release and relock at most 1.112 us
-(model). `tdc_mc` reads a DNL of 0.304 LSB at the lock point's coarse boundary (0.202 LSB sigma
-over its 12 seeds), the Vernier's own 0.252 LSB, and an INL of 0.367 LSB. Run (a)'s lock transient
-at tt is in `doc/img/loop_a_lock.png` (made by `make lock-plot` from the clean-clone run of commit
-46f6db8, schematic, with the per-corner offset of that time).
+Every ngspice run waited for one of ten simulation slots, kept in the run's own build folder.
+Other figures of the same run, each bench's `cpu_s` (architecture section 6.1 budgets in CPU-s):
+`dco` 108 / 111 / 108 (180), `div` 50 / 55 / 86 (120), `outbuf` 33 / 34 / 42 (60), `tdc` 612 /
+503 / 776 (360), `tdc_mc` 404 (720), `logic` 21 (180), `model` 632 / 585 / 725 (its own block
+measurements 588 / 538 / 681 against 600). The `tdc` bench reads a fine step of 2.40 / 3.27 /
+1.84 ps, a range of 667 / 924 / 517 ps, settled by 1.5 ns at every corner, and R of 8.52 / 8.94 /
+8.53. The model bench reads a gain through zero of 0.973 / 0.879 / 0.984 of the normalised gain
+and a widest code near zero of 1.32 / 2.22 / 2.17 LSB (`tdc_zero_select`), bandwidth 9.83 / 9.64 /
+8.40 MHz and peaking 0.32 / 0.18 / 0.49 dB at a 10 ps modulation (8.78 / 12.14 / 10.52 MHz at 2 ps
+and 9.86 / 9.51 / 9.77 MHz at 20 ps), and jitter 1.39 / 1.32 / 1.39 ps rms (an estimate; DCO
+L(1 MHz) -86.6 / -87.6 / -86.5 dBc/Hz, the ring's own devices -95.4 / -93.1 / -97.3). Lock takes
+1.100 / 1.124 / 1.184 us after reset release and relock at most 1.244 us (model), against 1.032 /
+1.048 / 1.028 us in the run of 96a47bd, mostly because TDC_NORM now reads 16 pairs. `tdc_mc` reads a DNL of 0.304 LSB at the
+lock point's coarse boundary, the Vernier's own 0.252 LSB, and an INL of 0.367 LSB. The output
+buffer's stop reads a narrowest pulse of 0.4945 / 0.4969 / 0.4953 of a period, no edge after the
+gate closed and clk_out left low. Run (a)'s lock transient at tt is in `doc/img/loop_a_lock.png`
+(drawn by `make lock-plot` from the clean-clone CI run of d494879, schematic; its caption names the
+run).
 
 With every wire load doubled (`doc/wire2x.md`, development runs, schematic) the front end of
 4319ded reads fine steps of 2.59 / 3.60 ps and R of 9.35 / 9.90 at tt / ss, the model bench
