@@ -475,8 +475,9 @@ logic), and C6 to C8 from the work on them.
        measurements in its own run folder, in that run, and prints ``cpu_s_blocks``
        (``doc/failures/model-loop-shared-measurements.md``). CI's time was won back at ff by the
        calibration readings' clock (see C6).
-     - ``model`` bench ``cpu_s_blocks`` 574 / 586 / 825 CPU-s at tt / ss / ff and ``loop`` at
-       tt 658 (development runs of 8bfc12e, schematic); ``.ci/run`` wall time.
+     - ``model`` bench ``cpu_s_blocks`` 588 / 538 / 681 CPU-s at tt / ss / ff and ``loop``
+       587 / 510 / 765, and ``.ci/run`` in 49 min 52 s of wall time and 318 CPU-min (clean-clone
+       CI run of d494879, schematic).
    * - R33
      - The model bench printed ``cal_misses`` but passed its rows when the logic's calibration of
        the model missed a check, while the loop bench failed on the same miss.
