@@ -149,7 +149,10 @@ read one conversion a coarse step high as dt crossed the coarse boundary near ze
 count 2 with the lower count's Vernier code, e = 9.75 LSB at tt between 3.75 and 1.375;
 `tdc_zero_select` in `signoff/pending`), so its lock window starts at cycle 7 and its lock comes
 at cycle 23; run (a) runs 36 cycles. At ff run (b) started on its 1.5 ps ceiling and its divider
-restart at the preset ran again once (`step_retries = 1`); it was the run's long pole. The reference spur is read from the output's edges over the two reference cycles
+restart at the preset ran again once (`step_retries = 1`); it was the run's long pole. Run (b)
+read e = -5.6 LSB at tt, -2.6 at ss and -8.0 at ff in the cycles after the 10 ps step and came back
+to -1.6, -0.6 and -1.6 LSB by cycle 10 (this run's `b/b_cycles.txt`); at ff -8.0 LSB is exactly
+the edge of the 8 LSB lock window, so `held` has no margin there. The reference spur is read from the output's edges over the two reference cycles
 before the step's correction applies (about 9 ns), with one ideal supply for every block, so only
 the code's dithering can make a spur there.
 
