@@ -152,7 +152,8 @@ at cycle 23; run (a) runs 36 cycles. At ff run (b) started on its 1.5 ps ceiling
 restart at the preset ran again once (`step_retries = 1`); it was the run's long pole. Run (b)
 read e = -5.6 LSB at tt, -2.6 at ss and -8.0 at ff in the cycles after the 10 ps step and came back
 to -1.6, -0.6 and -1.6 LSB by cycle 10 (this run's `b/b_cycles.txt`); at ff -8.0 LSB is exactly
-the edge of the 8 LSB lock window, so `held` has no margin there. The reference spur is read from the output's edges over the two reference cycles
+the edge of the 8 LSB lock window, so `held` has no margin there. The DCO period in run (b) was 250.05 / 250.04 /
+250.07 ps on average at tt / ss / ff (from `b/b_edges.txt`, after its first five periods). The reference spur is read from the output's edges over the two reference cycles
 before the step's correction applies (about 9 ns), with one ideal supply for every block, so only
 the code's dithering can make a spur there.
 
