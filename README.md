@@ -342,7 +342,7 @@ effect at the next pass through START.
 
 ## Faults
 
-Two circuit faults are listed in `signoff/pll.toml`. Each is a patch in `tests/faults/` that the
+Two circuit faults and one logic fault are listed in `signoff/pll.toml`. Each is a patch in `tests/faults/` that the
 `faults` check applies to a copy of the project before `make netlist`. `dco_ring_band_cap` enters
 the ring's band bit 5 capacitors as 13.6f in place of 136f, so band 32 lies wholly above band 31.
 It fails `dco_band_overlap` at every corner (-555 / -648 / -503% at tt / ss / ff).
@@ -353,6 +353,13 @@ through `div_fmax`, because the model bench costs about seven times the div benc
 judged on `div_headroom` is a third entry that runs with `--release` only. Figures are from
 development runs and a faults check on the branch that built them, schematic. The planted runs
 cost about 520 CPU-s.
+
+The logic fault `lock_detect_unsigned_error` declares the phase-error input of `lock_detect`
+without `signed`, as if its port line had been copied from the fine code's. The window test then
+runs unsigned, so no error is ever inside the lock window, ACQUIRE runs out and LOCKED is never
+reached. The logic bench reads 107 failed checks with it and none without (`logic_bench`,
+`signoff sim` of the logic bench on a patched copy of ec8a937 and on ec8a937 itself, 25 s and
+16 s of wall time).
 
 ## What is not done
 
