@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 RTL := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/loop_core.sv
 
-.PHONY: setup python netlist cosim cosim-demo synth-check test unit signoff lock crossings lock-plot model-plots clean regs-gen synth-ctrl
+.PHONY: setup python netlist cosim cosim-demo synth-check test unit signoff lock crossings lock-plot model-plots clean regs-gen synth-ctrl bringup bringup-run
 setup: python netlist cosim
 
 # Every ngspice run of the benches waits for a simulation slot (angletick/slots.py). The slots'
@@ -70,10 +70,29 @@ SIGNOFF_JOBS ?= 32
 signoff: netlist
 	signoff run -j $(SIGNOFF_JOBS) signoff/pll.toml
 
-# the unit tests beside the sign-off run, since their Yosys and d_cosim cases take minutes of
-# one core; either failing fails the target
+# The unit tests beside the sign-off run, since their Yosys and d_cosim cases take minutes of
+# one core, and the bring-up routine once the unit tests are done. Any of them failing fails
+# the target.
 test: setup
-	$(MAKE) --no-print-directory -j2 unit signoff
+	$(MAKE) --no-print-directory -j2 unit signoff bringup-run
+
+# ---- bring-up routine ------------------------------------------------------------------------
+# The C++ routine against adpll_ctrl in Icarus and the model at tt, each of its register
+# transfers an APB transfer on the RTL.
+BRINGUP      := build/bringup/bringup
+BRINGUP_SRC  := sw/bringup/bringup.cpp sw/bringup/pipe_bus.cpp
+CXXFLAGS_SW  := -O2 -std=c++17 -Wall -Wextra -Werror
+
+bringup: python
+	$(MAKE) --no-print-directory bringup-run
+
+# Built every time and never from a rule on include/adpll_regs.h, because a fresh checkout can
+# leave the header older than its source and PeakRDL is not part of the set-up.
+bringup-run:
+	@mkdir -p build/bringup
+	g++ $(CXXFLAGS_SW) -Iinclude -o $(BRINGUP) $(BRINGUP_SRC)
+	@echo "== bring-up routine, model at tt with the RTL in Icarus, commit $(COMMIT) (build/bringup/run)"
+	$(PY) benches/bringup/run.py --program $(BRINGUP) --plant tt --out build/bringup/run
 
 # ---- main job: the loop locking at tt ---------------------------------------------------------
 # The loop bench alone at tt (block measurements, calibration, runs (a) and (b)), its rows and
