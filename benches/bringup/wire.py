@@ -9,6 +9,7 @@ READ = re.compile(rf"read ({HEX})")
 WRITE = re.compile(rf"write ({HEX}) ({HEX})")
 WAIT = re.compile(r"wait (\d{1,9})")
 FIGURE = re.compile(r"([a-z][a-z0-9_]*) = (-?\d+(?:\.\d+)?)")
+FIGURE_NAME = re.compile(r"[a-z][a-z0-9_]* = ")
 
 
 class WireError(RuntimeError):
@@ -42,12 +43,13 @@ def reply(refused, data=0):
 
 
 def figures(text):
-    """The routine's `name = number` lines as {name: value}; a name given twice is garbled."""
+    """The routine's `name = number` lines as {name: value}. A line that starts as one must be
+    one, and a name given twice is garbled."""
     found = {}
     for line in text.splitlines():
-        if " = " not in line:
+        if not FIGURE_NAME.match(line):
             continue
-        m = FIGURE.fullmatch(line.strip())
+        m = FIGURE.fullmatch(line)
         if m is None:
             raise WireError(f"garbled figure line {line!r}")
         if m[1] in found:
