@@ -18,7 +18,7 @@ item listed in `signoff/pending`.
 ## Set-up and test
 
     make lock      # the loop locking at tt from a fresh checkout: its rows, figures and lock plot
-    make test      # unit tests (pytest) beside `signoff run signoff/pll.toml`, whole
+    make test      # unit tests (pytest) and the bring-up routine beside `signoff run signoff/pll.toml`, whole
 
 Both first do the set-up (`make setup`: the Python package and its test extras, the leaf cells'
 netlists, the loop logic). The tools themselves (ngspice, xschem, Icarus Verilog, Yosys, signoff)
@@ -44,9 +44,10 @@ loop bench also raises its CPU priority where it may (as root in CI).
 Other targets: `make crossings` (each block's deck bench at the crossings of the corners,
 outside CI, about 1 CPU-h; results in `doc/crossings.md`), `make cosim-demo`
 (the loop logic inside ngspice by d_cosim at tt, ss and ff), `make synth-check` and
-`make synth-ctrl` (Yosys on the loop logic and on the whole control logic), and `make regs-gen`
-(the C header `include/adpll_regs.h` and the register table `doc/regs.md` from
-`rtl/adpll_regs.rdl` by PeakRDL, which `pip install -e '.[regs]'` installs).
+`make synth-ctrl` (Yosys on the loop logic and on the whole control logic), `make bringup`
+(the C++ bring-up routine built with g++ and run against the control logic and the model at tt),
+and `make regs-gen` (the C header `include/adpll_regs.h` and the register table `doc/regs.md`
+from `rtl/adpll_regs.rdl` by PeakRDL, which `pip install -e '.[regs]'` installs).
 
 ## Block diagram
 
@@ -339,6 +340,60 @@ saturated phase reading right after a lone slope sample in DCO_NORM restarts tha
 measurement once, one period shifted, which the relock to N = 10 at ff needs.
 `en` falls three reference cycles after `oe` and is low in reset, and the override registers take
 effect at the next pass through START.
+
+## Bring-up routine
+
+The bring-up routine (`sw/bringup/bringup.cpp`) is C++17 built with g++, and it reaches the loop
+only through the register bus interface of `sw/bringup/register_bus.h`, with the addresses and
+fields of the generated header `include/adpll_regs.h`. It clears STATUS.lol and STATUS.refused,
+writes N = 16 and sets CTRL.enable with CTRL.soft_reset. It then polls STATUS until lock, oe and
+the state LOCKED read back together and reads LOCK_TIME. Next it writes N = 10 (2.5 GHz), waits
+for relock and reads LOCK_TIME again, and does the same with N = 16. The three times are printed
+in reference cycles and in µs (`lock_time_us`, `relock_down_us`, `relock_up_us`), at 4 ns a
+cycle.
+
+Every wait is bounded by a count. At most 250 STATUS reads are made for one lock, 4 reference
+cycles apart, which with the two cycles of each read is 1500 cycles (6 µs). The routine stops
+with exit status 1 and one line on stderr that names the step when calibration fails
+(STATUS.cal_fail), when no lock comes within the bound, when the loop does not leave lock after a
+write that restarts it, when a transfer ends with the error response, or when an N write is
+refused (pslverr or STATUS.refused). A bad option prints the usage and gives exit status 2.
+
+Against the model, `benches/bringup/run.py` builds `adpll_ctrl` in Icarus and closes it around
+the model's typical plant with cocotb, through the logic bench's own harness, plants and runner.
+It starts the routine as a child process whose bus (`PipeBus`) is a pair of pipes carrying one
+line a transfer, as in the following table.
+
+| request                 | reply                          | on the RTL                  |
+|-------------------------|--------------------------------|-----------------------------|
+| `read 0x08`             | `ok 0x00000096` (in lock)      | one APB read, two cycles    |
+| `write 0x04 0x0000000a` | `ok 0x00000000`                | one APB write, two cycles   |
+| `wait 4`                | `ok 0x00000000`                | four reference cycles       |
+| a refused transfer      | `error 0x00000000`             | pslverr                     |
+
+Any other line on either side stops the run as a failure. The host also counts, from its own
+cycle trace, the cycles from each write that restarts the loop to lock. LOCK_TIME starts at the
+calibration's start, so it leaves out the five cycles of START, and the host's count is LOCK_TIME
+plus five.
+
+    make bringup          # builds build/bringup/bringup, runs it at tt and prints its times
+
+`make bringup` first runs `make python`. `make test` runs the same routine (target
+`bringup-run`) beside the sign-off run once the unit tests are done, so CI prints its times and
+fails when it fails. `tests/test_bringup.py` runs the routine against the RTL (lock, with the
+times checked against LOCK_TIME and the host's count, a DCO at half speed whose calibration
+fails, and `--step-n 20`, which is refused) and against a register file scripted in the test
+(known times, N refused by pslverr and by STATUS.refused alone, no lock within the bound, a loop
+that never leaves lock, a garbled reply, a closed bus and bad options).
+
+The times below come from a development run of 21d9bdb (model at tt with the RTL in Icarus,
+`make bringup`, 2.3 s of wall time and 2.9 CPU-s).
+
+| step                  | N  | band, fine code | LOCK_TIME (cycles) | time (µs) | host's count (cycles) |
+|-----------------------|----|-----------------|--------------------|-----------|-----------------------|
+| lock after soft reset | 16 | 9, 391          | 280                | 1.120     | 285                   |
+| step to 2.5 GHz       | 10 | 29, 314         | 281                | 1.124     | 286                   |
+| step back to 4.0 GHz  | 16 | 9, 390          | 280                | 1.120     | 285                   |
 
 ## Faults
 
