@@ -279,3 +279,11 @@ def test_refused_n_on_the_rtl(program, tmp_path):
     assert "write of N = 20 refused (error response, STATUS.refused set)" in outcome.stderr
     assert "relock_down_cycles" not in outcome.stdout
     assert len(outcome.lock_time_reads) == 1
+
+
+def test_garbled_request_fails_the_host(tmp_path):
+    outcome = bringup_run.run(ROOT / "tests" / "cases" / "bringup" / "garbled_routine.py", [],
+                              "tt", tmp_path)
+    assert outcome.stdout.startswith("ok 0x")
+    assert len(outcome.host_misses) == 1
+    assert "garbled bus request 'read 0x8 please'" in outcome.host_misses[0]

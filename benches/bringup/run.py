@@ -40,7 +40,11 @@ def run(program, args, plant, work):
         (work / name).unlink(missing_ok=True)
     env = {"BRINGUP_PROGRAM": str(Path(program).resolve()), "BRINGUP_ARGS": json.dumps(args),
            "BRINGUP_PLANT": plant, "BRINGUP_OUT": str(work)}
-    results, xml = run_module(work, "serve", work / "bringup_checks.jsonl", [HERE, LOGIC], env)
+    results, xml = work / "bringup_checks.jsonl", work / "results.xml"
+    try:
+        run_module(work, "serve", results, [HERE, LOGIC], env)
+    except SystemExit:
+        pass    # cocotb's runner exits on a failed test, and its results are read below
 
     ran = outcomes(xml.read_text() if xml.exists() else None)
     case = records(results.read_text() if results.exists() else None).get("bring_up")
@@ -74,7 +78,7 @@ def main():
     options = parser.parse_args()
     try:
         outcome = run(options.program, options.args, options.plant, options.out)
-    except (BenchError, Exception, SystemExit) as exc:  # a crash of the host is no result
+    except (Exception, SystemExit) as exc:  # a crash of the host is no result either
         print(f"bring-up host could not run: {type(exc).__name__}: {exc}", file=sys.stderr)
         return 1
 

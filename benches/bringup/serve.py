@@ -97,10 +97,10 @@ async def bring_up(dut):
     try:
         while (line := link.request()) is not None:
             requests += 1
-            if requests > MAX_REQUESTS or loop.k > MAX_CYCLES:
+            request = parse_request(line)
+            if requests > MAX_REQUESTS or loop.k + request.cycles > MAX_CYCLES:
                 raise WireError(f"routine still running after {requests} requests, "
                                 f"{loop.k} cycles")
-            request = parse_request(line)
             if request.kind == "wait":
                 await loop.run(request.cycles)
                 link.answer(reply(False))
