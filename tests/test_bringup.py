@@ -197,7 +197,7 @@ def test_sequence_of_writes(program):
 def test_refused_by_error_response(program):
     code, out, err = Script().run(program, ["--step-n", "20"])
     assert code == 1
-    assert "FAILED at step 'step to N = 20'" in err
+    assert "FAILED at step 'step to N = 20 (5.00 GHz)'" in err
     assert "write of N = 20 refused (error response, STATUS.refused set)" in err
     assert "relock_down_cycles" not in out and "PASSED" not in out
 
@@ -211,7 +211,7 @@ def test_refused_by_status_alone(program):
 def test_no_lock_within_polls(program):
     code, out, err = Script(lock_after=6).run(program, ["--polls", "5"])
     assert code == 1
-    assert "FAILED at step 'lock at N = 16': no lock within 5 polls" in err
+    assert "FAILED at step 'lock at N = 16 (4.00 GHz)': no lock within 5 polls" in err
     assert "state BAND" in err and "lock_time" not in out
     code, _, _ = Script(lock_after=5).run(program, ["--polls", "5"])
     assert code == 0
@@ -267,7 +267,7 @@ def test_calibration_that_cannot_succeed(program, tmp_path):
     outcome = bringup_run.run(program, [], "cal_range_miss", tmp_path)
     assert outcome.exit_code == 1
     assert outcome.host_misses == []
-    assert "FAILED at step 'lock at N = 16': calibration failed" in outcome.stderr
+    assert "FAILED at step 'lock at N = 16 (4.00 GHz)': calibration failed" in outcome.stderr
     assert "state FAIL" in outcome.stderr
     assert wire.figures(outcome.stdout) == {}
 

@@ -21,6 +21,7 @@ constexpr uint32_t LOCK_TIME = offsetof(adpll_regs_t, LOCK_TIME);
 
 constexpr unsigned STATE_LOCKED = 6;
 constexpr double   REF_CYCLE_US = 0.004;
+constexpr double   REF_GHZ      = 0.25;
 const char *const  STATE_NAMES[] = {"START",   "BAND",   "TDC_NORM", "DCO_NORM",
                                     "ALIGN",   "ACQUIRE", "LOCKED",  "FAIL"};
 
@@ -37,6 +38,13 @@ unsigned state_of(uint32_t status)
 bool lock_of(uint32_t status)
 {
     return status & ADPLL_REGS__STATUS__LOCK_bm;
+}
+
+std::string ratio(uint32_t n)
+{
+    char text[48];
+    std::snprintf(text, sizeof text, "N = %u (%.2f GHz)", n, n * REF_GHZ);
+    return text;
 }
 
 std::string describe(uint32_t status)
@@ -132,15 +140,15 @@ public:
         write(CTRL, ADPLL_REGS__CTRL__ENABLE_bm | ADPLL_REGS__CTRL__SOFT_RESET_bm, "CTRL");
         left_lock();
 
-        step_ = "lock at N = " + std::to_string(options_.lock_n);
+        step_ = "lock at " + ratio(options_.lock_n);
         const unsigned lock = wait_lock();
 
-        step_ = "step to N = " + std::to_string(options_.step_n);
+        step_ = "step to " + ratio(options_.step_n);
         write_n(options_.step_n);
         left_lock();
         const unsigned down = wait_lock();
 
-        step_ = "step back to N = " + std::to_string(options_.lock_n);
+        step_ = "step back to " + ratio(options_.lock_n);
         write_n(options_.lock_n);
         left_lock();
         const unsigned up = wait_lock();
