@@ -386,8 +386,8 @@ fails, and `--step-n 20`, which is refused) and against a register file scripted
 (known times, N refused by pslverr and by STATUS.refused alone, no lock within the bound, a loop
 that never leaves lock, a garbled reply, a closed bus and bad options).
 
-The times below come from a development run of 21d9bdb (model at tt with the RTL in Icarus,
-`make bringup`, 2.3 s of wall time and 2.9 CPU-s).
+The times below come from a development run of 7f6591f (model at tt with the RTL in Icarus,
+`make bringup-run` in a fresh clone, 2.1 s of wall time and 2.7 CPU-s).
 
 | step                  | N  | band, fine code | LOCK_TIME (cycles) | time (µs) | host's count (cycles) |
 |-----------------------|----|-----------------|--------------------|-----------|-----------------------|
