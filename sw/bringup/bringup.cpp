@@ -22,8 +22,8 @@ constexpr uint32_t LOCK_TIME = offsetof(adpll_regs_t, LOCK_TIME);
 constexpr unsigned STATE_LOCKED = 6;
 constexpr double   REF_CYCLE_US = 0.004;
 constexpr double   REF_GHZ      = 0.25;
-const char *const  STATE_NAMES[] = {"START",   "BAND",   "TDC_NORM", "DCO_NORM",
-                                    "ALIGN",   "ACQUIRE", "LOCKED",  "FAIL"};
+const char *const  STATE_NAMES[] = {"START", "BAND",    "TDC_NORM", "DCO_NORM",
+                                    "ALIGN", "ACQUIRE", "LOCKED",   "FAIL"};
 
 unsigned field(uint32_t value, uint32_t mask, unsigned position)
 {
