@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 RTL := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/loop_core.sv
 
-.PHONY: setup python netlist cosim cosim-demo synth-check test unit signoff lock crossings lock-plot model-plots clean regs-gen synth-ctrl
+.PHONY: setup python netlist cosim cosim-demo synth-check test unit signoff lock crossings lock-plot model-plots clean regs-gen synth-ctrl datasheet
 setup: python netlist cosim
 
 # Every ngspice run of the benches waits for a simulation slot (angletick/slots.py). The slots'
@@ -16,9 +16,9 @@ ANGLETICK_SLOTS ?= $(CURDIR)/build/slots
 export ANGLETICK_SLOTS
 COMMIT := $(shell git describe --always --dirty 2>/dev/null || echo 'no git')
 
-# the project's package and every package its tests, benches and plots import
+# the project's package and every package its tests, benches, plots and documents import
 python:
-	$(PY) -m pip install -q --disable-pip-version-check -e '.[test]'
+	$(PY) -m pip install -q --disable-pip-version-check -e '.[test,regs]'
 
 # The loop's logic for ngspice's d_cosim (Icarus); the loop bench compiles its own copy a corner.
 cosim: build/cosim/loop_cosim.vvp
@@ -51,6 +51,11 @@ doc/regs.md: rtl/adpll_regs.rdl
 
 synth-ctrl:
 	yosys -q -p 'read_slang $(CTRL_RTL); synth -top adpll_ctrl; check -assert; stat'
+
+# the datasheet from its sections, with the register tables from the SystemRDL source
+datasheet: doc/datasheet.md
+doc/datasheet.md: doc/make_datasheet.py rtl/adpll_regs.rdl $(wildcard doc/datasheet/*.md)
+	$(PY) doc/make_datasheet.py doc/datasheet rtl/adpll_regs.rdl $@
 
 netlist: $(CELLS:%=build/netlist/%.spice)
 
