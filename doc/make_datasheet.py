@@ -63,6 +63,8 @@ def access(node):
     software = node.get_property("sw").name
     on_write = node.get_property("onwrite")
     pulse = node.get_property("singlepulse")
+    if node.get_property("onread") is not None:
+        software = "side effect on read"
 
     if software == "r" and on_write is None and not pulse:
         return "RO"

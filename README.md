@@ -9,6 +9,7 @@ coarse/fine weight R and the DCO's fine gain g give beta = K/(N·g·r)), drives 
 DCO tuned by switched-capacitor bands and a binary current DAC, whose mirror gates are low-passed
 and kept biased while the DCO is off; a TSPC divider closes the loop and
 an inverter-chain buffer behind a glitch-free clock gate drives the output.
+The datasheet is [`doc/datasheet.md`](doc/datasheet.md), built by `make datasheet` from `doc/datasheet/` and `rtl/adpll_regs.rdl`.
 
 The project needs the sign-off tool **`signoff`** (installed on the design machines and in CI;
 `signoff help`). Its last line is the verdict, and only **SIGNOFF PASS** is signed off. Until every

@@ -1,0 +1,5 @@
+# Title
+
+| Name | Value |
+|---|---|
+| long name | 1 |

@@ -1,0 +1,6 @@
+
+## Registers
+
+<!-- register summary -->
+
+<!-- register fields -->
