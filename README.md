@@ -21,7 +21,7 @@ item listed in `signoff/pending`.
     make lock      # the loop locking at tt from a fresh checkout: its rows, figures and lock plot
     make test      # unit tests (pytest) beside `signoff run signoff/pll.toml`, whole
 
-Both first do the set-up (`make setup`: the Python package and its test extras, the leaf cells'
+Both first do the set-up (`make setup`: the Python package with its test and register extras, the leaf cells'
 netlists, the loop logic). The tools themselves (ngspice, xschem, Icarus Verilog, Yosys, signoff)
 come with the design machine. `make lock` runs the loop bench alone at tt (`signoff sim
 signoff/pll.toml loop --corner tt --out build/lock`: block measurements, the model's calibration,

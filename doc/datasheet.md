@@ -18,11 +18,10 @@ measures its own gain at start-up (the TDC step in DCO periods and the DCO's fin
 chosen band) and sets its filter gains from it, so the bandwidth stays near 10 MHz at every
 corner without trim. Its main features are:
 
-- a PFD followed by a 40-cell coarse delay line and a 24-stage Vernier for the residue
+- a coarse delay line for the detector's pulse and a Vernier pair of lines for the residue
 - a calibration multiplexer that routes two successive DCO edges into the TDC
-- a three-stage ring DCO with 64 capacitor bands and a 10-bit binary current DAC that supplies
-  the ring
-- a divider of four TSPC ÷2/3 cells with range extension, restarted from a reference edge
+- a binary current DAC that both supplies and finely tunes the ring
+- a divider of TSPC ÷2/3 cells with range extension, restarted from a reference edge
 - an output buffer with a glitch-free clock gate and an inverter taper into 40 fF
 - start-up calibration, band search, lock and loss-of-lock detection and relock after a change
   of N, all in the control logic
@@ -91,7 +90,8 @@ meet their recovery and removal times against the reference. The analog blocks h
 of their own. They follow `en`, `div_rst` and the codes that the logic drives.
 
 The two parts are connected by the nets in the table below. The logic's outputs are registered
-on the rising reference edge, and the TDC's code is taken on the falling edge.
+on the rising reference edge, apart from `arm`, which is the reference's high phase gated by a
+flip-flop on the falling edge. The TDC's code is taken on the falling edge.
 
 | Net        | `pll_top` | `adpll_ctrl` | Width | Domain    | Description                                                           |
 | ---------- | --------- | ------------ | ----- | --------- | --------------------------------------------------------------------- |

@@ -29,7 +29,8 @@ meet their recovery and removal times against the reference. The analog blocks h
 of their own. They follow `en`, `div_rst` and the codes that the logic drives.
 
 The two parts are connected by the nets in the table below. The logic's outputs are registered
-on the rising reference edge, and the TDC's code is taken on the falling edge.
+on the rising reference edge, apart from `arm`, which is the reference's high phase gated by a
+flip-flop on the falling edge. The TDC's code is taken on the falling edge.
 
 | Net            | `pll_top` | `adpll_ctrl` | Width | Domain    | Description                                          |
 |----------------|-----------|--------------|-------|-----------|------------------------------------------------------|
