@@ -9,6 +9,7 @@ coarse/fine weight R and the DCO's fine gain g give beta = K/(N·g·r)), drives 
 DCO tuned by switched-capacitor bands and a binary current DAC, whose mirror gates are low-passed
 and kept biased while the DCO is off; a TSPC divider closes the loop and
 an inverter-chain buffer behind a glitch-free clock gate drives the output.
+The datasheet is [`doc/datasheet.md`](doc/datasheet.md), built by `make datasheet` from `doc/datasheet/` and `rtl/adpll_regs.rdl`.
 
 The project needs the sign-off tool **`signoff`** (installed on the design machines and in CI;
 `signoff help`). Its last line is the verdict, and only **SIGNOFF PASS** is signed off. Until every
@@ -20,7 +21,7 @@ item listed in `signoff/pending`.
     make lock      # the loop locking at tt from a fresh checkout: its rows, figures and lock plot
     make test      # unit tests (pytest) and the bring-up routine beside `signoff run signoff/pll.toml`, whole
 
-Both first do the set-up (`make setup`: the Python package and its test extras, the leaf cells'
+Both first do the set-up (`make setup`: the Python package with its test and register extras, the leaf cells'
 netlists, the loop logic). The tools themselves (ngspice, xschem, Icarus Verilog, Yosys, signoff)
 come with the design machine. `make lock` runs the loop bench alone at tt (`signoff sim
 signoff/pll.toml loop --corner tt --out build/lock`: block measurements, the model's calibration,
