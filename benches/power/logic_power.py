@@ -21,10 +21,13 @@ from angletick import power  # noqa: E402
 CTRL_RTL = ("tdc_decode.sv", "loop_filter.sv", "loop_core.sv", "divider.sv", "div_counter.sv",
             "lock_detect.sv", "band_search.sv", "normalise.sv", "sequencer.sv", "regs.sv",
             "adpll_ctrl.sv")
-# the platform's typical NLDM set (TC_NLDM_LIB_FILES) at its primary threshold, RVT
-LIBERTY = ("asap7sc7p5t_AO_RVT_TT_nldm_211120.lib.gz", "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz",
-           "asap7sc7p5t_OA_RVT_TT_nldm_211120.lib.gz", "asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib",
-           "asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz")
+# The platform's NLDM set (TC_NLDM_LIB_FILES at tt) at its primary threshold, RVT. Each library
+# holds its own supply and temperature: TT 0.7 V and 25 C, as the tt corner; SS 0.63 V, 100 C;
+# FF 0.77 V, 0 C.
+LIBERTY = ("asap7sc7p5t_AO_RVT_{}_nldm_211120.lib.gz", "asap7sc7p5t_INVBUF_RVT_{}_nldm_220122.lib.gz",
+           "asap7sc7p5t_OA_RVT_{}_nldm_211120.lib.gz", "asap7sc7p5t_SEQ_RVT_{}_nldm_220123.lib",
+           "asap7sc7p5t_SIMPLE_RVT_{}_nldm_211120.lib.gz")
+LIBRARY_CORNER = {"tt": "TT", "ss": "SS", "ff": "FF"}
 DONT_USE = ("*x1p*_ASAP7*", "*xp*_ASAP7*", "SDF*", "ICG*")
 PERIOD_PS = 4000
 # Switching activity: 0.1 transitions a reference cycle on every input and every net that no
@@ -59,13 +62,15 @@ def tool(cmd, folder, log, env=None):
     return usage.ru_utime + usage.ru_stime
 
 
-def liberty(folder):
+def liberty(folder, process):
     home = os.environ.get("FLOW_HOME")
     if not home:
         raise LogicError("$FLOW_HOME is not set, so the asap7 Liberty can't be found")
+    if process not in LIBRARY_CORNER:
+        raise LogicError(f"no asap7 Liberty for process {process!r}")
     source = Path(home) / "platforms" / "asap7" / "lib" / "NLDM"
     out = []
-    for name in LIBERTY:
+    for name in (n.format(LIBRARY_CORNER[process]) for n in LIBERTY):
         path = source / name
         if not path.is_file():
             raise LogicError(f"no Liberty file {path}")
@@ -124,12 +129,13 @@ def sta_errors(text):
     return [l for l in text.splitlines() if re.match(r"^\s*Error\b", l)]
 
 
-def power_of(folder):
-    """Synthesise adpll_ctrl in `folder` and read OpenSTA's power report at 250 MHz:
-    total, internal, switching and leakage in W, the cell count and the CPU seconds."""
+def power_of(folder, process):
+    """Synthesise adpll_ctrl in `folder` against the Liberty of `process` and read OpenSTA's
+    power report at 250 MHz: total, internal, switching and leakage in W, the cell count and
+    the CPU seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    libs = liberty(folder)
+    libs = liberty(folder, process)
     (folder / "synth.ys").write_text(yosys_script(libs))
     env = dict(os.environ, TMPDIR="/tmp")
     cpu = tool(["yosys", "-q", "-l", "yosys.log", "synth.ys"], folder, "yosys.out", env)

@@ -7,7 +7,6 @@ from __future__ import annotations
 import os
 import re
 import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -23,8 +22,11 @@ from blocks import (HEADER, NETLIST, RING_CHGTOL, RING_TMAX, SD, VDD, band_step,
                     dac_rest, dac_start, filter_charge, fine_register, levels_pwl, loads_q, prelude,
                     ring_ic, source, tie)
 sys.path.insert(0, str(ROOT / "benches" / "model"))
-import ring_noise  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches" / "power"))
 import logic_power  # noqa: E402
+import ring_noise  # noqa: E402
+
+PROCESS = os.environ.get("SIGNOFF_PROCESS", "")
 
 # ---------------------------------------------------------------------------------------------
 # operating point
@@ -391,7 +393,7 @@ def main():
 
     # the synthesis beside the single-run stretch that follows
     with ThreadPoolExecutor(max_workers=1) as ex:
-        logic_job = ex.submit(logic_power.power_of, SD / "logic")
+        logic_job = ex.submit(logic_power.power_of, SD / "logic", PROCESS)
         state = state_run(at, rest)
         t_div, cpu_edge = next_divider_edge(at, state)
         run = power_run(at, state, t_div, supplies)
