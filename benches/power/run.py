@@ -220,7 +220,7 @@ def tune(rest):
 # that the front end's start-up and one clear fit before the window.
 FRONT_START = 1.3e-9
 CHECK_AT = 5.0e-9
-CHECK_SPAN = 1.2e-9
+CHECK_SPAN = 1.4e-9
 
 
 def state_run(at, rest):
