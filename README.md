@@ -21,7 +21,7 @@ item listed in `signoff/pending`.
     make test      # unit tests (pytest) beside `signoff run signoff/pll.toml`, whole
 
 Both first do the set-up (`make setup`: the Python package and its test extras, the leaf cells'
-netlists, the loop logic). The tools themselves (ngspice, xschem, Icarus Verilog, Yosys, signoff)
+netlists, the loop logic). The tools themselves (ngspice, xschem, Icarus Verilog, Yosys, OpenSTA, signoff)
 come with the design machine. `make lock` runs the loop bench alone at tt (`signoff sim
 signoff/pll.toml loop --corner tt --out build/lock`: block measurements, the model's calibration,
 runs (a) and (b)), prints the loop's rows with their limits and the figures of runs (a) and (b),
@@ -340,6 +340,64 @@ measurement once, one period shifted, which the relock to N = 10 at ff needs.
 `en` falls three reference cycles after `oe` and is low in reset, and the override registers take
 effect at the next pass through START.
 
+## Power
+
+The `power` bench (`benches/power/run.py`, every leaf cell, tt) runs every analog block on
+transistors at 4.0 GHz in lock and adds the power report of the synthesised control logic. The
+levels `tdc`, `dco`, `pll_front` and `pll_top` are read from `spice/` and written again with each
+instance on its own supply port (`angletick/power.py`), so that every block has its own source of
+{vdd}. A block's power is its source's mean current over one whole reference cycle times the
+supply. The wire loads are those of the levels, and `clk_out` drives 40 fF.
+
+The bench makes every measurement it uses in its own run folder, in three steps:
+
+1. **Tuning.** Short ring runs from the DAC's rest with every receiver of ckv and div (divider,
+   output buffer with `oe` high, and the front end's divider buffer and calibration mux) place the
+   band from bands 0 and 32 at mid code and the fine code from codes 256 and 768 in that band.
+2. **Running state.** One run from rest releases the divider's reset, reads the ring from 3.6 to
+   5 ns, moves the fine code once by the fine gain and saves every node 1.3 ns before the next
+   divider edge. A short run from that state times the divider edge at the front end's buffer.
+3. **Power run.** `pll_top` from the saved state at N = 16, with `en` and `oe` high, `cal` and
+   `arm` low, the fine code through the fine register's drivers as in the loop bench, and the
+   front end ramped up and cleared by its own clear generator. ref comes at 250 MHz from a 100 Ohm
+   source through a kit BUFx2, with its edge on the divider's edge at the pfd, so the pfd, the
+   calibration mux and the TDC convert as in lock and the clear follows ref's fall. The window is
+   one reference cycle from 0.1 ns before that edge. The bench fails unless the window shows lock:
+   16 DCO periods in each divider period, div - ref within 10 ps at the pfd, the DCO within 0.2%
+   of 4.0 GHz and `clk_out` following ckv.
+
+The logic is synthesised in the same run. Yosys maps `adpll_ctrl` (`CTRL_RTL` of the Makefile)
+onto the asap7 RVT NLDM Liberty of the corner (TT at tt, 0.7 V and 25 C), and OpenSTA's
+`report_power` with `clk_ref` and `clk_div` at 250 MHz gives `logic_mw`. The switching activity
+is assumed, not simulated: 0.1 transitions a reference cycle on every input and net. In lock only
+the TDC register, the PI filter and the counters move, so this lies above lock. The netlist has no
+clock tree and no wire load.
+
+The parts at tt are given in the table below (development run of b0c0632 by `signoff sim`,
+schematic and synthesised netlist), each beside the plan's budget for it.
+
+| part | figure | supplies | mW | budget (mW) |
+|---|---|---|---|---|
+| DCO, ring and DAC | `dco_mw` | `dco_ring`, `dco_dac` | 0.752 | 2.5 |
+| divider | `divider_mw` | `div` | 0.006 | 0.4 |
+| output buffer into 40 fF | `outbuf_mw` | `ob` | 0.112 | 0.25 |
+| pfd, calibration mux, TDC, clear, ref and div buffers | `front_mw` | `front_*` | 0.129 | 0.8 |
+| control logic, activity 0.1 | `logic_mw` | synthesised | 0.565 | 1.5 |
+| whole loop | `total_mw` | | 1.564 | 5.5 |
+
+Of the DCO's 0.752 mW, the DAC's supply carries 0.732 mW, since the ring runs on the DAC's
+current. Of the front end's 0.129 mW, the coarse line carries 0.076 mW and the Vernier 0.040 mW.
+The window held one conversion (lead high, coarse count 1, Vernier count 9) at div - ref =
+-1.0 ps, with the DCO at 3.9978 GHz (band 12, code 502). OpenSTA run by hand on the same netlist
+reads 0.297 mW at an activity of 0.02 and 0.897 mW at 0.2. The bench took 269 CPU-s (`cpu_s`)
+against the plan's 300: 43 for the tuning, 39 for the running state, 165 for the power run's 3,802
+time points and 21 for the synthesis and the power report.
+
+signoff runs the bench at tt alone, the only corner of its rows. Run by hand at the other corners
+(`signoff sim`, schematic), it read 1.272 mW at ss (development run of 720ab91, 212 CPU-s, logic
+on the SS library at 0.63 V and 100 C) and 2.109 mW at ff (development run of b0c0632, 392 CPU-s,
+logic on the FF library at 0.77 V and 0 C, one retry on a time step).
+
 ## Faults
 
 Two circuit faults are listed in `signoff/pll.toml`. Each is a patch in `tests/faults/` that the
@@ -358,4 +416,4 @@ cost about 520 CPU-s.
 
 Every row of the specification not yet met, every part not yet built and every simulation budget
 still missed stands in `signoff/pending`, with its reason and best figure; CI prints that list.
-Not run at all so far: the power bench, the OpenROAD flow, and the logic and layout faults.
+Not run at all so far: the OpenROAD flow, and the logic and layout faults.
