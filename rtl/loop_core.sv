@@ -4,7 +4,8 @@
 // The TDC register takes the reading on the falling ref edge, 2 ns into the cycle, because the
 // analog side clears the TDC about 200 ps later; decode and filter are combinational from it and
 // the fine code is registered on the rising edge, so a reading of cycle k moves the code at the
-// start of cycle k+1 (latency 1). The half-cycle path is a timing exception.
+// start of cycle k+1 (latency 1). That half-cycle path is timed as it stands, so the filter
+// forms its products from the counts with gains multiplied out a full cycle ahead.
 `timescale 1ps/1ps
 module loop_core (
     input  logic               clk_ref,
@@ -45,7 +46,8 @@ module loop_core (
     );
 
     loop_filter u_filt (
-        .clk (clk_ref), .rst_n (rst_n), .load (load), .preset (preset),
-        .e (e), .beta (beta), .alpha (alpha), .code (fine)
+        .clk (clk_ref), .rst_n (rst_n), .load (load), .preset (preset), .lead (lead_r),
+        .j (j), .f (f), .e (e), .r_cf (r_cf), .offset (offset), .beta (beta), .alpha (alpha),
+        .code (fine)
     );
 endmodule

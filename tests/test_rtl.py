@@ -1,6 +1,7 @@
 # ============================================================================================
 # test_rtl.py: loop logic in Icarus, Yosys and ngspice
 # ============================================================================================
+import shutil
 import subprocess
 import sys
 
@@ -23,10 +24,23 @@ def expect_pass(name, rc, out):
     ("tb_filter", ["rtl/loop_filter.sv"]),
     ("tb_latency", RTL),
     ("tb_reset", RTL),
+    ("tb_core_exact", RTL),
 ])
 def test_bench(tmp_path, tb, sources):
     vvp_file = build(tmp_path, tb, sources + [f"tests/rtl/{tb}.sv"])
     expect_pass(tb, *run_vvp(vvp_file, cwd=tmp_path))
+
+
+@pytest.mark.parametrize("fault", ["loop_filter_row_count", "loop_filter_bias_sign"])
+def test_core_exact_planted(tmp_path, fault):
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    patch = ROOT / "tests" / "faults" / f"{fault}.patch"
+    p = subprocess.run([tool("patch"), "-p1", "-d", str(tmp_path), "-i", str(patch)],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    sources = [str(tmp_path / name) for name in RTL] + ["tests/rtl/tb_core_exact.sv"]
+    rc, out = run_vvp(build(tmp_path, "tb_core_exact", sources), cwd=tmp_path)
+    assert "FAIL" in out and "PASS tb_core_exact" not in out, out
 
 
 DEMO_SETTINGS = ["+r_cf=8.25", "+beta=2.0", "+alpha=0.25", "+preset=300"]

@@ -6,12 +6,18 @@
 module tb_filter;
     logic               clk = 0, rst_n = 0, load = 0;
     logic [9:0]         preset = '0;
+    logic               lead = 0;
+    logic [5:0]         j = '0;
+    logic [4:0]         f = 5'd3;
     logic signed [19:0] e = '0;
+    logic [12:0]        r_cf = 13'd128;      // R = 0.5
+    logic signed [19:0] offset = '0;
     logic [23:0]        beta = '0, alpha = '0;
     logic [9:0]         code;
     integer             errors = 0;
 
-    loop_filter dut (.clk, .rst_n, .load, .preset, .e, .beta, .alpha, .code);
+    loop_filter dut (.clk, .rst_n, .load, .preset, .lead, .j, .f, .e, .r_cf, .offset, .beta,
+                     .alpha, .code);
 
     always #2000 clk = ~clk;   // 250 MHz
 
@@ -22,17 +28,27 @@ module tb_filter;
         integ_r = $itor(dut.integ) / 1048576.0;
     endfunction
 
+    // the reading that decodes to ex at R = 0.5 (a multiple of 0.5 LSB up to 21), and its e
+    task automatic set_error(input real ex);
+        real magnitude;
+        magnitude = ex < 0 ? -ex : ex;
+        lead = ex >= 0;
+        j    = 6'($rtoi(magnitude * 2.0) % 2);
+        f    = 5'($rtoi(magnitude) + 3);
+        e    = 20'($rtoi(ex * 256.0 + (ex >= 0 ? 0.5 : -0.5)));
+    endtask
+
     // one rising edge with error ex (LSBs) applied in the cycle before it
     task automatic step(input real ex);
         @(negedge clk);
-        e = 20'($rtoi(ex * 256.0 + (ex >= 0 ? 0.5 : -0.5)));
+        set_error(ex);
         @(posedge clk);
         #100;
     endtask
 
     task automatic load_preset(input integer d0);
         @(negedge clk);
-        preset = 10'(d0); load = 1; e = '0;
+        preset = 10'(d0); load = 1; set_error(0.0);
         @(posedge clk);
         #100;
         load = 0;
