@@ -5,7 +5,7 @@
 // analog side clears the TDC about 200 ps later; decode and filter are combinational from it and
 // the fine code is registered on the rising edge, so a reading of cycle k moves the code at the
 // start of cycle k+1 (latency 1). That half-cycle path is timed as it stands, so the filter
-// forms its products from the counts with gains multiplied out a full cycle ahead.
+// takes the counts and multiplies the gains out on full-cycle paths.
 `timescale 1ps/1ps
 module loop_core (
     input  logic               clk_ref,

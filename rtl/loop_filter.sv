@@ -17,10 +17,11 @@
 // 256 and floor(floor(x / 256) / 2^20) = floor(x / 2^28):
 //   code    = floor((beta * e + 256 * I + 2^7 + 2^27) / 2^28)
 //   I + inc = floor((alpha * e + 256 * I + 2^7) / 2^8)
-// R * gain, offset * gain and the integrator come from registers, a full cycle ahead, and the
-// half cycle from the TDC register keeps the counts, eleven rows of partial products and one
-// adder. This equals the product with the decoded e while e does not wrap, which holds for
-// every reading when |offset| <= 747 LSBs. e itself only sets the hold.
+// R * gain and offset * gain are formed from registers on full-cycle paths, so the half cycle
+// from the TDC register holds only the counts, eleven rows of partial products, a carry-save sum
+// and one adder. No product is registered, so a gear shift or an OFFSET write acts in the same
+// cycle as with e * gain. The sums equal the products of the decoded e while e does not wrap,
+// which holds for every reading when |offset| <= 747 LSBs. e itself only sets the hold.
 `timescale 1ps/1ps
 module loop_filter (
     input  logic               clk,

@@ -307,7 +307,8 @@ module tb_model_vectors;
     integer errors = 0;
     tdc_decode u_dec (.lead(lead), .q_c(q_c), .q_f(q_f), .r_cf(13'd{r_cf}),
                       .offset(20'sd{offset}), .e(e), .j(j), .f(f));
-    loop_filter u_filt (.clk(clk), .rst_n(rst_n), .load(load), .preset(10'd700), .e(e),
+    loop_filter u_filt (.clk(clk), .rst_n(rst_n), .load(load), .preset(10'd700), .lead(lead),
+                        .j(j), .f(f), .e(e), .r_cf(13'd{r_cf}), .offset(20'sd{offset}),
                         .beta(24'd{beta}), .alpha(24'd{alpha}), .code(code));
     initial begin
         #1 rst_n = 1;

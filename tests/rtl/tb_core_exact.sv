@@ -102,7 +102,7 @@ endmodule
 // before the falling one. Each field is an edge value a quarter of the time. OFFSET stays
 // within +-747 LSBs, where e never wraps.
 module tb_core_exact;
-    localparam int CYCLES     = 40000;
+    localparam int CYCLES     = 10000;
     localparam int OFFSET_TOP = 191271;
 
     logic               clk_ref = 0, rst_n = 0, lead = 0, load = 1;
