@@ -29,8 +29,10 @@ holds for every reading when |OFFSET| ≤ 747 LSBs. `tests/rtl/tb_core_exact.sv`
 setting and reading random or at an edge value in every cycle, and compares e, j, f, the code
 and the integrator. Two planted faults (`tests/faults/loop_filter_*.patch`) are caught by it.
 
-**Result.** The table below gives the worst setup slack of the scratch runs described above
-(development runs on the branch, synthesized netlist, slow corner, ideal clocks).
+**Result.** The table below gives the worst setup slack of the scratch runs described above,
+made from commit 1769d26 (previous logic) and commit cc7d940 (this fix, whose logic is the
+final one). The figures come from the synthesized netlist at the slow corner with ideal clocks,
+not from a layout.
 
 | Liberty (`ASAP7_USE_VT`) | logic      | cells  | area (µm²) | filter (ns) | e paths (ns) |
 |--------------------------|------------|--------|------------|-------------|--------------|
@@ -41,8 +43,11 @@ and the integrator. Two planted faults (`tests/faults/loop_filter_*.patch`) are 
 | LVT                      | this fix   | 27,394 | 3,351      | −0.272      | −0.052       |
 
 The fix halves the miss at a cost of about half again the logic's area, because the two gains
-are now multiplied by R and by the offset as well. An intermediate version that left the final
-adders to Yosys gave −0.936 ns with RVT, so the mapper's choices move the figure by about
-0.15 ns. Every half-cycle path still starts with a 40-bit population count of about 0.75 ns
-at RVT. Neither step alone closes the path, and the e paths into the sequencer need their own
-work.
+are now multiplied by R and by the offset as well. The worst path (RVT) now takes 3.06 ns
+instead of 4.03 ns. Of that, 0.11 ns is the register, 0.75 ns the 40-bit population count,
+0.45 ns the carry-save rows, 1.4 ns the final adder and 0.3 ns the rail and saturation tests
+with the integrator's multiplexer. The mapper turns the written-out Kogge-Stone adder into a
+chain of about 28 cells. An intermediate version that left the final adders to Yosys gave
+−0.936 ns with RVT, and a 400 ps mapping target in place of 1 ns gave the same netlist. Neither
+the restructure nor the faster cells alone closes the path, and the e paths into the
+sequencer need their own work.
