@@ -30,24 +30,25 @@ setting and reading random or at an edge value in every cycle, and compares e, j
 and the integrator. Two planted faults (`tests/faults/loop_filter_*.patch`) are caught by it.
 
 **Result.** The table below gives the worst setup slack of the scratch runs described above,
-made from commit 1769d26 (previous logic) and commit cc7d940 (this fix, whose logic is the
-final one). The figures come from the synthesized netlist at the slow corner with ideal clocks,
-not from a layout.
+made from commit 1769d26 (previous logic) and commit 2e8f90a (this fix). The LVT rows of the fix
+come from an earlier copy of the same logic with other signal names, which gave −1.075 ns with
+RVT. The figures come from the synthesized netlist at the slow corner with ideal clocks, not
+from a layout.
 
 | Liberty (`ASAP7_USE_VT`) | logic      | cells  | area (µm²) | filter (ns) | e paths (ns) |
 |--------------------------|------------|--------|------------|-------------|--------------|
 | RVT (flow's setting)     | previous   | 17,491 | 2,209      | −2.066      | −0.799       |
-| RVT (flow's setting)     | this fix   | 27,392 | 3,365      | −1.075      | −0.740       |
+| RVT (flow's setting)     | this fix   | 27,863 | 3,393      | −1.011      | −0.735       |
 | RVT LVT                  | previous   | 17,944 | 2,244      | −1.082      | −0.258       |
 | RVT LVT                  | this fix   | 28,189 | 3,449      | −0.265      | −0.248       |
 | LVT                      | this fix   | 27,394 | 3,351      | −0.272      | −0.052       |
 
 The fix halves the miss at a cost of about half again the logic's area, because the two gains
-are now multiplied by R and by the offset as well. The worst path (RVT) now takes 3.06 ns
-instead of 4.03 ns. Of that, 0.11 ns is the register, 0.75 ns the 40-bit population count,
-0.45 ns the carry-save rows, 1.4 ns the final adder and 0.3 ns the rail and saturation tests
-with the integrator's multiplexer. The mapper turns the written-out Kogge-Stone adder into a
-chain of about 28 cells. An intermediate version that left the final adders to Yosys gave
+are now multiplied by R and by the offset as well. The worst path (RVT) now takes 2.98 ns
+instead of 4.03 ns. Of that, 0.11 ns is the register, 0.74 ns the 40-bit population count,
+0.37 ns the carry-save rows, 1.6 ns the final adder with the saturation test and 0.16 ns the
+integrator's multiplexer. The mapper turns the written-out Kogge-Stone adder into a chain of
+about 33 cells. An intermediate version that left the final adders to Yosys gave
 −0.936 ns with RVT, and a 400 ps mapping target in place of 1 ns gave the same netlist. Neither
 the restructure nor the faster cells alone closes the path, and the e paths into the
 sequencer need their own work.
