@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 RTL := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/loop_core.sv
 
-.PHONY: setup python netlist cosim cosim-demo synth-check test unit signoff lock crossings lock-plot model-plots clean regs-gen synth-ctrl
+.PHONY: setup python netlist cosim cosim-demo synth-check test unit signoff lock crossings lock-plot model-plots clean regs-gen synth-ctrl ctrl-rtl flow flow-plot
 setup: python netlist cosim
 
 # Every ngspice run of the benches waits for a simulation slot (angletick/slots.py). The slots'
@@ -51,6 +51,23 @@ doc/regs.md: rtl/adpll_regs.rdl
 
 synth-ctrl:
 	yosys -q -p 'read_slang $(CTRL_RTL); synth -top adpll_ctrl; check -assert; stat'
+
+# the source list for the stock flow (benches/flow/run.py)
+ctrl-rtl:
+	@echo $(CTRL_RTL)
+
+# ---- control logic layout -------------------------------------------------------------------
+# The flow bench alone (stock OpenROAD flow, asap7, 3 threads) and a picture of its layout:
+# make flow-plot FLOW_RUN=folder FLOW_CAPTION="..."
+FLOW_OUT ?= build/flow
+flow:
+	SIGNOFF_DIR=$(CURDIR)/$(FLOW_OUT) $(PY) benches/flow/run.py
+
+FLOW_RUN ?= $(FLOW_OUT)
+FLOW_CAPTION ?= stock OpenROAD flow, $(FLOW_RUN), commit $(COMMIT)
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+flow-plot:
+	$(KLAYOUT_PY) benches/flow/plot.py $(FLOW_RUN) doc/img/flow_layout.png "$(FLOW_CAPTION)"
 
 netlist: $(CELLS:%=build/netlist/%.spice)
 

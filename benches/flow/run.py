@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+# ==========================================================================================
+# run.py: stock OpenROAD flow on the control logic
+# ==========================================================================================
+import os
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(HERE))
+
+from figures import FlowError, corner_slacks, route_violations, worst_slacks  # noqa: E402
+
+CONFIG    = ROOT / "flow" / "config.mk"
+CORNERS   = ("slow", "fast")
+CORES     = 3
+RUN_NAME  = "asap7/adpll_ctrl/base"
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def flow_home():
+    home = os.environ.get("FLOW_HOME", "")
+    if not home:
+        raise FlowError("FLOW_HOME is not set; it must name OpenROAD-flow-scripts' flow folder")
+    if not (Path(home) / "Makefile").is_file():
+        raise FlowError(f"FLOW_HOME={home} holds no flow Makefile")
+    for name in ("openroad", "yosys", "klayout"):
+        if shutil.which(name) is None:
+            raise FlowError(f"{name} is not on PATH")
+    return Path(home)
+
+
+def sources():
+    listing = subprocess.run(["make", "-s", "--no-print-directory", "ctrl-rtl"], cwd=ROOT,
+                             capture_output=True, text=True)
+    files = listing.stdout.split()
+    if listing.returncode != 0 or not files:
+        raise FlowError("make ctrl-rtl gave no source list:\n" + listing.stderr)
+    paths = [ROOT / name for name in files]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise FlowError("missing sources: " + " ".join(missing))
+    return " ".join(str(path) for path in paths)
+
+
+def run_flow(home, work):
+    env = dict(os.environ)
+
+    # abc hangs with TERM unset or a long TMPDIR
+    env["TMPDIR"] = "/tmp"
+    env.setdefault("TERM", "dumb")
+
+    command = ["make", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
+               f"WORK_HOME={work}", f"FLOW_RTL={sources()}", f"NUM_CORES={CORES}", "finish"]
+    log = work / "flow.log"
+    with open(log, "w") as out:
+        done = subprocess.run(command, cwd=work, env=env, stdout=out, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        tail = log.read_text(errors="replace").splitlines()[-40:]
+        raise FlowError(f"the flow exited {done.returncode} ({log}):\n" + "\n".join(tail))
+
+
+def read(path):
+    if not path.is_file():
+        raise FlowError(f"missing report {path}")
+    return path.read_text(errors="replace")
+
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    try:
+        home = flow_home()
+        run_flow(home, work)
+        slacks = corner_slacks(read(work / "reports" / RUN_NAME / "flow_figures.rpt"), CORNERS)
+        violations = route_violations(read(work / "logs" / RUN_NAME / "5_2_route.log"))
+    except FlowError as error:
+        print(f"flow bench: {error}", file=sys.stderr)
+        print(f"cpu_s = {cpu_seconds():.1f}")
+        return 1
+
+    worst = worst_slacks(slacks)
+    for check in ("setup", "hold"):
+        for corner in CORNERS:
+            print(f"{check}_slack_{corner}_ns = {slacks[check][corner]:.4f}")
+    print(f"setup_slack_ns = {worst['setup'][0]:.4f}")
+    print(f"hold_slack_ns = {worst['hold'][0]:.4f}")
+    print(f"route_violations = {violations}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
