@@ -8,6 +8,7 @@ export PLATFORM           = asap7
 export DESIGN_NAME        = adpll_ctrl
 export DESIGN_NICKNAME    = adpll_ctrl
 export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(FLOW_DESIGN_DIR)/constraint.sdc
 
 # The half-cycle path from the TDC register through decode and the PI filter holds two
 # multipliers in series. Full adders mapped ahead of abc leave them as ripple arrays, so abc
@@ -30,11 +31,16 @@ export FAST_LIB_FILES     = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 0
 
+# repair effort
+# The half-cycle path misses setup at the slow corner by about 2 ns, which no repair closes.
+# Repairing every failing endpoint took 45 CPU-min at clock tree synthesis alone and moved the
+# worst slack by 30 ps, so setup repair keeps to the worst 5% and skips its last gasp.
+# Hold repair is not limited.
+export TNS_END_PERCENT    = 5
+export SKIP_LAST_GASP     = 1
+
 # floorplan and placement
 export CORE_UTILIZATION   = 45
 export CORE_ASPECT_RATIO  = 1
 export CORE_MARGIN        = 2
 export PLACE_DENSITY      = 0.60
-
-# figures
-export POST_FINAL_REPORT_TCL = $(FLOW_DESIGN_DIR)/figures.tcl

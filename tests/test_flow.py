@@ -86,3 +86,31 @@ def test_unknown_corner_fails():
     report = text("slack_ps.rpt").replace("fast", "typical")
     with pytest.raises(figures.FlowError):
         figures.corner_slacks(report, CORNERS)
+
+
+# ---- route log -----------------------------------------------------------------------------
+def test_violations_after_the_last_pass():
+    assert figures.route_violations(text("route_clean.log")) == 0
+    assert figures.route_violations(text("route_left.log")) == 3
+
+
+@pytest.mark.parametrize("name", ["route_cut.log", "route_no_count.log"])
+def test_unfinished_route_log_fails(name):
+    with pytest.raises(figures.FlowError):
+        figures.route_violations(text(name))
+
+
+def test_empty_route_log_fails():
+    with pytest.raises(figures.FlowError):
+        figures.route_violations("")
+
+
+# ---- bench without the flow ------------------------------------------------------------------
+def test_bench_fails_without_flow_home(tmp_path):
+    env = {key: value for key, value in os.environ.items() if key != "FLOW_HOME"}
+    env["SIGNOFF_DIR"] = str(tmp_path)
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "flow" / "run.py")], env=env,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "FLOW_HOME" in done.stderr
+    assert "slack" not in done.stdout and "route_violations" not in done.stdout

@@ -52,21 +52,60 @@ def sources():
     return " ".join(str(path) for path in paths)
 
 
-def run_flow(home, work):
+def flow_command(home, work, *targets):
+    return ["make", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
+            f"FLOW_RTL={sources()}", f"NUM_CORES={CORES}", *targets]
+
+
+def flow_env():
     env = dict(os.environ)
 
     # abc hangs with TERM unset or a long TMPDIR
     env["TMPDIR"] = "/tmp"
     env.setdefault("TERM", "dumb")
+    return env
 
-    command = ["make", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
-               f"WORK_HOME={work}", f"FLOW_RTL={sources()}", f"NUM_CORES={CORES}", "finish"]
-    log = work / "flow.log"
+
+def logged(command, work, log, what):
     with open(log, "w") as out:
-        done = subprocess.run(command, cwd=work, env=env, stdout=out, stderr=subprocess.STDOUT)
+        done = subprocess.run(command, cwd=work, env=flow_env(), stdout=out,
+                              stderr=subprocess.STDOUT)
     if done.returncode != 0:
         tail = log.read_text(errors="replace").splitlines()[-40:]
-        raise FlowError(f"the flow exited {done.returncode} ({log}):\n" + "\n".join(tail))
+        raise FlowError(f"{what} exited {done.returncode} ({log}):\n" + "\n".join(tail))
+
+
+def library_lists(home, work):
+    """The platform's slow and fast Liberty lists, as the flow itself expands them."""
+    names = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES"}
+    listing = subprocess.run(flow_command(home, work, *[f"print-{n}" for n in names.values()]),
+                             cwd=work, env=flow_env(), capture_output=True, text=True)
+    found = {}
+    for line in listing.stdout.splitlines():
+        key, _, value = line.partition(":")
+        found[key.strip()] = value.split()
+    lists = {corner: found.get(name, []) for corner, name in names.items()}
+    for corner, files in lists.items():
+        missing = [name for name in files if not Path(name).is_file()]
+        if listing.returncode != 0 or not files or missing:
+            raise FlowError(f"no usable {corner} Liberty list from the flow: {files}")
+    return lists
+
+
+def slack_report(home, work):
+    results = work / "results" / RUN_NAME
+    lists = library_lists(home, work)
+    env = {"FLOW_SLOW_LIBS": " ".join(lists["slow"]), "FLOW_FAST_LIBS": " ".join(lists["fast"]),
+           "FLOW_ODB": str(results / "6_final.odb"), "FLOW_SPEF": str(results / "6_final.spef"),
+           "FLOW_SDC": str(ROOT / "flow" / "constraint.sdc"),
+           "FLOW_REPORT": str(work / "slack.rpt"), "FLOW_PATHS": str(work / "paths")}
+    for key in ("FLOW_ODB", "FLOW_SPEF"):
+        read(Path(env[key]))
+    (work / "slack.rpt").unlink(missing_ok=True)
+    os.environ.update(env)
+    logged(["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1",
+            str(HERE / "slack.tcl")], work, work / "slack.log", "the slack session")
+    return read(work / "slack.rpt")
 
 
 def read(path):
@@ -80,8 +119,8 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     try:
         home = flow_home()
-        run_flow(home, work)
-        slacks = corner_slacks(read(work / "reports" / RUN_NAME / "flow_figures.rpt"), CORNERS)
+        logged(flow_command(home, work, "finish"), work, work / "flow.log", "the flow")
+        slacks = corner_slacks(slack_report(home, work), CORNERS)
         violations = route_violations(read(work / "logs" / RUN_NAME / "5_2_route.log"))
     except FlowError as error:
         print(f"flow bench: {error}", file=sys.stderr)
