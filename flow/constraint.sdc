@@ -47,6 +47,7 @@ set_load 2 [all_outputs]
 set_max_delay -ignore_clock_latency -from [get_clocks clk_div] -to [get_clocks clk_ref] 1000
 set_false_path -hold -from [get_clocks clk_div] -to [get_clocks clk_ref]
 
-# rst_n releases the divider counter while div_rst holds the divider clock stopped.
-set_max_delay -ignore_clock_latency -from [get_ports rst_n] -to [get_clocks clk_div] 1000
+# rst_n releases the divider counter while div_rst holds the divider clock stopped. The bound
+# counts from ref's edge, so it holds the input's own 1000 ps and 1000 ps on chip.
+set_max_delay -ignore_clock_latency -from [get_ports rst_n] -to [get_clocks clk_div] 2000
 set_false_path -hold -from [get_ports rst_n] -to [get_clocks clk_div]
