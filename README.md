@@ -340,6 +340,61 @@ measurement once, one period shifted, which the relock to N = 10 at ff needs.
 `en` falls three reference cycles after `oe` and is low in reset, and the override registers take
 effect at the next pass through START.
 
+## The logic's layout
+
+`adpll_ctrl` is placed and routed by the kit's stock OpenROAD flow (OpenROAD-flow-scripts in
+`$FLOW_HOME`, platform asap7). The design's inputs are `flow/config.mk` and `flow/constraint.sdc`,
+and the sources are the Makefile's `CTRL_RTL`. Synthesis maps at the slow corner (CORNER = WC),
+and every later step times and repairs the slow and fast corners together (CORNERS = slow fast,
+with the platform's WC and BC NLDM Liberty), with a hold margin of 20 ps. The `flow` bench
+(`benches/flow/run.py`, no corners, `make flow` alone) runs the flow into its own run folder and
+then opens a separate OpenSTA session on the routed layout with the flow's extracted parasitics,
+both corners' Liberty and the committed SDC. It prints `setup_slack_ns` and `hold_slack_ns`, the
+worst over both corners in ns, with each corner's own figure beside them, `route_violations`
+after detailed routing and `cpu_s`. A failed step, a missing report or an unread line ends the
+bench with an error and no figure.
+
+The SDC is in ps and fF. Its constraints are given in the table below.
+
+| ports | constraint |
+|---|---|
+| `clk_ref` | 4000 ps (250 MHz) |
+| `clk_div` | 1250 ps, the divider's fastest output in the band search |
+| `q_c`, `q_f`, `lead` | from ref's fall: at most 3500 ps (1500 ps after ref rises), at least 200 ps (`clr`) |
+| APB inputs; `prdata`, `pready`, `pslverr` | arrive 1600 ps after ref's rise; leave 1600 ps for the outside |
+| `rst_n` | 1000 ps after ref's rise; to the divider counter within 2000 ps |
+| `en`, `band`, `fine`, `cal`, `arm`, `tap_prev`, `n`, `div_rst`, `oe`, `lock`, `cal_fail` | valid 1000 ps after ref's rise, 2 fF |
+| Gray count into the ref domain | within 1000 ps, no hold check |
+| every cell and net | derate 0.95 early, 1.05 late |
+
+The path from the TDC register (ref falling) through decode and the PI filter into the fine
+code (ref rising) is timed as a half-cycle path. It misses setup at the slow corner by about
+2 ns, which no setting of the flow closes (`doc/failures/flow-half-cycle-path.md`), so
+`flow_setup_slack` is open. Synthesis skips Yosys's own abc pass, which did not finish with the
+flow's Kogge-Stone map (`doc/failures/flow-abc-kogge-stone.md`), and setup repair keeps to the
+worst 5% of the failing endpoints (`doc/failures/flow-repair-cost.md`).
+
+The figures of a development run of 38ee1e0 (stock OpenROAD flow, extracted layout, 3 threads)
+are given below. The bound from `rst_n` to the divider counter was then raised from 1000 to
+2000 ps, so that it counts the input's own delay. That path read -0.211 ns at slow in this run
+and is not the worst one, and the flow has not been run again since.
+
+| figure | slow | fast | worst |
+|---|---|---|---|
+| setup slack (ns) | -2.082 | -1.182 | -2.082 |
+| hold slack (ns) | 0.055 | 0.024 | 0.024 |
+| violations after detailed routing | | | 0 |
+| standard cells, cell area | | | 22,915, 2,578 µm² |
+| die, utilisation | | | 74 × 74 µm, 53% |
+| CPU time, wall time | | | 5,468 CPU-s (91 CPU-min), 33 min |
+
+The flow costs about nine times its budget of 10 CPU-min. Detailed routing took 2,484 CPU-s,
+the timing repair after global routing 1,448 and the clock tree stage with its repair 1,130,
+while synthesis took 56 and placement 156. The logic synthesises to about 17,500 cells, of which
+the PI filter's two multipliers and its sums are the largest part (6,365 of 15,693 generic
+cells with the hierarchy kept; normalisation 4,323, decode 876). `make flow-plot FLOW_RUN=<run
+folder>` draws the routed layout (`doc/img/flow_layout.png`, metal 1 to 7, from the run above).
+
 ## Faults
 
 Two circuit faults are listed in `signoff/pll.toml`. Each is a patch in `tests/faults/` that the
@@ -358,4 +413,4 @@ cost about 520 CPU-s.
 
 Every row of the specification not yet met, every part not yet built and every simulation budget
 still missed stands in `signoff/pending`, with its reason and best figure; CI prints that list.
-Not run at all so far: the power bench, the OpenROAD flow, and the logic and layout faults.
+Not run at all so far: the power bench and the logic fault.

@@ -12,4 +12,12 @@ than sizing and buffering can recover. With `TNS_END_PERCENT` at 100 the repair 
 
 **Fix.** Setup repair keeps to the worst 5% of the failing endpoints (`TNS_END_PERCENT = 5`) and
 skips its last gasp (`SKIP_LAST_GASP = 1`). Hold repair is not limited. This bounds the cost but
-closes nothing. The flow stays over its budget until the half-cycle path meets timing.
+closes nothing. In the development run of 38ee1e0 the clock tree stage took 1,130 CPU-s (its
+repair 331 s of wall time, with 716 hold buffers), the repair after global routing 1,448 and
+detailed routing 2,484, and the whole flow 5,468 CPU-s, still about nine times its budget. The
+worst setup slack at slow ended at -2.082 ns, against -2.066 ns after the unlimited repair at
+clock tree synthesis.
+
+**Still over.** Detailed routing, the largest part, has no timing repair in it. It started from
+3,963 violations after its first pass (337 and 230 after the next two) and reached none in its
+fourth, on 3 threads.
