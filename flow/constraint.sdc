@@ -35,9 +35,13 @@ set_input_delay -clock clk_ref -min 0    [get_ports rst_n]
 
 # ---- analog controls ---------------------------------------------------------------------
 # The DAC, bands, divider and clock gate must see a new value within 1 ns of ref's rise.
-set analog_outputs [get_ports {en band[*] fine[*] cal arm tap_prev n[*] div_rst oe lock cal_fail}]
+set analog_outputs [get_ports {en band[*] fine[*] cal tap_prev n[*] div_rst oe lock cal_fail}]
 set_output_delay -clock clk_ref -max [expr $ref_period - 1000] $analog_outputs
 set_output_delay -clock clk_ref -min 0 $analog_outputs
+
+# arm is ref gated by a flop on ref's fall, so the enable must settle before ref rises again.
+set_output_delay -clock clk_ref -max 0 [get_ports arm]
+set_output_delay -clock clk_ref -min 0 [get_ports arm]
 
 set_load 2 [all_outputs]
 

@@ -375,21 +375,25 @@ flow's Kogge-Stone map (`doc/failures/flow-abc-kogge-stone.md`), and setup repai
 worst 5% of the failing endpoints (`doc/failures/flow-repair-cost.md`).
 
 The figures of a development run of 38ee1e0 (stock OpenROAD flow, extracted layout, 3 threads)
-are given below. The bound from `rst_n` to the divider counter was then raised from 1000 to
-2000 ps, so that it counts the input's own delay. That path read -0.211 ns at slow in this run
-and is not the worst one, and the flow has not been run again since.
+are given below. Two constraints of that run were wrong and were mended afterwards: the bound
+from `rst_n` to the divider counter did not count the input's own 1000 ps (-0.211 ns at slow),
+and `arm`, which is ref gated by a flop on ref's fall, was held to the analog outputs' 1000 ps
+(-1.360 ns at slow). Only these two changed, and the fast corner's worst setup slack of
+-1.182 ns came from them. The flow has not been run again since. The column "SDC
+now" is the same routed layout and parasitics read by the bench's own slack session with the
+present SDC, not a new run of the flow.
 
-| figure | slow | fast | worst |
-|---|---|---|---|
-| setup slack (ns) | -2.082 | -1.182 | -2.082 |
-| hold slack (ns) | 0.055 | 0.024 | 0.024 |
-| violations after detailed routing | | | 0 |
-| standard cells, cell area | | | 22,915, 2,578 µm² |
-| die, utilisation | | | 74 × 74 µm, 53% |
-| CPU time, wall time | | | 5,468 CPU-s (91 CPU-min), 33 min |
+| figure | slow | fast | worst | SDC now: slow, fast |
+|---|---|---|---|---|
+| setup slack (ns) | -2.082 | -1.182 | -2.082 | -2.082, 0.097 |
+| hold slack (ns) | 0.055 | 0.024 | 0.024 | 0.055, 0.024 |
+| violations after detailed routing | | | 0 | |
+| standard cells, cell area | | | 22,915, 2,578 µm² | |
+| die, utilisation | | | 74 × 74 µm, 53% | |
+| CPU time, wall time | | | 5,468 CPU-s (91 CPU-min), 33 min | |
 
 The flow costs about nine times its budget of 10 CPU-min. Detailed routing took 2,484 CPU-s,
-the timing repair after global routing 1,448 and the clock tree stage with its repair 1,130,
+global routing with its timing repair 1,448 and clock tree synthesis with its repair 1,130,
 while synthesis took 56 and placement 156. The logic synthesises to about 17,500 cells, of which
 the PI filter's two multipliers and its sums are the largest part (6,365 of 15,693 generic
 cells with the hierarchy kept; normalisation 4,323, decode 876). `make flow-plot FLOW_RUN=<run
