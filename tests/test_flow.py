@@ -88,6 +88,13 @@ def test_unknown_corner_fails():
         figures.corner_slacks(report, CORNERS)
 
 
+def test_report_of_a_flow_run():
+    slacks = figures.corner_slacks(text("slack_run.rpt"), CORNERS)
+    worst = figures.worst_slacks(slacks)
+    assert worst["setup"] == (pytest.approx(-2.0816771), "slow")
+    assert worst["hold"] == (pytest.approx(0.0242542), "fast")
+
+
 # ---- route log -----------------------------------------------------------------------------
 def test_violations_after_the_last_pass():
     assert figures.route_violations(text("route_clean.log")) == 0
