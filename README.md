@@ -413,6 +413,15 @@ judged on `div_headroom` is a third entry that runs with `--release` only. Figur
 development runs and a faults check on the branch that built them, schematic. The planted runs
 cost about 520 CPU-s.
 
+One layout fault is listed. `flow_one_corner` (`tests/faults/flow_one_corner.patch`) gives the
+flow its slow corner alone (CORNERS = slow), so its timing repair never sees the fast Liberty.
+The bench's own slack session still reads both corners, and the fault fails `flow_hold_slack`:
+-0.0027 ns at fast against 0.0243 ns without it, on four of the integrator's reset pins (removal).
+The margin of that catch is small. Both figures are from development runs of the flow bench on
+38ee1e0, the fault's in a copy of the project with the patch applied (3,977 CPU-s; extracted
+layout). Each run of the flow costs over an hour of CPU time, so the entry runs with `--release`
+only.
+
 ## What is not done
 
 Every row of the specification not yet met, every part not yet built and every simulation budget
