@@ -42,11 +42,11 @@ admitted there are counted, and a run that died leaves nothing that can hold up 
 loop bench also raises its CPU priority where it may (as root in CI).
 
 Other targets: `make flow` and `make flow-plot` (the logic's layout, below), `make crossings`
-(each block's deck bench at the crossings of the corners, outside CI, about 1 CPU-h; results
-in `doc/crossings.md`), `make cosim-demo` (the loop logic inside ngspice by d_cosim at tt, ss
-and ff), `make synth-check` and `make synth-ctrl` (Yosys on the loop logic and on the whole control logic), and `make regs-gen`
-(the C header `include/adpll_regs.h` and the register table `doc/regs.md` from
-`rtl/adpll_regs.rdl` by PeakRDL, which `pip install -e '.[regs]'` installs).
+(each block's deck bench at the crossings of the corners, outside CI, about 1 CPU-h; results in
+`doc/crossings.md`), `make cosim-demo` (the loop logic inside ngspice by d_cosim at tt, ss and
+ff), `make synth-check` and `make synth-ctrl` (Yosys on the loop logic and on the whole control
+logic), and `make regs-gen` (the C header `include/adpll_regs.h` and the register table
+`doc/regs.md` from `rtl/adpll_regs.rdl` by PeakRDL, which `pip install -e '.[regs]'` installs).
 
 ## Block diagram
 
