@@ -374,30 +374,27 @@ code (ref rising) is timed as a half-cycle path. It misses setup at the slow cor
 flow's Kogge-Stone map (`doc/failures/flow-abc-kogge-stone.md`), and setup repair keeps to the
 worst 5% of the failing endpoints (`doc/failures/flow-repair-cost.md`).
 
-The figures of a development run of 38ee1e0 (stock OpenROAD flow, extracted layout, 3 threads)
-are given below. Two constraints of that run were wrong and were mended afterwards: the bound
-from `rst_n` to the divider counter did not count the input's own 1000 ps (-0.211 ns at slow),
-and `arm`, which is ref gated by a flop on ref's fall, was held to the analog outputs' 1000 ps
-(-1.360 ns at slow). Only these two changed, and the fast corner's worst setup slack of
--1.182 ns came from them. The flow has not been run again since. The column "SDC
-now" is the same routed layout and parasitics read by the bench's own slack session with the
-present SDC, not a new run of the flow.
+The figures of a development run of d6f24be (stock OpenROAD flow, extracted layout, 3 threads,
+`signoff sim`) are given below. An earlier run of 38ee1e0 read similar worst figures (setup
+-2.082 ns, hold 0.024 ns, no violations, 5,468 CPU-s) with two constraints that were wrong and
+were mended afterwards: the bound from `rst_n` to the divider counter did not count the input's
+own 1000 ps, and `arm`, which is ref gated by a flop on ref's fall, was held to the analog
+outputs' 1000 ps (-1.360 ns at slow, and the fast corner's -1.182 ns).
 
-| figure | slow | fast | worst | SDC now: slow, fast |
-|---|---|---|---|---|
-| setup slack (ns) | -2.082 | -1.182 | -2.082 | -2.082, 0.097 |
-| hold slack (ns) | 0.055 | 0.024 | 0.024 | 0.055, 0.024 |
-| violations after detailed routing | | | 0 | |
-| standard cells, cell area | | | 22,915, 2,578 µm² | |
-| die, utilisation | | | 74 × 74 µm, 53% | |
-| CPU time, wall time | | | 5,468 CPU-s (91 CPU-min), 33 min | |
+| figure | slow | fast | worst |
+|---|---|---|---|
+| setup slack (ns) | -2.071 | 0.102 | -2.071 |
+| hold slack (ns) | 0.054 | 0.023 | 0.023 |
+| violations after detailed routing | | | 0 |
+| standard cells, die | | | 22,894, 74 × 74 µm |
+| CPU time, wall time | | | 4,759 CPU-s (79 CPU-min), 30 min |
 
-The flow costs about nine times its budget of 10 CPU-min. Detailed routing took 2,484 CPU-s,
-global routing with its timing repair 1,448 and clock tree synthesis with its repair 1,130,
-while synthesis took 56 and placement 156. The logic synthesises to about 17,500 cells, of which
-the PI filter's two multipliers and its sums are the largest part (6,365 of 15,693 generic
-cells with the hierarchy kept; normalisation 4,323, decode 876). `make flow-plot FLOW_RUN=<run
-folder>` draws the routed layout (`doc/img/flow_layout.png`, metal 1 to 7, from the run above).
+The flow costs about eight times its budget of 10 CPU-min. Detailed routing took 2,471 CPU-s,
+global routing with its timing repair 939 and clock tree synthesis with its repair 941. The
+logic synthesises to about 17,500 cells, of which the PI filter's two multipliers and its sums
+are the largest part (6,365 of 15,693 generic cells with the hierarchy kept; normalisation
+4,323, decode 876). `make flow-plot FLOW_RUN=<run folder>` draws the routed layout
+(`doc/img/flow_layout.png`, metal 1 to 7, from the run of 38ee1e0).
 
 ## Faults
 
