@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 RTL := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/loop_core.sv
 
-.PHONY: setup python netlist cosim cosim-demo synth-check test unit signoff lock crossings lock-plot model-plots clean regs-gen synth-ctrl bringup bringup-run datasheet
+.PHONY: setup python netlist cosim cosim-demo synth-check test unit signoff lock crossings lock-plot model-plots clean regs-gen synth-ctrl bringup bringup-run datasheet ctrl-rtl flow flow-plot
 setup: python netlist cosim
 
 # Every ngspice run of the benches waits for a simulation slot (angletick/slots.py). The slots'
@@ -56,6 +56,23 @@ synth-ctrl:
 datasheet: doc/datasheet.md
 doc/datasheet.md: doc/make_datasheet.py rtl/adpll_regs.rdl $(wildcard doc/datasheet/*.md)
 	$(PY) doc/make_datasheet.py doc/datasheet rtl/adpll_regs.rdl $@
+
+# the source list for the stock flow (benches/flow/run.py)
+ctrl-rtl:
+	@echo $(CTRL_RTL)
+
+# ---- control logic layout -------------------------------------------------------------------
+# The flow bench alone (stock OpenROAD flow, asap7, 3 threads) and a picture of its layout:
+# make flow-plot FLOW_RUN=folder FLOW_CAPTION="..."
+FLOW_OUT ?= build/flow
+flow:
+	SIGNOFF_DIR=$(CURDIR)/$(FLOW_OUT) $(PY) benches/flow/run.py
+
+FLOW_RUN ?= $(FLOW_OUT)
+FLOW_CAPTION ?= stock OpenROAD flow, $(FLOW_RUN), commit $(COMMIT)
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+flow-plot:
+	$(KLAYOUT_PY) benches/flow/plot.py $(FLOW_RUN) doc/img/flow_layout.png "$(FLOW_CAPTION)"
 
 netlist: $(CELLS:%=build/netlist/%.spice)
 

@@ -42,7 +42,7 @@ alone by `signoff sim` without it uses the folder `slots` in its own output. Onl
 admitted there are counted, and a run that died leaves nothing that can hold up the others. The
 loop bench also raises its CPU priority where it may (as root in CI).
 
-Other targets: `make crossings` (each block's deck bench at the crossings of the corners,
+Other targets: `make flow` and `make flow-plot` (the logic's layout, below), `make crossings` (each block's deck bench at the crossings of the corners,
 outside CI, about 1 CPU-h; results in `doc/crossings.md`), `make cosim-demo`
 (the loop logic inside ngspice by d_cosim at tt, ss and ff), `make synth-check` and
 `make synth-ctrl` (Yosys on the loop logic and on the whole control logic), `make bringup`
@@ -454,6 +454,62 @@ signoff runs the bench at tt alone, the only corner of its rows. Run by hand at 
 on the SS library at 0.63 V and 100 C) and 2.109 mW at ff (development run of b0c0632, 392 CPU-s,
 logic on the FF library at 0.77 V and 0 C, one retry on a time step).
 
+## The logic's layout
+
+`adpll_ctrl` is placed and routed by the kit's stock OpenROAD flow (OpenROAD-flow-scripts in
+`$FLOW_HOME`, platform asap7). The design's inputs are `flow/config.mk` and `flow/constraint.sdc`,
+and the sources are the Makefile's `CTRL_RTL`. Synthesis maps at the slow corner (CORNER = WC),
+and every later step times and repairs the slow and fast corners together (CORNERS = slow fast,
+with the platform's WC and BC NLDM Liberty), with a hold margin of 20 ps. The `flow` bench
+(`benches/flow/run.py`, no corners, `make flow` alone) runs the flow into its own run folder and
+then opens a separate OpenSTA session on the routed layout with the flow's extracted parasitics,
+both corners' Liberty and the committed SDC. It prints `setup_slack_ns` and `hold_slack_ns`, the
+worst over both corners in ns, with each corner's own figure beside them, `route_violations`
+after detailed routing and `cpu_s`. A failed step, a missing report or an unread line ends the
+bench with an error and no figure.
+
+The SDC is in ps and fF. Its constraints are given in the table below.
+
+| ports | constraint |
+|---|---|
+| `clk_ref` | 4000 ps (250 MHz) |
+| `clk_div` | 1250 ps, the divider's fastest output in the band search |
+| `q_c`, `q_f`, `lead` | from ref's fall: at most 3500 ps (1500 ps after ref rises), at least 200 ps (`clr`) |
+| APB inputs; `prdata`, `pready`, `pslverr` | arrive 1600 ps after ref's rise; leave 1600 ps for the outside |
+| `rst_n` | 1000 ps after ref's rise; to the divider counter within 2000 ps |
+| `en`, `band`, `fine`, `cal`, `arm`, `tap_prev`, `n`, `div_rst`, `oe`, `lock`, `cal_fail` | valid 1000 ps after ref's rise, 2 fF |
+| Gray count into the ref domain | within 1000 ps, no hold check |
+| every cell and net | derate 0.95 early, 1.05 late |
+
+The path from the TDC register (ref falling) through decode and the PI filter into the fine
+code (ref rising) is timed as a half-cycle path. It misses setup at the slow corner by about
+2 ns, which no setting of the flow closes (`doc/failures/flow-half-cycle-path.md`), so
+`flow_setup_slack` is open. Synthesis skips Yosys's own abc pass, which did not finish with the
+flow's Kogge-Stone map (`doc/failures/flow-abc-kogge-stone.md`), and setup repair keeps to the
+worst 5% of the failing endpoints (`doc/failures/flow-repair-cost.md`).
+
+The figures of a development run of d6f24be (stock OpenROAD flow, extracted layout, 3 threads,
+`signoff sim`) are given below. An earlier run of 38ee1e0 read similar worst figures (setup
+-2.082 ns, hold 0.024 ns, no violations, 5,468 CPU-s) with two constraints that were wrong and
+were mended afterwards: the bound from `rst_n` to the divider counter did not count the input's
+own 1000 ps, and `arm`, which is ref gated by a flop on ref's fall, was held to the analog
+outputs' 1000 ps (-1.360 ns at slow, and the fast corner's -1.182 ns).
+
+| figure | slow | fast | worst |
+|---|---|---|---|
+| setup slack (ns) | -2.071 | 0.102 | -2.071 |
+| hold slack (ns) | 0.054 | 0.023 | 0.023 |
+| violations after detailed routing | | | 0 |
+| standard cells, die | | | 22,894, 74 × 74 µm |
+| CPU time, wall time | | | 4,759 CPU-s (79 CPU-min), 30 min |
+
+The flow costs about eight times its budget of 10 CPU-min. Detailed routing took 2,471 CPU-s,
+global routing with its timing repair 939 and clock tree synthesis with its repair 941. The
+logic synthesises to about 17,500 cells, of which the PI filter's two multipliers and its sums
+are the largest part (6,365 of 15,693 generic cells with the hierarchy kept; normalisation
+4,323, decode 876). `make flow-plot FLOW_RUN=<run folder>` draws the routed layout
+(`doc/img/flow_layout.png`, metal 1 to 7, from the run of 38ee1e0).
+
 ## Faults
 
 Two circuit faults and one logic fault are listed in `signoff/pll.toml`. Each is a patch in `tests/faults/` that the
@@ -475,8 +531,17 @@ reached. The logic bench reads 107 failed checks with it and none without (`logi
 `signoff sim` of the logic bench on a patched copy of ec8a937 and on ec8a937 itself, 25 s and
 16 s of wall time).
 
+One layout fault is listed. `flow_one_corner` (`tests/faults/flow_one_corner.patch`) gives the
+flow its slow corner alone (CORNERS = slow), so its timing repair never sees the fast Liberty.
+The bench's own slack session still reads both corners, and the fault fails `flow_hold_slack`:
+-0.0027 ns at fast against 0.0243 ns without it, on four of the integrator's reset pins (removal).
+The margin of that catch is small. Both figures are from development runs of the flow bench on
+38ee1e0, the fault's in a copy of the project with the patch applied (3,977 CPU-s; extracted
+layout). Each run of the flow costs over an hour of CPU time, so the entry runs with `--release`
+only.
+
 ## What is not done
 
 Every row of the specification not yet met, every part not yet built and every simulation budget
 still missed stands in `signoff/pending`, with its reason and best figure; CI prints that list.
-Not run at all so far: the OpenROAD flow, and the logic and layout faults.
+Not run at all so far: the layout fault, which runs with `--release` only.
