@@ -121,3 +121,16 @@ def test_bench_fails_without_flow_home(tmp_path):
     assert done.returncode != 0
     assert "FLOW_HOME" in done.stderr
     assert "slack" not in done.stdout and "route_violations" not in done.stdout
+
+
+# ---- the flow's own make -------------------------------------------------------------------
+def test_calling_make_does_not_reach_the_flow(monkeypatch):
+    spec_run = importlib.util.spec_from_file_location("flow_run", ROOT / "benches" / "flow" / "run.py")
+    run = importlib.util.module_from_spec(spec_run)
+    spec_run.loader.exec_module(run)
+    monkeypatch.setenv("MAKEFLAGS", "-j2 --jobserver-auth=fifo:/tmp/none")
+    monkeypatch.setenv("MAKELEVEL", "1")
+    monkeypatch.setenv("FLOW_HOME", "/opt/flow")
+    env = run.flow_env()
+    assert "MAKEFLAGS" not in env and "MAKELEVEL" not in env
+    assert env["FLOW_HOME"] == "/opt/flow" and env["TMPDIR"] == "/tmp"

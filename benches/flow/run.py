@@ -41,7 +41,7 @@ def flow_home():
 
 def sources():
     listing = subprocess.run(["make", "-s", "--no-print-directory", "ctrl-rtl"], cwd=ROOT,
-                             capture_output=True, text=True)
+                             env=flow_env(), capture_output=True, text=True)
     files = listing.stdout.split()
     if listing.returncode != 0 or not files:
         raise FlowError("make ctrl-rtl gave no source list:\n" + listing.stderr)
@@ -59,6 +59,10 @@ def flow_command(home, work, *targets):
 
 def flow_env():
     env = dict(os.environ)
+
+    # A calling make's -j and jobserver would run the flow's stages out of order.
+    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEFILES", "MAKEOVERRIDES"):
+        env.pop(name, None)
 
     # abc hangs with TERM unset or a long TMPDIR
     env["TMPDIR"] = "/tmp"
