@@ -429,8 +429,8 @@ is assumed, not simulated: 0.1 transitions a reference cycle on every input and 
 the TDC register, the PI filter and the counters move, so this lies above lock. The netlist has no
 clock tree and no wire load.
 
-The parts at tt are given in the table below (development run of b0c0632 by `signoff sim`,
-schematic and synthesised netlist), each beside the plan's budget for it.
+The parts at tt are given in the table below (the clean-clone CI run of 911bf45, schematic and
+synthesised netlist), each beside the plan's budget for it.
 
 | part | figure | supplies | mW | budget (mW) |
 |---|---|---|---|---|
@@ -438,16 +438,19 @@ schematic and synthesised netlist), each beside the plan's budget for it.
 | divider | `divider_mw` | `div` | 0.006 | 0.4 |
 | output buffer into 40 fF | `outbuf_mw` | `ob` | 0.112 | 0.25 |
 | pfd, calibration mux, TDC, clear, ref and div buffers | `front_mw` | `front_*` | 0.129 | 0.8 |
-| control logic, activity 0.1 | `logic_mw` | synthesised | 0.565 | 1.5 |
-| whole loop | `total_mw` | | 1.564 | 5.5 |
+| control logic, activity 0.1 | `logic_mw` | synthesised | 0.802 | 1.5 |
+| whole loop | `total_mw` | | 1.800 | 5.5 |
 
 Of the DCO's 0.752 mW, the DAC's supply carries 0.732 mW, since the ring runs on the DAC's
 current. Of the front end's 0.129 mW, the coarse line carries 0.076 mW and the Vernier 0.040 mW.
-The window held one conversion (lead high, coarse count 1, Vernier count 9) at div - ref =
--1.0 ps, with the DCO at 3.9978 GHz (band 12, code 502). OpenSTA run by hand on the same netlist
-reads 0.297 mW at an activity of 0.02 and 0.897 mW at 0.2. The bench took 269 CPU-s (`cpu_s`)
-against the plan's 300: 43 for the tuning, 39 for the running state, 165 for the power run's 3,802
-time points and 21 for the synthesis and the power report.
+The logic's 0.802 mW (internal 0.541, switching 0.258, leakage 0.002) is for the filter as it
+now stands, multiplied out for the half-cycle path (`doc/failures/logic-half-cycle-path.md`); the
+development run of b0c0632, on the filter before that change, read 0.565 mW and 1.564 mW in
+all. The bench took 309 CPU-s (`cpu_s`) in CI against the plan's 300: 46 for the tuning, 45 for
+the running state, 179 for the power run and 33 for the synthesis and the power report. In the
+development run of b0c0632 the window held one conversion (lead high, coarse count 1, Vernier
+count 9) at div - ref = -1.0 ps, with the DCO at 3.9978 GHz (band 12, code 502), and OpenSTA run
+by hand on that netlist read 0.297 mW at an activity of 0.02 and 0.897 mW at 0.2.
 
 signoff runs the bench at tt alone, the only corner of its rows. Run by hand at the other corners
 (`signoff sim`, schematic), it read 1.272 mW at ss (development run of 720ab91, 212 CPU-s, logic
