@@ -128,6 +128,14 @@ output buffer when the ring stops after `oe` falls.
 | clk_out rising edges after the clock gate closed, through the ring's stop (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | clk_out left high after the ring's stop (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
+A later clean-clone CI run, of 911bf45 (2026-12-22, 60 min 57 s of wall time, 356 CPU-min,
+977 unit tests passed, the bring-up routine's times printed, SIGNOFF FAIL), read every row above
+alike and added the power and flow rows: whole-loop power 1.800 mW at tt (met, and its stretch),
+setup slack -1.0425 ns at slow (missed, open), hold slack 0.0265 ns at fast and no violation
+after routing (both met). Its logic bench was stopped at its 5-minute limit under CI's load, after
+the filter was multiplied out, so the three logic rows had no value and the logic fault could not
+be judged. The bench now has 15 minutes (commit 5016430).
+
 The loop bench in the same run (schematic):
 
 | figure | tt | ss | ff |
@@ -485,33 +493,34 @@ The SDC is in ps and fF. Its constraints are given in the table below.
 | every cell and net | derate 0.95 early, 1.05 late |
 
 The path from the TDC register (ref falling) through decode and the PI filter into the fine
-code (ref rising) is timed as a half-cycle path. It misses setup at the slow corner by about
-2 ns, which no setting of the flow closes (`doc/failures/flow-half-cycle-path.md`), so
-`flow_setup_slack` is open. Synthesis skips Yosys's own abc pass, which did not finish with the
-flow's Kogge-Stone map (`doc/failures/flow-abc-kogge-stone.md`), and setup repair keeps to the
-worst 5% of the failing endpoints (`doc/failures/flow-repair-cost.md`).
+code (ref rising) is timed as a half-cycle path. With the filter as first written (e·β after
+e = ±(j·R + f − 3) − offset) it missed setup at the slow corner by about 2 ns, which no setting of
+the flow closed (`doc/failures/flow-half-cycle-path.md`). The filter now sums the rows of j's and
+f's bits times R·β, 256·β and their α counterparts, formed from registers on full-cycle paths,
+with both roundings folded into one carry-save sum, bit for bit as before
+(`doc/failures/logic-half-cycle-path.md`, `tests/rtl/tb_core_exact.sv`). That halved the miss
+but did not close it, so `flow_setup_slack` stays open. Synthesis skips Yosys's own abc pass,
+which did not finish with the flow's Kogge-Stone map (`doc/failures/flow-abc-kogge-stone.md`),
+and setup repair keeps to the worst 5% of the failing endpoints
+(`doc/failures/flow-repair-cost.md`).
 
-The figures of a development run of d6f24be (stock OpenROAD flow, extracted layout, 3 threads,
-`signoff sim`) are given below. An earlier run of 38ee1e0 read similar worst figures (setup
--2.082 ns, hold 0.024 ns, no violations, 5,468 CPU-s) with two constraints that were wrong and
-were mended afterwards: the bound from `rst_n` to the divider counter did not count the input's
-own 1000 ps, and `arm`, which is ref gated by a flop on ref's fall, was held to the analog
-outputs' 1000 ps (-1.360 ns at slow, and the fast corner's -1.182 ns).
+The figures of the flow bench in the clean-clone CI run of 911bf45 (stock OpenROAD flow,
+extracted layout, 3 threads) are given below, beside the development run of d6f24be on the
+filter as first written.
 
-| figure | slow | fast | worst |
-|---|---|---|---|
-| setup slack (ns) | -2.071 | 0.102 | -2.071 |
-| hold slack (ns) | 0.054 | 0.023 | 0.023 |
-| violations after detailed routing | | | 0 |
-| standard cells, die | | | 22,894, 74 × 74 µm |
-| CPU time, wall time | | | 4,759 CPU-s (79 CPU-min), 30 min |
+| figure | CI run of 911bf45: slow, fast, worst | development run of d6f24be: worst |
+|---|---|---|
+| setup slack (ns) | -1.0425, 0.4117, -1.0425 | -2.071 |
+| hold slack (ns) | 0.0670, 0.0265, 0.0265 | 0.023 |
+| violations after detailed routing | 0 | 0 |
+| standard cells, die area | 32,235, 8,250 µm² (49% used) | 22,894, 74 × 74 µm |
+| CPU time | 5,645 CPU-s (94 CPU-min, about 56 min of wall time in CI) | 4,759 CPU-s, 30 min |
 
-The flow costs about eight times its budget of 10 CPU-min. Detailed routing took 2,471 CPU-s,
-global routing with its timing repair 939 and clock tree synthesis with its repair 941. The
-logic synthesises to about 17,500 cells, of which the PI filter's two multipliers and its sums
-are the largest part (6,365 of 15,693 generic cells with the hierarchy kept; normalisation
-4,323, decode 876). `make flow-plot FLOW_RUN=<run folder>` draws the routed layout
-(`doc/img/flow_layout.png`, metal 1 to 7, from the run of 38ee1e0).
+The flow costs about nine times its budget of 10 CPU-min (`budget_flow` in `signoff/pending`).
+In the CI run detailed routing took 3,419 CPU-s, global routing with its repair 784, clock tree
+synthesis with its repair 390, placement 368 and synthesis 120. The multiplied-out filter is
+about half again the logic's area. `make flow-plot FLOW_RUN=<run folder>` draws the routed
+layout (`doc/img/flow_layout.png`, metal 1 to 7, from the CI run of 911bf45).
 
 ## Faults
 
@@ -547,4 +556,4 @@ only.
 
 Every row of the specification not yet met, every part not yet built and every simulation budget
 still missed stands in `signoff/pending`, with its reason and best figure; CI prints that list.
-Not run at all so far: the layout fault, which runs with `--release` only.
+Not run at all so far: the layout fault and the divider fault's entry on the model's row, which run with `--release` only.

@@ -306,40 +306,40 @@ The table below gives every row of the specification with its worst figure over 
 is judged at. Rows marked "stretch" are printed and gate nothing. The last four rows are the
 project's own, for the DCO at the slow-cold crossing and for the clock gate.
 
-| Row                                                                     | Limit                     | Worst      | Corner  | Range over corners | Source              | Status       |
-| ----------------------------------------------------------------------- | ------------------------- | ---------- | ------- | ------------------ | ------------------- | ------------ |
-| DCO lowest frequency, lowest band and code                              | at most 2.5 GHz           | 2.204 GHz  | ff      | 1.233 to 2.204     | schematic           | met          |
-| DCO highest frequency, highest band and code                            | at least 4 GHz            | 4.815 GHz  | ss      | 4.815 to 7.744     | schematic           | met          |
-| least overlap of adjacent bands, in % of a band's span                  | at least 10%              | 47.93%     | ss      | 47.93 to 59.56     | schematic           | met          |
-| fine Vernier step                                                       | at most 4 ps              | 3.266 ps   | ss      | 1.843 to 3.266     | schematic           | met          |
-| TDC DNL, worst of 12 mismatch seeds                                     | at most 0.5 LSB           | 0.304 LSB  | tt      | tt only            | schematic           | met          |
-| fine Vernier step, every wire load doubled (stretch)                    | at most 4 ps              | 3.600 ps   | ss      | 1.953 to 3.600     | schematic           | met          |
-| highest divider input, N = 10 and N = 16                                | at least 5 GHz            | 10.25 GHz  | ss      | 10.25 to 21.75     | schematic           | met          |
-| duty cycle at the 40 fF load, 4.0 GHz (stretch)                         | 45 to 55%                 | 50.85%     | ss      | 50.62 to 50.85     | schematic           | met          |
-| closed loop reaches and holds lock, tt                                  | locks                     | locks      | tt      | tt only            | schematic           | met          |
-| closed loop reaches and holds lock, every corner                        | locks                     | locks      | all     | locks at all       | schematic           | met          |
-| static phase error at the PFD inputs, no trim                           | at most 15 ps             | 4.61 ps    | ff      | 0.93 to 4.61       | schematic           | met          |
-| reference spur at `clk_out`                                             | at most −30 dBc           | −66.95 dBc | tt      | tt only            | schematic           | met          |
-| model against transistors, phase-step response                          | at most 20%               | 14.30%     | ff      | 4.60 to 14.30      | schematic and model | met          |
-| closed-loop −3 dB bandwidth after normalisation                         | 8 to 12 MHz               | 8.397 MHz  | ff      | 8.397 to 9.826     | model               | met          |
-| jitter-transfer peaking after normalisation                             | at most 1.5 dB            | 0.491 dB   | ff      | 0.183 to 0.491     | model               | met          |
-| lock time from reset release                                            | at most 2 µs              | 1.184 µs   | ff      | 1.100 to 1.184     | model               | met          |
-| relock time after an N write, 4.0 to 2.5 GHz and back                   | at most 2 µs              | 1.244 µs   | ff      | 1.128 to 1.244     | model               | met          |
-| divider's highest input over the DCO's highest frequency                | at least 1.1              | 2.127      | ss      | 2.127 to 2.808     | model               | met          |
-| integrated jitter 10 kHz to 125 MHz at 4.0 GHz, estimate                | at most 5 ps rms          | 1.388 ps   | tt      | 1.320 to 1.388     | model               | met          |
-| integrated jitter, estimate (stretch)                                   | at most 4 ps rms          | 1.388 ps   | tt      | 1.320 to 1.388     | model               | met          |
-| whole-loop power at 4.0 GHz, transistors and synthesised logic          | at most 32 mW             |            |         |                    |                     | not measured |
-| whole-loop power (stretch)                                              | at most 20 mW             |            |         |                    |                     | not measured |
-| failed checks of the logic bench                                        | 0                         | 0          |         |                    | logic bench         | met          |
-| cases run by the logic bench                                            | at least 5                | 25         |         |                    | logic bench         | met          |
-| output bits unknown after reset                                         | 0                         | 0          |         |                    | Icarus              | met          |
-| worst setup slack, slow and fast corners, 5% derate                     | at least 0 ns             |            |         |                    |                     | not measured |
-| worst hold slack, slow and fast corners, 5% derate                      | at least 0 ns             |            |         |                    |                     | not measured |
-| violations after detailed routing                                       | 0                         |            |         |                    |                     | not measured |
-| DCO highest frequency at ss, −40 °C, 0.665 V                            | at least 4 GHz            | 4.148 GHz  | ss cold | ss cold only       | schematic           | met          |
-| narrowest `clk_out` pulse from the fall of `oe` through the ring's stop | at least 0.45 DCO periods | 0.4945     | tt      | 0.4945 to 0.4969   | schematic           | met          |
-| `clk_out` rising edges after the clock gate closed                      | 0                         | 0          | all     | 0                  | schematic           | met          |
-| `clk_out` left high after the ring's stop                               | 0                         | 0          | all     | 0                  | schematic           | met          |
+| Row                                                                     | Limit                     | Worst      | Corner  | Range over corners | Source                                             | Status       |
+| ----------------------------------------------------------------------- | ------------------------- | ---------- | ------- | ------------------ | -------------------------------------------------- | ------------ |
+| DCO lowest frequency, lowest band and code                              | at most 2.5 GHz           | 2.204 GHz  | ff      | 1.233 to 2.204     | schematic                                          | met          |
+| DCO highest frequency, highest band and code                            | at least 4 GHz            | 4.815 GHz  | ss      | 4.815 to 7.744     | schematic                                          | met          |
+| least overlap of adjacent bands, in % of a band's span                  | at least 10%              | 47.93%     | ss      | 47.93 to 59.56     | schematic                                          | met          |
+| fine Vernier step                                                       | at most 4 ps              | 3.266 ps   | ss      | 1.843 to 3.266     | schematic                                          | met          |
+| TDC DNL, worst of 12 mismatch seeds                                     | at most 0.5 LSB           | 0.304 LSB  | tt      | tt only            | schematic                                          | met          |
+| fine Vernier step, every wire load doubled (stretch)                    | at most 4 ps              | 3.600 ps   | ss      | 1.953 to 3.600     | schematic                                          | met          |
+| highest divider input, N = 10 and N = 16                                | at least 5 GHz            | 10.25 GHz  | ss      | 10.25 to 21.75     | schematic                                          | met          |
+| duty cycle at the 40 fF load, 4.0 GHz (stretch)                         | 45 to 55%                 | 50.85%     | ss      | 50.62 to 50.85     | schematic                                          | met          |
+| closed loop reaches and holds lock, tt                                  | locks                     | locks      | tt      | tt only            | schematic                                          | met          |
+| closed loop reaches and holds lock, every corner                        | locks                     | locks      | all     | locks at all       | schematic                                          | met          |
+| static phase error at the PFD inputs, no trim                           | at most 15 ps             | 4.61 ps    | ff      | 0.93 to 4.61       | schematic                                          | met          |
+| reference spur at `clk_out`                                             | at most −30 dBc           | −66.95 dBc | tt      | tt only            | schematic                                          | met          |
+| model against transistors, phase-step response                          | at most 20%               | 14.30%     | ff      | 4.60 to 14.30      | schematic and model                                | met          |
+| closed-loop −3 dB bandwidth after normalisation                         | 8 to 12 MHz               | 8.397 MHz  | ff      | 8.397 to 9.826     | model                                              | met          |
+| jitter-transfer peaking after normalisation                             | at most 1.5 dB            | 0.491 dB   | ff      | 0.183 to 0.491     | model                                              | met          |
+| lock time from reset release                                            | at most 2 µs              | 1.184 µs   | ff      | 1.100 to 1.184     | model                                              | met          |
+| relock time after an N write, 4.0 to 2.5 GHz and back                   | at most 2 µs              | 1.244 µs   | ff      | 1.128 to 1.244     | model                                              | met          |
+| divider's highest input over the DCO's highest frequency                | at least 1.1              | 2.127      | ss      | 2.127 to 2.808     | model                                              | met          |
+| integrated jitter 10 kHz to 125 MHz at 4.0 GHz, estimate                | at most 5 ps rms          | 1.388 ps   | tt      | 1.320 to 1.388     | model                                              | met          |
+| integrated jitter, estimate (stretch)                                   | at most 4 ps rms          | 1.388 ps   | tt      | 1.320 to 1.388     | model                                              | met          |
+| whole-loop power at 4.0 GHz, transistors and synthesised logic          | at most 32 mW             | 1.800 mW   | tt      | tt only            | schematic and synthesised logic, CI run of 911bf45 | met          |
+| whole-loop power (stretch)                                              | at most 20 mW             | 1.800 mW   | tt      | tt only            | schematic and synthesised logic, CI run of 911bf45 | met          |
+| failed checks of the logic bench                                        | 0                         | 0          |         |                    | logic bench                                        | met          |
+| cases run by the logic bench                                            | at least 5                | 25         |         |                    | logic bench                                        | met          |
+| output bits unknown after reset                                         | 0                         | 0          |         |                    | Icarus                                             | met          |
+| worst setup slack, slow and fast corners, 5% derate                     | at least 0 ns             | −1.043 ns  | slow    | −1.043 to 0.412    | extracted layout, CI run of 911bf45                | missed, open |
+| worst hold slack, slow and fast corners, 5% derate                      | at least 0 ns             | 0.027 ns   | fast    | 0.027 to 0.067     | extracted layout, CI run of 911bf45                | met          |
+| violations after detailed routing                                       | 0                         | 0          |         |                    | extracted layout, CI run of 911bf45                | met          |
+| DCO highest frequency at ss, −40 °C, 0.665 V                            | at least 4 GHz            | 4.148 GHz  | ss cold | ss cold only       | schematic                                          | met          |
+| narrowest `clk_out` pulse from the fall of `oe` through the ring's stop | at least 0.45 DCO periods | 0.4945     | tt      | 0.4945 to 0.4969   | schematic                                          | met          |
+| `clk_out` rising edges after the clock gate closed                      | 0                         | 0          | all     | 0                  | schematic                                          | met          |
+| `clk_out` left high after the ring's stop                               | 0                         | 0          | all     | 0                  | schematic                                          | met          |
 
 The lock time includes the band search and both normalisations. Integrated jitter is an
 estimate, because ngspice has no periodic noise analysis and its devices are silent in
@@ -381,24 +381,24 @@ modulations the TDC's quantisation makes the detector partly bang-bang, and the 
 
 ### 5.4 Open items
 
-The items below were open after that run. Each stands in `signoff/pending` with its reason and
-its best figure, and no release is cut while one does.
+The items below are open. Each stands in `signoff/pending` with its reason and its best figure,
+and no release is cut while one does. The power and flow rows of section 5.2 come from the
+clean-clone CI run of 911bf45, in which the logic bench was stopped by its time limit
+(`budget_logic`); every other figure of that run's table matched the run of d494879 that this
+section names.
 
-| Item                                        | Kind       | State                                                                                                                                                                                                 |
-| ------------------------------------------- | ---------- | ----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------- |
-| power                                       | row        | not measured, the power bench is not built (section 7)                                                                                                                                                |
-| flow setup slack, hold slack and violations | rows       | not measured, the logic's layout flow is not built (section 8)                                                                                                                                        |
-| bring-up routine                            | part       | the C++ bring-up routine (lock at 4.0 GHz, step to 2.5 GHz and back) is not built                                                                                                                     |
-| logic and layout faults                     | part       | the planted faults of the logic and of its layout are not built                                                                                                                                       |
-| model-row circuit fault                     | part       | its entry runs only in a release run and has not been run in CI                                                                                                                                       |
-| tdc_zero_select                             | design     | near zero a conversion can read one coarse step high, seen once in run (a) at tt and ss, which moved lock to cycle 23                                                                                 |
-| dac_noise                                   | design     | the DAC's noise on the ring's supply exceeds the ring's own noise at 1 MHz (−86.9 against −94.8 dBc/Hz at tt, a development run of the model bench), while the DCO meets its own budget of −84 dBc/Hz |
-| tdc_zero_slow_cold                          | design     | at ss, −40 °C, 0.665 V the model's near-zero conversion stops its bench, so no model row is measured at that crossing                                                                                 |
-| zero_reading_step_ff                        | simulation | at ff the model bench's zero conversion reads the residue 5.4 ps short of a run at a finer time step, and the model's transfer near zero rests on it                                                  |
-| wire2x                                      | margin     | with doubled wires the model's agreement at tt is missed (section 6), and the loop was not run at ss and ff                                                                                           |
-| crossings                                   | tool       | the `dco` bench's passive crossings ran with the capacitor scale alone, because the sign-off tool cannot set the resistor scale there                                                                 |
-| dco_slow_pilot                              | bench      | the `dco` bench gives no figure, rather than a missed row, for a ring far below its range                                                                                                             |
-| simulation budgets                          | cost       | the TDC, model and loop benches take more CPU time than their budgets, and DCO_NORM with a band jump takes more cycles than its budget while lock time stays within its row                           |
+| Item                                     | Kind       | State                                                                                                                                                                                                 |
+| ---------------------------------------- | ---------- | ----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------- |
+| flow setup slack                         | row        | the half-cycle path into the fine code misses by 1.043 ns at the slow corner (section 8)                                                                                                              |
+| model-row circuit fault and layout fault | part       | both run only in a release run and have not been run by the faults check                                                                                                                              |
+| tdc_zero_select                          | design     | near zero a conversion can read one coarse step high, seen once in run (a) at tt and ss, which moved lock to cycle 23                                                                                 |
+| dac_noise                                | design     | the DAC's noise on the ring's supply exceeds the ring's own noise at 1 MHz (−86.9 against −94.8 dBc/Hz at tt, a development run of the model bench), while the DCO meets its own budget of −84 dBc/Hz |
+| tdc_zero_slow_cold                       | design     | at ss, −40 °C, 0.665 V the model's near-zero conversion stops its bench, so no model row is measured at that crossing                                                                                 |
+| zero_reading_step_ff                     | simulation | at ff the model bench's zero conversion reads the residue 5.4 ps short of a run at a finer time step, and the model's transfer near zero rests on it                                                  |
+| wire2x                                   | margin     | with doubled wires the model's agreement at tt is missed (section 6), and the loop was not run at ss and ff                                                                                           |
+| crossings                                | tool       | the `dco` bench's passive crossings ran with the capacitor scale alone, because the sign-off tool cannot set the resistor scale there                                                                 |
+| dco_slow_pilot                           | bench      | the `dco` bench gives no figure, rather than a missed row, for a ring far below its range                                                                                                             |
+| simulation budgets                       | cost       | the TDC, model, loop, power, flow and logic benches take more CPU time than their budgets, and DCO_NORM with a band jump takes more cycles than its budget while lock time stays within its row       |
 
 ## 6 Margins with doubled wire loads
 
@@ -483,15 +483,26 @@ The control logic `adpll_ctrl` is placed and routed by the PDK's stock OpenROAD 
 script. It must route with no violation and show no negative setup or hold slack at the slow
 and fast corners with a 5% derate. The TDC register on the falling reference edge feeds the
 fine-code register on the rising edge through decode and the PI filter, so that path has half a
-reference cycle (2 ns). The results of the flow are given in the table below.
+reference cycle (2 ns). The results of the flow bench in the clean-clone CI run of 911bf45
+(stock OpenROAD flow, extracted layout) are given in the table below.
 
-| Figure                                              | Limit         | Result | Run |
-| --------------------------------------------------- | ------------- | ------ | --- |
-| worst setup slack, slow and fast corners, 5% derate | at least 0 ns |        |     |
-| worst hold slack, slow and fast corners, 5% derate  | at least 0 ns |        |     |
-| violations after detailed routing                   | 0             |        |     |
+| Figure                                              | Limit         | Result                                    |
+| --------------------------------------------------- | ------------- | ----------------------------------------- |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 ns | −1.043 ns at slow (0.412 at fast), missed |
+| worst hold slack, slow and fast corners, 5% derate  | at least 0 ns | 0.027 ns at fast (0.067 at slow)          |
+| violations after detailed routing                   | 0             | 0                                         |
+| standard cells, die area                            |               | 32,235, 8,250 µm², 49% used               |
+
+Setup is missed on the half-cycle path into the integrator and the fine code. The filter sums
+partial products of the TDC counts with gains that were multiplied out on full-cycle paths,
+which halved the miss, but it still needs about 3 ns at the slow corner. The row stays open
+until the path closes, and the logic must not be taken to meet timing at the slow corner
+before then.
 
 ![Routed layout of adpll_ctrl](img/flow_layout.png)
+
+*Routed layout of `adpll_ctrl`, metal 1 to 7.* Drawn by `make flow-plot` from the flow bench in
+the clean-clone CI run of 911bf45 (extracted layout).
 
 ## 9 Plots
 

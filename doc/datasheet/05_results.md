@@ -53,14 +53,14 @@ project's own, for the DCO at the slow-cold crossing and for the clock gate.
 | divider's highest input over the DCO's highest frequency         | at least 1.1       | 2.127     | ss     | 2.127 to 2.808     | model      | met          |
 | integrated jitter 10 kHz to 125 MHz at 4.0 GHz, estimate         | at most 5 ps rms   | 1.388 ps  | tt     | 1.320 to 1.388     | model      | met          |
 | integrated jitter, estimate (stretch)                            | at most 4 ps rms   | 1.388 ps  | tt     | 1.320 to 1.388     | model      | met          |
-| whole-loop power at 4.0 GHz, transistors and synthesised logic   | at most 32 mW      |           |        |                    |            | not measured |
-| whole-loop power (stretch)                                       | at most 20 mW      |           |        |                    |            | not measured |
+| whole-loop power at 4.0 GHz, transistors and synthesised logic   | at most 32 mW      | 1.800 mW  | tt     | tt only            | schematic and synthesised logic, CI run of 911bf45 | met |
+| whole-loop power (stretch)                                       | at most 20 mW      | 1.800 mW  | tt     | tt only            | schematic and synthesised logic, CI run of 911bf45 | met |
 | failed checks of the logic bench                                 | 0                  | 0         |        |                    | logic bench | met         |
 | cases run by the logic bench                                     | at least 5         | 25        |        |                    | logic bench | met         |
 | output bits unknown after reset                                  | 0                  | 0         |        |                    | Icarus     | met          |
-| worst setup slack, slow and fast corners, 5% derate              | at least 0 ns      |           |        |                    |            | not measured |
-| worst hold slack, slow and fast corners, 5% derate               | at least 0 ns      |           |        |                    |            | not measured |
-| violations after detailed routing                                | 0                  |           |        |                    |            | not measured |
+| worst setup slack, slow and fast corners, 5% derate              | at least 0 ns      | −1.043 ns | slow   | −1.043 to 0.412    | extracted layout, CI run of 911bf45 | missed, open |
+| worst hold slack, slow and fast corners, 5% derate               | at least 0 ns      | 0.027 ns  | fast   | 0.027 to 0.067     | extracted layout, CI run of 911bf45 | met |
+| violations after detailed routing                                | 0                  | 0         |        |                    | extracted layout, CI run of 911bf45 | met |
 | DCO highest frequency at ss, −40 °C, 0.665 V                     | at least 4 GHz     | 4.148 GHz | ss cold | ss cold only      | schematic  | met          |
 | narrowest `clk_out` pulse from the fall of `oe` through the ring's stop | at least 0.45 DCO periods | 0.4945 | tt | 0.4945 to 0.4969 | schematic | met |
 | `clk_out` rising edges after the clock gate closed               | 0                  | 0         | all    | 0                  | schematic  | met          |
@@ -106,16 +106,16 @@ modulations the TDC's quantisation makes the detector partly bang-bang, and the 
 
 ### 5.4 Open items
 
-The items below were open after that run. Each stands in `signoff/pending` with its reason and
-its best figure, and no release is cut while one does.
+The items below are open. Each stands in `signoff/pending` with its reason and its best figure,
+and no release is cut while one does. The power and flow rows of section 5.2 come from the
+clean-clone CI run of 911bf45, in which the logic bench was stopped by its time limit
+(`budget_logic`); every other figure of that run's table matched the run of d494879 that this
+section names.
 
 | Item                    | Kind             | State                                                                 |
 |-------------------------|------------------|-----------------------------------------------------------------------|
-| power                   | row              | not measured, the power bench is not built (section 7)                |
-| flow setup slack, hold slack and violations | rows | not measured, the logic's layout flow is not built (section 8)   |
-| bring-up routine        | part             | the C++ bring-up routine (lock at 4.0 GHz, step to 2.5 GHz and back) is not built |
-| logic and layout faults | part             | the planted faults of the logic and of its layout are not built      |
-| model-row circuit fault | part             | its entry runs only in a release run and has not been run in CI       |
+| flow setup slack        | row              | the half-cycle path into the fine code misses by 1.043 ns at the slow corner (section 8) |
+| model-row circuit fault and layout fault | part | both run only in a release run and have not been run by the faults check |
 | tdc_zero_select         | design           | near zero a conversion can read one coarse step high, seen once in run (a) at tt and ss, which moved lock to cycle 23 |
 | dac_noise               | design           | the DAC's noise on the ring's supply exceeds the ring's own noise at 1 MHz (−86.9 against −94.8 dBc/Hz at tt, a development run of the model bench), while the DCO meets its own budget of −84 dBc/Hz |
 | tdc_zero_slow_cold      | design           | at ss, −40 °C, 0.665 V the model's near-zero conversion stops its bench, so no model row is measured at that crossing |
@@ -123,4 +123,4 @@ its best figure, and no release is cut while one does.
 | wire2x                  | margin           | with doubled wires the model's agreement at tt is missed (section 6), and the loop was not run at ss and ff |
 | crossings               | tool             | the `dco` bench's passive crossings ran with the capacitor scale alone, because the sign-off tool cannot set the resistor scale there |
 | dco_slow_pilot          | bench            | the `dco` bench gives no figure, rather than a missed row, for a ring far below its range |
-| simulation budgets      | cost             | the TDC, model and loop benches take more CPU time than their budgets, and DCO_NORM with a band jump takes more cycles than its budget while lock time stays within its row |
+| simulation budgets      | cost             | the TDC, model, loop, power, flow and logic benches take more CPU time than their budgets, and DCO_NORM with a band jump takes more cycles than its budget while lock time stays within its row |
