@@ -283,7 +283,7 @@ near 8 kHz into it), DCO and TDC quantisation and a reference floor of -150 dBc/
 (`angletick/jitter.py`). ngspice's devices are silent in transient, so no figure here is a
 simulated random jitter. `make model-plots MODEL_RUN=<run folder>` draws the tuning curves and
 the phase noise by source (`doc/img/dco_tuning.png` and `doc/img/phase_noise.png`, both from the
-model bench at tt in the clean-clone CI run of 06ac0fa, schematic).
+model bench at tt in the clean-clone CI run of 911bf45, model fitted to the schematic).
 
 ## The mismatch bench
 
