@@ -520,7 +520,9 @@ The flow costs about nine times its budget of 10 CPU-min (`budget_flow` in `sign
 In the CI run detailed routing took 3,419 CPU-s, global routing with its repair 784, clock tree
 synthesis with its repair 390, placement 368 and synthesis 120. The multiplied-out filter is
 about half again the logic's area. `make flow-plot FLOW_RUN=<run folder>` draws the routed
-layout (`doc/img/flow_layout.png`, metal 1 to 7, from the CI run of 911bf45).
+layout (`doc/img/flow_layout.png`, metal 1 to 7, from the CI run of 911bf45). It runs under
+`$PYTHON_EXE`, the design machine's Python with the KLayout module, which the project's own
+set-up does not install; CI does not draw it.
 
 ## Faults
 
