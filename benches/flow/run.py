@@ -17,7 +17,9 @@ from figures import FlowError, corner_slacks, route_violations, worst_slacks  # 
 
 CONFIG    = ROOT / "flow" / "config.mk"
 CORNERS   = ("slow", "fast")
-CORES     = 3
+# Every core: CI's simulations end about 20 min before the flow, which then routes alone, and
+# detailed routing (about 60% of the flow's CPU) runs near one thread a core.
+CORES     = len(os.sched_getaffinity(0))
 RUN_NAME  = "asap7/adpll_ctrl/base"
 
 

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from angletick import measure  # noqa: E402
 from angletick import power  # noqa: E402
+from angletick import slots  # noqa: E402
 from angletick.spice import Session, SpiceError, figures, last_point  # noqa: E402
 import blocks  # noqa: E402
 from blocks import (HEADER, NETLIST, RING_CHGTOL, RING_TMAX, SD, VDD, band_step, bus,  # noqa: E402
@@ -386,6 +387,9 @@ def emit(figs):
 
 
 def main():
+    # The model's place in the simulation queue: at a deck's place the bench waited 20 min for
+    # its first run behind the loop and model benches (clean-clone CI run of 5016430).
+    slots.PRIORITY = slots.MODEL_PRIORITY
     split, supplies = split_levels()
     (SD / "split.sp").write_text(split)
     rest, cpu_rest = dac_rest()
