@@ -27,6 +27,7 @@ def build(tmp_path, top, sources):
 
 
 def run_vvp(vvp_file, args=(), cwd=None):
+    # hang guard, four times the longest run seen beside a sign-off run
     p = subprocess.run([tool("vvp"), "-n", vvp_file] + list(args), cwd=cwd,
-                       capture_output=True, text=True, timeout=300)
+                       capture_output=True, text=True, timeout=1200)
     return p.returncode, p.stdout + p.stderr

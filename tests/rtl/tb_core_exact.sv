@@ -185,6 +185,9 @@ module tb_core_exact;
                     $display("FAIL cycle %0d: e %0d j %0d f %0d, reference %0d %0d %0d", k, e, j, f,
                              e_ref, j_ref, f_ref);
             end
+
+            // ten mismatches decide it; a wrong filter need not run the other cycles
+            if (errors >= 10) break;
         end
 
         // the run must reach the codes between the rails, the rails and the saturation
