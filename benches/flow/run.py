@@ -121,13 +121,6 @@ def read(path):
 
 
 def main():
-    # The flow is CI's long pole beside the loop benches, so it takes their share of the cores
-    # where the user may raise its priority (root, as in CI). At the default share its single-
-    # thread steps ran at 30 to 60% of a core beside them (clean-clone CI run of 5016430).
-    try:
-        os.nice(-10)
-    except PermissionError:
-        pass
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")).resolve()
     work.mkdir(parents=True, exist_ok=True)
     try:
