@@ -82,13 +82,14 @@ failures met on the way in `doc/failures/`.
 
 ## Results
 
-From the clean-clone run of `.ci/run` on commit d494879 (2026-12-22, inside a fresh
-`python3 -m venv` with an empty HOME; CI wall time 49 min 52 s, CI CPU time 318 CPU-min,
-862 unit tests passed, spec 24 of 28 items passed, both circuit faults caught, verdict SIGNOFF
+From the clean-clone run of `.ci/run` on commit ae20032 (2026-12-23, inside a fresh
+`python3 -m venv` with an empty HOME; CI wall time 63 min 32 s, CI CPU time 443 CPU-min,
+977 unit tests passed, spec 27 of 28 items passed, all three CI faults caught, verdict SIGNOFF
 OPEN, exit 0). The figures of the analog rows are from the schematic (pre-layout netlists with
 estimated wire loads), none from an extracted layout; the model rows are the model fitted to that
 run's own block measurements; the three logic rows are from the logic bench, the RTL in Icarus
-around the model. The table is the one `signoff run` wrote (build/signoff/pll/spec/table.md);
+around the model, and the three flow rows from the stock OpenROAD flow's routed layout of the
+logic. Other work ran on the machine at low priority during that run. The table is the one `signoff run` wrote (build/signoff/pll/spec/table.md);
 rows not met are open and listed, with their reasons, in `signoff/pending`. The last four rows
 are the project's own: the DCO's top at the slow-cold crossing (`doc/crossings.md`) and the
 output buffer when the ring stops after `oe` falls.
@@ -115,14 +116,14 @@ output buffer when the ring stops after `oe` falls.
 | divider's highest working input over the DCO's highest frequency, same corner | at least 1.1 | 2.1271 |  | ss | 2.1271 | 2.8081 | met on the schematic |
 | integrated jitter 10 kHz to 125 MHz at 4.0 GHz, estimate from .noise and ISF (model) | at most 5 | 1.3878 | ps | tt | 1.3197 | 1.3878 | met on the schematic |
 | integrated jitter, stretch (model) | at most 4 | 1.3878 | ps | tt | 1.3197 | 1.3878 | met on the schematic (stretch) |
-| whole-loop power at 4.0 GHz (transistors and synthesised logic) | at most 32 |  | mW |  |  |  | not measured |
-| whole-loop power, stretch | at most 20 |  | mW |  |  |  | not measured (stretch) |
+| whole-loop power at 4.0 GHz (transistors and synthesised logic) | at most 32 | 1.8002 | mW | tt | 1.8002 | 1.8002 | met on the schematic |
+| whole-loop power, stretch | at most 20 | 1.8002 | mW | tt | 1.8002 | 1.8002 | met on the schematic (stretch) |
 | failed checks of the logic's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | cases run: cold lock, frequency change, calibration that can't succeed, loss of lock, registers | at least 5 | 25 |  | tt | 25 | 25 | met |
 | output bits still unknown after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack, slow and fast corners, 5% derate (stock OpenROAD flow) | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, slow and fast corners, 5% derate (stock OpenROAD flow) | at least 0 |  | ns |  |  |  | not measured |
-| violations left after detailed routing (stock OpenROAD flow) | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack, slow and fast corners, 5% derate (stock OpenROAD flow) | at least 0 | -1.0425 | ns | tt | -1.0425 | -1.0425 | missed |
+| worst hold slack, slow and fast corners, 5% derate (stock OpenROAD flow) | at least 0 | 0.0265 | ns | tt | 0.0265 | 0.0265 | met |
+| violations left after detailed routing (stock OpenROAD flow) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | DCO highest frequency at ss, -40 C, 0.665 V (transistors) | at least 4 | 4.1484 | GHz | ss temp=-40 vdd=0.665 | 4.1484 | 4.1484 | met on the schematic |
 | narrowest clk_out pulse from oe's fall through the ring's stop, in DCO periods (transistors) | at least 0.45 | 0.4945 |  | tt | 0.4945 | 0.4969 | met on the schematic |
 | clk_out rising edges after the clock gate closed, through the ring's stop (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
