@@ -122,25 +122,25 @@ echo "filter_v = $&vcf"
 
 * ---- DCO codes, first guess by supply
 * From the dco bench's tuning table, 4.0 GHz nearest the middle of a band's fine span.
-let band = 12
-let code = 530
+let band = 9
+let code = 339
 if vsupply < 0.68
   let band = 4
-  let code = 346
+  let code = 778
 end
 if vsupply > 0.72
-  let band = 25
-  let code = 518
+  let band = 19
+  let code = 393
 end
 
 * ---- run, again at new codes while the clock is outside 3.9..4.1 GHz
 * Away from the corners (the crossings of temperature, supply and passives) the first codes can
 * miss, so at most three more runs are made, and outside that window no figure is printed. The
 * next codes come from f = a (1 + span code/1023) / (kband + band), the ring's fixed capacitance
-* being about kband = 25 band steps and the fine span about 8% (dco bench, schematic, at the
-* crossings: 22 to 29 and 7.5 to 8.4%); a is taken again from each reading. The step is 2 ps at
-* most throughout.
-let kband = 25
+* being about kband = 20 band steps and the fine span about 8% (dco bench, schematic, bands 0 to
+* 39 at tt, ss, ff and at the slow-cold and fast-hot crossings: 16.9 to 23.0 and 7.9 to 8.9%);
+* a is taken again from each reading. The step is 2 ps at most throughout.
+let kband = 20
 let span = 0.08
 let tries = 0
 let fck = 0

@@ -9,7 +9,7 @@ review of the first transistor loop and of the revised budgets, R24..R31 and W1.
 review of the landed logic, model and corners, C1..C5 from the closing of the corners (run (b)
 at every corner, the crossings and the circuit faults), R32..R45 and X2..X5 from the review of
 the landed corners, mismatch, crossings and doubled wires (the findings on the benches and the
-logic), and C6 to C8 from the work on them.
+logic), and C6 to C9 from the work on them.
 
 .. list-table::
    :header-rows: 1
@@ -92,12 +92,12 @@ logic), and C6 to C8 from the work on them.
    * - R7
      - DCO range misses 4.0 GHz at ss and 2.5 GHz at ff; overlap 8% at ss.
      - serious
-     - Range at tt about 1.6..6.0 GHz (Rref 5.7 kOhm since the slow and cold crossing), 6 band
-       bits, fine span >= 1.5x the largest step.
+     - Range at tt about 1.3..6.0 GHz (Rref 5.7 kOhm since the slow and cold crossing, band
+       unit 5.5 fF since C9), 6 band bits, fine span >= 1.5x the largest step.
      - ``dco`` bench rows ``dco_f_min``, ``dco_f_max``, ``dco_band_overlap`` at every corner, and
        its figures ``f_b0_80_ghz`` (ss) and ``f_b63_20_ghz`` (ff); the crossings run
        (``make crossings``, ``doc/crossings.md``) and the project's own row
-       ``dco_f_max_slow_cold``.
+       ``dco_f_max_slow_cold``, with ``dco_f_min_fast_hot`` (C9).
    * - R8
      - A 3 ps step at tt becomes 4.2 ps at ss; with 8-fin devices the DNL reaches 0.65 LSB.
      - serious
@@ -610,3 +610,8 @@ logic), and C6 to C8 from the work on them.
      - Not mended in the circuit (``tdc_zero_select`` in ``signoff/pending``). Run (a) runs 36
        cycles, so the lock window and the 10 cycles after it can be shown.
      - ``loop`` bench ``a_locked`` and ``a_lock_cycle`` at every corner in CI.
+   * - C9
+     - Band 63 at code 0 read 2.66 GHz at ff, 125 C, 0.735 V against 2.5 (commit 28b5954).
+     - serious
+     - Band unit 4.25 to 5.5 fF: 2.21 GHz (``doc/failures/dco-bottom-band-fast-hot.md``).
+     - Row ``dco_f_min_fast_hot``, ``dco`` bench in CI.

@@ -25,10 +25,11 @@
 // The phase slopes s1 at code 256 and s2 at code 768 give N*g*r = (s1 - s2) / 512 without
 // knowing N, g or r separately, so beta = K / (N*g*r) = 512 * K / (s1 - s2).
 //
-// A D0 outside 10..90 % is turned into bands with the DCO bench's figures at tt: a band adds
-// about 7.1 ps to the period and a code takes about 80 ppm off it, so near N times the
-// reference a band spans 7.1 ps / (80 ppm * 4 ns) = 22 codes per unit of N (about 350 at
-// N = 16). When only one slope can be read, its partner is made from the nominal g, so that
+// A D0 outside 10..90 % is turned into bands with the DCO bench's figures at tt for a 4.25 fF
+// band unit: a band adds about 7.1 ps to the period and a code takes about 80 ppm off it, so
+// near N times the reference a band spans 7.1 ps / (80 ppm * 4 ns) = 22 codes per unit of N
+// (about 350 at N = 16). The 5.5 fF unit spans about 27 at tt, and a D0 inside the fine range
+// still moves one band at N = 16. When only one slope can be read, its partner is made from the nominal g, so that
 // D0 is still extrapolated and the band moves by the right number of steps.
 `timescale 1ps/1ps
 module normalise (

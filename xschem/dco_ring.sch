@@ -27,7 +27,7 @@ C {lab_pin.sym} 100 -450 0 0 {name=l9 lab=n1}
 C {capc.sym} 200 -450 0 0 {name=Cf1 c=60f}
 C {lab_pin.sym} 200 -480 0 0 {name=l10 lab=n1}
 C {lab_pin.sym} 200 -420 0 0 {name=l11 lab=vss}
-T {fixed node C: sets the top band with the inverters, top step below 4%} 230 -410 0 0 0.15 0.15 {}
+T {fixed node C: sets the top band with the inverters, top step below 5%, which the fine span of about 7% covers} 230 -410 0 0 0.15 0.15 {}
 C {pfet.sym} 500 -500 0 0 {name=Nrp2 model=pmos_rvt l=40n nfin=300}
 C {lab_pin.sym} 520 -530 0 0 {name=l12 lab=n3}
 C {lab_pin.sym} 480 -500 0 0 {name=l13 lab=n2}
@@ -58,22 +58,22 @@ C {lab_pin.sym} 1100 -450 0 0 {name=l31 lab=n3}
 C {capc.sym} 1200 -450 0 0 {name=Cf3 c=60f}
 C {lab_pin.sym} 1200 -480 0 0 {name=l32 lab=n3}
 C {lab_pin.sym} 1200 -420 0 0 {name=l33 lab=vss}
-C {capc.sym} 0 -200 0 0 {name=Cb1_0 c=4.25f}
+C {capc.sym} 0 -200 0 0 {name=Cb1_0 c=5.5f}
 C {lab_pin.sym} 0 -230 0 0 {name=l34 lab=n1}
 C {lab_pin.sym} 0 -170 0 0 {name=l35 lab=n1_m0}
-T {band bit 0: 4.25f, binary} 30 -160 0 0 0.15 0.15 {}
+T {band bit 0: 5.5f, binary; 63 units put band 63 at code 0 below 2.5 GHz with fast devices at 125 C and 0.735 V, where the DAC's current is highest} 30 -160 0 0 0.15 0.15 {}
 C {nfet.sym} 40 -100 0 0 {name=Nsw1_0 model=nmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 60 -130 0 0 {name=l36 lab=n1_m0}
 C {lab_pin.sym} 20 -100 0 0 {name=l37 lab=band[0]}
 C {lab_pin.sym} 60 -70 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 60 -100 0 0 {name=l39 lab=vss}
-T {4x2^0 fins: Ron*C the same for every bit, a few ps} 70 -60 0 0 0.15 0.15 {}
+T {4x2^0 fins: Ron*C the same for every bit, about 8 ps at tt (1.46 kohm); more fins add off-state drain C that slows band 0 at ss and -40 C} 70 -60 0 0 0.15 0.15 {}
 C {wload.sym} 100 -140 0 0 {name=Cwn1_m0 c=0.15f}
 C {lab_pin.sym} 100 -140 0 0 {name=l40 lab=n1_m0}
-C {capc.sym} 160 -200 0 0 {name=Cb1_1 c=8.5f}
+C {capc.sym} 160 -200 0 0 {name=Cb1_1 c=11f}
 C {lab_pin.sym} 160 -230 0 0 {name=l41 lab=n1}
 C {lab_pin.sym} 160 -170 0 0 {name=l42 lab=n1_m1}
-T {band bit 1: 8.5f, binary} 190 -160 0 0 0.15 0.15 {}
+T {band bit 1: 11f, binary} 190 -160 0 0 0.15 0.15 {}
 C {nfet.sym} 200 -100 0 0 {name=Nsw1_1 model=nmos_rvt l=20n nfin=8}
 C {lab_pin.sym} 220 -130 0 0 {name=l43 lab=n1_m1}
 C {lab_pin.sym} 180 -100 0 0 {name=l44 lab=band[1]}
@@ -81,10 +81,10 @@ C {lab_pin.sym} 220 -70 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 220 -100 0 0 {name=l46 lab=vss}
 C {wload.sym} 260 -140 0 0 {name=Cwn1_m1 c=0.15f}
 C {lab_pin.sym} 260 -140 0 0 {name=l47 lab=n1_m1}
-C {capc.sym} 320 -200 0 0 {name=Cb1_2 c=17f}
+C {capc.sym} 320 -200 0 0 {name=Cb1_2 c=22f}
 C {lab_pin.sym} 320 -230 0 0 {name=l48 lab=n1}
 C {lab_pin.sym} 320 -170 0 0 {name=l49 lab=n1_m2}
-T {band bit 2: 17f, binary} 350 -160 0 0 0.15 0.15 {}
+T {band bit 2: 22f, binary} 350 -160 0 0 0.15 0.15 {}
 C {nfet.sym} 360 -100 0 0 {name=Nsw1_2 model=nmos_rvt l=20n nfin=16}
 C {lab_pin.sym} 380 -130 0 0 {name=l50 lab=n1_m2}
 C {lab_pin.sym} 340 -100 0 0 {name=l51 lab=band[2]}
@@ -92,10 +92,10 @@ C {lab_pin.sym} 380 -70 0 0 {name=l52 lab=vss}
 C {lab_pin.sym} 380 -100 0 0 {name=l53 lab=vss}
 C {wload.sym} 420 -140 0 0 {name=Cwn1_m2 c=0.15f}
 C {lab_pin.sym} 420 -140 0 0 {name=l54 lab=n1_m2}
-C {capc.sym} 0 0 0 0 {name=Cb1_3 c=34f}
+C {capc.sym} 0 0 0 0 {name=Cb1_3 c=44f}
 C {lab_pin.sym} 0 -30 0 0 {name=l55 lab=n1}
 C {lab_pin.sym} 0 30 0 0 {name=l56 lab=n1_m3}
-T {band bit 3: 34f, binary} 30 40 0 0 0.15 0.15 {}
+T {band bit 3: 44f, binary} 30 40 0 0 0.15 0.15 {}
 C {nfet.sym} 40 100 0 0 {name=Nsw1_3 model=nmos_rvt l=20n nfin=32}
 C {lab_pin.sym} 60 70 0 0 {name=l57 lab=n1_m3}
 C {lab_pin.sym} 20 100 0 0 {name=l58 lab=band[3]}
@@ -103,10 +103,10 @@ C {lab_pin.sym} 60 130 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 60 100 0 0 {name=l60 lab=vss}
 C {wload.sym} 100 60 0 0 {name=Cwn1_m3 c=0.15f}
 C {lab_pin.sym} 100 60 0 0 {name=l61 lab=n1_m3}
-C {capc.sym} 160 0 0 0 {name=Cb1_4 c=68f}
+C {capc.sym} 160 0 0 0 {name=Cb1_4 c=88f}
 C {lab_pin.sym} 160 -30 0 0 {name=l62 lab=n1}
 C {lab_pin.sym} 160 30 0 0 {name=l63 lab=n1_m4}
-T {band bit 4: 68f, binary} 190 40 0 0 0.15 0.15 {}
+T {band bit 4: 88f, binary} 190 40 0 0 0.15 0.15 {}
 C {nfet.sym} 200 100 0 0 {name=Nsw1_4 model=nmos_rvt l=20n nfin=64}
 C {lab_pin.sym} 220 70 0 0 {name=l64 lab=n1_m4}
 C {lab_pin.sym} 180 100 0 0 {name=l65 lab=band[4]}
@@ -114,10 +114,10 @@ C {lab_pin.sym} 220 130 0 0 {name=l66 lab=vss}
 C {lab_pin.sym} 220 100 0 0 {name=l67 lab=vss}
 C {wload.sym} 260 60 0 0 {name=Cwn1_m4 c=0.15f}
 C {lab_pin.sym} 260 60 0 0 {name=l68 lab=n1_m4}
-C {capc.sym} 320 0 0 0 {name=Cb1_5 c=136f}
+C {capc.sym} 320 0 0 0 {name=Cb1_5 c=176f}
 C {lab_pin.sym} 320 -30 0 0 {name=l69 lab=n1}
 C {lab_pin.sym} 320 30 0 0 {name=l70 lab=n1_m5}
-T {band bit 5: 136f, binary} 350 40 0 0 0.15 0.15 {}
+T {band bit 5: 176f, binary} 350 40 0 0 0.15 0.15 {}
 C {nfet.sym} 360 100 0 0 {name=Nsw1_5 model=nmos_rvt l=20n nfin=128}
 C {lab_pin.sym} 380 70 0 0 {name=l71 lab=n1_m5}
 C {lab_pin.sym} 340 100 0 0 {name=l72 lab=band[5]}
@@ -125,7 +125,7 @@ C {lab_pin.sym} 380 130 0 0 {name=l73 lab=vss}
 C {lab_pin.sym} 380 100 0 0 {name=l74 lab=vss}
 C {wload.sym} 420 60 0 0 {name=Cwn1_m5 c=0.15f}
 C {lab_pin.sym} 420 60 0 0 {name=l75 lab=n1_m5}
-C {capc.sym} 500 -200 0 0 {name=Cb2_0 c=4.25f}
+C {capc.sym} 500 -200 0 0 {name=Cb2_0 c=5.5f}
 C {lab_pin.sym} 500 -230 0 0 {name=l76 lab=n2}
 C {lab_pin.sym} 500 -170 0 0 {name=l77 lab=n2_m0}
 C {nfet.sym} 540 -100 0 0 {name=Nsw2_0 model=nmos_rvt l=20n nfin=4}
@@ -135,7 +135,7 @@ C {lab_pin.sym} 560 -70 0 0 {name=l80 lab=vss}
 C {lab_pin.sym} 560 -100 0 0 {name=l81 lab=vss}
 C {wload.sym} 600 -140 0 0 {name=Cwn2_m0 c=0.15f}
 C {lab_pin.sym} 600 -140 0 0 {name=l82 lab=n2_m0}
-C {capc.sym} 660 -200 0 0 {name=Cb2_1 c=8.5f}
+C {capc.sym} 660 -200 0 0 {name=Cb2_1 c=11f}
 C {lab_pin.sym} 660 -230 0 0 {name=l83 lab=n2}
 C {lab_pin.sym} 660 -170 0 0 {name=l84 lab=n2_m1}
 C {nfet.sym} 700 -100 0 0 {name=Nsw2_1 model=nmos_rvt l=20n nfin=8}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 720 -70 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 720 -100 0 0 {name=l88 lab=vss}
 C {wload.sym} 760 -140 0 0 {name=Cwn2_m1 c=0.15f}
 C {lab_pin.sym} 760 -140 0 0 {name=l89 lab=n2_m1}
-C {capc.sym} 820 -200 0 0 {name=Cb2_2 c=17f}
+C {capc.sym} 820 -200 0 0 {name=Cb2_2 c=22f}
 C {lab_pin.sym} 820 -230 0 0 {name=l90 lab=n2}
 C {lab_pin.sym} 820 -170 0 0 {name=l91 lab=n2_m2}
 C {nfet.sym} 860 -100 0 0 {name=Nsw2_2 model=nmos_rvt l=20n nfin=16}
@@ -155,7 +155,7 @@ C {lab_pin.sym} 880 -70 0 0 {name=l94 lab=vss}
 C {lab_pin.sym} 880 -100 0 0 {name=l95 lab=vss}
 C {wload.sym} 920 -140 0 0 {name=Cwn2_m2 c=0.15f}
 C {lab_pin.sym} 920 -140 0 0 {name=l96 lab=n2_m2}
-C {capc.sym} 500 0 0 0 {name=Cb2_3 c=34f}
+C {capc.sym} 500 0 0 0 {name=Cb2_3 c=44f}
 C {lab_pin.sym} 500 -30 0 0 {name=l97 lab=n2}
 C {lab_pin.sym} 500 30 0 0 {name=l98 lab=n2_m3}
 C {nfet.sym} 540 100 0 0 {name=Nsw2_3 model=nmos_rvt l=20n nfin=32}
@@ -165,7 +165,7 @@ C {lab_pin.sym} 560 130 0 0 {name=l101 lab=vss}
 C {lab_pin.sym} 560 100 0 0 {name=l102 lab=vss}
 C {wload.sym} 600 60 0 0 {name=Cwn2_m3 c=0.15f}
 C {lab_pin.sym} 600 60 0 0 {name=l103 lab=n2_m3}
-C {capc.sym} 660 0 0 0 {name=Cb2_4 c=68f}
+C {capc.sym} 660 0 0 0 {name=Cb2_4 c=88f}
 C {lab_pin.sym} 660 -30 0 0 {name=l104 lab=n2}
 C {lab_pin.sym} 660 30 0 0 {name=l105 lab=n2_m4}
 C {nfet.sym} 700 100 0 0 {name=Nsw2_4 model=nmos_rvt l=20n nfin=64}
@@ -175,7 +175,7 @@ C {lab_pin.sym} 720 130 0 0 {name=l108 lab=vss}
 C {lab_pin.sym} 720 100 0 0 {name=l109 lab=vss}
 C {wload.sym} 760 60 0 0 {name=Cwn2_m4 c=0.15f}
 C {lab_pin.sym} 760 60 0 0 {name=l110 lab=n2_m4}
-C {capc.sym} 820 0 0 0 {name=Cb2_5 c=136f}
+C {capc.sym} 820 0 0 0 {name=Cb2_5 c=176f}
 C {lab_pin.sym} 820 -30 0 0 {name=l111 lab=n2}
 C {lab_pin.sym} 820 30 0 0 {name=l112 lab=n2_m5}
 C {nfet.sym} 860 100 0 0 {name=Nsw2_5 model=nmos_rvt l=20n nfin=128}
@@ -185,7 +185,7 @@ C {lab_pin.sym} 880 130 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 880 100 0 0 {name=l116 lab=vss}
 C {wload.sym} 920 60 0 0 {name=Cwn2_m5 c=0.15f}
 C {lab_pin.sym} 920 60 0 0 {name=l117 lab=n2_m5}
-C {capc.sym} 1000 -200 0 0 {name=Cb3_0 c=4.25f}
+C {capc.sym} 1000 -200 0 0 {name=Cb3_0 c=5.5f}
 C {lab_pin.sym} 1000 -230 0 0 {name=l118 lab=n3}
 C {lab_pin.sym} 1000 -170 0 0 {name=l119 lab=n3_m0}
 C {nfet.sym} 1040 -100 0 0 {name=Nsw3_0 model=nmos_rvt l=20n nfin=4}
@@ -195,7 +195,7 @@ C {lab_pin.sym} 1060 -70 0 0 {name=l122 lab=vss}
 C {lab_pin.sym} 1060 -100 0 0 {name=l123 lab=vss}
 C {wload.sym} 1100 -140 0 0 {name=Cwn3_m0 c=0.15f}
 C {lab_pin.sym} 1100 -140 0 0 {name=l124 lab=n3_m0}
-C {capc.sym} 1160 -200 0 0 {name=Cb3_1 c=8.5f}
+C {capc.sym} 1160 -200 0 0 {name=Cb3_1 c=11f}
 C {lab_pin.sym} 1160 -230 0 0 {name=l125 lab=n3}
 C {lab_pin.sym} 1160 -170 0 0 {name=l126 lab=n3_m1}
 C {nfet.sym} 1200 -100 0 0 {name=Nsw3_1 model=nmos_rvt l=20n nfin=8}
@@ -205,7 +205,7 @@ C {lab_pin.sym} 1220 -70 0 0 {name=l129 lab=vss}
 C {lab_pin.sym} 1220 -100 0 0 {name=l130 lab=vss}
 C {wload.sym} 1260 -140 0 0 {name=Cwn3_m1 c=0.15f}
 C {lab_pin.sym} 1260 -140 0 0 {name=l131 lab=n3_m1}
-C {capc.sym} 1320 -200 0 0 {name=Cb3_2 c=17f}
+C {capc.sym} 1320 -200 0 0 {name=Cb3_2 c=22f}
 C {lab_pin.sym} 1320 -230 0 0 {name=l132 lab=n3}
 C {lab_pin.sym} 1320 -170 0 0 {name=l133 lab=n3_m2}
 C {nfet.sym} 1360 -100 0 0 {name=Nsw3_2 model=nmos_rvt l=20n nfin=16}
@@ -215,7 +215,7 @@ C {lab_pin.sym} 1380 -70 0 0 {name=l136 lab=vss}
 C {lab_pin.sym} 1380 -100 0 0 {name=l137 lab=vss}
 C {wload.sym} 1420 -140 0 0 {name=Cwn3_m2 c=0.15f}
 C {lab_pin.sym} 1420 -140 0 0 {name=l138 lab=n3_m2}
-C {capc.sym} 1000 0 0 0 {name=Cb3_3 c=34f}
+C {capc.sym} 1000 0 0 0 {name=Cb3_3 c=44f}
 C {lab_pin.sym} 1000 -30 0 0 {name=l139 lab=n3}
 C {lab_pin.sym} 1000 30 0 0 {name=l140 lab=n3_m3}
 C {nfet.sym} 1040 100 0 0 {name=Nsw3_3 model=nmos_rvt l=20n nfin=32}
@@ -225,7 +225,7 @@ C {lab_pin.sym} 1060 130 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 1060 100 0 0 {name=l144 lab=vss}
 C {wload.sym} 1100 60 0 0 {name=Cwn3_m3 c=0.15f}
 C {lab_pin.sym} 1100 60 0 0 {name=l145 lab=n3_m3}
-C {capc.sym} 1160 0 0 0 {name=Cb3_4 c=68f}
+C {capc.sym} 1160 0 0 0 {name=Cb3_4 c=88f}
 C {lab_pin.sym} 1160 -30 0 0 {name=l146 lab=n3}
 C {lab_pin.sym} 1160 30 0 0 {name=l147 lab=n3_m4}
 C {nfet.sym} 1200 100 0 0 {name=Nsw3_4 model=nmos_rvt l=20n nfin=64}
@@ -235,7 +235,7 @@ C {lab_pin.sym} 1220 130 0 0 {name=l150 lab=vss}
 C {lab_pin.sym} 1220 100 0 0 {name=l151 lab=vss}
 C {wload.sym} 1260 60 0 0 {name=Cwn3_m4 c=0.15f}
 C {lab_pin.sym} 1260 60 0 0 {name=l152 lab=n3_m4}
-C {capc.sym} 1320 0 0 0 {name=Cb3_5 c=136f}
+C {capc.sym} 1320 0 0 0 {name=Cb3_5 c=176f}
 C {lab_pin.sym} 1320 -30 0 0 {name=l153 lab=n3}
 C {lab_pin.sym} 1320 30 0 0 {name=l154 lab=n3_m5}
 C {nfet.sym} 1360 100 0 0 {name=Nsw3_5 model=nmos_rvt l=20n nfin=128}
