@@ -9,7 +9,7 @@ review of the first transistor loop and of the revised budgets, R24..R31 and W1.
 review of the landed logic, model and corners, C1..C5 from the closing of the corners (run (b)
 at every corner, the crossings and the circuit faults), R32..R45 and X2..X5 from the review of
 the landed corners, mismatch, crossings and doubled wires (the findings on the benches and the
-logic), and C6 to C9 from the work on them.
+logic), and C6 to C10 from the work on them.
 
 .. list-table::
    :header-rows: 1
@@ -615,3 +615,9 @@ logic), and C6 to C9 from the work on them.
      - serious
      - Band unit 4.25 to 5.5 fF: 2.21 GHz (``doc/failures/dco-bottom-band-fast-hot.md``).
      - Row ``dco_f_min_fast_hot``, ``dco`` bench in CI.
+   * - C10
+     - The datasheet gave no wait from power-up to the release of ``rst_n`` (the DAC's filter
+       needs about 0.2 ms) and did not say that a drift after lock ends in loss of lock.
+     - serious
+     - Sections 4.2 and 4.4 state both.
+     - The datasheet only, no bench.

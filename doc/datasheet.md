@@ -86,7 +86,9 @@ outside the IP.
 | `cal_fail`   | `adpll_ctrl` | out       | 1     | reference              | high in FAIL                                                         |
 
 Note that `rst_n` goes to the logic's flip-flops without a synchroniser, so its release must
-meet their recovery and removal times against the reference. The analog blocks have no reset
+meet their recovery and removal times against the reference. `rst_n` must be held low for at
+least 0.2 ms after vdd is within its range, so that the DCO DAC's bias settles. A release
+before that can end in FAIL (section 4.2). The analog blocks have no reset
 of their own. They follow `en`, `div_rst` and the codes that the logic drives.
 
 The two parts are connected by the nets in the table below. The logic's outputs are registered
@@ -199,6 +201,12 @@ state field of STATUS.
 
 ### 4.2 Start-up
 
+`rst_n` must be held low for at least 0.2 ms after vdd is within its range, so that the DCO
+DAC's bias settles. A release before that can end in FAIL. The DAC's reference filter
+(100 kΩ with 200 pF) holds no charge at power-up, so the DAC's current starts near zero and
+reaches its settled value only after that wait. The lock time of section 5 counts from the
+release of `rst_n`.
+
 After `rst_n` is released the sequencer is in START with N = 16 and CTRL.enable set. `en` rises
 in the first reference cycle and starts the DCO at band 32 and fine code 512, and the divider is
 restarted. BAND then takes six steps of a binary search from band 32. Each step counts divider
@@ -243,6 +251,12 @@ In LOCKED the phase error is watched every cycle. Loss of lock is declared when 
 fall, STATUS.lol is set (it stays set until 1 is written to it) and the sequencer returns to
 START and calibrates again from the band search. If ACQUIRE has not locked after 255 cycles,
 the sequencer returns to START once and calibrates again.
+
+The band is held after calibration, and only the fine code follows temperature and supply. A
+drift after lock that moves the DCO beyond the held band's fine range drives the code to 0 or
+1023, so loss of lock is declared and `clk_out` stops until the loop has relocked. A band's
+fine range spans at least 7% of its frequency (the least over the bands is 7.99, 7.09 and 8.25%
+at tt, ss and ff in development runs of the `dco` bench on commit 3984bfd, schematic).
 
 ### 4.5 Calibration failure
 

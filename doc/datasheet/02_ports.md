@@ -25,7 +25,9 @@ outside the IP.
 | `cal_fail` | `adpll_ctrl` | out       | 1     | reference             | high in FAIL                                            |
 
 Note that `rst_n` goes to the logic's flip-flops without a synchroniser, so its release must
-meet their recovery and removal times against the reference. The analog blocks have no reset
+meet their recovery and removal times against the reference. `rst_n` must be held low for at
+least 0.2 ms after vdd is within its range, so that the DCO DAC's bias settles. A release
+before that can end in FAIL (section 4.2). The analog blocks have no reset
 of their own. They follow `en`, `div_rst` and the codes that the logic drives.
 
 The two parts are connected by the nets in the table below. The logic's outputs are registered
