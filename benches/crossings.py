@@ -24,12 +24,15 @@ import tomllib
 
 BENCHES = ("dco", "div", "outbuf", "tdc")
 
-# base corner and the settings that differ from it
+# base corner and its settings at the crossing
+# The passive crossings name the corner's own temperature and supply as well, because signoff
+# runs a row that has its own temperature and supply (dco_f_max_slow_cold, dco_f_min_fast_hot)
+# in a deck of its own unless --at sets them.
 CROSSINGS = {
     "slow-cold":        ("ss", {"temp": -40.0, "vdd": 0.665}),
     "fast-hot":         ("ff", {"temp": 125.0, "vdd": 0.665}),
-    "ss-passives-low":  ("ss", {"cscale": 0.85, "rscale": 0.85}),
-    "ff-passives-high": ("ff", {"cscale": 1.15, "rscale": 1.15}),
+    "ss-passives-low":  ("ss", {"temp": 125.0, "vdd": 0.665, "cscale": 0.85, "rscale": 0.85}),
+    "ff-passives-high": ("ff", {"temp": -40.0, "vdd": 0.735, "cscale": 1.15, "rscale": 1.15}),
 }
 
 # signoff sets a parameter with --at only where the bench's own deck names it. The dco deck holds

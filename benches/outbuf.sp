@@ -16,7 +16,9 @@ Vdo vdo 0 {vdd}
 * Its phase is its own, so oe and en fall anywhere in a ckv cycle. Each code bit is tied through
 * 1 kohm (a kit x2 buffer's output resistance) and 1 fF.
 .include $ROOT/spice/dco.sp
-.param bsel=12 fsel=530
+* The filter pilots run at the default band and code, the tt start; at 12 and 530 they stopped
+* at the slow-cold crossing (doc/failures/outbuf-filter-pilot-stall.md).
+.param bsel=9 fsel=339
 .func bitof(x, k) {floor(x/pow(2, k)) - 2*floor(x/pow(2, k+1))}
 Xdco f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 b5 b4 b3 b2 b1 b0 en ckv vdd 0 dco
 Cckv ckv 0 '1f*wire*cscale'

@@ -68,10 +68,11 @@ def test_runs_and_settings():
     assert cx.sim_args("dco-slow-cold") == "--corner ss --at temp=-40 --at vdd=0.665 --at wire=1"
     assert cx.sim_args("outbuf-fast-hot") == "--corner ff --at temp=125 --at vdd=0.665 --at wire=1"
     assert cx.sim_args("tdc-ss-passives-low") == \
-        "--corner ss --at cscale=0.85 --at rscale=0.85 --at wire=1"
-    assert cx.sim_args("dco-ff-passives-high") == "--corner ff --at cscale=1.15 --at wire=1"
+        "--corner ss --at temp=125 --at vdd=0.665 --at cscale=0.85 --at rscale=0.85 --at wire=1"
+    assert cx.sim_args("dco-ff-passives-high") == \
+        "--corner ff --at temp=-40 --at vdd=0.735 --at cscale=1.15 --at wire=1"
     assert cx.sim_args("outbuf-ff-passives-high") == \
-        "--corner ff --at cscale=1.15 --at rscale=1.15 --at wire=1"
+        "--corner ff --at temp=-40 --at vdd=0.735 --at cscale=1.15 --at rscale=1.15 --at wire=1"
     with pytest.raises(cx.RunError):
         cx.sim_args("dco-hot-slow")
 
