@@ -82,56 +82,66 @@ failures met on the way in `doc/failures/`.
 
 ## Results
 
-From the clean-clone run of `.ci/run` on commit ae20032 (2026-12-23, inside a fresh
-`python3 -m venv` with an empty HOME; CI wall time 63 min 32 s, CI CPU time 443 CPU-min,
-977 unit tests passed, spec 27 of 28 items passed, all three CI faults caught, verdict SIGNOFF
-OPEN, exit 0). The figures of the analog rows are from the schematic (pre-layout netlists with
-estimated wire loads), none from an extracted layout; the model rows are the model fitted to that
-run's own block measurements; the three logic rows are from the logic bench, the RTL in Icarus
-around the model, and the three flow rows from the stock OpenROAD flow's routed layout of the
-logic. Other work ran on the machine at low priority during that run. The table is the one `signoff run` wrote (build/signoff/pll/spec/table.md);
-rows not met are open and listed, with their reasons, in `signoff/pending`. The last four rows
-are the project's own: the DCO's top at the slow-cold crossing (`doc/crossings.md`) and the
+From the clean-clone run of `.ci/run` on commit 82172da (2026-12-23, inside a fresh
+`python3 -m venv` with an empty HOME; CI wall time 56 min 45 s, CI CPU time 422 CPU-min,
+977 unit tests passed, bring-up passed, spec 28 of 29 items passed). In that run the faults
+check stopped on the DCO fault's patch, which was written for the earlier band capacitors, so
+2 of its 3 faults were caught and the verdict was SIGNOFF FAIL. Commit 0a54724 rewrites the patch
+for the 5.5 fF band unit, and a development run of the `dco` bench at tt with it applied read
+`dco_band_overlap` at -627.7%, a miss. The figures of the analog rows are from the schematic
+(pre-layout netlists with estimated wire loads), none from an extracted layout; the model rows
+are the model fitted to that run's own block measurements; the three logic rows are from the
+logic bench, the RTL in Icarus around the model, and the three flow rows from the stock OpenROAD
+flow's routed layout of the logic. The table is the one `signoff run` wrote
+(build/signoff/pll/spec/table.md); rows not met are open and listed, with their reasons, in
+`signoff/pending`. The last five rows are the project's own: the DCO's top at the slow-cold
+crossing and its bottom with fast devices at 125 °C and 0.735 V (`doc/crossings.md`), and the
 output buffer when the ring stops after `oe` falls.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| DCO lowest frequency, lowest band and fine code (transistors) | at most 2.5 | 2.204 | GHz | ff | 1.233 | 2.204 | met on the schematic |
-| DCO highest frequency, highest band and fine code (transistors) | at least 4 | 4.8149 | GHz | ss | 4.8149 | 7.7443 | met on the schematic |
-| least overlap of adjacent bands, in % of a band's span (transistors) | at least 10 | 47.933 | % | ss | 47.933 | 59.559 | met on the schematic |
+| DCO lowest frequency, lowest band and fine code (transistors) | at most 2.5 | 1.8225 | GHz | ff | 1.0141 | 1.8225 | met on the schematic |
+| DCO highest frequency, highest band and fine code (transistors) | at least 4 | 4.8144 | GHz | ss | 4.8144 | 7.7431 | met on the schematic |
+| least overlap of adjacent bands, in % of a band's span (transistors) | at least 10 | 37.814 | % | ss | 37.814 | 48.99 | met on the schematic |
 | fine Vernier step (transistors) | at most 4 | 3.2657 | ps | ss | 1.8429 | 3.2657 | met on the schematic |
 | worst TDC DNL over the mismatch seeds (transistors) | at most 0.5 | 0.30417 | LSB | tt | 0.30417 | 0.30417 | met on the schematic |
 | fine Vernier step with every wire load doubled (transistors, report) | at most 4 | 3.5998 | ps | ss wire=2.0 | 1.9527 | 3.5998 | met on the schematic (stretch) |
 | highest input frequency divided right at N = 10 and N = 16 (transistors) | at least 5 | 10.25 | GHz | ss | 10.25 | 21.75 | met on the schematic |
-| clock duty cycle at the 40 fF root-driver input, 4.0 GHz (transistors) | at least 45, at most 55 | 50.847 | % | ss | 50.622 | 50.847 | met on the schematic (stretch) |
+| clock duty cycle at the 40 fF root-driver input, 4.0 GHz (transistors) | at least 45, at most 55 | 50.822 | % | tt | 50.574 | 50.822 | met on the schematic (stretch) |
 | closed loop reaches and holds lock (transistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | closed loop reaches and holds lock at every corner (transistors) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| static phase error at the PFD inputs, no trim (closed loop, transistors) | at most 15 | 4.6116 | ps | ff | 0.92634 | 4.6116 | met on the schematic |
-| reference spur at the clock output (closed loop, transistors) | at most -30 | -66.953 | dBc | tt | -66.953 | -66.953 | met on the schematic |
-| model against transistors on the loop's phase-step response | at most 20 | 14.302 | % | ff | 4.5981 | 14.302 | met on the schematic |
-| closed-loop -3 dB bandwidth after normalisation (model) | at least 8, at most 12 | 8.3968 | MHz | ff | 8.3968 | 9.8264 | met on the schematic |
-| jitter-transfer peaking after normalisation (model) | at most 1.5 | 0.4907 | dB | ff | 0.18257 | 0.4907 | met on the schematic |
-| lock time from reset release, band search and normalisation included (model) | at most 2 | 1.184 | us | ff | 1.1 | 1.184 | met on the schematic |
-| relock time after a divide-ratio write, 4.0 to 2.5 GHz and back, worst (model) | at most 2 | 1.244 | us | ff | 1.128 | 1.244 | met on the schematic |
-| divider's highest working input over the DCO's highest frequency, same corner | at least 1.1 | 2.1271 |  | ss | 2.1271 | 2.8081 | met on the schematic |
-| integrated jitter 10 kHz to 125 MHz at 4.0 GHz, estimate from .noise and ISF (model) | at most 5 | 1.3878 | ps | tt | 1.3197 | 1.3878 | met on the schematic |
-| integrated jitter, stretch (model) | at most 4 | 1.3878 | ps | tt | 1.3197 | 1.3878 | met on the schematic (stretch) |
-| whole-loop power at 4.0 GHz (transistors and synthesised logic) | at most 32 | 1.8002 | mW | tt | 1.8002 | 1.8002 | met on the schematic |
-| whole-loop power, stretch | at most 20 | 1.8002 | mW | tt | 1.8002 | 1.8002 | met on the schematic (stretch) |
+| static phase error at the PFD inputs, no trim (closed loop, transistors) | at most 15 | 4.1507 | ps | ff | 1.3454 | 4.1507 | met on the schematic |
+| reference spur at the clock output (closed loop, transistors) | at most -30 | -66.387 | dBc | tt | -66.387 | -66.387 | met on the schematic |
+| model against transistors on the loop's phase-step response | at most 20 | 10.217 | % | ff | 3.8027 | 10.217 | met on the schematic |
+| closed-loop -3 dB bandwidth after normalisation (model) | at least 8, at most 12 | 8.947 | MHz | ff | 8.947 | 9.8883 | met on the schematic |
+| jitter-transfer peaking after normalisation (model) | at most 1.5 | 0.73999 | dB | ff | 0.16612 | 0.73999 | met on the schematic |
+| lock time from reset release, band search and normalisation included (model) | at most 2 | 1.164 | us | ff | 1.1 | 1.164 | met on the schematic |
+| relock time after a divide-ratio write, 4.0 to 2.5 GHz and back, worst (model) | at most 2 | 1.196 | us | ss | 1.132 | 1.196 | met on the schematic |
+| divider's highest working input over the DCO's highest frequency, same corner | at least 1.1 | 2.1273 |  | ss | 2.1273 | 2.8084 | met on the schematic |
+| integrated jitter 10 kHz to 125 MHz at 4.0 GHz, estimate from .noise and ISF (model) | at most 5 | 1.3196 | ps | tt | 1.2802 | 1.3196 | met on the schematic |
+| integrated jitter, stretch (model) | at most 4 | 1.3196 | ps | tt | 1.2802 | 1.3196 | met on the schematic (stretch) |
+| whole-loop power at 4.0 GHz (transistors and synthesised logic) | at most 32 | 1.7879 | mW | tt | 1.7879 | 1.7879 | met on the schematic |
+| whole-loop power, stretch | at most 20 | 1.7879 | mW | tt | 1.7879 | 1.7879 | met on the schematic (stretch) |
 | failed checks of the logic's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | cases run: cold lock, frequency change, calibration that can't succeed, loss of lock, registers | at least 5 | 25 |  | tt | 25 | 25 | met |
 | output bits still unknown after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack, slow and fast corners, 5% derate (stock OpenROAD flow) | at least 0 | -1.0425 | ns | tt | -1.0425 | -1.0425 | missed |
 | worst hold slack, slow and fast corners, 5% derate (stock OpenROAD flow) | at least 0 | 0.0265 | ns | tt | 0.0265 | 0.0265 | met |
 | violations left after detailed routing (stock OpenROAD flow) | at most 0 | 0 |  | tt | 0 | 0 | met |
-| DCO highest frequency at ss, -40 C, 0.665 V (transistors) | at least 4 | 4.1484 | GHz | ss temp=-40 vdd=0.665 | 4.1484 | 4.1484 | met on the schematic |
-| narrowest clk_out pulse from oe's fall through the ring's stop, in DCO periods (transistors) | at least 0.45 | 0.4945 |  | tt | 0.4945 | 0.4969 | met on the schematic |
+| DCO highest frequency at ss, -40 C, 0.665 V (transistors) | at least 4 | 4.148 | GHz | ss temp=-40 vdd=0.665 | 4.148 | 4.148 | met on the schematic |
+| DCO lowest frequency at ff, 125 C, 0.735 V (transistors) | at most 2.5 | 2.2137 | GHz | ff temp=125 vdd=0.735 | 2.2137 | 2.2137 | met on the schematic |
+| narrowest clk_out pulse from oe's fall through the ring's stop, in DCO periods (transistors) | at least 0.45 | 0.4947 |  | tt | 0.4947 | 0.4969 | met on the schematic |
 | clk_out rising edges after the clock gate closed, through the ring's stop (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | clk_out left high after the ring's stop (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
-A later clean-clone CI run, of 911bf45 (2026-12-22, 60 min 57 s of wall time, 356 CPU-min,
-977 unit tests passed, the bring-up routine's times printed, SIGNOFF FAIL), read every row above
-alike and added the power and flow rows: whole-loop power 1.800 mW at tt (met, and its stretch),
+In the run of 82172da the loop bench locked in band 9 at preset code 326 at tt, band 3 at 155
+at ss and band 19 at 383 at ff; run (a) locked at cycle 16 / 23 / 16 with a static phase error of
+1.35 / -3.29 / 4.15 ps, and the model's error was 3.8 / 5.0 / 4.5% on run (a) and 3.1 / 2.9 /
+10.2% on run (b) at tt / ss / ff (schematic and model). The figures below are of earlier runs, on the 4.25 fF band unit.
+
+An earlier clean-clone CI run, of 911bf45 (2026-12-22, 60 min 57 s of wall time, 356 CPU-min,
+977 unit tests passed, the bring-up routine's times printed, SIGNOFF FAIL), on the 4.25 fF band unit,
+added the power and flow rows: whole-loop power 1.800 mW at tt (met, and its stretch),
 setup slack -1.0425 ns at slow (missed, open), hold slack 0.0265 ns at fast and no violation
 after routing (both met). Its logic bench was stopped at its 5-minute limit under CI's load, after
 the filter was multiplied out, so the three logic rows had no value and the logic fault could not
@@ -529,8 +539,8 @@ set-up does not install; CI does not draw it.
 
 Two circuit faults and one logic fault are listed in `signoff/pll.toml`. Each is a patch in `tests/faults/` that the
 `faults` check applies to a copy of the project before `make netlist`. `dco_ring_band_cap` enters
-the ring's band bit 5 capacitors as 13.6f in place of 136f, so band 32 lies wholly above band 31.
-It fails `dco_band_overlap` at every corner (-555 / -648 / -503% at tt / ss / ff).
+the ring's band bit 5 capacitors as 17.6f in place of 176f, so band 32 lies wholly above band 31.
+It fails `dco_band_overlap` (-627.7% at tt in a development run of 0a54724, schematic).
 `div23_output_inverters` draws the divider cell's output inverters with 20 fins in place of 2, and
 their gates load the one-fin stage-3 nodes. It fails `div_fmax` at ss (4.75 GHz; 8.0 at tt, 9.25
 at ff) and takes the model's `div_headroom` at ss from 2.13 to 0.99 against 1.1. CI catches it
