@@ -359,3 +359,21 @@ right sign. The model's agreement with run (b)'s step response is 24.6% (run (a)
 row is missed with doubled wires; it is listed in `signoff/pending` (`wire2x`) and was not
 mended. The static phase error grows from 0.83 to 12.57 ps. The run cost 2,825 CPU-s (run (b)
 1,429 CPU-s for 29,673 accepted points).
+
+## 13 The band unit of 3984bfd
+
+The DCO's band unit went from 4.25 to 5.5 fF after section 12, so the `dco` bench was run again
+with doubled wires at every corner on those cells (development runs of 1a2d097, schematic). The
+normal-load figures beside them are those of the clean-clone CI run of 82172da. Every row is met,
+as the following table gives.
+
+| Row | Limit | tt, wire 1 | tt, wire 2 | ss, wire 1 | ss, wire 2 | ff, wire 1 | ff, wire 2 |
+|---|---|---|---|---|---|---|---|
+| `dco_f_min` (GHz) | at most 2.5 | 1.314 | 1.313 | 1.014 | 1.014 | 1.823 | 1.822 |
+| `dco_f_max` (GHz) | at least 4 | 6.016 | 5.959 | 4.814 | 4.764 | 7.743 | 7.677 |
+| `dco_band_overlap` (%) | at least 10 | 43.18 | 44.09 | 37.81 | 38.34 | 48.99 | 49.46 |
+| `dco_f_max_slow_cold` (GHz) | at least 4 | | | 4.148 | 4.103 | | |
+| `dco_f_min_fast_hot` (GHz) | at most 2.5 | | | | | 2.214 | 2.213 |
+
+The divider's headroom over the DCO at ss with doubled wires is 6.75 / 4.764 = 1.42 against 1.1,
+with the divider figure of section 12.

@@ -6,7 +6,7 @@ load (0.15 fF on a local net and 1 fF on a net between blocks). The table below 
 margin moves, the Vernier first. Each line compares two runs of the same circuits, named in its
 last column, and every figure is from schematic netlists. The circuits of 96a47bd and of the
 front end of 4319ded are those of section 5 apart from later changes to the benches and the
-logic. `doc/wire2x.md` gives every figure with its run.
+logic, and the DCO's band unit, whose rows come from the circuits of section 5. `doc/wire2x.md` gives every figure with its run.
 
 | Figure                                   | Limit          | tt, normal → doubled | ss, normal → doubled | ff, normal → doubled | Runs |
 |------------------------------------------|----------------|----------------------|----------------------|----------------------|------|
@@ -15,9 +15,11 @@ logic. `doc/wire2x.md` gives every figure with its run.
 | coarse/fine weight R                     |                | 8.52 → 9.35          | 8.94 → 9.90          | not run              | development runs of de39fd7 and 19ecccf |
 | TDC code settled 1.5 ns after the ref edge | settled      | yes → yes            | yes → no (top count) | not run              | development runs of de39fd7 and 19ecccf |
 | TDC DNL over 12 mismatch seeds (LSB)     | at most 0.5    | 0.304 → 0.346        |                      |                      | development runs of de39fd7 and 19ecccf |
-| DCO lowest frequency (GHz)               | at most 2.5    | 1.595 → 1.595        | 1.233 → 1.232        | 2.204 → 2.203        | CI run of 96a47bd, development run of efdd69d |
-| DCO highest frequency (GHz)              | at least 4     | 6.017 → 5.960        | 4.815 → 4.765        | 7.744 → 7.679        | CI run of 96a47bd, development run of efdd69d |
-| least band overlap (%)                   | at least 10    | 54.29 → 54.42        | 47.93 → 47.65        | 59.56 → 59.49        | CI run of 96a47bd, development run of efdd69d |
+| DCO lowest frequency (GHz)               | at most 2.5    | 1.314 → 1.313        | 1.014 → 1.014        | 1.823 → 1.822        | CI run of 82172da, development runs of 1a2d097 |
+| DCO highest frequency (GHz)              | at least 4     | 6.016 → 5.959        | 4.814 → 4.764        | 7.743 → 7.677        | CI run of 82172da, development runs of 1a2d097 |
+| least band overlap (%)                   | at least 10    | 43.18 → 44.09        | 37.81 → 38.34        | 48.99 → 49.46        | CI run of 82172da, development runs of 1a2d097 |
+| DCO highest frequency at ss, −40 °C, 0.665 V (GHz) | at least 4 |          | 4.148 → 4.103        |                      | CI run of 82172da, development runs of 1a2d097 |
+| DCO lowest frequency at ff, 125 °C, 0.735 V (GHz) | at most 2.5 |           |                      | 2.214 → 2.213        | CI run of 82172da, development runs of 1a2d097 |
 | highest divider input (GHz)              | at least 5     | 15.0 → 10.5          | 10.25 → 6.75         | 21.75 → 16.25        | CI run of 96a47bd, development run of efdd69d |
 | duty cycle at 40 fF (%)                  | 45 to 55       | 50.85 → 50.76        | 50.85 → 50.83        | 50.60 → 50.56        | CI run of 96a47bd, development run of efdd69d |
 | bandwidth (MHz), model                   | 8 to 12        | doubled only, 8.061  | doubled only, 9.645  | 8.38 → 10.06         | tt, ss: development run of 19ecccf; ff: CI run of 96a47bd, development run of efdd69d |
